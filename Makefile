@@ -1,0 +1,52 @@
+PYTHON_VERSION ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+SIGNOFF := signoff
+CONFIG := signoff/pll.toml
+CORNER ?= tt
+BENCHES := transformer vco_tune quad tspc pfd pump bias loop
+SIM = . $(VENV)/bin/activate && $(SIGNOFF) sim $(CONFIG)
+
+.PHONY: all venv tables loop test unit signoff pending plots loop-behavioural $(addprefix bench-,$(BENCHES)) clean
+
+all: loop
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_VERSION) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+tables: venv
+	$(PY) sizing/make_tables.py build/tables
+
+# main job: the closed loop at typical and its lock transient
+loop: venv
+	$(SIM) loop --corner $(CORNER)
+	$(PY) tools/plots.py lock build/signoff/pll.sim.loop/spec/loop/$(CORNER)/phase_error.csv doc/lock_transient.png
+
+bench-%: venv
+	$(SIM) $* --corner $(CORNER)
+
+loop-behavioural: venv
+	$(PY) benches/loop.py --behavioural
+
+tuning-plot: venv
+	$(SIM) vco_tune --corner $(CORNER)
+	$(PY) tools/plots.py tuning build/signoff/pll.sim.vco_tune/spec/vco_tune/$(CORNER)/tuning.csv doc/tuning_curves.png
+
+# tests: known-answer tests, then the whole sign-off
+test: unit signoff
+
+unit: venv
+	$(PY) -m pytest tests -q
+
+signoff: venv
+	. $(VENV)/bin/activate && $(SIGNOFF) run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked
+limits. Their arithmetic was done by hand and in Python from the kit's model files; no circuit was simulated in the
+review. A second reading of the plan added cases S1 to S4. Each row gives the failing case, the fix now in the
+design, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row
+says so and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the varactor gates on the drains at vosc, the kit varactor's C-V step falls at vctrl of 0.18 to 0.47 V,
+       below the pump window, so K_VCO varies 6 to 100 times over the window.
+     - fatal
+     - Varactor gates coupled to the drains through MIM of at least 5 Cmax and biased from a res_high_po ladder on
+       vdd above vdd/2, three slices about 0.15 V apart, wells on vctrl.
+     - ``vco_tune``: K_VCO over the window in 50 mV steps, its minimum, maximum and ratio, at every corner.
+   * - 2
+     - A search that keeps the highest code still read fast leaves up to 61 MHz of residual, all below vdd/2, and
+       18 to 48% of references cannot lock in the window at ss_hot.
+     - fatal
+     - Keep the nearer of the final code and its neighbour from stored counts, count both edges of fb_half,
+       residual budget 25 MHz, K_VCO 100 MHz/V within 20%.
+     - Logic bench (case with the neighbour band half a count from target) and the model bench's reference sweep.
+       Neither is built yet; both stand in ``signoff/pending``.
+   * - 3
+     - A frequency-only lock detector reads a railed or dead loop as locked.
+     - serious
+     - Phase lock detection from the pfd's sampler (``pd_wide``); lock after 64 clean cycles, loss of lock on 4 wide
+       pulses in 16 cycles.
+     - ``pfd`` bench prints ``pd_wide`` at 0, 100 ps and 2 ns either way. The logic cases (pump disabled, railed
+       loop, drift after lock) are pending with the logic.
+   * - 4
+     - A preset taken from another deck is off by MHz, and every MHz adds 16 to 26 ps to the last 10 cycles.
+     - serious
+     - The loop deck trims its own preset in a pump-disabled pre-roll until the offset is under 0.3 MHz and places
+       the reference 100 ps ahead of the measured feedback edge.
+     - ``loop`` prints ``preroll_offset_mhz``. The recorded run at 2.5 ps steps is pending.
+   * - 5
+     - With 40 ps of static phase error the last 10 cycles reach 61 to 67 ps against the 60 ps row.
+     - serious
+     - Static phase error designed to 25 ps; lock row budget 45 ps.
+     - ``pump`` (``phase_error_ps`` at vdd/2 and both window ends) and ``loop`` (``lock_error_ps``,
+       ``static_offset_ps``).
+   * - 6
+     - At the gain corner with ff_cold passives peaking reaches 2.05 dB, and 2.24 dB once the varactors' 0.4 to
+       0.6 pF on vctrl is counted.
+     - serious
+     - Filter recentred (Icp 320 uA, R1 14 kohm, C1 36 pF, C2 0.9 pF, R3 8.3 kohm), C3 counts the varactors.
+     - ``sizing/loop_filter.py`` and ``sizing/loop.py`` at typical; the model bench at the extreme lock points is
+       pending with the model.
+   * - 7
+     - Windings of 0.6 and 1.35 nH end to end with 0.8 and 0.45 pF resonate at 5.04 GHz.
+     - serious
+     - Windings defined as coupled halves of 0.30 and 0.675 nH.
+     - ``transformer``: differential and common-mode resonances, recovered k_DM and k_CM.
+   * - 8
+     - A search that ends on code 0 never counts code 0, so cal_fail is judged on the wrong band.
+     - minor
+     - An end code is counted once more; cal_fail compares the kept band's error with the reach at the lowest K_VCO.
+     - Logic bench cases; pending with the logic.
+   * - 9
+     - With the bias off there is no fb_half, so a synchronously reset counter stays unknown.
+     - minor
+     - Asynchronous assertion and fb_half-synchronised release; COUNT is 10 bits.
+     - Icarus reset test with fb_half held; pending with the logic.
+   * - 10
+     - Benches that repeat characterisation take 28 to 94 minutes of CI on 8 cores.
+     - serious
+     - A CPU budget per bench; each bench prints ``cpu_s``.
+     - Every bench's ``cpu_s``; the CI run's total time.
+   * - 11
+     - clk_ctrl reaches 64.06 MHz and fb_half about 70 MHz at ff_cold with band 0.
+     - minor
+     - The flow constrains clk_ctrl at 15.6 ns and fb_half at 14 ns.
+     - Flow bench; pending with the logic.
+   * - 12
+     - The paper's equation 3 reads about 3% low against the coupled model.
+     - minor
+     - Band positions placed from simulation of the coupled model.
+     - ``vco_tune`` at tt prints band 0 and band 15 (``fmax_ghz``, ``fmin_ghz``) against the band-set budget.
+   * - 13
+     - Static phase error and quadrature budgets summed exactly to their limits; MIM units spread +17/-15%.
+     - minor
+     - Budgets given margin (25 of 40 ps, 3.5 of 5 degrees); band set to cover 3.84 to 4.16 GHz.
+     - ``vco_tune``, ``pump`` and ``quad`` rows.
+   * - S1
+     - The lock sampler samples up and dn with delayed ref only. When fb leads ref, dn is already reset when the
+       delayed ref arrives, so a dead pump with the oscillator 8 MHz fast shows almost no wide pulse and lock is
+       declared falsely.
+     - serious
+     - The pfd samples up with delayed ref and dn with fb delayed by the same amount, and ORs the two into
+       ``pd_wide``.
+     - ``pfd`` prints ``pd_wide`` with fb leading by 2 ns. The logic cases with a dead pump and the oscillator
+       slightly fast and slightly slow are pending with the logic.
+   * - S2
+     - One enable synchronised to fb_half makes the count move in steps of 2, so a locked loop can read 510 or 514
+       and raise lol, and the search can tie between bands 29 and 6 MHz away.
+     - serious
+     - Rule for the logic: count rising and falling edges of fb_half separately, each gated by an enable
+       synchronised on its own edge, and add the two.
+     - Logic bench case with the enable changing at the sampling edge; pending with the logic.
+   * - S3
+     - Quadrature is judged on the schematic, so unequal routing of I and Q (2 ps is 1.4 degrees) and a layout with
+       DRC or LVS errors would pass.
+     - serious
+     - A configuration of kind analog for quad_gen with DRC, LVS and the 20-sample quadrature row on the extracted
+       netlist, which the loop then uses.
+     - Pending with the layout of quad_gen.
+   * - S4
+     - After a search at -40 C the fine range left (7 MHz at the lowest K_VCO) is far less than an LC tank's drift
+       to 125 C, so lock is lost as the die warms.
+     - serious
+     - Drift of each used band over -40 to 125 C at a fixed code is to be added to the search residual, and K_VCO or
+       the band steps resized until the fine range covers both.
+     - See the drift figures in the datasheet; the row stays open in ``signoff/pending``.

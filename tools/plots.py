@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Plots for the datasheet, made from the benches' CSV outputs.
+
+    plots.py lock phase_error.csv lock_transient.png
+    plots.py tuning tuning.csv tuning_curves.png
+"""
+import csv
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+LOCK_LIMIT_PS = 60.0
+JUDGED_CYCLES = 10
+
+
+def read_rows(path, columns):
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            missing = [name for name in columns if name not in (reader.fieldnames or [])]
+            if missing:
+                raise ValueError(f"{path}: missing columns {', '.join(missing)}")
+            rows = [{name: float(row[name]) for name in columns} for row in reader]
+    except OSError as error:
+        raise ValueError(str(error)) from error
+    if not rows:
+        raise ValueError(f"{path}: no data rows")
+    return rows
+
+
+def lock_plot(source, target):
+    rows = read_rows(source, ["cycle", "error_ps"])
+    cycles = [row["cycle"] for row in rows]
+    errors = [row["error_ps"] for row in rows]
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(cycles, errors, "o-", markersize=3)
+    axes.axhline(LOCK_LIMIT_PS, color="gray", linestyle="--", linewidth=0.8)
+    axes.axhline(-LOCK_LIMIT_PS, color="gray", linestyle="--", linewidth=0.8)
+    axes.axvspan(cycles[-1] - JUDGED_CYCLES + 0.5, cycles[-1] + 0.5, color="0.9")
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("phase error (ps), fb - ref")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def tuning_plot(source, target):
+    rows = read_rows(source, ["band", "vctrl_v", "f_ghz"])
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for band in sorted({int(row["band"]) for row in rows}):
+        points = sorted((row["vctrl_v"], row["f_ghz"]) for row in rows if int(row["band"]) == band)
+        axes.plot([p[0] for p in points], [p[1] for p in points], "-", linewidth=1, label=str(band))
+    axes.axhspan(3.9, 4.1, color="0.92")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("oscillator frequency (GHz)")
+    axes.legend(title="band", fontsize=6, ncol=2)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def main(argv):
+    kinds = {"lock": lock_plot, "tuning": tuning_plot}
+    if len(argv) != 4 or argv[1] not in kinds:
+        sys.exit(__doc__)
+    try:
+        kinds[argv[1]](argv[2], argv[3])
+    except (ValueError, KeyError) as error:
+        sys.exit(f"plots: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
