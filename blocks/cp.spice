@@ -1,0 +1,136 @@
+.subckt cp vdd vss up upb dn dnb en force nb_cp vcp
+
+* vdd/4 divider, 22 uA
+xrdiv1 vdd divider2 vss sky130_fd_pr__res_high_po w=1 l=60
+xrdiv2 divider2 divider1 vss sky130_fd_pr__res_high_po w=1 l=60
+xrdiv3 divider1 vref vss sky130_fd_pr__res_high_po w=1 l=60
+xrdiv4 vref vss vss sky130_fd_pr__res_high_po w=1 l=60
+
+* reference current, vdd/4 over r_ref
+* r_ref has the width of the filter's r1, so icp*r1 holds over corners. Its length is
+* 0.7 um short of r1's to take up the amplifier's 10 mV offset, for 320 uA at tt.
+xrref sense vss vss sky130_fd_pr__res_high_po w=1 l=41.2
+* 32 uA, one tenth of the pump
+xmpref pref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmprefc sense pcascode pref vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+
+* reference amplifier, pmos input
+xmat atail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lvt pair for headroom at vdd/4
+xma1 amirror sense atail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xma2 pbias vref atail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xma3 amirror amirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma4 pbias amirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pmos copies
+xmpcopy pcopy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmpcopyc nbias pcascode pcopy vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmpcas ncopy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmpcasc ncascode pcascode ncopy vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+
+* nmos reference branch
+xmnref nref nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnrefc nbias ncascode nref vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cascode and tail bias
+* pcascode near 0.5 V leaves the pump source 0.2 V at 1.26 V and ss_hot (first cut w=10 left
+* the cascode in triode there)
+xmncd ncascode ncascode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpcd pcascode pcascode vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpcdsink pcascode nb_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmptd ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmptdsink ptail nb_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* source pump
+* 320 uA at 1 uA/um, vsd 0.2 V; the first cut's w=304 rounded to 20 fingers for the 10:1 ratio
+xmps psource pbias vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.4
+xmpc pswitch pcascode psource vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.4
+* lvt switches, since pfet_01v8 and nfet_01v8 barely conduct 320 uA at the window ends
+xmpup vcp upgate pswitch vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpdump dump updump pswitch vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* sink pump
+* 320 uA at 4 uA/um, vds 0.18 V
+xmns nsource nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmnc nswitch ncascode nsource vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* w=12 by simulation for equal up and dn charge across the window (first cut 8)
+xmndn vcp dngate nswitch vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmndump dump dndump nswitch vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+* switch drive
+* A pulse lasts from the dump switch's turn-off to the vcp switch's turn-off, so up runs
+* from up to upb and dn from dnb to dn. Each output inverter has a second series device
+* (the enable or a dummy) and a keeper, so en steers both currents to dump without adding
+* a gate to the timing path.
+xenable en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
+xupgatein upb vss vss vdd vdd upgaten sky130_fd_sc_hd__inv_1
+xupdumpin up vss vss vdd vdd updumpn sky130_fd_sc_hd__inv_1
+xdngatein dn vss vss vdd vdd dngaten sky130_fd_sc_hd__inv_1
+xdndumpin dnb vss vss vdd vdd dndumpn sky130_fd_sc_hd__inv_1
+xmupgatep1 upgatepu upgaten vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmupgatep2 upgate vss upgatepu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* pull-down w=5.5 by simulation for equal up and dn charge at tt (3 gave 30 ps)
+xmupgaten2 upgate en upgatepd vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmupgaten1 upgatepd upgaten vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmupgatekeep upgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmupdumpp1 updumppu updumpn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmupdumpp2 updump enb updumppu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmupdumpn2 updump vdd updumppd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmupdumpn1 updumppd updumpn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmupdumpkeep updump enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdngatep1 dngatepu dngaten vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdngatep2 dngate enb dngatepu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdngaten2 dngate vdd dngatepd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdngaten1 dngatepd dngaten vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdngatekeep dngate enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdndumpp1 dndumppu dndumpn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdndumpp2 dndump vss dndumppu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdndumpn2 dndump en dndumppd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdndumpn1 dndumppd dndumpn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdndumpkeep dndump en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* dump buffer, nmos pair
+* one pair for each half of the window, l=1 for gain, dump within 20 mV of vcp
+* pairs w=20 against the first cut's 16.6
+xmbnt btail nb_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbn1 bnmirror vcp btail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmbn2 dump dump btail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmbn3 bnmirror bnmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbn4 dump bnmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* dump buffer, pmos pair
+xmbpt bptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbp1 bpmirror vcp bptail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmbp2 dump dump bptail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmbp3 bpmirror bpmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbp4 dump bpmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.45 pF holds dump through the pulses
+xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* force to vdd/2
+* 20 kohm each, settles vcp on c1 in about 1 us
+xrforce1 vdd half vss sky130_fd_pr__res_high_po w=1 l=60
+xrforce2 half vss vss sky130_fd_pr__res_high_po w=1 l=60
+xforceb force vss vss vdd vdd forceb sky130_fd_sc_hd__inv_1
+xmfn vcp force half vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfp vcp forceb half vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* wire loads
+cw_pbias pbias vss 10f
+cw_nbias nbias vss 5f
+cw_pcascode pcascode vss 10f
+cw_ncascode ncascode vss 5f
+cw_upgate upgate vss 3f
+cw_updump updump vss 3f
+cw_dngate dngate vss 3f
+cw_dndump dndump vss 3f
+cw_upgaten upgaten vss 2f
+cw_updumpn updumpn vss 2f
+cw_dngaten dngaten vss 2f
+cw_dndumpn dndumpn vss 2f
+cw_pswitch pswitch vss 5f
+cw_nswitch nswitch vss 5f
+cw_dump dump vss 5f
+cw_enb enb vss 2f
+cw_forceb forceb vss 2f
+.ends
