@@ -1,0 +1,327 @@
+#!/usr/bin/env python3
+"""Oscillator tuning bench: band ends, K_VCO over the pump window, start-up gain and power."""
+import csv
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+
+WINDOW_MARGIN_V = 0.45
+KVCO_STEP_V = 0.05
+TARGETS_GHZ = (3.9, 4.0, 4.1)
+STEP_S = 2.5e-12
+SETTLE_S = 1.5e-9
+CYCLES = 16
+LOWEST_HZ = 3.45e9
+MIN_SWING_V = 0.2
+
+CIRCUIT = """
+vsupply vdd 0 {vdd}
+vrail vosc 0 {vosc}
+xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
+xtransformer d_p d_n vosc g_n g_p vb_osc transformer
+xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco
+xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
+.param control=0.9 bit0=0 bit1=0 bit2=0 bit3=0
+vcontrol vctrl 0 dc {control}
+vband0 band0 0 dc {bit0}
+vband1 band1 0 dc {bit1}
+vband2 band2 0 dc {bit2}
+vband3 band3 0 dc {bit3}
+
+* lane and divider loads
+cload0 ph0 0 50f
+cload90 ph90 0 50f
+cload180 ph180 0 50f
+cload270 ph270 0 50f
+cloadfb fbclk 0 5f
+"""
+
+KICK = "ikick 0 d_p pwl(0 0 20p 4m 120p 4m 140p 0)\n"
+
+# Loop opened at the pair's gates: the driven vco keeps the drain side, a second vco with its drains
+# held on vosc gives the secondary its gate and bank load.
+OPEN_LOOP = """
+vsupply vdd 0 {vdd}
+vrail vosc 0 {vosc}
+xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
+xtransformer d_p d_n vosc s_p s_n vb_osc transformer
+xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco
+xload vdd 0 vosc vosc s_n s_p vload band0 band1 band2 band3 vco
+xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
+vgate_p g_p vb_osc dc 0 ac 0.5
+vgate_n g_n vb_osc dc 0 ac 0.5 180
+.param bit0=0 bit1=0 bit2=0 bit3=0
+vcontrol vctrl 0 dc {half} ac 0
+vload vload 0 dc {half}
+vband0 band0 0 dc {bit0}
+vband1 band1 0 dc {bit1}
+vband2 band2 0 dc {bit2}
+vband3 band3 0 dc {bit3}
+cload0 ph0 0 50f
+cload90 ph90 0 50f
+cload180 ph180 0 50f
+cload270 ph270 0 50f
+cloadfb fbclk 0 5f
+"""
+
+
+def fail(message):
+    sys.exit(f"vco_tune: {message}")
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"{name} is not set")
+    return value
+
+
+def band_lines(band, vdd):
+    return [f"alterparam bit{bit} = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
+
+
+def run_deck(folder, name, text):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        fail(f"ngspice failed on {name}.sp (exit {result.returncode}), see {name}.log")
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if errors:
+        fail(f"{name}.sp: {errors[0].strip()}")
+    return log
+
+
+def deck_header(title, header, netlist):
+    return f"{title}\n.include {header}\n.include {netlist}\n"
+
+
+def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ):
+    stop = SETTLE_S + (CYCLES + 1.5) / lowest_hz
+    lines = [deck_header("oscillator frequency points", header, netlist), CIRCUIT, KICK, ".control"]
+    # Every run is reset. An operating point computed after a transient in the same session came out
+    # wrong here, with the gates 0.8 V off their centre tap.
+    for band, vctrl in points:
+        lines += band_lines(band, vdd)
+        lines += [
+            f"alterparam control = {vctrl:.4f}",
+            "reset",
+            f"tran {STEP_S:g} {stop:.4g} 0 {STEP_S:g}",
+            "let vdiff = v(d_p)-v(d_n)",
+            f"meas tran ta when vdiff=0 rise=1 td={SETTLE_S:g}",
+            f"meas tran tb when vdiff=0 rise={CYCLES + 1} td={SETTLE_S:g}",
+            "meas tran swing pp vdiff from=$&ta to=$&tb",
+            "meas tran irail avg i(vrail) from=$&ta to=$&tb",
+            f"let freq = {CYCLES}/(tb-ta)",
+            f'echo "point {band} {vctrl:.4f} $&freq $&swing $&irail"',
+            "destroy all",
+        ]
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def open_loop_deck(header, netlist, vdd):
+    lines = [deck_header("oscillator open loop", header, netlist), OPEN_LOOP, ".control"]
+    for band in (0, 15):
+        lines += band_lines(band, vdd)
+        lines += [
+            "reset",
+            "ac lin 801 3g 5.5g",
+            "let gain = (v(s_n)-v(s_p))/(v(g_p)-v(g_n))",
+            "let gain_im = imag(gain)",
+            "let gain_re = real(gain)",
+            "meas ac fzero when gain_im=0 cross=1",
+            "meas ac gzero find gain_re at=$&fzero",
+            f'echo "gain {band} $&fzero $&gzero"',
+            "destroy all",
+        ]
+    lines += band_lines(0, vdd)
+    lines += [
+        "reset",
+        "alter vgate_p ac = 0",
+        "alter vgate_n ac = 0",
+        "alter vcontrol ac = 1",
+        "ac lin 1 1meg 1meg",
+        "let cvctrl = -imag(i(vcontrol))/(2*pi*1e6)",
+        'echo "cvctrl $&cvctrl"',
+        "rusage time",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        fail(f"garbled {what}: {text!r}")
+    if not math.isfinite(value):
+        fail(f"non-finite {what}: {text!r}")
+    return value
+
+
+def read_points(log, expected):
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] == ["point"]:
+            if len(fields) != 6:
+                fail(f"garbled line: {line!r}")
+            key = (int(fields[1]), round(float(fields[2]), 4))
+            found[key] = tuple(number(field, f"figure in {line!r}") for field in fields[3:])
+    table = {}
+    for band, vctrl in expected:
+        key = (band, round(vctrl, 4))
+        if key not in found:
+            fail(f"no frequency for band {band} at vctrl {vctrl:.3f} V")
+        freq, swing, irail = found[key]
+        if swing < MIN_SWING_V:
+            fail(f"band {band} at vctrl {vctrl:.3f} V: swing {swing:.3f} V, oscillator did not start")
+        if not 2e9 < freq < 6e9:
+            fail(f"band {band} at vctrl {vctrl:.3f} V: {freq:.4g} Hz is outside 2 to 6 GHz")
+        table[key] = (freq, -irail)
+    return table
+
+
+def read_open_loop(log):
+    gains = {}
+    capacitance = None
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] == ["gain"]:
+            if len(fields) != 4:
+                fail(f"garbled line: {line!r}")
+            gains[int(fields[1])] = number(fields[3], f"gain in {line!r}")
+        elif fields[:1] == ["cvctrl"]:
+            if len(fields) != 2:
+                fail(f"garbled line: {line!r}")
+            capacitance = number(fields[1], "capacitance on vctrl")
+    if sorted(gains) != [0, 15]:
+        fail("start-up gain missing for band 0 or 15")
+    if capacitance is None or capacitance <= 0:
+        fail("capacitance on vctrl missing")
+    return min(gains.values()), capacitance
+
+
+def pick_band(ends, target_hz, half):
+    """Band whose tuning range holds the target with vctrl nearest vdd/2."""
+    best = None
+    for band, (low, high) in ends.items():
+        inside = low <= target_hz <= high
+        distance = 0.0 if inside else min(abs(target_hz - low), abs(target_hz - high))
+        middle = abs((low + high) / 2 - target_hz)
+        score = (not inside, distance, middle)
+        if best is None or score < best[0]:
+            best = (score, band)
+    return best[1]
+
+
+def main():
+    header = setting("SIGNOFF_HEADER")
+    netlist = setting("SIGNOFF_NETLIST")
+    folder = setting("SIGNOFF_DIR")
+    vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    low = WINDOW_MARGIN_V
+    high = vdd - WINDOW_MARGIN_V
+    half = vdd / 2
+
+    # band ends
+    ends_points = [(band, v) for band in range(16) for v in (low, high)]
+    log = run_deck(folder, "band_ends", frequency_deck(header, netlist, vdd, ends_points))
+    table = read_points(log, ends_points)
+    ends = {band: (table[(band, round(low, 4))][0], table[(band, round(high, 4))][0]) for band in range(16)}
+
+    # K_VCO sweeps in the bands used at the targets
+    used = {target: pick_band(ends, target * 1e9, half) for target in TARGETS_GHZ}
+    # an even number of equal steps of at most 50 mV, so that vdd/2 is a grid point
+    count = math.ceil((half - low) / KVCO_STEP_V - 1e-9)
+    spacing = (half - low) / count
+    grid = [round(half + k * spacing, 4) for k in range(-count, count + 1)]
+    sweep_points = [(band, v) for band in sorted(set(used.values())) for v in grid if (band, v) not in table]
+    lowest = 0.95 * min(ends[band][0] for band in used.values())
+    log = run_deck(folder, "kvco_sweep", frequency_deck(header, netlist, vdd, sweep_points, lowest))
+    table.update(read_points(log, sweep_points))
+
+    # start-up gain and capacitance on vctrl
+    log = run_deck(folder, "open_loop", open_loop_deck(header, netlist, vdd).replace("{half}", f"{half:.4f}"))
+    startup_gain, cvctrl = read_open_loop(log)
+
+    # band set
+    steps = []
+    overlaps = []
+    for band in range(15):
+        (low_a, high_a), (low_b, high_b) = ends[band], ends[band + 1]
+        step = ((low_a - low_b) + (high_a - high_b)) / 2
+        if step <= 0:
+            fail(f"band {band + 1} is not below band {band}")
+        steps.append(step)
+        overlaps.append((high_b - low_a) / step * 100)
+    fmin = min(low_f for low_f, _ in ends.values())
+    fmax = max(high_f for _, high_f in ends.values())
+
+    # K_VCO
+    slopes = []
+    for band in sorted(set(used.values())):
+        curve = [table[(band, v)][0] for v in grid]
+        slopes += [(b - a) / spacing for a, b in zip(curve, curve[1:])]
+    centre = used[4.0]
+    kvco_mid = (table[(centre, grid[count + 1])][0] - table[(centre, grid[count - 1])][0]) / (2 * spacing)
+    kvco_min, kvco_max = min(slopes), max(slopes)
+    if kvco_min <= 0:
+        fail(f"K_VCO not positive over the window (least {kvco_min / 1e6:.1f} MHz/V)")
+
+    # 4.000 GHz point
+    curve = [(v, table[(centre, v)][0]) for v in grid]
+    vctrl_4000 = None
+    for (v_a, f_a), (v_b, f_b) in zip(curve, curve[1:]):
+        if f_a <= 4e9 <= f_b:
+            vctrl_4000 = v_a + (4e9 - f_a) / (f_b - f_a) * (v_b - v_a)
+            kvco_4000 = (f_b - f_a) / (v_b - v_a)
+    osc_power = table[(centre, grid[count])][1] * float(os.environ.get("SIGNOFF_VOSC", "nan"))
+    if not math.isfinite(osc_power):
+        fail("SIGNOFF_VOSC is not set")
+
+    with open(os.path.join(folder, "tuning.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl_v", "f_ghz"])
+        for (band, v), (freq, _) in sorted(table.items()):
+            writer.writerow([band, f"{v:.4f}", f"{freq / 1e9:.6f}"])
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = [
+        ("fmin_ghz", fmin / 1e9),
+        ("fmax_ghz", fmax / 1e9),
+        ("overlap_pct", min(overlaps)),
+        ("step_max_mhz", max(steps) / 1e6),
+        ("step_min_mhz", min(steps) / 1e6),
+        ("kvco_min_mhz_per_v", kvco_min / 1e6),
+        ("kvco_max_mhz_per_v", kvco_max / 1e6),
+        ("kvco_mid_mhz_per_v", kvco_mid / 1e6),
+        ("kvco_ratio", kvco_max / kvco_min),
+        ("band_3900", used[3.9]),
+        ("band_4000", used[4.0]),
+        ("band_4100", used[4.1]),
+        ("startup_gain", startup_gain),
+        ("osc_mw", osc_power * 1e3),
+        ("cvctrl_ff", cvctrl * 1e15),
+    ]
+    if vctrl_4000 is not None:
+        figures += [("vctrl_4000_v", vctrl_4000), ("kvco_4000_mhz_per_v", kvco_4000 / 1e6)]
+    figures.append(("cpu_s", cpu.ru_utime + cpu.ru_stime))
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    if vctrl_4000 is None:
+        fail(f"band {centre} does not reach 4.000 GHz inside the window")
+
+
+if __name__ == "__main__":
+    main()
