@@ -7,9 +7,11 @@ pump_a = 320e-6
 kvco_hz_per_v = 100e6
 divide = 32
 r1, c1, c2 = 14e3, 36e-12, 0.9e-12
-r3, c3_total = 8.3e3, 0.6e-12
-# the oscillator's varactors on vctrl, until its bench reports them
-varactor_f = 0.4e-12
+# the varactors alone put 0.87 pF on vctrl at tt (vco_tune cvctrl_ff), more than the planned 0.6 pF of C3, so C3 is
+# the varactors alone and R3 is scaled down to keep the planned R3 C3 of 5.0 ns
+varactor_f = 0.87e-12
+c3_total = varactor_f
+r3 = 8.3e3 * 0.6e-12 / c3_total
 
 # kit passives at typical: res_high_po w=1, cap_mim_m3_1
 sheet_ohm = 324.8
@@ -52,9 +54,10 @@ def main():
     print("filter values")
     print(f"  r1 {r1 / 1e3:g} kohm: res_high_po w=1 l={resistor_length(r1):.2f}")
     print(f"  r3 {r3 / 1e3:g} kohm: res_high_po w=1 l={resistor_length(r3):.2f}")
-    for name, farad in (("c1", c1), ("c2", c2), ("c3", c3_total - varactor_f)):
+    for name, farad in (("c1", c1), ("c2", c2)):
         count, side = mim_units(farad)
         print(f"  {name} {farad * 1e12:g} pF: {count} x cap_mim_m3_1 w=l={side:.2f}")
+    print(f"  c3 {c3_total * 1e12:g} pF: the varactors alone, no MIM")
 
     crossover = optimize.brentq(lambda f: abs(open_loop(f)) - 1, 1e4, 1e9)
     margin = 180 + math.degrees(np.angle(open_loop(crossover)))

@@ -1,0 +1,130 @@
+Design failures
+===============
+
+Each note gives what was seen, its cause and the fix. They are kept in the order in which the blocks were designed.
+
+Sizing tables
+-------------
+
+Delay table read two rising crossings
+   The transient ran for 1.5 periods of the input, so the second input edge was measured too. The run now stops
+   after one period.
+
+pfet gm/ID range stopped at 13.9 to 23.8 /V
+   The branch picker started at the largest gm/ID, and the pfet_01v8 model's hump in weak inversion cut the range
+   short. The table now takes the falling branch that ends in strong inversion, and stops at the top of the hump
+   (about 15 /V at l = 0.15 um).
+
+Bias
+----
+
+Oscillator pair did not conduct at the planned gate bias
+   The plan put vb_osc at about 0.45 V. An nfet_01v8_lvt of w = 24 um carries about 1.8 uA there, so the pair could
+   not start. The gate centre tap now sits at about 0.67 V at tt, and the replica is scaled to the pair.
+
+Core stalled at ss, -40 C, 1.71 V
+   The unit current fell to 1.8 uA because pfet_01v8 at l = 1 um needs about 1.3 V of source-gate voltage, which put
+   the wide core device into triode. The core mirror is pfet_01v8_lvt.
+
+vb_osc settled in 5 to 9 us
+   The 160 kHz filter on vb_osc is far slower than the controller's wait after reset. A timer of res_high_po, MIM and
+   a kit nor2 shorts the filter resistor for about 0.5 us after en rises, so vb_osc settles in 0.16 to 0.25 us.
+
+Narrow replica tracked the pair badly
+   A 1/40 replica with 2.5 um fingers let the pair current drift over 934 to 1122 uA across corners. A 1/21 replica
+   with the pair's 5 um fingers holds 1021 to 1058 uA.
+
+TSPC divider
+------------
+
+Measured rise time came out negative
+   With the measure's start at the 50% crossing, the 20% point already lay behind it, so trigger and target fell on
+   different edges. Both now start inside the high phase.
+
+Sweep stopped below the toggle limit
+   At ff_cold every point up to 7 GHz divided, so the figure was capped. The sweep reaches 9 GHz.
+
+First stage slowed with weak clock edges
+   Driven by two inv_1 with 8 fF of extra wire at ss_hot, the first stage toggled only to 2.5 GHz. It needs the 40 to
+   60 ps edges that the CML-to-CMOS buffer gives.
+
+PFD
+---
+
+Too much gain near zero offset without a reset delay
+   The net up-minus-dn width moved 1.13 times the offset with nand2_1, because the flip-flop set last was reset
+   before its internal nodes settled. A buf_1 in the reset path brings the gain to 1.05 to 1.08, at the cost of a
+   wider reset pulse (304 to 350 ps at tt).
+
+up rose 17 ps after dn with unequal loads
+   The bench's loads were not the pump's, which reads all four inputs through inv_1. The bench now copies the pump's
+   inputs and the complement pass gate was retuned.
+
+pd_wide read 1 at zero offset
+   The sampling edge came 25 ps after the flip-flop output fell, inside the sampler's setup time. The delay chain was
+   lengthened.
+
+pd_wide threshold fell to 100 ps at ss_hot
+   The reset path slows more than the dlygate chain at that corner. A sixth delay cell puts the threshold at 200 to
+   400 ps at every corner.
+
+Quadrature generator
+--------------------
+
+Divider never regenerated
+   With the clock centred at 1.0 V, nfet_01v8 clock pairs needed 0.9 V of gate drive and left the tail in triode.
+   The switching pairs are nfet_01v8_lvt and the clock centre is 0.7 vdd.
+
+Buffer spacing errors of 21 to 40 degrees
+   One self-biased inverter drove a slow triangular node into a plain inverter, whose threshold mismatch set the
+   edge. A second AC-coupled self-biased stage, larger inverters and lvt nfets fixed it.
+
+Small divider swing at ss_hot
+   The swing was 0.25 V with the tail near triode, giving 2.4 degrees rms. The higher clock centre, w = 12 um pairs
+   and l = 2.6 um loads give 0.5 V and 1.0 degree rms.
+
+Buffer input offset
+   nfet_01v8 input pairs of w = 4 um (7.8 mV sigma) spread the edges by 1.7 degrees. lvt pairs of w = 8 um give
+   0.47 degrees.
+
+Kit model bins that fail
+   nfet_01v8_lvt w = 4 um with nf = 2 or 4 aborts at ff_cold on model checks, pfet_01v8 w = 6 um nf = 3 gives about
+   an eighth of the expected current at tt, and pfet_01v8 w = 4 um nf = 2 reads 25% low at ff. These sizes are
+   avoided, and every size used was run at all three corners.
+
+Mismatch samples took up to 111 s
+   At a 1 ps step the samples were slow when run in parallel. A 2 ps step over 16 ns brings a sample to 3 to 6 s.
+
+Charge pump and filter
+----------------------
+
+Reference op-amp saturated
+   Its output stayed below the gate voltage that a source follower on R_ref needed, so only 0.34 V of the intended
+   0.45 V stood across R_ref. The op-amp now drives the pump's PMOS gate directly.
+
+Cascode bias diode too small
+   With w = 1 l = 1 the cascode bias sat at 0.07 V. It is w = 16 um.
+
+Enable logic in the timing path
+   Building the enable into nand2 and nor2 gates gave up and dn different edge delays, worth 90 ps of static error.
+   The enable devices now sit beside the output of each final driver.
+
+Standard-Vt switches barely conducted mid-window
+   About 0.25 V dropped across a series switch. The switches are lvt devices.
+
+40 ps of static error at ss_hot with vcp at 1.26 V
+   The PMOS cascode was in triode with 0.08 V across it. The wider cascode bias diode brought it to 11.6 ps.
+
+Bench scripting
+---------------
+
+Stale and wrong figures from the ngspice control language
+   ``<`` and ``>`` in ``let`` are file redirects, so comparisons use ``lt`` and ``gt``. ``&`` is a logical AND,
+   not concatenation. ``compose ... values 2e-12 -2e-12`` reads as a subtraction unless negative values are in
+   parentheses. Vectors are lost at the next analysis, so results are carried in ``set`` variables or made before
+   the first run. ``meas`` prints unit-less ``name = value`` lines, which the sign-off would read as figures, so the
+   benches print their own. A low node can read -1e-7 V, so sentinels are -1000.
+
+Time step collapsed when the oscillator was started by .ic
+   An .ic on node voltages across an inductor gives a gigaampere inductor current at the first step. Oscillators
+   are kicked with a short current pulse instead.
