@@ -43,7 +43,7 @@ xcpn nb_cp nb_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 
 xcpc nb_cp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * oscillator pair replica
-* 50 uA into 1/21 of a pair device (w=100 nf=20) for 1.0 mA a device at tt
+* 50 uA into 1/42 of a pair device (w=200 nf=40) for 2.0 mA a device at tt
 * w=4.7 in place of the first cut's 5 puts back the 0.07 V higher vds of the diode
 xreplicap replica pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xreplican replica replica vss vss sky130_fd_pr__nfet_01v8_lvt w=4.7 l=0.15 nf=1 ad=1.363 as=1.363 pd=9.98 ps=9.98
