@@ -128,3 +128,65 @@ Stale and wrong figures from the ngspice control language
 Time step collapsed when the oscillator was started by .ic
    An .ic on node voltages across an inductor gives a gigaampere inductor current at the first step. Oscillators
    are kicked with a short current pulse instead.
+
+Oscillator
+----------
+
+Planned gate bias gave no gain
+   At vb_osc = 0.45 V an nfet_01v8_lvt of l = 0.15 um carries 0.12 uA/um, so a start-up gain of 3 would have needed
+   about 5000 um of width. The pair runs at 10 uA/um, which puts vb_osc at about 0.66 V at tt.
+
+Tank resonated at 9.4 GHz
+   The devices and varactors are far below the planned 1.72 and 0.96 pF a node. Fixed MIM on the drains and on the
+   gates brings the resonance down.
+
+Kit varactor Q below 1 at 4 GHz
+   Wide, long slices (w = 30 um, l = 0.5 um) collapsed the loop gain and gave 21 MHz/V, because of the poly and well
+   series resistance. The slices are units of w = 3 um, l = 0.18 um (Q about 15 in accumulation), counted with the
+   model's own multiplier vm.
+
+Operating point wrong after a transient in the same ngspice session
+   The gates sat 0.8 V off their centre tap, and the first run of a session read 8 MHz off the later ones. Every run
+   now starts with alterparam and reset.
+
+K_VCO rose from 93 to 155 MHz/V with the planned taps
+   The large swing on the varactor gates spreads each slice's step over about 1 V of vctrl and moves it about 0.3 V
+   above the small-signal C-V. The taps sit at 0.10, 0.33 and 0.75 of vdd with slice sizes fitted at the three
+   corners.
+
+Bank steps uneven
+   Bit 2 and bit 3 steps were 19% and 29% larger than bit 0, because multi-finger switches share junctions. Each bit
+   has its own unit MIM size.
+
+Parasitic mode at 7.3 to 7.9 GHz
+   An earlier bank and pair gave an oscillation at about twice the frequency in bands 0 and 4 to 7, which the
+   dividers could not follow. The revised bank and pair oscillate in the wanted mode.
+
+Bands 37 to 65 MHz higher in the loop than on the tuning bench
+   The tuning bench drove vctrl from an ideal source, while in the loop vctrl is fed through R3 and had no
+   decoupling of its own. The varactor wells carry the tank's common mode, so vctrl rippled by about 90 mV at the
+   oscillator's harmonics and the effective varactor capacitance fell. The tuning bench now drives vctrl through the
+   loop filter, as the loop does.
+
+Loop bench
+----------
+
+Behavioural oscillator at half its gain
+   ngspice's u(0) is 0.5, so the phase integrator started from a wrong operating point. It is gated with
+   u(time - 1 fs).
+
+Behavioural PFD held up and dn together
+   The reset settled into a balance with its own delay node. Regenerative next-state latches and a reset that holds
+   until both states are low fixed it.
+
+Cycle slip at the first reference edge
+   With the reference idle during the pre-roll, fb edges leave the PFD in its down state, and the first reference
+   edge would read as fb leading by almost a period. The bench sends one early clearing pulse 6 ns before the first
+   counted edge and enables the pump 3 ns before it.
+
+Static offset in the loop larger than the pump bench's
+   The loop's last cycles sit about 30 ps early at tt, against 5 to 8 ps of static error on the pump bench. The
+   oscillator's frequency still drifts by about 0.2 MHz over the pre-roll window, because the varactor gates settle
+   through their 40 kohm bias resistors with a time constant of about 60 ns after start-up. A type-2 loop tracks
+   such a ramp with a steady phase error of about 20 ps, so the figure holds that tracking error as well as the
+   static error.
