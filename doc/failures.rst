@@ -186,7 +186,7 @@ Cycle slip at the first reference edge
 
 Static offset in the loop larger than the pump bench's
    The loop's last cycles sit about 30 ps early at tt, against 5 to 8 ps of static error on the pump bench. The
-   oscillator's frequency still drifts by about 0.2 MHz over the pre-roll window, because the varactor gates settle
-   through their 40 kohm bias resistors with a time constant of about 60 ns after start-up. A type-2 loop tracks
-   such a ramp with a steady phase error of about 20 ps, so the figure holds that tracking error as well as the
-   static error.
+   oscillator's frequency still drifts by about 0.2 MHz over the pre-roll window. The likely cause is the varactor
+   gates settling through their 40 kohm bias resistors (a time constant of about 60 ns after start-up). By hand, a
+   type-2 loop with these values tracks such a ramp with a steady phase error of about 20 ps, so the figure holds that
+   tracking error as well as the static error. This was worked out, not simulated apart.
