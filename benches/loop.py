@@ -55,9 +55,9 @@ class Preset:
 
 # band nearest 4.000 GHz and its vctrl there, from the oscillator's tuning bench (band_4000, vctrl_4000_v)
 PRESETS = {
-    "tt": Preset(band=7, vctrl=1.041),
-    "ss_hot": Preset(band=3, vctrl=0.995),
-    "ff_cold": Preset(band=11, vctrl=0.840),
+    "tt": Preset(band=7, vctrl=1.042),
+    "ss_hot": Preset(band=2, vctrl=0.770),
+    "ff_cold": Preset(band=12, vctrl=0.945),
 }
 BEHAVIOURAL = Preset(band=8, vctrl=0.90)
 

@@ -28,9 +28,10 @@ xc1_20 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 * c2 0.9 pF
 xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06
 
-* r3 5.7 kohm
-* The varactors put 0.87 pF on vctrl at tt, more than the planned 0.6 pF, so they are C3 and R3 keeps R3 C3 at 5 ns.
-xr3 vcp vctrl vss sky130_fd_pr__res_high_po w=1 l=16.45
+* r3 2.66 kohm
+* C3 is the oscillator's own capacitance on vctrl, 1.88 pF at tt (varactors and their well decoupling), more than
+* the planned 0.6 pF, so R3 is scaled to keep R3 C3 at 5 ns.
+xr3 vcp vctrl vss sky130_fd_pr__res_high_po w=1 l=7.02
 
 * wire loads
 cw_vc1 vc1 vss 10f

@@ -64,8 +64,9 @@ xfix_sp g_p vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 xfix_sn g_n vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 
 * fixed drain capacitance
-xfix_pp d_p vss sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1
-xfix_pn d_n vss sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1
+* 24.6 um in place of the first 24.1 recentres the band set once vctrl is driven through the filter
+xfix_pp d_p vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+xfix_pn d_n vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
 
 * varactor bias ladder
 * taps at 0.1, 0.33 and 0.75 of vdd: the swing on the varactor gates spreads each
@@ -99,6 +100,10 @@ xvar2p0 var2_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=63
 xcc2n d_n var2_n sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9
 xrv2n var2_n tap2 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xvar2n0 var2_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=63
+
+* well decoupling
+* the wells carry the tank's common mode; this holds vctrl quiet at the oscillator's harmonics
+xwell vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * wire loads
 cw_d_p d_p vss 10f

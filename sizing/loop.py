@@ -6,8 +6,9 @@ pump_a = 320e-6
 kvco_hz_per_v = 100e6
 divide = 32
 r1, c1, c2 = 14e3, 36e-12, 0.9e-12
-# C3 is the varactors alone (0.87 pF on vctrl at tt), so R3 is scaled to keep the planned R3 C3 of 5.0 ns
-c3 = 0.87e-12
+# C3 is the oscillator's capacitance on vctrl (varactors and well decoupling, vco_tune cvctrl_ff at tt),
+# so R3 is scaled to keep the planned R3 C3 of 5.0 ns
+c3 = 1.875e-12
 r3 = 8.3e3 * 0.6e-12 / c3
 reference_hz = 125e6
 step_ps = 100.0

@@ -31,7 +31,7 @@ def main():
     for name, farad in (("c1", c1), ("c2", c2)):
         count, side = mim_units(farad)
         print(f"  {name} {farad * 1e12:g} pF: {count} x cap_mim_m3_1 w=l={side:.2f}")
-    print(f"  c3 {c3 * 1e12:g} pF: the varactors alone, no MIM")
+    print(f"  c3 {c3 * 1e12:g} pF: the oscillator's varactors and well decoupling, no MIM in the filter")
 
     crossover = loop.crossover_hz()
     margin = 180 + math.degrees(np.angle(loop.gain(crossover)))
