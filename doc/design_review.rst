@@ -54,7 +54,10 @@ says so and the part stands in ``signoff/pending``.
      - At the gain corner with ff_cold passives peaking reaches 2.05 dB, and 2.24 dB once the varactors' 0.4 to
        0.6 pF on vctrl is counted.
      - serious
-     - Filter recentred (Icp 320 uA, R1 14 kohm, C1 36 pF, C2 0.9 pF, R3 8.3 kohm), C3 counts the varactors.
+     - Filter recentred (Icp 320 uA, R1 14 kohm, C1 36 pF, C2 0.9 pF). C3 is the oscillator's own capacitance on
+       vctrl, which came out at 1.88 pF at tt (varactors and their well decoupling), so R3 is 2.66 kohm to keep
+       R3 C3 at 5 ns; by hand this gives a phase margin of 54 degrees and 1.41 dB of peaking at tt, and at most
+       1.74 dB over the gain spread of 0.7 to 1.44.
      - ``sizing/loop_filter.py`` and ``sizing/loop.py`` at typical; the model bench at the extreme lock points is
        pending with the model.
    * - 7

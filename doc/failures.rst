@@ -166,7 +166,10 @@ Bands 37 to 65 MHz higher in the loop than on the tuning bench
    The tuning bench drove vctrl from an ideal source, while in the loop vctrl is fed through R3 and had no
    decoupling of its own. The varactor wells carry the tank's common mode, so vctrl rippled by about 90 mV at the
    oscillator's harmonics and the effective varactor capacitance fell. The tuning bench now drives vctrl through the
-   loop filter, as the loop does.
+   loop filter, as the loop does. With vctrl driven so, osc_low was missed at ff_cold (3.929 GHz) and K_VCO varied
+   2.2 times over the window. A 1 pF MIM from vctrl to vss beside the varactor wells holds vctrl quiet (K_VCO within
+   1.46 times), the drain MIM grew from 24.1 to 24.6 um to recentre the band set, and R3 fell to 2.66 kohm so that
+   R3 C3 stays 5 ns with the oscillator's 1.88 pF on vctrl.
 
 Loop bench
 ----------
