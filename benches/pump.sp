@@ -133,7 +133,13 @@ set error_high = "$&error_high"
 set worst = "$&worst"
 
 * locked at the vdd/2 offset, filter in place of the holding source
-alterparam offset = $error_mid
+* ngspice stalls on source corners a picosecond or two apart, so an offset under 3 ps is taken as 0
+let lock_offset = $error_mid
+if abs(lock_offset) < 3e-12
+  let lock_offset = 0
+end
+set lock_offset = "$&lock_offset"
+alterparam offset = $lock_offset
 reset
 alter rhold 1e12
 alter rlink 1

@@ -10,8 +10,8 @@ xrdiv4 vref vss vss sky130_fd_pr__res_high_po w=1 l=60
 * r_ref has the width of the filter's r1, so icp*r1 holds over corners. Its length is
 * 0.7 um short of r1's to take up the amplifier's 10 mV offset, for 320 uA at tt.
 xrref sense vss vss sky130_fd_pr__res_high_po w=1 l=41.2
-* 32 uA, one tenth of the pump
-xmpref pref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+* 32 uA, one tenth of the pump; the mirror on pbias is at l=1 for matching
+xmpref pref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 xmprefc sense pcascode pref vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * reference amplifier, pmos input
@@ -23,13 +23,14 @@ xma3 amirror amirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0
 xma4 pbias amirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pmos copies
-xmpcopy pcopy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmpcopy pcopy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 xmpcopyc nbias pcascode pcopy vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-xmpcas ncopy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmpcas ncopy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 xmpcasc ncascode pcascode ncopy vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * nmos reference branch
-xmnref nref nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* l=1 and twice the first cut's width, for matching
+xmnref nref nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmnrefc nbias ncascode nref vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode and tail bias
@@ -42,16 +43,17 @@ xmptd ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32
 xmptdsink ptail nb_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * source pump
-* 320 uA at 1 uA/um, vsd 0.2 V; the first cut's w=304 rounded to 20 fingers for the 10:1 ratio
-xmps psource pbias vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.4
+* 320 uA, vsd 0.2 V; the first cut's w=304 at l=0.5, rounded to 20 fingers for the 10:1 ratio,
+* then doubled in width and length, which halves the mirror mismatch
+xmps psource pbias vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=1 nf=40 ad=92.8 as=97.44 pd=651.6 ps=684.2
 xmpc pswitch pcascode psource vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.4
 * lvt switches, since pfet_01v8 and nfet_01v8 barely conduct 320 uA at the window ends
 xmpup vcp upgate pswitch vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpdump dump updump pswitch vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * sink pump
-* 320 uA at 4 uA/um, vds 0.18 V
-xmns nsource nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* 320 uA, vds 0.18 V; first cut w=80 l=0.5, doubled in width and length with the reference for matching
+xmns nsource nbias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 xmnc nswitch ncascode nsource vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 * w=12 by simulation for equal up and dn charge across the window (first cut 8)
 xmndn vcp dngate nswitch vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16

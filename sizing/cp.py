@@ -21,6 +21,32 @@ def fingers(width, finger):
     return count * finger, count
 
 
+# kit threshold matching constants (V um), and the reset overlap of the pfd at tt
+avt = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3}
+overlap_s = 350e-12
+
+
+def gmid_at(device, length_um, density, vds=0.3):
+    table = tables.load(device, length_um)
+    best = None
+    for step in range(150):
+        gmid = 2 + 0.1 * step
+        try:
+            miss = abs(table.at_gmid(gmid, vds)["id_per_um"] - density)
+        except tables.TableError:
+            continue
+        if best is None or miss < best[0]:
+            best = (miss, gmid)
+    return best[1]
+
+
+def mirror_spread(device, length_um, width_um, reference_width_um):
+    # relative sigma of a copy against its reference
+    gmid = gmid_at(device, length_um, pump_a / width_um)
+    sigma_v = avt[device] * math.sqrt(1 / (width_um * length_um) + 1 / (reference_width_um * length_um))
+    return gmid * sigma_v
+
+
 def high_po_length(ohm):
     return (ohm - head_ohm) / sheet_ohm - 0.247
 
@@ -48,6 +74,15 @@ def main():
     cascode_gain = source["gm_per_um"] / source["gds_per_um"]
     print(f"  cascodes at the same width, gm/gds {cascode_gain:.0f}, "
           f"source rout {cascode_gain / (source['gds_per_um'] * source_w) / 1e6:.1f} Mohm")
+
+    # up against dn: the source copy and the sink mirror, each against its own reference
+    print("matching, sigma of the static error from the mirrors over the reset overlap")
+    for scale, length in ((1, 0.5), (2, 1.0)):
+        source_spread = mirror_spread("pfet_01v8", length, 320 * scale, 32 * scale)
+        sink_spread = mirror_spread("nfet_01v8", length, 80 * scale, 8 * scale)
+        total = math.hypot(source_spread, sink_spread)
+        print(f"  l={length:g}, widths x{scale}: source {source_spread * 100:.2f}%, sink {sink_spread * 100:.2f}%, "
+              f"{total * overlap_s * 1e12:.1f} ps")
 
     # amplifiers: 50 uA tails from nb_cp, 25 uA a side at gm/id 15
     pair = tables.load("nfet_01v8_lvt", 1.0).at_gmid(15, 0.3)
