@@ -115,6 +115,18 @@ Standard-Vt switches barely conducted mid-window
 40 ps of static error at ss_hot with vcp at 1.26 V
    The PMOS cascode was in triode with 0.08 V across it. The wider cascode bias diode brought it to 11.6 ps.
 
+Static phase error over 40 ps in 3 of 10 mismatch samples at tt
+   Probing the samples showed the error is mostly timing mismatch between the up and dn paths (12.5 ps spread):
+   the kit flip-flops' clock-to-Q and reset-to-Q, the clkbuf_2 inputs and the output inverters, all of minimum-size
+   devices, and the pump's input inverters. Current mismatch between source and sink added a 6.6 ps spread. Every
+   pump mirror was doubled in width and length, which halves the current part; one sample of 10 is still at 42.5 ps.
+   A faster kit-device input stage in the pump helped at tt but broke the static-error measure at ff_cold, so it was
+   taken out. The rest needs a PFD of larger devices than the kit cells.
+
+Spur run stalled on nearly coincident edges
+   With the reference and feedback sources' corners 1.4 ps apart, ngspice stopped with a time step too small. The
+   locked run takes an offset under 3 ps as zero.
+
 Bench scripting
 ---------------
 
