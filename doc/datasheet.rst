@@ -79,12 +79,49 @@ Ports
 Results
 -------
 
-RESULTS_TABLE
+The rows of the specification, their figures and their status are in the results table of ``README.md``, with the
+run that made each.
 
 Block figures
 -------------
 
-BLOCK_TABLE
+The block benches print these figures at tt unless a corner is named. Each comes from ``signoff sim signoff/pll.toml
+BENCH --corner CORNER`` on the schematic, run while the blocks were designed; the power budget is the plan's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (bench)
+     - Figures
+     - Power at tt, budget
+   * - transformer (transformer)
+     - differential resonance 3.965 GHz and common-mode resonance 6.70 GHz with the planned 1.72 and 0.96 pF a node;
+       recovered k_DM 0.830 and k_CM 0.480
+     - none
+   * - vco (vco_tune, vctrl through the filter)
+     - bands 3.728 to 4.244 GHz, steps 26.0 to 32.5 MHz; K_VCO 72 to 102 MHz/V over the window (1.41 times),
+       85 MHz/V at 4.0 GHz; start-up gain 4.85 (3.62 at ss_hot); 1.88 pF on vctrl; 4.0 GHz in band 7 at
+       vctrl 1.04 V
+     - 4.80 mW on vosc, budget 2.0
+   * - quad_gen (quad)
+     - spacing error 0.03 degree without mismatch, 3.51 degrees worst of 20 samples at ss_hot; duty within 1.43%
+       of 50%; divides to 11 GHz input at ss_hot (scratch run)
+     - 12.39 mW, budget 12.5
+   * - tspc_div16 (tspc)
+     - first stage toggles to 6 GHz (4.5 GHz at ss_hot); ratios exactly 16 and 32; clk to fb 518 ps
+     - 0.17 mW, budget 1.0
+   * - pfd (pfd)
+     - reset pulse 347 ps (476 at ss_hot, 262 at ff_cold); no dead zone down to 2 ps; up to dn skew 3.7 ps;
+       pd_wide reads 1 with fb 2 ns late or early and 0 at 0 and 100 ps
+     - 0.14 mW
+   * - cp, loop_filter (pump)
+     - up and dn currents 317.6 and 319.2 uA at vdd/2 (0.75% apart); static phase error 8.0 ps (11.7 ps at ff_cold);
+       Icp R1 moves -4.7% at ss_hot and +4.0% at ff_cold
+     - about 1.4 mW (estimated from the static currents), budget 2.0 with the pfd
+   * - bias (bias)
+     - unit current 49.9 uA (49.7 at ss_hot, 52.2 at ff_cold); vb_osc 675 mV; starts from a 10 us supply ramp and
+       from enable at every corner
+     - 0.41 mW, budget 0.3
 
 Jitter budget
 -------------
