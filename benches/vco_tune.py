@@ -17,18 +17,7 @@ CYCLES = 16
 LOWEST_HZ = 3.45e9
 MIN_SWING_V = 0.2
 
-CIRCUIT = """
-vsupply vdd 0 {vdd}
-vrail vosc 0 {vosc}
-xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
-xtransformer d_p d_n vosc g_n g_p vb_osc transformer
-xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco
-xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
-.param control=0.9 bit0=0 bit1=0 bit2=0 bit3=0
-* vctrl through the loop filter, as in the loop: the varactor wells put the tank's common mode on it
-vcontrol vcp 0 dc {control}
-xfilter 0 vcp vctrl loop_filter
-vband0 band0 0 dc {bit0}
+BANDS_AND_LOADS = """vband0 band0 0 dc {bit0}
 vband1 band1 0 dc {bit1}
 vband2 band2 0 dc {bit2}
 vband3 band3 0 dc {bit3}
@@ -40,6 +29,19 @@ cload180 ph180 0 50f
 cload270 ph270 0 50f
 cloadfb fbclk 0 5f
 """
+
+CIRCUIT = """
+vsupply vdd 0 {vdd}
+vrail vosc 0 {vosc}
+xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
+xtransformer d_p d_n vosc g_n g_p vb_osc transformer
+xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco
+xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
+.param control=0.9 bit0=0 bit1=0 bit2=0 bit3=0
+* vctrl through the loop filter, as in the loop: the varactor wells put the tank's common mode on it
+vcontrol vcp 0 dc {control}
+xfilter 0 vcp vctrl loop_filter
+""" + BANDS_AND_LOADS
 
 KICK = "ikick 0 d_p pwl(0 0 20p 4m 120p 4m 140p 0)\n"
 
@@ -58,16 +60,7 @@ vgate_n g_n vb_osc dc 0 ac 0.5 180
 .param bit0=0 bit1=0 bit2=0 bit3=0
 vcontrol vctrl 0 dc {half} ac 0
 vload vload 0 dc {half}
-vband0 band0 0 dc {bit0}
-vband1 band1 0 dc {bit1}
-vband2 band2 0 dc {bit2}
-vband3 band3 0 dc {bit3}
-cload0 ph0 0 50f
-cload90 ph90 0 50f
-cload180 ph180 0 50f
-cload270 ph270 0 50f
-cloadfb fbclk 0 5f
-"""
+""" + BANDS_AND_LOADS
 
 
 def fail(message):

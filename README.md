@@ -61,8 +61,9 @@ the gm/ID and delay tables that the scripts in `sizing/` read, `make tuning-plot
 
 The project needs `signoff` (the sign-off command, `signoff help`), ngspice 45, the sky130A kit with
 sky130_fd_pr and sky130_fd_sc_hd, GNU make and Python 3.11 with numpy, scipy, matplotlib and pytest from PyPI
-(`requirements.txt`). `.ci/run` makes the environment and calls `make test`; it fails on a failing test and on
-SIGNOFF FAIL or ERROR, and prints `signoff/pending` at the end.
+(`requirements.txt`). cocotb and gdstk, which the specification names for the model's bench and the layout, are
+served by PyPI and come into `requirements.txt` with those parts. `.ci/run` makes the environment and calls
+`make test`; it fails on a failing test and on SIGNOFF FAIL or ERROR, and prints `signoff/pending` at the end.
 
 ## Layout of the repository
 
