@@ -56,7 +56,7 @@ def tuning_plot(source, target):
     axes.axhspan(3.9, 4.1, color="0.92")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("oscillator frequency (GHz)")
-    axes.legend(title="band", fontsize=6, ncol=2)
+    axes.legend(title="band", fontsize=6, ncol=1, loc="center left", bbox_to_anchor=(1.0, 0.5))
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target)

@@ -18,26 +18,31 @@ oscillator rail on the SKY130 kit (sky130A), over -40 to 125 C.
 
 ## Results
 
-Figures are from the schematic with estimated wire loads (nothing is drawn yet), made by `signoff sim
-signoff/pll.toml BENCH --corner CORNER` on the commit that carries this table; the closed-loop figures are from the
-transistor loop. Where a row holds at every corner, the worst corner is given.
+Figures are from the schematic with estimated wire loads (nothing is drawn yet), made by the whole `signoff run
+signoff/pll.toml` of CI on this design (verdict SIGNOFF OPEN); the closed-loop figures are from the transistor loop.
+Where a row is judged at several corners or samples, the worst is given.
 
 | Row of the specification | Limit | Figure | Bench, corner | Source | Status |
 |---|---|---|---|---|---|
-| oscillator low end (osc_low) | at most 3.9 GHz | 3.883 GHz | vco_tune, ff_cold (worst of 3) | schematic | met |
-| oscillator high end (osc_high) | at least 4.1 GHz | 4.109 GHz | vco_tune, ss_hot (worst of 3) | schematic | met |
-| band overlap (band_overlap) | at least 20% of a step | 63.1% | vco_tune, ss_hot (worst of 3) | schematic | met |
-| static phase error (static_phase_error) | at most 40 ps | 11.7 ps | pump, ff_cold (worst of 3) | schematic | met |
-| static phase error, 10 mismatch samples | at most 40 ps | 42.5 ps | pump, tt, sample 9 | schematic | missed, pending |
-| reference spur (ref_spur) | at most -40 dBc | -75.1 dBc | pump, ss_hot (worst of 3) | schematic, K_VCO typed in | met |
-| quadrature, 20 mismatch samples | at most 5 deg | 3.51 deg | quad, ss_hot, sample 7 | schematic (the row asks for the extracted layout) | met on the schematic |
-| lock on transistors at typical (lock_tt) | at most 60 ps | 33.3 ps | loop, tt (run with an earlier pump input stage) | schematic | met |
-| lock on transistors (lock) | at most 60 ps | 34.6 ps | loop, ff_cold (worst of 3; run with an earlier pump input stage) | schematic | met |
-| total power (power) | at most 30 mW | 19.2 mW | loop, tt (run with an earlier pump input stage) | schematic | met |
+| oscillator low end (osc_low) | at most 3.9 GHz | 3.883 GHz | vco_tune, ff_cold | schematic | met |
+| oscillator high end (osc_high) | at least 4.1 GHz | 4.109 GHz | vco_tune, ss_hot | schematic | met |
+| band overlap (band_overlap) | at least 20% of a step | 63.1% | vco_tune, ss_hot | schematic | met |
+| static phase error (static_phase_error) | at most 40 ps | 11.7 ps | pump, ff_cold | schematic | met |
+| static phase error, 10 mismatch samples a corner | at most 40 ps | 43.1 ps (42.5 at tt, 36.8 at ff_cold); ss_hot sample 4 does not converge | pump, ss_hot sample 9 | schematic | missed, pending |
+| reference spur (ref_spur) | at most -40 dBc | -75.1 dBc | pump, ss_hot | schematic, K_VCO typed in | met |
+| quadrature, 20 mismatch samples (quadrature) | at most 5 deg | 3.51 deg | quad, ss_hot sample 7 | schematic (the specification asks for the extracted layout) | met on the schematic |
+| lock on transistors at typical (lock_tt) | at most 60 ps | 35.9 ps | loop, tt | schematic | met |
+| lock on transistors (lock) | at most 60 ps | 44.1 ps (35.9 at tt, 23.7 at ff_cold) | loop, ss_hot | schematic | met |
+| total power with all phases loaded (power) | at most 30 mW | 19.1 mW | loop, tt | schematic | met |
 | lock time, bandwidth, peaking, random jitter | 30 us, 2 to 5 MHz, 2 dB, 1.5 ps | not measured | model | model not built | pending |
-| model agreement | at most 20% | not measured | loop | model not built | pending |
-| logic bench, reset test, flow slack and violations | | not measured | logic, reset, flow | logic not built | pending |
+| model agreement (model_agreement) | at most 20% | not measured | loop | model not built | pending |
+| logic bench, reset test, flow violations and slack | | not measured | logic, reset, flow | logic not built | pending |
 | oscillator figure of merit, 1/f3 corner (stretch) | -170 dB, 1 MHz | not estimated | vco_pn | not built | stretch, gates nothing |
+
+The loop runs' other figures (same CI run): the pre-roll left 0.046, 0.013 and 0.137 MHz of offset at tt, ss_hot and
+ff_cold after 3, 3 and 2 pre-rolls, and the mean of the last 10 cycles was -35.1, -42.9 and -21.4 ps. Each corner
+took 620 to 660 s of ngspice CPU. The lock transient at tt is in `doc/lock_transient.png` and the tuning curves at tt
+in `doc/tuning_curves.png`, both drawn by `tools/plots.py` from that run.
 
 By hand from the filter values (`sizing/loop.py`, K_VCO 100 MHz/V): crossover 1.90 MHz, phase margin 54 degrees,
 closed-loop bandwidth 3.17 MHz and 1.41 dB of peaking at tt. These are analysis, not a row's figure; the rows are the
