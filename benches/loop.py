@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from cpu_time import cpu_seconds  # noqa: E402
 from pllmeas import edges, phase, power, wave  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -155,8 +156,7 @@ def simulate(setup, name, vctrl, main=None):
     end = table["v(fb)"][0][-1]
     if end < stop * 0.999:
         raise LoopError(f"{name} stopped at {end:.4e} s of {stop:.4e} s")
-    seconds = re.findall(r"Total analysis time \(seconds\) = (\S+)", report)
-    log(f"{name}: analysis {float(seconds[-1]) if seconds else float('nan'):.1f} s")
+    log(f"{name}: analysis {cpu_seconds(report):.1f} s")
     return table
 
 
@@ -275,13 +275,15 @@ def local_setup(arguments):
         sources = [arguments.netlist]
     netlist.write_text("\n".join(path.read_text() for path in sources))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    found = re.search(r"(?m)^\.param vdd=(\S+)", header.read_text())
-    vdd = float(found[1]) if found else 1.8
-    found = re.search(r"(?m)^\.param vosc=(\S+)", header.read_text())
-    vosc = float(found[1]) if found else 0.6
+    supplies = {}
+    for name in ("vdd", "vosc"):
+        found = re.search(rf"(?m)^\.param {name}=(\S+)", header.read_text())
+        if not found:
+            raise LoopError(f"{header}: no '.param {name}=' line")
+        supplies[name] = float(found[1])
     preset = BEHAVIOURAL if arguments.behavioural else PRESETS["tt"]
     preset = Preset(preset.band if arguments.band is None else arguments.band, preset.vctrl if arguments.vctrl is None else arguments.vctrl)
-    return Setup("tt", folder, header, netlist, vdd, vosc, preset, arguments.reference_mhz * 1e6,
+    return Setup("tt", folder, header, netlist, supplies["vdd"], supplies["vosc"], preset, arguments.reference_mhz * 1e6,
                  os.environ | {"SPICE_USERINIT_DIR": str(folder)})
 
 
