@@ -102,7 +102,7 @@ echo "i_off_ua = $&i_off_ua"
 echo "vb_off_mv = $&vb_off_mv"
 echo "vb_settle_us = $&vb_settle_us"
 echo "power_mw = $&power_mw"
-rusage time
+shell python3 $ROOT/benches/cpu_time.py record ngspice_cpu.txt
 quit 0
 .endc
 .end

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cpu_time import cpu_seconds  # noqa: E402
+from cpu_time import analysis_seconds  # noqa: E402
 from pllmeas import edges, phase, power, wave  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -156,7 +156,7 @@ def simulate(setup, name, vctrl, main=None):
     end = table["v(fb)"][0][-1]
     if end < stop * 0.999:
         raise LoopError(f"{name} stopped at {end:.4e} s of {stop:.4e} s")
-    log(f"{name}: analysis {cpu_seconds(report):.1f} s")
+    log(f"{name}: last analysis {analysis_seconds(report):.1f} s of wall time")
     return table
 
 

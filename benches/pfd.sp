@@ -200,6 +200,6 @@ echo "pd_wide_lag2ns = $&pd_wide_lag2ns"
 echo "pd_wide_lead2ns = $&pd_wide_lead2ns"
 echo "clk_ctrl_mhz = $&clk_ctrl_mhz"
 echo "power_mw = $&power_mw"
-rusage time
+shell python3 $ROOT/benches/cpu_time.py record ngspice_cpu.txt
 .endc
 .end

@@ -192,7 +192,7 @@ echo "idn_high_ua = $&idn_high_ua"
 echo "mismatch_pct = $&mismatch_pct"
 echo "ripple_uv = $&ripple_uv"
 echo "spur_dbc = $&spur_dbc"
-rusage time
+shell python3 $ROOT/benches/cpu_time.py record ngspice_cpu.txt
 .endc
 
 .end

@@ -144,6 +144,6 @@ else
   echo "fout_ghz = $&fout"
   echo "power_mw = $&power"
 end
-rusage time
+shell python3 $ROOT/benches/cpu_time.py record ngspice_cpu.txt
 .endc
 .end

@@ -70,6 +70,6 @@ echo "l_pd_nh = $&l_pd_nh"
 echo "l_sd_nh = $&l_sd_nh"
 echo "k_dm = $&k_dm"
 echo "k_cm = $&k_cm"
-rusage time
+shell python3 $ROOT/benches/cpu_time.py record ngspice_cpu.txt
 .endc
 .end

@@ -190,7 +190,7 @@ echo "clk_fall_ps = $&clk_fall_ps"
 echo "fb_rise_ps = $&fb_rise_ps"
 echo "fb_fall_ps = $&fb_fall_ps"
 echo "power_mw = $&power_mw"
-rusage time
+shell python3 $ROOT/benches/cpu_time.py record ngspice_cpu.txt
 quit 0
 .endc
 .end

@@ -137,6 +137,12 @@ Stale and wrong figures from the ngspice control language
    the first run. ``meas`` prints unit-less ``name = value`` lines, which the sign-off would read as figures, so the
    benches print their own. A low node can read -1e-7 V, so sentinels are -1000.
 
+Benches' cpu_s read a third of their CPU time
+   The deck benches printed ngspice's ``rusage time``, which is the wall time of the last analysis only: the pump
+   bench, with three transients and a ``reset`` between them, printed 29 s where ngspice used about 108 s of CPU
+   (run of the pump at tt, one core). Each deck now ends with a ``shell`` line that reads the ngspice process's
+   user and system time from /proc into ngspice_cpu.txt, and the post step prints it as cpu_s.
+
 Time step collapsed when the oscillator was started by .ic
    An .ic on node voltages across an inductor gives a gigaampere inductor current at the first step. Oscillators
    are kicked with a short current pulse instead.
