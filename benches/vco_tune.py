@@ -100,7 +100,7 @@ def deck_header(title, header, netlist):
 
 def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ):
     stop = SETTLE_S + (CYCLES + 1.5) / lowest_hz
-    lines = [deck_header("oscillator frequency points", header, netlist), CIRCUIT, KICK, ".control"]
+    lines = [deck_header("oscillator frequency points", header, netlist), CIRCUIT, KICK, ".control", "set num_threads=1"]
     # Every run is reset. An operating point computed after a transient in the same session came out
     # wrong here, with the gates 0.8 V off their centre tap.
     for band, vctrl in points:
@@ -123,7 +123,7 @@ def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ):
 
 
 def open_loop_deck(header, netlist, vdd):
-    lines = [deck_header("oscillator open loop", header, netlist), OPEN_LOOP, ".control"]
+    lines = [deck_header("oscillator open loop", header, netlist), OPEN_LOOP, ".control", "set num_threads=1"]
     for band in (0, 15):
         lines += band_lines(band, vdd)
         lines += [

@@ -124,8 +124,7 @@ says so and the part stands in ``signoff/pending``.
      - serious
      - Drift of each used band over -40 to 125 C at a fixed code is to be added to the search residual, and K_VCO or
        the band steps resized until the fine range covers both.
-     - A scratch run of band 7 at vctrl 0.9 V, tt process, with the bias block, on the oscillator before its well
-       decoupling, read 3.98752, 3.98560 and 3.98215 GHz at -40, 27 and 125 C: a drift of -5.4 MHz (0.14%), far less
-       than the case assumed. With the 25 MHz residual that is 30.4 MHz against a reach of 0.45 V x 70 MHz/V =
-       31.6 MHz at the lowest K_VCO, so the margin is thin. Other bands and corners were not run, so the case stays
-       open in ``signoff/pending``.
+     - ``vco_drift`` at tt, ss_hot and ff_cold (schematic) holds each used band's code and reads the oscillator at
+       vdd/2 at -40 and 125 C. The drift is -2.2 to -16.7 MHz, falling as the die warms. Added to the 25 MHz
+       residual it fits the reach at tt and ff_cold with 1.9 MHz least margin (tt, band 10), and misses at ss_hot
+       by 1.2 MHz (band 5, 32.0 MHz against 30.8 MHz). Open in ``signoff/pending``.
