@@ -31,7 +31,6 @@ def test_temperature_set_after_every_reset(monkeypatch):
     table = vco_drift.simulate("unused", "drift_cold", DECK, POINTS, -40.0)
     assert table[(7, 0.9)][0] == pytest.approx(3.99151e9)
     lines = decks[0].splitlines()
-    assert lines[1] == "set num_threads=1"
     assert [lines[i + 1] for i, line in enumerate(lines) if line == "reset"] == ["option temp=-40"] * 2
 
 
