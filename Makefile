@@ -43,7 +43,7 @@ unit: venv
 	$(PY) -m pytest tests -q
 
 signoff: venv
-	. $(VENV)/bin/activate && $(SIGNOFF) run $(CONFIG)
+	. $(VENV)/bin/activate && $(SIGNOFF) run $(CONFIG) $(if $(JOBS),-j $(JOBS))
 
 pending:
 	@cat signoff/pending

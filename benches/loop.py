@@ -54,11 +54,12 @@ class Preset:
     vctrl: float
 
 
-# band nearest 4.000 GHz and its vctrl there, from the oscillator's tuning bench (band_4000, vctrl_4000_v)
+# band nearest 4.000 GHz from the tuning bench (band_4000), and the vctrl at which this bench's last pre-roll
+# found 4.000 GHz at each corner; the tuning bench's vctrl_4000_v reads about 11.5 MHz high in the loop
 PRESETS = {
-    "tt": Preset(band=7, vctrl=1.042),
-    "ss_hot": Preset(band=2, vctrl=0.770),
-    "ff_cold": Preset(band=12, vctrl=0.945),
+    "tt": Preset(band=7, vctrl=1.187),
+    "ss_hot": Preset(band=2, vctrl=0.911),
+    "ff_cold": Preset(band=12, vctrl=1.052),
 }
 BEHAVIOURAL = Preset(band=8, vctrl=0.90)
 

@@ -211,3 +211,11 @@ Static offset in the loop larger than the pump bench's
    gates settling through their 40 kohm bias resistors (a time constant of about 60 ns after start-up). By hand, a
    type-2 loop with these values tracks such a ramp with a steady phase error of about 20 ps, so the figure holds that
    tracking error as well as the static error. This was worked out, not simulated apart.
+
+Two or three pre-rolls at every corner
+   The presets were the tuning bench's vctrl for 4.000 GHz, and the loop's first pre-roll found the oscillator
+   10.7 to 11.6 MHz low at every corner, so each corner spent two or three pre-rolls of 170 to 270 s of CPU. The
+   tuning bench reads its points 1.5 to 6 ns after a kick, while the oscillator is still settling (a 300 ns run at
+   tt falls by 2.4 MHz and is still falling). The presets are now the vctrl that the loop's own last pre-roll
+   found at each corner in the two-core CI run (tt 1.187 V, ss_hot 0.911 V, ff_cold 1.052 V), so one pre-roll
+   confirms them. The tuning bench's settling stays on the pending list.

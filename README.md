@@ -68,7 +68,9 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice 45, 
 sky130_fd_pr and sky130_fd_sc_hd, GNU make and Python 3.11 with numpy, scipy, matplotlib and pytest from PyPI
 (`requirements.txt`). cocotb and gdstk, which the specification names for the model's bench and the layout, are
 served by PyPI and come into `requirements.txt` with those parts. `.ci/run` makes the environment and calls
-`make test`; it fails on a failing test and on SIGNOFF FAIL or ERROR, and prints `signoff/pending` at the end.
+`make test`; it fails on a failing test and on SIGNOFF FAIL or ERROR. It prints `signoff/pending` first, so that
+the sign-off's verdict ends its log, and runs as many simulations at once as the machine's CPUs or its cgroup CPU
+quota allow, whichever is fewer.
 
 ## Layout of the repository
 
