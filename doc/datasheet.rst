@@ -123,6 +123,44 @@ BENCH --corner CORNER`` on the schematic, run while the blocks were designed; th
        from enable at every corner
      - 0.41 mW, budget 0.3
 
+Temperature drift
+-----------------
+
+The ``vco_drift`` bench holds the band that the tuning search picks for 3.9, 4.0 and 4.1 GHz at each corner and reads
+the oscillator at vctrl = vdd/2 at -40 and 125 C (schematic, one run a corner). The frequency falls as the die warms.
+Reach is the smallest K_VCO of the three bands at vdd/2 times the distance from vdd/2 to the edge of the pump window
+(vdd/2 - 0.45 V), and margin is reach less the drift and the 25 MHz search residual of the plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bands (3.9, 4.0, 4.1 GHz)
+     - Drift, -40 to 125 C
+     - Least K_VCO at vdd/2
+     - Reach
+     - Least margin
+   * - tt
+     - 10, 7, 3
+     - -12.7, -10.7, -7.9 MHz
+     - 88.1 MHz/V
+     - 39.6 MHz
+     - 1.9 MHz (band 10)
+   * - ss_hot
+     - 5, 2, 0
+     - -7.0, -4.2, -2.2 MHz
+     - 76.1 MHz/V
+     - 30.8 MHz
+     - -1.2 MHz (band 5), missed
+   * - ff_cold
+     - 15, 12, 8
+     - -16.7, -15.2, -13.1 MHz
+     - 95.6 MHz/V
+     - 47.3 MHz
+     - 5.6 MHz (band 15)
+
+The miss at ss_hot stands in ``signoff/pending`` (oscillator_drift).
+
 Jitter budget
 -------------
 
