@@ -18,8 +18,9 @@ oscillator rail on the SKY130 kit (sky130A), over -40 to 125 C.
 
 ## Results
 
-Figures are from the schematic with estimated wire loads (nothing is drawn yet), made by the whole `signoff run
-signoff/pll.toml` of CI on this design (verdict SIGNOFF OPEN); the closed-loop figures are from the transistor loop.
+Figures are from the schematic with estimated wire loads (nothing is drawn yet), made by `.ci/run` on a fresh clone
+limited to two cores (the whole `signoff run signoff/pll.toml`, verdict SIGNOFF OPEN, 72 minutes); the closed-loop
+figures are from the transistor loop.
 Where a row is judged at several corners or samples, the worst is given.
 
 | Row of the specification | Limit | Figure | Bench, corner | Source | Status |
@@ -31,18 +32,18 @@ Where a row is judged at several corners or samples, the worst is given.
 | static phase error, 10 mismatch samples a corner | at most 40 ps | 43.1 ps (42.5 at tt, 36.8 at ff_cold); ss_hot sample 4 does not converge | pump, ss_hot sample 9 | schematic | missed, pending |
 | reference spur (ref_spur) | at most -40 dBc | -75.1 dBc | pump, ss_hot | schematic, K_VCO typed in | met |
 | quadrature, 20 mismatch samples (quadrature) | at most 5 deg | 3.51 deg | quad, ss_hot sample 7 | schematic (the specification asks for the extracted layout) | met on the schematic |
-| lock on transistors at typical (lock_tt) | at most 60 ps | 35.9 ps | loop, tt | schematic | met |
-| lock on transistors (lock) | at most 60 ps | 44.1 ps (35.9 at tt, 23.7 at ff_cold) | loop, ss_hot | schematic | met |
+| lock on transistors at typical (lock_tt) | at most 60 ps | 36.2 ps | loop, tt | schematic | met |
+| lock on transistors (lock) | at most 60 ps | 43.8 ps (36.2 at tt, 24.0 at ff_cold) | loop, ss_hot | schematic | met |
 | total power with all phases loaded (power) | at most 30 mW | 19.1 mW | loop, tt | schematic | met |
 | lock time, bandwidth, peaking, random jitter | 30 us, 2 to 5 MHz, 2 dB, 1.5 ps | not measured | model | model not built | pending |
 | model agreement (model_agreement) | at most 20% | not measured | loop | model not built | pending |
 | logic bench, reset test, flow violations and slack | | not measured | logic, reset, flow | logic not built | pending |
 | oscillator figure of merit, 1/f3 corner (stretch) | -170 dB, 1 MHz | not estimated | vco_pn | not built | stretch, gates nothing |
 
-The loop runs' other figures (same CI run): the pre-roll left 0.046, 0.013 and 0.137 MHz of offset at tt, ss_hot and
-ff_cold after 3, 3 and 2 pre-rolls, and the mean of the last 10 cycles was -35.1, -42.9 and -21.4 ps. Each corner
-took 620 to 660 s of ngspice CPU. The lock transient at tt is in `doc/lock_transient.png` and the tuning curves at tt
-in `doc/tuning_curves.png`, both drawn by `tools/plots.py` from that run.
+The loop runs' other figures (same run): one pre-roll at each corner left 0.031, 0.028 and 0.116 MHz of offset at
+tt, ss_hot and ff_cold, and the mean of the last 10 cycles was -35.4, -42.5 and -21.6 ps. The corners took 890, 875
+and 751 s of ngspice CPU on two busy cores. The lock transient at tt is in `doc/lock_transient.png` and the tuning
+curves at tt in `doc/tuning_curves.png`, both drawn by `tools/plots.py` from that run.
 
 By hand from the filter values (`sizing/loop.py`, K_VCO 100 MHz/V): crossover 1.90 MHz, phase margin 54 degrees,
 closed-loop bandwidth 3.17 MHz and 1.41 dB of peaking at tt. These are analysis, not a row's figure; the rows are the
