@@ -4,25 +4,13 @@ import csv
 import os
 import re
 import resource
-import sys
 
-from vco_tune import (KVCO_STEP_V, TARGETS_GHZ, WINDOW_MARGIN_V, frequency_deck, number, pick_band, read_points,
-                      run_deck)
+from vco_tune import (KVCO_STEP_V, TARGETS_GHZ, WINDOW_MARGIN_V, fail, frequency_deck, number, pick_band, read_points,
+                      run_deck, setting)
 
 COLD_C = -40.0
 HOT_C = 125.0
 TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+)")
-
-
-def fail(message):
-    sys.exit(f"vco_drift: {message}")
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set")
-    return value
 
 
 def analysis_temperatures(log):

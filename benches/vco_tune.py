@@ -64,7 +64,8 @@ vload vload 0 dc {half}
 
 
 def fail(message):
-    sys.exit(f"vco_tune: {message}")
+    # named after the script that runs, so that the drift bench, which reuses these steps, says so
+    sys.exit(f"{os.path.splitext(os.path.basename(sys.argv[0]))[0]}: {message}")
 
 
 def setting(name):
