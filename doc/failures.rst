@@ -127,6 +127,12 @@ Spur run stalled on nearly coincident edges
    With the reference and feedback sources' corners 1.4 ps apart, ngspice stopped with a time step too small. The
    locked run takes an offset under 3 ps as zero.
 
+Mismatch sample stopped with a time step too small
+   At ss_hot, mismatch sample 4 of the pump bench stops 17.9 ns into its first transient, with ngspice naming the
+   branch of the static pump's dn control source. A 1 kohm source resistance on both control sources moved the
+   stop to 17.9 ns of the same run and did not clear it, so it was taken out. The cause is not found, and the
+   sample stands with its row in ``signoff/pending``.
+
 Bench scripting
 ---------------
 
@@ -188,6 +194,12 @@ Bands 37 to 65 MHz higher in the loop than on the tuning bench
    2.2 times over the window. A 1 pF MIM from vctrl to vss beside the varactor wells holds vctrl quiet (K_VCO within
    1.46 times), the drain MIM grew from 24.1 to 24.6 um to recentre the band set, and R3 fell to 2.66 kohm so that
    R3 C3 stays 5 ns with the oscillator's 1.88 pF on vctrl.
+
+Fine range too small for the drift at ss_hot
+   ``vco_drift`` found the used bands falling 2.2 to 16.7 MHz from -40 to 125 C at a fixed code. Added to the
+   plan's 25 MHz search residual, band 5 at ss_hot needs 32.0 MHz of the pump's reach, and K_VCO there (76.1 MHz/V
+   across the 0.405 V from vdd/2 to the window edge at 1.71 V) gives 30.8 MHz. The fix, a larger K_VCO at the slow
+   corner or finer band steps, is not made yet and stands in ``signoff/pending`` (oscillator_drift).
 
 Loop bench
 ----------
