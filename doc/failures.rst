@@ -129,8 +129,8 @@ Spur run stalled on nearly coincident edges
 
 Mismatch sample stopped with a time step too small
    At ss_hot, mismatch sample 4 of the pump bench stops 17.9 ns into its first transient, with ngspice naming the
-   branch of the static pump's dn control source. A 1 kohm source resistance on both control sources moved the
-   stop to 17.9 ns of the same run and did not clear it, so it was taken out. The cause is not found, and the
+   branch of the static pump's dn control source. With a 1 kohm source resistance on both control sources the run
+   still stopped at 17.9 ns, so the resistors were taken out. The cause is not found, and the
    sample stands with its row in ``signoff/pending``.
 
 Bench scripting
