@@ -16,7 +16,7 @@ pump: static phase error, pump currents and reference spur
 
 * supplies, bias and ties
 vsupply vdd 0 {vdd}
-* carries kvco into the control section
+* carries kvco into the spur waveform file
 vgain gain 0 {kvco}
 xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
 xtie 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1
@@ -57,8 +57,6 @@ vstatic vcpstatic 0 {vdd/2}
 .control
 * pump currents at 0.45 V, vdd/2 and vdd-0.45 V
 op
-let gain = v(gain)
-set gain = "$&gain"
 let supply = v(vdd)
 let top = v(vdd)-0.45
 let step = v(vdd)/2-0.45
@@ -144,22 +142,9 @@ reset
 alter rhold 1e12
 alter rlink 1
 tran 10p 80n
-linearize v(vctrl)
-let window = time ge 32n
-let samples = mean(window)
-let average = mean(window*v(vctrl))/samples
-let centre = mean(window*time)/samples
-let slant = mean(window*(time-centre)*v(vctrl))/mean(window*(time-centre)^2)
-let ripple = window*(v(vctrl)-average-slant*(time-centre))
-let phase = 2*pi*125e6*time
-let ripple_sin = 2*mean(ripple*sin(phase))/samples
-let ripple_cos = 2*mean(ripple*cos(phase))/samples
-let amplitude = sqrt(ripple_sin^2+ripple_cos^2)
-if amplitude < 1e-9
-  echo "Error: no ripple on vctrl"
-end
-let ripple_uv = amplitude*1e6
-let spur_dbc = 20*log10($gain*amplitude/(2*125e6))
+set wr_singlescale
+set wr_vecnames
+wrdata pump_spur.txt v(vctrl) v(gain) v(ref)
 
 * figures
 let phase_error_ps = abs($worst)*1e12
@@ -190,8 +175,6 @@ echo "idn_low_ua = $&idn_low_ua"
 echo "idn_mid_ua = $&idn_mid_ua"
 echo "idn_high_ua = $&idn_high_ua"
 echo "mismatch_pct = $&mismatch_pct"
-echo "ripple_uv = $&ripple_uv"
-echo "spur_dbc = $&spur_dbc"
 shell python3 $ROOT/benches/cpu_time.py record ngspice_cpu.txt
 .endc
 
