@@ -26,6 +26,8 @@ def cycles(rises, start, count):
 
     The first cycle starts at the first ph0 rise after start, each phase's rise is the first
     after the one before it, and the next ph0 rise closes the cycle and starts the next one.
+    A cycle that spans more than one ph0 period means the phases are out of order: with
+    ph90 and ph270 swapped it spans three and every spacing still reads 90 degrees.
     """
     if count < 1:
         raise ValueError(f"need at least 1 cycle, not {count}")
@@ -39,6 +41,8 @@ def cycles(rises, start, count):
         row = [moment]
         for name, times in zip(PHASES[1:] + PHASES[:1], rises[1:] + rises[:1]):
             row.append(first_after(times, row[-1], f"{name} rising"))
+        if row[-1] != first_after(rises[0], row[0], "ph0 rising"):
+            raise ValueError(f"the cycle from {row[0]:.6g} s spans more than one ph0 period; phases out of order")
         rows.append(row)
         moment = row[-1]
     return np.array(rows)

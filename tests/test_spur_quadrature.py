@@ -107,17 +107,19 @@ def test_worst_in_both_orders():
 
 def test_swapped_phases():
     rises = phase_rises(periods=40)
-    degrees, error = quadrature.spacings([rises[0], rises[3], rises[2], rises[1]], 0.1e-9, 8)
-    assert degrees == pytest.approx([135, 135, 45, 45], abs=1e-6)
-    assert error == pytest.approx(45, abs=1e-6)
+    with pytest.raises(ValueError, match="out of order"):
+        quadrature.spacings([rises[0], rises[3], rises[2], rises[1]], 0.1e-9, 8)
+    with pytest.raises(ValueError, match="out of order"):
+        quadrature.spacings([rises[0], rises[2], rises[1], rises[3]], 0.1e-9, 8)
 
 
 def test_falling_edge_for_rising():
     rises = phase_rises(periods=40)
     falls = [times + TOUT / 2 for times in rises]
-    degrees, error = quadrature.spacings([rises[0], falls[1], rises[2], rises[3]], 0.1e-9, 8)
-    assert degrees == pytest.approx([135, 135, 45, 45], abs=1e-6)
-    assert error == pytest.approx(45, abs=1e-6)
+    with pytest.raises(ValueError, match="out of order"):
+        quadrature.spacings([rises[0], falls[1], rises[2], rises[3]], 0.1e-9, 8)
+    with pytest.raises(ValueError, match="out of order"):
+        quadrature.spacings([falls[0], rises[1], rises[2], rises[3]], 0.1e-9, 8)
 
 
 def test_duty():
