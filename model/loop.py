@@ -1,0 +1,239 @@
+import dataclasses
+import heapq
+
+import numpy as np
+from scipy import optimize
+
+from .filter import LoopFilter
+from .oscillator import BandTable, Pump
+
+DIVIDE = 32
+WIDE_MARGIN_S = 250e-12
+# 10 kohm: the pump's force divider, two 20 kohm legs from vdd and ground to vdd/2
+FORCE_OHM = 10e3
+GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(6)
+
+
+@dataclasses.dataclass(frozen=True)
+class LoopParameters:
+    filter: object
+    pump: Pump
+    bands: BandTable
+    reset_delay_s: float
+    vdd: float
+    divider_delay_s: float = 0.0
+    divide: int = DIVIDE
+    force_ohm: float = FORCE_OHM
+
+    def __post_init__(self):
+        if not (np.isfinite(self.reset_delay_s) and self.reset_delay_s > 0):
+            raise ValueError(f"PFD reset delay must be positive, not {self.reset_delay_s!r}")
+        if not (np.isfinite(self.vdd) and self.vdd > 0):
+            raise ValueError(f"vdd must be positive, not {self.vdd!r}")
+        if not (np.isfinite(self.divider_delay_s) and self.divider_delay_s >= 0):
+            raise ValueError(f"divider delay must not be negative, not {self.divider_delay_s!r}")
+
+
+@dataclasses.dataclass
+class Events:
+    reference: list = dataclasses.field(default_factory=list)
+    feedback: list = dataclasses.field(default_factory=list)
+    fb_half: list = dataclasses.field(default_factory=list)
+    phase_errors: list = dataclasses.field(default_factory=list)
+    pd_wide: list = dataclasses.field(default_factory=list)
+
+
+class EdgeLoop:
+    """The loop advanced from edge to edge.
+
+    Events are the reference edges, the divider's fb edges (rising after 32 oscillator cycles,
+    falling after 16, each a divider delay late), and the PFD's reset. Between events the pump
+    current is constant at Icp_up(vcp) up - Icp_dn(vcp) dn, the filter moves exactly, and the
+    oscillator's cycles are the integral of f(band, vctrl(t)).
+    A controller drives band, force, cp_en and the reference frequency, calls advance(until)
+    and reads the returned fb, fb_half, phase-error and pd_wide events.
+    """
+
+    def __init__(self, parameters, band, vctrl=None, reference_hz=125e6, first_reference_s=0.0):
+        self.parameters = parameters
+        self.filters = {False: LoopFilter(parameters.filter), True: LoopFilter(parameters.filter, parameters.force_ohm)}
+        self.band = band
+        self.force = False
+        self.cp_en = True
+        vctrl = parameters.vdd / 2 if vctrl is None else vctrl
+        self.state = np.full(3, float(vctrl))
+        self.time = 0.0
+        self.cycles = 0.0
+        self.fb_high = False
+        self.fb_half = False
+        self.up = False
+        self.down = False
+        self.reset_at = None
+        self.up_since = None
+        self.down_since = None
+        self.set_reference(reference_hz, first_reference_s)
+        self.pending = []
+
+    # controls
+
+    def set_band(self, code):
+        self.parameters.bands.frequency(code, 0.0)
+        self.band = code
+
+    def set_force(self, on):
+        self.force = bool(on)
+
+    def set_cp_enable(self, on):
+        self.cp_en = bool(on)
+
+    def set_reference(self, hz, next_edge_s=None):
+        if not (np.isfinite(hz) and hz > 0):
+            raise ValueError(f"reference frequency must be positive, not {hz!r}")
+        self.reference_period = 1 / hz
+        if next_edge_s is not None:
+            self.next_reference = next_edge_s
+
+    def shift_reference(self, seconds):
+        """Move the reference edges to come seconds earlier (a phase step with the reference ahead)."""
+        self.next_reference -= seconds
+
+    def align_phase(self, cycles):
+        """Set the oscillator's count, in cycles since the last fb rising edge."""
+        self.cycles = float(cycles) % self.parameters.divide
+        self.fb_high = self.cycles < self.parameters.divide / 2
+
+    @property
+    def vcp(self):
+        return self.state[1]
+
+    @property
+    def vctrl(self):
+        return self.state[2]
+
+    def frequency(self, state=None):
+        vctrl = self.vctrl if state is None else state[..., 2]
+        return self.parameters.bands.frequency(self.band, vctrl)
+
+    # between events
+
+    def pump_current(self):
+        if not self.cp_en:
+            return 0.0
+        pump = self.parameters.pump
+        return pump.up_a(self.vcp) * self.up - pump.down_a(self.vcp) * self.down
+
+    def _drive(self):
+        return self.filters[self.force], self.pump_current(), self.parameters.vdd / 2
+
+    def _cycles_over(self, duration, drive):
+        """Oscillator cycles in the next duration seconds, Gauss-Legendre on the exact filter states."""
+        if duration <= 0:
+            return 0.0
+        loop_filter, current, force_v = drive
+        times = duration / 2 * (GAUSS_NODES + 1)
+        states = loop_filter.advance(self.state, times, current, force_v)
+        return duration / 2 * float(np.dot(GAUSS_WEIGHTS, self.frequency(states)))
+
+    def _move(self, duration, drive, cycles):
+        loop_filter, current, force_v = drive
+        if duration > 0:
+            self.state = loop_filter.advance(self.state, [duration], current, force_v)[0]
+        self.time += duration
+        self.cycles += cycles
+
+    # events
+
+    def _next_count(self):
+        half = self.parameters.divide / 2
+        return half if self.cycles < half else float(self.parameters.divide)
+
+    def _on_count(self, events):
+        if self.cycles >= self.parameters.divide - 1e-9:
+            self.cycles = 0.0
+            heapq.heappush(self.pending, (self.time + self.parameters.divider_delay_s, "fb_rise"))
+        else:
+            self.cycles = self.parameters.divide / 2
+            heapq.heappush(self.pending, (self.time + self.parameters.divider_delay_s, "fb_fall"))
+
+    def _on_event(self, kind, events):
+        now = self.time
+        if kind == "reference":
+            events.reference.append(now)
+            self.next_reference = now + self.reference_period
+            if not self.up:
+                self.up, self.up_since = True, now
+        elif kind == "fb_rise":
+            events.feedback.append(now)
+            self.fb_high = True
+            if not self.down:
+                self.down, self.down_since = True, now
+        elif kind == "fb_fall":
+            self.fb_high = False
+            self.fb_half = not self.fb_half
+            events.fb_half.append((now, self.fb_half))
+        elif kind == "reset":
+            error = self.down_since - self.up_since
+            events.phase_errors.append((now, error))
+            events.pd_wide.append((now, abs(error) > self.parameters.reset_delay_s + WIDE_MARGIN_S))
+            self.up = self.down = False
+            self.reset_at = None
+        if self.up and self.down and self.reset_at is None:
+            self.reset_at = now + self.parameters.reset_delay_s
+
+    def advance(self, until):
+        """Run the loop to time until; returns the Events that fell in that time."""
+        events = Events()
+        while True:
+            candidates = [(self.next_reference, "reference")]
+            if self.reset_at is not None:
+                candidates.append((self.reset_at, "reset"))
+            if self.pending:
+                candidates.append(self.pending[0])
+            event_time, kind = min(candidates)
+            if event_time > until:
+                event_time, kind = until, None
+            drive = self._drive()
+            duration = event_time - self.time
+            needed = self._next_count() - self.cycles
+            total = self._cycles_over(duration, drive)
+            if total >= needed:
+                if needed <= 0:
+                    step = 0.0
+                else:
+                    step = optimize.brentq(lambda t: self._cycles_over(t, drive) - needed, 0.0, duration, xtol=1e-16, rtol=1e-12)
+                self._move(step, drive, needed)
+                self._on_count(events)
+                continue
+            self._move(duration, drive, total)
+            if kind is None:
+                return events
+            if kind.startswith("fb"):
+                heapq.heappop(self.pending)
+            self._on_event(kind, events)
+
+
+def locked_loop(parameters, band, reference_hz=125e6, lead_s=1e-9):
+    """A loop at the vctrl that puts band on N times the reference, fb aligned with the reference edge at lead_s."""
+    target = parameters.divide * reference_hz
+    vctrl = parameters.bands.control_for(band, target)
+    if vctrl is None:
+        raise ValueError(f"band {band} does not reach {target / 1e9:.4f} GHz inside its window")
+    loop = EdgeLoop(parameters, band, vctrl, reference_hz, first_reference_s=lead_s)
+    loop.align_phase(parameters.divide - (lead_s - parameters.divider_delay_s) * target)
+    return loop
+
+
+def phase_step_response(parameters, band, step_s, cycles=40, reference_hz=125e6, settle_cycles=200):
+    """t_fb - t_ref at each reference edge after the reference moves step_s ahead, less the settled error."""
+    loop = locked_loop(parameters, band, reference_hz)
+    period = 1 / reference_hz
+    settled = loop.advance(settle_cycles * period)
+    if not settled.phase_errors:
+        raise ValueError("the loop made no phase comparisons while settling")
+    offset = settled.phase_errors[-1][1]
+    loop.shift_reference(step_s)
+    errors = []
+    while len(errors) < cycles:
+        after = loop.advance(loop.time + period)
+        errors += [error - offset for _, error in after.phase_errors]
+    return np.array(errors[:cycles])
