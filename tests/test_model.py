@@ -1,0 +1,276 @@
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+sys.path.insert(0, str(ROOT))
+import model  # noqa: E402
+from model.fit import filter_response, fit_filter  # noqa: E402
+
+PLANNED = model.FilterValues(r1=14e3, c1=36e-12, c2=0.9e-12, r3=2.66e3, c3=1.88e-12)
+FLAT_PUMP = model.Pump([(0.45, 320e-6), (0.9, 320e-6), (1.35, 320e-6)], [(0.45, 320e-6), (0.9, 320e-6), (1.35, 320e-6)])
+# 100 MHz/V through 4.000 GHz at 0.9 V, as the by-hand loop
+LINE_BAND = model.BandTable({7: [(0.45, 3.955e9), (0.9, 4.0e9), (1.35, 4.045e9)]})
+
+
+def planned_loop(**changes):
+    settings = dict(filter=PLANNED, pump=FLAT_PUMP, bands=LINE_BAND, reset_delay_s=100e-12, vdd=1.8)
+    settings.update(changes)
+    return model.LoopParameters(**settings)
+
+
+def load_bench():
+    specification = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(bench)
+    return bench
+
+
+# linear loop
+
+def test_first_order_loop_bandwidth_is_its_crossover():
+    crossover = 2 * np.pi * 2.5e6
+    gain = lambda s: crossover / s
+    assert model.bandwidth_hz(gain) == pytest.approx(2.5e6, rel=1e-6)
+    assert model.peaking_db(gain) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_second_order_loop_against_hand_values():
+    # H = (2 zeta wn s + wn^2)/(s^2 + 2 zeta wn s + wn^2) with zeta = 1/sqrt(2): |H|^2 = (1 + 2x)/(1 + x^2),
+    # x = (w/wn)^2, so -3 dB at x = 2 + sqrt(5) and the peak at x = (sqrt(5) - 1)/2, of (1 + sqrt(5))/2
+    natural = 2 * np.pi * 1e6
+    gain = lambda s: natural**2 * (1 + np.sqrt(2) * s / natural) / s**2
+    assert model.bandwidth_hz(gain) == pytest.approx(1e6 * math.sqrt(2 + math.sqrt(5)), rel=1e-6)
+    assert model.peaking_db(gain) == pytest.approx(10 * math.log10((1 + math.sqrt(5)) / 2), abs=1e-4)
+
+
+def test_planned_loop_matches_the_by_hand_numbers():
+    gain = model.open_loop(planned_loop(), 7, 0.9)
+    assert model.bandwidth_hz(gain) / 1e6 == pytest.approx(3.17, abs=0.01)
+    assert model.peaking_db(gain) == pytest.approx(1.41, abs=0.01)
+
+
+def test_bandwidth_grows_with_pump_current():
+    strong = model.Pump([(0.45, 640e-6), (0.9, 640e-6), (1.35, 640e-6)], [(0.45, 640e-6), (0.9, 640e-6), (1.35, 640e-6)])
+    weak = model.bandwidth_hz(model.open_loop(planned_loop(), 7, 0.9))
+    assert model.bandwidth_hz(model.open_loop(planned_loop(pump=strong), 7, 0.9)) > 1.5 * weak
+
+
+def test_negative_gain_fails():
+    falling = model.BandTable({7: [(0.45, 4.045e9), (0.9, 4.0e9), (1.35, 3.955e9)]})
+    with pytest.raises(ValueError, match="not positive"):
+        model.open_loop(planned_loop(bands=falling), 7, 0.9)
+
+
+# filter
+
+def test_transimpedance_against_closed_form():
+    r1, c1, c2, r3, c3 = 14e3, 36e-12, 0.9e-12, 2.66e3, 1.88e-12
+    s = 2j * np.pi * np.array([1e4, 1e6, 3e7, 1e9])
+    shunt = c2 * (1 + s * r1 * c1) * (1 + s * r3 * c3) + c1 * (1 + s * r3 * c3) + c3 * (1 + s * r1 * c1)
+    expected = (1 + s * r1 * c1) / (s * shunt)
+    assert np.allclose(model.LoopFilter(PLANNED).transimpedance(s), expected, rtol=1e-9)
+
+
+def test_constant_current_against_closed_form():
+    # R3 so large that C3 is cut off: vcp(t) = I t/Ct + I R1 (C1/Ct)^2 (1 - exp(-t/tau)), tau = R1 C1 C2/Ct
+    values = model.FilterValues(r1=10e3, c1=20e-12, c2=2e-12, r3=1e18, c3=1e-12)
+    total = values.c1 + values.c2
+    tau = values.r1 * values.c1 * values.c2 / total
+    current = 300e-6
+    times = np.array([1e-12, 50e-12, 2e-9, 40e-9])
+    expected = current * times / total + current * values.r1 * (values.c1 / total) ** 2 * (1 - np.exp(-times / tau))
+    states = model.LoopFilter(values).advance(np.zeros(3), times, current)
+    assert np.allclose(states[:, 1], expected, rtol=1e-7)
+
+
+def test_charge_shared_without_current():
+    values = model.FilterValues(r1=10e3, c1=20e-12, c2=2e-12, r3=1e18, c3=1e-12)
+    tau = values.r1 * values.c1 * values.c2 / (values.c1 + values.c2)
+    final = values.c2 / (values.c1 + values.c2)
+    state = model.LoopFilter(values).advance(np.array([0.0, 1.0, 0.0]), [tau], 0.0)[0]
+    assert state[1] == pytest.approx(final + (1 - final) * math.exp(-1), rel=1e-9)
+
+
+def test_two_half_steps_equal_one_step():
+    loop_filter = model.LoopFilter(PLANNED, force_ohm=10e3)
+    start = np.array([0.7, 1.1, 0.95])
+    whole = loop_filter.advance(start, [3e-9], 250e-6, 0.9)[0]
+    half = loop_filter.advance(start, [1.5e-9], 250e-6, 0.9)[0]
+    assert np.allclose(loop_filter.advance(half, [1.5e-9], 250e-6, 0.9)[0], whole, rtol=1e-12)
+
+
+def test_force_settles_every_node_on_its_voltage():
+    state = model.LoopFilter(PLANNED, force_ohm=10e3).advance(np.array([0.2, 1.5, 1.6]), [200e-6], 0.0, 0.9)[0]
+    assert np.allclose(state, 0.9, atol=1e-9)
+
+
+def test_bad_filter_value_fails():
+    with pytest.raises(ValueError, match="r3"):
+        model.FilterValues(r1=14e3, c1=36e-12, c2=0.9e-12, r3=0.0, c3=1e-12)
+    with pytest.raises(ValueError, match="c1"):
+        model.FilterValues(r1=14e3, c1=float("nan"), c2=0.9e-12, r3=1e3, c3=1e-12)
+
+
+def test_filter_fit_recovers_values():
+    frequencies = np.logspace(3, 8.5, 56)
+    found, miss = fit_filter(frequencies, *filter_response(PLANNED, frequencies), model.FilterValues(8e3, 50e-12, 2e-12, 5e3, 1e-12))
+    assert miss < 1e-6
+    for name in ("r1", "c1", "c2", "r3", "c3"):
+        assert getattr(found, name) == pytest.approx(getattr(PLANNED, name), rel=1e-5)
+
+
+def test_filter_fit_refuses_a_poor_fit():
+    frequencies = np.logspace(3, 8.5, 56)
+    admittance, ratio1, ratio3 = filter_response(PLANNED, frequencies)
+    with pytest.raises(ValueError, match="does not fit"):
+        fit_filter(frequencies, admittance, ratio1, ratio3 * (1 + 0.3j), PLANNED)
+    with pytest.raises(ValueError, match="not finite"):
+        fit_filter(frequencies, admittance * np.nan, ratio1, ratio3, PLANNED)
+    with pytest.raises(ValueError, match="at least 10"):
+        fit_filter(frequencies[:5], admittance[:5], ratio1[:5], ratio3[:5], PLANNED)
+
+
+# oscillator and pump
+
+def test_band_table():
+    bands = model.BandTable({3: [(0.45, 4.0e9), (0.9, 4.1e9), (1.35, 4.15e9)], 4: [(0.45, 3.9e9), (0.9, 3.97e9), (1.35, 4.02e9)]})
+    assert bands.frequency(3, 0.9) == pytest.approx(4.1e9)
+    # slope of the quadratic through the three points at the middle one: (4.15 - 4.0) GHz / 0.9 V
+    assert bands.gain(3, 0.9) == pytest.approx(0.15e9 / 0.9, rel=1e-9)
+    assert bands.frequency(4, bands.control_for(4, 3.95e9)) == pytest.approx(3.95e9)
+    assert bands.pick_band(4.01e9)[0] == 4
+    assert bands.pick_band(4.05e9)[0] == 3
+    assert bands.control_for(3, 3.9e9) is None
+    with pytest.raises(ValueError, match="band 5"):
+        bands.frequency(5, 0.9)
+    with pytest.raises(ValueError, match="no band reaches"):
+        bands.pick_band(4.5e9)
+
+
+def test_quadratic_needs_three_distinct_points():
+    with pytest.raises(ValueError, match="three points"):
+        model.quadratic_through([(0.45, 1.0), (0.9, 2.0)])
+    with pytest.raises(ValueError, match="distinct"):
+        model.quadratic_through([(0.45, 1.0), (0.45, 2.0), (0.9, 3.0)])
+    with pytest.raises(ValueError, match="not finite"):
+        model.quadratic_through([(0.45, 1.0), (0.9, float("nan")), (1.35, 3.0)])
+
+
+def test_pump_refuses_a_reversed_current():
+    with pytest.raises(ValueError, match="dn"):
+        model.Pump([(0.45, 3e-4), (0.9, 3e-4), (1.35, 3e-4)], [(0.45, 3e-4), (0.9, -3e-4), (1.35, 3e-4)])
+
+
+# edge model
+
+def test_small_step_agrees_with_the_linear_loop():
+    edge = model.phase_step_response(planned_loop(), 7, 10e-12)
+    linear = model.step_errors(planned_loop(), 7, 0.9, 10e-12)
+    assert edge[0] == pytest.approx(10e-12, abs=0.05e-12)
+    assert np.max(np.abs(edge - linear)) < 0.06 * 10e-12
+    # the loop overshoots past zero near cycle 20 and comes back, as the linear loop does
+    assert edge[30] < -1e-12 and linear[30] < -1e-12
+
+
+def test_locked_loop_holds_its_edges():
+    loop = model.locked_loop(planned_loop(), 7)
+    events = loop.advance(100 / 125e6)
+    errors = np.array([error for _, error in events.phase_errors])
+    assert len(events.feedback) == 100 and len(events.reference) == 100
+    assert np.max(np.abs(errors)) < 0.01e-12
+    assert np.allclose(np.diff(events.feedback), 8e-9, atol=1e-15)
+    assert len(events.fb_half) == 100 and events.fb_half[0][1] and not events.fb_half[1][1]
+    assert np.allclose(np.diff([time for time, _ in events.fb_half][::2]), 16e-9, atol=1e-15)
+
+
+@pytest.mark.parametrize("step, sign", [(600e-12, 1), (-600e-12, -1)])
+def test_phase_error_sign_and_pd_wide(step, sign):
+    loop = model.locked_loop(planned_loop(), 7)
+    loop.advance(10 / 125e6)
+    loop.shift_reference(step)
+    events = loop.advance(loop.time + 1 / 125e6)
+    (_, error), = events.phase_errors
+    assert error == pytest.approx(step, abs=1e-12)
+    assert np.sign(error) == sign
+    assert events.pd_wide == [(events.phase_errors[0][0], True)]
+
+
+def test_narrow_error_is_not_wide():
+    loop = model.locked_loop(planned_loop(), 7)
+    loop.shift_reference(300e-12)
+    events = loop.advance(loop.time + 1 / 125e6)
+    assert [wide for _, wide in events.pd_wide] == [False]
+
+
+def test_pump_disabled_leaves_vctrl():
+    loop = model.locked_loop(planned_loop(), 7)
+    loop.set_cp_enable(False)
+    loop.shift_reference(2e-9)
+    loop.advance(20 / 125e6)
+    assert loop.vctrl == pytest.approx(LINE_BAND.control_for(7, 4e9), abs=1e-12)
+
+
+def test_reference_ahead_raises_vctrl():
+    loop = model.locked_loop(planned_loop(), 7)
+    start = loop.vctrl
+    loop.shift_reference(1e-9)
+    loop.advance(5 / 125e6)
+    assert loop.vctrl > start + 1e-3
+
+
+def test_bad_controls_fail():
+    loop = model.locked_loop(planned_loop(), 7)
+    with pytest.raises(ValueError, match="band 9"):
+        loop.set_band(9)
+    with pytest.raises(ValueError, match="reference frequency"):
+        loop.set_reference(0.0)
+    with pytest.raises(ValueError, match="reset delay"):
+        planned_loop(reset_delay_s=-1e-12)
+
+
+# bench readers
+
+def test_bench_reads_pump_and_reset_delay():
+    bench = load_bench()
+    log = (CASES / "pump_pfd.log").read_text()
+    pump = bench.read_pump(log, 1.8)
+    assert pump.up_a(0.45) == pytest.approx(331.2e-6)
+    assert pump.down_a(1.35) == pytest.approx(329.9e-6)
+    assert pump.average_a(0.9) == pytest.approx(319.9e-6)
+    assert bench.read_reset_delay(log) == pytest.approx(110.2e-12)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("pump_pfd_garbled.log", "garbled"),
+    ("pump_pfd_missing.log", "no pump dn current"),
+])
+def test_bench_refuses_a_bad_pump_log(case, message, capsys):
+    bench = load_bench()
+    with pytest.raises(SystemExit, match=message):
+        bench.read_pump((CASES / case).read_text(), 1.8)
+
+
+def test_bench_refuses_missing_widths():
+    bench = load_bench()
+    with pytest.raises(SystemExit, match="no pfd pulse widths"):
+        bench.read_reset_delay((CASES / "pump_pfd_no_widths.log").read_text())
+
+
+def test_bench_refuses_a_missing_filter_table(tmp_path):
+    bench = load_bench()
+    with pytest.raises(SystemExit, match="filter0.txt"):
+        bench.read_filter(tmp_path, 0, PLANNED)
+
+
+@pytest.mark.parametrize("values", [[2.1, 4.7, 3.0], [4.7, 2.1, 3.0], [3.0, 4.7, 2.1]])
+def test_extremes_in_any_order(values):
+    bench = load_bench()
+    (least, least_at), (greatest, greatest_at) = bench.extremes(values)
+    assert (least, greatest) == (2.1, 4.7)
+    assert values[least_at] == 2.1 and values[greatest_at] == 4.7
