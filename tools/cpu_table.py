@@ -5,7 +5,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-LINE = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.M)
+LINE = re.compile(r"^cpu_s\s*=\s*(.*?)\s*$", re.M)
+NUMBER = re.compile(r"^[0-9]+(\.[0-9]*)?([eE][+-]?[0-9]+)?$")
+
+# signoff's own time-out for a bench that sets no minutes
 DEFAULT_MINUTES = 30
 
 
@@ -24,6 +27,9 @@ def run_cpu(folder):
             found += LINE.findall(path.read_text(errors="replace"))
     if not found:
         return None
+    for text in found:
+        if not NUMBER.match(text):
+            raise SystemExit(f"cpu_table: unreadable cpu_s '{text}' in {folder}")
     return float(found[-1])
 
 
@@ -56,7 +62,9 @@ def report(out, config):
         times = [cpu for _, cpu in runs if cpu is not None]
         missing = len(runs) - len(times)
         worst = max(times) if times else float("nan")
-        limit = limits.get(bench, DEFAULT_MINUTES) * 60
+        if bench not in limits:
+            raise SystemExit(f"cpu_table: bench {bench} has runs but is not in {config}")
+        limit = limits[bench] * 60
         total += sum(times)
         share = worst / limit if times else float("nan")
         note = f"  ({missing} runs print no cpu_s)" if missing else ""
