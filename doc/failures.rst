@@ -231,3 +231,17 @@ Two or three pre-rolls at every corner
    tt falls by 2.4 MHz and is still falling). The presets are now the vctrl that the loop's own last pre-roll
    found at each corner in the two-core CI run (tt 1.187 V, ss_hot 0.911 V, ff_cold 1.052 V), so one pre-roll
    confirms them. The tuning bench's settling stays on the pending list.
+
+Measurement code
+----------------
+
+Spur ripple read low by a drift fit
+   The first Python spur measurement removed vctrl's slow drift with a least-squares line over the window, which
+   also took out part of the ripple's own fundamental when the window held few periods. The drift is now the line
+   through the means of the first and last reference periods, and the spur at tt moved from -79.534 to
+   -79.501 dBc (pump bench, schematic). A known-answer test with a set ripple on a ramp covers it.
+
+Swapped quadrature phases read as perfect quadrature
+   With ph90 and ph270 exchanged, every spacing is still 90 degrees modulo the period, so the first spacing
+   function reported no error. It now orders the four edges within one period and stops with "phases out of
+   order" when they do not follow ph0, ph90, ph180, ph270. A test with the two phases swapped covers it.
