@@ -1,0 +1,122 @@
+module pll_ctrl_counter #(
+    parameter int WINDOW = 256,
+    parameter int TIMEOUT = 32
+) (
+    input  logic       clk_ctrl,
+    input  logic       rst_n,
+    input  logic       fb_half,
+    input  logic       start,
+    input  logic       abort,
+    output logic       busy,
+    output logic       done,
+    output logic [9:0] count
+);
+
+    // clk_ctrl side: window and handshake
+    logic       run;
+    logic       waiting;
+    logic [8:0] cycles;
+    logic       toggle_seen;
+    logic       toggle_sync;
+    logic       fb_toggle;
+    logic [8:0] rise_count;
+    logic [8:0] fall_count;
+
+    assign busy = run || waiting;
+
+    pll_ctrl_sync toggle_synchroniser (.clk(clk_ctrl), .rst_n(rst_n), .d(fb_toggle), .q(toggle_sync));
+
+    always_ff @(posedge clk_ctrl or negedge rst_n)
+        if (!rst_n) begin
+            run <= 1'b0;
+            waiting <= 1'b0;
+            cycles <= '0;
+            toggle_seen <= 1'b0;
+            done <= 1'b0;
+            count <= '0;
+        end else begin
+            done <= 1'b0;
+            if (abort) begin
+                run <= 1'b0;
+                waiting <= 1'b0;
+            end else if (start && !run && !waiting) begin
+                run <= 1'b1;
+                cycles <= '0;
+                toggle_seen <= toggle_sync;
+            end else if (run) begin
+                if (cycles == 9'(WINDOW - 1)) begin
+                    run <= 1'b0;
+                    waiting <= 1'b1;
+                    cycles <= '0;
+                end else
+                    cycles <= cycles + 9'd1;
+            end else if (waiting) begin
+                // the fb_half counters are still once their toggle has crossed
+                if (toggle_sync != toggle_seen) begin
+                    waiting <= 1'b0;
+                    done <= 1'b1;
+                    count <= {1'b0, rise_count} + {1'b0, fall_count};
+                end else if (cycles == 9'(TIMEOUT - 1)) begin
+                    // no fb_half: the oscillator is dead, so it reads as slow as it can
+                    waiting <= 1'b0;
+                    done <= 1'b1;
+                    count <= '0;
+                end else
+                    cycles <= cycles + 9'd1;
+            end
+        end
+
+    // fb_half side: reset asserted at once, released on fb_half
+    logic fb_rst_n;
+    logic release_first;
+
+    always_ff @(posedge fb_half or negedge rst_n)
+        if (!rst_n) begin
+            release_first <= 1'b0;
+            fb_rst_n <= 1'b0;
+        end else begin
+            release_first <= 1'b1;
+            fb_rst_n <= release_first;
+        end
+
+    // each edge counts with an enable synchronised on that same edge
+    logic rise_first, rise_enable, rise_last;
+    logic fall_first, fall_enable, fall_last;
+
+    always_ff @(posedge fb_half or negedge fb_rst_n)
+        if (!fb_rst_n) begin
+            rise_first <= 1'b0;
+            rise_enable <= 1'b0;
+            rise_last <= 1'b0;
+            rise_count <= '0;
+            fb_toggle <= 1'b0;
+        end else begin
+            rise_first <= run;
+            rise_enable <= rise_first;
+            rise_last <= rise_enable;
+            if (rise_enable && !rise_last)
+                rise_count <= 9'd1;
+            else if (rise_enable)
+                rise_count <= rise_count + 9'd1;
+            // one rising edge after the stop, so the falling-edge enable has already dropped
+            if (rise_last && !rise_enable)
+                fb_toggle <= ~fb_toggle;
+        end
+
+    always_ff @(negedge fb_half or negedge fb_rst_n)
+        if (!fb_rst_n) begin
+            fall_first <= 1'b0;
+            fall_enable <= 1'b0;
+            fall_last <= 1'b0;
+            fall_count <= '0;
+        end else begin
+            fall_first <= run;
+            fall_enable <= fall_first;
+            fall_last <= fall_enable;
+            if (fall_enable && !fall_last)
+                fall_count <= 9'd1;
+            else if (fall_enable)
+                fall_count <= fall_count + 9'd1;
+        end
+
+endmodule
