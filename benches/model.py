@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop model bench: fits the edge-by-edge model from short block runs at one corner."""
 import concurrent.futures
+import json
 import os
 import resource
 import sys
@@ -23,6 +24,10 @@ from vco_tune import (CIRCUIT, WINDOW_MARGIN_V, band_lines, deck_header, fail, f
                       read_points, run_deck, setting)
 
 TARGETS_HZ = (3.9e9, 4.0e9, 4.1e9)
+REFERENCE_ENDS_HZ = (121.875e6, 128.125e6)
+# reference positions across the band step that holds 4.0 GHz, besides the range's two ends
+STEP_POSITIONS = 4
+CONTROLLER = ["rtl/pll_ctrl_sync.sv", "rtl/pll_ctrl_counter.sv", "rtl/pll_ctrl_lock.sv", "rtl/pll_ctrl.sv"]
 STEP_S = 10e-12
 # the planned filter, a start for the fit only
 FILTER_GUESS = model.FilterValues(r1=14e3, c1=36e-12, c2=0.9e-12, r3=2.66e3, c3=1.88e-12)
@@ -161,6 +166,70 @@ def extremes(values):
     return (values[order[0]], order[0]), (values[order[-1]], order[-1])
 
 
+def lock_references(bands, vdd, centre_hz=4.0e9, positions=STEP_POSITIONS):
+    """The reference range's two ends and positions evenly inside the band step that holds centre_hz at vdd/2."""
+    middle = vdd / 2
+    for code in range(15):
+        high, low = bands.frequency(code, middle), bands.frequency(code + 1, middle)
+        if high >= centre_hz > low:
+            break
+    else:
+        raise ValueError(f"no band step at vdd/2 holds {centre_hz / 1e9:.3f} GHz")
+    inside = [low + (high - low) * (index + 0.5) / positions for index in range(positions)]
+    return list(REFERENCE_ENDS_HZ) + [float(frequency) / model.loop.DIVIDE for frequency in inside]
+
+
+def worst_lock(results):
+    """(lock time in us, reference in Hz) of the slowest run; a run that did not lock is an error."""
+    if not results:
+        raise ValueError("no lock runs")
+    for result in results:
+        if "error" in result:
+            raise ValueError(f"{result['reference_hz'] / 1e6:.4f} MHz: {result['error']} (band {result['band']})")
+        if result["cal_fail"] or result["lol"]:
+            raise ValueError(f"{result['reference_hz'] / 1e6:.4f} MHz: cal_fail {result['cal_fail']}, lol {result['lol']}")
+    worst = max(results, key=lambda result: result["lock_time_us"])
+    return worst["lock_time_us"], worst["reference_hz"]
+
+
+def lock_setup(bands_points, pump, reset_delay, vdd, loop_filter, references):
+    controls = (WINDOW_MARGIN_V, vdd / 2, vdd - WINDOW_MARGIN_V)
+    return {
+        "bands": {str(code): [list(point) for point in curve] for code, curve in bands_points.items()},
+        "pump_up": [[v, pump.up_a(v)] for v in controls],
+        "pump_down": [[v, pump.down_a(v)] for v in controls],
+        "filter": {"r1": loop_filter.r1, "c1": loop_filter.c1, "c2": loop_filter.c2, "r3": loop_filter.r3, "c3": loop_filter.c3},
+        "reset_delay_s": reset_delay,
+        "vdd": vdd,
+        "references_hz": references,
+    }
+
+
+def run_lock_times(folder, setup):
+    """pll_ctrl in Icarus through cocotb on the fitted loop, one run from reset for each reference."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder).resolve()
+    setup_path, results_path = folder / "lock_setup.json", folder / "lock_results.json"
+    setup_path.write_text(json.dumps(setup, indent=1))
+    if results_path.exists():
+        results_path.unlink()
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[ROOT / source for source in CONTROLLER], hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build",
+                     timescale=("1ns", "1ps"), always=True, log_file=folder / "lock_build.log")
+        runner.test(hdl_toplevel="pll_ctrl", test_module="lock_time_cases", build_dir=folder / "sim_build", test_dir=folder,
+                    extra_env={"LOCK_SETUP": str(setup_path), "LOCK_RESULTS": str(results_path),
+                               "PYTHONPATH": f"{ROOT}:{ROOT / 'benches'}"},
+                    log_file=folder / "lock_cocotb.log")
+    except Exception as error:
+        fail(f"the lock-time simulation failed: {error}")
+    try:
+        return json.loads(results_path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        fail(f"no lock-time results: {error}")
+
+
 def main():
     header = setting("SIGNOFF_HEADER")
     netlist = setting("SIGNOFF_NETLIST")
@@ -215,12 +284,33 @@ def main():
 
     middle = TARGETS_HZ.index(4.0e9)
     centre_filter = fits[middle][0]
+
+    # lock from reset with the controller, on the filter fitted at 4.0 GHz
+    try:
+        references = lock_references(bands, vdd)
+    except ValueError as error:
+        fail(str(error))
+    results = run_lock_times(folder, lock_setup(curves, pump, reset_delay, vdd, centre_filter, references))
+    for result in results:
+        if "error" in result:
+            print(f"lock run {result['reference_hz'] / 1e6:.4f} MHz: {result['error']}")
+        else:
+            print(f"lock run {result['reference_hz'] / 1e6:.4f} MHz: band {result['band']}, flag {result['lock_us']:.2f} us, "
+                  f"settled {result['settled_us']:.2f} us, vctrl {result['vctrl']:.3f} V")
+    try:
+        lock_time, slowest = worst_lock(results)
+    except ValueError as error:
+        fail(str(error))
     (kvco_min, _), (kvco_max, _) = extremes(gains)
     (bandwidth_min, _), (bandwidth_max, _) = extremes(bandwidths)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
     # bandwidth_mhz is printed twice, the least and the greatest over the lock points, so that
     # the row judges both ends of its 2 to 5 MHz window; peaking_db is the greatest
     figures = [
+        ("lock_time_us", lock_time),
+        ("lock_time_reference_mhz", slowest / 1e6),
+        ("lock_runs", len(results)),
         ("bandwidth_mhz", bandwidth_min / 1e6),
         ("bandwidth_mhz", bandwidth_max / 1e6),
         ("peaking_db", max(peakings)),
@@ -238,7 +328,7 @@ def main():
         ("c3_pf", centre_filter.c3 * 1e12),
         ("filter_fit_miss_pct", max(miss for _, miss in fits) * 100),
         ("step_disagreement_pct", max(agreements)),
-        ("cpu_s", cpu.ru_utime + cpu.ru_stime),
+        ("cpu_s", cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime),
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")

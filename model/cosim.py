@@ -90,15 +90,15 @@ class ControllerPins:
         return due
 
 
-def settling_time(phase_errors, limit_s, start_s=0.0):
-    """Time after which every phase error stays within limit_s; phase_errors are (time, error) in time order."""
+def settling_time(phase_errors, limit_s, start_s=0.0, centre_s=0.0):
+    """Time after which every phase error stays within limit_s of centre_s; phase_errors are (time, error) in time order."""
     if not phase_errors:
         raise ValueError("no phase comparisons")
     settled = start_s
     for time, error in phase_errors:
         if time < start_s:
             continue
-        if abs(error) > limit_s:
+        if abs(error - centre_s) > limit_s:
             settled = time
     if settled >= phase_errors[-1][0]:
         raise ValueError("the phase error never settles")

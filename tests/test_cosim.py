@@ -122,6 +122,15 @@ def test_settling_time_is_the_last_error_outside_the_limit():
     assert settling_time(flipped, 20e-12) == pytest.approx(4e-6)
 
 
+def test_settling_time_about_a_static_error():
+    errors = [(1e-6, 60e-12), (2e-6, -6e-12), (3e-6, -30e-12), (4e-6, -22e-12), (5e-6, -28e-12)]
+    assert settling_time(errors, 20e-12, centre_s=-25e-12) == pytest.approx(1e-6)
+    # about zero the same errors never settle
+    with pytest.raises(ValueError, match="never settles"):
+        settling_time(errors, 20e-12)
+    assert settling_time(errors, 10e-12, centre_s=-25e-12) == pytest.approx(2e-6)
+
+
 def test_settling_time_before_start_counts_from_start():
     errors = [(1e-6, 50e-12), (2e-6, 1e-12), (3e-6, 1e-12)]
     assert settling_time(errors, 20e-12, start_s=1.5e-6) == pytest.approx(1.5e-6)
