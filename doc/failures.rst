@@ -231,3 +231,29 @@ Two or three pre-rolls at every corner
    tt falls by 2.4 MHz and is still falling). The presets are now the vctrl that the loop's own last pre-roll
    found at each corner in the two-core CI run (tt 1.187 V, ss_hot 0.911 V, ff_cold 1.052 V), so one pre-roll
    confirms them. The tuning bench's settling stays on the pending list.
+
+Controller
+----------
+
+force would not compile
+   force is a reserved word in SystemVerilog, so Icarus rejected the port list of pll_ctrl. The port is named
+   force_en in the RTL and drives the pump's force input.
+
+Register writes lost in reset
+   The logic bench issued its first writes while rst_n was still low, so auto_relock stayed clear and the relock case
+   never restarted its search. The bench now starts register operations after reset is released.
+
+Snapped fb_half edges merged during the search
+   The case that puts fb_half's edges on clk_ctrl's sampling edge moved every edge to the nearest reference edge
+   from reset on. Away from lock two edges can land on the same reference edge and cancel, so the search read low
+   counts and never locked. The edges are now moved only from lock on, which is the condition under test.
+
+COUNT left on its high byte
+   A single read of COUNT after reset advanced it to the high byte, and the later pair read the two halves swapped
+   (512 read as 0). COUNT is always read in pairs, and the bench's register case does so.
+
+Lock time never settled at one reference position
+   On the typical plant at 124.93 MHz the loop locks on code 8 at vctrl 0.76 V, where the plant's pump is 11%
+   unbalanced, and the static phase error is -20.3 ps. An absolute 20 ps limit is then never met. The model bench
+   now judges settling about the loop's own static error (the mean of its last microsecond), since the static error
+   has its own row.

@@ -88,12 +88,15 @@ module pll_ctrl #(
                 count_high <= last_count[9:8];
         end
 
+    logic [7:0] count_byte;
+    assign count_byte = count_second ? {6'd0, count_high} : last_count[7:0];
+
     always_comb
         case (reg_addr)
             ADDRESS_CTRL: reg_rdata = {5'd0, band_override, auto_relock, enable};
             ADDRESS_BAND: reg_rdata = {override_code, band};
             ADDRESS_STATUS: reg_rdata = {state, cal_fail, lol, lock_stable, lock};
-            default: reg_rdata = count_second ? {6'd0, count_high} : last_count[7:0];
+            default: reg_rdata = count_byte;
         endcase
 
     // frequency counter
