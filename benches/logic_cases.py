@@ -250,7 +250,7 @@ async def case_override_and_registers(dut, case):
     sample = await harness.run(45 * US, stop=lock_and_stable)
     case.check(sample.lock_stable == 1, "no lock_stable with the band overridden")
     case.check(sample.band == 8 and sample.cal_fail == 0, f"band {sample.band}, cal_fail {sample.cal_fail}")
-    case.check(not any(s.state == 3 for s in harness.samples if s.time > restart), "a search ran with the band overridden")
+    case.check(not any(s.state == 2 for s in harness.samples if s.time > restart), "a search ran with the band overridden")
     case.check(harness.first("force", 0, after_s=restart) - restart < 4 * US, "force held past the start-up wait")
 
     # COUNT over two reads, and the override followed while tracking
@@ -270,7 +270,7 @@ async def case_override_and_registers(dut, case):
     case.check(reads.get("ctrl_auto") == 0x07, f"CTRL read {reads.get('ctrl_auto')}")
     case.check(reads.get("band_tracking") == 0x77, f"BAND read {reads.get('band_tracking')}")
     status = reads.get("status_tracking", 0)
-    case.check(status >> 4 == 5 and status & 0b1000 == 0, f"STATUS while tracking {status:#04x}")
+    case.check(status >> 4 == 4 and status & 0b1000 == 0, f"STATUS while tracking {status:#04x}")
 
 
 CASES = [

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop model bench: fits the edge-by-edge model from short block runs at one corner."""
+"""Loop model bench: fits the edge-by-edge model from short block runs at one corner, and runs pll_ctrl on it for lock time."""
 import concurrent.futures
 import json
 import os

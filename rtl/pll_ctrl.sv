@@ -35,10 +35,9 @@ module pll_ctrl #(
     typedef enum logic [3:0] {
         OFF = 4'd0,
         START = 4'd1,
-        SETTLE = 4'd2,
-        COUNT = 4'd3,
-        CHOOSE = 4'd4,
-        TRACK = 4'd5
+        SEARCH = 4'd2,
+        CHOOSE = 4'd3,
+        TRACK = 4'd4
     } state_t;
 
     localparam logic [1:0] ADDRESS_CTRL = 2'd0;
@@ -155,7 +154,7 @@ module pll_ctrl #(
     assign neighbour_error = distance(neighbour_count);
     assign take_neighbour = code != 4'd15 && neighbour_error < own_error;
 
-    assign count_start = (state == COUNT && !count_busy && !count_done && wait_cycles == 8'd0)
+    assign count_start = (state == SEARCH && !count_busy && !count_done && wait_cycles == 8'd0)
                          || (state == TRACK && !count_busy && !count_done);
     assign count_abort = stop || (state == TRACK && lost);
 
@@ -218,11 +217,11 @@ module pll_ctrl #(
                             end else begin
                                 band <= 4'b1000;
                                 wait_cycles <= 8'(SETTLE_CYCLES - 1);
-                                state <= COUNT;
+                                state <= SEARCH;
                             end
                         end
 
-                    COUNT:
+                    SEARCH:
                         if (wait_cycles != 8'd0)
                             wait_cycles <= wait_cycles - 8'd1;
                         else if (count_done) begin
