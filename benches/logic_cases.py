@@ -137,6 +137,39 @@ async def case_cal_fail_out_of_range(dut, case):
     case.check(not harness.ever("lock_stable"), "lock_stable asserted")
 
 
+async def search_only(dut, plant):
+    loop, parameters = make_loop(plant)
+    harness = Harness(dut, loop)
+    track_done(harness)
+    sample = await harness.run(40 * US, stop=lambda h, s: s.force == 0 and s.cp_en == 1)
+    await harness.run(harness.loop.time + 0.5 * US)
+    return harness, sample
+
+
+async def case_cal_fail_interior_gap(dut, case):
+    harness, sample = await search_only(dut, "interior_gap")
+    case.check(sample.force == 0, "the search never ended")
+    case.check(sample.band in (7, 8), f"band {sample.band}, expected 7 or 8")
+    case.check(harness.samples[-1].cal_fail == 1, "cal_fail not set 45 MHz from either band")
+    case.check(search_windows(harness) == 4, f"{search_windows(harness)} search windows, not 4")
+
+
+async def case_cal_fail_beyond_band_0(dut, case):
+    harness, sample = await search_only(dut, "beyond_band_0")
+    case.check(sample.band == 0, f"band {sample.band}, expected 0")
+    case.check(harness.samples[-1].cal_fail == 1, "cal_fail not set 40 MHz beyond band 0")
+    case.check(search_windows(harness) == 5, f"{search_windows(harness)} search windows, not 4 and the recount")
+
+
+async def case_inside_band_0(dut, case):
+    harness, sample = await search_only(dut, "inside_band_0")
+    sample = await harness.run(45 * US, stop=lambda h, s: s.lock == 1)
+    case.check(sample.band == 0, f"band {sample.band}, expected 0")
+    case.check(not harness.ever("cal_fail"), "cal_fail set 28 MHz from band 0")
+    case.check(sample.lock == 1, "no lock 28 MHz below band 0")
+    case.check(search_windows(harness) == 5, f"{search_windows(harness)} search windows, not 4 and the recount")
+
+
 async def dead_pump_case(dut, case, offset_hz):
     # the oscillator offset_hz above the target with code 8 at vdd/2
     loop, parameters = make_loop("centred", reference_hz=(4.0e9 - offset_hz) / DIVIDE)
@@ -277,7 +310,8 @@ CASES = [
     case_lock_slow, case_lock_typical, case_lock_fast, case_cal_fail_out_of_range,
     case_dead_pump_1mhz_fast, case_dead_pump_1mhz_slow, case_dead_pump_8mhz_fast, case_dead_pump_8mhz_slow,
     case_enable_at_sampling_edge_a, case_enable_at_sampling_edge_b, case_end_code_0, case_end_code_15,
-    case_neighbour_half_count, case_relock_auto, case_override_and_registers,
+    case_neighbour_half_count, case_cal_fail_interior_gap, case_cal_fail_beyond_band_0, case_inside_band_0,
+    case_relock_auto, case_override_and_registers,
 ]
 
 
