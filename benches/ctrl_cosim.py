@@ -51,6 +51,7 @@ class Harness:
         self.samples = []
         self.phase_errors = []
         self.fb_half_edges = 0
+        self.counts = []
         self.operations = []
         self.active = None
         self.reads = {}
@@ -116,6 +117,8 @@ class Harness:
         sample = Sample(self.loop.time, known(dut.band), known(dut.force_en), known(dut.cp_en), known(dut.bias_en),
                         known(dut.lock), known(dut.lock_stable), known(dut.lol), known(dut.cal_fail), known(dut.state))
         self.samples.append(sample)
+        if known(dut.count_done):
+            self.counts.append((sample.time, known(dut.count)))
         self.loop.set_band(sample.band)
         self.loop.set_force(sample.force)
         self.loop.set_cp_enable(sample.cp_en and not self.pump_dead)

@@ -46,22 +46,7 @@ def lock_and_stable(harness, sample):
 def search_windows(harness):
     """Count windows that ended before the loop was first released."""
     release = harness.first("force", 0)
-    return sum(1 for time in harness.count_done_times if release is None or time < release)
-
-
-def track_done(harness):
-    original = harness._sample
-
-    def sample_with_done():
-        result = original()
-        if int(harness.dut.count_done.value):
-            harness.count_done_times.append(result.time)
-            harness.counts.append((result.time, int(harness.dut.count.value)))
-        return result
-
-    harness.count_done_times = []
-    harness.counts = []
-    harness._sample = sample_with_done
+    return sum(1 for time, _ in harness.counts if release is None or time < release)
 
 
 def check_locked(case, harness, parameters, expected_band, target_hz):
@@ -88,7 +73,6 @@ def check_locked(case, harness, parameters, expected_band, target_hz):
 async def lock_case(dut, case, plant, expected_band):
     loop, parameters = make_loop(plant)
     harness = Harness(dut, loop)
-    track_done(harness)
     sample = await harness.run(70 * US, stop=lock_and_stable)
     if sample.lock_stable:
         await harness.run(harness.loop.time + 1 * US)
@@ -140,7 +124,6 @@ async def case_cal_fail_out_of_range(dut, case):
 async def search_only(dut, plant):
     loop, parameters = make_loop(plant)
     harness = Harness(dut, loop)
-    track_done(harness)
     sample = await harness.run(40 * US, stop=lambda h, s: s.force == 0 and s.cp_en == 1)
     await harness.run(harness.loop.time + 0.5 * US)
     return harness, sample
@@ -205,7 +188,6 @@ async def case_dead_pump_8mhz_slow(dut, case):
 async def sampling_edge_case(dut, case, reference_periods):
     loop, parameters = make_loop("centred")
     harness = Harness(dut, loop)
-    track_done(harness)
     sample = await harness.run(45 * US, stop=lambda h, s: s.lock == 1)
     case.check(sample.lock == 1, "lock never asserted")
     if sample.lock != 1:
