@@ -26,7 +26,7 @@ loop: venv
 	$(SIM) loop --corner $(CORNER)
 	$(PY) tools/plots.py lock build/signoff/pll.sim.loop/spec/loop/$(CORNER)/phase_error.csv doc/lock_transient.png
 
-bench-%: venv
+$(addprefix bench-,$(BENCHES)): bench-%: venv
 	$(SIM) $* --corner $(CORNER)
 
 loop-behavioural: venv
