@@ -258,9 +258,6 @@ Lock time never settled at one reference position
    now judges settling about the loop's own static error (the mean of its last microsecond), since the static error
    has its own row.
 
-Bench scripting (controller)
-----------------------------
-
 make bench-NAME did nothing
    The bench targets were listed as phony and made by a pattern rule, and make applies no pattern rule to a phony
    target, so every bench-NAME answered "Nothing to be done". The targets are now a static pattern rule over the
