@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 SIGNOFF := signoff
 CONFIG := signoff/pll.toml
 CORNER ?= tt
-BENCHES := transformer vco_tune vco_drift quad tspc pfd pump bias model loop
+BENCHES := transformer vco_tune vco_drift quad tspc pfd pump bias model loop reset logic
 SIM = . $(VENV)/bin/activate && $(SIGNOFF) sim $(CONFIG)
 
 .PHONY: all venv tables loop test unit signoff pending plots loop-behavioural $(addprefix bench-,$(BENCHES)) clean
@@ -26,7 +26,7 @@ loop: venv
 	$(SIM) loop --corner $(CORNER)
 	$(PY) tools/plots.py lock build/signoff/pll.sim.loop/spec/loop/$(CORNER)/phase_error.csv doc/lock_transient.png
 
-bench-%: venv
+$(addprefix bench-,$(BENCHES)): bench-%: venv
 	$(SIM) $* --corner $(CORNER)
 
 loop-behavioural: venv
