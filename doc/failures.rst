@@ -245,6 +245,7 @@ Swapped quadrature phases read as perfect quadrature
    With ph90 and ph270 exchanged, every spacing is still 90 degrees modulo the period, so the first spacing
    function reported no error. It now orders the four edges within one period and stops with "phases out of
    order" when they do not follow ph0, ph90, ph180, ph270. A test with the two phases swapped covers it.
+
 Controller
 ----------
 
