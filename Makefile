@@ -24,7 +24,8 @@ tables: venv
 # main job: the closed loop at typical and its lock transient
 loop: venv
 	$(SIM) loop --corner $(CORNER)
-	$(PY) tools/plots.py lock build/signoff/pll.sim.loop/spec/loop/$(CORNER)/phase_error.csv doc/lock_transient.png
+	$(PY) tools/plots.py lock build/signoff/pll.sim.loop/spec/loop/$(CORNER)/phase_error.csv doc/lock_transient.png \
+		"loop bench at $(CORNER), schematic, commit $$(git rev-parse --short HEAD)"
 
 bench-%: venv
 	$(SIM) $* --corner $(CORNER)

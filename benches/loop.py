@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Closed-loop bench of the PLL."""
+"""Closed-loop bench of the PLL, with the edge-by-edge model refitted at its lock point."""
 import argparse
 import dataclasses
+import importlib.util
+import math
 import os
 import re
 import resource
@@ -12,10 +14,18 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+# Run as a script, its own folder comes first on the path and benches/model.py would shadow the
+# model package, so the project's root goes first.
 sys.path.insert(0, str(ROOT))
 
-from cpu_time import analysis_seconds  # noqa: E402
+import model  # noqa: E402
+from model import agreement  # noqa: E402
 from pllmeas import edges, phase, power, wave  # noqa: E402
+from vco_tune import frequency_deck, read_points, run_deck  # noqa: E402
+
+_specification = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(_specification)
+_specification.loader.exec_module(model_bench)
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -29,8 +39,14 @@ CYCLES = 40
 TAIL_CYCLES = 10
 LOAD_F = 50e-15
 
-SETTLE_S = 60e-9
-MEASURE_CYCLES = 8
+TIME_STEP_S = 5e-12
+# The pre-roll measures the oscillator over MEASURE_CYCLES feedback periods from SETTLE_S on and,
+# once on target, runs on as the main run, so every extra pre-roll nanosecond is paid once.
+SETTLE_S = 40e-9
+MEASURE_CYCLES = 2
+IDLE_S = 1.0
+EDGE_MARGIN_S = 0.5e-9
+GAIN_SPAN_V = 0.05
 TOLERANCE_HZ = 0.3e6
 PREROLLS = 6
 PROBE_V = 0.02
@@ -98,100 +114,127 @@ def bench_cells(setup):
     return path
 
 
-def deck(setup, name, vctrl, main=None):
-    """The loop deck. main is the first counted reference edge; without it the reference stays low and the pump off."""
-    period = 1 / setup.reference_hz
+def deck(setup):
+    """The loop deck. The reference and the pump stay off until the session places the first counted edge."""
     band = [(setup.preset.band >> bit) & 1 for bit in range(4)]
     levels = dict(zip(CONTROLS, [*band, 0, 0, 1]))
-    lines = [f"loop {name} at {setup.corner}",
+    idle = f"pulse(0 {{vdd}} {IDLE_S:g} 100p 100p 1n 1)"
+    lines = [f"loop at {setup.corner}",
              f'.include "{setup.header}"',
              f'.include "{setup.netlist}"',
              f'.include "{ROOT / "blocks/pll_core.spice"}"']
     if extra := bench_cells(setup):
         lines.append(f'.include "{extra}"')
-    lines += ["", "* supplies", "vvdd vdd 0 {vdd}", "vvosc vosc 0 {vosc}", "", "* controller outputs through kit buffers"]
+    lines += ["", f".param preset={setup.preset.vctrl:.6f}",
+              "", "* supplies", "vvdd vdd 0 {vdd}", "vvosc vosc 0 {vosc}", "", "* controller outputs through kit buffers"]
     for control in CONTROLS:
-        if control == "cp_en" and main is not None:
-            start = main - ENABLE_LEAD_S
-            source = f"pwl(0 0 {start:.6e} 0 {start + 100e-12:.6e} {{vdd}})"
+        if control == "cp_en":
+            source = idle
         else:
             source = "{vdd}" if levels[control] else "0"
         lines += [f"v{control} {control}_in 0 {source}", f"x{control} {control}_in 0 0 vdd vdd {control} {BUFFER}"]
-    lines += ["", "* reference through 50 ohm"]
-    if main is None:
-        lines += ["vref_clear ref_clear 0 0", "vref ref_source ref_clear 0"]
-    else:
-        # The pfd has no reset, and fb edges with the reference idle leave it in its down state,
-        # so one early reference pulse clears it before the pump is enabled.
-        clear = main - CLEAR_LEAD_S - 50e-12
-        start = main - 50e-12
-        lines += [f"vref_clear ref_clear 0 pulse(0 {{vdd}} {clear:.6e} 100p 100p 1n 1)",
-                  f"vref ref_source ref_clear pulse(0 {{vdd}} {start:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"]
-    lines += ["rref ref_source ref 50", "", "* lane loads and controller inputs"]
+    lines += ["", "* reference through 50 ohm", f"vref_clear ref_clear 0 {idle}", f"vref ref_source ref_clear {idle}",
+              "rref ref_source ref 50", "", "* lane loads and controller inputs"]
     lines += [f"cload_{node} {node} 0 {LOAD_F:.3e}" for node in PHASES]
     lines += [f"x{node}_load {node} 0 0 vdd vdd {node}_load {BUFFER}" for node in CONTROLLER_INPUTS]
     lines += ["", "xpll vdd 0 vosc ref band0 band1 band2 band3 force cp_en bias_en ph0 ph90 ph180 ph270 fb fb_half clk_ctrl pd_wide pll_core",
               "", "* oscillator kick across the drains", "ikick xpll.d_p xpll.d_n pwl(0 0 50p 0 100p 1m 150p 0)",
-              "", "* filter preset", ".ic " + " ".join(f"v({node})={vctrl:.6f}" for node in FILTER_NODES)]
-    stop = (main + CYCLES * period + 0.2e-9) if main is not None else SETTLE_S + (MEASURE_CYCLES + 2) * period
-    lines += ["", ".options method=trap", ".control", "set num_threads=1", "save " + " ".join(VECTORS),
-              f"tran 5p {stop:.6e} 0 5p", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {name}.txt " + " ".join(VECTORS), "rusage time", ".endc", ".end", ""]
-    return "\n".join(lines), stop
+              "", "* filter preset", ".ic " + " ".join(f"v({node})={{preset}}" for node in FILTER_NODES),
+              "", ".options method=trap", ".end", ""]
+    return "\n".join(lines)
 
 
-def simulate(setup, name, vctrl, main=None):
-    text, stop = deck(setup, name, vctrl, main)
-    path = setup.folder / f"{name}.sp"
-    path.write_text(text)
-    output = setup.folder / f"{name}.txt"
-    output.unlink(missing_ok=True)
-    with open(setup.folder / f"{name}.log", "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder, stdout=handle, stderr=subprocess.STDOUT,
-                              env=setup.environment)
-    report = (setup.folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or FAILURE.search(report):
-        problem = FAILURE.search(report)
-        raise LoopError(f"ngspice failed in {name} ({problem[0].strip() if problem else f'exit {done.returncode}'}); see {path.with_suffix('.log')}")
-    table = wave.read_table(output, VECTORS)
-    end = table["v(fb)"][0][-1]
-    if end < stop * 0.999:
-        raise LoopError(f"{name} stopped at {end:.4e} s of {stop:.4e} s")
-    log(f"{name}: last analysis {analysis_seconds(report):.1f} s of wall time")
-    return table
+class Session:
+    """One ngspice process fed command by command, so that a pre-roll that hits its target runs on as the main run."""
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.count = 0
+        (setup.folder / "loop.sp").write_text(deck(setup))
+        self.log = open(setup.folder / "loop.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=setup.folder, env=setup.environment, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.send("set num_threads=1", "source loop.sp")
+
+    def send(self, *commands):
+        """Run commands and wait for them; fails on any ngspice error among their output."""
+        self.count += 1
+        marker = f"loop-bench-mark-{self.count}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise LoopError(f"ngspice ended before '{commands[0]}'; see loop.log") from None
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            raise LoopError(f"ngspice ended during '{commands[0]}'; see loop.log")
+        self.log.flush()
+        text = "".join(output)
+        if problem := FAILURE.search(text):
+            raise LoopError(f"ngspice failed in '{commands[0]}' ({problem[0].strip()}); see loop.log")
+        return text
+
+    def table(self, name, stop):
+        path = self.setup.folder / f"{name}.txt"
+        path.unlink(missing_ok=True)
+        self.send("set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(VECTORS))
+        table = wave.read_table(path, VECTORS)
+        end = table["v(fb)"][0][-1]
+        if end < stop * 0.999:
+            raise LoopError(f"{name} stopped at {end:.4e} s of {stop:.4e} s")
+        return table
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
 
 
-def preroll(setup, index, vctrl):
-    """Oscillator frequency with the pump off and the filter held at vctrl, and the feedback edge that the main run uses."""
-    table = simulate(setup, f"preroll{index}", vctrl)
+def preroll(setup, session, index, vctrl):
+    """Oscillator frequency with the pump off and the filter preset at vctrl, and the last feedback edge."""
+    period = 1 / setup.reference_hz
+    stop = SETTLE_S + (MEASURE_CYCLES + 1) * period
+    if index > 1:
+        session.send("delete all", "destroy all", f"alterparam preset = {vctrl:.6f}", "reset")
+    longest = stop + CLEAR_LEAD_S + (CYCLES + 3) * period
+    session.send("save " + " ".join(VECTORS), f"stop when time = {stop:.6e}",
+                 f"tran {TIME_STEP_S:g} {longest:.6e} 0 {TIME_STEP_S:g}")
+    table = session.table(f"preroll{index}", stop)
     rising = edges.crossings(*table["v(fb)"], setup.vdd / 2, "rise")
     settled = rising[rising >= SETTLE_S]
-    if settled.size < MEASURE_CYCLES // 2:
+    if settled.size < MEASURE_CYCLES + 1:
         raise LoopError(f"preroll{index}: {settled.size} feedback edges after {SETTLE_S * 1e9:g} ns; the oscillator or the dividers did not run")
     periods = np.diff(settled)
     if periods.max() - periods.min() > 0.01 * periods.mean():
         raise LoopError(f"preroll{index}: feedback periods from {periods.min() * 1e9:.3f} to {periods.max() * 1e9:.3f} ns; "
                         "the oscillator or the dividers do not run cleanly")
     oscillator_hz = DIVIDE * edges.frequency(settled)
-    half = settled.size // 2
-    drift_hz = DIVIDE * (edges.frequency(settled[half:]) - edges.frequency(settled[:half + 1]))
-    edge = settled[settled >= SETTLE_S + 1 / setup.reference_hz][0]
     log(f"preroll{index}: vctrl {vctrl:.5f} V, oscillator {oscillator_hz / 1e9:.6f} GHz, "
-        f"offset {(oscillator_hz - DIVIDE * setup.reference_hz) / 1e6:+.3f} MHz, drift over the window {drift_hz / 1e6:+.3f} MHz")
-    return oscillator_hz, edge
+        f"offset {(oscillator_hz - DIVIDE * setup.reference_hz) / 1e6:+.3f} MHz")
+    return oscillator_hz, settled[-1], stop
 
 
-def trim(setup):
+def trim(setup, session):
     """Secant search of the filter preset for the oscillator at DIVIDE times the reference."""
     target = DIVIDE * setup.reference_hz
     tried = []
     vctrl = setup.preset.vctrl
     for index in range(1, PREROLLS + 1):
-        frequency, edge = preroll(setup, index, vctrl)
+        frequency, edge, stop = preroll(setup, session, index, vctrl)
         offset = frequency - target
         tried.append((vctrl, frequency))
         if abs(offset) < TOLERANCE_HZ:
-            return vctrl, offset, edge, index
+            return vctrl, frequency, edge, stop, index
         if index == 1:
             if abs(offset) / NOMINAL_GAIN > 2 * (setup.vdd / 2 - WINDOW_V):
                 raise LoopError(f"preroll1: {offset / 1e6:+.1f} MHz off, far beyond the pump window at {NOMINAL_GAIN / 1e6:g} MHz/V; "
@@ -214,12 +257,25 @@ def trim(setup):
     raise LoopError(f"the oscillator is still {offset / 1e6:+.3f} MHz off after {PREROLLS} pre-rolls (last preset {tried[-1][0]:.4f} V)")
 
 
-def run(setup):
-    vctrl, offset, edge, count = trim(setup)
+def main_run(setup, session, frequency, edge, stop):
+    """The same transient, run on with the reference placed STEP_S ahead of a feedback edge and the pump enabled."""
     period = 1 / setup.reference_hz
-    first = edge - STEP_S
-    log(f"main: preset {vctrl:.5f} V after {count} pre-rolls, first reference edge at {first * 1e9:.4f} ns")
-    table = simulate(setup, "main", vctrl, main=first)
+    feedback_period = DIVIDE / frequency
+    ahead = math.ceil((stop + CLEAR_LEAD_S + EDGE_MARGIN_S - edge) / feedback_period)
+    first = edge + ahead * feedback_period - STEP_S
+    end = first + CYCLES * period + 0.2e-9
+    vdd = f"{setup.vdd:.4f}"
+    session.send(f"alter @vref_clear[pulse] = [ 0 {vdd} {first - CLEAR_LEAD_S - 50e-12:.6e} 100p 100p 1n 1 ]",
+                 f"alter @vref[pulse] = [ 0 {vdd} {first - 50e-12:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e} ]",
+                 f"alter @vcp_en[pulse] = [ 0 {vdd} {first - ENABLE_LEAD_S:.6e} 100p 100p 1 2 ]",
+                 f"stop when time = {end:.6e}", "resume")
+    table = session.table("main", end)
+    session.send("rusage time")
+    return first, table
+
+
+def transistor_errors(setup, first, table):
+    period = 1 / setup.reference_hz
     references = edges.crossings(*table["v(ref)"], setup.vdd / 2, "rise")
     references = references[references >= first - period / 2][:CYCLES]
     feedback = edges.crossings(*table["v(fb)"], setup.vdd / 2, "rise")
@@ -228,21 +284,68 @@ def run(setup):
     errors = phase.errors(references, feedback, period)
     if errors.size != CYCLES or not np.all(np.isfinite(errors)):
         raise LoopError(f"main: {errors.size} phase errors of {CYCLES}")
-    with open(setup.folder / "phase_error.csv", "w") as handle:
-        handle.write("cycle,error_ps\n")
-        handle.writelines(f"{cycle},{value * 1e12:.4f}\n" for cycle, value in enumerate(errors, 1))
-    log(f"main: first cycle {errors[0] * 1e12:.2f} ps, " + " ".join(f"{value * 1e12:.1f}" for value in errors))
+    log("main: " + " ".join(f"{value * 1e12:.1f}" for value in errors))
+    return errors
+
+
+def refit(setup, vctrl, frequency, first_error):
+    """The edge-by-edge model at this loop's lock point: short block runs at the corner, the pre-roll's frequency."""
+    folder = str(setup.folder)
+    header, netlist = str(setup.header), str(setup.netlist)
+    points = [(setup.preset.band, round(vctrl + offset, 4)) for offset in (-GAIN_SPAN_V, 0.0, GAIN_SPAN_V)]
+    tuning = read_points(run_deck(folder, "gain", frequency_deck(header, netlist, setup.vdd, points)), points)
+    shape = [(v, tuning[(band, v)][0]) for band, v in points]
+    run_deck(folder, "filter", model_bench.filter_deck(header, netlist, setup.vdd, [(setup.preset.band, vctrl)]))
+    values, miss = model_bench.read_filter(folder, 0, model_bench.FILTER_GUESS)
+    pump_log = run_deck(folder, "pump_pfd", model_bench.pump_and_pfd_deck(header, netlist, setup.vdd))
+    pump = model_bench.read_pump(pump_log, setup.vdd)
+    reset_delay = model_bench.read_reset_delay(pump_log)
+    bands = agreement.band_through(setup.preset.band, shape, vctrl, frequency)
+    parameters = model.LoopParameters(values, pump, bands, reset_delay, setup.vdd)
+    start = agreement.Start(setup.preset.band, vctrl, setup.reference_hz, first_error)
+    errors, offset = agreement.step_run(parameters, start, CYCLES)
+    log(f"model: K_VCO {bands.gain(setup.preset.band, vctrl) / 1e6:.1f} MHz/V, Icp up {pump.up_a(vctrl) * 1e6:.1f} uA, "
+        f"dn {pump.down_a(vctrl) * 1e6:.1f} uA, reset delay {reset_delay * 1e12:.1f} ps, filter fit within {miss * 100:.2f}%")
+    log("model: " + " ".join(f"{value * 1e12:.1f}" for value in errors))
+    return errors, offset, {
+        "kvco_mhz_per_v": bands.gain(setup.preset.band, vctrl) / 1e6,
+        "icp_up_ua": pump.up_a(vctrl) * 1e6,
+        "icp_dn_ua": pump.down_a(vctrl) * 1e6,
+        "reset_delay_ps": reset_delay * 1e12,
+    }
+
+
+def run(setup):
+    session = Session(setup)
+    try:
+        vctrl, frequency, edge, stop, count = trim(setup, session)
+        log(f"main: preset {vctrl:.5f} V after {count} pre-rolls")
+        first, table = main_run(setup, session, frequency, edge, stop)
+    finally:
+        session.close()
+    errors = transistor_errors(setup, first, table)
+    period = 1 / setup.reference_hz
     tail = errors[-TAIL_CYCLES:]
     start, stop = first + (CYCLES - TAIL_CYCLES) * period, first + CYCLES * period
     watts = 0.0
     for vector, volts in (("i(vvdd)", setup.vdd), ("i(vvosc)", setup.vosc)):
         time, current = table[vector]
         watts += power.average_power(time, np.full_like(time, volts), current, start, stop)
+
+    model_errors, model_offset, fitted = refit(setup, vctrl, frequency, errors[0])
+    with open(setup.folder / "phase_error.csv", "w") as handle:
+        handle.write("cycle,error_ps,model_ps\n")
+        handle.writelines(f"{cycle},{value * 1e12:.4f},{other * 1e12:.4f}\n"
+                          for cycle, (value, other) in enumerate(zip(errors, model_errors), 1))
     return {
         "lock_error_ps": abs(phase.worst(tail)) * 1e12,
-        "static_offset_ps": phase.mean_offset(tail) * 1e12,
-        "preroll_offset_mhz": abs(offset) / 1e6,
+        "static_offset_ps": agreement.static_offset(errors, model_errors, model_offset, TAIL_CYCLES) * 1e12,
+        "tail_mean_ps": phase.mean_offset(tail) * 1e12,
+        "model_error_pct": agreement.error_pct(errors, model_errors, STEP_S),
+        "model_static_offset_ps": model_offset * 1e12,
+        "preroll_offset_mhz": abs(frequency - DIVIDE * setup.reference_hz) / 1e6,
         "power_mw": watts * 1e3,
+        **fitted,
     }
 
 

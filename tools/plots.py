@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plots for the datasheet, made from the benches' CSV outputs.
 
-    plots.py lock phase_error.csv lock_transient.png
+    plots.py lock phase_error.csv lock_transient.png "run that made it"
     plots.py tuning tuning.csv tuning_curves.png
 """
 import csv
@@ -31,17 +31,19 @@ def read_rows(path, columns):
     return rows
 
 
-def lock_plot(source, target):
-    rows = read_rows(source, ["cycle", "error_ps"])
+def lock_plot(source, target, run):
+    rows = read_rows(source, ["cycle", "error_ps", "model_ps"])
     cycles = [row["cycle"] for row in rows]
-    errors = [row["error_ps"] for row in rows]
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(cycles, errors, "o-", markersize=3)
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    axes.plot(cycles, [row["error_ps"] for row in rows], "o-", markersize=3, label="transistors")
+    axes.plot(cycles, [row["model_ps"] for row in rows], "x--", markersize=3, linewidth=0.8, label="model")
     axes.axhline(LOCK_LIMIT_PS, color="gray", linestyle="--", linewidth=0.8)
     axes.axhline(-LOCK_LIMIT_PS, color="gray", linestyle="--", linewidth=0.8)
     axes.axvspan(cycles[-1] - JUDGED_CYCLES + 0.5, cycles[-1] + 0.5, color="0.9")
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("phase error (ps), fb - ref")
+    axes.set_title(run, fontsize=8)
+    axes.legend(fontsize=7)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target)
@@ -63,11 +65,13 @@ def tuning_plot(source, target):
 
 
 def main(argv):
-    kinds = {"lock": lock_plot, "tuning": tuning_plot}
-    if len(argv) != 4 or argv[1] not in kinds:
+    kinds = {"lock": (lock_plot, 5), "tuning": (tuning_plot, 4)}
+    if len(argv) < 2 or argv[1] not in kinds or len(argv) != kinds[argv[1]][1]:
         sys.exit(__doc__)
+    if argv[1] == "lock" and not argv[4].strip():
+        sys.exit("plots: the lock plot needs the run that made it")
     try:
-        kinds[argv[1]](argv[2], argv[3])
+        kinds[argv[1]][0](*argv[2:])
     except (ValueError, KeyError) as error:
         sys.exit(f"plots: {error}")
 

@@ -1,0 +1,153 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+import model  # noqa: E402
+from model import agreement  # noqa: E402
+
+PLANNED = model.FilterValues(r1=14e3, c1=36e-12, c2=0.9e-12, r3=2.66e3, c3=1.88e-12)
+STEP = 100e-12
+# 100 MHz/V with a slight bend, read 2 MHz high by the tuning run
+SHAPE = [(0.85, 3.997e9), (0.90, 4.002e9), (0.95, 4.0072e9)]
+
+
+def pump(up=320e-6, down=320e-6):
+    return model.Pump([(0.45, up), (0.9, up), (1.35, up)], [(0.45, down), (0.9, down), (1.35, down)])
+
+
+def parameters(up=320e-6, down=320e-6, measured=4.0e9):
+    bands = agreement.band_through(7, SHAPE, 0.9, measured)
+    return model.LoopParameters(PLANNED, pump(up, down), bands, 100e-12, 1.8)
+
+
+def start(first=STEP):
+    return agreement.Start(band=7, vctrl=0.9, reference_hz=125e6, first_error_s=first)
+
+
+# oscillator table at the lock point
+
+def test_band_is_moved_to_the_measured_frequency_and_keeps_its_slope():
+    bands = agreement.band_through(7, SHAPE, 0.9, 4.0e9)
+    assert bands.frequency(7, 0.9) == pytest.approx(4.0e9, abs=1.0)
+    assert bands.frequency(7, 0.95) - bands.frequency(7, 0.85) == pytest.approx(10.2e6, rel=1e-9)
+    assert bands.gain(7, 0.9) == pytest.approx(102e6, rel=1e-6)
+
+
+def test_lock_point_outside_the_tuning_points_fails():
+    with pytest.raises(ValueError, match="outside the tuning points"):
+        agreement.band_through(7, SHAPE, 1.0, 4.0e9)
+
+
+def test_falling_band_fails():
+    falling = [(v, 8.004e9 - f) for v, f in SHAPE]
+    with pytest.raises(ValueError, match="not positive"):
+        agreement.band_through(7, falling, 0.9, 4.0e9)
+
+
+def test_garbled_measured_frequency_fails():
+    for bad in (float("nan"), -4e9, 0.0):
+        with pytest.raises(ValueError, match="measured frequency"):
+            agreement.band_through(7, SHAPE, 0.9, bad)
+
+
+# model run from the transistor run's start
+
+def test_model_starts_where_the_transistor_run_starts():
+    errors, _ = agreement.step_run(parameters(), start(), 40)
+    assert errors.size == 40
+    assert errors[0] == pytest.approx(STEP, abs=0.05e-12)
+    negative, _ = agreement.step_run(parameters(), start(-STEP), 40)
+    assert negative[0] == pytest.approx(-STEP, abs=0.05e-12)
+
+
+def test_step_response_follows_the_linear_loop():
+    errors, offset = agreement.step_run(parameters(), start(), 40)
+    linear = model.step_errors(parameters(), 7, 0.9, STEP)
+    assert np.max(np.abs(errors - linear)) < 5e-12
+    assert abs(offset) < 0.1e-12
+    # the tail of the step, about -17 ps over cycles 31 to 40
+    assert np.mean(errors[-10:]) == pytest.approx(-18.3e-12, abs=1e-12)
+
+
+def test_doubled_pump_changes_the_response_beyond_the_row():
+    errors, _ = agreement.step_run(parameters(), start(), 40)
+    strong, _ = agreement.step_run(parameters(up=640e-6, down=640e-6), start(), 40)
+    assert agreement.error_pct(strong, errors, STEP) > 20
+
+
+def test_pump_mismatch_gives_its_static_offset_with_sign():
+    # equal charge each cycle: with fb late, Iup (e + d) = Idn d, so e = d (Idn / Iup - 1);
+    # with fb early the roles swap
+    _, strong_down = agreement.step_run(parameters(up=320e-6, down=352e-6), start(), 40, settle_cycles=800)
+    _, strong_up = agreement.step_run(parameters(up=352e-6, down=320e-6), start(), 40, settle_cycles=800)
+    assert strong_down == pytest.approx(10.0e-12, abs=0.3e-12)
+    assert strong_up == pytest.approx(-10.0e-12, abs=0.3e-12)
+
+
+def test_frequency_offset_at_the_start_moves_the_tail():
+    centred, _ = agreement.step_run(parameters(), start(), 40)
+    fast, _ = agreement.step_run(parameters(measured=4.001e9), start(), 40)
+    # 1 MHz fast pulls the feedback early, by 16 to 26 ps over the last cycles in this loop
+    assert 10e-12 < np.mean(centred[-10:] - fast[-10:]) < 30e-12
+
+
+def test_garbled_start_fails():
+    with pytest.raises(ValueError, match="not finite"):
+        agreement.Start(band=7, vctrl=float("nan"), reference_hz=125e6, first_error_s=STEP)
+    with pytest.raises(ValueError, match="half a reference period"):
+        agreement.Start(band=7, vctrl=0.9, reference_hz=125e6, first_error_s=4.1e-9)
+    with pytest.raises(ValueError, match="settled"):
+        agreement.step_run(parameters(), start(), 40, settle_cycles=45)
+
+
+# comparison
+
+def test_error_pct_known_answer_in_both_orders():
+    base = np.linspace(100e-12, -20e-12, 40)
+    other = base.copy()
+    other[5] += 12e-12
+    other[30] -= 20e-12
+    assert agreement.error_pct(base, other, STEP) == pytest.approx(20.0)
+    assert agreement.error_pct(other, base, STEP) == pytest.approx(20.0)
+    assert agreement.error_pct(base, other, 2 * STEP) == pytest.approx(10.0)
+    swapped = base.copy()
+    swapped[30] += 20e-12
+    assert agreement.error_pct(base, swapped, STEP) == pytest.approx(20.0)
+
+
+def test_error_pct_garbled_inputs_fail():
+    base = np.linspace(100e-12, -20e-12, 40)
+    with pytest.raises(ValueError, match="cycles"):
+        agreement.error_pct(base, base[:-1], STEP)
+    garbled = base.copy()
+    garbled[3] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        agreement.error_pct(base, garbled, STEP)
+    with pytest.raises(ValueError, match="no model"):
+        agreement.error_pct(base, [], STEP)
+    with pytest.raises(ValueError, match="step"):
+        agreement.error_pct(base, base, -STEP)
+
+
+def test_static_offset_removes_the_step_tail_with_its_sign():
+    modelled, offset = agreement.step_run(parameters(up=320e-6, down=352e-6), start(), 40, settle_cycles=800)
+    late = modelled - offset - 8e-12
+    early = modelled - offset + 8e-12
+    assert agreement.static_offset(late, modelled, offset, 10) == pytest.approx(-8e-12, abs=1e-15)
+    assert agreement.static_offset(early, modelled, offset, 10) == pytest.approx(8e-12, abs=1e-15)
+    # the old figure, the mean of the last 10 cycles, holds the tail
+    assert np.mean(late[-10:]) < -20e-12
+
+
+def test_static_offset_garbled_inputs_fail():
+    base = np.linspace(100e-12, -20e-12, 40)
+    with pytest.raises(ValueError, match="tail"):
+        agreement.static_offset(base, base, 0.0, 41)
+    with pytest.raises(ValueError, match="not finite"):
+        agreement.static_offset(base, base, float("nan"), 10)
+    with pytest.raises(ValueError, match="cycles"):
+        agreement.static_offset(base, base[1:], 0.0, 10)
