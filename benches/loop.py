@@ -47,9 +47,9 @@ MEASURE_CYCLES = 2
 IDLE_S = 1.0
 EDGE_MARGIN_S = 0.5e-9
 GAIN_SPAN_V = 0.05
+PUMP_TRAN = "tran 1p 11n 0 5p"
 TOLERANCE_HZ = 0.3e6
 PREROLLS = 6
-PROBE_V = 0.02
 WINDOW_V = 0.3
 NOMINAL_GAIN = 100e6
 CLEAR_LEAD_S = 6e-9
@@ -71,11 +71,11 @@ class Preset:
 
 
 # band nearest 4.000 GHz from the tuning bench (band_4000), and the vctrl at which this bench's last pre-roll
-# found 4.000 GHz at each corner; the tuning bench's vctrl_4000_v reads about 11.5 MHz high in the loop
+# found 4.000 GHz at each corner, 40 to 64 ns after start-up
 PRESETS = {
-    "tt": Preset(band=7, vctrl=1.187),
-    "ss_hot": Preset(band=2, vctrl=0.911),
-    "ff_cold": Preset(band=12, vctrl=1.052),
+    "tt": Preset(band=7, vctrl=1.1814),
+    "ss_hot": Preset(band=2, vctrl=0.9059),
+    "ff_cold": Preset(band=12, vctrl=1.047),
 }
 BEHAVIOURAL = Preset(band=8, vctrl=0.90)
 
@@ -239,10 +239,8 @@ def trim(setup, session):
             if abs(offset) / NOMINAL_GAIN > 2 * (setup.vdd / 2 - WINDOW_V):
                 raise LoopError(f"preroll1: {offset / 1e6:+.1f} MHz off, far beyond the pump window at {NOMINAL_GAIN / 1e6:g} MHz/V; "
                                 f"band {setup.preset.band} is the wrong band at {setup.corner}")
-            # first correction at the nominal gain, no smaller than the probe so the measured gain is clean
+            # first correction at the nominal gain
             step = -offset / NOMINAL_GAIN
-            if abs(step) < PROBE_V:
-                step = -PROBE_V if offset > 0 else PROBE_V
         else:
             (previous, earlier), (latest, later) = tried[-2], tried[-1]
             gain = (later - earlier) / (latest - previous)
@@ -288,6 +286,17 @@ def transistor_errors(setup, first, table):
     return errors
 
 
+def pump_deck(header, netlist, vdd):
+    """The model bench's pump and PFD run, one cycle longer, with the charge that one cycle at zero phase error leaves."""
+    text = model_bench.pump_and_pfd_deck(header, netlist, vdd)
+    if text.count(PUMP_TRAN) != 1 or text.count("rusage time") != 1:
+        raise LoopError("the model bench's pump and PFD deck has changed; its transient or its end is not where expected")
+    # the load pump sits at vdd/2 and its source's current is the up current, so its integral over one
+    # reference period of edges at once is the charge left at zero phase error
+    text = text.replace(PUMP_TRAN, "tran 1p 17n 0 5p")
+    return text.replace("rusage time", 'meas tran charge integ i(vload) from=8.5n to=16.5n\necho "pump_charge $&charge"\nrusage time')
+
+
 def refit(setup, vctrl, frequency, first_error):
     """The edge-by-edge model at this loop's lock point: short block runs at the corner, the pre-roll's frequency."""
     folder = str(setup.folder)
@@ -297,21 +306,26 @@ def refit(setup, vctrl, frequency, first_error):
     shape = [(v, tuning[(band, v)][0]) for band, v in points]
     run_deck(folder, "filter", model_bench.filter_deck(header, netlist, setup.vdd, [(setup.preset.band, vctrl)]))
     values, miss = model_bench.read_filter(folder, 0, model_bench.FILTER_GUESS)
-    pump_log = run_deck(folder, "pump_pfd", model_bench.pump_and_pfd_deck(header, netlist, setup.vdd))
+    pump_log = run_deck(folder, "pump_pfd", pump_deck(header, netlist, setup.vdd))
     pump = model_bench.read_pump(pump_log, setup.vdd)
     reset_delay = model_bench.read_reset_delay(pump_log)
+    charge, up_width, down_width = agreement.pump_charge(pump_log)
+    half = setup.vdd / 2
+    extra = agreement.extra_charge(charge, pump.up_a(half), pump.down_a(half), up_width, down_width)
     bands = agreement.band_through(setup.preset.band, shape, vctrl, frequency)
     parameters = model.LoopParameters(values, pump, bands, reset_delay, setup.vdd)
     start = agreement.Start(setup.preset.band, vctrl, setup.reference_hz, first_error)
-    errors, offset = agreement.step_run(parameters, start, CYCLES)
+    errors, offset = agreement.step_run(parameters, start, CYCLES, reset_charge_c=extra)
     log(f"model: K_VCO {bands.gain(setup.preset.band, vctrl) / 1e6:.1f} MHz/V, Icp up {pump.up_a(vctrl) * 1e6:.1f} uA, "
-        f"dn {pump.down_a(vctrl) * 1e6:.1f} uA, reset delay {reset_delay * 1e12:.1f} ps, filter fit within {miss * 100:.2f}%")
+        f"dn {pump.down_a(vctrl) * 1e6:.1f} uA, reset delay {reset_delay * 1e12:.1f} ps, extra charge {extra * 1e15:.2f} fC, "
+        f"filter fit within {miss * 100:.2f}%")
     log("model: " + " ".join(f"{value * 1e12:.1f}" for value in errors))
     return errors, offset, {
         "kvco_mhz_per_v": bands.gain(setup.preset.band, vctrl) / 1e6,
         "icp_up_ua": pump.up_a(vctrl) * 1e6,
         "icp_dn_ua": pump.down_a(vctrl) * 1e6,
         "reset_delay_ps": reset_delay * 1e12,
+        "reset_charge_fc": extra * 1e15,
     }
 
 

@@ -29,6 +29,56 @@ class Start:
             raise ValueError(f"first phase error {self.first_error_s * 1e12:.1f} ps is half a reference period or more")
 
 
+class ChargedLoop(EdgeLoop):
+    """EdgeLoop with a fixed charge into vcp at every PFD reset.
+
+    The charge stands for what the pump and PFD deliver at zero phase error beyond the DC currents
+    times the pulse widths (charge injection, edge skew), as a short run of the two blocks measures it.
+    """
+
+    def __init__(self, parameters, band, vctrl, reference_hz, first_reference_s, reset_charge_c=0.0):
+        if not np.isfinite(reset_charge_c):
+            raise ValueError(f"reset charge is not finite: {reset_charge_c!r}")
+        super().__init__(parameters, band, vctrl, reference_hz, first_reference_s)
+        self.reset_charge_c = reset_charge_c
+
+    def _on_event(self, kind, events):
+        super()._on_event(kind, events)
+        if kind == "reset" and self.cp_en:
+            self.state = self.state + np.array([0.0, self.reset_charge_c / self.parameters.filter.c2, 0.0])
+
+
+def extra_charge(measured_c, up_a, down_a, up_width_s, down_width_s):
+    """Charge per cycle at zero phase error beyond Icp_up times the up width less Icp_dn times the dn width."""
+    values = (measured_c, up_a, down_a, up_width_s, down_width_s)
+    if not all(np.isfinite(value) for value in values):
+        raise ValueError(f"pump charge inputs are not finite: {values!r}")
+    if min(up_a, down_a, up_width_s, down_width_s) <= 0:
+        raise ValueError(f"pump currents and pulse widths must be positive: {values[1:]!r}")
+    return measured_c - (up_a * up_width_s - down_a * down_width_s)
+
+
+def pump_charge(log):
+    """(charge, up width, dn width) from the 'pump_charge' and 'widths' lines of a pump and PFD run's log."""
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] in (["pump_charge"], ["widths"]):
+            if fields[0] in found or len(fields) != (2 if fields[0] == "pump_charge" else 3):
+                raise ValueError(f"garbled or repeated line: {line.strip()!r}")
+            try:
+                found[fields[0]] = [float(field) for field in fields[1:]]
+            except ValueError:
+                raise ValueError(f"garbled line: {line.strip()!r}") from None
+    missing = [name for name in ("pump_charge", "widths") if name not in found]
+    if missing:
+        raise ValueError(f"no '{missing[0]}' line in the pump and PFD run's log")
+    charge, (up, down) = found["pump_charge"][0], found["widths"]
+    if not all(np.isfinite(value) for value in (charge, up, down)):
+        raise ValueError(f"pump charge or widths not finite: {charge!r}, {up!r}, {down!r}")
+    return charge, up, down
+
+
 def band_through(band, points, vctrl, measured_hz):
     """A one-band table with the shape of points (vctrl, f), moved so that it reads measured_hz at vctrl.
 
@@ -46,7 +96,7 @@ def band_through(band, points, vctrl, measured_hz):
     return BandTable({band: [(v, f + shift) for v, f in points]})
 
 
-def step_run(parameters, start, cycles, settle_cycles=SETTLE_CYCLES):
+def step_run(parameters, start, cycles, settle_cycles=SETTLE_CYCLES, reset_charge_c=0.0):
     """t_fb - t_ref at each reference edge of a model started as the transistor run starts.
 
     The first cycles mirror the transistor run; the model then runs on to settle_cycles, and the
@@ -55,7 +105,7 @@ def step_run(parameters, start, cycles, settle_cycles=SETTLE_CYCLES):
     if cycles < 1 or settle_cycles < cycles + SETTLED_CYCLES:
         raise ValueError(f"need at least 1 cycle and {SETTLED_CYCLES} settled ones after them, not {cycles} and {settle_cycles}")
     period = 1 / start.reference_hz
-    loop = EdgeLoop(parameters, start.band, start.vctrl, start.reference_hz, first_reference_s=MODEL_LEAD_S)
+    loop = ChargedLoop(parameters, start.band, start.vctrl, start.reference_hz, MODEL_LEAD_S, reset_charge_c)
     # fb rises first_error_s after the first reference edge at the preset frequency; the pump is idle until then
     first_feedback = MODEL_LEAD_S + start.first_error_s
     oscillator_hz = loop.frequency()

@@ -151,3 +151,50 @@ def test_static_offset_garbled_inputs_fail():
         agreement.static_offset(base, base, float("nan"), 10)
     with pytest.raises(ValueError, match="cycles"):
         agreement.static_offset(base, base[1:], 0.0, 10)
+
+
+# charge at zero phase error
+
+CASES = ROOT / "tests" / "cases" / "model"
+
+
+def test_pump_charge_read_from_a_run_log():
+    charge, up, down = agreement.pump_charge((CASES / "pump_charge_tt.log").read_text())
+    assert charge == pytest.approx(1.94801e-15)
+    assert (up, down) == (pytest.approx(347.112e-12), pytest.approx(346.436e-12))
+
+
+def test_pump_charge_garbled_or_missing_lines_fail():
+    text = (CASES / "pump_charge_tt.log").read_text()
+    with pytest.raises(ValueError, match="no 'pump_charge'"):
+        agreement.pump_charge(text.replace("pump_charge", "pump_charges"))
+    with pytest.raises(ValueError, match="no 'widths'"):
+        agreement.pump_charge(text.replace("widths", "width"))
+    with pytest.raises(ValueError, match="garbled"):
+        agreement.pump_charge(text.replace("pump_charge 1.94801E-15", "pump_charge 1.94801E-15x"))
+    with pytest.raises(ValueError, match="repeated"):
+        agreement.pump_charge(text + "pump_charge 2e-15\n")
+    with pytest.raises(ValueError, match="not finite"):
+        agreement.pump_charge(text.replace("pump_charge 1.94801E-15", "pump_charge nan"))
+
+
+def test_extra_charge_removes_the_mismatch_of_the_pulses():
+    # 320 uA up for 350 ps against 330 uA dn for 340 ps: 112.0 - 112.2 fC
+    assert agreement.extra_charge(2.0e-15, 320e-6, 330e-6, 350e-12, 340e-12) == pytest.approx(2.2e-15, abs=1e-20)
+    assert agreement.extra_charge(2.0e-15, 330e-6, 320e-6, 340e-12, 350e-12) == pytest.approx(1.8e-15, abs=1e-20)
+    with pytest.raises(ValueError, match="positive"):
+        agreement.extra_charge(2.0e-15, -320e-6, 330e-6, 350e-12, 340e-12)
+    with pytest.raises(ValueError, match="not finite"):
+        agreement.extra_charge(float("nan"), 320e-6, 330e-6, 350e-12, 340e-12)
+
+
+def test_reset_charge_sets_the_static_offset_with_its_sign():
+    # Q up at every reset is cancelled by fb leading by Q / Idn
+    _, early = agreement.step_run(parameters(), start(), 40, settle_cycles=800, reset_charge_c=3.2e-15)
+    _, late = agreement.step_run(parameters(), start(), 40, settle_cycles=800, reset_charge_c=-3.2e-15)
+    _, doubled = agreement.step_run(parameters(), start(), 40, settle_cycles=800, reset_charge_c=6.4e-15)
+    assert early == pytest.approx(-10e-12, abs=0.2e-12)
+    assert late == pytest.approx(10e-12, abs=0.2e-12)
+    assert doubled == pytest.approx(-20e-12, abs=0.4e-12)
+    with pytest.raises(ValueError, match="not finite"):
+        agreement.step_run(parameters(), start(), 40, reset_charge_c=float("inf"))
