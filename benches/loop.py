@@ -31,6 +31,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_LIBRARY = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 BUFFER = "sky130_fd_sc_hd__buf_2"
+TIE = "sky130_fd_sc_hd__conb_1"
 
 DIVIDE = 32
 REFERENCE_HZ = 125e6
@@ -43,7 +44,7 @@ TIME_STEP_S = 5e-12
 # The pre-roll measures the oscillator over MEASURE_CYCLES feedback periods from SETTLE_S on and,
 # once on target, runs on as the main run, so every extra pre-roll nanosecond is paid once.
 SETTLE_S = 40e-9
-MEASURE_CYCLES = 2
+MEASURE_CYCLES = 1
 IDLE_S = 1.0
 EDGE_MARGIN_S = 0.5e-9
 GAIN_SPAN_V = 0.05
@@ -51,8 +52,7 @@ PUMP_TRAN = "tran 1p 11n 0 5p"
 TOLERANCE_HZ = 0.3e6
 PREROLLS = 6
 WINDOW_V = 0.3
-NOMINAL_GAIN = 100e6
-CLEAR_LEAD_S = 6e-9
+CLEAR_LEAD_S = 4.5e-9
 ENABLE_LEAD_S = 3e-9
 
 FILTER_NODES = ("xpll.vcp", "xpll.xfilter.vc1", "xpll.vctrl")
@@ -73,9 +73,9 @@ class Preset:
 # band nearest 4.000 GHz from the tuning bench (band_4000), and the vctrl at which this bench's last pre-roll
 # found 4.000 GHz at each corner, 40 to 64 ns after start-up
 PRESETS = {
-    "tt": Preset(band=7, vctrl=1.1814),
-    "ss_hot": Preset(band=2, vctrl=0.9059),
-    "ff_cold": Preset(band=12, vctrl=1.047),
+    "tt": Preset(band=7, vctrl=1.2049),
+    "ss_hot": Preset(band=2, vctrl=0.9294),
+    "ff_cold": Preset(band=12, vctrl=1.067),
 }
 BEHAVIOURAL = Preset(band=8, vctrl=0.90)
 
@@ -103,14 +103,19 @@ def log(text):
 
 def bench_cells(setup):
     """Kit cells that the bench uses and the netlist does not define, copied once from the kit."""
-    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", setup.netlist.read_text()))
-    if BUFFER.lower() in {name.lower() for name in defined}:
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", setup.netlist.read_text())}
+    texts = []
+    for cell in (BUFFER, TIE):
+        if cell.lower() in defined:
+            continue
+        found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b", KIT_CELLS.read_text())
+        if not found:
+            raise LoopError(f"{cell} is not in {KIT_CELLS}")
+        texts.append(found[0] + "\n")
+    if not texts:
         return None
-    found = re.search(rf"(?ims)^\.subckt\s+{BUFFER}\s.*?^\.ends\b", KIT_CELLS.read_text())
-    if not found:
-        raise LoopError(f"{BUFFER} is not in {KIT_CELLS}")
     path = setup.folder / "bench_cells.spice"
-    path.write_text(found[0] + "\n")
+    path.write_text("".join(texts))
     return path
 
 
@@ -126,13 +131,15 @@ def deck(setup):
     if extra := bench_cells(setup):
         lines.append(f'.include "{extra}"')
     lines += ["", f".param preset={setup.preset.vctrl:.6f}",
-              "", "* supplies", "vvdd vdd 0 {vdd}", "vvosc vosc 0 {vosc}", "", "* controller outputs through kit buffers"]
+              "", "* supplies", "vvdd vdd 0 {vdd}", "vvosc vosc 0 {vosc}", "", "* controller outputs"]
+    # The outputs that hold still for the whole run come from tie cells, which cost the simulator
+    # two resistors where a buffer costs six transistors.
     for control in CONTROLS:
         if control == "cp_en":
-            source = idle
+            lines += [f"vcp_en cp_en_in 0 {idle}", f"xcp_en cp_en_in 0 0 vdd vdd cp_en {BUFFER}"]
         else:
-            source = "{vdd}" if levels[control] else "0"
-        lines += [f"v{control} {control}_in 0 {source}", f"x{control} {control}_in 0 0 vdd vdd {control} {BUFFER}"]
+            high, low = (control, f"{control}_unused") if levels[control] else (f"{control}_unused", control)
+            lines += [f"x{control} 0 0 vdd vdd {high} {low} {TIE}"]
     lines += ["", "* reference through 50 ohm", f"vref_clear ref_clear 0 {idle}", f"vref ref_source ref_clear {idle}",
               "rref ref_source ref 50", "", "* lane loads and controller inputs"]
     lines += [f"cload_{node} {node} 0 {LOAD_F:.3e}" for node in PHASES]
@@ -224,7 +231,15 @@ def preroll(setup, session, index, vctrl):
     return oscillator_hz, settled[-1], stop
 
 
-def trim(setup, session):
+def tuning_shape(setup, vctrl):
+    """Oscillator frequency at vctrl and GAIN_SPAN_V either side, from a short tuning run in the preset band."""
+    points = [(setup.preset.band, round(vctrl + offset, 4)) for offset in (-GAIN_SPAN_V, 0.0, GAIN_SPAN_V)]
+    deck_text = frequency_deck(str(setup.header), str(setup.netlist), setup.vdd, points)
+    tuning = read_points(run_deck(str(setup.folder), "gain", deck_text), points)
+    return [(v, tuning[(band, v)][0]) for band, v in points]
+
+
+def trim(setup, session, gain):
     """Secant search of the filter preset for the oscillator at DIVIDE times the reference."""
     target = DIVIDE * setup.reference_hz
     tried = []
@@ -236,11 +251,11 @@ def trim(setup, session):
         if abs(offset) < TOLERANCE_HZ:
             return vctrl, frequency, edge, stop, index
         if index == 1:
-            if abs(offset) / NOMINAL_GAIN > 2 * (setup.vdd / 2 - WINDOW_V):
-                raise LoopError(f"preroll1: {offset / 1e6:+.1f} MHz off, far beyond the pump window at {NOMINAL_GAIN / 1e6:g} MHz/V; "
+            if abs(offset) / gain > 2 * (setup.vdd / 2 - WINDOW_V):
+                raise LoopError(f"preroll1: {offset / 1e6:+.1f} MHz off, far beyond the pump window at {gain / 1e6:.1f} MHz/V; "
                                 f"band {setup.preset.band} is the wrong band at {setup.corner}")
-            # first correction at the nominal gain
-            step = -offset / NOMINAL_GAIN
+            # first correction at the tuning run's gain
+            step = -offset / gain
         else:
             (previous, earlier), (latest, later) = tried[-2], tried[-1]
             gain = (later - earlier) / (latest - previous)
@@ -261,7 +276,8 @@ def main_run(setup, session, frequency, edge, stop):
     feedback_period = DIVIDE / frequency
     ahead = math.ceil((stop + CLEAR_LEAD_S + EDGE_MARGIN_S - edge) / feedback_period)
     first = edge + ahead * feedback_period - STEP_S
-    end = first + CYCLES * period + 0.2e-9
+    # the last counted edge and its feedback edge, which lies within half a period of it
+    end = float(f"{first + (CYCLES - 0.5) * period:.6e}")
     vdd = f"{setup.vdd:.4f}"
     session.send(f"alter @vref_clear[pulse] = [ 0 {vdd} {first - CLEAR_LEAD_S - 50e-12:.6e} 100p 100p 1n 1 ]",
                  f"alter @vref[pulse] = [ 0 {vdd} {first - 50e-12:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e} ]",
@@ -269,7 +285,7 @@ def main_run(setup, session, frequency, edge, stop):
                  f"stop when time = {end:.6e}", "resume")
     table = session.table("main", end)
     session.send("rusage time")
-    return first, table
+    return first, end, table
 
 
 def transistor_errors(setup, first, table):
@@ -297,13 +313,12 @@ def pump_deck(header, netlist, vdd):
     return text.replace("rusage time", 'meas tran charge integ i(vload) from=8.5n to=16.5n\necho "pump_charge $&charge"\nrusage time')
 
 
-def refit(setup, vctrl, frequency, first_error):
+def refit(setup, shape, vctrl, frequency, first_error):
     """The edge-by-edge model at this loop's lock point: short block runs at the corner, the pre-roll's frequency."""
     folder = str(setup.folder)
     header, netlist = str(setup.header), str(setup.netlist)
-    points = [(setup.preset.band, round(vctrl + offset, 4)) for offset in (-GAIN_SPAN_V, 0.0, GAIN_SPAN_V)]
-    tuning = read_points(run_deck(folder, "gain", frequency_deck(header, netlist, setup.vdd, points)), points)
-    shape = [(v, tuning[(band, v)][0]) for band, v in points]
+    if not shape[0][0] <= vctrl <= shape[-1][0]:
+        shape = tuning_shape(setup, vctrl)
     run_deck(folder, "filter", model_bench.filter_deck(header, netlist, setup.vdd, [(setup.preset.band, vctrl)]))
     values, miss = model_bench.read_filter(folder, 0, model_bench.FILTER_GUESS)
     pump_log = run_deck(folder, "pump_pfd", pump_deck(header, netlist, setup.vdd))
@@ -330,23 +345,26 @@ def refit(setup, vctrl, frequency, first_error):
 
 
 def run(setup):
+    shape = tuning_shape(setup, setup.preset.vctrl)
+    gain = agreement.band_through(setup.preset.band, shape, setup.preset.vctrl, shape[1][1]).gain(setup.preset.band, setup.preset.vctrl)
+    log(f"tuning run: {gain / 1e6:.1f} MHz/V at {setup.preset.vctrl:.4f} V in band {setup.preset.band}")
     session = Session(setup)
     try:
-        vctrl, frequency, edge, stop, count = trim(setup, session)
+        vctrl, frequency, edge, stop, count = trim(setup, session, gain)
         log(f"main: preset {vctrl:.5f} V after {count} pre-rolls")
-        first, table = main_run(setup, session, frequency, edge, stop)
+        first, end, table = main_run(setup, session, frequency, edge, stop)
     finally:
         session.close()
     errors = transistor_errors(setup, first, table)
     period = 1 / setup.reference_hz
     tail = errors[-TAIL_CYCLES:]
-    start, stop = first + (CYCLES - TAIL_CYCLES) * period, first + CYCLES * period
+    start, stop = end - TAIL_CYCLES * period, end
     watts = 0.0
     for vector, volts in (("i(vvdd)", setup.vdd), ("i(vvosc)", setup.vosc)):
         time, current = table[vector]
         watts += power.average_power(time, np.full_like(time, volts), current, start, stop)
 
-    model_errors, model_offset, fitted = refit(setup, vctrl, frequency, errors[0])
+    model_errors, model_offset, fitted = refit(setup, shape, vctrl, frequency, errors[0])
     with open(setup.folder / "phase_error.csv", "w") as handle:
         handle.write("cycle,error_ps,model_ps\n")
         handle.writelines(f"{cycle},{value * 1e12:.4f},{other * 1e12:.4f}\n"
