@@ -74,8 +74,8 @@ class Preset:
 # found 4.000 GHz at each corner, 40 to 64 ns after start-up
 PRESETS = {
     "tt": Preset(band=7, vctrl=1.2049),
-    "ss_hot": Preset(band=2, vctrl=0.9294),
-    "ff_cold": Preset(band=12, vctrl=1.067),
+    "ss_hot": Preset(band=2, vctrl=0.9197),
+    "ff_cold": Preset(band=12, vctrl=1.0761),
 }
 BEHAVIOURAL = Preset(band=8, vctrl=0.90)
 
