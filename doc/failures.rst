@@ -231,3 +231,30 @@ Two or three pre-rolls at every corner
    tt falls by 2.4 MHz and is still falling). The presets are now the vctrl that the loop's own last pre-roll
    found at each corner in the two-core CI run (tt 1.187 V, ss_hot 0.911 V, ff_cold 1.052 V), so one pre-roll
    confirms them. The tuning bench's settling stays on the pending list.
+
+Loop over its CPU budget
+   A corner took 751 to 968 s of CPU against 10 minutes. The pre-roll was a run of its own (140 ns), and the main run
+   started the oscillator again and ran 389 ns, so every corner simulated the start-up twice. The bench now drives one
+   ngspice session through a pipe. The pre-roll stops at 56 ns, and once it is on target the same transient runs on
+   with the reference and the pump switched on (alter and resume); a miss reloads the deck with the next preset. The
+   controls that hold still come from tie cells rather than buffers, and the run ends half a period after the 40th
+   counted edge. At tt the run that needed three pre-rolls took 572 s of CPU (loop bench, schematic, two loaded
+   cores); the lock figure went from 36.2 to 27.0 ps at tt, 43.8 to 31.1 ps at ss_hot and 24.0 to 16.9 ps at ff_cold.
+
+Pre-roll took three runs
+   The first correction used 100 MHz/V and a step of at least 20 mV, so a miss of +0.43 MHz at tt became -1.10 MHz,
+   and K_VCO at the loop's lock points is 77 to 80 MHz/V at tt and ss_hot. A short tuning run in the preset band now
+   gives the gain for the first correction, and the secant takes over after it.
+
+Static offset held the step's tail
+   static_offset_ps was the mean of cycles 31 to 40 after the step (-35.4 ps at tt), which holds about -17 ps of the
+   step's own tail. The model, started from the same state, now runs the same step, and its tail less its own static
+   offset is removed from the transistor run's last 10 cycles. The last 10 cycles lie 0.3 to 0.4 us after start-up,
+   after the bias has settled.
+
+Model 20.6% off the transistors at ss_hot
+   The model's pump delivered its DC currents over the pulse widths only, so its static offset was +2.3 ps at tt
+   and +4.0 ps at ss_hot while the transistor loop settled near -9 and -16 ps. One cycle of the pump and PFD at zero
+   phase error leaves 2.3 fC (tt) and 2.8 fC (ss_hot) beyond the DC currents times the widths, from charge
+   injection and switching. The model now adds that charge at every PFD reset, taken from a short run of the two
+   blocks at the corner, and the disagreement fell to 4.1% at tt and 5.6% at ss_hot.
