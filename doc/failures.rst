@@ -238,8 +238,12 @@ Loop over its CPU budget
    ngspice session through a pipe. The pre-roll stops at 56 ns, and once it is on target the same transient runs on
    with the reference and the pump switched on (alter and resume); a miss reloads the deck with the next preset. The
    controls that hold still come from tie cells rather than buffers, and the run ends half a period after the 40th
-   counted edge. At tt the run that needed three pre-rolls took 572 s of CPU (loop bench, schematic, two loaded
-   cores); the lock figure went from 36.2 to 27.0 ps at tt, 43.8 to 31.1 ps at ss_hot and 24.0 to 16.9 ps at ff_cold.
+   counted edge. With one pre-roll the corners took 622 s (tt), 581 s (ss_hot) and 754 s (ff_cold) of CPU on a
+   machine shared with other simulations, where the old bench took 968 s at tt, and a tt run with three pre-rolls
+   took 572 s in a quieter hour, so ff_cold is not shown within 10 minutes (loop bench, schematic). The lock figure
+   went from 36.2 to 26.9 ps at tt, 43.8 to 31.1 ps at ss_hot and 24.0 to 16.8 ps at ff_cold, because the pre-roll
+   now measures the oscillator 40 to 56 ns after start-up, where it still runs about 0.5 MHz above its later
+   frequency, so the trimmed preset differs from the old one. The time step stays 5 ps.
 
 Pre-roll took three runs
    The first correction used 100 MHz/V and a step of at least 20 mV, so a miss of +0.43 MHz at tt became -1.10 MHz,
