@@ -276,3 +276,34 @@ make bench-NAME did nothing
    The bench targets were listed as phony and made by a pattern rule, and make applies no pattern rule to a phony
    target, so every bench-NAME answered "Nothing to be done". The targets are now a static pattern rule over the
    bench list, which includes reset and logic.
+
+Loop over its CPU budget
+   A corner took 751 to 968 s of CPU against 10 minutes. The pre-roll was a run of its own (140 ns), and the main run
+   started the oscillator again and ran 389 ns, so every corner simulated the start-up twice. The bench now drives one
+   ngspice session through a pipe. The pre-roll stops at 56 ns, and once it is on target the same transient runs on
+   with the reference and the pump switched on (alter and resume); a miss reloads the deck with the next preset. The
+   controls that hold still come from tie cells rather than buffers, and the run ends half a period after the 40th
+   counted edge. With one pre-roll the corners took 622 s (tt), 581 s (ss_hot) and 754 s (ff_cold) of CPU on a
+   machine shared with other simulations, where the old bench took 968 s at tt, and a tt run with three pre-rolls
+   took 572 s in a quieter hour, so ff_cold is not shown within 10 minutes (loop bench, schematic). The lock figure
+   went from 36.2 to 26.9 ps at tt, 43.8 to 31.1 ps at ss_hot and 24.0 to 16.8 ps at ff_cold, because the pre-roll
+   now measures the oscillator 40 to 56 ns after start-up, where it still runs about 0.5 MHz above its later
+   frequency, so the trimmed preset differs from the old one. The time step stays 5 ps.
+
+Pre-roll took three runs
+   The first correction used 100 MHz/V and a step of at least 20 mV, so a miss of +0.43 MHz at tt became -1.10 MHz,
+   and K_VCO at the loop's lock points is 77 to 80 MHz/V at tt and ss_hot. A short tuning run in the preset band now
+   gives the gain for the first correction, and the secant takes over after it.
+
+Static offset held the step's tail
+   static_offset_ps was the mean of cycles 31 to 40 after the step (-35.4 ps at tt), which holds about -17 ps of the
+   step's own tail. The model, started from the same state, now runs the same step, and its tail less its own static
+   offset is removed from the transistor run's last 10 cycles. The last 10 cycles lie 0.3 to 0.4 us after start-up,
+   after the bias has settled.
+
+Model 20.6% off the transistors at ss_hot
+   The model's pump delivered its DC currents over the pulse widths only, so its static offset was +2.3 ps at tt
+   and +4.0 ps at ss_hot while the transistor loop settled near -9 and -16 ps. One cycle of the pump and PFD at zero
+   phase error leaves 2.3 fC (tt) and 2.8 fC (ss_hot) beyond the DC currents times the widths, from charge
+   injection and switching. The model now adds that charge at every PFD reset, taken from a short run of the two
+   blocks at the corner, and the disagreement fell to 4.1% at tt and 5.6% at ss_hot.
