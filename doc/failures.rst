@@ -232,6 +232,8 @@ Two or three pre-rolls at every corner
    found at each corner in the two-core CI run (tt 1.187 V, ss_hot 0.911 V, ff_cold 1.052 V), so one pre-roll
    confirms them. The tuning bench's settling stays on the pending list.
 
+
+
 Measurement code
 ----------------
 
