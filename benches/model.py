@@ -20,12 +20,12 @@ import model  # noqa: E402
 from model.fit import fit_filter  # noqa: E402
 from pllmeas.wave import read_table  # noqa: E402
 from vco_tune import (CIRCUIT, WINDOW_MARGIN_V, band_lines, deck_header, fail, frequency_deck, number,  # noqa: E402
-                      read_points, run_deck, setting)
+                      read_points, run_deck, setting, settled_bias)
 
 TARGETS_HZ = (3.9e9, 4.0e9, 4.1e9)
 STEP_S = 10e-12
 # the planned filter, a start for the fit only
-FILTER_GUESS = model.FilterValues(r1=14e3, c1=36e-12, c2=0.9e-12, r3=2.66e3, c3=1.88e-12)
+FILTER_GUESS = model.FilterValues(r1=11.5e3, c1=45e-12, c2=1.15e-12, r3=2.25e3, c3=2.21e-12)
 FILTER_VECTORS = ("y_re", "y_im", "c1_re", "c1_im", "ctrl_re", "ctrl_im")
 
 PUMP_AND_PFD = """
@@ -167,11 +167,13 @@ def main():
     folder = setting("SIGNOFF_DIR")
     vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
 
-    # oscillator table, two halves at once
+    # oscillator table from the settled bias, two halves at once
+    initial, _ = settled_bias(folder, header, netlist, vdd)
     points = frequency_points(vdd)
     halves = [points[:len(points) // 2], points[len(points) // 2:]]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        logs = list(pool.map(lambda item: run_deck(folder, f"bands{item[0]}", frequency_deck(header, netlist, vdd, item[1])),
+        logs = list(pool.map(lambda item: run_deck(folder, f"bands{item[0]}",
+                                                   frequency_deck(header, netlist, vdd, item[1], initial=initial)),
                              enumerate(halves)))
     table = {}
     for log, half in zip(logs, halves):

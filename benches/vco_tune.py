@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator tuning bench: band ends, K_VCO over the pump window, start-up gain and power."""
+"""Oscillator tuning bench: band ends, K_VCO over the pump window, start-up gain and power, from the settled bias."""
 import csv
 import math
 import os
@@ -10,24 +10,28 @@ import sys
 
 WINDOW_MARGIN_V = 0.45
 KVCO_STEP_V = 0.05
+SWEEP_STEP_V = 0.1
 TARGETS_GHZ = (3.9, 4.0, 4.1)
 STEP_S = 2.5e-12
 SETTLE_S = 1.5e-9
-CYCLES = 16
+CYCLES = 12
 LOWEST_HZ = 3.45e9
 MIN_SWING_V = 0.2
+SETTLED_BAND = 7
+BIAS_NODES = ("vb_osc", "xvco.var0_p", "xvco.var0_n", "xvco.var1_p", "xvco.var1_n", "xvco.var2_p", "xvco.var2_n", "vctrl")
+TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+)")
 
 BANDS_AND_LOADS = """vband0 band0 0 dc {bit0}
 vband1 band1 0 dc {bit1}
 vband2 band2 0 dc {bit2}
 vband3 band3 0 dc {bit3}
 
-* lane and divider loads
+* lane loads and the feedback divider
 cload0 ph0 0 50f
 cload90 ph90 0 50f
 cload180 ph180 0 50f
 cload270 ph270 0 50f
-cloadfb fbclk 0 5f
+xdiv vdd 0 fbclk fb fb_half tspc_div16
 """
 
 CIRCUIT = """
@@ -99,9 +103,74 @@ def deck_header(title, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n"
 
 
-def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ):
+def analysis_temperatures(log):
+    """Temperature of every analysis in an ngspice log, in order."""
+    return [float(match.group(1)) for match in map(TEMPERATURE.match, log.splitlines()) if match]
+
+
+def window_lines(stop):
+    return [
+        f"tran {STEP_S:g} {stop:.4g} 0 {STEP_S:g}",
+        "let vdiff = v(d_p)-v(d_n)",
+        f"meas tran ta when vdiff=0 rise=1 td={SETTLE_S:g}",
+        f"meas tran tb when vdiff=0 rise={CYCLES + 1} td={SETTLE_S:g}",
+    ]
+
+
+def bias_deck(header, netlist, vdd, temp=None):
+    """Operating point of the slow bias nodes, then their mean over one point's window."""
+    half = round(vdd / 2, 4)
+    stop = SETTLE_S + (CYCLES + 1.5) / LOWEST_HZ
+    temperature = [f"option temp={temp:g}"] if temp is not None else []
+    lines = [deck_header("oscillator bias nodes", header, netlist), CIRCUIT, KICK, ".control", "set num_threads=1"]
+    lines += band_lines(SETTLED_BAND, vdd) + [f"alterparam control = {half:.4f}", "reset", *temperature, "op"]
+    for index, node in enumerate(BIAS_NODES):
+        lines += [f"let dc{index} = v({node})", f'echo "bias dc {node} $&dc{index}"']
+    lines += ["destroy all", "reset", *temperature, *window_lines(stop)]
+    for index, node in enumerate(BIAS_NODES):
+        lines += [f"meas tran mean{index} avg v({node}) from=$&ta to=$&tb", f'echo "bias mean {node} $&mean{index}"']
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_bias(log):
+    """Initial conditions that put the slow bias nodes on their operating point once the oscillation has built up.
+
+    The swing on the nonlinear gate and varactor capacitance pulls these nodes off their operating point within a
+    nanosecond, and they return through the 240 kohm bias filter and the 40 kohm varactor feeds over about 1 us,
+    and vctrl through R3 over 5 ns. Each node therefore starts as far above its operating point as the swing pulls
+    it below. vctrl follows the point's own control voltage, so its start is written as an offset from it."""
+    found = {"dc": {}, "mean": {}}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] == ["bias"]:
+            if len(fields) != 4 or fields[1] not in found or fields[2] not in BIAS_NODES:
+                fail(f"garbled line: {line!r}")
+            found[fields[1]][fields[2]] = number(fields[3], f"bias voltage in {line!r}")
+    initial = {}
+    for node in BIAS_NODES:
+        if node not in found["dc"] or node not in found["mean"]:
+            fail(f"no operating point or mean for {node}")
+        pull = found["dc"][node] - found["mean"][node]
+        initial[node] = f"{{control{pull:+.6f}}}" if node == "vctrl" else f"{found['dc'][node] + pull:.6f}"
+    return initial, found["dc"]["vb_osc"]
+
+
+def settled_bias(folder, header, netlist, vdd, name="bias", temp=None):
+    log = run_deck(folder, name, bias_deck(header, netlist, vdd, temp))
+    if temp is not None:
+        temps = analysis_temperatures(log)
+        if len(temps) != 2 or any(abs(t - temp) > 1e-6 for t in temps):
+            fail(f"{name}.sp: expected 2 analyses at {temp:g} C, the log shows {temps}")
+    return read_bias(log)
+
+
+def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ, initial=None):
     stop = SETTLE_S + (CYCLES + 1.5) / lowest_hz
-    lines = [deck_header("oscillator frequency points", header, netlist), CIRCUIT, KICK, ".control", "set num_threads=1"]
+    lines = [deck_header("oscillator frequency points", header, netlist), CIRCUIT, KICK]
+    if initial:
+        lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in initial.items()))
+    lines += [".control", "set num_threads=1"]
     # Every run is reset. An operating point computed after a transient in the same session came out
     # wrong here, with the gates 0.8 V off their centre tap.
     for band, vctrl in points:
@@ -109,14 +178,12 @@ def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ):
         lines += [
             f"alterparam control = {vctrl:.4f}",
             "reset",
-            f"tran {STEP_S:g} {stop:.4g} 0 {STEP_S:g}",
-            "let vdiff = v(d_p)-v(d_n)",
-            f"meas tran ta when vdiff=0 rise=1 td={SETTLE_S:g}",
-            f"meas tran tb when vdiff=0 rise={CYCLES + 1} td={SETTLE_S:g}",
+            *window_lines(stop),
             "meas tran swing pp vdiff from=$&ta to=$&tb",
             "meas tran irail avg i(vrail) from=$&ta to=$&tb",
+            "meas tran vbias avg v(vb_osc) from=$&ta to=$&tb",
             f"let freq = {CYCLES}/(tb-ta)",
-            f'echo "point {band} {vctrl:.4f} $&freq $&swing $&irail"',
+            f'echo "point {band} {vctrl:.4f} $&freq $&swing $&irail $&vbias"',
             "destroy all",
         ]
     lines += ["rusage time", ".endc", ".end", ""]
@@ -170,7 +237,7 @@ def read_points(log, expected):
     for line in log.splitlines():
         fields = line.split()
         if fields[:1] == ["point"]:
-            if len(fields) != 6:
+            if len(fields) != 7:
                 fail(f"garbled line: {line!r}")
             key = (int(fields[1]), round(float(fields[2]), 4))
             found[key] = tuple(number(field, f"figure in {line!r}") for field in fields[3:])
@@ -179,12 +246,12 @@ def read_points(log, expected):
         key = (band, round(vctrl, 4))
         if key not in found:
             fail(f"no frequency for band {band} at vctrl {vctrl:.3f} V")
-        freq, swing, irail = found[key]
+        freq, swing, irail, vbias = found[key]
         if swing < MIN_SWING_V:
             fail(f"band {band} at vctrl {vctrl:.3f} V: swing {swing:.3f} V, oscillator did not start")
         if not 2e9 < freq < 6e9:
             fail(f"band {band} at vctrl {vctrl:.3f} V: {freq:.4g} Hz is outside 2 to 6 GHz")
-        table[key] = (freq, -irail)
+        table[key] = (freq, -irail, vbias)
     return table
 
 
@@ -230,21 +297,22 @@ def main():
     high = vdd - WINDOW_MARGIN_V
     half = vdd / 2
 
-    # band ends
+    # settled bias, then band ends
+    initial, vb_dc = settled_bias(folder, header, netlist, vdd)
     ends_points = [(band, v) for band in range(16) for v in (low, high)]
-    log = run_deck(folder, "band_ends", frequency_deck(header, netlist, vdd, ends_points))
+    log = run_deck(folder, "band_ends", frequency_deck(header, netlist, vdd, ends_points, initial=initial))
     table = read_points(log, ends_points)
     ends = {band: (table[(band, round(low, 4))][0], table[(band, round(high, 4))][0]) for band in range(16)}
 
     # K_VCO sweeps in the bands used at the targets
     used = {target: pick_band(ends, target * 1e9, half) for target in TARGETS_GHZ}
-    # an even number of equal steps of at most 50 mV, so that vdd/2 is a grid point
-    count = math.ceil((half - low) / KVCO_STEP_V - 1e-9)
+    # an even number of equal steps of at most 100 mV, so that vdd/2 is a grid point
+    count = math.ceil((half - low) / SWEEP_STEP_V - 1e-9)
     spacing = (half - low) / count
     grid = [round(half + k * spacing, 4) for k in range(-count, count + 1)]
     sweep_points = [(band, v) for band in sorted(set(used.values())) for v in grid if (band, v) not in table]
     lowest = 0.95 * min(ends[band][0] for band in used.values())
-    log = run_deck(folder, "kvco_sweep", frequency_deck(header, netlist, vdd, sweep_points, lowest))
+    log = run_deck(folder, "kvco_sweep", frequency_deck(header, netlist, vdd, sweep_points, lowest, initial))
     table.update(read_points(log, sweep_points))
 
     # start-up gain and capacitance on vctrl
@@ -289,7 +357,7 @@ def main():
     with open(os.path.join(folder, "tuning.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "f_ghz"])
-        for (band, v), (freq, _) in sorted(table.items()):
+        for (band, v), (freq, *_) in sorted(table.items()):
             writer.writerow([band, f"{v:.4f}", f"{freq / 1e9:.6f}"])
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -309,6 +377,7 @@ def main():
         ("startup_gain", startup_gain),
         ("osc_mw", osc_power * 1e3),
         ("cvctrl_ff", cvctrl * 1e15),
+        ("bias_settle_mv", max(abs(vbias - vb_dc) for _, _, vbias in table.values()) * 1e3),
     ]
     if vctrl_4000 is not None:
         figures += [("vctrl_4000_v", vctrl_4000), ("kvco_4000_mhz_per_v", kvco_4000 / 1e6)]

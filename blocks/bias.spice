@@ -68,8 +68,9 @@ cw_en_b en_b vss 3f
 cw_replica replica vss 3f
 cw_timer timer vss 2f
 cw_fast fast vss 2f
-cw_vb_osc vb_osc vss 20f
-cw_nb_cml nb_cml vss 20f
-cw_nb_buf nb_buf vss 20f
+* vb_osc, nb_cml and nb_buf include their 5 fF routes to the oscillator and quad_gen
+cw_vb_osc vb_osc vss 25f
+cw_nb_cml nb_cml vss 25f
+cw_nb_buf nb_buf vss 25f
 cw_nb_cp nb_cp vss 20f
 .ends

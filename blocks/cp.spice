@@ -7,8 +7,8 @@ xrdiv3 divider1 vref vss sky130_fd_pr__res_high_po w=1 l=60
 xrdiv4 vref vss vss sky130_fd_pr__res_high_po w=1 l=60
 
 * reference current, vdd/4 over r_ref
-* r_ref has the width of the filter's r1, so icp*r1 holds over corners. Its length is
-* 0.7 um short of r1's to take up the amplifier's 10 mV offset, for 320 uA at tt.
+* r_ref has the width of the filter's r1, so icp*r1 holds over corners. Its length of 41.2 um
+* takes up the amplifier's 10 mV offset, for 320 uA at tt.
 xrref sense vss vss sky130_fd_pr__res_high_po w=1 l=41.2
 * 32 uA, one tenth of the pump; the mirror on pbias is at l=1 for matching
 xmpref pref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74

@@ -20,15 +20,7 @@ xcp vdd vss up upb dn dnb cp_en force nb_cp vcp cp
 xfilter vss vcp vctrl loop_filter
 
 * wire loads
-cw_d_p d_p vss 4f
-cw_d_n d_n vss 4f
-cw_g_p g_p vss 3f
-cw_g_n g_n vss 3f
-cw_vb_osc vb_osc vss 5f
-cw_nb_cml nb_cml vss 5f
-cw_nb_buf nb_buf vss 5f
 cw_nb_cp nb_cp vss 8f
-cw_fbclk fbclk vss 6f
 cw_fb fb vss 5f
 cw_fb_half fb_half vss 3f
 cw_ref ref vss 3f
@@ -37,7 +29,6 @@ cw_upb upb vss 2f
 cw_dn dn vss 2f
 cw_dnb dnb vss 2f
 cw_vcp vcp vss 3f
-cw_vctrl vctrl vss 4f
 cw_clk_ctrl clk_ctrl vss 3f
 cw_pd_wide pd_wide vss 3f
 .ends pll_core

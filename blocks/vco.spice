@@ -7,66 +7,67 @@ xpair_p d_p g_p vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=
 xpair_n d_n g_n vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 
 * band bank
+* Units are 1.09 times the first cut in area, so that 16 bands span 3.84 to 4.16 GHz at ss_hot and ff_cold.
 * An off unit has its switch nodes pulled to vdd, so the gate swing never turns the switch on.
 * Bit 0 has its own unit size because its single-finger switch has more junction
 * capacitance a unit; bits 2 and 3 are trimmed the same way.
 xbank_inv0 band0 vss vss vdd vdd band0_off sky130_fd_sc_hd__inv_1
-xbank_cp0_0 g_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95
-xbank_cn0_0 g_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95
+xbank_cp0_0 g_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xbank_cn0_0 g_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 * 70 ohm on, unit q near 30 at 4 GHz
 xbank_sw0 bank0_p band0 bank0_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * long pull resistors keep the bank's loss small
 xbank_rp0 bank0_p band0_off vss sky130_fd_pr__res_high_po w=0.35 l=150
 xbank_rn0 bank0_n band0_off vss sky130_fd_pr__res_high_po w=0.35 l=150
 xbank_inv1 band1 vss vss vdd vdd band1_off sky130_fd_sc_hd__inv_1
-xbank_cp1_0 g_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=3.88 l=3.88
-xbank_cp1_1 g_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=3.88 l=3.88
-xbank_cn1_0 g_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=3.88 l=3.88
-xbank_cn1_1 g_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=3.88 l=3.88
+xbank_cp1_0 g_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
+xbank_cp1_1 g_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
+xbank_cn1_0 g_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
+xbank_cn1_1 g_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
 xbank_sw1 bank1_p band1 bank1_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xbank_rp1 bank1_p band1_off vss sky130_fd_pr__res_high_po w=0.35 l=150
 xbank_rn1 bank1_n band1_off vss sky130_fd_pr__res_high_po w=0.35 l=150
 xbank_inv2 band2 vss vss vdd vdd band2_off sky130_fd_sc_hd__inv_1
-xbank_cp2_0 g_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83
-xbank_cp2_1 g_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83
-xbank_cp2_2 g_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83
-xbank_cp2_3 g_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83
-xbank_cn2_0 g_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83
-xbank_cn2_1 g_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83
-xbank_cn2_2 g_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83
-xbank_cn2_3 g_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83
+xbank_cp2_0 g_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xbank_cp2_1 g_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xbank_cp2_2 g_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xbank_cp2_3 g_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xbank_cn2_0 g_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xbank_cn2_1 g_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xbank_cn2_2 g_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xbank_cn2_3 g_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xbank_sw2 bank2_p band2 bank2_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xbank_rp2 bank2_p band2_off vss sky130_fd_pr__res_high_po w=0.35 l=150
 xbank_rn2 bank2_n band2_off vss sky130_fd_pr__res_high_po w=0.35 l=150
 xbank_inv3 band3 vss vss vdd vdd band3_off sky130_fd_sc_hd__inv_1
-xbank_cp3_0 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xbank_cp3_1 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xbank_cp3_2 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xbank_cp3_3 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xbank_cp3_4 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xbank_cp3_5 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xbank_cp3_6 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xbank_cp3_7 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xbank_cn3_0 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xbank_cn3_1 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xbank_cn3_2 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xbank_cn3_3 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xbank_cn3_4 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xbank_cn3_5 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xbank_cn3_6 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
-xbank_cn3_7 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
+xbank_cp3_0 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
+xbank_cp3_1 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
+xbank_cp3_2 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
+xbank_cp3_3 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
+xbank_cp3_4 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
+xbank_cp3_5 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
+xbank_cp3_6 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
+xbank_cp3_7 g_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
+xbank_cn3_0 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
+xbank_cn3_1 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
+xbank_cn3_2 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
+xbank_cn3_3 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
+xbank_cn3_4 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
+xbank_cn3_5 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
+xbank_cn3_6 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
+xbank_cn3_7 g_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=3.96 l=3.96
 xbank_sw3 bank3_p band3 bank3_n vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xbank_rp3 bank3_p band3_off vss sky130_fd_pr__res_high_po w=0.35 l=150
 xbank_rn3 bank3_n band3_off vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * fixed gate capacitance, centres the band set between ss_hot and ff_cold
-xfix_sp g_p vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
-xfix_sn g_n vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xfix_sp g_p vss sky130_fd_pr__cap_mim_m3_1 w=11.97 l=11.97
+xfix_sn g_n vss sky130_fd_pr__cap_mim_m3_1 w=11.97 l=11.97
 
 * fixed drain capacitance
-* 24.6 um in place of the first 24.1 recentres the band set once vctrl is driven through the filter
-xfix_pp d_p vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
-xfix_pn d_n vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+* 23.2 um makes room for the larger varactor slices
+xfix_pp d_p vss sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+xfix_pn d_n vss sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
 
 * varactor bias ladder
 * taps at 0.1, 0.33 and 0.75 of vdd: the swing on the varactor gates spreads each
@@ -79,37 +80,41 @@ xladder3 tap0 vss vss sky130_fd_pr__res_high_po w=0.35 l=17.5
 
 * varactor slices
 * vm is the varactor model's own count of parallel devices; the coupling mim is 5.3 Cmax
-xcc0p d_p var0_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* Slices and coupling mim are 1.42 times the first cut, so that K_VCO at vdd/2 stays above 100 MHz/V at ss_hot
+* and the fine range covers the search residual and the drift from -40 to 125 C.
+xcc0p d_p var0_p sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
 * 40 kohm, off the tank's q by under 1%
 xrv0p var0_p tap0 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar0p0 var0_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=48
-xcc0n d_n var0_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xvar0p0 var0_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=68
+xcc0n d_n var0_n sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
 xrv0n var0_n tap0 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar0n0 var0_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=48
+xvar0n0 var0_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=68
 
-xcc1p d_p var1_p sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+xcc1p d_p var1_p sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1
 xrv1p var1_p tap1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar1p0 var1_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=27
-xcc1n d_n var1_n sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+xvar1p0 var1_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=38
+xcc1n d_n var1_n sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1
 xrv1n var1_n tap1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar1n0 var1_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=27
+xvar1n0 var1_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=38
 
-xcc2p d_p var2_p sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9
+xcc2p d_p var2_p sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 xrv2p var2_p tap2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar2p0 var2_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=63
-xcc2n d_n var2_n sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9
+xvar2p0 var2_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=89
+xcc2n d_n var2_n sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 xrv2n var2_n tap2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar2n0 var2_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=63
+xvar2n0 var2_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=89
 
 * well decoupling
 * the wells carry the tank's common mode; this holds vctrl quiet at the oscillator's harmonics
 xwell vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * wire loads
-cw_d_p d_p vss 10f
-cw_d_n d_n vss 10f
-cw_g_p g_p vss 10f
-cw_g_n g_n vss 10f
+* the drains and gates carry their routes to the transformer and quad_gen as well, 4 fF and 3 fF,
+* so that every bench and pll_core load the tank alike
+cw_d_p d_p vss 14f
+cw_d_n d_n vss 14f
+cw_g_p g_p vss 13f
+cw_g_n g_n vss 13f
 cw_vctrl vctrl vss 5f
 cw_band0_off band0_off vss 2f
 cw_band1_off band1_off vss 2f

@@ -231,3 +231,28 @@ Two or three pre-rolls at every corner
    tt falls by 2.4 MHz and is still falling). The presets are now the vctrl that the loop's own last pre-roll
    found at each corner in the two-core CI run (tt 1.187 V, ss_hot 0.911 V, ff_cold 1.052 V), so one pre-roll
    confirms them. The tuning bench's settling stays on the pending list.
+
+Oscillator after the first loop
+-------------------------------
+
+Tuning bench loaded the tank less than the loop
+   pll_core added 4 fF on each drain, 3 fF on each gate and 6 fF with the TSPC's clock input on fbclk, none of which
+   the tuning and drift benches had, so the loop's pre-roll found the oscillator about 11 MHz below the tuning
+   bench's figure. Every load the tank sees now sits in a leaf block that both include: the drain and gate routes
+   in the vco's wire loads, the fbclk route in the divider's clock input, the bias routes in the bias block and the
+   vctrl route in the filter. The benches run the real tspc_div16 on fbclk in place of a 5 fF capacitor. With this
+   change alone the tuning bench's top of band 0 at ss_hot fell from 4.109 to 4.103 GHz.
+
+Tuning points read before the bias settled
+   Each point started from the operating point. The swing on the pair's gates and on the varactors pulls vb_osc
+   9 to 16 mV, the varactor gates up to 12 mV and vctrl about 10 mV off their operating points within a
+   nanosecond. vb_osc returns through the 240 kohm bias filter over about 1 us, the varactor gates through their
+   40 kohm feeds and vctrl through R3, so the points read 3 to 4 MHz high. Each bench now runs one point at vdd/2
+   first, reads how far the swing pulls each of these nodes, and starts every point with the nodes that far on
+   the other side of their operating point (.ic), so that they sit on it once the swing has built up. vb_osc then
+   reads within 0.35 mV of its operating point at every point (vco_tune, every corner).
+
+Band set and fine range too small
+   Covering 3.84 to 4.16 GHz at ss_hot and ff_cold needs about 3.69 to 4.29 GHz at tt, and the drift margin at
+   ss_hot was -1.2 MHz with K_VCO at 76 MHz/V. The varactor slices and their coupling MIM grew 1.42 times, the bank
+   units 1.09 times in area, and the fixed drain and gate MIM shrank to keep the band set centred.

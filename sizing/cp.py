@@ -13,7 +13,7 @@ unit_a = 50e-6
 # res_high_po w=1 at typical
 sheet_ohm = 324.8
 head_ohm = 300.0
-filter_r1_ohm = 14e3
+filter_r1_ohm = 11.5e3
 
 
 def fingers(width, finger):
@@ -56,7 +56,7 @@ def main():
     reference_v = vdd / 4
     print("reference")
     print(f"  r_ref {reference_v / reference_a / 1e3:.2f} kohm at vdd/4, w=1 l={high_po_length(reference_v / reference_a):.2f}")
-    print(f"  filter r1 {filter_r1_ohm / 1e3:.0f} kohm, w=1 l={high_po_length(filter_r1_ohm):.2f}")
+    print(f"  filter r1 {filter_r1_ohm / 1e3:g} kohm, w=1 l={high_po_length(filter_r1_ohm):.2f}")
 
     # source at gm/id 12.5 and sink at 13, so each keeps about 0.15 V of vds
     source = tables.load("pfet_01v8", 0.5).at_gmid(12.5, 0.3)

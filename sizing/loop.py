@@ -3,12 +3,15 @@ from numpy.polynomial import polynomial as poly
 from scipy import optimize, signal
 
 pump_a = 320e-6
-kvco_hz_per_v = 100e6
+# vco_tune kvco_4000_mhz_per_v at tt; the lock points span about 0.8 to 1.25 times this over the corners
+kvco_hz_per_v = 125e6
 divide = 32
-r1, c1, c2 = 14e3, 36e-12, 0.9e-12
+# R1 and the capacitors scaled from the first 14 kohm, 36 pF and 0.9 pF for the larger K_VCO, with C1 a little
+# larger still so that peaking stays under 1.5 dB at both ends of the lock points' K_VCO
+r1, c1, c2 = 11.5e3, 45e-12, 1.15e-12
 # C3 is the oscillator's capacitance on vctrl (varactors and well decoupling, vco_tune cvctrl_ff at tt),
 # so R3 is scaled to keep the planned R3 C3 of 5.0 ns
-c3 = 1.875e-12
+c3 = 2.21e-12
 r3 = 8.3e3 * 0.6e-12 / c3
 reference_hz = 125e6
 step_ps = 100.0

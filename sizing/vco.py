@@ -17,10 +17,14 @@ f_model_over_eq3 = 1.035
 startup_gain = 3.0
 startup_margin = 1.5
 vosc = 0.6
-kvco = 100e6
+# 3.84 to 4.16 GHz at ss_hot (0.968 of tt at the top) and ff_cold (1.042 of tt at the bottom)
+band_low = 3.69e9
+band_high = 4.30e9
+# K_VCO at tt for at least 100 MHz/V at ss_hot, where the slices give about 0.86 of tt
+kvco = 130e6
 window = 0.9
-step = 32e6
 bands = 16
+step = (band_high - band_low - kvco * window) / (bands - 1)
 
 # cross-coupled pair at gm/id 16 (vb_osc near 0.66 V)
 pair = tables.load("nfet_01v8_lvt", 0.15)
@@ -40,6 +44,7 @@ c_secondary = 0.5 * denominator / l_secondary
 print(f"tank: {2 * c_primary * 1e12:.2f} pF a drain, {2 * c_secondary * 1e12:.2f} pF a gate (to ground)")
 
 # bank unit on the gates: one step moves the denominator by 2 step / f
+print(f"band set: {band_low / 1e9:.2f} to {band_high / 1e9:.2f} GHz at tt, step {step / 1e6:.1f} MHz")
 unit_differential = 2 * step / f_centre * denominator / l_secondary
 unit_mim = 2 * unit_differential
 print(f"bank: unit {unit_mim * 1e15:.1f} fF a side, {bands - 1} units, "
