@@ -10,7 +10,7 @@ import sys
 
 WINDOW_MARGIN_V = 0.45
 KVCO_STEP_V = 0.05
-SWEEP_STEP_V = 0.1
+SWEEP_STEP_V = 0.125
 TARGETS_GHZ = (3.9, 4.0, 4.1)
 STEP_S = 2.5e-12
 SETTLE_S = 1.5e-9
@@ -306,7 +306,7 @@ def main():
 
     # K_VCO sweeps in the bands used at the targets
     used = {target: pick_band(ends, target * 1e9, half) for target in TARGETS_GHZ}
-    # an even number of equal steps of at most 100 mV, so that vdd/2 is a grid point
+    # an even number of equal steps of at most 125 mV, so that vdd/2 is a grid point
     count = math.ceil((half - low) / SWEEP_STEP_V - 1e-9)
     spacing = (half - low) / count
     grid = [round(half + k * spacing, 4) for k in range(-count, count + 1)]

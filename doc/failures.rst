@@ -256,3 +256,9 @@ Band set and fine range too small
    Covering 3.84 to 4.16 GHz at ss_hot and ff_cold needs about 3.69 to 4.29 GHz at tt, and the drift margin at
    ss_hot was -1.2 MHz with K_VCO at 76 MHz/V. The varactor slices and their coupling MIM grew 1.42 times, the bank
    units 1.09 times in area, and the fixed drain and gate MIM shrank to keep the band set centred.
+
+Operating point error at ff_cold
+   Every operating point at ff_cold needs source stepping, and at vctrl = 1.044 V one trial inside it evaluated a
+   varactor's cosh out of range, which ngspice reports as an error, so the bench stopped. The K_VCO sweep's grid
+   of at most 100 mV steps put a point there. Its steps are now at most 125 mV (0.124 V at ff_cold), whose points
+   all converge without the error (vco_tune, ff_cold).
