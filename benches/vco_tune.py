@@ -18,7 +18,7 @@ CYCLES = 12
 LOWEST_HZ = 3.45e9
 MIN_SWING_V = 0.2
 SETTLED_BAND = 7
-BIAS_NODES = ("vb_osc", "xvco.var0_p", "xvco.var0_n", "xvco.var1_p", "xvco.var1_n", "xvco.var2_p", "xvco.var2_n", "vctrl")
+BIAS_NODES = ("vb_osc", "xvco.var0_p", "xvco.var0_n", "xvco.var1_p", "xvco.var1_n", "xvco.var2_p", "xvco.var2_n")
 TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+)")
 
 BANDS_AND_LOADS = """vband0 band0 0 dc {bit0}
@@ -137,9 +137,9 @@ def read_bias(log):
     """Initial conditions that put the slow bias nodes on their operating point once the oscillation has built up.
 
     The swing on the nonlinear gate and varactor capacitance pulls these nodes off their operating point within a
-    nanosecond, and they return through the 240 kohm bias filter and the 40 kohm varactor feeds over about 1 us,
-    and vctrl through R3 over 5 ns. Each node therefore starts as far above its operating point as the swing pulls
-    it below. vctrl follows the point's own control voltage, so its start is written as an offset from it."""
+    nanosecond, and they return through the 240 kohm bias filter and the 40 kohm varactor feeds over about 1 us.
+    Each node therefore starts as far above its operating point as the swing pulls it below. vctrl, pulled about
+    as far, is left free: held by .ic, the operating point at ff_cold fails inside its source stepping."""
     found = {"dc": {}, "mean": {}}
     for line in log.splitlines():
         fields = line.split()
@@ -151,8 +151,7 @@ def read_bias(log):
     for node in BIAS_NODES:
         if node not in found["dc"] or node not in found["mean"]:
             fail(f"no operating point or mean for {node}")
-        pull = found["dc"][node] - found["mean"][node]
-        initial[node] = f"{{control{pull:+.6f}}}" if node == "vctrl" else f"{found['dc'][node] + pull:.6f}"
+        initial[node] = f"{2 * found['dc'][node] - found['mean'][node]:.6f}"
     return initial, found["dc"]["vb_osc"]
 
 

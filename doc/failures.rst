@@ -245,12 +245,14 @@ Tuning bench loaded the tank less than the loop
 
 Tuning points read before the bias settled
    Each point started from the operating point. The swing on the pair's gates and on the varactors pulls vb_osc
-   9 to 16 mV, the varactor gates up to 12 mV and vctrl about 10 mV off their operating points within a
-   nanosecond. vb_osc returns through the 240 kohm bias filter over about 1 us, the varactor gates through their
-   40 kohm feeds and vctrl through R3, so the points read 3 to 4 MHz high. Each bench now runs one point at vdd/2
-   first, reads how far the swing pulls each of these nodes, and starts every point with the nodes that far on
-   the other side of their operating point (.ic), so that they sit on it once the swing has built up. vb_osc then
-   reads within 0.35 mV of its operating point at every point (vco_tune, every corner).
+   9 to 16 mV and the varactor gates up to 12 mV below their operating points within a nanosecond, and they
+   return through the 240 kohm bias filter and the 40 kohm varactor feeds over about 1 us, so the points read
+   3 to 4 MHz high. Each bench now runs one point at vdd/2 first, reads how far the swing pulls each of these
+   nodes, and starts every point with the nodes that far above their operating point (.ic), so that they sit on it
+   once the swing has built up. vb_osc then reads within 0.6 mV of its operating point at every point (vco_tune,
+   every corner). vctrl is pulled 10 to 17 mV above the control voltage as well and returns through R3 in about
+   5 ns, which still reads about 1 to 2.5 MHz high. Held by .ic as well, it made the operating point at ff_cold
+   fail inside its source stepping (a varactor's cosh out of range), so it is left free.
 
 Band set and fine range too small
    Covering 3.84 to 4.16 GHz at ss_hot and ff_cold needs about 3.69 to 4.29 GHz at tt, and the drift margin at
@@ -258,7 +260,7 @@ Band set and fine range too small
    units 1.09 times in area, and the fixed drain and gate MIM shrank to keep the band set centred.
 
 Operating point error at ff_cold
-   Every operating point at ff_cold needs source stepping, and at vctrl = 1.044 V one trial inside it evaluated a
-   varactor's cosh out of range, which ngspice reports as an error, so the bench stopped. The K_VCO sweep's grid
-   of at most 100 mV steps put a point there. Its steps are now at most 125 mV (0.124 V at ff_cold), whose points
-   all converge without the error (vco_tune, ff_cold).
+   Every operating point at ff_cold needs source stepping. With vctrl held by .ic, one trial inside it evaluated a
+   varactor's cosh out of range at some control voltages (1.044 V in the K_VCO sweep, 0.945 V in the drift
+   bench), which ngspice reports as an error, so the bench stopped. vctrl is no longer held, and the sweep's steps
+   are at most 125 mV (vco_tune and vco_drift, ff_cold).

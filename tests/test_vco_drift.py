@@ -56,8 +56,6 @@ bias mean xvco.var1_p 0.597199
 bias mean xvco.var1_n 0.597234
 bias mean xvco.var2_p 1.3381
 bias mean xvco.var2_n 1.33813
-bias dc vctrl 0.9
-bias mean vctrl 0.9104
 """
 
 
@@ -67,12 +65,11 @@ def test_bias_starts_above_its_operating_point_by_the_pull():
     assert float(initial["vb_osc"]) == pytest.approx(0.686696)
     assert float(initial["xvco.var2_p"]) == pytest.approx(1.36142)
     assert float(initial["xvco.var0_n"]) == pytest.approx(0.180362)
-    assert initial["vctrl"] == "{control-0.010400}"
 
 
 def test_bias_missing_or_garbled_fails():
     for log in (BIAS_LOG.replace("bias mean vb_osc 0.662362\n", ""), BIAS_LOG.replace("0.597199", "nan"),
-                BIAS_LOG.replace("bias dc xvco.var1_n", "bias dc xvco.var9_n"), BIAS_LOG.replace("bias mean vctrl 0.9104\n", "")):
+                BIAS_LOG.replace("bias dc xvco.var1_n", "bias dc xvco.var9_n")):
         with pytest.raises(SystemExit):
             vco_tune.read_bias(log)
 
