@@ -61,8 +61,8 @@ xbank_rp3 bank3_p band3_off vss sky130_fd_pr__res_high_po w=0.35 l=150
 xbank_rn3 bank3_n band3_off vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * fixed gate capacitance, centres the band set between ss_hot and ff_cold
-xfix_sp g_p vss sky130_fd_pr__cap_mim_m3_1 w=11.97 l=11.97
-xfix_sn g_n vss sky130_fd_pr__cap_mim_m3_1 w=11.97 l=11.97
+xfix_sp g_p vss sky130_fd_pr__cap_mim_m3_1 w=11.73 l=11.73
+xfix_sn g_n vss sky130_fd_pr__cap_mim_m3_1 w=11.73 l=11.73
 
 * fixed drain capacitance
 * 23.2 um makes room for the larger varactor slices
@@ -80,29 +80,29 @@ xladder3 tap0 vss vss sky130_fd_pr__res_high_po w=0.35 l=17.5
 
 * varactor slices
 * vm is the varactor model's own count of parallel devices; the coupling mim is 5.3 Cmax
-* Slices and coupling mim are 1.42 times the first cut, so that K_VCO at vdd/2 stays above 100 MHz/V at ss_hot
+* Slices and coupling mim are 1.5 times the first cut, so that K_VCO at vdd/2 stays above 105 MHz/V at ss_hot
 * and the fine range covers the search residual and the drift from -40 to 125 C.
-xcc0p d_p var0_p sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
+xcc0p d_p var0_p sky130_fd_pr__cap_mim_m3_1 w=33.1 l=33.1
 * 40 kohm, off the tank's q by under 1%
 xrv0p var0_p tap0 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar0p0 var0_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=68
-xcc0n d_n var0_n sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
+xvar0p0 var0_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=72
+xcc0n d_n var0_n sky130_fd_pr__cap_mim_m3_1 w=33.1 l=33.1
 xrv0n var0_n tap0 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar0n0 var0_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=68
+xvar0n0 var0_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=72
 
-xcc1p d_p var1_p sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1
+xcc1p d_p var1_p sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 xrv1p var1_p tap1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar1p0 var1_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=38
-xcc1n d_n var1_n sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1
+xvar1p0 var1_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=40
+xcc1n d_n var1_n sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 xrv1n var1_n tap1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar1n0 var1_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=38
+xvar1n0 var1_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=40
 
-xcc2p d_p var2_p sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+xcc2p d_p var2_p sky130_fd_pr__cap_mim_m3_1 w=37.8 l=37.8
 xrv2p var2_p tap2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar2p0 var2_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=89
-xcc2n d_n var2_n sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+xvar2p0 var2_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=94
+xcc2n d_n var2_n sky130_fd_pr__cap_mim_m3_1 w=37.8 l=37.8
 xrv2n var2_n tap2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar2n0 var2_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=89
+xvar2n0 var2_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=94
 
 * well decoupling
 * the wells carry the tank's common mode; this holds vctrl quiet at the oscillator's harmonics

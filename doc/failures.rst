@@ -257,7 +257,10 @@ Tuning points read before the bias settled
 Band set and fine range too small
    Covering 3.84 to 4.16 GHz at ss_hot and ff_cold needs about 3.69 to 4.29 GHz at tt, and the drift margin at
    ss_hot was -1.2 MHz with K_VCO at 76 MHz/V. The varactor slices and their coupling MIM grew 1.42 times, the bank
-   units 1.09 times in area, and the fixed drain and gate MIM shrank to keep the band set centred.
+   units 1.09 times in area, and the fixed drain and gate MIM shrank to keep the band set centred. The drift bench
+   then found 2.6 MHz of margin at ss_hot (reach 40.0 MHz at the window's end in band 6, residual 27.3 MHz, drift
+   -10.1 MHz), because K_VCO falls toward the window's ends. The slices grew to 1.5 times the first cut, with the
+   fixed gate MIM trimmed again.
 
 Operating point error at ff_cold
    Every operating point at ff_cold needs source stepping. With vctrl held by .ic, one trial inside it evaluated a
