@@ -34,8 +34,8 @@ xc1_25 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=23.83 l=23.83
 
 * r3 2.25 kohm
-* C3 is the oscillator's own capacitance on vctrl, 2.21 pF at tt (varactors and their well decoupling), more than
-* the planned 0.6 pF, so R3 is scaled to keep R3 C3 at 5 ns.
+* C3 is the oscillator's own capacitance on vctrl, 2.28 pF at tt (varactors and their well decoupling), more than
+* the planned 0.6 pF, so R3 is scaled to keep R3 C3 near 5 ns.
 xr3 vcp vctrl vss sky130_fd_pr__res_high_po w=1 l=5.77
 
 * wire loads

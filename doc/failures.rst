@@ -250,8 +250,8 @@ Tuning points read before the bias settled
    3 to 4 MHz high. Each bench now runs one point at vdd/2 first, reads how far the swing pulls each of these
    nodes, and starts every point with the nodes that far above their operating point (.ic), so that they sit on it
    once the swing has built up. vb_osc then reads within 0.6 mV of its operating point at every point (vco_tune,
-   every corner). vctrl is pulled 10 to 17 mV above the control voltage as well and returns through R3 in about
-   5 ns, which still reads about 1 to 2.5 MHz high. Held by .ic as well, it made the operating point at ff_cold
+   every corner). vctrl is pulled 10 to 21 mV above the control voltage as well and returns through R3 in about
+   5 ns, which still reads about 1 to 3 MHz high. Held by .ic as well, it made the operating point at ff_cold
    fail inside its source stepping (a varactor's cosh out of range), so it is left free.
 
 Band set and fine range too small

@@ -10,7 +10,7 @@ divide = 32
 # larger still so that peaking stays under 1.5 dB at both ends of the lock points' K_VCO
 r1, c1, c2 = 11.5e3, 45e-12, 1.15e-12
 # C3 is the oscillator's capacitance on vctrl (varactors and well decoupling, vco_tune cvctrl_ff at tt),
-# so R3 is scaled to keep the planned R3 C3 of 5.0 ns
+# so R3 is scaled to keep the planned R3 C3 of 5.0 ns; the final slices give 2.28 pF, so R3 C3 is 5.1 ns
 c3 = 2.21e-12
 r3 = 8.3e3 * 0.6e-12 / c3
 reference_hz = 125e6
