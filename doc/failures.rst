@@ -232,7 +232,72 @@ Two or three pre-rolls at every corner
    found at each corner in the two-core CI run (tt 1.187 V, ss_hot 0.911 V, ff_cold 1.052 V), so one pre-roll
    confirms them. The tuning bench's settling stays on the pending list.
 
+Loop over its CPU budget
+   A corner took 751 to 968 s of CPU against 10 minutes. The pre-roll was a run of its own (140 ns), and the main run
+   started the oscillator again and ran 389 ns, so every corner simulated the start-up twice. The bench now drives one
+   ngspice session through a pipe. The pre-roll stops at 56 ns, and once it is on target the same transient runs on
+   with the reference and the pump switched on (alter and resume); a miss reloads the deck with the next preset. The
+   controls that hold still come from tie cells rather than buffers, and the run ends half a period after the 40th
+   counted edge. With one pre-roll the corners took 622 s (tt), 581 s (ss_hot) and 754 s (ff_cold) of CPU on a
+   machine shared with other simulations, where the old bench took 968 s at tt, and a tt run with three pre-rolls
+   took 572 s in a quieter hour, so ff_cold is not shown within 10 minutes (loop bench, schematic). The lock figure
+   went from 36.2 to 26.9 ps at tt, 43.8 to 31.1 ps at ss_hot and 24.0 to 16.8 ps at ff_cold, because the pre-roll
+   now measures the oscillator 40 to 56 ns after start-up, where it still runs about 0.5 MHz above its later
+   frequency, so the trimmed preset differs from the old one. The time step stays 5 ps.
 
+Pre-roll took three runs
+   The first correction used 100 MHz/V and a step of at least 20 mV, so a miss of +0.43 MHz at tt became -1.10 MHz,
+   and K_VCO at the loop's lock points is 77 to 80 MHz/V at tt and ss_hot. A short tuning run in the preset band now
+   gives the gain for the first correction, and the secant takes over after it.
+
+Static offset held the step's tail
+   static_offset_ps was the mean of cycles 31 to 40 after the step (-35.4 ps at tt), which holds about -17 ps of the
+   step's own tail. The model, started from the same state, now runs the same step, and its tail less its own static
+   offset is removed from the transistor run's last 10 cycles. The last 10 cycles lie 0.3 to 0.4 us after start-up,
+   after the bias has settled.
+
+Model 20.6% off the transistors at ss_hot
+   The model's pump delivered its DC currents over the pulse widths only, so its static offset was +2.3 ps at tt
+   and +4.0 ps at ss_hot while the transistor loop settled near -9 and -16 ps. One cycle of the pump and PFD at zero
+   phase error leaves 2.3 fC (tt) and 2.8 fC (ss_hot) beyond the DC currents times the widths, from charge
+   injection and switching. The model now adds that charge at every PFD reset, taken from a short run of the two
+   blocks at the corner, and the disagreement fell to 4.1% at tt and 5.6% at ss_hot.
+
+Oscillator after the first loop
+-------------------------------
+
+Tuning bench loaded the tank less than the loop
+   pll_core added 4 fF on each drain, 3 fF on each gate and 6 fF with the TSPC's clock input on fbclk, none of which
+   the tuning and drift benches had, so the loop's pre-roll found the oscillator about 11 MHz below the tuning
+   bench's figure. Every load the tank sees now sits in a leaf block that both include: the drain and gate routes
+   in the vco's wire loads, the fbclk route in the divider's clock input, the bias routes in the bias block and the
+   vctrl route in the filter. The benches run the real tspc_div16 on fbclk in place of a 5 fF capacitor. With this
+   change alone the tuning bench's top of band 0 at ss_hot fell from 4.109 to 4.103 GHz.
+
+Tuning points read before the bias settled
+   Each point started from the operating point. The swing on the pair's gates and on the varactors pulls vb_osc
+   9 to 16 mV and the varactor gates up to 12 mV below their operating points within a nanosecond, and they
+   return through the 240 kohm bias filter and the 40 kohm varactor feeds over about 1 us, so the points read
+   3 to 4 MHz high. Each bench now runs one point at vdd/2 first, reads how far the swing pulls each of these
+   nodes, and starts every point with the nodes that far above their operating point (.ic), so that they sit on it
+   once the swing has built up. vb_osc then reads within 0.6 mV of its operating point at every point (vco_tune,
+   every corner). vctrl is pulled 10 to 21 mV above the control voltage as well and returns through R3 in about
+   5 ns, which still reads about 1 to 3 MHz high. Held by .ic as well, it made the operating point at ff_cold
+   fail inside its source stepping (a varactor's cosh out of range), so it is left free.
+
+Band set and fine range too small
+   Covering 3.84 to 4.16 GHz at ss_hot and ff_cold needs about 3.69 to 4.29 GHz at tt, and the drift margin at
+   ss_hot was -1.2 MHz with K_VCO at 76 MHz/V. The varactor slices and their coupling MIM grew 1.42 times, the bank
+   units 1.09 times in area, and the fixed drain and gate MIM shrank to keep the band set centred. The drift bench
+   then found 2.6 MHz of margin at ss_hot (reach 40.0 MHz at the window's end in band 6, residual 27.3 MHz, drift
+   -10.1 MHz), because K_VCO falls toward the window's ends. The slices grew to 1.5 times the first cut, with the
+   fixed gate MIM trimmed again.
+
+Operating point error at ff_cold
+   Every operating point at ff_cold needs source stepping. With vctrl held by .ic, one trial inside it evaluated a
+   varactor's cosh out of range at some control voltages (1.044 V in the K_VCO sweep, 0.945 V in the drift
+   bench), which ngspice reports as an error, so the bench stopped. vctrl is no longer held, and the sweep's steps
+   are at most 125 mV (vco_tune and vco_drift, ff_cold).
 
 Measurement code
 ----------------
@@ -278,34 +343,3 @@ make bench-NAME did nothing
    The bench targets were listed as phony and made by a pattern rule, and make applies no pattern rule to a phony
    target, so every bench-NAME answered "Nothing to be done". The targets are now a static pattern rule over the
    bench list, which includes reset and logic.
-
-Loop over its CPU budget
-   A corner took 751 to 968 s of CPU against 10 minutes. The pre-roll was a run of its own (140 ns), and the main run
-   started the oscillator again and ran 389 ns, so every corner simulated the start-up twice. The bench now drives one
-   ngspice session through a pipe. The pre-roll stops at 56 ns, and once it is on target the same transient runs on
-   with the reference and the pump switched on (alter and resume); a miss reloads the deck with the next preset. The
-   controls that hold still come from tie cells rather than buffers, and the run ends half a period after the 40th
-   counted edge. With one pre-roll the corners took 622 s (tt), 581 s (ss_hot) and 754 s (ff_cold) of CPU on a
-   machine shared with other simulations, where the old bench took 968 s at tt, and a tt run with three pre-rolls
-   took 572 s in a quieter hour, so ff_cold is not shown within 10 minutes (loop bench, schematic). The lock figure
-   went from 36.2 to 26.9 ps at tt, 43.8 to 31.1 ps at ss_hot and 24.0 to 16.8 ps at ff_cold, because the pre-roll
-   now measures the oscillator 40 to 56 ns after start-up, where it still runs about 0.5 MHz above its later
-   frequency, so the trimmed preset differs from the old one. The time step stays 5 ps.
-
-Pre-roll took three runs
-   The first correction used 100 MHz/V and a step of at least 20 mV, so a miss of +0.43 MHz at tt became -1.10 MHz,
-   and K_VCO at the loop's lock points is 77 to 80 MHz/V at tt and ss_hot. A short tuning run in the preset band now
-   gives the gain for the first correction, and the secant takes over after it.
-
-Static offset held the step's tail
-   static_offset_ps was the mean of cycles 31 to 40 after the step (-35.4 ps at tt), which holds about -17 ps of the
-   step's own tail. The model, started from the same state, now runs the same step, and its tail less its own static
-   offset is removed from the transistor run's last 10 cycles. The last 10 cycles lie 0.3 to 0.4 us after start-up,
-   after the bias has settled.
-
-Model 20.6% off the transistors at ss_hot
-   The model's pump delivered its DC currents over the pulse widths only, so its static offset was +2.3 ps at tt
-   and +4.0 ps at ss_hot while the transistor loop settled near -9 and -16 ps. One cycle of the pump and PFD at zero
-   phase error leaves 2.3 fC (tt) and 2.8 fC (ss_hot) beyond the DC currents times the widths, from charge
-   injection and switching. The model now adds that charge at every PFD reset, taken from a short run of the two
-   blocks at the corner, and the disagreement fell to 4.1% at tt and 5.6% at ss_hot.
