@@ -19,15 +19,15 @@ cw_fb fb vss 4f
 
 xpfd vdd_block vss ref fb up upb dn dnb clk_ctrl pd_wide pfd
 
-* pump inputs: an inv_1 on each of up, upb, dn and dnb, driving its pre-driver gates
-xloadup up vss vss vdd vdd up_load sky130_fd_sc_hd__inv_1
-xloadupb upb vss vss vdd vdd upb_load sky130_fd_sc_hd__inv_1
-xloaddn dn vss vss vdd vdd dn_load sky130_fd_sc_hd__inv_1
-xloaddnb dnb vss vss vdd vdd dnb_load sky130_fd_sc_hd__inv_1
-cload_up up_load vss 12f
-cload_upb upb_load vss 12f
-cload_dn dn_load vss 12f
-cload_dnb dnb_load vss 12f
+* pump inputs: an inv_4 on each of up, upb, dn and dnb, loaded by its pre-driver gates at about 1 fF/um
+xloadup up vss vss vdd vdd up_load sky130_fd_sc_hd__inv_4
+xloadupb upb vss vss vdd vdd upb_load sky130_fd_sc_hd__inv_4
+xloaddn dn vss vss vdd vdd dn_load sky130_fd_sc_hd__inv_4
+xloaddnb dnb vss vss vdd vdd dnb_load sky130_fd_sc_hd__inv_4
+cload_up up_load vss 15f
+cload_upb upb_load vss 19f
+cload_dn dn_load vss 17f
+cload_dnb dnb_load vss 13f
 
 * controller input flip-flop
 xcontrol clk_ctrl pd_wide vss vss vdd vdd control_q sky130_fd_sc_hd__dfxtp_1

@@ -23,15 +23,16 @@ xma3 amirror amirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0
 xma4 pbias amirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pmos copies
-xmpcopy pcopy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-xmpcopyc nbias pcascode pcopy vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+* the nmos reference copy at 64 uA, one fifth of the sink, halves its share of the up-dn mismatch
+xmpcopy pcopy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9
+xmpcopyc nbias pcascode pcopy vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 xmpcas ncopy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 xmpcasc ncascode pcascode ncopy vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * nmos reference branch
-* l=1 and twice the first cut's width, for matching
-xmnref nref nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmnrefc nbias ncascode nref vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* l=1 like the sink, 64 uA
+xmnref nref nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=32.58 ps=48.87
+xmnrefc nbias ncascode nref vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * cascode and tail bias
 * pcascode near 0.5 V leaves the pump source 0.2 V at 1.26 V and ss_hot (first cut w=10 left
@@ -64,31 +65,32 @@ xmndump dump dndump nswitch vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=
 * from up to upb and dn from dnb to dn. Each output inverter has a second series device
 * (the enable or a dummy) and a keeper, so en steers both currents to dump without adding
 * a gate to the timing path.
+* Widths by simulation at tt: each vcp switch turns on and off within 5 to 30 ps of its dump
+* switch, and up and dn carry equal charge. The inv_4 inputs keep the edges matched under mismatch.
 xenable en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
-xupgatein upb vss vss vdd vdd upgaten sky130_fd_sc_hd__inv_1
-xupdumpin up vss vss vdd vdd updumpn sky130_fd_sc_hd__inv_1
-xdngatein dn vss vss vdd vdd dngaten sky130_fd_sc_hd__inv_1
-xdndumpin dnb vss vss vdd vdd dndumpn sky130_fd_sc_hd__inv_1
-xmupgatep1 upgatepu upgaten vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmupgatep2 upgate vss upgatepu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* pull-down w=5.5 by simulation for equal up and dn charge at tt (3 gave 30 ps)
-xmupgaten2 upgate en upgatepd vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xmupgaten1 upgatepd upgaten vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xupgatein upb vss vss vdd vdd upgaten sky130_fd_sc_hd__inv_4
+xupdumpin up vss vss vdd vdd updumpn sky130_fd_sc_hd__inv_4
+xdngatein dn vss vss vdd vdd dngaten sky130_fd_sc_hd__inv_4
+xdndumpin dnb vss vss vdd vdd dndumpn sky130_fd_sc_hd__inv_4
+xmupgatep1 upgatepu upgaten vdd vdd sky130_fd_pr__pfet_01v8 w=11.7 l=0.15 nf=1 ad=3.393 as=3.393 pd=23.98 ps=23.98
+xmupgatep2 upgate vss upgatepu vdd sky130_fd_pr__pfet_01v8 w=11.7 l=0.15 nf=1 ad=3.393 as=3.393 pd=23.98 ps=23.98
+xmupgaten2 upgate en upgatepd vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
+xmupgaten1 upgatepd upgaten vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
 xmupgatekeep upgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmupdumpp1 updumppu updumpn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmupdumpp2 updump enb updumppu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmupdumpn2 updump vdd updumppd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmupdumpn1 updumppd updumpn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmupdumpp1 updumppu updumpn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmupdumpp2 updump enb updumppu vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmupdumpn2 updump vdd updumppd vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
+xmupdumpn1 updumppd updumpn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
 xmupdumpkeep updump enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmdngatep1 dngatepu dngaten vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmdngatep2 dngate enb dngatepu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmdngaten2 dngate vdd dngatepd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdngaten1 dngatepd dngaten vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdngatep1 dngatepu dngaten vdd vdd sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 nf=1 ad=2.668 as=2.668 pd=18.98 ps=18.98
+xmdngatep2 dngate enb dngatepu vdd sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 nf=1 ad=2.668 as=2.668 pd=18.98 ps=18.98
+xmdngaten2 dngate vdd dngatepd vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18
+xmdngaten1 dngatepd dngaten vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18
 xmdngatekeep dngate enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmdndumpp1 dndumppu dndumpn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmdndumpp2 dndump vss dndumppu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmdndumpn2 dndump en dndumppd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdndumpn1 dndumppd dndumpn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdndumpp1 dndumppu dndumpn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdndumpp2 dndump vss dndumppu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdndumpn2 dndump en dndumppd vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmdndumpn1 dndumppd dndumpn vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xmdndumpkeep dndump en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dump buffer, nmos pair

@@ -3,34 +3,78 @@
 * tie cell
 xtie vss vss vdd vdd high low sky130_fd_sc_hd__conb_1
 
-* input buffers
-xrefbuf ref vss vss vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_2
-xfbbuf fb vss vss vdd vdd fb_buf sky130_fd_sc_hd__clkbuf_2
+* input buffers, hand-drawn for matching
+xmrefbufp1 ref_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrefbufn1 ref_n ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrefbufp2 ref_buf ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrefbufn2 ref_buf ref_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfbbufp1 fb_n fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfbbufn1 fb_n fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfbbufp2 fb_buf fb_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfbbufn2 fb_buf fb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_ref_n ref_n vss 1f
+cw_fb_n fb_n vss 1f
 cw_ref_buf ref_buf vss 4f
 cw_fb_buf fb_buf vss 4f
 
-* tri-state flip-flops
-xupflop ref_buf high reset_b vss vss vdd vdd q_up sky130_fd_sc_hd__dfrtp_1
-xdnflop fb_buf high reset_b vss vss vdd vdd q_dn sky130_fd_sc_hd__dfrtp_1
+* up flip-flop
+* D is tied high, so a flop is an armed node and a set node. arm falls on reset and rises again
+* once both reset and ref_buf are low; setb falls on the clock edge while armed. Devices in the
+* clock and reset paths are 2 to 4 um against the kit flip-flop's 0.42 um, for up-dn matching.
+xmuparmp1 up_armp ref_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuparmp2 up_arm reset up_armp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuparmn up_arm reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmupsetp up_setb up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmupsetn1 up_setb ref_buf up_setn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmupsetn2 up_setn up_arm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmupqp q_up up_setb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmupqn q_up up_setb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* weak keepers, l=1
+xmupkeepp up_setb q_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmupkeepn up_setb q_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmuparmbp up_armb up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmuparmbn up_armb up_arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmuparmkp up_arm up_armb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmuparmkn up_arm up_armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_up_arm up_arm vss 1f
+cw_up_setb up_setb vss 1f
 cw_q_up q_up vss 2f
+
+* dn flip-flop
+xmdnarmp1 dn_armp fb_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdnarmp2 dn_arm reset dn_armp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdnarmn dn_arm reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdnsetp dn_setb dn_arm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdnsetn1 dn_setb fb_buf dn_setn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdnsetn2 dn_setn dn_arm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdnqp q_dn dn_setb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdnqn q_dn dn_setb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* weak keepers, l=1
+xmdnkeepp dn_setb q_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdnkeepn dn_setb q_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdnarmbp dn_armb dn_arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdnarmbn dn_armb dn_arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdnarmkp dn_arm dn_armb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdnarmkn dn_arm dn_armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_dn_arm dn_arm vss 1f
+cw_dn_setb dn_setb vss 1f
 cw_q_dn q_dn vss 2f
 
 * reset through a delay
-* The buf_1 lets both flip-flops settle before reset. Without it the flip-flop set
-* last resets sooner, and near zero the net up-minus-dn width grows up to 1.3 times the offset.
-xreset q_up q_dn vss vss vdd vdd reset_n sky130_fd_sc_hd__nand2_1
-xresetdelay reset_n vss vss vdd vdd reset_b sky130_fd_sc_hd__buf_1
-cw_reset_n reset_n vss 1f
-cw_reset_b reset_b vss 3f
+* The buf_2 keeps both flip-flops set until the pump switches are fully on.
+xreset q_up q_dn vss vss vdd vdd reset_early sky130_fd_sc_hd__and2_1
+xresetdelay reset_early vss vss vdd vdd reset sky130_fd_sc_hd__buf_2
+cw_reset_early reset_early vss 1f
+cw_reset reset vss 3f
 
 * up complement pair
-xupbuffer q_up vss vss vdd vdd up_n sky130_fd_sc_hd__inv_2
-xupinv up_n vss vss vdd vdd up_p sky130_fd_sc_hd__inv_2
-* pass gate matched to the inv_2 beside it within 1 ps on both edges, widened from the first cut of 0.65 and 1.0 um
-xuppassn up_n vdd up_t vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xuppassp up_n vss up_t vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xupdrv up_t vss vss vdd vdd up sky130_fd_sc_hd__inv_2
-xupbdrv up_p vss vss vdd vdd upb sky130_fd_sc_hd__inv_2
+xupbuffer q_up vss vss vdd vdd up_n sky130_fd_sc_hd__inv_4
+xupinv up_n vss vss vdd vdd up_p sky130_fd_sc_hd__inv_8
+* pass gate matched to the inv_8 beside it
+xuppassn up_n vdd up_t vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 as=0.812 ad=0.812 ps=6.18 pd=6.18
+xuppassp up_n vss up_t vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xupdrv up_t vss vss vdd vdd up sky130_fd_sc_hd__inv_8
+xupbdrv up_p vss vss vdd vdd upb sky130_fd_sc_hd__inv_8
 cw_up_n up_n vss 1f
 cw_up_p up_p vss 1f
 cw_up_t up_t vss 1f
@@ -38,13 +82,13 @@ cw_up up vss 4f
 cw_upb upb vss 4f
 
 * dn complement pair
-xdnbuffer q_dn vss vss vdd vdd dn_n sky130_fd_sc_hd__inv_2
-xdninv dn_n vss vss vdd vdd dn_p sky130_fd_sc_hd__inv_2
-* pass gate matched to the inv_2 beside it within 1 ps on both edges, widened from the first cut of 0.65 and 1.0 um
-xdnpassn dn_n vdd dn_t vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xdnpassp dn_n vss dn_t vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xdndrv dn_t vss vss vdd vdd dn sky130_fd_sc_hd__inv_2
-xdnbdrv dn_p vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2
+xdnbuffer q_dn vss vss vdd vdd dn_n sky130_fd_sc_hd__inv_4
+xdninv dn_n vss vss vdd vdd dn_p sky130_fd_sc_hd__inv_8
+* pass gate matched to the inv_8 beside it
+xdnpassn dn_n vdd dn_t vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 as=0.812 ad=0.812 ps=6.18 pd=6.18
+xdnpassp dn_n vss dn_t vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xdndrv dn_t vss vss vdd vdd dn sky130_fd_sc_hd__inv_8
+xdnbdrv dn_p vss vss vdd vdd dnb sky130_fd_sc_hd__inv_8
 cw_dn_n dn_n vss 1f
 cw_dn_p dn_p vss 1f
 cw_dn_t dn_t vss 1f
