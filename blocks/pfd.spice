@@ -61,7 +61,8 @@ cw_dn_setb dn_setb vss 1f
 cw_q_dn q_dn vss 2f
 
 * reset through a delay
-* The buf_2 keeps both flip-flops set until the pump switches are fully on.
+* The and2 and the flip-flops' own reset path give about 340 ps at tt, and the buf_2 that
+* drives the four reset gates adds about 30 ps. Pulses are 300 to 490 ps over the corners.
 xreset q_up q_dn vss vss vdd vdd reset_early sky130_fd_sc_hd__and2_1
 xresetdelay reset_early vss vss vdd vdd reset sky130_fd_sc_hd__buf_2
 cw_reset_early reset_early vss 1f

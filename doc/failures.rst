@@ -231,3 +231,48 @@ Two or three pre-rolls at every corner
    tt falls by 2.4 MHz and is still falling). The presets are now the vctrl that the loop's own last pre-roll
    found at each corner in the two-core CI run (tt 1.187 V, ss_hot 0.911 V, ff_cold 1.052 V), so one pre-roll
    confirms them. The tuning bench's settling stays on the pending list.
+
+PFD and pump matching
+---------------------
+
+Kit flip-flops set the up-dn timing mismatch
+   A one-transient copy of the pump bench that reads each stage's edges (10 samples at tt) put the spread of the
+   kit flip-flops at 8 ps rms from clock to Q and 5.6 ps from reset to Q, and the output inverters and the pump's
+   inv_1 inputs at 7 to 9 ps. Every device inside dfrtp_1 is 0.42 um wide. The flip-flops are now hand-drawn, an
+   armed node and a set node with clock and reset devices of 1 to 4 um and weak keepers, fed by hand-drawn input
+   inverters. The output pairs are inv_4 and inv_8, and the pump's inputs inv_4. The spreads fell to 1.4 ps
+   (clock to Q), 2.7 ps (reset to Q) and 2 to 4 ps for the drivers.
+
+Larger kit cells made the mismatch worse
+   dfrtp_4 and clkbuf_4 keep the minimum-size inner stages of their _1 and _2 versions and load them with a larger
+   output stage, so the slower inner edges spread further: 16 ps rms from clock to Q with dfrtp_4. They were not
+   kept.
+
+Pump switches overlapped after the faster inputs
+   With inv_4 inputs the pre-drivers' nmos edges came 30 to 48 ps ahead of their pmos edges, so the vcp and dump
+   switches of one pump were on together for up to 48 ps, and the dn pair of the first cut for 58 to 64 ps. During
+   the overlap the current splits by the small voltage between dump and vcp, which mismatch sets. The pre-driver
+   widths were set again by simulation at tt, so that each vcp switch turns on and off within 5 to 30 ps of its
+   dump switch.
+
+Up-dn current mismatch
+   With the timing matched, the net current while both pumps were on still differed by up to 19 uA (6%) in a
+   sample, which over a 440 ps pulse is 25 ps of error. The nmos reference branch (its pmos copy and the l = 1 um
+   nmos beside the sink) now runs at 64 uA, one fifth of the sink, with twice the area, and buf_2 in place of buf_1
+   shortens the pump pulse to about 380 ps at tt. The spread of the static error at vdd/2 fell from 14 to 7 ps rms
+   (10 samples at tt, one-transient copy of the bench).
+
+Dump buffer tails at four times their width moved the high end of the window
+   Wider buffer tails lower the buffer's output resistance and so the dump offset, but the static error at
+   vcp = vdd - 0.45 V moved from -10 to +17 ps and then to +33 ps with the retimed pre-drivers (tt). The tails are
+   back at the first cut's widths, which gives -6, +2.6 and +3.9 ps at the three holds.
+
+Mismatch samples over the pump bench's CPU budget
+   A sample ran two 96 ns transients and took 100 to 105 s. It now holds each vcp for three cycles and reads the
+   last, and takes the second transient at vdd/2 only, so a sample takes 44 to 56 s (tt, two at a time).
+
+Slope read at 0.4 of the pump current
+   In tt sample 6 the net charge rose by only 0.13 fC/ps between offsets of 0 and 7 ps, against 0.34 fC/ps
+   elsewhere, so a secant over the predicted offset of 7 ps failed the bench's own slope check. The second point is
+   now 40 ps beyond the predicted offset. A sample with such a step near zero reads its static error up to about
+   3 ps low (6.9 ps against a zero near 10.2 ps at vdd/2 in that sample).
