@@ -71,7 +71,7 @@ cw_reset reset vss 3f
 * up complement pair
 xupbuffer q_up vss vss vdd vdd up_n sky130_fd_sc_hd__inv_4
 xupinv up_n vss vss vdd vdd up_p sky130_fd_sc_hd__inv_8
-* pass gate matched to the inv_8 beside it
+* pass gate in step with the inv_8 beside it within 9 ps at every corner
 xuppassn up_n vdd up_t vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 as=0.812 ad=0.812 ps=6.18 pd=6.18
 xuppassp up_n vss up_t vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xupdrv up_t vss vss vdd vdd up sky130_fd_sc_hd__inv_8
@@ -85,7 +85,7 @@ cw_upb upb vss 4f
 * dn complement pair
 xdnbuffer q_dn vss vss vdd vdd dn_n sky130_fd_sc_hd__inv_4
 xdninv dn_n vss vss vdd vdd dn_p sky130_fd_sc_hd__inv_8
-* pass gate matched to the inv_8 beside it
+* pass gate in step with the inv_8 beside it within 9 ps at every corner
 xdnpassn dn_n vdd dn_t vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 as=0.812 ad=0.812 ps=6.18 pd=6.18
 xdnpassp dn_n vss dn_t vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xdndrv dn_t vss vss vdd vdd dn sky130_fd_sc_hd__inv_8

@@ -276,3 +276,17 @@ Slope read at 0.4 of the pump current
    elsewhere, so a secant over the predicted offset of 7 ps failed the bench's own slope check. The second point is
    now 40 ps beyond the predicted offset. A sample with such a step near zero reads its static error up to about
    3 ps low (6.9 ps against a zero near 10.2 ps at vdd/2 in that sample).
+
+Mismatch sample 4 at ss_hot no longer stops
+   The old bench kept the second pump, which only serves the DC current sweep, in every transient, and the time step
+   collapsed at the branch of its dn control source. The sweep now has a deck of its own and the transients hold
+   the one pump that the PFD drives. Sample 4 at ss_hot runs to its end (20.2 ps). The failing node was not probed
+   further.
+
+Static error still near its row at ss_hot
+   With the hand-drawn PFD and the retimed pre-drivers the nominal static error is -5.9 to +3.9 ps over the window
+   at tt but -8.0 to +19.0 ps at ss_hot, where the end at vdd - 0.45 V reads high. The pre-drivers were timed at
+   tt, and at ss_hot the dn vcp switch turns on about 50 ps after its dump switch turns off. Moving that edge by
+   widening or narrowing single pre-driver devices shifted all three holds together and left their 24 ps spread,
+   and the first cut's pre-drivers give -9.5, -13.4 and +3.8 ps there with the new PFD. The worst of 10 samples at
+   ss_hot is 39.3 ps (sample 2, low end of the window), so the row holds with under 1 ps to spare.
