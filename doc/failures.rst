@@ -290,3 +290,11 @@ Static error still near its row at ss_hot
    widening or narrowing single pre-driver devices shifted all three holds together and left their 24 ps spread,
    and the first cut's pre-drivers give -9.5, -13.4 and +3.8 ps there with the new PFD. The worst of 10 samples at
    ss_hot is 39.3 ps (sample 2, low end of the window), so the row holds with under 1 ps to spare.
+
+Flat net charge near zero offset in some samples
+   With the 40 ps secant step, tt sample 9 still fails the bench's slope check: the net charge at vdd/2 moves from
+   -1.38 to +1.88 fC between offsets of 0 and 44 ps, 0.23 of the pump current, where the nominal circuit gives
+   about 1.0. tt sample 6 showed a smaller form of it (0.4 of the slope between 0 and 7 ps). The PFD bench's gain
+   error near zero is 1.0 to 1.5% in the nominal circuit at every corner, so the flat region comes from mismatch,
+   in the hand-drawn flip-flops or in the retimed pump pre-drivers. It is not found yet, and the mismatch row fails
+   at tt until it is.
