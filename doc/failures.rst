@@ -299,6 +299,73 @@ Operating point error at ff_cold
    bench), which ngspice reports as an error, so the bench stopped. vctrl is no longer held, and the sweep's steps
    are at most 125 mV (vco_tune and vco_drift, ff_cold).
 
+PFD and pump matching
+---------------------
+
+Kit flip-flops set the up-dn timing mismatch
+   A one-transient copy of the pump bench that reads each stage's edges (10 samples at tt) put the spread of the
+   kit flip-flops at 8 ps rms from clock to Q and 5.6 ps from reset to Q, and the output inverters and the pump's
+   inv_1 inputs at 7 to 9 ps. Every device inside dfrtp_1 is 0.42 um wide. The flip-flops are now hand-drawn, an
+   armed node and a set node with clock and reset devices of 1 to 4 um and weak keepers, fed by hand-drawn input
+   inverters. The output pairs are inv_4 and inv_8, and the pump's inputs inv_4. The spreads fell to 1.4 ps
+   (clock to Q), 2.7 ps (reset to Q) and 2 to 4 ps for the drivers.
+
+Larger kit cells made the mismatch worse
+   dfrtp_4 and clkbuf_4 keep the minimum-size inner stages of their _1 and _2 versions and load them with a larger
+   output stage, so the slower inner edges spread further: 16 ps rms from clock to Q with dfrtp_4. They were not
+   kept.
+
+Pump switches overlapped after the faster inputs
+   With inv_4 inputs the pre-drivers' nmos edges came 30 to 48 ps ahead of their pmos edges, so the vcp and dump
+   switches of one pump were on together for up to 48 ps, and the dn pair of the first cut for 58 to 64 ps. During
+   the overlap the current splits by the small voltage between dump and vcp, which mismatch sets. The pre-driver
+   widths were set again by simulation at tt, so that each vcp switch turns on and off within 5 to 30 ps of its
+   dump switch.
+
+Up-dn current mismatch
+   With the timing matched, the net current while both pumps were on still differed by up to 19 uA (6%) in a
+   sample, which over a 440 ps pulse is 25 ps of error. The nmos reference branch (its pmos copy and the l = 1 um
+   nmos beside the sink) now runs at 64 uA, one fifth of the sink, with twice the area, and buf_2 in place of buf_1
+   shortens the pump pulse to about 380 ps at tt. The spread of the static error at vdd/2 fell from 14 to 7 ps rms
+   (10 samples at tt, one-transient copy of the bench).
+
+Dump buffer tails at four times their width moved the high end of the window
+   Wider buffer tails lower the buffer's output resistance and so the dump offset, but the static error at
+   vcp = vdd - 0.45 V moved from -10 to +17 ps and then to +33 ps with the retimed pre-drivers (tt). The tails are
+   back at the first cut's widths, which gives -6, +2.6 and +3.9 ps at the three holds.
+
+Mismatch samples over the pump bench's CPU budget
+   A sample ran two 96 ns transients and took 100 to 105 s. It now holds each vcp for three cycles and reads the
+   last, and takes the second transient at vdd/2 only, so a sample takes 44 to 56 s (tt, two at a time).
+
+Slope read at 0.4 of the pump current
+   In tt sample 6 the net charge rose by only 0.13 fC/ps between offsets of 0 and 7 ps, against 0.34 fC/ps
+   elsewhere, so a secant over the predicted offset of 7 ps failed the bench's own slope check. The second point is
+   now 40 ps beyond the predicted offset. A sample with such a step near zero reads its static error up to about
+   3 ps low (6.9 ps against a zero near 10.2 ps at vdd/2 in that sample).
+
+Mismatch sample 4 at ss_hot no longer stops
+   The old bench kept the second pump, which only serves the DC current sweep, in every transient, and the time step
+   collapsed at the branch of its dn control source. The sweep now has a deck of its own and the transients hold
+   the one pump that the PFD drives. Sample 4 at ss_hot runs to its end (20.2 ps). The failing node was not probed
+   further.
+
+Static error still near its row at ss_hot
+   With the hand-drawn PFD and the retimed pre-drivers the nominal static error is -5.9 to +3.9 ps over the window
+   at tt but -8.0 to +19.0 ps at ss_hot, where the end at vdd - 0.45 V reads high. The pre-drivers were timed at
+   tt, and at ss_hot the dn vcp switch turns on about 50 ps after its dump switch turns off. Moving that edge by
+   widening or narrowing single pre-driver devices shifted all three holds together and left their 24 ps spread,
+   and the first cut's pre-drivers give -9.5, -13.4 and +3.8 ps there with the new PFD. The worst of 10 samples at
+   ss_hot is 39.3 ps (sample 2, low end of the window), so the row holds with under 1 ps to spare.
+
+Flat net charge near zero offset in some samples
+   With the 40 ps secant step, tt sample 9 still fails the bench's slope check: the net charge at vdd/2 moves from
+   -1.38 to +1.88 fC between offsets of 0 and 44 ps, 0.23 of the pump current, where the nominal circuit gives
+   about 1.0. tt sample 6 showed a smaller form of it (0.4 of the slope between 0 and 7 ps). The PFD bench's gain
+   error near zero is 1.0 to 1.5% in the nominal circuit at every corner, so the flat region comes from mismatch,
+   in the hand-drawn flip-flops or in the retimed pump pre-drivers. It is not found yet, and the mismatch row fails
+   at tt until it is.
+
 Measurement code
 ----------------
 
