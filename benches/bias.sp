@@ -91,6 +91,10 @@ let signal = v(vb_osc)
 let late = signal[final]
 let outside = abs(signal[2000,4000] - late) gt 0.01 * late
 let last = vecmax(outside * vector(2001)) + 2000
+* a node still outside at the end has not settled; report the whole window
+if last ge final
+  let last = final - 1
+end
 let vb_settle_us = (time[last + 1] - 20u) * 1e6
 echo "i_cml_ua = $&i_cml_ua"
 echo "i_buf_ua = $&i_buf_ua"
