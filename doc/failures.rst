@@ -34,6 +34,11 @@ Narrow replica tracked the pair badly
    A 1/40 replica with 2.5 um fingers let the pair current drift over 934 to 1122 uA across corners. A 1/21 replica
    with the pair's 5 um fingers holds 1021 to 1058 uA.
 
+Bias settling read past the end of its window
+   With the start-up kick device wired to the wrong node (the circuit fault of the sign-off), vb_osc never settles
+   and the bias bench read the time one sample past the end of its 40 us window, which ngspice reports as an error
+   at ff_cold. A node still outside its 1% band at the end now reports the whole 20 us window.
+
 TSPC divider
 ------------
 
@@ -410,8 +415,3 @@ make bench-NAME did nothing
    The bench targets were listed as phony and made by a pattern rule, and make applies no pattern rule to a phony
    target, so every bench-NAME answered "Nothing to be done". The targets are now a static pattern rule over the
    bench list, which includes reset and logic.
-
-Bias settling read past the end of its window
-   With the start-up kick device wired to the wrong node (the circuit fault of the sign-off), vb_osc never settles
-   and the bias bench read the time one sample past the end of its 40 us window, which ngspice reports as an error
-   at ff_cold. A node still outside its 1% band at the end now reports the whole 20 us window.
