@@ -5,8 +5,9 @@ module pll_ctrl #(
     parameter int START_CYCLES = 192,
     parameter int SETTLE_CYCLES = 8,
     parameter int WINDOW = 256,
-    // largest kept error in counts: the pump window ends 0.405 V from vdd/2 at 1.71 V, which at the
-    // lowest K_VCO (80 MHz/V) reaches 32 MHz, or 4.1 counts of 7.8 MHz
+    // largest kept error in counts: the pump window ends 0.405 V from vdd/2 at 1.71 V, which at
+    // 80 MHz/V reaches 32 MHz, or 4.1 counts of 7.8 MHz. The lowest K_VCO measured is 102 MHz/V
+    // (ss_hot), so the limit is conservative and still above the 27 MHz search residual
     parameter int CAL_LIMIT = 4
 ) (
     input  logic       clk_ctrl,
