@@ -30,14 +30,16 @@ says so and the part stands in ``signoff/pending``.
      - Keep the nearer of the final code and its neighbour from stored counts, count both edges of fb_half,
        residual budget 25 MHz, K_VCO 100 MHz/V within 20%.
      - Logic bench (case with the neighbour band half a count from target) and the model bench's reference sweep.
-       Neither is built yet; both stand in ``signoff/pending``.
+       The logic bench's case neighbour_half_count holds (logic.failures 0), and the model bench runs six lock
+       positions a corner, both ends of the reference range and four across the band step at 4.0 GHz.
    * - 3
      - A frequency-only lock detector reads a railed or dead loop as locked.
      - serious
      - Phase lock detection from the pfd's sampler (``pd_wide``); lock after 64 clean cycles, loss of lock on 4 wide
        pulses in 16 cycles.
      - ``pfd`` bench prints ``pd_wide`` at 0, 100 ps and 2 ns either way. The logic cases (pump disabled, railed
-       loop, drift after lock) are pending with the logic.
+       loop, drift after lock) run in the logic bench as dead_pump_1mhz_fast, dead_pump_8mhz_slow and the like,
+       and relock_auto.
    * - 4
      - A preset taken from another deck is off by MHz, and every MHz adds 16 to 26 ps to the last 10 cycles.
      - serious
@@ -59,7 +61,8 @@ says so and the part stands in ``signoff/pending``.
        R3 C3 at 5 ns; by hand this gives a phase margin of 54 degrees and 1.41 dB of peaking at tt, and at most
        1.74 dB over the gain spread of 0.7 to 1.44.
      - ``sizing/loop_filter.py`` and ``sizing/loop.py`` at typical; the model bench at the extreme lock points is
-       pending with the model.
+       the model bench at every corner, which prints bandwidth and peaking at the lowest and highest K_VCO of its
+       lock points.
    * - 7
      - Windings of 0.6 and 1.35 nH end to end with 0.8 and 0.45 pF resonate at 5.04 GHz.
      - serious
@@ -69,12 +72,12 @@ says so and the part stands in ``signoff/pending``.
      - A search that ends on code 0 never counts code 0, so cal_fail is judged on the wrong band.
      - minor
      - An end code is counted once more; cal_fail compares the kept band's error with the reach at the lowest K_VCO.
-     - Logic bench cases; pending with the logic.
+     - Logic bench cases end_code_0, end_code_15, inside_band_0, cal_fail_beyond_band_0 and cal_fail_interior_gap.
    * - 9
      - With the bias off there is no fb_half, so a synchronously reset counter stays unknown.
      - minor
      - Asynchronous assertion and fb_half-synchronised release; COUNT is 10 bits.
-     - Icarus reset test with fb_half held; pending with the logic.
+     - Icarus reset test with fb_half and pd_wide held (``reset.unknown_outputs``).
    * - 10
      - Benches that repeat characterisation take 28 to 94 minutes of CI on 8 cores.
      - serious
@@ -84,7 +87,7 @@ says so and the part stands in ``signoff/pending``.
      - clk_ctrl reaches 64.06 MHz and fb_half about 70 MHz at ff_cold with band 0.
      - minor
      - The flow constrains clk_ctrl at 15.6 ns and fb_half at 14 ns.
-     - Flow bench; pending with the logic.
+     - Flow bench; pll_ctrl has not been through the flow yet, and the item stands in ``signoff/pending``.
    * - 12
      - The paper's equation 3 reads about 3% low against the coupled model.
      - minor
@@ -103,14 +106,14 @@ says so and the part stands in ``signoff/pending``.
      - The pfd samples up with delayed ref and dn with fb delayed by the same amount, and ORs the two into
        ``pd_wide``.
      - ``pfd`` prints ``pd_wide`` with fb leading by 2 ns. The logic cases with a dead pump and the oscillator
-       slightly fast and slightly slow are pending with the logic.
+       1 MHz and 8 MHz fast and slow run in the logic bench and never hold lock.
    * - S2
      - One enable synchronised to fb_half makes the count move in steps of 2, so a locked loop can read 510 or 514
        and raise lol, and the search can tie between bands 29 and 6 MHz away.
      - serious
      - Rule for the logic: count rising and falling edges of fb_half separately, each gated by an enable
        synchronised on its own edge, and add the two.
-     - Logic bench case with the enable changing at the sampling edge; pending with the logic.
+     - Logic bench cases enable_at_sampling_edge_a and enable_at_sampling_edge_b.
    * - S3
      - Quadrature is judged on the schematic, so unequal routing of I and Q (2 ps is 1.4 degrees) and a layout with
        DRC or LVS errors would pass.
