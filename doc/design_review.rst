@@ -131,3 +131,107 @@ says so and the part stands in ``signoff/pending``.
        vdd/2 at -40 and 125 C. The drift is -2.2 to -16.7 MHz, falling as the die warms. Added to the 25 MHz
        residual it fits the reach at tt and ff_cold with 1.9 MHz least margin (tt, band 10), and misses at ss_hot
        by 1.2 MHz (band 5, 32.0 MHz against 30.8 MHz). Open in ``signoff/pending``.
+
+After the first loop
+--------------------
+
+The first loop was read again from its netlists, benches, lock transient and pre-roll logs, and from a whole CI run
+on a fresh clone, which gave cases L1 to L9. A further reading of the changed plan gave V1 to V5. Figures in the last
+column come from the sign-off run named in the datasheet's CPU table (schematic unless the model is named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - pll_core added 4 fF a drain, 3 fF a gate and the TSPC's clock input that the tuning bench lacked, so the
+       loop's pre-roll found the oscillator about 11 MHz below the tuning bench.
+     - serious
+     - Every load the tank sees sits in a leaf block (the vco's wire loads, tspc_div16's clock input, the bias and
+       the filter), and the benches run the real tspc_div16 on fbclk.
+     - A run of the oscillator inside pll_core with the pump off against the tuning bench at the same band and
+       vctrl agreed within 0.05 MHz at tt and ss_hot (a study script, not committed). The loop bench's own tuning
+       run gives the first trim, and one pre-roll reaches 0.3 MHz at every corner (``preroll_offset_mhz``).
+   * - L2
+     - The loop's static offset (mean of cycles 31 to 40) did not match the pump bench's signed static error.
+     - serious
+     - The model, started from the loop's own state, runs the same 100 ps step, and its tail less its own static
+       offset is removed from the transistor run's last 10 cycles, which lie after the bias has settled.
+     - ``loop.static_offset_ps`` against ``pump.phase_error_signed_ps``, in the datasheet's loop table.
+   * - L3
+     - The fine range missed the search residual plus drift by 1.2 MHz at ss_hot.
+     - serious
+     - Larger varactor slices (1.5 times the first cut) and bank units, so K_VCO at vdd/2 is 102 MHz/V or more at
+       every corner.
+     - ``vco_drift.margin_mhz`` and the project's row drift_margin (at least 3 MHz) at every corner.
+   * - L4
+     - Static phase error with mismatch reached 42.5 ps at tt and 43.1 ps at ss_hot, and one ss_hot sample
+       stopped with a time step too small.
+     - serious
+     - Hand-drawn PFD flip-flops with larger output drivers, retimed pump pre-drivers, and the bench's current
+       sweep moved to its own deck.
+     - static_phase_error_mismatch at every corner. Not yet met at every corner; the state stands in
+       ``signoff/pending``.
+   * - L5
+     - The pump bench took K_VCO as a typed-in 100 MHz/V.
+     - minor
+     - The pump bench's nominal runs find the band nearest 4 GHz and measure K_VCO at vdd/2 with the tuning
+       bench's oscillator deck, and mismatch samples run the static error alone.
+     - ref_spur at every corner, with ``pump.kvco_mhz_per_v`` printed beside it.
+   * - L6
+     - Tuning points were read before vb_osc settled, 3 to 4 MHz high.
+     - minor
+     - Each point starts with the bias and varactor gate nodes where the oscillation leaves them.
+     - ``vco_tune.bias_settle_mv`` (vb_osc within 0.6 mV at every point). vctrl still reads 10 to 21 mV high and
+       no 2 us run has checked the new oscillator, so vco_tune_settling stays in ``signoff/pending``.
+   * - L7
+     - Spur and quadrature spacing were computed in the decks' control language without known-answer tests.
+     - serious
+     - Both are pllmeas functions behind post scripts.
+     - ``tests/test_spur_quadrature.py``.
+   * - L8
+     - With the first filter, peaking reached 2.04 to 2.15 dB at the ends of the K_VCO range.
+     - serious
+     - Filter recentred for the new K_VCO: R1 11.5 kohm, C1 45 pF, C2 1.15 pF, R3 2.25 kohm, C3 the oscillator's
+       own 2.2 to 2.3 pF.
+     - ``model.bandwidth_mhz`` and ``model.peaking_db`` at the lowest and highest K_VCO of the lock points, at every
+       corner.
+   * - L9
+     - CI failed on a slower machine: the tuning bench and the loop ran past 10 and 30 minute time-outs.
+     - fatal
+     - Time-outs at least 3 times the CPU time measured here; the loop's pre-roll runs on as its main run in one
+       ngspice session.
+     - ``.ci/run`` prints every bench's CPU time, its time-out and the sum (``tools/cpu_table.py``). The loop and the
+       model bench are still over their CPU budgets (loop_cpu and model_cpu in ``signoff/pending``).
+   * - V1
+     - CI at the plan's budgets came to about 296 CPU-minutes, over 120 minutes on 2 cores.
+     - fatal
+     - Model fitted from few runs, the loop refitting from its own pre-roll, pump samples without the spur.
+     - The sum printed at the end of ``.ci/run``.
+   * - V2
+     - Widening the band set broke the step and drift budgets.
+     - serious
+     - Done with L3; the step and K_VCO budget lines give way to bandwidth and peaking at every lock point.
+     - osc_low, osc_high, band_overlap, drift_margin, bandwidth and peaking at every corner.
+   * - V3
+     - The static offset figure held the step's tail of about -17 ps.
+     - serious
+     - As L2.
+     - ``loop.static_offset_ps`` beside ``loop.tail_mean_ps``.
+   * - V4
+     - A dead pump with the oscillator 1.5 MHz off could declare lock.
+     - serious
+     - lock after 64 clean cycles, lock_stable after 1024 more, lol sticky, and lol when no lock comes within 1024
+       cycles of release.
+     - Logic bench cases dead_pump_1mhz_fast and dead_pump_1mhz_slow (lock_stable never asserts, lol ends set).
+   * - V5
+     - Stored fits in the logic bench go stale.
+     - minor
+     - The logic bench runs hand-written plants in ``tests/cases/plants``, each labelled as such; lock on each
+       corner's fit is the model bench's.
+     - ``logic.failures`` and ``model.lock_time_us`` at every corner.
