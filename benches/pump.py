@@ -256,7 +256,7 @@ def oscillator_gain(header, netlist, folder, vdd):
         if points:
             runs.append(points)
             log = run_deck(folder, f"oscillator{len(runs)}", frequency_deck(header, netlist, vdd, points))
-            for (band, vctrl), (frequency, _) in read_points(log, points).items():
+            for (band, vctrl), (frequency, *_) in read_points(log, points).items():
                 measured[(band, vctrl)] = frequency
 
     def at_half(band):
