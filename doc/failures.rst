@@ -378,8 +378,8 @@ Flip-flop started set and the dump node discharged
    state is cleared. The node floats for at most half a reference period during acquisition. tt sample 9 now reads
    -4.7 ps at vdd/2 and starts with the dump node at 0.89 V. Every sample runs to its end (pump bench, schematic,
    10 samples): the worst is 26.7 ps at tt (sample 4), 25.3 ps at ff_cold (sample 4) and 37.9 ps at ss_hot
-   (sample 10, window high end), so ss_hot still has only 2 ps to spare. The nominal figures are unchanged (6.0,
-   19.1 and 8.8 ps at tt, ss_hot and ff_cold), and the PFD bench still gives no dead zone and a correct pd_wide at
+   (sample 10, window high end), so ss_hot still has only 2 ps to spare. The nominal static error is 6.0, 19.1 and
+   8.8 ps at tt, ss_hot and ff_cold (5.5 and 19.0 ps before at tt and ss_hot), and the PFD bench still gives no dead zone and a correct pd_wide at
    the three corners.
 
 Measurement code
