@@ -373,14 +373,15 @@ Flip-flop started set and the dump node discharged
    dn dump switch drew 320 uA from the dump node, which sat at 0.03 V until 11 ns and reached vcp only near 20 ns,
    inside the cycle that is read. The charge shared at the switch nodes during that recovery depended on where each
    run's operating point fell, so the two transients of the slope read disagreed (-1.38 fC at 0 ps, 1.88 fC at
-   44 ps, against 15.5 fC at 44 ps in a run that started cleared). The low keeper on each set node is now in series
+   44 ps, against 15.5 fC at 44 ps in a run whose dump node had
+   settled). The low keeper on each set node is now in series
    with an nmos on the flip-flop's own clock, so a set flop is held only while its clock is high and the one DC
    state is cleared. The node floats for at most half a reference period during acquisition. tt sample 9 now reads
    -4.7 ps at vdd/2 and starts with the dump node at 0.89 V. Every sample runs to its end (pump bench, schematic,
    10 samples): the worst is 26.7 ps at tt (sample 4), 25.3 ps at ff_cold (sample 4) and 37.9 ps at ss_hot
    (sample 10, window high end), so ss_hot still has only 2 ps to spare. The nominal static error is 6.0, 19.1 and
-   8.8 ps at tt, ss_hot and ff_cold (5.5 and 19.0 ps before at tt and ss_hot), and the PFD bench still gives no dead zone and a correct pd_wide at
-   the three corners.
+   8.8 ps at tt, ss_hot and ff_cold (5.5 and 19.0 ps before at tt and ss_hot),
+   and the PFD bench still gives no dead zone and a correct pd_wide at the three corners.
 
 Measurement code
 ----------------
