@@ -70,17 +70,26 @@ class Preset:
     vctrl: float
 
 
-# band nearest 4.000 GHz from the tuning bench (band_4000), and the vctrl at which this bench's last pre-roll
-# found 4.000 GHz at each corner, 40 to 64 ns after start-up
+# band nearest 4.000 GHz at vdd/2 (the model bench's band_4000). At tt the vctrl is where this bench's last
+# pre-roll found 4.000 GHz; at ss_hot and ff_cold it is estimated from pre-rolls one band away, moved by one
+# band step over K_VCO
 PRESETS = {
-    "tt": Preset(band=7, vctrl=1.2049),
-    "ss_hot": Preset(band=2, vctrl=0.9197),
-    "ff_cold": Preset(band=12, vctrl=1.0761),
+    "tt": Preset(band=7, vctrl=1.0276),
+    "ss_hot": Preset(band=3, vctrl=0.85),
+    "ff_cold": Preset(band=11, vctrl=0.98),
 }
+# the operating point at ff_cold fails in source stepping at some presets (a varactor's cosh out of range), so a
+# failed operating point is tried again this far away
+OPERATING_POINT_NUDGE_V = 0.002
+OPERATING_POINT_TRIES = 3
 BEHAVIOURAL = Preset(band=8, vctrl=0.90)
 
 
 class LoopError(Exception):
+    pass
+
+
+class OperatingPointError(LoopError):
     pass
 
 
@@ -183,6 +192,8 @@ class Session:
         self.log.flush()
         text = "".join(output)
         if problem := FAILURE.search(text):
+            if "initial timepoint" in text or "source stepping failed" in text:
+                raise OperatingPointError(f"ngspice found no operating point in '{commands[0]}'; see loop.log")
             raise LoopError(f"ngspice failed in '{commands[0]}' ({problem[0].strip()}); see loop.log")
         return text
 
@@ -207,11 +218,11 @@ class Session:
         self.log.close()
 
 
-def preroll(setup, session, index, vctrl):
+def preroll(setup, session, index, vctrl, fresh=False):
     """Oscillator frequency with the pump off and the filter preset at vctrl, and the last feedback edge."""
     period = 1 / setup.reference_hz
     stop = SETTLE_S + (MEASURE_CYCLES + 1) * period
-    if index > 1:
+    if index > 1 or fresh:
         session.send("delete all", "destroy all", f"alterparam preset = {vctrl:.6f}", "reset")
     longest = stop + CLEAR_LEAD_S + (CYCLES + 3) * period
     session.send("save " + " ".join(VECTORS), f"stop when time = {stop:.6e}",
@@ -245,7 +256,15 @@ def trim(setup, session, gain):
     tried = []
     vctrl = setup.preset.vctrl
     for index in range(1, PREROLLS + 1):
-        frequency, edge, stop = preroll(setup, session, index, vctrl)
+        for attempt in range(OPERATING_POINT_TRIES):
+            try:
+                frequency, edge, stop = preroll(setup, session, index, vctrl, fresh=attempt > 0)
+                break
+            except OperatingPointError:
+                if attempt == OPERATING_POINT_TRIES - 1:
+                    raise
+                log(f"preroll{index}: no operating point at vctrl {vctrl:.5f} V, tried again {OPERATING_POINT_NUDGE_V * 1e3:g} mV higher")
+                vctrl += OPERATING_POINT_NUDGE_V
         offset = frequency - target
         tried.append((vctrl, frequency))
         if abs(offset) < TOLERANCE_HZ:
