@@ -70,13 +70,13 @@ class Preset:
     vctrl: float
 
 
-# band nearest 4.000 GHz at vdd/2 (the model bench's band_4000). At tt the vctrl is where this bench's last
-# pre-roll found 4.000 GHz; at ss_hot and ff_cold it is estimated from pre-rolls one band away, moved by one
-# band step over K_VCO
+# band and vctrl where this bench's own pre-rolls found the oscillator nearest 4.000 GHz near vdd/2. At ff_cold the
+# oscillator in the loop runs about 31 MHz below the tuning bench's band 11, so the preset is band 10, one step up
+# from a pre-roll of band 11 at 0.98 V (3.969 GHz)
 PRESETS = {
     "tt": Preset(band=7, vctrl=1.0276),
-    "ss_hot": Preset(band=3, vctrl=0.85),
-    "ff_cold": Preset(band=11, vctrl=0.98),
+    "ss_hot": Preset(band=3, vctrl=0.8266),
+    "ff_cold": Preset(band=10, vctrl=0.98),
 }
 # the operating point at ff_cold fails in source stepping at some presets (a varactor's cosh out of range), so a
 # failed operating point is tried again this far away

@@ -6,7 +6,11 @@ quadrature phases at 1.95 to 2.05 GHz, each driving 50 fF of lane load. It runs 
 rail vosc = 0.6 V, each within 5%, over -40 to 125 C, on the SKY130 kit (sky130A).
 
 Every figure below names the run that made it and says whether it comes from the schematic, the model or an
-extracted layout. Nothing is drawn yet, so every figure is from the schematic, with estimated wire loads.
+extracted layout. Nothing is drawn yet, so every circuit figure is from the schematic, with estimated wire loads.
+The sign-off run named below is `.ci/run` on a fresh clone on 8 cores at commit 3c6ff27.
+
+The controller pll_ctrl, its ports, registers and sequences are described in ``doc/pll_ctrl.rst``. Its force_en
+output drives the force input below (force is a reserved word in SystemVerilog).
 
 Operation
 ---------
@@ -25,12 +29,14 @@ frequency. Six identical CML-to-CMOS buffers drive ph0, ph90, ph180, ph270, the 
 divider output carries the same load. A TSPC divide-by-16 returns the feedback clock fb at the reference frequency
 and a counting tap fb_half at half of it.
 
-The PFD is two kit flip-flops with a delayed reset. Its complementary outputs drive a cascoded current-steering pump
+The PFD is two hand-drawn flip-flops with a delayed reset, and its outputs are buffered by inv_4 and inv_8 cells so
+that the up and dn paths to the pump switches match. Its complementary outputs drive a cascoded current-steering pump
 of 320 uA whose current is set by a V/R reference (a fraction of vdd across a res_high_po resistor of the same kind as
 R1), so that Icp R1 tracks over corners. A unity-gain buffer holds the dump node at vcp. The third-order filter is
-R1 = 14 kohm and C1 = 36 pF in series with C2 = 0.9 pF from vcp, then R3 = 2.66 kohm to vctrl, where the
-oscillator's own capacitance (the varactors and a 1 pF MIM that keeps their wells quiet, 1.88 pF at tt) is C3. The PFD also divides the reference by 2 for the controller (clk_ctrl) and samples
-up with a delayed reference and dn with an equally delayed feedback clock, so that a phase error wider than the reset
+R1 = 11.5 kohm and C1 = 45 pF in series with C2 = 1.15 pF from vcp, then R3 = 2.25 kohm to vctrl, where the
+oscillator's own capacitance (the varactors and a MIM that keeps their wells quiet, 2.28 pF at tt) is C3. The PFD
+also divides the reference by 2 for the controller (clk_ctrl) and samples up with a delayed reference and dn with an
+equally delayed feedback clock, so that a phase error wider than the reset
 pulse plus about 250 ps reads as pd_wide in either direction.
 
 Ports

@@ -18,36 +18,37 @@ oscillator rail on the SKY130 kit (sky130A), over -40 to 125 C.
 
 ## Results
 
-Figures are from the schematic with estimated wire loads (nothing is drawn yet), made by `.ci/run` on a fresh clone
-limited to two cores (the whole `signoff run signoff/pll.toml`, verdict SIGNOFF OPEN, 72 minutes); the closed-loop
-figures are from the transistor loop.
-Where a row is judged at several corners or samples, the worst is given.
+Figures come from `.ci/run` on a fresh clone on 8 cores (commit 3c6ff27, the whole `signoff run signoff/pll.toml`
+with its faults). Every block is a schematic with estimated wire loads, since nothing is drawn yet. Where a row is
+judged at several corners or samples, the worst is given.
 
 | Row of the specification | Limit | Figure | Bench, corner | Source | Status |
 |---|---|---|---|---|---|
-| oscillator low end (osc_low) | at most 3.9 GHz | 3.883 GHz | vco_tune, ff_cold | schematic | met |
-| oscillator high end (osc_high) | at least 4.1 GHz | 4.109 GHz | vco_tune, ss_hot | schematic | met |
-| band overlap (band_overlap) | at least 20% of a step | 63.1% | vco_tune, ss_hot | schematic | met |
-| static phase error (static_phase_error) | at most 40 ps | 11.7 ps | pump, ff_cold | schematic | met |
-| static phase error, 10 mismatch samples a corner | at most 40 ps | 43.1 ps (42.5 at tt, 36.8 at ff_cold); ss_hot sample 4 does not converge | pump, ss_hot sample 9 | schematic | missed, pending |
-| reference spur (ref_spur) | at most -40 dBc | -75.1 dBc | pump, ss_hot | schematic, K_VCO typed in | met |
+| oscillator low end (osc_low) | at most 3.9 GHz | 3.827 GHz | vco_tune, ff_cold | schematic | met |
+| oscillator high end (osc_high) | at least 4.1 GHz | 4.171 GHz | vco_tune, ss_hot | schematic | met |
+| band overlap (band_overlap) | at least 20% of a step | 124.8% | vco_tune, ss_hot | schematic | met |
+| lock from reset (lock_time) | at most 30 us | 26.5 us | model, ss_hot (128.125 MHz) | model fitted at its corner, with pll_ctrl | met |
+| bandwidth (bandwidth) | 2 to 5 MHz | 2.69 to 3.88 MHz | model, ss_hot and ff_cold | model | met |
+| peaking (peaking) | at most 2 dB | 1.57 dB | model, ff_cold | model | met |
+| random jitter (random_jitter) | at most 1.5 ps | not estimated | model | noise estimate not built | pending |
+| reference spur (ref_spur) | at most -40 dBc | -76.2 dBc | pump, ff_cold | schematic, K_VCO measured in the run | met |
+| static phase error (static_phase_error) | at most 40 ps | 19.1 ps | pump, ss_hot (window's high end) | schematic | met |
+| static phase error, 10 mismatch samples a corner | at most 40 ps | see below | pump, every corner | schematic | see below |
 | quadrature, 20 mismatch samples (quadrature) | at most 5 deg | 3.51 deg | quad, ss_hot sample 7 | schematic (the specification asks for the extracted layout) | met on the schematic |
-| lock on transistors at typical (lock_tt) | at most 60 ps | 36.2 ps | loop, tt | schematic | met |
-| lock on transistors (lock) | at most 60 ps | 43.8 ps (36.2 at tt, 24.0 at ff_cold) | loop, ss_hot | schematic | met |
-| total power with all phases loaded (power) | at most 30 mW | 19.1 mW | loop, tt | schematic | met |
-| lock time, bandwidth, peaking, random jitter | 30 us, 2 to 5 MHz, 2 dB, 1.5 ps | not measured | model | model not built | pending |
-| model agreement (model_agreement) | at most 20% | not measured | loop | model not built | pending |
-| logic bench, reset test, flow violations and slack | | not measured | logic, reset, flow | logic not built | pending |
+| lock on transistors at typical (lock_tt) | at most 60 ps | 8.3 ps | loop, tt | schematic | met |
+| lock on transistors (lock) | at most 60 ps | see below | loop, every corner | schematic | see below |
+| total power with all phases loaded (power) | at most 30 mW | 19.6 mW | loop, tt | schematic | met |
+| model agreement (model_agreement) | at most 20% | see below | loop, every corner | schematic against the model | see below |
+| logic bench (logic_bench, logic_cases) | 0 failures, at least 5 cases | 0 failures in 18 cases | logic | RTL in Icarus with cocotb | met |
+| reset test (logic_reset) | 0 unknown outputs | 0 | reset | RTL in Icarus | met |
+| flow violations and slack | 0, 0 ns, 0 ns | not run | flow | flow script not built | pending |
 | oscillator figure of merit, 1/f3 corner (stretch) | -170 dB, 1 MHz | not estimated | vco_pn | not built | stretch, gates nothing |
 
-The loop runs' other figures (same run): one pre-roll at each corner left 0.031, 0.028 and 0.116 MHz of offset at
-tt, ss_hot and ff_cold, and the mean of the last 10 cycles was -35.4, -42.5 and -21.6 ps. The corners took 890, 875
-and 751 s of ngspice CPU on two busy cores. The lock transient at tt is in `doc/lock_transient.png` and the tuning
-curves at tt in `doc/tuning_curves.png`, both drawn by `tools/plots.py` from that run.
+Two rows of the project's own are judged with them: the drift margin (drift_margin, at least 3 MHz, 4.59 MHz at
+ss_hot from vco_drift) and the bias start-up (bias_startup, met at every corner).
 
-By hand from the filter values (`sizing/loop.py`, K_VCO 100 MHz/V): crossover 1.90 MHz, phase margin 54 degrees,
-closed-loop bandwidth 3.17 MHz and 1.41 dB of peaking at tt. These are analysis, not a row's figure; the rows are the
-model's.
+The closed-loop and model datasheet tables in `doc/datasheet.rst` give every corner. The lock transient at tt is in
+`doc/lock_transient.png` and the tuning curves at tt in `doc/tuning_curves.png`, both drawn by `tools/plots.py`.
 
 ## Commands
 
@@ -65,13 +66,13 @@ the gm/ID and delay tables that the scripts in `sizing/` read, `make tuning-plot
 
 ## Tools
 
-The project needs `signoff` (the sign-off command, `signoff help`), ngspice 45, the sky130A kit with
-sky130_fd_pr and sky130_fd_sc_hd, GNU make and Python 3.11 with numpy, scipy, matplotlib and pytest from PyPI
-(`requirements.txt`). cocotb and gdstk, which the specification names for the model's bench and the layout, are
-served by PyPI and come into `requirements.txt` with those parts. `.ci/run` makes the environment and calls
-`make test`; it fails on a failing test and on SIGNOFF FAIL or ERROR. It prints `signoff/pending` first, so that
-the sign-off's verdict ends its log, and runs as many simulations at once as the machine's CPUs or its cgroup CPU
-quota allow, whichever is fewer.
+The project needs `signoff` (the sign-off command, `signoff help`), ngspice 45, Icarus Verilog 13 (`iverilog` and
+`vvp`), the sky130A kit with sky130_fd_pr and sky130_fd_sc_hd, GNU make and Python 3.11 with numpy, scipy,
+matplotlib, pytest and cocotb from PyPI (`requirements.txt`). gdstk, which the specification names for the layout,
+comes into `requirements.txt` with that part. `.ci/run` makes the environment and calls `make test`; it fails on a
+failing test and on SIGNOFF FAIL or ERROR. It prints `signoff/pending` first and ends with the CPU time of every
+bench run against its time-out (`tools/cpu_table.py`), and runs as many simulations at once as the machine's CPUs or
+its cgroup CPU quota allow, whichever is fewer.
 
 ## Layout of the repository
 
@@ -82,7 +83,9 @@ quota allow, whichever is fewer.
 | `sizing/` | the table builder and first-cut sizing scripts |
 | `pllmeas/` | measurement code (edges, phase error, frequency, supply power) |
 | `tests/` | known-answer tests; `tests/cases/` holds inputs written by the project |
-| `tools/` | plot script for the datasheet figures |
+| `rtl/` | the controller pll_ctrl in SystemVerilog |
+| `model/` | the edge-by-edge loop model, its fits and its linear transfer functions |
+| `tools/` | plot script for the datasheet figures and the CPU table of a sign-off run |
 | `doc/` | datasheet, design review, design failures, plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
 
