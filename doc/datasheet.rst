@@ -91,8 +91,10 @@ run that made each.
 Block figures
 -------------
 
-The block benches print these figures at tt unless a corner is named. Each comes from ``signoff sim signoff/pll.toml
-BENCH --corner CORNER`` on the schematic, run while the blocks were designed; the power budget is the plan's.
+The block benches print these figures at tt unless a corner is named, on the schematic. The vco, pump and bias
+figures come from the sign-off run; the others come from ``signoff sim signoff/pll.toml BENCH --corner CORNER``, run
+while the blocks were designed, because the sign-off runs only the benches that hold a row. The power budget is the
+plan's.
 
 .. list-table::
    :header-rows: 1
@@ -105,10 +107,11 @@ BENCH --corner CORNER`` on the schematic, run while the blocks were designed; th
        recovered k_DM 0.830 and k_CM 0.480
      - none
    * - vco (vco_tune, vctrl through the filter)
-     - bands 3.728 to 4.244 GHz, steps 26.0 to 32.5 MHz; K_VCO 72 to 102 MHz/V over the window (1.41 times),
-       85 MHz/V at 4.0 GHz; start-up gain 4.85 (3.62 at ss_hot); 1.88 pF on vctrl; 4.0 GHz in band 7 at
-       vctrl 1.04 V
-     - 4.80 mW on vosc, budget 2.0
+     - bands 3.693 to 4.285 GHz (3.557 to 4.171 at ss_hot, 3.827 to 4.406 at ff_cold), steps 28.3 to 35.0 MHz
+       (38.9 at ss_hot); K_VCO 103 to 154 MHz/V over the window and the used bands (1.50 times; 102 to 140 at
+       ss_hot, 109 to 164 at ff_cold), 139 MHz/V at vdd/2 in band 7; start-up gain 4.59 (3.39 at ss_hot); 2.28 pF
+       on vctrl; 4.0 GHz in band 7 at vctrl 0.99 V
+     - 5.03 mW on vosc, budget 2.0
    * - quad_gen (quad)
      - spacing error 0.03 degree without mismatch, 3.51 degrees worst of 20 samples at ss_hot; duty within 1.43%
        of 50%; divides to 11 GHz input at ss_hot (scratch run)
@@ -117,12 +120,14 @@ BENCH --corner CORNER`` on the schematic, run while the blocks were designed; th
      - first stage toggles to 6 GHz (4.5 GHz at ss_hot); ratios exactly 16 and 32; clk to fb 518 ps
      - 0.17 mW, budget 1.0
    * - pfd (pfd)
-     - reset pulse 347 ps (476 at ss_hot, 262 at ff_cold); no dead zone down to 2 ps; up to dn skew 3.7 ps;
+     - reset pulse 375 ps (489 at ss_hot, 304 at ff_cold); no dead zone; gain error 1.31% (1.51% at ff_cold);
        pd_wide reads 1 with fb 2 ns late or early and 0 at 0 and 100 ps
-     - 0.14 mW
+     - 0.26 mW
    * - cp, loop_filter (pump)
-     - up and dn currents 317.6 and 319.2 uA at vdd/2 (0.75% apart); static phase error 8.0 ps (11.7 ps at ff_cold);
-       Icp R1 moves -4.7% at ss_hot and +4.0% at ff_cold
+     - up and dn currents 317.6 and 319.2 uA at vdd/2 (0.75% apart); static phase error -6.0, +2.1 and +3.6 ps at
+       0.45 V, vdd/2 and vdd - 0.45 V (-8.1, +3.4, +19.1 at ss_hot; -5.9, -8.8, -7.3 at ff_cold); worst of 10
+       mismatch samples 26.7 ps (37.9 at ss_hot, 25.3 at ff_cold), every sample run to its end; K_VCO measured in the
+       run 141.5 MHz/V in band 7 (120.9 at ss_hot, 154.2 at ff_cold); spur -88.2 dBc (-83.8, -76.2)
      - about 1.4 mW (estimated from the static currents), budget 2.0 with the pfd
    * - bias (bias)
      - unit current 49.9 uA (49.7 at ss_hot, 52.2 at ff_cold); vb_osc 675 mV; starts from a 10 us supply ramp and
@@ -132,10 +137,12 @@ BENCH --corner CORNER`` on the schematic, run while the blocks were designed; th
 Temperature drift
 -----------------
 
-The ``vco_drift`` bench holds the band that the tuning search picks for 3.9, 4.0 and 4.1 GHz at each corner and reads
-the oscillator at vctrl = vdd/2 at -40 and 125 C (schematic, one run a corner). The frequency falls as the die warms.
-Reach is the smallest K_VCO of the three bands at vdd/2 times the distance from vdd/2 to the edge of the pump window
-(vdd/2 - 0.45 V), and margin is reach less the drift and the 25 MHz search residual of the plan.
+The ``vco_drift`` bench holds the band that its own tuning search picks for 3.9, 4.0 and 4.1 GHz at each corner and
+reads the oscillator at vctrl = vdd/2 at -40 and 125 C (sign-off run, schematic). The frequency falls as the die
+warms. Reach is the smaller of the least K_VCO of the three bands at vdd/2 times the distance from vdd/2 to the edge
+of the pump window, and the measured reach to that edge. The residual is half the largest step plus one count
+(7.8 MHz), and the margin is reach less residual less the largest drift. The project's row drift_margin holds it at
+3 MHz or more.
 
 .. list-table::
    :header-rows: 1
@@ -144,35 +151,82 @@ Reach is the smallest K_VCO of the three bands at vdd/2 times the distance from 
      - Bands (3.9, 4.0, 4.1 GHz)
      - Drift, -40 to 125 C
      - Least K_VCO at vdd/2
-     - Reach
-     - Least margin
+     - Reach (by K_VCO, measured)
+     - Residual
+     - Margin
    * - tt
      - 10, 7, 3
-     - -12.7, -10.7, -7.9 MHz
-     - 88.1 MHz/V
-     - 39.6 MHz
-     - 1.9 MHz (band 10)
+     - -15.8, -13.5, -10.2 MHz
+     - 132.8 MHz/V
+     - 59.8, 50.3 MHz
+     - 25.3 MHz
+     - 9.2 MHz
    * - ss_hot
-     - 5, 2, 0
-     - -7.0, -4.2, -2.2 MHz
-     - 76.1 MHz/V
-     - 30.8 MHz
-     - -1.2 MHz (band 5), missed
+     - 6, 3, 0
+     - -10.3, -7.0, -3.8 MHz
+     - 111.0 MHz/V
+     - 45.0, 42.2 MHz
+     - 27.3 MHz
+     - 4.6 MHz
    * - ff_cold
-     - 15, 12, 8
-     - -16.7, -15.2, -13.1 MHz
-     - 95.6 MHz/V
-     - 47.3 MHz
-     - 5.6 MHz (band 15)
+     - 15, 11, 7
+     - -20.6, -18.5, -16.1 MHz
+     - 142.1 MHz/V
+     - 70.3, 59.5 MHz
+     - 23.6 MHz
+     - 15.3 MHz
 
-The miss at ss_hot stands in ``signoff/pending`` (oscillator_drift).
+Loop model
+----------
+
+The model bench fits the edge-by-edge model at its corner from short runs of the blocks (16 band points at vdd/2,
+K_VCO at three points in the bands that the reference range uses, the pump's currents over the window, the PFD's
+reset delay and the filter by .ac), then runs pll_ctrl on it through cocotb from reset at both ends of the reference
+range and four positions across the band step at 4.0 GHz. Bandwidth and peaking come from the linear loop at the
+lowest and highest K_VCO of those lock points. Figures are from the sign-off run (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock time, worst of 6 runs
+     - Bandwidth
+     - Peaking
+     - K_VCO at the lock points
+     - Fitted R1, C1, C2, R3, C3
+   * - tt
+     - 22.8 us (121.875 MHz)
+     - 3.02 to 3.36 MHz
+     - 1.38 dB
+     - 115.6 to 130.8 MHz/V
+     - 11.46 kohm, 45.2 pF, 1.15 pF, 2.26 kohm, 2.19 pF
+   * - ss_hot
+     - 26.5 us (128.125 MHz, end code 0)
+     - 2.69 to 2.92 MHz
+     - 1.34 dB
+     - 110.0 to 121.3 MHz/V
+     - 13.69 kohm, 50.6 pF, 1.30 pF, 2.67 kohm, 2.22 pF
+   * - ff_cold
+     - 22.0 us (121.875 MHz)
+     - 3.43 to 3.88 MHz
+     - 1.57 dB
+     - 125.0 to 143.6 MHz/V
+     - 9.57 kohm, 40.1 pF, 1.02 pF, 1.91 kohm, 2.30 pF
+
+With the pump's reference resistor at half its length, which doubles Icp, the linear loop gives 2.25 to 2.98 dB of
+peaking over the corners (model/linear.py with each corner's fit, not a sign-off run), and the sign-off's fault run
+fault_circuit_model shows the peaking row failing.
+
+A dead pump cannot hold lock_stable once the oscillator is more than about 0.27 MHz from the target at tt (0.33 MHz
+at ss_hot, 0.24 MHz at ff_cold). That is twice the sampler's window (the reset delay plus 250 ps) slipped over 1088
+clk_ctrl cycles, worked out by hand from the reset delays above and not simulated.
 
 Jitter budget
 -------------
 
 The random jitter of one phase, integrated from 10 kHz to 62.5 MHz, is budgeted as below. These are budgets, not
-estimates: the estimate from simulated sensitivities and device noise needs the loop model and the oscillator's
-impulse sensitivity function, and neither is built yet (see ``signoff/pending``). No jitter figure is quoted from a
+estimates: the estimate from simulated sensitivities and device noise needs the oscillator's impulse sensitivity
+function and the .noise runs of the pump, filter and dividers, which are not built yet (see ``signoff/pending``). No jitter figure is quoted from a
 noiseless transient run.
 
 .. list-table::
@@ -210,7 +264,7 @@ The oscillator follows A Compact 0.2-0.3-V Inverse-Class-F23 Oscillator for Low 
      - This design
      - Reason
    * - 2.02 to 2.87 GHz DCO (section V)
-     - 3.73 to 4.25 GHz VCO at tt, divided by 2 to the lanes
+     - 3.69 to 4.29 GHz VCO at tt, divided by 2 to the lanes
      - the lanes need four phases at 1.95 to 2.05 GHz, which a divide-by-2 makes
    * - 0.2 to 0.3 V supply (section V)
      - 0.6 V oscillator rail
@@ -220,7 +274,7 @@ The oscillator follows A Compact 0.2-0.3-V Inverse-Class-F23 Oscillator for Low 
      - an nfet_01v8_lvt gives almost no current at the planned 0.45 V, and the replica makes the pair's current
        follow the constant-gm reference over corners
    * - 0.75 mW core
-     - about 4.9 mW core at tt
+     - about 5.0 mW core at tt
      - a small-signal start-up gain of 3 at ss_hot in the lowest band needs w = 200 um at 2 mA a device
    * - coarse, medium and 9-bit fine switched-capacitor banks (section IV)
      - 4-bit MIM bank on the gates and three AC-coupled varactor slices
