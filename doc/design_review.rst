@@ -162,21 +162,24 @@ column come from the sign-off run named in the datasheet's CPU table (schematic 
      - serious
      - The model, started from the loop's own state, runs the same 100 ps step, and its tail less its own static
        offset is removed from the transistor run's last 10 cycles, which lie after the bias has settled.
-     - ``loop.static_offset_ps`` against ``pump.phase_error_signed_ps``, in the datasheet's loop table.
+     - ``loop.static_offset_ps`` against the pump bench's static error at the locked vctrl (sign-off run at commit
+       3b7ecfb): +9.9 against +2.1 to +3.6 ps at tt and -2.9 against about +2.6 ps at ss_hot, within 10 ps at both.
+       The loop at ff_cold did not finish in that run (see ``signoff/pending``).
    * - L3
      - The fine range missed the search residual plus drift by 1.2 MHz at ss_hot.
      - serious
      - Larger varactor slices (1.5 times the first cut) and bank units, so K_VCO at vdd/2 is 102 MHz/V or more at
        every corner.
-     - ``vco_drift.margin_mhz`` and the project's row drift_margin (at least 3 MHz) at every corner.
+     - ``vco_drift.margin_mhz`` and the project's row drift_margin (at least 3 MHz): 9.2, 4.6 and 15.3 MHz at tt,
+       ss_hot and ff_cold.
    * - L4
      - Static phase error with mismatch reached 42.5 ps at tt and 43.1 ps at ss_hot, and one ss_hot sample
        stopped with a time step too small.
      - serious
      - Hand-drawn PFD flip-flops with larger output drivers, retimed pump pre-drivers, and the bench's current
        sweep moved to its own deck.
-     - static_phase_error_mismatch at every corner. Not yet met at every corner; the state stands in
-       ``signoff/pending``.
+     - static_phase_error_mismatch at every corner: worst 26.7, 37.9 and 25.3 ps at tt, ss_hot and ff_cold, every
+       sample run to its end.
    * - L5
      - The pump bench took K_VCO as a typed-in 100 MHz/V.
      - minor

@@ -268,6 +268,14 @@ Model 20.6% off the transistors at ss_hot
    injection and switching. The model now adds that charge at every PFD reset, taken from a short run of the two
    blocks at the corner, and the disagreement fell to 4.1% at tt and 5.6% at ss_hot.
 
+Loop at ff_cold stalls in its operating point
+   With the oscillator and PFD of this revision, the loop deck's operating point at ff_cold (filter nodes held by
+   .ic at the preset) stalled in ngspice's source stepping for band 10 at 0.98 V and for band 11 near 1.19 V after a
+   trim, and at another preset it failed with a varactor's cosh out of range. A failed operating point is now tried
+   again 2 mV away, but a stall is not caught, and the sign-off run met the bench's 45-minute time-out. The same
+   bench at commit f1c5c1d ran through band 12 from 1.076 to 1.208 V. Not fixed yet; the rows lock and
+   model_agreement stand in signoff/pending.
+
 Oscillator after the first loop
 -------------------------------
 

@@ -18,7 +18,9 @@ def test_last_value_of_a_run_wins():
 
 def test_runs_grouped_by_part_and_bench():
     table = cpu_table.collect(CASES / "run")
-    assert sorted(table) == [("faults/fault_a", "pfd"), ("main", "loop"), ("main", "pump")]
+    assert sorted(table) == [("faults/fault_a", "pfd"), ("main", "loop"), ("main", "model"), ("main", "pump")]
+    # a command bench's figures are in command.log
+    assert table[("main", "model")] == [("tt", 264.7)]
     assert sorted(table[("main", "pump")]) == [("ss_hot", 150.0), ("ss_hot/sample_1", 40.5), ("tt", 12.0)]
     assert table[("main", "loop")] == [("tt", None)]
 
@@ -32,7 +34,7 @@ def test_sum_worst_and_share():
     pfd = next(line for line in lines if " pfd " in line).split()
     assert pfd[4:6] == ["2", "1800"]
     assert "1 runs print no cpu_s" in next(line for line in lines if " loop " in line)
-    assert lines[-1].startswith("sum of the runs' cpu_s: 3.4 CPU-minutes")
+    assert lines[-1].startswith("sum of the runs' cpu_s: 7.8 CPU-minutes")
 
 
 def test_worst_in_either_order(tmp_path):

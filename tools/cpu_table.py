@@ -21,7 +21,7 @@ def timeouts(config):
 def run_cpu(folder):
     """cpu_s of one run folder, from the last value its logs print; None where none prints it."""
     found = []
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if path.is_file():
             found += LINE.findall(path.read_text(errors="replace"))
@@ -36,8 +36,9 @@ def run_cpu(folder):
 def collect(out):
     """{(part, bench): [(run, cpu_s or None)]} for the spec runs under one sign-off folder, faults apart."""
     table = {}
-    for log in sorted(out.rglob("run.log")):
-        folder = log.parent
+    # a deck leaves run.log, a command bench command.log
+    folders = sorted({log.parent for name in ("run.log", "command.log") for log in out.rglob(name)})
+    for folder in folders:
         parts = folder.relative_to(out).parts
         if "spec" not in parts:
             continue

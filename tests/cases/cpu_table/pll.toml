@@ -11,3 +11,8 @@ minutes = 45
 [[bench]]
 name = "pfd"
 deck = "benches/pfd.sp"
+
+[[bench]]
+name = "model"
+command = "python3 benches/model.py"
+minutes = 25
