@@ -287,6 +287,63 @@ The oscillator follows A Compact 0.2-0.3-V Inverse-Class-F23 Oscillator for Low 
      - bands placed from simulation of the coupled model
      - equation 3 reads about 3% low against the coupled model here
 
+CPU time
+--------
+
+Every bench prints its own CPU time (cpu_s) and ``.ci/run`` sums them at its end with ``tools/cpu_table.py``. The
+table below is from the sign-off run at commit 3b7ecfb on 8 cores, read while it ran: the loop at ff_cold had not
+finished (it met its time-out, see ``signoff/pending``) and the four faults had not run, so neither is in it. Each
+time-out is at least three times the worst CPU time seen here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Sum (s)
+     - Worst run (s)
+     - Time-out (s)
+   * - vco_tune
+     - 3
+     - 858
+     - 334
+     - 1500
+   * - vco_drift
+     - 3
+     - 762
+     - 290
+     - 1800
+   * - pump (3 nominal runs, 30 samples)
+     - 33
+     - 2028
+     - 157
+     - 480
+   * - quad (20 samples at ss_hot)
+     - 20
+     - 135
+     - 7
+     - 1800
+   * - model
+     - 3
+     - 1016
+     - 401
+     - 1500
+   * - loop (tt and ss_hot)
+     - 2
+     - 1360
+     - 696
+     - 2700
+   * - logic, reset, bias
+     - 5
+     - 98
+     - 96
+     - 480 (logic)
+   * - sum
+     -
+     - 6258 (104 CPU-minutes)
+     -
+     -
+
 Open items
 ----------
 

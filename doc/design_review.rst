@@ -129,8 +129,8 @@ says so and the part stands in ``signoff/pending``.
        the band steps resized until the fine range covers both.
      - ``vco_drift`` at tt, ss_hot and ff_cold (schematic) holds each used band's code and reads the oscillator at
        vdd/2 at -40 and 125 C. The drift is -2.2 to -16.7 MHz, falling as the die warms. Added to the 25 MHz
-       residual it fits the reach at tt and ff_cold with 1.9 MHz least margin (tt, band 10), and misses at ss_hot
-       by 1.2 MHz (band 5, 32.0 MHz against 30.8 MHz). Open in ``signoff/pending``.
+       residual it first fitted the reach at tt and ff_cold only. After the resizing of L3 the drift is -3.8 to
+       -20.6 MHz and the least margin is 4.6 MHz at ss_hot (row drift_margin).
 
 After the first loop
 --------------------
