@@ -273,8 +273,11 @@ Loop at ff_cold stalls in its operating point
    .ic at the preset) stalled in ngspice's source stepping for band 10 at 0.98 V and for band 11 near 1.19 V after a
    trim, and at another preset it failed with a varactor's cosh out of range. A failed operating point is now tried
    again 2 mV away, but a stall is not caught, and the sign-off run met the bench's 45-minute time-out. The same
-   bench at commit f1c5c1d ran through band 12 from 1.076 to 1.208 V. Not fixed yet; the rows lock and
-   model_agreement stand in signoff/pending.
+   bench at commit f1c5c1d, before the hand-drawn PFD flip-flops, ran through band 12 from 1.076 to 1.208 V. Side
+   runs at ff_cold stalled in the same way for band 12 at 1.208 V and band 10 at 0.95 and 1.01 V, and band 11 at
+   1.17 V passed its first pre-roll and stalled in the second. The likely cause, not yet shown, is the flip-flops'
+   set node, which their clock-gated keeper leaves floating while the clock is low, so the operating point has a
+   node without a DC path. Not fixed yet; the rows lock and model_agreement stand in signoff/pending.
 
 Oscillator after the first loop
 -------------------------------
