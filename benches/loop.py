@@ -56,6 +56,21 @@ CLEAR_LEAD_S = 4.5e-9
 ENABLE_LEAD_S = 3e-9
 
 FILTER_NODES = ("xpll.vcp", "xpll.xfilter.vc1", "xpll.vctrl")
+# The filter starts at the preset by .ic, and its pump side is held there through 10 ohm switches until HOLD_S, long
+# before SETTLE_S. A later pre-roll closes them again for REPRESET_S (over 10 time constants of 10 ohm and C1) at its
+# new preset and measures after RESETTLE_S more, in the same transient. vctrl is left free: the oscillation pumps a
+# few millivolts of DC into it through the varactors, held it would jump by some 30 mV at release, and through R3 it
+# follows vcp within about 7 ns.
+HELD_NODES = ("xpll.vcp", "xpll.xfilter.vc1")
+# a gain measured between pre-rolls is used when within these multiples of the tuning run's
+GAIN_TRUST = (0.5, 2.0)
+HOLD_S = 1e-9
+REPRESET_S = 5e-9
+RESETTLE_S = 25e-9
+# When gmin and source stepping fail, ngspice falls back on a transient operating point, by default 10 us long,
+# which with the oscillator running did not end within the bench's time-out at ff_cold. Its end is not a DC
+# solution (the bias takes microseconds), so the bench treats it as a failed operating point, and holds it to 2 ns.
+OPERATING_POINT_TRANSIENT = "optran 1 1 1 10p 2n 0"
 CONTROLS = ("band0", "band1", "band2", "band3", "force", "cp_en", "bias_en")
 CONTROLLER_INPUTS = ("fb_half", "clk_ctrl", "pd_wide")
 PHASES = ("ph0", "ph90", "ph180", "ph270")
@@ -70,13 +85,12 @@ class Preset:
     vctrl: float
 
 
-# band and vctrl where this bench's own pre-rolls found the oscillator nearest 4.000 GHz near vdd/2. At ff_cold the
-# oscillator in the loop runs about 31 MHz below the tuning bench's band 11, so the preset is band 10, one step up
-# from a pre-roll of band 11 at 0.98 V (3.969 GHz)
+# band and vctrl where this bench's own pre-rolls found the oscillator nearest 4.000 GHz near vdd/2. At ff_cold a
+# first pre-roll of band 10 at 0.98 V found 4.0226 GHz, and the later pre-rolls of that run put 4.000 GHz near 0.80 V
 PRESETS = {
     "tt": Preset(band=7, vctrl=1.0276),
     "ss_hot": Preset(band=3, vctrl=0.8266),
-    "ff_cold": Preset(band=10, vctrl=0.98),
+    "ff_cold": Preset(band=10, vctrl=0.80),
 }
 # the operating point at ff_cold fails in source stepping at some presets (a varactor's cosh out of range), so a
 # failed operating point is tried again this far away
@@ -155,7 +169,11 @@ def deck(setup):
     lines += [f"x{node}_load {node} 0 0 vdd vdd {node}_load {BUFFER}" for node in CONTROLLER_INPUTS]
     lines += ["", "xpll vdd 0 vosc ref band0 band1 band2 band3 force cp_en bias_en ph0 ph90 ph180 ph270 fb fb_half clk_ctrl pd_wide pll_core",
               "", "* oscillator kick across the drains", "ikick xpll.d_p xpll.d_n pwl(0 0 50p 0 100p 1m 150p 0)",
-              "", "* filter preset", ".ic " + " ".join(f"v({node})={{preset}}" for node in FILTER_NODES),
+              "", "* filter preset, as an initial condition and through switches until HOLD_S, so that it holds in a",
+              "* transient operating point too", ".ic " + " ".join(f"v({node})={{preset}}" for node in FILTER_NODES),
+              "vpreset preset_node 0 {preset}", f"vhold hold 0 pulse({{vdd}} 0 {HOLD_S:g} 100p 100p 1 2)",
+              ".model preset_switch sw vt={vdd/2} vh=0 ron=10 roff=1e15",
+              *(f"shold_{index} {node} preset_node hold 0 preset_switch" for index, node in enumerate(HELD_NODES)),
               "", ".options method=trap", ".end", ""]
     return "\n".join(lines)
 
@@ -170,7 +188,7 @@ class Session:
         self.log = open(setup.folder / "loop.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=setup.folder, env=setup.environment, text=True, bufsize=1,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.send("set num_threads=1", "source loop.sp")
+        self.send("set num_threads=1", "source loop.sp", OPERATING_POINT_TRANSIENT)
 
     def send(self, *commands):
         """Run commands and wait for them; fails on any ngspice error among their output."""
@@ -218,20 +236,35 @@ class Session:
         self.log.close()
 
 
-def preroll(setup, session, index, vctrl, fresh=False):
-    """Oscillator frequency with the pump off and the filter preset at vctrl, and the last feedback edge."""
+def preroll(setup, session, index, vctrl, begin):
+    """Oscillator frequency with the pump off and the filter preset at vctrl, and the last feedback edge.
+
+    The first pre-roll starts the transient; each later one goes on with it from `begin`, where the hold switches
+    set the filter to its new preset for REPRESET_S, so the operating point is found once and the bias stays settled.
+    """
     period = 1 / setup.reference_hz
-    stop = SETTLE_S + (MEASURE_CYCLES + 1) * period
-    if index > 1 or fresh:
-        session.send("delete all", "destroy all", f"alterparam preset = {vctrl:.6f}", "reset")
-    longest = stop + CLEAR_LEAD_S + (CYCLES + 3) * period
-    session.send("save " + " ".join(VECTORS), f"stop when time = {stop:.6e}",
-                 f"tran {TIME_STEP_S:g} {longest:.6e} 0 {TIME_STEP_S:g}")
+    if index == 1:
+        settle_from = SETTLE_S
+    else:
+        settle_from = begin + REPRESET_S + RESETTLE_S
+    stop = settle_from + (MEASURE_CYCLES + 1) * period
+    if index == 1:
+        longest = (SETTLE_S + (PREROLLS - 1) * (REPRESET_S + RESETTLE_S) + PREROLLS * (MEASURE_CYCLES + 1) * period
+                   + CLEAR_LEAD_S + EDGE_MARGIN_S + (CYCLES + 4) * period)
+        text = session.send("save " + " ".join(VECTORS), f"stop when time = {stop:.6e}",
+                            f"tran {TIME_STEP_S:g} {longest:.6e} 0 {TIME_STEP_S:g}")
+        if "Transient op started" in text:
+            raise OperatingPointError("ngspice fell back on a transient operating point, which is not a DC solution; see loop.log")
+    else:
+        vdd = f"{setup.vdd:.4f}"
+        session.send(f"alter vpreset dc = {vctrl:.6f}",
+                     f"alter @vhold[pulse] = [ 0 {vdd} {begin:.6e} 100p 100p {REPRESET_S - 200e-12:.6e} 1 ]",
+                     f"stop when time = {stop:.6e}", "resume")
     table = session.table(f"preroll{index}", stop)
     rising = edges.crossings(*table["v(fb)"], setup.vdd / 2, "rise")
-    settled = rising[rising >= SETTLE_S]
+    settled = rising[rising >= settle_from]
     if settled.size < MEASURE_CYCLES + 1:
-        raise LoopError(f"preroll{index}: {settled.size} feedback edges after {SETTLE_S * 1e9:g} ns; the oscillator or the dividers did not run")
+        raise LoopError(f"preroll{index}: {settled.size} feedback edges after {settle_from * 1e9:g} ns; the oscillator or the dividers did not run")
     periods = np.diff(settled)
     if periods.max() - periods.min() > 0.01 * periods.mean():
         raise LoopError(f"preroll{index}: feedback periods from {periods.min() * 1e9:.3f} to {periods.max() * 1e9:.3f} ns; "
@@ -255,16 +288,18 @@ def trim(setup, session, gain):
     target = DIVIDE * setup.reference_hz
     tried = []
     vctrl = setup.preset.vctrl
+    tuning_gain = gain
     for index in range(1, PREROLLS + 1):
-        for attempt in range(OPERATING_POINT_TRIES):
+        for attempt in range(OPERATING_POINT_TRIES if index == 1 else 1):
             try:
-                frequency, edge, stop = preroll(setup, session, index, vctrl, fresh=attempt > 0)
+                frequency, edge, stop = preroll(setup, session, index, vctrl, stop if index > 1 else 0.0)
                 break
             except OperatingPointError:
                 if attempt == OPERATING_POINT_TRIES - 1:
                     raise
                 log(f"preroll{index}: no operating point at vctrl {vctrl:.5f} V, tried again {OPERATING_POINT_NUDGE_V * 1e3:g} mV higher")
                 vctrl += OPERATING_POINT_NUDGE_V
+                session.send("delete all", "destroy all", f"alterparam preset = {vctrl:.6f}", "reset", OPERATING_POINT_TRANSIENT)
         offset = frequency - target
         tried.append((vctrl, frequency))
         if abs(offset) < TOLERANCE_HZ:
@@ -278,9 +313,15 @@ def trim(setup, session, gain):
         else:
             (previous, earlier), (latest, later) = tried[-2], tried[-1]
             gain = (later - earlier) / (latest - previous)
-            if not gain > 0:
-                raise LoopError(f"the oscillator gain measured between {previous:.4f} and {latest:.4f} V is {gain / 1e6:.1f} MHz/V")
-            log(f"preroll{index}: oscillator gain {gain / 1e6:.1f} MHz/V")
+            # Pre-rolls in one transient see the oscillator drift as its bias settles (about -10 kHz/ns at ff_cold
+            # after 100 ns), which over a step of a few millivolts can outweigh the gain; such a step takes the
+            # tuning run's gain instead.
+            if not GAIN_TRUST[0] * tuning_gain <= gain <= GAIN_TRUST[1] * tuning_gain:
+                log(f"preroll{index}: oscillator gain {gain / 1e6:.1f} MHz/V between {previous:.4f} and {latest:.4f} V, "
+                    f"outside {GAIN_TRUST[0]:g} to {GAIN_TRUST[1]:g} times the tuning run's; the step takes {tuning_gain / 1e6:.1f} MHz/V")
+                gain = tuning_gain
+            else:
+                log(f"preroll{index}: oscillator gain {gain / 1e6:.1f} MHz/V")
             step = -offset / gain
         vctrl += step
         if not WINDOW_V <= vctrl <= setup.vdd - WINDOW_V:

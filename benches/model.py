@@ -2,6 +2,7 @@
 """Loop model bench: fits the edge-by-edge model from short block runs at one corner, and runs pll_ctrl on it for lock time."""
 import concurrent.futures
 import json
+import math
 import os
 import resource
 import sys
@@ -63,6 +64,25 @@ vload vcpload 0 {half}
 def frequency_points(vdd):
     controls = (WINDOW_MARGIN_V, vdd / 2, vdd - WINDOW_MARGIN_V)
     return [(band, round(v, 4)) for band in range(16) for v in controls]
+
+
+def used_bands(middle_hz, reference_ends_hz):
+    """Bands the reference range uses: every band whose vdd/2 frequency lies within the largest band step beyond the
+    range's ends (times the divide ratio), so the search's end code and its neighbours are all measured at three points."""
+    if sorted(middle_hz) != list(range(16)):
+        raise ValueError(f"the vdd/2 table needs bands 0 to 15, not {sorted(middle_hz)}")
+    values = [middle_hz[band] for band in range(16)]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"vdd/2 frequencies not finite and positive: {values!r}")
+    steps = [values[band] - values[band + 1] for band in range(15)]
+    if min(steps) <= 0:
+        raise ValueError("the vdd/2 frequency does not fall with every band code")
+    low, high = (model.loop.DIVIDE * end for end in sorted(reference_ends_hz))
+    reach = max(steps)
+    used = [band for band in range(16) if low - reach <= values[band] <= high + reach]
+    if not used:
+        raise ValueError(f"no band within {reach / 1e6:.1f} MHz of {low / 1e9:.4f} to {high / 1e9:.4f} GHz at vdd/2")
+    return used
 
 
 def pump_and_pfd_deck(header, netlist, vdd):
@@ -236,18 +256,27 @@ def main():
     folder = setting("SIGNOFF_DIR")
     vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
 
-    # oscillator table from the settled bias, two halves at once
+    # oscillator table from the settled bias: every band at vdd/2, then the window's ends in the bands that the
+    # reference range uses, each stage in two halves at once
     initial, _ = settled_bias(folder, header, netlist, vdd)
-    points = frequency_points(vdd)
-    halves = [points[:len(points) // 2], points[len(points) // 2:]]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        logs = list(pool.map(lambda item: run_deck(folder, f"bands{item[0]}",
-                                                   frequency_deck(header, netlist, vdd, item[1], initial=initial)),
-                             enumerate(halves)))
     table = {}
-    for log, half in zip(logs, halves):
-        table.update(read_points(log, half))
-    curves = {band: [(v, table[(band, v)][0]) for b, v in points if b == band] for band in range(16)}
+
+    def measure(name, points):
+        halves = [points[:len(points) // 2], points[len(points) // 2:]]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            logs = list(pool.map(lambda item: run_deck(folder, f"{name}{item[0]}",
+                                                       frequency_deck(header, netlist, vdd, item[1], initial=initial)),
+                                 enumerate(halves)))
+        for log, half in zip(logs, halves):
+            table.update(read_points(log, half))
+
+    middle = round(vdd / 2, 4)
+    measure("bands", [(band, middle) for band in range(16)])
+    used = used_bands({band: table[(band, middle)][0] for band in range(16)}, REFERENCE_ENDS_HZ)
+    print(f"bands the reference range uses: {' '.join(map(str, used))}")
+    measure("ends", [(band, v) for band in used for v in (round(WINDOW_MARGIN_V, 4), round(vdd - WINDOW_MARGIN_V, 4))])
+    points = frequency_points(vdd)
+    curves = {band: [(v, table[(band, v)][0]) for b, v in points if b == band and (band, v) in table] for band in range(16)}
     bands = model.BandTable(curves)
 
     # lock points
@@ -299,6 +328,10 @@ def main():
         else:
             print(f"lock run {result['reference_hz'] / 1e6:.4f} MHz: band {result['band']}, flag {result['lock_us']:.2f} us, "
                   f"settled {result['settled_us']:.2f} us, vctrl {result['vctrl']:.3f} V")
+    for result in results:
+        if result.get("band") in bands.borrowed:
+            fail(f"lock run {result['reference_hz'] / 1e6:.4f} MHz ended in band {result['band']}, which was measured at "
+                 "vdd/2 alone; the bands the reference range uses were chosen too narrow")
     try:
         lock_time, slowest = worst_lock(results)
     except ValueError as error:

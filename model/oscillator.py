@@ -14,13 +14,31 @@ def quadratic_through(points):
 
 
 class BandTable:
-    """Oscillator frequency f(band, vctrl), a quadratic through three measured points in each band."""
+    """Oscillator frequency f(band, vctrl), a quadratic through three measured points in each band.
+
+    A band measured at one point only (a band the reference range does not use, known at vdd/2 for the search) takes
+    the shape c1, c2 of the nearest band measured at three points, moved to pass through its point. Its window is that
+    one point, so pick_band never lands in it, and `borrowed` lists it.
+    """
 
     def __init__(self, points):
         if not points:
             raise ValueError("no bands in the oscillator table")
-        self.coefficients = {int(band): quadratic_through(curve) for band, curve in points.items()}
-        self.window = {int(band): (min(v for v, _ in curve), max(v for v, _ in curve)) for band, curve in points.items()}
+        curves = {int(band): list(curve) for band, curve in points.items()}
+        full = sorted(band for band, curve in curves.items() if len(curve) != 1)
+        if not full:
+            raise ValueError("no band of the oscillator table is measured at three points")
+        self.coefficients = {band: quadratic_through(curves[band]) for band in full}
+        self.borrowed = {}
+        for band in sorted(set(curves) - set(full)):
+            (v, f), = curves[band]
+            if not (np.isfinite(v) and np.isfinite(f)):
+                raise ValueError(f"point not finite in band {band}: {curves[band]!r}")
+            donor = min(full, key=lambda other: (abs(other - band), other))
+            _, c1, c2 = self.coefficients[donor]
+            self.coefficients[band] = np.array([f - c1 * v - c2 * v**2, c1, c2])
+            self.borrowed[band] = donor
+        self.window = {band: (min(v for v, _ in curve), max(v for v, _ in curve)) for band, curve in curves.items()}
 
     def _band(self, band):
         if band not in self.coefficients:
@@ -50,7 +68,7 @@ class BandTable:
     def pick_band(self, target_hz):
         """Band whose window holds the target with vctrl nearest its middle."""
         best = None
-        for band in sorted(self.coefficients):
+        for band in sorted(set(self.coefficients) - set(self.borrowed)):
             vctrl = self.control_for(band, target_hz)
             if vctrl is None:
                 continue

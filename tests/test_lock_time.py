@@ -62,3 +62,31 @@ def test_a_run_that_did_not_lock_cleanly_fails(bad, message):
 def test_no_runs_fail():
     with pytest.raises(ValueError, match="no lock runs"):
         bench.worst_lock([])
+
+
+# vdd/2 frequencies falling 40 MHz a code from 4.30 GHz: band 10 sits at 3.90 GHz and band 5 at 4.10 GHz
+STAIRS = {band: 4.30e9 - 40e6 * band for band in range(16)}
+
+
+def test_used_bands_reach_one_step_beyond_the_range():
+    # 3.90 to 4.10 GHz widened by the 40 MHz step: 3.86 to 4.14 GHz holds bands 4 to 11
+    assert bench.used_bands(STAIRS, (121.875e6, 128.125e6)) == list(range(4, 12))
+    # the same ends given the other way round
+    assert bench.used_bands(STAIRS, (128.125e6, 121.875e6)) == list(range(4, 12))
+
+
+def test_used_bands_take_the_largest_step():
+    # one step of 80 MHz between bands 0 and 1 widens the reach to 80 MHz: 3.82 to 4.18 GHz
+    uneven = dict(STAIRS)
+    uneven[0] = STAIRS[1] + 80e6
+    assert bench.used_bands(uneven, (121.875e6, 128.125e6)) == list(range(3, 13))
+
+
+@pytest.mark.parametrize("table", [
+    {band: STAIRS[band] for band in range(15)},
+    {**STAIRS, 3: float("nan")},
+    {**STAIRS, 7: STAIRS[6] + 1e6},
+])
+def test_used_bands_refuse_a_missing_garbled_or_rising_table(table):
+    with pytest.raises(ValueError):
+        bench.used_bands(table, (121.875e6, 128.125e6))

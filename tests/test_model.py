@@ -274,3 +274,29 @@ def test_extremes_in_any_order(values):
     (least, least_at), (greatest, greatest_at) = bench.extremes(values)
     assert (least, greatest) == (2.1, 4.7)
     assert values[least_at] == 2.1 and values[greatest_at] == 4.7
+
+
+def test_a_band_measured_at_vdd_half_alone_borrows_the_nearest_shape():
+    import numpy as np
+    # band 4 is measured at three points (f = 4.0 GHz + 100 MHz/V (v - 0.9) + 20 MHz/V^2 (v - 0.9)^2), band 6 at 0.9 V alone
+    curve = [(v, 4.0e9 + 100e6 * (v - 0.9) + 20e6 * (v - 0.9) ** 2) for v in (0.45, 0.9, 1.35)]
+    bands = model.BandTable({4: curve, 6: [(0.9, 3.92e9)], 9: [(0.9, 3.80e9)], 12: curve})
+    assert bands.borrowed == {6: 4, 9: 12}
+    assert bands.frequency(6, 0.9) == pytest.approx(3.92e9, rel=1e-12)
+    assert bands.gain(6, 0.9) == pytest.approx(100e6, rel=1e-9)
+    assert bands.gain(6, 1.35) == pytest.approx(100e6 + 2 * 20e6 * 0.45, rel=1e-9)
+    assert bands.frequency(6, 1.0) - bands.frequency(6, 0.9) == pytest.approx(100e6 * 0.1 + 20e6 * 0.01, rel=1e-6)
+    # pick_band never lands in a band known at one point, even at that very point
+    at_point = model.BandTable({4: curve, 6: [(0.9, 4.0e9)]})
+    assert at_point.pick_band(4.0e9) == (4, pytest.approx(0.9))
+    assert np.isfinite(bands.frequency(9, 0.5))
+
+
+@pytest.mark.parametrize("points", [
+    {6: [(0.9, 3.92e9)]},
+    {4: [(0.45, 3.9e9), (0.9, 4.0e9)]},
+    {4: [(0.45, 3.9e9), (0.9, 4.0e9), (1.35, 4.1e9)], 6: [(0.9, float("nan"))]},
+])
+def test_a_table_without_a_full_band_or_with_a_garbled_point_fails(points):
+    with pytest.raises(ValueError):
+        model.BandTable(points)
