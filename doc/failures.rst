@@ -270,14 +270,34 @@ Model 20.6% off the transistors at ss_hot
 
 Loop at ff_cold stalls in its operating point
    With the oscillator and PFD of this revision, the loop deck's operating point at ff_cold (filter nodes held by
-   .ic at the preset) stalled in ngspice's source stepping for band 10 at 0.98 V and for band 11 near 1.19 V after a
-   trim, and at another preset it failed with a varactor's cosh out of range. A failed operating point is now tried
-   again 2 mV away, but a stall is not caught, and the sign-off run met the bench's 45-minute time-out. The same
-   bench at commit f1c5c1d, before the hand-drawn PFD flip-flops, ran through band 12 from 1.076 to 1.208 V. Side
-   runs at ff_cold stalled in the same way for band 12 at 1.208 V and band 10 at 0.95 and 1.01 V, and band 11 at
-   1.17 V passed its first pre-roll and stalled in the second. The likely cause, not yet shown, is the flip-flops'
-   set node, which their clock-gated keeper leaves floating while the clock is low, so the operating point has a
-   node without a DC path. Not fixed yet; the rows lock and model_agreement stand in signoff/pending.
+   .ic at the preset) stalled at most presets tried (bands 10 to 12, 0.95 to 1.21 V), and the sign-off run met the
+   bench's 45-minute time-out. Side runs of the deck's first time point alone at ff_cold (band 10, 0.98 V) showed
+   the cause: plain Newton and both gmin steppings fail at every corner tried and source stepping fails at some
+   presets, and ngspice then falls back on a transient operating point, by default 10 us at steps of 100 ns. With the
+   oscillator running inside it, that fallback did not end in 10 minutes. Its end is not a DC solution either: ended
+   after 2 ns or 20 ns, the bias had not started and a PFD flip-flop's set node stood at -0.15 V. Plain Newton failed
+   with the PFD replaced by ties, with the varactors replaced by capacitors, and with the oscillator alone, so the
+   clock-gated keeper, first suspected, is not the cause (a weak pull-up on the set node did not help either). The
+   bench now finds the operating point once: the filter starts from .ic and its pump side is held through 10 ohm
+   switches, every later pre-roll goes on in the same transient and closes the switches again at its new preset,
+   and a transient operating point is refused as a failed one, held to 2 ns so that it ends. The ff_cold preset moved
+   from band 10 at 0.98 V (4.0226 GHz in the first pre-roll) to 0.80 V, where the later pre-rolls found 4.000 GHz.
+
+Pre-rolls in one transient see the oscillator drift
+   The first ff_cold run in one transient took five pre-rolls and was still 0.9 MHz low: after 100 ns the oscillator
+   still falls by about 10 kHz/ns as its bias and varactor feeds settle, which between pre-rolls 50 ns apart
+   outweighed a step of 8 mV and gave a measured gain of -34 MHz/V. A measured gain outside 0.5 to 2 times the
+   tuning run's is now replaced by the tuning run's gain, and the presets are chosen so that the first pre-roll is
+   on target. With a fixed gain such a drift still leaves about half a megahertz per pre-roll, so a corner that
+   needs more than one pre-roll may end on the bench's pre-roll limit.
+
+Model bench over its CPU budget
+   The model bench measured all 16 bands at three control voltages (48 oscillator runs) and took 265 to 401 s of CPU
+   against 5 minutes. It now measures every band at vdd/2, which the band search needs, and the window's two ends only
+   in the bands within one band step of the reference range at vdd/2 (bands 3 to 10 at tt). A band measured at vdd/2
+   alone borrows the tuning shape of the nearest band measured at three points, and a lock run ending in such a band
+   fails the bench. At tt the bench gave the same figures as before (lock time 22.78 us, bandwidth 3.02 to 3.36 MHz,
+   peaking 1.38 dB) with 197 s of CPU in place of 257 s; ff_cold took 292 s (model bench, schematic, side runs).
 
 Oscillator after the first loop
 -------------------------------
