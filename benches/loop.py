@@ -56,15 +56,16 @@ CLEAR_LEAD_S = 4.5e-9
 ENABLE_LEAD_S = 3e-9
 
 FILTER_NODES = ("xpll.vcp", "xpll.xfilter.vc1", "xpll.vctrl")
-# The filter starts at the preset by .ic, and its pump side is held there through 10 ohm switches until HOLD_S, long
-# before SETTLE_S. A later pre-roll closes them again for REPRESET_S (over 10 time constants of 10 ohm and C1) at its
-# new preset and measures after RESETTLE_S more, in the same transient. vctrl is left free: the oscillation pumps a
-# few millivolts of DC into it through the varactors, held it would jump by some 30 mV at release, and through R3 it
-# follows vcp within about 7 ns.
+# The deck's operating point has the filter at the preset's start voltage (.ic, and 10 ohm switches on its pump side
+# until START_S); switches then hold the pump side at the preset until HOLD_S, long before SETTLE_S. A later pre-roll
+# closes them again for REPRESET_S (over 10 time constants of 10 ohm and C1) at its new preset and measures after
+# RESETTLE_S more, in the same transient. vctrl is left free: the oscillation pumps a few millivolts of DC into it
+# through the varactors, held it would jump by some 30 mV at release, and through R3 it follows vcp within about 7 ns.
 HELD_NODES = ("xpll.vcp", "xpll.xfilter.vc1")
 # a gain measured between pre-rolls is used when within these multiples of the tuning run's
 GAIN_TRUST = (0.5, 2.0)
-HOLD_S = 1e-9
+START_S = 0.5e-9
+HOLD_S = 3e-9
 REPRESET_S = 5e-9
 RESETTLE_S = 25e-9
 # When gmin and source stepping fail, ngspice falls back on a transient operating point, by default 10 us long,
@@ -83,17 +84,24 @@ FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) 
 class Preset:
     band: int
     vctrl: float
+    # filter voltage of the deck's operating point, where it is known to converge; None for vctrl itself
+    start: float | None = None
+
+    @property
+    def operating_point(self):
+        return self.vctrl if self.start is None else self.start
 
 
 # band and vctrl where this bench's own pre-rolls found the oscillator nearest 4.000 GHz near vdd/2. At ff_cold a
-# first pre-roll of band 10 at 0.98 V found 4.0226 GHz, and the later pre-rolls of that run put 4.000 GHz near 0.80 V
+# first pre-roll of band 10 at 0.98 V found 4.0226 GHz, and the later pre-rolls of that run put 4.000 GHz near 0.80 V.
+# The operating point at ff_cold converges in source stepping with the filter at 0.98 V and failed at 0.80 and
+# 0.802 V, so there the deck starts at 0.98 V and the switches move the filter to the preset in the first nanoseconds.
 PRESETS = {
     "tt": Preset(band=7, vctrl=1.0276),
     "ss_hot": Preset(band=3, vctrl=0.8266),
     "ff_cold": Preset(band=10, vctrl=0.80),
 }
-# the operating point at ff_cold fails in source stepping at some presets (a varactor's cosh out of range), so a
-# failed operating point is tried again this far away
+# a failed operating point is tried again with the filter this far away
 OPERATING_POINT_NUDGE_V = 0.002
 OPERATING_POINT_TRIES = 3
 BEHAVIOURAL = Preset(band=8, vctrl=0.90)
@@ -153,7 +161,7 @@ def deck(setup):
              f'.include "{ROOT / "blocks/pll_core.spice"}"']
     if extra := bench_cells(setup):
         lines.append(f'.include "{extra}"')
-    lines += ["", f".param preset={setup.preset.vctrl:.6f}",
+    lines += ["", f".param preset={setup.preset.vctrl:.6f} start={setup.preset.operating_point:.6f}",
               "", "* supplies", "vvdd vdd 0 {vdd}", "vvosc vosc 0 {vosc}", "", "* controller outputs"]
     # The outputs that hold still for the whole run come from tie cells, which cost the simulator
     # two resistors where a buffer costs six transistors.
@@ -169,13 +177,43 @@ def deck(setup):
     lines += [f"x{node}_load {node} 0 0 vdd vdd {node}_load {BUFFER}" for node in CONTROLLER_INPUTS]
     lines += ["", "xpll vdd 0 vosc ref band0 band1 band2 band3 force cp_en bias_en ph0 ph90 ph180 ph270 fb fb_half clk_ctrl pd_wide pll_core",
               "", "* oscillator kick across the drains", "ikick xpll.d_p xpll.d_n pwl(0 0 50p 0 100p 1m 150p 0)",
-              "", "* filter preset, as an initial condition and through switches until HOLD_S, so that it holds in a",
-              "* transient operating point too", ".ic " + " ".join(f"v({node})={{preset}}" for node in FILTER_NODES),
-              "vpreset preset_node 0 {preset}", f"vhold hold 0 pulse({{vdd}} 0 {HOLD_S:g} 100p 100p 1 2)",
+              "", "* filter: the operating point at start, by .ic and through switches until START_S, then the preset",
+              "* through switches until HOLD_S, in the transient, so that it holds in a transient operating point too",
+              ".ic " + " ".join(f"v({node})={{start}}" for node in FILTER_NODES),
+              *([".ic " + " ".join(f"v({node})={value}" for node, value in pins)] if (pins := pinned_nodes(setup)) else []),
+              "vstart start_node 0 {start}", f"vhold_start hold_start 0 pulse({{vdd}} 0 {START_S:g} 50p 50p 1 2)",
+              "vpreset preset_node 0 {preset}", f"vhold hold 0 pulse(0 {{vdd}} {START_S:g} 50p 50p {HOLD_S - START_S:g} 2)",
               ".model preset_switch sw vt={vdd/2} vh=0 ron=10 roff=1e15",
+              *(f"sstart_{index} {node} start_node hold_start 0 preset_switch" for index, node in enumerate(HELD_NODES)),
               *(f"shold_{index} {node} preset_node hold 0 preset_switch" for index, node in enumerate(HELD_NODES)),
               "", ".options method=trap", ".end", ""]
     return "\n".join(lines)
+
+
+def subcircuit_body(netlist_text, cell):
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b", netlist_text)
+    return found[0] if found else ""
+
+
+def pinned_nodes(setup):
+    """Initial conditions for the nodes that the deck's operating point leaves without a DC solution of their own.
+
+    The off bank units' switch nodes sit at vdd through 850 kohm and reverse-biased junctions, the TSPC stages'
+    outputs are held dynamically while their clock is low, and a PFD flip-flop's set node floats in its set state
+    while its clock is low. Without these pins plain Newton and gmin stepping failed at ff_cold, and source stepping
+    at some presets (side runs of the deck's first time point). Pinned, the TSPC starts in one arbitrary state, which
+    the pre-roll's settling covers, and the PFD starts cleared. Blocks that lack the nodes (behavioural ones) get none.
+    """
+    text = setup.netlist.read_text()
+    pins = []
+    vco, divider, pfd = (subcircuit_body(text, cell) for cell in ("vco", "tspc_div16", "pfd"))
+    for bit in range(4):
+        on = (setup.preset.band >> bit) & 1
+        pins += [(f"xpll.xvco.bank{bit}_{side}", "0" if on else "{vdd}") for side in "pn"
+                 if re.search(rf"\bbank{bit}_{side}\b", vco)]
+    pins += [(f"xpll.xdiv.q{stage}", "0") for stage in range(1, 5) if re.search(rf"\bq{stage}\b", divider)]
+    pins += [(f"xpll.xpfd.{node}", "{vdd}") for node in ("up_setb", "dn_setb") if re.search(rf"\b{node}\b", pfd)]
+    return pins
 
 
 class Session:
@@ -288,6 +326,7 @@ def trim(setup, session, gain):
     target = DIVIDE * setup.reference_hz
     tried = []
     vctrl = setup.preset.vctrl
+    start = setup.preset.operating_point
     tuning_gain = gain
     for index in range(1, PREROLLS + 1):
         for attempt in range(OPERATING_POINT_TRIES if index == 1 else 1):
@@ -297,9 +336,10 @@ def trim(setup, session, gain):
             except OperatingPointError:
                 if attempt == OPERATING_POINT_TRIES - 1:
                     raise
-                log(f"preroll{index}: no operating point at vctrl {vctrl:.5f} V, tried again {OPERATING_POINT_NUDGE_V * 1e3:g} mV higher")
-                vctrl += OPERATING_POINT_NUDGE_V
-                session.send("delete all", "destroy all", f"alterparam preset = {vctrl:.6f}", "reset", OPERATING_POINT_TRANSIENT)
+                log(f"preroll{index}: no operating point with the filter at {start:.5f} V, tried again "
+                    f"{OPERATING_POINT_NUDGE_V * 1e3:g} mV higher")
+                start += OPERATING_POINT_NUDGE_V
+                session.send("delete all", "destroy all", f"alterparam start = {start:.6f}", "reset", OPERATING_POINT_TRANSIENT)
         offset = frequency - target
         tried.append((vctrl, frequency))
         if abs(offset) < TOLERANCE_HZ:
