@@ -84,24 +84,17 @@ FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) 
 class Preset:
     band: int
     vctrl: float
-    # filter voltage of the deck's operating point, where it is known to converge; None for vctrl itself
-    start: float | None = None
-
-    @property
-    def operating_point(self):
-        return self.vctrl if self.start is None else self.start
 
 
 # band and vctrl where this bench's own pre-rolls found the oscillator nearest 4.000 GHz near vdd/2. At ff_cold a
 # first pre-roll of band 10 at 0.98 V found 4.0226 GHz, and the later pre-rolls of that run put 4.000 GHz near 0.80 V.
-# The operating point at ff_cold converges in source stepping with the filter at 0.98 V and failed at 0.80 and
-# 0.802 V, so there the deck starts at 0.98 V and the switches move the filter to the preset in the first nanoseconds.
 PRESETS = {
     "tt": Preset(band=7, vctrl=1.0276),
     "ss_hot": Preset(band=3, vctrl=0.8266),
     "ff_cold": Preset(band=10, vctrl=0.80),
 }
-# a failed operating point is tried again with the filter this far away
+# a failed operating point is tried again with the filter this far away (it then moves to the preset through the
+# switches in the first nanoseconds of the transient)
 OPERATING_POINT_NUDGE_V = 0.002
 OPERATING_POINT_TRIES = 3
 BEHAVIOURAL = Preset(band=8, vctrl=0.90)
@@ -161,7 +154,7 @@ def deck(setup):
              f'.include "{ROOT / "blocks/pll_core.spice"}"']
     if extra := bench_cells(setup):
         lines.append(f'.include "{extra}"')
-    lines += ["", f".param preset={setup.preset.vctrl:.6f} start={setup.preset.operating_point:.6f}",
+    lines += ["", f".param preset={setup.preset.vctrl:.6f} start={setup.preset.vctrl:.6f}",
               "", "* supplies", "vvdd vdd 0 {vdd}", "vvosc vosc 0 {vosc}", "", "* controller outputs"]
     # The outputs that hold still for the whole run come from tie cells, which cost the simulator
     # two resistors where a buffer costs six transistors.
@@ -326,7 +319,7 @@ def trim(setup, session, gain):
     target = DIVIDE * setup.reference_hz
     tried = []
     vctrl = setup.preset.vctrl
-    start = setup.preset.operating_point
+    start = setup.preset.vctrl
     tuning_gain = gain
     for index in range(1, PREROLLS + 1):
         for attempt in range(OPERATING_POINT_TRIES if index == 1 else 1):

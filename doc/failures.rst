@@ -272,16 +272,19 @@ Loop at ff_cold stalls in its operating point
    With the oscillator and PFD of this revision, the loop deck's operating point at ff_cold (filter nodes held by
    .ic at the preset) stalled at most presets tried (bands 10 to 12, 0.95 to 1.21 V), and the sign-off run met the
    bench's 45-minute time-out. Side runs of the deck's first time point alone at ff_cold (band 10, 0.98 V) showed
-   the cause: plain Newton and both gmin steppings fail at every corner tried and source stepping fails at some
-   presets, and ngspice then falls back on a transient operating point, by default 10 us at steps of 100 ns. With the
-   oscillator running inside it, that fallback did not end in 10 minutes. Its end is not a DC solution either: ended
-   after 2 ns or 20 ns, the bias had not started and a PFD flip-flop's set node stood at -0.15 V. Plain Newton failed
-   with the PFD replaced by ties, with the varactors replaced by capacitors, and with the oscillator alone, so the
-   clock-gated keeper, first suspected, is not the cause (a weak pull-up on the set node did not help either). The
-   bench now finds the operating point once: the filter starts from .ic and its pump side is held through 10 ohm
-   switches, every later pre-roll goes on in the same transient and closes the switches again at its new preset,
-   and a transient operating point is refused as a failed one, held to 2 ns so that it ends. The ff_cold preset moved
-   from band 10 at 0.98 V (4.0226 GHz in the first pre-roll) to 0.80 V, where the later pre-rolls found 4.000 GHz.
+   the cause. Plain Newton and both gmin steppings failed at every preset, source stepping at some, and ngspice then
+   fell back on a transient operating point, by default 10 us at steps of 100 ns, which with the oscillator running
+   inside it did not end in 10 minutes. Its end is not a DC solution either: ended after 2 or 20 ns, the bias had not
+   started and a PFD flip-flop's set node stood at -0.15 V. Removing blocks one at a time found three kinds of node
+   without a DC solution of their own: the off bank units' switch nodes (at vdd through 850 kohm and reverse-biased
+   junctions; with the switches removed the oscillator alone converged in plain Newton), the TSPC stages' outputs
+   (held dynamically while their clock is low) and the PFD flip-flops' set nodes (floating in the set state while
+   the clock is low). A weak pull-up on the set nodes alone, .nodeset hints, larger itl1, gmin, rshunt and KLU did not
+   help. The loop deck now pins these nodes by .ic at t=0 (bank nodes at their DC rail, TSPC outputs low, PFD
+   cleared), and its operating point converges in dynamic gmin stepping at tt, ss_hot and ff_cold. The bench also
+   finds the operating point once: every later pre-roll goes on in the same transient and closes 10 ohm switches on
+   the filter's pump side at its new preset, and a transient operating point is refused as a failed one and held to
+   2 ns, so that it ends.
 
 Pre-rolls in one transient see the oscillator drift
    The first ff_cold run in one transient took five pre-rolls and was still 0.9 MHz low: after 100 ns the oscillator
