@@ -86,12 +86,14 @@ class Preset:
     vctrl: float
 
 
-# band and vctrl where this bench's own pre-rolls found the oscillator nearest 4.000 GHz near vdd/2. At ff_cold a
-# first pre-roll of band 10 at 0.98 V found 4.0226 GHz, and the later pre-rolls of that run put 4.000 GHz near 0.80 V.
+# band and vctrl where this bench's own first pre-rolls put the oscillator at 4.000 GHz near vdd/2: at tt 1.0276 V
+# gave 3.99966 GHz, at ss_hot 0.8266 V gave 3.99980 GHz, and at ff_cold band 10 gave 3.99584 GHz at 0.80 V and
+# 4.02256 GHz at 0.98 V. A preset that misses costs later pre-rolls in the same transient, whose filter steps and
+# drift then reach into the main run (tt with four pre-rolls: 25.8 ps against 8.2 ps with one).
 PRESETS = {
-    "tt": Preset(band=7, vctrl=1.0276),
+    "tt": Preset(band=7, vctrl=1.0303),
     "ss_hot": Preset(band=3, vctrl=0.8266),
-    "ff_cold": Preset(band=10, vctrl=0.80),
+    "ff_cold": Preset(band=10, vctrl=0.828),
 }
 # a failed operating point is tried again with the filter this far away (it then moves to the preset through the
 # switches in the first nanoseconds of the transient)
