@@ -294,6 +294,25 @@ Pre-rolls in one transient see the oscillator drift
    on target. With a fixed gain such a drift still leaves about half a megahertz per pre-roll, so a corner that
    needs more than one pre-roll may end on the bench's pre-roll limit.
 
+Model faster than the transistor loop at ff_cold
+   With the operating point mended, the loop at ff_cold ran and the model disagreed by 22.5% (band 10, preset 0.828 V,
+   one pre-roll): the transistor loop answers the step more slowly, its first correction 0.9 ps against the model's
+   2.1 ps. In the same run vctrl carries about 215 mV of ripple at twice the oscillator's frequency (176 mV at tt),
+   coupled through the varactors, whose rectified current sets vctrl some 9 mV above vcp. Side runs: the model with
+   K_VCO scaled by 0.85 gave 12.2% and with C3 1 pF larger 18.3% (model/agreement.py on that run's fits); the tuning
+   run's K_VCO with the bias settled and 20 ns of settling read 136 to 141 MHz/V against 142 to 147; a gain measured
+   by the pre-roll itself, 40 mV up and back after 25 ns each, read 0.62 to 0.69 of the tuning run's and put the model
+   36% off at ss_hot, so it was dropped; band 11 at 1.017 V gave 21.5%. The later the step came after start-up, the
+   closer the two ran (15.7% after four pre-rolls, 19.1% after two), so the transistor loop was still settling: the
+   oscillator fell by about 10 kHz/ns after 100 ns while its bias and varactor feeds settled over about 1 us.
+   Starting those nodes where the swing leaves them once settled (the tuning bench's settled_bias) moved every
+   corner's first pre-roll 2.3 to 2.6 MHz low, so tt and ss_hot took three pre-rolls, and the lock figure grew to
+   40.1 ps at tt and 51.1 ps at ss_hot with the model 27.9% and 40.0% off: the filter steps of the later pre-rolls
+   reach into the main run. That start was dropped. Three attempts are recorded (lock point, the pre-roll's own gain,
+   the settled start), none of which holds the row at ff_cold in the bench as it stands, so model_agreement at ff_cold
+   stays in signoff/pending with 22.5%; the next step is a model of vctrl's ripple and rectified current, measured by
+   a short run of the oscillator with vctrl behind the filter's R3.
+
 Model bench over its CPU budget
    The model bench measured all 16 bands at three control voltages (48 oscillator runs) and took 265 to 401 s of CPU
    against 5 minutes. It now measures every band at vdd/2, which the band search needs, and the window's two ends only
