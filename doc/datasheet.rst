@@ -7,7 +7,7 @@ rail vosc = 0.6 V, each within 5%, over -40 to 125 C, on the SKY130 kit (sky130A
 
 Every figure below names the run that made it and says whether it comes from the schematic, the model or an
 extracted layout. Nothing is drawn yet, so every circuit figure is from the schematic, with estimated wire loads.
-The sign-off run named below is `.ci/run` on a fresh clone on 8 cores at commit 3c6ff27.
+The sign-off run named below is `.ci/run` on a fresh clone on 8 cores at commit bab51c7.
 
 The controller pll_ctrl, its ports, registers and sequences are described in ``doc/pll_ctrl.rst``. Its force_en
 output drives the force input below (force is a reserved word in SystemVerilog).
@@ -180,10 +180,14 @@ Loop model
 ----------
 
 The model bench fits the edge-by-edge model at its corner from short runs of the blocks (16 band points at vdd/2,
-K_VCO at three points in the bands that the reference range uses, the pump's currents over the window, the PFD's
-reset delay and the filter by .ac), then runs pll_ctrl on it through cocotb from reset at both ends of the reference
-range and four positions across the band step at 4.0 GHz. Bandwidth and peaking come from the linear loop at the
-lowest and highest K_VCO of those lock points. Figures are from the sign-off run (model).
+and the window's two ends in the bands that the reference range uses, which are the bands within one band step of
+3.9 to 4.1 GHz at vdd/2, bands 3 to 10 at tt; the pump's currents over the window, the PFD's reset delay and the
+filter by .ac). A band measured at vdd/2 alone takes the tuning shape of the nearest band measured at three points,
+and a lock run that ends in such a band fails the bench. The bench then runs pll_ctrl on the model through cocotb
+from reset at both ends of the reference range and four positions across the band step at 4.0 GHz. Bandwidth and
+peaking come from the linear loop at the lowest and highest K_VCO of those lock points. Figures are from the
+sign-off run (model); to the digits given they match the sign-off run at commit 3b7ecfb, whose bench measured all
+48 oscillator points.
 
 .. list-table::
    :header-rows: 1

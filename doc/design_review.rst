@@ -163,8 +163,8 @@ column come from the sign-off run named in the datasheet's CPU table (schematic 
      - The model, started from the loop's own state, runs the same 100 ps step, and its tail less its own static
        offset is removed from the transistor run's last 10 cycles, which lie after the bias has settled.
      - ``loop.static_offset_ps`` against the pump bench's static error at the locked vctrl (sign-off run at commit
-       3b7ecfb): +9.9 against +2.1 to +3.6 ps at tt and -2.9 against about +2.6 ps at ss_hot, within 10 ps at both.
-       The loop at ff_cold did not finish in that run (see ``signoff/pending``).
+       bab51c7): +5.8 against +2.1 to +3.6 ps at tt, -6.1 against about +2.6 ps at ss_hot and -4.2 against about
+       -8.1 ps at ff_cold, within 10 ps at every corner.
    * - L3
      - The fine range missed the search residual plus drift by 1.2 MHz at ss_hot.
      - serious
@@ -208,9 +208,11 @@ column come from the sign-off run named in the datasheet's CPU table (schematic 
      - CI failed on a slower machine: the tuning bench and the loop ran past 10 and 30 minute time-outs.
      - fatal
      - Time-outs at least 3 times the CPU time measured here; the loop's pre-roll runs on as its main run in one
-       ngspice session.
-     - ``.ci/run`` prints every bench's CPU time, its time-out and the sum (``tools/cpu_table.py``). The loop and the
-       model bench are still over their CPU budgets (loop_cpu and model_cpu in ``signoff/pending``).
+       ngspice session, and the loop finds its operating point once (its floating nodes pinned at t=0); the model
+       bench measures the window's ends only in the bands the reference range uses.
+     - ``.ci/run`` prints every bench's CPU time, its time-out and the sum (``tools/cpu_table.py``). The loop (771 to
+       847 s a corner) and the model bench (258 to 385 s) are still over their CPU budgets in the sign-off run at
+       commit bab51c7 (loop_cpu and model_cpu in ``signoff/pending``).
    * - V1
      - CI at the plan's budgets came to about 296 CPU-minutes, over 120 minutes on 2 cores.
      - fatal

@@ -18,7 +18,7 @@ oscillator rail on the SKY130 kit (sky130A), over -40 to 125 C.
 
 ## Results
 
-Figures come from `.ci/run` on a fresh clone on 8 cores (commit 3b7ecfb, the whole `signoff run signoff/pll.toml`
+Figures come from `.ci/run` on a fresh clone on 8 cores (commit bab51c7, the whole `signoff run signoff/pll.toml`
 with its faults), except where a row names another run. Every block is a schematic with estimated wire loads, since nothing is drawn yet. Where a row is
 judged at several corners or samples, the worst is given.
 
@@ -35,10 +35,10 @@ judged at several corners or samples, the worst is given.
 | static phase error (static_phase_error) | at most 40 ps | 19.1 ps | pump, ss_hot (window's high end) | schematic | met |
 | static phase error, 10 mismatch samples a corner (static_phase_error_mismatch) | at most 40 ps | 37.9 ps | pump, ss_hot sample 10 | schematic | met |
 | quadrature, 20 mismatch samples (quadrature) | at most 5 deg | 3.51 deg | quad, ss_hot sample 7 | schematic (the specification asks for the extracted layout) | met on the schematic |
-| lock on transistors at typical (lock_tt) | at most 60 ps | 8.3 ps | loop, tt | schematic | met |
-| lock on transistors (lock) | at most 60 ps | 22.4 ps at ss_hot, 8.3 at tt; ff_cold did not finish | loop | schematic | open at ff_cold |
+| lock on transistors at typical (lock_tt) | at most 60 ps | 12.7 ps | loop, tt | schematic | met |
+| lock on transistors (lock) | at most 60 ps | 21.8 ps at ss_hot (19.0 at ff_cold, 12.7 at tt) | loop | schematic | met |
 | total power with all phases loaded (power) | at most 30 mW | 19.6 mW | loop, tt | schematic | met |
-| model agreement (model_agreement) | at most 20% | 16.7% at tt, 7.5% at ss_hot; ff_cold did not finish | loop | schematic against the model | open at ff_cold |
+| model agreement (model_agreement) | at most 20% | 22.5% at ff_cold (11.8% at tt, 10.7% at ss_hot) | loop | schematic against the model | missed at ff_cold, pending |
 | logic bench (logic_bench, logic_cases) | 0 failures, at least 5 cases | 0 failures in 18 cases | logic | RTL in Icarus with cocotb | met |
 | reset test (logic_reset) | 0 unknown outputs | 0 | reset | RTL in Icarus | met |
 | flow violations and slack | 0, 0 ns, 0 ns | not run | flow | flow script not built | pending |
@@ -47,17 +47,16 @@ judged at several corners or samples, the worst is given.
 Two rows of the project's own are judged with them: the drift margin (drift_margin, at least 3 MHz, 4.59 MHz at
 ss_hot from vco_drift) and the bias start-up (bias_startup, met at every corner).
 
-Closed loop on transistors and static error under mismatch, by corner (schematic). The loop at ff_cold did not
-reach the end of its first pre-roll in the sign-off run: its operating point at that corner stalls in ngspice's
-source stepping at some presets, and the run meets its time-out. Its ff_cold figures are from
-`signoff sim signoff/pll.toml loop --corner ff_cold` at commit f1c5c1d, before the PFD's last change, and are not
-a sign-off figure. That corner is open in `signoff/pending`.
+Closed loop on transistors and static error under mismatch, by corner (schematic, sign-off run at commit bab51c7).
+At ff_cold the model answers the 100 ps step faster than the transistor loop (22.5% against 20%); the attempts to
+close that gap are in `doc/failures.rst` ("Model faster than the transistor loop at ff_cold"), and the row stands in
+`signoff/pending` with that figure.
 
 | Corner | lock_error_ps (60) | static_offset_ps | pump's static error at the locked vctrl | model_error_pct (20) | mismatch, worst of 10 (40 ps) |
 |---|---|---|---|---|---|
-| tt | 8.3 | +9.9 | +2.1 to +3.6 | 16.7 | 26.7 ps, all 10 ran |
-| ss_hot | 22.4 | -2.9 | about +2.6 (between -8.1 at 0.45 V and +3.4 at vdd/2) | 7.5 | 37.9 ps, all 10 ran |
-| ff_cold | 10.0 (commit f1c5c1d) | +9.1 (commit f1c5c1d) | -8.8 at vdd/2 | 14.9 (commit f1c5c1d) | 25.3 ps, all 10 ran |
+| tt | 12.7 | +5.8 | +2.1 to +3.6 | 11.8 | 26.7 ps, all 10 ran |
+| ss_hot | 21.8 | -6.1 | about +2.6 (between -8.1 at 0.45 V and +3.4 at vdd/2) | 10.7 | 37.9 ps, all 10 ran |
+| ff_cold | 19.0 | -4.2 | about -8.1 (between -5.9 at 0.45 V and -8.8 at vdd/2) | 22.5 | 25.3 ps, all 10 ran |
 
 The closed-loop and model datasheet tables in `doc/datasheet.rst` give every corner. The lock transient at tt is in
 `doc/lock_transient.png` and the tuning curves at tt in `doc/tuning_curves.png`, both drawn by `tools/plots.py`.
