@@ -295,9 +295,9 @@ CPU time
 --------
 
 Every bench prints its own CPU time (cpu_s) and ``.ci/run`` sums them at its end with ``tools/cpu_table.py``. The
-table below is from the sign-off run at commit 3b7ecfb on 8 cores, read while it ran: the loop at ff_cold had not
-finished (it met its time-out, see ``signoff/pending``) and the four faults had not run, so neither is in it. Each
-time-out is at least three times the worst CPU time seen here.
+table below is from the sign-off run at commit bab51c7 on 8 cores, faults included. In that run the pump's worst
+run took 0.36 of its 8-minute time-out, so the time-out is now 10 minutes; every other time-out is at least three
+times the worst CPU time seen here.
 
 .. list-table::
    :header-rows: 1
@@ -309,42 +309,47 @@ time-out is at least three times the worst CPU time seen here.
      - Time-out (s)
    * - vco_tune
      - 3
-     - 858
-     - 334
+     - 1001
+     - 387
      - 1500
    * - vco_drift
      - 3
-     - 762
-     - 290
+     - 821
+     - 315
      - 1800
    * - pump (3 nominal runs, 30 samples)
      - 33
-     - 2028
-     - 157
-     - 480
+     - 2230
+     - 174
+     - 600 (480 in that run)
    * - quad (20 samples at ss_hot)
      - 20
-     - 135
-     - 7
+     - 194
+     - 13
      - 1800
    * - model
      - 3
-     - 1016
-     - 401
+     - 920
+     - 385
      - 1500
-   * - loop (tt and ss_hot)
-     - 2
-     - 1360
-     - 696
-     - 2700
+   * - loop
+     - 3
+     - 2420
+     - 847
+     - 3300
    * - logic, reset, bias
      - 5
-     - 98
-     - 96
+     - 119
+     - 117
      - 480 (logic)
+   * - faults: fault_circuit (bias), fault_circuit_model (model), fault_logic (logic)
+     - 7
+     - 867
+     - 327
+     - as their benches
    * - sum
      -
-     - 6258 (104 CPU-minutes)
+     - 8572 from the rounded rows (142.9 CPU-minutes printed)
      -
      -
 
