@@ -58,7 +58,7 @@ close that gap are in `doc/failures.rst` ("Model faster than the transistor loop
 | ss_hot | 21.8 | -6.1 | about +2.6 (between -8.1 at 0.45 V and +3.4 at vdd/2) | 10.7 | 37.9 ps, all 10 ran |
 | ff_cold | 19.0 | -4.2 | about -8.1 (between -5.9 at 0.45 V and -8.8 at vdd/2) | 22.5 | 25.3 ps, all 10 ran |
 
-The closed-loop and model datasheet tables in `doc/datasheet.rst` give every corner. The lock transient at tt is in
+The loop model's table in `doc/datasheet.rst` gives every corner. The lock transient at tt is in
 `doc/lock_transient.png` and the tuning curves at tt in `doc/tuning_curves.png`, both drawn by `tools/plots.py`.
 
 ## Commands
