@@ -127,6 +127,12 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
+def subcircuit_body(netlist_text, cell):
+    """The .subckt of cell, from its header to its .ends, or an empty string."""
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b", netlist_text)
+    return found[0] if found else ""
+
+
 def bench_cells(setup):
     """Kit cells that the bench uses and the netlist does not define, copied once from the kit."""
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", setup.netlist.read_text())}
@@ -134,10 +140,10 @@ def bench_cells(setup):
     for cell in (BUFFER, TIE):
         if cell.lower() in defined:
             continue
-        found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b", KIT_CELLS.read_text())
+        found = subcircuit_body(KIT_CELLS.read_text(), cell)
         if not found:
             raise LoopError(f"{cell} is not in {KIT_CELLS}")
-        texts.append(found[0] + "\n")
+        texts.append(found + "\n")
     if not texts:
         return None
     path = setup.folder / "bench_cells.spice"
@@ -183,11 +189,6 @@ def deck(setup):
               *(f"shold_{index} {node} preset_node hold 0 preset_switch" for index, node in enumerate(HELD_NODES)),
               "", ".options method=trap", ".end", ""]
     return "\n".join(lines)
-
-
-def subcircuit_body(netlist_text, cell):
-    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b", netlist_text)
-    return found[0] if found else ""
 
 
 def pinned_nodes(setup):
@@ -276,10 +277,7 @@ def preroll(setup, session, index, vctrl, begin):
     set the filter to its new preset for REPRESET_S, so the operating point is found once and the bias stays settled.
     """
     period = 1 / setup.reference_hz
-    if index == 1:
-        settle_from = SETTLE_S
-    else:
-        settle_from = begin + REPRESET_S + RESETTLE_S
+    settle_from = SETTLE_S if index == 1 else begin + REPRESET_S + RESETTLE_S
     stop = settle_from + (MEASURE_CYCLES + 1) * period
     if index == 1:
         longest = (SETTLE_S + (PREROLLS - 1) * (REPRESET_S + RESETTLE_S) + PREROLLS * (MEASURE_CYCLES + 1) * period

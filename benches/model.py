@@ -274,8 +274,8 @@ def main():
     measure("bands", [(band, middle) for band in range(16)])
     used = used_bands({band: table[(band, middle)][0] for band in range(16)}, REFERENCE_ENDS_HZ)
     print(f"bands the reference range uses: {' '.join(map(str, used))}")
-    measure("ends", [(band, v) for band in used for v in (round(WINDOW_MARGIN_V, 4), round(vdd - WINDOW_MARGIN_V, 4))])
     points = frequency_points(vdd)
+    measure("ends", [(band, v) for band, v in points if band in used and v != middle])
     curves = {band: [(v, table[(band, v)][0]) for b, v in points if b == band and (band, v) in table] for band in range(16)}
     bands = model.BandTable(curves)
 
