@@ -65,48 +65,56 @@ xfix_sp g_p vss sky130_fd_pr__cap_mim_m3_1 w=11.73 l=11.73
 xfix_sn g_n vss sky130_fd_pr__cap_mim_m3_1 w=11.73 l=11.73
 
 * fixed drain capacitance
-* 23.2 um makes room for the larger varactor slices
-xfix_pp d_p vss sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-xfix_pn d_n vss sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+xfix_pp d_p vss sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
+xfix_pn d_n vss sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
 
 * varactor bias ladder
-* taps at 0.1, 0.33 and 0.75 of vdd: the swing on the varactor gates spreads each
-* slice over about 1 V of vctrl, and this spacing keeps K_VCO flat at every corner
-* 10 uA
-xladder0 vdd tap2 vss sky130_fd_pr__res_high_po w=0.35 l=45.3
-xladder1 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=76.1
-xladder2 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=42.2
-xladder3 tap0 vss vss sky130_fd_pr__res_high_po w=0.35 l=17.5
+* taps at 0.22, 0.55 and 0.86 of vdd, 10 uA
+* Each slice's step in capacitance sits about 0.6 V below its tap under the swing, so these taps and the slice
+* sizes spread the three steps over the pump window and keep K_VCO within 1.3 times over the window and the corners
+* in the band that holds 4.0 GHz. The top tap keeps a varactor's gate within 1.85 V of its well at ff_cold.
+xladder0 vdd tap2 vss sky130_fd_pr__res_high_po w=0.35 l=25.4
+xladder1 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=56.1
+xladder2 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=59.8
+xladder3 tap0 vss vss sky130_fd_pr__res_high_po w=0.35 l=39.8
 
 * varactor slices
-* vm is the varactor model's own count of parallel devices; the coupling mim is 5.3 Cmax
-* Slices and coupling mim are 1.5 times the first cut, so that K_VCO at vdd/2 stays above 105 MHz/V at ss_hot
-* and the fine range covers the search residual and the drift from -40 to 125 C.
-xcc0p d_p var0_p sky130_fd_pr__cap_mim_m3_1 w=33.1 l=33.1
-* 40 kohm, off the tank's q by under 1%
-xrv0p var0_p tap0 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar0p0 var0_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=72
-xcc0n d_n var0_n sky130_fd_pr__cap_mim_m3_1 w=33.1 l=33.1
-xrv0n var0_n tap0 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar0n0 var0_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=72
+* vm is the varactor model's own count of parallel devices.
+* The coupling mim is 11 Cmax, so a step of vctrl reaches the varactor at 0.9 to 0.97 of its final value at once.
+* It costs 5200 um2 of mim over 5.3 Cmax and under 0.5% of the swing.
+* The feed resistors put the rest of the step about a decade below the loop's crossover (2 us at tt with the
+* tap's own resistance); their noise above that corner falls with their value.
+xcc0p d_p var0_p sky130_fd_pr__cap_mim_m3_1 w=42.9 l=42.9
+xrv0p var0_p tap0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34.2
+xvar0p0 var0_p vwell vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=60
+xcc0n d_n var0_n sky130_fd_pr__cap_mim_m3_1 w=42.9 l=42.9
+xrv0n var0_n tap0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34.2
+xvar0n0 var0_n vwell vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=60
 
-xcc1p d_p var1_p sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
-xrv1p var1_p tap1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar1p0 var1_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=40
-xcc1n d_n var1_n sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
-xrv1n var1_n tap1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar1n0 var1_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=40
+xcc1p d_p var1_p sky130_fd_pr__cap_mim_m3_1 w=35.1 l=35.1
+xrv1p var1_p tap1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=51.3
+xvar1p0 var1_p vwell vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=40
+xcc1n d_n var1_n sky130_fd_pr__cap_mim_m3_1 w=35.1 l=35.1
+xrv1n var1_n tap1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=51.3
+xvar1n0 var1_n vwell vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=40
 
-xcc2p d_p var2_p sky130_fd_pr__cap_mim_m3_1 w=37.8 l=37.8
-xrv2p var2_p tap2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar2p0 var2_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=94
-xcc2n d_n var2_n sky130_fd_pr__cap_mim_m3_1 w=37.8 l=37.8
-xrv2n var2_n tap2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xvar2n0 var2_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=94
+xcc2p d_p var2_p sky130_fd_pr__cap_mim_m3_1 w=45.7 l=45.7
+xrv2p var2_p tap2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=30.4
+xvar2p0 var2_p vwell vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=68
+xcc2n d_n var2_n sky130_fd_pr__cap_mim_m3_1 w=45.7 l=45.7
+xrv2n var2_n tap2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=30.4
+xvar2n0 var2_n vwell vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=68
 
-* well decoupling
-* the wells carry the tank's common mode; this holds vctrl quiet at the oscillator's harmonics
-xwell vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+* wells
+* The wells meet on their own node, decoupled by 1 pF and fed from vctrl through 800 ohm, so the tank's common mode
+* at 2f stays off vctrl (under 10 mV) and the wells' pole sits near 80 MHz. Decoupling vctrl itself to 20 mV would
+* take about 20 pF, which the loop cannot carry. The 1 pF halves the drift from -40 to 125 C against wells left
+* to float, since the common mode across the varactors then falls as the die warms.
+xrwell vctrl vwell vss sky130_fd_pr__res_high_po w=1 l=2
+xwellcap vwell vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+* nwell to substrate of the six varactors, which the kit's varactor model leaves out
+* estimated from 4.6 um2 of nwell a device and a square well a slice
+xnwell vss vwell sky130_fd_pr__model__parasitic__diode_pd2nw area=1546 perim=383
 
 * wire loads
 * the drains and gates carry their routes to the transformer and quad_gen as well, 4 fF and 3 fF,
@@ -116,6 +124,7 @@ cw_d_n d_n vss 14f
 cw_g_p g_p vss 13f
 cw_g_n g_n vss 13f
 cw_vctrl vctrl vss 5f
+cw_vwell vwell vss 3f
 cw_band0_off band0_off vss 2f
 cw_band1_off band1_off vss 2f
 cw_band2_off band2_off vss 2f
