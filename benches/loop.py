@@ -20,8 +20,9 @@ sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
 from model import agreement  # noqa: E402
+from pllbench.ngspice import run_deck  # noqa: E402
+from pllbench.oscillator import frequency_deck, read_points  # noqa: E402
 from pllmeas import edges, phase, power, wave  # noqa: E402
-from vco_tune import frequency_deck, read_points, run_deck  # noqa: E402
 
 _specification = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 model_bench = importlib.util.module_from_spec(_specification)

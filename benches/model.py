@@ -16,13 +16,14 @@ ROOT = Path(__file__).resolve().parent.parent
 if sys.path and Path(sys.path[0]).resolve() == ROOT / "benches":
     sys.path.pop(0)
 sys.path.insert(0, str(ROOT))
-sys.path.append(str(ROOT / "benches"))
 
 import model  # noqa: E402
 from model.fit import fit_filter  # noqa: E402
+from pllbench.failure import fail  # noqa: E402
+from pllbench.ngspice import deck_header, run_deck  # noqa: E402
+from pllbench.oscillator import CIRCUIT, WINDOW_MARGIN_V, band_lines, frequency_deck, read_points, settled_bias  # noqa: E402
+from pllbench.settings import number, setting  # noqa: E402
 from pllmeas.wave import read_table  # noqa: E402
-from vco_tune import (CIRCUIT, WINDOW_MARGIN_V, band_lines, deck_header, fail, frequency_deck, number,  # noqa: E402
-                      read_points, run_deck, setting, settled_bias)
 
 TARGETS_HZ = (3.9e9, 4.0e9, 4.1e9)
 REFERENCE_ENDS_HZ = (121.875e6, 128.125e6)

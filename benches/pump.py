@@ -11,10 +11,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
+from pllbench.oscillator import frequency_deck, read_points  # noqa: E402
 from pllmeas import edges, oscillator, spur, wave  # noqa: E402
-from vco_tune import frequency_deck, read_points  # noqa: E402
 
 REFERENCE_HZ = 125e6
 TARGET_HZ = 4e9

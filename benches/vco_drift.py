@@ -3,9 +3,17 @@
 import csv
 import os
 import resource
+import sys
+from pathlib import Path
 
-from vco_tune import (KVCO_STEP_V, TARGETS_GHZ, WINDOW_MARGIN_V, analysis_temperatures, fail, frequency_deck, number,
-                      pick_band, read_points, run_deck, setting, settled_bias)
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pllbench.failure import fail  # noqa: E402
+from pllbench.ngspice import analysis_temperatures, run_deck  # noqa: E402
+from pllbench.oscillator import (KVCO_STEP_V, TARGETS_GHZ, WINDOW_MARGIN_V, frequency_deck, pick_band,  # noqa: E402
+                                 read_points, settled_bias)
+from pllbench.settings import number, setting  # noqa: E402
 
 COLD_C = -40.0
 HOT_C = 125.0

@@ -1,11 +1,7 @@
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import vco_drift
-import vco_tune
+from benches import vco_drift
+from pllbench import ngspice, oscillator
 
 # two runs of an ngspice 45 log, as the bench's decks print them
 LOG = """Circuit: oscillator frequency points
@@ -21,9 +17,9 @@ DECK = ".control\nalterparam bit0 = 0\nreset\ntran 2.5p 6n\nalterparam bit0 = 1.
 
 
 def test_analysis_temperatures():
-    assert vco_drift.analysis_temperatures(LOG) == [-40.0, -40.0]
-    assert vco_drift.analysis_temperatures(LOG.replace("-40.000000", "125.000000", 1)) == [125.0, -40.0]
-    assert vco_drift.analysis_temperatures("point 3 0.9000 4.1E+09 2.9 -0.007 0.674\n") == []
+    assert ngspice.analysis_temperatures(LOG) == [-40.0, -40.0]
+    assert ngspice.analysis_temperatures(LOG.replace("-40.000000", "125.000000", 1)) == [125.0, -40.0]
+    assert ngspice.analysis_temperatures("point 3 0.9000 4.1E+09 2.9 -0.007 0.674\n") == []
 
 
 def test_temperature_set_after_every_reset(monkeypatch):
@@ -60,7 +56,7 @@ bias mean xvco.var2_n 1.33813
 
 
 def test_bias_starts_above_its_operating_point_by_the_pull():
-    initial, dc = vco_tune.read_bias(BIAS_LOG)
+    initial, dc = oscillator.read_bias(BIAS_LOG)
     assert dc == pytest.approx(0.674529)
     assert float(initial["vb_osc"]) == pytest.approx(0.686696)
     assert float(initial["xvco.var2_p"]) == pytest.approx(1.36142)
@@ -71,7 +67,7 @@ def test_bias_missing_or_garbled_fails():
     for log in (BIAS_LOG.replace("bias mean vb_osc 0.662362\n", ""), BIAS_LOG.replace("0.597199", "nan"),
                 BIAS_LOG.replace("bias dc xvco.var1_n", "bias dc xvco.var9_n")):
         with pytest.raises(SystemExit):
-            vco_tune.read_bias(log)
+            oscillator.read_bias(log)
 
 
 def test_steps_from_both_window_ends():

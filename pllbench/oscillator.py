@@ -1,0 +1,232 @@
+from .failure import fail
+from .ngspice import analysis_temperatures, deck_header, run_deck
+from .settings import number
+
+WINDOW_MARGIN_V = 0.45
+KVCO_STEP_V = 0.05
+TARGETS_GHZ = (3.9, 4.0, 4.1)
+STEP_S = 2.5e-12
+SETTLE_S = 1.5e-9
+CYCLES = 12
+LOWEST_HZ = 3.45e9
+MIN_SWING_V = 0.2
+SETTLED_BAND = 7
+BIAS_NODES = ("vb_osc", "xvco.var0_p", "xvco.var0_n", "xvco.var1_p", "xvco.var1_n", "xvco.var2_p", "xvco.var2_n")
+
+BANDS_AND_LOADS = """vband0 band0 0 dc {bit0}
+vband1 band1 0 dc {bit1}
+vband2 band2 0 dc {bit2}
+vband3 band3 0 dc {bit3}
+
+* lane loads and the feedback divider
+cload0 ph0 0 50f
+cload90 ph90 0 50f
+cload180 ph180 0 50f
+cload270 ph270 0 50f
+xdiv vdd 0 fbclk fb fb_half tspc_div16
+"""
+
+CIRCUIT = """
+vsupply vdd 0 {vdd}
+vrail vosc 0 {vosc}
+xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
+xtransformer d_p d_n vosc g_n g_p vb_osc transformer
+xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco
+xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
+.param control=0.9 bit0=0 bit1=0 bit2=0 bit3=0
+* vctrl through the loop filter, as in the loop: the varactor wells put the tank's common mode on it
+vcontrol vcp 0 dc {control}
+xfilter 0 vcp vctrl loop_filter
+""" + BANDS_AND_LOADS
+
+KICK = "ikick 0 d_p pwl(0 0 20p 4m 120p 4m 140p 0)\n"
+
+# Loop opened at the pair's gates: the driven vco keeps the drain side, a second vco with its drains
+# held on vosc gives the secondary its gate and bank load.
+OPEN_LOOP = """
+vsupply vdd 0 {vdd}
+vrail vosc 0 {vosc}
+xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
+xtransformer d_p d_n vosc s_p s_n vb_osc transformer
+xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco
+xload vdd 0 vosc vosc s_n s_p vload band0 band1 band2 band3 vco
+xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
+vgate_p g_p vb_osc dc 0 ac 0.5
+vgate_n g_n vb_osc dc 0 ac 0.5 180
+.param bit0=0 bit1=0 bit2=0 bit3=0
+vcontrol vctrl 0 dc {half} ac 0
+vload vload 0 dc {half}
+""" + BANDS_AND_LOADS
+
+
+def band_lines(band, vdd):
+    return [f"alterparam bit{bit} = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
+
+
+def window_lines(stop):
+    return [
+        f"tran {STEP_S:g} {stop:.4g} 0 {STEP_S:g}",
+        "let vdiff = v(d_p)-v(d_n)",
+        f"meas tran ta when vdiff=0 rise=1 td={SETTLE_S:g}",
+        f"meas tran tb when vdiff=0 rise={CYCLES + 1} td={SETTLE_S:g}",
+    ]
+
+
+def bias_deck(header, netlist, vdd, temp=None):
+    """Operating point of the slow bias nodes, then their mean over one point's window."""
+    half = round(vdd / 2, 4)
+    stop = SETTLE_S + (CYCLES + 1.5) / LOWEST_HZ
+    temperature = [f"option temp={temp:g}"] if temp is not None else []
+    lines = [deck_header("oscillator bias nodes", header, netlist), CIRCUIT, KICK, ".control", "set num_threads=1"]
+    lines += band_lines(SETTLED_BAND, vdd) + [f"alterparam control = {half:.4f}", "reset", *temperature, "op"]
+    for index, node in enumerate(BIAS_NODES):
+        lines += [f"let dc{index} = v({node})", f'echo "bias dc {node} $&dc{index}"']
+    lines += ["destroy all", "reset", *temperature, *window_lines(stop)]
+    for index, node in enumerate(BIAS_NODES):
+        lines += [f"meas tran mean{index} avg v({node}) from=$&ta to=$&tb", f'echo "bias mean {node} $&mean{index}"']
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_bias(log):
+    """Initial conditions that put the slow bias nodes on their operating point once the oscillation has built up.
+
+    The swing on the nonlinear gate and varactor capacitance pulls these nodes off their operating point within a
+    nanosecond, and they return through the 240 kohm bias filter and the 40 kohm varactor feeds over about 1 us.
+    Each node therefore starts as far above its operating point as the swing pulls it below. vctrl, pulled about
+    as far, is left free: held by .ic, the operating point at ff_cold fails inside its source stepping."""
+    found = {"dc": {}, "mean": {}}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] == ["bias"]:
+            if len(fields) != 4 or fields[1] not in found or fields[2] not in BIAS_NODES:
+                fail(f"garbled line: {line!r}")
+            found[fields[1]][fields[2]] = number(fields[3], f"bias voltage in {line!r}")
+    initial = {}
+    for node in BIAS_NODES:
+        if node not in found["dc"] or node not in found["mean"]:
+            fail(f"no operating point or mean for {node}")
+        initial[node] = f"{2 * found['dc'][node] - found['mean'][node]:.6f}"
+    return initial, found["dc"]["vb_osc"]
+
+
+def settled_bias(folder, header, netlist, vdd, name="bias", temp=None):
+    log = run_deck(folder, name, bias_deck(header, netlist, vdd, temp))
+    if temp is not None:
+        temps = analysis_temperatures(log)
+        if len(temps) != 2 or any(abs(t - temp) > 1e-6 for t in temps):
+            fail(f"{name}.sp: expected 2 analyses at {temp:g} C, the log shows {temps}")
+    return read_bias(log)
+
+
+def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ, initial=None):
+    stop = SETTLE_S + (CYCLES + 1.5) / lowest_hz
+    lines = [deck_header("oscillator frequency points", header, netlist), CIRCUIT, KICK]
+    if initial:
+        lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in initial.items()))
+    lines += [".control", "set num_threads=1"]
+    # Every run is reset. An operating point computed after a transient in the same session came out
+    # wrong here, with the gates 0.8 V off their centre tap.
+    for band, vctrl in points:
+        lines += band_lines(band, vdd)
+        lines += [
+            f"alterparam control = {vctrl:.4f}",
+            "reset",
+            *window_lines(stop),
+            "meas tran swing pp vdiff from=$&ta to=$&tb",
+            "meas tran irail avg i(vrail) from=$&ta to=$&tb",
+            "meas tran vbias avg v(vb_osc) from=$&ta to=$&tb",
+            f"let freq = {CYCLES}/(tb-ta)",
+            f'echo "point {band} {vctrl:.4f} $&freq $&swing $&irail $&vbias"',
+            "destroy all",
+        ]
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def open_loop_deck(header, netlist, vdd):
+    lines = [deck_header("oscillator open loop", header, netlist), OPEN_LOOP, ".control", "set num_threads=1"]
+    for band in (0, 15):
+        lines += band_lines(band, vdd)
+        lines += [
+            "reset",
+            "ac lin 801 3g 5.5g",
+            "let gain = (v(s_n)-v(s_p))/(v(g_p)-v(g_n))",
+            "let gain_im = imag(gain)",
+            "let gain_re = real(gain)",
+            "meas ac fzero when gain_im=0 cross=1",
+            "meas ac gzero find gain_re at=$&fzero",
+            f'echo "gain {band} $&fzero $&gzero"',
+            "destroy all",
+        ]
+    lines += band_lines(0, vdd)
+    lines += [
+        "reset",
+        "alter vgate_p ac = 0",
+        "alter vgate_n ac = 0",
+        "alter vcontrol ac = 1",
+        "ac lin 1 1meg 1meg",
+        "let cvctrl = -imag(i(vcontrol))/(2*pi*1e6)",
+        'echo "cvctrl $&cvctrl"',
+        "rusage time",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read_points(log, expected):
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] == ["point"]:
+            if len(fields) != 7:
+                fail(f"garbled line: {line!r}")
+            key = (int(fields[1]), round(float(fields[2]), 4))
+            found[key] = tuple(number(field, f"figure in {line!r}") for field in fields[3:])
+    table = {}
+    for band, vctrl in expected:
+        key = (band, round(vctrl, 4))
+        if key not in found:
+            fail(f"no frequency for band {band} at vctrl {vctrl:.3f} V")
+        freq, swing, irail, vbias = found[key]
+        if swing < MIN_SWING_V:
+            fail(f"band {band} at vctrl {vctrl:.3f} V: swing {swing:.3f} V, oscillator did not start")
+        if not 2e9 < freq < 6e9:
+            fail(f"band {band} at vctrl {vctrl:.3f} V: {freq:.4g} Hz is outside 2 to 6 GHz")
+        table[key] = (freq, -irail, vbias)
+    return table
+
+
+def read_open_loop(log):
+    gains = {}
+    capacitance = None
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] == ["gain"]:
+            if len(fields) != 4:
+                fail(f"garbled line: {line!r}")
+            gains[int(fields[1])] = number(fields[3], f"gain in {line!r}")
+        elif fields[:1] == ["cvctrl"]:
+            if len(fields) != 2:
+                fail(f"garbled line: {line!r}")
+            capacitance = number(fields[1], "capacitance on vctrl")
+    if sorted(gains) != [0, 15]:
+        fail("start-up gain missing for band 0 or 15")
+    if capacitance is None or capacitance <= 0:
+        fail("capacitance on vctrl missing")
+    return min(gains.values()), capacitance
+
+
+def pick_band(ends, target_hz, half):
+    """Band whose tuning range holds the target with vctrl nearest vdd/2."""
+    best = None
+    for band, (low, high) in ends.items():
+        inside = low <= target_hz <= high
+        distance = 0.0 if inside else min(abs(target_hz - low), abs(target_hz - high))
+        middle = abs((low + high) / 2 - target_hz)
+        score = (not inside, distance, middle)
+        if best is None or score < best[0]:
+            best = (score, band)
+    return best[1]
