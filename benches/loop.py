@@ -2,7 +2,6 @@
 """Closed-loop bench of the PLL, with the edge-by-edge model refitted at its lock point."""
 import argparse
 import dataclasses
-import importlib.util
 import math
 import os
 import re
@@ -20,13 +19,11 @@ sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
 from model import agreement  # noqa: E402
+from pllbench.loop_blocks import (FILTER_GUESS, filter_deck, pump_and_pfd_deck, read_filter, read_pump,  # noqa: E402
+                                  read_reset_delay)
 from pllbench.ngspice import run_deck  # noqa: E402
 from pllbench.oscillator import frequency_deck, read_points  # noqa: E402
 from pllmeas import edges, phase, power, wave  # noqa: E402
-
-_specification = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-model_bench = importlib.util.module_from_spec(_specification)
-_specification.loader.exec_module(model_bench)
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -398,7 +395,7 @@ def transistor_errors(setup, first, table):
 
 def pump_deck(header, netlist, vdd):
     """The model bench's pump and PFD run, one cycle longer, with the charge that one cycle at zero phase error leaves."""
-    text = model_bench.pump_and_pfd_deck(header, netlist, vdd)
+    text = pump_and_pfd_deck(header, netlist, vdd)
     if text.count(PUMP_TRAN) != 1 or text.count("rusage time") != 1:
         raise LoopError("the model bench's pump and PFD deck has changed; its transient or its end is not where expected")
     # the load pump sits at vdd/2 and its source's current is the up current, so its integral over one
@@ -413,11 +410,11 @@ def refit(setup, shape, vctrl, frequency, first_error):
     header, netlist = str(setup.header), str(setup.netlist)
     if not shape[0][0] <= vctrl <= shape[-1][0]:
         shape = tuning_shape(setup, vctrl)
-    run_deck(folder, "filter", model_bench.filter_deck(header, netlist, setup.vdd, [(setup.preset.band, vctrl)]))
-    values, miss = model_bench.read_filter(folder, 0, model_bench.FILTER_GUESS)
+    run_deck(folder, "filter", filter_deck(header, netlist, setup.vdd, [(setup.preset.band, vctrl)]))
+    values, miss = read_filter(folder, 0, FILTER_GUESS)
     pump_log = run_deck(folder, "pump_pfd", pump_deck(header, netlist, setup.vdd))
-    pump = model_bench.read_pump(pump_log, setup.vdd)
-    reset_delay = model_bench.read_reset_delay(pump_log)
+    pump = read_pump(pump_log, setup.vdd)
+    reset_delay = read_reset_delay(pump_log)
     charge, up_width, down_width = agreement.pump_charge(pump_log)
     half = setup.vdd / 2
     extra = agreement.extra_charge(charge, pump.up_a(half), pump.down_a(half), up_width, down_width)
