@@ -13,8 +13,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-# Run as a script, its own folder comes first on the path and benches/model.py would shadow the
-# model package, so the project's root goes first.
 sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402

@@ -1,24 +1,12 @@
-import importlib.util
-import sys
 from pathlib import Path
 
 import pytest
 
+from benches import loop_model as bench
+from model.cosim import read_plant
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-from model.cosim import read_plant  # noqa: E402
-
 PLANTS = ROOT / "tests" / "cases" / "plants"
-
-
-def load_bench():
-    specification = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    bench = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(bench)
-    return bench
-
-
-bench = load_bench()
 
 
 def run(reference_mhz, lock_time_us, **changes):

@@ -1,16 +1,15 @@
-import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+import model
+from benches import loop_model
+from model.fit import filter_response, fit_filter
+from pllbench import loop_blocks
+
 CASES = Path(__file__).resolve().parent / "cases" / "model"
-sys.path.insert(0, str(ROOT))
-import model  # noqa: E402
-from model.fit import filter_response, fit_filter  # noqa: E402
 
 PLANNED = model.FilterValues(r1=14e3, c1=36e-12, c2=0.9e-12, r3=2.66e3, c3=1.88e-12)
 FLAT_PUMP = model.Pump([(0.45, 320e-6), (0.9, 320e-6), (1.35, 320e-6)], [(0.45, 320e-6), (0.9, 320e-6), (1.35, 320e-6)])
@@ -22,13 +21,6 @@ def planned_loop(**changes):
     settings = dict(filter=PLANNED, pump=FLAT_PUMP, bands=LINE_BAND, reset_delay_s=100e-12, vdd=1.8)
     settings.update(changes)
     return model.LoopParameters(**settings)
-
-
-def load_bench():
-    specification = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    bench = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(bench)
-    return bench
 
 
 # linear loop
@@ -237,13 +229,12 @@ def test_bad_controls_fail():
 # bench readers
 
 def test_bench_reads_pump_and_reset_delay():
-    bench = load_bench()
     log = (CASES / "pump_pfd.log").read_text()
-    pump = bench.read_pump(log, 1.8)
+    pump = loop_blocks.read_pump(log, 1.8)
     assert pump.up_a(0.45) == pytest.approx(331.2e-6)
     assert pump.down_a(1.35) == pytest.approx(329.9e-6)
     assert pump.average_a(0.9) == pytest.approx(319.9e-6)
-    assert bench.read_reset_delay(log) == pytest.approx(110.2e-12)
+    assert loop_blocks.read_reset_delay(log) == pytest.approx(110.2e-12)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -251,27 +242,23 @@ def test_bench_reads_pump_and_reset_delay():
     ("pump_pfd_missing.log", "no pump dn current"),
 ])
 def test_bench_refuses_a_bad_pump_log(case, message, capsys):
-    bench = load_bench()
     with pytest.raises(SystemExit, match=message):
-        bench.read_pump((CASES / case).read_text(), 1.8)
+        loop_blocks.read_pump((CASES / case).read_text(), 1.8)
 
 
 def test_bench_refuses_missing_widths():
-    bench = load_bench()
     with pytest.raises(SystemExit, match="no pfd pulse widths"):
-        bench.read_reset_delay((CASES / "pump_pfd_no_widths.log").read_text())
+        loop_blocks.read_reset_delay((CASES / "pump_pfd_no_widths.log").read_text())
 
 
 def test_bench_refuses_a_missing_filter_table(tmp_path):
-    bench = load_bench()
     with pytest.raises(SystemExit, match="filter0.txt"):
-        bench.read_filter(tmp_path, 0, PLANNED)
+        loop_blocks.read_filter(tmp_path, 0, PLANNED)
 
 
 @pytest.mark.parametrize("values", [[2.1, 4.7, 3.0], [4.7, 2.1, 3.0], [3.0, 4.7, 2.1]])
 def test_extremes_in_any_order(values):
-    bench = load_bench()
-    (least, least_at), (greatest, greatest_at) = bench.extremes(values)
+    (least, least_at), (greatest, greatest_at) = loop_model.extremes(values)
     assert (least, greatest) == (2.1, 4.7)
     assert values[least_at] == 2.1 and values[greatest_at] == 4.7
 

@@ -11,10 +11,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-# Run as a script, its own folder comes first on the path and the script would shadow the model
-# package, so that folder goes to the end.
-if sys.path and Path(sys.path[0]).resolve() == ROOT / "benches":
-    sys.path.pop(0)
 sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
