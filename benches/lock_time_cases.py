@@ -6,8 +6,8 @@ from pathlib import Path
 import cocotb
 
 import model
-from ctrl_cosim import Harness
 from model.cosim import settling_time
+from pllbench.harness import Harness
 
 SETTLED_S = 20e-12
 US = 1e-6

@@ -39,7 +39,6 @@ def read_results(path, expected=None):
 def main():
     from cocotb_tools.runner import get_runner
 
-    sys.path.insert(0, str(ROOT / "benches"))
     sys.path.insert(0, str(ROOT))
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -7,8 +7,8 @@ from pathlib import Path
 import cocotb
 
 import model
-from ctrl_cosim import Harness, TARGET_COUNT
 from model.cosim import read_plant
+from pllbench.harness import Harness, TARGET_COUNT
 
 ROOT = Path(__file__).resolve().parent.parent
 PLANTS = ROOT / "tests" / "cases" / "plants"
