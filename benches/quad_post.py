@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-import cpu_time  # noqa: E402
+from pllbench import cpu_time  # noqa: E402
 from pllmeas import edges, power, quadrature, wave  # noqa: E402
 
 WAVEFORM = "quad_phases.txt"

@@ -1,14 +1,11 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+from pllbench import cpu_time
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-
-spec = importlib.util.spec_from_file_location("cpu_time", ROOT / "benches" / "cpu_time.py")
-cpu_time = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(cpu_time)
 
 # /proc/PID/stat lines typed in the kernel's layout: utime and stime are fields 14 and 15
 NGSPICE = "7048 (ngspice) R 7001 7048 7001 0 -1 4194304 900 0 0 0 371 200 0 0 20 0 1 0 55 1 1 18446744073709551615"
