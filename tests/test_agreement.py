@@ -1,13 +1,12 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import model
+from model import agreement
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-import model  # noqa: E402
-from model import agreement  # noqa: E402
 
 PLANNED = model.FilterValues(r1=14e3, c1=36e-12, c2=0.9e-12, r3=2.66e3, c3=1.88e-12)
 STEP = 100e-12

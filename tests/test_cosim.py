@@ -1,13 +1,11 @@
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-from model.cosim import ControllerPins, read_plant, settling_time  # noqa: E402
-from model.loop import Events  # noqa: E402
+from model.cosim import ControllerPins, read_plant, settling_time
+from model.loop import Events
 
+ROOT = Path(__file__).resolve().parent.parent
 PLANTS = ROOT / "tests" / "cases" / "plants"
 CASES = ROOT / "tests" / "cases" / "cosim"
 

@@ -1,14 +1,11 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+from tools import cpu_table
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "cpu_table"
-
-spec = importlib.util.spec_from_file_location("cpu_table", ROOT / "tools" / "cpu_table.py")
-cpu_table = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(cpu_table)
 
 
 def test_last_value_of_a_run_wins():

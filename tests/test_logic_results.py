@@ -1,20 +1,10 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from benches import logic
+
 CASES = Path(__file__).resolve().parent / "cases" / "logic"
-
-
-def load_bench():
-    specification = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
-    bench = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(bench)
-    return bench
-
-
-logic = load_bench()
 
 
 def test_failures_are_summed_and_missed_cases_listed():

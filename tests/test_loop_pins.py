@@ -1,13 +1,8 @@
-import importlib.util
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-specification = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-bench = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(bench)
+from benches import loop as bench
 
+ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "tests" / "cases" / "loop_pins" / "blocks.spice"
 
 

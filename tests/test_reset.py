@@ -1,20 +1,10 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from benches import reset
+
 CASES = Path(__file__).resolve().parent / "cases" / "reset"
-
-
-def load_bench():
-    specification = importlib.util.spec_from_file_location("reset_bench", ROOT / "benches" / "reset.py")
-    bench = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(bench)
-    return bench
-
-
-reset = load_bench()
 
 
 def test_clean_log_has_no_unknown_bit():
