@@ -92,6 +92,7 @@ its cgroup CPU quota allow, whichever is fewer.
 | `blocks/` | one hand-written SPICE subcircuit a block, and `pll_core.spice` above them |
 | `benches/` | the benches that `signoff/pll.toml` runs, and behavioural stand-ins for loop-number checks |
 | `sizing/` | the table builder and first-cut sizing scripts |
+| `pllbench/` | code that several benches share (ngspice runs, the oscillator deck, the pump, PFD and filter decks, the ngspice CPU record, the cocotb harness of pll_ctrl) |
 | `pllmeas/` | measurement code (edges, phase error, frequency, supply power) |
 | `tests/` | known-answer tests; `tests/cases/` holds inputs written by the project |
 | `rtl/` | the controller pll_ctrl in SystemVerilog |
