@@ -1,7 +1,8 @@
 """pll_ctrl in cocotb with its loop closed around the edge-by-edge model."""
 import dataclasses
 
-from cocotb.triggers import Timer
+import cocotb
+from cocotb.triggers import Edge, Timer
 from cocotb.utils import get_sim_time
 
 from model.cosim import ControllerPins
@@ -29,6 +30,8 @@ class Sample:
     lol: int
     cal_fail: int
     state: int
+    # the watchdog's flag in the fb_half domain
+    ref_stopped: int = 0
 
 
 class Harness:
@@ -36,7 +39,9 @@ class Harness:
 
     Times are the loop's, in seconds; the simulator's origin is where the harness was made. Register
     operations run one a clk_ctrl cycle: the inputs are set just after a rising edge, a read is taken
-    at the falling edge, and a write lands on the next rising edge.
+    at the falling edge, and a write lands on the next rising edge. While the loop's reference is
+    stopped clk_ctrl stands still, the loop moves a reference period at a time, and the outputs are
+    sampled just after each fb_half rising edge instead.
     """
 
     def __init__(self, dut, loop, pump_dead=False, reset_cycles=4):
@@ -57,6 +62,9 @@ class Harness:
         self.reads = {}
         self.bias_on = True
         self.pins_coincident = 0
+        self.quiet_max = None
+        self.changes = []
+        self._watchers = []
         self._rise_ps = self._fb_half_ps = None
         dut.rst_n.value = 0
         dut.clk_ctrl.value = 0
@@ -70,6 +78,29 @@ class Harness:
     def snap_fb_half(self, snap_s):
         """From now on each fb_half edge moves to the reference edge nearest its own time plus snap_s."""
         self.pins.snap_s = snap_s
+
+    def shift_fb_half(self, delay_s):
+        """From now on fb_half reaches pll_ctrl delay_s after the loop's edge; a change that moves the edges
+        later, or earlier by less than a reference period, keeps them in order."""
+        self.pins.delay_s = delay_s
+
+    def watch_watchdog(self):
+        """From now on quiet_max holds the most fb_half cycles the watchdog has counted without a move."""
+        self.quiet_max = 0
+
+    def watch_outputs(self, names=("lock", "lock_stable", "lol")):
+        """From now on every change of these outputs, however short, goes into changes as (time, name, value)."""
+        async def watch(name):
+            signal = getattr(self.dut, name)
+            while True:
+                await Edge(signal)
+                self.changes.append((self.now_s(), name, known(signal)))
+        self._watchers += [cocotb.start_soon(watch(name)) for name in names]
+
+    def close(self):
+        for watcher in self._watchers:
+            watcher.cancel()
+        self._watchers = []
 
     # register operations
 
@@ -112,12 +143,13 @@ class Harness:
 
     # outputs
 
-    def _sample(self):
+    def _sample(self, time=None, clocked=True):
         dut = self.dut
-        sample = Sample(self.loop.time, known(dut.band), known(dut.force_en), known(dut.cp_en), known(dut.bias_en),
-                        known(dut.lock), known(dut.lock_stable), known(dut.lol), known(dut.cal_fail), known(dut.state))
+        sample = Sample(self.loop.time if time is None else time, known(dut.band), known(dut.force_en), known(dut.cp_en),
+                        known(dut.bias_en), known(dut.lock), known(dut.lock_stable), known(dut.lol), known(dut.cal_fail),
+                        known(dut.state), known(dut.watchdog.stopped))
         self.samples.append(sample)
-        if known(dut.count_done):
+        if clocked and known(dut.count_done):
             self.counts.append((sample.time, known(dut.count)))
         self.loop.set_band(sample.band)
         self.loop.set_force(sample.force)
@@ -126,14 +158,17 @@ class Harness:
         return sample
 
     async def run(self, until_s, stop=None):
-        """Runs the loop to until_s, or until stop(harness, sample) is true after a rising edge of clk_ctrl."""
+        """Runs the loop to until_s, or until stop(harness, sample) is true after a rising edge of clk_ctrl (after
+        an fb_half rising edge while the reference is stopped)."""
         dut = self.dut
         while self.loop.time < until_s:
-            edge = self.loop.next_reference
+            running = self.loop.reference_running
+            edge = self.loop.next_reference if running else min(until_s, self.loop.time + self.loop.reference_period)
             events = self.loop.advance(edge)
             self.phase_errors += events.phase_errors
             self.pins.push(events, self.loop.reference_period)
             rose = fell = False
+            found = None
             for time, pin, value in self.pins.pop_until(edge):
                 await self._at(time)
                 moment = round(time * 1e12)
@@ -143,12 +178,21 @@ class Harness:
                     self.fb_half_edges += 1
                     self.pins_coincident += moment == self._rise_ps
                     self._fb_half_ps = moment
+                    if self.quiet_max is not None and value == 1:
+                        self.quiet_max = max(self.quiet_max, known(dut.watchdog.quiet))
                 elif pin == "clk_ctrl":
                     rose, fell = rose or value == 1, fell or value == 0
                     if value == 1:
                         self.pins_coincident += moment == self._fb_half_ps
                         self._rise_ps = moment
                 getattr(dut, pin).value = value
+                if pin == "fb_half" and value == 1 and not running:
+                    await Timer(1, unit="ps")
+                    sample = self._sample(time, clocked=False)
+                    if found is None and stop is not None and stop(self, sample):
+                        found = sample
+            if found is not None:
+                return found
             if fell:
                 await Timer(1, unit="ps")
                 self._take_read()

@@ -7,7 +7,7 @@ from pathlib import Path
 import cocotb
 
 import model
-from ctrl_cosim import Harness, TARGET_COUNT
+from ctrl_cosim import Harness, TARGET_COUNT, known
 from model.cosim import read_plant
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,6 +15,12 @@ PLANTS = ROOT / "tests" / "cases" / "plants"
 DIVIDE = 32
 SETTLED_PS = 20.0
 US = 1e-6
+REFERENCE_ENDS_HZ = (121.875e6, 128.125e6)
+# the watchdog's stated worst case from the reference's last edge to lock falling and lol rising (doc/pll_ctrl.rst),
+# in reference periods, and its least: 16 fb_half cycles and the synchroniser's 2 after the toggle's last move, less
+# the 3.5 clk_ctrl cycles by which that move can come before the last edge
+DETECTION_PERIODS = 42
+EARLIEST_PERIODS = 28
 
 
 class Case:
@@ -288,12 +294,185 @@ async def case_override_and_registers(dut, case):
     case.check(status >> 4 == 4 and status & 0b1000 == 0, f"STATUS while tracking {status:#04x}")
 
 
+async def stop_after_move(harness):
+    """Stops the reference just after a clk_ctrl rising edge that moved the watchdog's toggle, its worst case."""
+    await harness.run(harness.loop.time + 1 * US, stop=lambda h, s: known(h.dut.watchdog.divider) % 4 == 0)
+    harness.loop.stop_reference()
+    return harness.loop.time
+
+
+def gone(sample):
+    return sample.lock == 0 or sample.lock_stable == 0 or sample.lol == 1
+
+
+async def case_reference_stops(dut, case):
+    # the slow end of the range, where the detection takes longest in ns
+    loop, parameters = make_loop("centred", reference_hz=REFERENCE_ENDS_HZ[0])
+    harness = Harness(dut, loop)
+    sample = await harness.run(70 * US, stop=lock_and_stable)
+    case.check(sample.lock_stable == 1, "lock_stable never asserted")
+    if sample.lock_stable != 1:
+        return
+    await harness.run(harness.loop.time + 1 * US)
+    before = harness.samples[-1]
+    case.check(before.lock == 1 and before.lol == 0 and before.band == 11, f"before the stop {before}")
+    period = loop.reference_period
+    frequency = loop.frequency()
+    harness.watch_outputs()
+    last_edge = await stop_after_move(harness)
+    rises, edges = harness.rises, harness.fb_half_edges
+    sample = await harness.run(last_edge + 3 * DETECTION_PERIODS * period, stop=lambda h, s: s.time > last_edge and gone(s))
+    detection = sample.time - last_edge
+    dut._log.info(f"reference_stops: outputs moved {detection * 1e9:.1f} ns ({detection / period:.1f} reference periods) "
+                  f"after the last reference edge, oscillator {loop.frequency() / frequency - 1:+.2%}")
+    case.check(sample.lock == 0 and sample.lock_stable == 0 and sample.lol == 1 and sample.ref_stopped == 1,
+               f"lock {sample.lock}, lock_stable {sample.lock_stable}, lol {sample.lol} at the first change")
+    case.check(detection <= DETECTION_PERIODS * period,
+               f"detected after {detection / period:.1f} reference periods, beyond {DETECTION_PERIODS}")
+    case.check(detection >= EARLIEST_PERIODS * period, f"detected after only {detection / period:.1f} reference periods")
+    await harness.run(last_edge + 2 * US)
+    held = [s for s in harness.samples if s.time >= sample.time]
+    case.check(all(s.lock == 0 and s.lock_stable == 0 and s.lol == 1 for s in held), "the outputs did not hold")
+    case.check(harness.rises == rises, "clk_ctrl rose with the reference stopped")
+    stopped_s = harness.loop.time - last_edge
+    case.check(harness.fb_half_edges - edges > 0.9 * stopped_s / period, "fb_half did not run on")
+    case.check(loop.frequency() < 0.985 * frequency, "the oscillator did not fall with the pump sinking")
+    last = harness.samples[-1]
+    case.check(last.band == 11 and last.cp_en == 1 and last.force == 0 and last.state == 4,
+               f"band {last.band}, cp_en {last.cp_en}, force {last.force}, state {last.state} changed without clk_ctrl")
+    # each output moved once, all three together
+    changes = [(name, value) for time, name, value in harness.changes]
+    case.check(sorted(changes) == [("lock", 0), ("lock_stable", 0), ("lol", 1)], f"output changes {harness.changes}")
+    case.check(all(abs(time - sample.time) < 2e-12 for time, _, _ in harness.changes), "the outputs did not move together")
+
+    # without auto_relock the loop stays in tracking when the reference returns: lol holds, and lock comes
+    # back no sooner than the detector's 64 clean cycles after the flag has fallen
+    loop.start_reference(loop.time + 0.61 * period)
+    back, count = loop.time, len(harness.changes)
+    sample = await harness.run(back + 12 * US, stop=lambda h, s: s.lock == 1)
+    harness.close()
+    after = harness.changes[count:]
+    cleared = next((s.time for s in harness.samples if s.time > back and s.ref_stopped == 0), None)
+    case.check(cleared is not None, "the watchdog's flag did not fall after the return")
+    case.check(all(name == "lock" and value == 1 for _, name, value in after) and len(after) <= 1,
+               f"output changes after the return {after}")
+    if cleared is not None and after:
+        case.check(after[0][0] - cleared > 64 * 2 * period, f"lock back {(after[0][0] - cleared) / period:.0f} reference "
+                                                          "periods after the flag fell")
+    case.check(all(s.state == 4 for s in harness.samples if s.time > back), "left tracking without auto_relock")
+    case.check(harness.samples[-1].lol == 1, "lol not held after the return")
+    if cleared is not None:
+        relocked = f"back {(sample.time - back) / US:.1f} us after it" if sample.lock else "not back"
+        dut._log.info(f"reference_stops: flag cleared {(cleared - back) * 1e9:.1f} ns after the return, lock {relocked}")
+
+
+async def case_reference_restarts(dut, case):
+    loop, parameters = make_loop("centred", reference_hz=REFERENCE_ENDS_HZ[1])
+    harness = Harness(dut, loop)
+    harness.write("CTRL", 0b011)
+    sample = await harness.run(45 * US, stop=lambda h, s: s.lock == 1)
+    case.check(sample.lock == 1 and sample.band == 5, f"first lock {sample.lock} on band {sample.band}")
+    if sample.lock != 1:
+        return
+    await harness.run(harness.loop.time + 2 * US)
+    period = loop.reference_period
+    harness.watch_outputs()
+    loop.stop_reference()
+    last_edge = loop.time
+    sample = await harness.run(last_edge + 1 * US, stop=lambda h, s: s.time > last_edge and s.lol == 1)
+    detected = sample.time
+    case.check(sample.lol == 1 and sample.lock == 0, "lol not set with the reference stopped")
+    case.check(detected - last_edge <= DETECTION_PERIODS * period,
+               f"detected after {(detected - last_edge) / period:.1f} reference periods")
+    await harness.run(last_edge + 1.5 * US)
+    # back at another phase, with the pump's sinking to undo
+    loop.start_reference(loop.time + 0.37 * period)
+    back = loop.time
+    sample = await harness.run(back + 50 * US, stop=lambda h, s: s.lock == 1 and s.time > back)
+    case.check(sample.lock == 1, "no lock after the reference returned")
+    case.check(sample.band == 5, f"relocked on band {sample.band}, expected 5")
+    case.check(sample.lol == 1, "lol did not stay set through the relock")
+    case.check(sample.ref_stopped == 0, "the watchdog's flag still set at the relock")
+    after = [s for s in harness.samples if s.time > back]
+    case.check(harness.ever("force", 1, after_s=back), "the sequence did not restart")
+    case.check(any(s.state == 2 for s in after), "no search after the return")
+    searched = [count for time, count in harness.counts if time > back]
+    case.check(len(searched) >= 4, f"only {len(searched)} count windows after the return")
+    cleared = next((s.time for s in after if s.ref_stopped == 0), None)
+    restarted = harness.first("state", 1, after_s=back)
+    case.check(cleared is not None and restarted is not None and restarted < cleared,
+               "the watchdog's flag fell before the sequence restarted")
+    early = [s.time for s in harness.samples if detected <= s.time < sample.time and (s.lock or s.lock_stable or not s.lol)]
+    case.check(not early, f"lock, lock_stable or lol moved between the detection and the relock at {early[:1]}")
+    # lock fell and lol rose once at the detection, and nothing moved again until the relock
+    harness.close()
+    changes = [(name, value) for time, name, value in harness.changes]
+    case.check(changes[:2] in ([("lock", 0), ("lol", 1)], [("lol", 1), ("lock", 0)]) and changes[2:] == [("lock", 1)],
+               f"output changes {harness.changes}")
+    if cleared is not None and restarted is not None:
+        dut._log.info(f"reference_restarts: detected {(detected - last_edge) * 1e9:.1f} ns after the last edge, flag cleared "
+                      f"{(cleared - back) * 1e9:.1f} ns and the sequence restarted {(restarted - back) * 1e9:.1f} ns after "
+                      f"the return, relock {(sample.time - back) / US:.1f} us after it")
+
+
+async def case_watchdog_quiet_in_lock(dut, case):
+    for reference_hz in REFERENCE_ENDS_HZ:
+        label = f"{reference_hz / 1e6:.3f} MHz"
+        loop, parameters = make_loop("centred", reference_hz=reference_hz)
+        harness = Harness(dut, loop)
+        harness.watch_watchdog()
+        sample = await harness.run(45 * US, stop=lambda h, s: s.lock == 1)
+        case.check(sample.lock == 1, f"{label}: lock never asserted")
+        if sample.lock != 1:
+            continue
+        locked, search_quiet = sample.time, harness.quiet_max
+        harness.watch_watchdog()
+        harness.watch_outputs()
+        period = loop.reference_period
+        # fb_half moved round clk_ctrl's period in eighths, each phase held 0.6 us, then its edges put on
+        # clk_ctrl's rising and falling edges
+        for step in range(1, 9):
+            harness.shift_fb_half(step * period / 4)
+            await harness.run(harness.loop.time + 0.6 * US)
+        for snap in (2.5, 3.5):
+            harness.snap_fb_half(snap * period)
+            await harness.run(harness.loop.time + 1 * US)
+        harness.close()
+        dut._log.info(f"watchdog_quiet_in_lock {label}: at most {search_quiet} fb_half cycles without a move "
+                      f"before lock, {harness.quiet_max} in lock, {harness.pins_coincident} coincident edges")
+        held = [s for s in harness.samples if s.time >= locked]
+        case.check(all(s.lock == 1 for s in held) and not harness.changes, f"{label}: lock fell {harness.changes[:2]}")
+        case.check(not harness.ever("lol"), f"{label}: lol asserted")
+        case.check(not harness.ever("ref_stopped"), f"{label}: the watchdog tripped")
+        case.check(search_quiet <= 5, f"{label}: {search_quiet} fb_half cycles without a move before lock")
+        case.check(harness.quiet_max <= 4, f"{label}: {harness.quiet_max} fb_half cycles without a move in lock")
+        case.check(harness.pins_coincident > 100, f"{label}: only {harness.pins_coincident} fb_half edges on clk_ctrl's")
+
+    # fb_half well away from clk_ctrl's frequency, as in a search: band 0 held with the reference at the range's
+    # low end starts 10.4% fast, and the pump brings it down to 8% as vctrl falls
+    loop, parameters = make_loop("centred", reference_hz=REFERENCE_ENDS_HZ[0])
+    harness = Harness(dut, loop)
+    harness.write("BAND", 0x00)
+    harness.write("CTRL", 0b101)
+    await harness.run(3.5 * US, stop=lambda h, s: s.state == 4)
+    harness.watch_watchdog()
+    start, released = loop.frequency(), loop.time
+    await harness.run(released + 3 * US)
+    ratio = start / (DIVIDE * REFERENCE_ENDS_HZ[0])
+    dut._log.info(f"watchdog_quiet_in_lock band 0: fb_half {ratio - 1:+.1%} to {loop.frequency() / start * ratio - 1:+.1%} "
+                  f"from clk_ctrl's frequency, at most {harness.quiet_max} fb_half cycles without a move")
+    case.check(harness.samples[-1].band == 0 and ratio > 1.09, f"band {harness.samples[-1].band}, fb_half {ratio - 1:+.1%}")
+    case.check(not harness.ever("ref_stopped"), "band 0: the watchdog tripped")
+    case.check(harness.quiet_max <= 5, f"band 0: {harness.quiet_max} fb_half cycles without a move")
+
+
 CASES = [
     case_lock_slow, case_lock_typical, case_lock_fast, case_cal_fail_out_of_range,
     case_dead_pump_1mhz_fast, case_dead_pump_1mhz_slow, case_dead_pump_8mhz_fast, case_dead_pump_8mhz_slow,
     case_enable_at_sampling_edge_a, case_enable_at_sampling_edge_b, case_end_code_0, case_end_code_15,
     case_neighbour_half_count, case_cal_fail_interior_gap, case_cal_fail_beyond_band_0, case_inside_band_0,
-    case_relock_auto, case_override_and_registers,
+    case_relock_auto, case_override_and_registers, case_reference_stops, case_reference_restarts,
+    case_watchdog_quiet_in_lock,
 ]
 
 

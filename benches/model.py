@@ -28,7 +28,8 @@ TARGETS_HZ = (3.9e9, 4.0e9, 4.1e9)
 REFERENCE_ENDS_HZ = (121.875e6, 128.125e6)
 # reference positions across the band step that holds 4.0 GHz, besides the range's two ends
 STEP_POSITIONS = 4
-CONTROLLER = ["rtl/pll_ctrl_sync.sv", "rtl/pll_ctrl_counter.sv", "rtl/pll_ctrl_lock.sv", "rtl/pll_ctrl.sv"]
+CONTROLLER = ["rtl/pll_ctrl_sync.sv", "rtl/pll_ctrl_counter.sv", "rtl/pll_ctrl_lock.sv", "rtl/pll_ctrl_watchdog.sv",
+              "rtl/pll_ctrl.sv"]
 STEP_S = 10e-12
 # the planned filter, a start for the fit only
 FILTER_GUESS = model.FilterValues(r1=11.5e3, c1=45e-12, c2=1.15e-12, r3=2.25e3, c3=2.21e-12)

@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/pll_ctrl_sync.sv", "rtl/pll_ctrl_counter.sv", "rtl/pll_ctrl_lock.sv", "rtl/pll_ctrl.sv"]
+SOURCES = ["rtl/pll_ctrl_sync.sv", "rtl/pll_ctrl_counter.sv", "rtl/pll_ctrl_lock.sv", "rtl/pll_ctrl_watchdog.sv",
+           "rtl/pll_ctrl.sv"]
 TESTBENCH = "benches/reset_tb.sv"
 OUTPUTS = {"reg_rdata_0": 8, "reg_rdata_1": 8, "reg_rdata_2": 8, "reg_rdata_3": 8, "reg_rdata_3_high": 8,
            "band": 4, "force_en": 1,

@@ -1,9 +1,9 @@
 Controller (pll_ctrl)
 =====================
 
-pll_ctrl is synthesisable SystemVerilog in rtl/ (pll_ctrl.sv with pll_ctrl_counter.sv, pll_ctrl_lock.sv and
-pll_ctrl_sync.sv). It runs on clk_ctrl, the reference divided by 2, and every flip-flop is reset asynchronously by
-rst_n.
+pll_ctrl is synthesisable SystemVerilog in rtl/ (pll_ctrl.sv with pll_ctrl_counter.sv, pll_ctrl_lock.sv,
+pll_ctrl_watchdog.sv and pll_ctrl_sync.sv). It runs on clk_ctrl, the reference divided by 2, except for the fb_half
+sides of the counter and the watchdog, and every flip-flop is reset asynchronously by rst_n.
 
 Operation
 ---------
@@ -26,6 +26,41 @@ count window (started in lock) more than 1 count from 512 sets lol and clears lo
 within 1024 cycles of its release sets lol as well. lol is sticky. With auto_relock set, lol restarts the sequence
 from the reset wait, and lol stays set.
 
+Reference watchdog
+------------------
+
+With no reference clk_ctrl stops, and every clk_ctrl flip-flop with it, while the pump sinks without end and the
+oscillator falls 2 to 3%. The watchdog runs on fb_half, which runs while the oscillator does. clk_ctrl divided by 8
+makes a toggle that moves every 4 clk_ctrl cycles (8 reference periods); it is synchronised on fb_half, and a move
+is seen on the third fb_half rising edge after it (the fourth if the first flip-flop's sample is late). A 4-bit
+count of fb_half cycles since the last move seen sets a flag, a flip-flop of its own, after 16 cycles with no move.
+The flag clears lock and lock_stable and sets lol at the outputs, each of which is one gate of the flag and the
+clk_ctrl-domain value, so they move without clk_ctrl. Sampling clk_ctrl itself on fb_half would read a constant in
+lock, where the two run at one frequency with a fixed phase; the toggle moves whatever that phase.
+
+With fb_half at r times clk_ctrl's frequency, at most ceil(4r) + 1 fb_half edges pass between moves seen, so the
+count reaches at most ceil(4r) and the watchdog trips only beyond r = 3.75 (and misses moves only below r = 0.25).
+In lock r is 1 and the count reaches 3 or 4; in the search fb_half runs at a band's frequency, up to about 10% away
+(r = 0.9 to 1.1), and the count reaches 4 or 5, a third of the time-out. The logic bench reads 3 in lock at eight
+phases and with fb_half's edges on clk_ctrl's, at both ends of the reference range, and 4 in the search and with
+band 0 held 10% fast.
+
+Detection takes at most 20 fb_half periods from the last reference edge: the toggle's last move comes at or before
+that edge, is seen within 4 fb_half edges, and 16 more set the flag. fb_half runs at half the reference in lock and
+up to 3% slower once the pump has sunk vctrl, so the worst case is 41.2, at most 42, reference periods: 345 ns at
+121.875 MHz and 328 ns at 128.125 MHz. At the least it takes 29 reference periods, when the last move came 3.5
+clk_ctrl cycles before the last edge. The logic bench, stopping the reference just after a move at 121.875 MHz,
+reads 37.3 periods (306 ns).
+
+When clk_ctrl returns, the flag is synchronised into its domain and its rise is taken as a loss of lock in any state
+but off: lol is set and held, the lock detector is held clear while the flag is seen, a count window in progress is
+dropped (the search counts its trial again), and with auto_relock set the sequence restarts from the reset wait. The
+flag clears on the second move seen after the return, at least 4 clk_ctrl cycles after the first rising edge, by
+when lock and lock_stable have been cleared and lol set in the clk_ctrl domain (on its third rising edge), so no
+output moves then. Without auto_relock the sequence carries on, and in tracking lock returns after 64 clean cycles,
+as after any loss. With bias_en low there is no fb_half and the watchdog stands still. The watchdog's fb_half side
+leaves reset on fb_half's own edges, as the counter's does.
+
 Ports
 -----
 
@@ -34,7 +69,8 @@ Port        Direction Width Function
 =========== ========= ===== ================================================================
 clk_ctrl    input     1     reference divided by 2 from the pfd (60.9 to 64.1 MHz)
 rst_n       input     1     asynchronous reset, active low
-fb_half     input     1     feedback divided by 2 from tspc_div16, both edges counted
+fb_half     input     1     feedback divided by 2 from tspc_div16, both edges counted; the
+                            watchdog's clock
 pd_wide     input     1     the pfd's lock sampler, synchronised inside
 reg_addr    input     2     register address
 reg_wdata   input     8     write data
@@ -45,9 +81,10 @@ band        output    4     band code to band0 to band3 (code 0 is the highest f
 force_en    output    1     to the pump's force input
 cp_en       output    1     pump enable
 bias_en     output    1     bias enable
-lock        output    1     phase lock
-lock_stable output    1     lock held for 1024 further cycles
-lol         output    1     loss of lock, sticky
+lock        output    1     phase lock; low while the reference is stopped
+lock_stable output    1     lock held for 1024 further cycles; low while the reference is
+                            stopped
+lol         output    1     loss of lock, sticky; high while the reference is stopped
 cal_fail    output    1     the kept band is beyond the fine range
 =========== ========= ===== ================================================================
 
@@ -70,7 +107,8 @@ BAND (1)   7..4   override code (written through bits 3 to 0)
 BAND (1)   3..0   band in use (the found code once the search ends)
 STATUS (2) 0      lock
 STATUS (2) 1      lock_stable
-STATUS (2) 2      lol, cleared by writing 1
+STATUS (2) 2      lol, cleared by writing 1 (bits 0 to 2 read as the outputs, so while the
+                  reference is stopped lock and lock_stable read 0 and lol 1)
 STATUS (2) 3      cal_fail
 STATUS (2) 7..4   state: 0 off, 1 reset wait, 2 search, 3 choice, 4 tracking
 COUNT (3)  7..0   last count, bits 7 to 0 on the first read and 9 to 8 on the second

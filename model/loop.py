@@ -97,6 +97,24 @@ class EdgeLoop:
         """Move the reference edges to come seconds earlier (a phase step with the reference ahead)."""
         self.next_reference -= seconds
 
+    # the reference stopped: no edge comes, so the PFD holds whichever of up and dn is set
+    @property
+    def reference_running(self):
+        return np.isfinite(self.next_reference)
+
+    def stop_reference(self):
+        """No reference edge after now, until start_reference."""
+        self.next_reference = np.inf
+
+    def start_reference(self, next_edge_s=None):
+        """The stopped reference returns, its next edge at next_edge_s (one period from now if not given)."""
+        if self.reference_running:
+            raise ValueError("the reference is already running")
+        edge = self.time + self.reference_period if next_edge_s is None else float(next_edge_s)
+        if not (np.isfinite(edge) and edge >= self.time):
+            raise ValueError(f"the reference's next edge must come at or after now, not {next_edge_s!r}")
+        self.next_reference = edge
+
     def align_phase(self, cycles):
         """Set the oscillator's count, in cycles since the last fb rising edge."""
         self.cycles = float(cycles) % self.parameters.divide

@@ -115,6 +115,23 @@ module pll_ctrl #(
         else if (count_done)
             last_count <= count;
 
+    // reference watchdog: stopped is in the fb_half domain, so it reaches the outputs while clk_ctrl is
+    // still; the clk_ctrl domain takes its synchronised copy as a loss of lock once its clock returns
+    logic ref_stopped, stop_seen, stop_seen_last, stop_rise;
+
+    pll_ctrl_watchdog watchdog (
+        .clk_ctrl(clk_ctrl), .rst_n(rst_n), .fb_half(fb_half), .stopped(ref_stopped), .stopped_sync(stop_seen)
+    );
+
+    assign stop_rise = stop_seen && !stop_seen_last;
+
+    // each output is one gate of two flip-flops that never move together: ref_stopped rises only after
+    // clk_ctrl has been still for many cycles and falls only after the held values have been cleared
+    logic lock_held, lock_stable_held, lol_held;
+    assign lock = lock_held && !ref_stopped;
+    assign lock_stable = lock_stable_held && !ref_stopped;
+    assign lol = lol_held || ref_stopped;
+
     // lock detector
     logic wide, window_locked, count_off, lost;
 
@@ -127,8 +144,8 @@ module pll_ctrl #(
     assign count_off = count_done && window_locked && distance(count) >= 10'd2;
 
     pll_ctrl_lock detector (
-        .clk_ctrl(clk_ctrl), .rst_n(rst_n), .run(state == TRACK), .wide(wide), .count_off(count_off),
-        .lock(lock), .lock_stable(lock_stable), .lost(lost)
+        .clk_ctrl(clk_ctrl), .rst_n(rst_n), .run(state == TRACK && !stop_seen), .wide(wide), .count_off(count_off),
+        .lock(lock_held), .lock_stable(lock_stable_held), .lost(lost)
     );
 
     // sequencer and band search
@@ -157,7 +174,7 @@ module pll_ctrl #(
 
     assign count_start = (state == SEARCH && !count_busy && !count_done && wait_cycles == 8'd0)
                          || (state == TRACK && !count_busy && !count_done);
-    assign count_abort = stop || (state == TRACK && lost);
+    assign count_abort = stop || (state == TRACK && lost) || stop_seen;
 
     always_ff @(posedge clk_ctrl or negedge rst_n)
         if (!rst_n) begin
@@ -176,14 +193,16 @@ module pll_ctrl #(
             bias_en <= 1'b1;
             force_en <= 1'b1;
             cp_en <= 1'b0;
-            lol <= 1'b0;
+            lol_held <= 1'b0;
             cal_fail <= 1'b0;
             window_locked <= 1'b0;
+            stop_seen_last <= 1'b0;
         end else begin
+            stop_seen_last <= stop_seen;
             if (clear_lol)
-                lol <= 1'b0;
+                lol_held <= 1'b0;
             if (count_start)
-                window_locked <= lock;
+                window_locked <= lock_held;
 
             if (stop) begin
                 state <= OFF;
@@ -193,13 +212,13 @@ module pll_ctrl #(
             end else if (restart) begin
                 state <= START;
                 wait_cycles <= 8'(START_CYCLES - 1);
-                lol <= 1'b0;
+                lol_held <= 1'b0;
                 cal_fail <= 1'b0;
                 band <= 4'b1000;
                 bias_en <= 1'b1;
                 force_en <= 1'b1;
                 cp_en <= 1'b0;
-            end else
+            end else begin
                 case (state)
                     START:
                         if (wait_cycles != 8'd0)
@@ -263,7 +282,7 @@ module pll_ctrl #(
                         if (override_active)
                             band <= override_code;
                         if (lost) begin
-                            lol <= 1'b1;
+                            lol_held <= 1'b1;
                             if (auto_relock) begin
                                 state <= START;
                                 wait_cycles <= 8'(START_CYCLES - 1);
@@ -277,6 +296,20 @@ module pll_ctrl #(
 
                     default: ;
                 endcase
+
+                // the reference stopped and came back: a loss of lock in any state but off
+                if (stop_rise && state != OFF) begin
+                    lol_held <= 1'b1;
+                    if (auto_relock) begin
+                        state <= START;
+                        wait_cycles <= 8'(START_CYCLES - 1);
+                        cal_fail <= 1'b0;
+                        band <= 4'b1000;
+                        force_en <= 1'b1;
+                        cp_en <= 1'b0;
+                    end
+                end
+            end
         end
 
 endmodule

@@ -234,6 +234,54 @@ def test_bad_controls_fail():
         planned_loop(reset_delay_s=-1e-12)
 
 
+def test_stopped_reference_leaves_dn_on_and_the_oscillator_falls():
+    loop = model.locked_loop(planned_loop(), 7)
+    loop.advance(10 / 125e6)
+    start = loop.vctrl
+    loop.stop_reference()
+    assert not loop.reference_running
+    events = loop.advance(loop.time + 40 / 125e6)
+    assert events.reference == [] and events.phase_errors == [] and events.pd_wide == []
+    # the divider keeps running, slower as the pump sinks without end
+    assert 30 <= len(events.feedback) < 40 and abs(len(events.fb_half) - len(events.feedback)) <= 1
+    intervals = np.diff(events.feedback)
+    assert intervals[-1] > intervals[0] > 7.99e-9
+    assert loop.down and not loop.up
+    # the flat pump's 320 uA into about 39 pF for 320 ns takes vctrl down by volts (this pump has no rail)
+    assert loop.vctrl < start - 1.0
+    assert loop.frequency() < 4.0e9 - 100e6
+
+
+def test_restarted_reference_compares_again():
+    loop = model.locked_loop(planned_loop(), 7)
+    loop.advance(10 / 125e6)
+    loop.stop_reference()
+    loop.advance(loop.time + 5 / 125e6)
+    restart = loop.time + 3.3e-9
+    loop.start_reference(restart)
+    assert loop.reference_running
+    events = loop.advance(loop.time + 3 / 125e6)
+    assert np.allclose(events.reference, [restart, restart + 8e-9, restart + 16e-9], rtol=0, atol=1e-15)
+    # dn has been on since the first fb edge of the stop, so the first comparison is wide, with fb ahead
+    (first_time, first_error), *_ = events.phase_errors
+    assert first_time == pytest.approx(restart + 100e-12, abs=1e-15)
+    assert first_error < -5 / 125e6
+    assert events.pd_wide[0] == (first_time, True)
+
+
+def test_restart_defaults_to_one_period_and_refuses_a_running_or_past_edge():
+    loop = model.locked_loop(planned_loop(), 7)
+    with pytest.raises(ValueError, match="already running"):
+        loop.start_reference()
+    loop.advance(3 / 125e6)
+    loop.stop_reference()
+    loop.advance(loop.time + 2e-9)
+    with pytest.raises(ValueError, match="at or after now"):
+        loop.start_reference(loop.time - 1e-12)
+    loop.start_reference()
+    assert loop.next_reference == pytest.approx(loop.time + 8e-9, abs=1e-18)
+
+
 # bench readers
 
 def test_bench_reads_pump_and_reset_delay():
