@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/pll_ctrl_sync.sv", "rtl/pll_ctrl_counter.sv", "rtl/pll_ctrl_lock.sv", "rtl/pll_ctrl.sv"]
+SOURCES = ["rtl/pll_ctrl_sync.sv", "rtl/pll_ctrl_counter.sv", "rtl/pll_ctrl_lock.sv", "rtl/pll_ctrl_watchdog.sv",
+           "rtl/pll_ctrl.sv"]
 
 
 def fail(message):
@@ -39,7 +40,6 @@ def read_results(path, expected=None):
 def main():
     from cocotb_tools.runner import get_runner
 
-    sys.path.insert(0, str(ROOT / "benches"))
     sys.path.insert(0, str(ROOT))
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
