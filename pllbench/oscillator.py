@@ -34,7 +34,7 @@ xtransformer d_p d_n vosc g_n g_p vb_osc transformer
 xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco
 xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
 .param control=0.9 bit0=0 bit1=0 bit2=0 bit3=0
-* vctrl through the loop filter, as in the loop: the varactor wells put the tank's common mode on it
+* vctrl through the loop filter, as in the loop
 vcontrol vcp 0 dc {control}
 xfilter 0 vcp vctrl loop_filter
 """ + BANDS_AND_LOADS
