@@ -80,10 +80,10 @@ xladder3 tap0 vss vss sky130_fd_pr__res_high_po w=0.35 l=39.8
 
 * varactor slices
 * vm is the varactor model's own count of parallel devices.
-* The coupling mim is 11 Cmax, so a step of vctrl reaches the varactor at 0.9 to 0.97 of its final value at once.
-* It costs 5200 um2 of mim over 5.3 Cmax and under 0.5% of the swing.
-* The feed resistors put the rest of the step about a decade below the loop's crossover (2 us at tt with the
-* tap's own resistance); their noise above that corner falls with their value.
+* The coupling mim is 11 Cmax, so a step of vctrl reaches the varactors at over 0.9 of its final value at once.
+* It costs 5300 um2 of mim over 5.3 Cmax and under 0.5% of the swing.
+* The xhigh_po feeds put the rest of the step more than a decade below the loop's crossover, and their noise
+* above that corner falls with their value.
 xcc0p d_p var0_p sky130_fd_pr__cap_mim_m3_1 w=42.9 l=42.9
 xrv0p var0_p tap0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34.2
 xvar0p0 var0_p vwell vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=60
