@@ -22,6 +22,7 @@ from pllbench.loop_blocks import (FILTER_GUESS, filter_deck, pump_and_pfd_deck, 
 from pllbench.ngspice import run_deck  # noqa: E402
 from pllbench.oscillator import frequency_deck, read_points  # noqa: E402
 from pllmeas import edges, phase, power, wave  # noqa: E402
+from pllmeas.ripple import tone_peak_to_peak  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -82,14 +83,13 @@ class Preset:
     vctrl: float
 
 
-# band and vctrl where this bench's own first pre-rolls put the oscillator at 4.000 GHz near vdd/2: at tt 1.0276 V
-# gave 3.99966 GHz, at ss_hot 0.8266 V gave 3.99980 GHz, and at ff_cold band 10 gave 3.99584 GHz at 0.80 V and
-# 4.02256 GHz at 0.98 V. A preset that misses costs later pre-rolls in the same transient, whose filter steps and
-# drift then reach into the main run (tt with four pre-rolls: 25.8 ps against 8.2 ps with one).
+# band and vctrl where this bench's own first pre-rolls put the oscillator at 4.000 GHz near vdd/2: at tt 0.96 V gave
+# 4.00215 GHz, at ss_hot 1.0 V gave 4.00010 GHz and at ff_cold 0.98 V gave 4.00191 GHz, at about 140 MHz/V. A preset
+# that misses costs later pre-rolls in the same transient, whose filter steps and drift then reach into the main run.
 PRESETS = {
-    "tt": Preset(band=7, vctrl=1.0303),
-    "ss_hot": Preset(band=3, vctrl=0.8266),
-    "ff_cold": Preset(band=10, vctrl=0.828),
+    "tt": Preset(band=7, vctrl=0.9447),
+    "ss_hot": Preset(band=4, vctrl=1.0),
+    "ff_cold": Preset(band=11, vctrl=0.9673),
 }
 # a failed operating point is tried again with the filter this far away (it then moves to the preset through the
 # switches in the first nanoseconds of the transient)
@@ -453,6 +453,15 @@ def run(setup):
         time, current = table[vector]
         watts += power.average_power(time, np.full_like(time, volts), current, start, stop)
 
+    # vctrl's swing at twice the oscillator's frequency over the same window
+    feedback = edges.crossings(*table["v(fb)"], setup.vdd / 2, "rise")
+    feedback = feedback[(feedback >= start) & (feedback <= stop)]
+    if feedback.size < TAIL_CYCLES:
+        raise LoopError(f"main: {feedback.size} feedback edges in the last {TAIL_CYCLES} reference cycles")
+    locked_hz = DIVIDE * edges.frequency(feedback)
+    ripple = tone_peak_to_peak(*table["v(xpll.vctrl)"], 2 * locked_hz, start, stop)
+    log(f"main: power {watts * 1e3:.2f} mW, vctrl {ripple * 1e3:.2f} mV peak to peak at {2 * locked_hz / 1e9:.4f} GHz")
+
     model_errors, model_offset, fitted = refit(setup, shape, vctrl, frequency, errors[0])
     with open(setup.folder / "phase_error.csv", "w") as handle:
         handle.write("cycle,error_ps,model_ps\n")
@@ -466,6 +475,7 @@ def run(setup):
         "model_static_offset_ps": model_offset * 1e12,
         "preroll_offset_mhz": abs(frequency - DIVIDE * setup.reference_hz) / 1e6,
         "power_mw": watts * 1e3,
+        "vctrl_ripple_mv": ripple * 1e3,
         **fitted,
     }
 

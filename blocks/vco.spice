@@ -106,8 +106,8 @@ xrv2n var2_n tap2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=30.4
 xvar2n0 var2_n vwell vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=68
 
 * wells
-* The wells meet on their own node, decoupled by 1 pF and fed from vctrl through 800 ohm, so the tank's common mode
-* at 2f stays off vctrl (under 10 mV) and the wells' pole sits near 80 MHz. Decoupling vctrl itself to 20 mV would
+* The wells meet on their own node, decoupled by 1 pF and fed from vctrl through 1 kohm, so the tank's common mode
+* at 2f stays off vctrl (under 10 mV) and the wells' pole sits near 65 MHz. Decoupling vctrl itself to 20 mV would
 * take about 20 pF, which the loop cannot carry. The 1 pF halves the drift from -40 to 125 C against wells left
 * to float, since the common mode across the varactors then falls as the die warms.
 xrwell vctrl vwell vss sky130_fd_pr__res_high_po w=1 l=2
