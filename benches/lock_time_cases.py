@@ -21,7 +21,8 @@ def parameters_from(setup):
     bands = model.BandTable({int(code): [tuple(point) for point in curve] for code, curve in setup["bands"].items()})
     pump = model.Pump([tuple(point) for point in setup["pump_up"]], [tuple(point) for point in setup["pump_down"]])
     return model.LoopParameters(filter=model.FilterValues(**setup["filter"]), pump=pump, bands=bands,
-                                reset_delay_s=setup["reset_delay_s"], vdd=setup["vdd"])
+                                reset_delay_s=setup["reset_delay_s"], vdd=setup["vdd"], doublet=model.Doublet(**setup["doublet"]),
+                                window=model.WideWindow(**setup["window"]), divider_delay_s=setup["divider_delay_s"])
 
 
 async def lock_run(dut, parameters, reference_hz):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop model bench: fits the edge-by-edge model from short block runs at one corner, and runs pll_ctrl on it for lock time."""
 import concurrent.futures
+import dataclasses
 import json
 import math
 import os
@@ -14,11 +15,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
+from model.fit import FILTER_NAMES, fit_doublet, least_fast, weighted_response  # noqa: E402
 from pllbench.failure import fail  # noqa: E402
-from pllbench.loop_blocks import (FILTER_GUESS, filter_deck, frequency_points, pump_and_pfd_deck,  # noqa: E402
-                                  read_filter, read_pump, read_reset_delay)
+from pllbench.loop_blocks import (FILTER_GUESS, divider_deck, filter_deck, frequency_points, pump_and_pfd_deck,  # noqa: E402
+                                  read_divider_delay, read_filter, read_pump, read_reset_delay, read_varactors, read_wide,
+                                  wide_deck)
 from pllbench.ngspice import run_deck  # noqa: E402
-from pllbench.oscillator import WINDOW_MARGIN_V, frequency_deck, read_points, settled_bias  # noqa: E402
+from pllbench.oscillator import (SLICES, WINDOW_MARGIN_V, frequency_deck, read_points, read_shares, read_swing,  # noqa: E402
+                                 settled_bias, share_deck)
 from pllbench.settings import number, setting  # noqa: E402
 
 TARGETS_HZ = (3.9e9, 4.0e9, 4.1e9)
@@ -28,6 +32,10 @@ STEP_POSITIONS = 4
 CONTROLLER = ["rtl/pll_ctrl_sync.sv", "rtl/pll_ctrl_counter.sv", "rtl/pll_ctrl_lock.sv", "rtl/pll_ctrl_watchdog.sv",
               "rtl/pll_ctrl.sv"]
 STEP_S = 10e-12
+# vctrl points across the pump window in each band, for bandwidth and peaking
+WINDOW_POINTS = 13
+# pll_ctrl's lock after 64 clean clk_ctrl cycles and lock_stable after 1024 more, at two reference periods a cycle
+CLEAN_REFERENCE_PERIODS = 2 * (64 + 1024)
 
 
 def used_bands(middle_hz, reference_ends_hz):
@@ -83,13 +91,53 @@ def worst_lock(results):
     return worst["lock_time_us"], worst["reference_hz"]
 
 
-def lock_setup(bands_points, pump, reset_delay, vdd, loop_filter, references):
+def nearest(points, vctrl):
+    """Index of the point (band, vctrl) nearest to vctrl, the lower index on a tie."""
+    if not points:
+        raise ValueError("no points")
+    return min(range(len(points)), key=lambda index: (abs(points[index][1] - vctrl), index))
+
+
+def dead_pump_offset_hz(window, reference_hz, divide=model.loop.DIVIDE):
+    """The largest oscillator offset that a dead pump can hold through lock_stable.
+
+    With the oscillator off by df, fb slips df / (N f_ref^2) a reference period, and lock_stable needs the phase error
+    to cross the whole pd_wide window (late plus early) over no fewer than CLEAN_REFERENCE_PERIODS.
+    """
+    if not (np.isfinite(reference_hz) and reference_hz > 0):
+        raise ValueError(f"reference frequency must be positive, not {reference_hz!r}")
+    return (window.late_s + window.early_s) * divide * reference_hz**2 / CLEAN_REFERENCE_PERIODS
+
+
+def window_loops(parameters, used, fits, doublets, lock_points):
+    """Bandwidth and peaking of the sampled linear loop at WINDOW_POINTS vctrl across the pump window in each used band.
+
+    Each point takes Icp from the pump curves, K_VCO from its band, the filter fitted nearest in vctrl (fits holds
+    ((band, vctrl), values) pairs), the doublet of the nearest lock point, and a loop delay of half its reference
+    period plus the dividers' delay. Returns a list of (band, vctrl, bandwidth, peaking).
+    """
+    results = []
+    vdd = parameters.vdd
+    for band in used:
+        for vctrl in np.linspace(WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V, WINDOW_POINTS):
+            point = dataclasses.replace(parameters, filter=fits[nearest([where for where, _ in fits], vctrl)][1],
+                                        doublet=doublets[nearest(lock_points, vctrl)])
+            reference_hz = parameters.bands.frequency(band, vctrl) / parameters.divide
+            gain = model.open_loop(point, band, vctrl, model.loop_delay(reference_hz, parameters.divider_delay_s))
+            results.append((band, float(vctrl), model.bandwidth_hz(gain), model.peaking_db(gain)))
+    return results
+
+
+def lock_setup(bands_points, pump, reset_delay, vdd, loop_filter, doublet, window, divider_delay, references):
     controls = (WINDOW_MARGIN_V, vdd / 2, vdd - WINDOW_MARGIN_V)
     return {
         "bands": {str(code): [list(point) for point in curve] for code, curve in bands_points.items()},
         "pump_up": [[v, pump.up_a(v)] for v in controls],
         "pump_down": [[v, pump.down_a(v)] for v in controls],
-        "filter": {"r1": loop_filter.r1, "c1": loop_filter.c1, "c2": loop_filter.c2, "r3": loop_filter.r3, "c3": loop_filter.c3},
+        "filter": {name: float(getattr(loop_filter, name)) for name in FILTER_NAMES},
+        "doublet": {"fast_ratio": doublet.fast_ratio, "slow_s": doublet.slow_s},
+        "window": {"late_s": window.late_s, "early_s": window.early_s},
+        "divider_delay_s": divider_delay,
         "reset_delay_s": reset_delay,
         "vdd": vdd,
         "references_hz": references,
@@ -131,15 +179,17 @@ def main():
     # reference range uses, each stage in two halves at once
     initial, _ = settled_bias(folder, header, netlist, vdd)
     table = {}
+    logs = []
 
     def measure(name, points):
         halves = [points[:len(points) // 2], points[len(points) // 2:]]
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            logs = list(pool.map(lambda item: run_deck(folder, f"{name}{item[0]}",
-                                                       frequency_deck(header, netlist, vdd, item[1], initial=initial)),
-                                 enumerate(halves)))
-        for log, half in zip(logs, halves):
+            found = list(pool.map(lambda item: run_deck(folder, f"{name}{item[0]}",
+                                                        frequency_deck(header, netlist, vdd, item[1], initial=initial)),
+                                  enumerate(halves)))
+        for log, half in zip(found, halves):
             table.update(read_points(log, half))
+        logs.extend(found)
 
     middle = round(vdd / 2, 4)
     measure("bands", [(band, middle) for band in range(16)])
@@ -158,22 +208,54 @@ def main():
     gains = [bands.gain(band, vctrl) for band, vctrl in locks]
     if min(gains) <= 0:
         fail(f"K_VCO is not positive at a lock point ({min(gains) / 1e6:.1f} MHz/V)")
+    centre = TARGETS_HZ.index(4.0e9)
+    centre_band, centre_vctrl = locks[centre]
 
-    # filter at each lock point, pump and pfd beside it
+    # Block runs, two at a time: the filter and varactors by .ac at each lock point and at the window's ends, the
+    # slices' shares of K_VCO at 4.0 GHz, the pump and PFD, pd_wide's thresholds, and the dividers' delay.
+    filter_points = locks + [(centre_band, WINDOW_MARGIN_V), (centre_band, vdd - WINDOW_MARGIN_V)]
+    swing = read_swing("\n".join(logs), centre_band, middle)
+    decks = {
+        "pump_pfd": pump_and_pfd_deck(header, netlist, vdd),
+        "shares": share_deck(header, netlist, vdd, centre_band, centre_vctrl, initial),
+        "pd_wide": wide_deck(header, netlist, vdd),
+        "dividers": divider_deck(header, netlist, swing),
+        "filter": filter_deck(header, netlist, vdd, filter_points),
+    }
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        filter_run = pool.submit(run_deck, folder, "filter", filter_deck(header, netlist, vdd, locks))
-        blocks_run = pool.submit(run_deck, folder, "pump_pfd", pump_and_pfd_deck(header, netlist, vdd))
-        filter_run.result()
-        blocks_log = blocks_run.result()
-    pump = read_pump(blocks_log, vdd)
-    reset_delay = read_reset_delay(blocks_log)
-    fits = [read_filter(folder, index, FILTER_GUESS) for index in range(len(locks))]
+        runs = {name: pool.submit(run_deck, folder, name, text) for name, text in decks.items()}
+        block_logs = {name: run.result() for name, run in runs.items()}
+    pump = read_pump(block_logs["pump_pfd"], vdd)
+    reset_delay = read_reset_delay(block_logs["pump_pfd"])
+    window = read_wide(block_logs["pd_wide"], vdd)
+    divider_delay, divider_links = read_divider_delay(folder, vdd)
+    shares = read_shares(block_logs["shares"])
+    fits = [read_filter(folder, index, FILTER_GUESS) for index in range(len(filter_points))]
 
-    # linear loop at each lock point
+    # doublet at each lock point, the slices' responses weighted by their shares at 4.0 GHz
+    doublets, doublet_misses = [], []
+    for index in range(len(locks)):
+        frequency, responses = read_varactors(folder, index)
+        try:
+            doublet, miss = fit_doublet(frequency, weighted_response(responses, shares))
+        except ValueError as error:
+            fail(f"filter{index}.txt: {error}")
+        doublets.append(doublet)
+        doublet_misses.append(miss)
+    slowest, slowest_at = least_fast(doublets)
+    print("slices' shares of K_VCO are measured by frequency, at the 4.0 GHz lock point: "
+          + ", ".join(f"slice {index} {shares[index] / 1e6:.1f} MHz/V" for index in range(SLICES)))
+    print("dividers' delay by stage, from the oscillator's edge to fb: "
+          + " ".join(f"{link * 1e12:.1f}" for link in divider_links) + " ps")
+    print("the doublet comes from an .ac at the DC operating point, while under oscillation each varactor "
+          "sees about 1.3 V peak to peak")
+
+    # linear loop at each lock point, unsampled, and the edge model's step against it
     bandwidths, peakings, agreements = [], [], []
-    for target, (band, vctrl), (values, _) in zip(TARGETS_HZ, locks, fits):
+    for index, (target, (band, vctrl), (values, _)) in enumerate(zip(TARGETS_HZ, locks, fits)):
         reference_hz = target / model.loop.DIVIDE
-        parameters = model.LoopParameters(values, pump, bands, reset_delay, vdd)
+        parameters = model.LoopParameters(filter=values, pump=pump, bands=bands, reset_delay_s=reset_delay, vdd=vdd,
+                                          doublet=doublets[index], window=window)
         gain = model.open_loop(parameters, band, vctrl)
         try:
             bandwidths.append(model.bandwidth_hz(gain))
@@ -184,15 +266,28 @@ def main():
         linear = model.step_errors(parameters, band, vctrl, STEP_S, reference_hz=reference_hz)
         agreements.append(np.max(np.abs(edge - linear)) / STEP_S * 100)
 
-    middle = TARGETS_HZ.index(4.0e9)
-    centre_filter = fits[middle][0]
+    # sampled linear loop over the pump window in every used band
+    centre_filter = fits[centre][0]
+    loop = model.LoopParameters(filter=centre_filter, pump=pump, bands=bands, reset_delay_s=reset_delay, vdd=vdd,
+                                doublet=doublets[centre], window=window, divider_delay_s=divider_delay)
+    try:
+        spread = window_loops(loop, used, [(where, values) for where, (values, _) in zip(filter_points, fits)], doublets, locks)
+    except ValueError as error:
+        fail(f"the linear loop over the pump window: {error}")
+    (bandwidth_min, low_at), (bandwidth_max, high_at) = extremes([bandwidth for *_, bandwidth, _ in spread])
+    (_, _), (peaking_max, peak_at) = extremes([peaking for *_, peaking in spread])
+    for label, at in (("least bandwidth", low_at), ("greatest bandwidth", high_at), ("greatest peaking", peak_at)):
+        band, vctrl, bandwidth, peaking = spread[at]
+        print(f"{label}: band {band} at {vctrl:.3f} V, K_VCO {bands.gain(band, vctrl) / 1e6:.1f} MHz/V, "
+              f"{bandwidth / 1e6:.3f} MHz, {peaking:.3f} dB")
 
-    # lock from reset with the controller, on the filter fitted at 4.0 GHz
+    # lock from reset with the controller, on the filter and doublet at 4.0 GHz
     try:
         references = lock_references(bands, vdd)
     except ValueError as error:
         fail(str(error))
-    results = run_lock_times(folder, lock_setup(curves, pump, reset_delay, vdd, centre_filter, references))
+    results = run_lock_times(folder, lock_setup(curves, pump, reset_delay, vdd, centre_filter, doublets[centre], window,
+                                                divider_delay, references))
     for result in results:
         if "error" in result:
             print(f"lock run {result['reference_hz'] / 1e6:.4f} MHz: {result['error']}")
@@ -204,24 +299,38 @@ def main():
             fail(f"lock run {result['reference_hz'] / 1e6:.4f} MHz ended in band {result['band']}, which was measured at "
                  "vdd/2 alone; the bands the reference range uses were chosen too narrow")
     try:
-        lock_time, slowest = worst_lock(results)
+        lock_time, slowest_reference = worst_lock(results)
     except ValueError as error:
         fail(str(error))
     (kvco_min, _), (kvco_max, _) = extremes(gains)
-    (bandwidth_min, _), (bandwidth_max, _) = extremes(bandwidths)
+    (lock_bandwidth_min, _), (lock_bandwidth_max, _) = extremes(bandwidths)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
-    # bandwidth_mhz is printed twice, the least and the greatest over the lock points, so that
+    # bandwidth_mhz is printed twice, the least and the greatest over the pump window in the used bands, so that
     # the row judges both ends of its 2 to 5 MHz window; peaking_db is the greatest
     figures = [
         ("lock_time_us", lock_time),
-        ("lock_time_reference_mhz", slowest / 1e6),
+        ("lock_time_reference_mhz", slowest_reference / 1e6),
         ("lock_runs", len(results)),
         ("bandwidth_mhz", bandwidth_min / 1e6),
         ("bandwidth_mhz", bandwidth_max / 1e6),
-        ("peaking_db", max(peakings)),
+        ("peaking_db", peaking_max),
+        ("window_points", len(spread)),
+        ("bandwidth_lock_min_mhz", lock_bandwidth_min / 1e6),
+        ("bandwidth_lock_max_mhz", lock_bandwidth_max / 1e6),
+        ("peaking_lock_db", max(peakings)),
         ("kvco_min_mhz_per_v", kvco_min / 1e6),
         ("kvco_max_mhz_per_v", kvco_max / 1e6),
+        ("kvco_fast_ratio", slowest.fast_ratio),
+        ("kvco_slow_ns", slowest.slow_s * 1e9),
+        ("kvco_fast_ratio_target_mhz", TARGETS_HZ[slowest_at] / 1e6),
+        ("kvco_fast_ratio_max", max(doublet.fast_ratio for doublet in doublets)),
+        ("doublet_fit_miss", max(doublet_misses)),
+        *((f"kvco_slice{index}_mhz_per_v", shares[index] / 1e6) for index in range(SLICES)),
+        ("pd_wide_late_ps", window.late_s * 1e12),
+        ("pd_wide_early_ps", window.early_s * 1e12),
+        ("dead_pump_offset_mhz", dead_pump_offset_hz(window, min(REFERENCE_ENDS_HZ)) / 1e6),
+        ("divider_delay_ps", divider_delay * 1e12),
         ("icp_ua", pump.average_a(vdd / 2) * 1e6),
         ("reset_delay_ps", reset_delay * 1e12),
         ("band_3900", locks[0][0]),
@@ -232,6 +341,8 @@ def main():
         ("c2_pf", centre_filter.c2 * 1e12),
         ("r3_kohm", centre_filter.r3 / 1e3),
         ("c3_pf", centre_filter.c3 * 1e12),
+        ("r4_kohm", centre_filter.r4 / 1e3),
+        ("c4_pf", centre_filter.c4 * 1e12),
         ("filter_fit_miss_pct", max(miss for _, miss in fits) * 100),
         ("step_disagreement_pct", max(agreements)),
         ("cpu_s", cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime),

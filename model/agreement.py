@@ -2,6 +2,7 @@ import dataclasses
 
 import numpy as np
 
+from .filter import CP
 from .loop import EdgeLoop
 from .oscillator import BandTable
 
@@ -45,7 +46,7 @@ class ChargedLoop(EdgeLoop):
     def _on_event(self, kind, events):
         super()._on_event(kind, events)
         if kind == "reset" and self.cp_en:
-            self.state = self.state + np.array([0.0, self.reset_charge_c / self.parameters.filter.c2, 0.0])
+            self.state[CP] += self.reset_charge_c / self.parameters.filter.c2
 
 
 def extra_charge(measured_c, up_a, down_a, up_width_s, down_width_s):

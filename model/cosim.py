@@ -3,11 +3,14 @@ import tomllib
 from pathlib import Path
 
 from .filter import FilterValues
-from .loop import LoopParameters
+from .loop import LoopParameters, WideWindow
 from .oscillator import BandTable, Pump
 
 PLANT_LABEL = "# hand-written plant, not a fit of any corner"
 BAND_CODES = range(16)
+# A hand-written plant has no measured pd_wide thresholds, so it reads wide beyond its reset delay plus this
+# margin in either direction, as every plant has since the logic cases were written.
+PLANT_WIDE_MARGIN_S = 250e-12
 
 
 def read_plant(path):
@@ -25,7 +28,7 @@ def read_plant(path):
         window = float(plant["window_v"])
         values = plant["filter"]
         loop_filter = FilterValues(r1=values["r1_kohm"] * 1e3, c1=values["c1_pf"] * 1e-12, c2=values["c2_pf"] * 1e-12,
-                                   r3=values["r3_kohm"] * 1e3, c3=values["c3_pf"] * 1e-12)
+                                   r3=values["r3_kohm"] * 1e3, c3=values["c3_pf"] * 1e-12, r4=None, c4=None)
         pump = Pump([(v, i * 1e-6) for v, i in plant["pump"]["up_ua"]], [(v, i * 1e-6) for v, i in plant["pump"]["down_ua"]])
         bands = plant["bands"]
         ladder = bands["ghz"]
@@ -41,7 +44,9 @@ def read_plant(path):
     middle = vdd / 2
     controls = (middle - window, middle, middle + window)
     points = {code: [(v, ladder[code] * 1e9 + gain * (v - middle)) for v in controls] for code in BAND_CODES}
-    parameters = LoopParameters(filter=loop_filter, pump=pump, bands=BandTable(points), reset_delay_s=reset_delay_s, vdd=vdd)
+    wide = WideWindow(reset_delay_s + PLANT_WIDE_MARGIN_S, reset_delay_s + PLANT_WIDE_MARGIN_S)
+    parameters = LoopParameters(filter=loop_filter, pump=pump, bands=BandTable(points), reset_delay_s=reset_delay_s, vdd=vdd,
+                                doublet=None, window=wide)
     return parameters, reference_hz
 
 

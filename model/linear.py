@@ -6,17 +6,35 @@ from .filter import LoopFilter
 HALF_POWER_DB = -10 * np.log10(2)
 
 
-def open_loop(parameters, band, vctrl):
-    """G(s) = Icp/(2 pi) Z(s) 2 pi K_VCO / s / N at a lock point, with Icp the mean of up and dn at vcp = vctrl."""
+def loop_delay(reference_hz, divider_delay_s):
+    """The PFD's sampling as half a reference period, and the dividers' delay from the oscillator to fb."""
+    if not (np.isfinite(reference_hz) and reference_hz > 0):
+        raise ValueError(f"reference frequency must be positive, not {reference_hz!r}")
+    if not (np.isfinite(divider_delay_s) and divider_delay_s >= 0):
+        raise ValueError(f"divider delay must not be negative, not {divider_delay_s!r}")
+    return 0.5 / reference_hz + divider_delay_s
+
+
+def open_loop(parameters, band, vctrl, delay_s=0.0):
+    """G(s) = Icp/(2 pi) Z_well(s) 2 pi K(s) / (s N) e^(-s delay) at a lock point, K(s) = K_DC (1 + s a tau)/(1 + s tau).
+
+    Icp is the mean of up and dn at vcp = vctrl, K_DC the band's slope at vctrl in Hz/V, and Z_well(s) the filter's
+    transimpedance from the pump to the varactor wells.
+    """
     loop_filter = LoopFilter(parameters.filter)
     icp = parameters.pump.average_a(vctrl)
     kvco = parameters.bands.gain(band, vctrl)
     if kvco <= 0:
         raise ValueError(f"K_VCO {kvco / 1e6:.1f} MHz/V is not positive in band {band} at {vctrl:.3f} V")
+    if not (np.isfinite(delay_s) and delay_s >= 0):
+        raise ValueError(f"loop delay must not be negative, not {delay_s!r}")
+    doublet = parameters.doublet
 
     def gain(s):
         s = np.asarray(s, dtype=complex)
-        return icp / (2 * np.pi) * loop_filter.transimpedance(s) * 2 * np.pi * kvco / s / parameters.divide
+        oscillator = kvco * (1.0 if doublet is None else doublet.response(s))
+        transfer = np.reshape(loop_filter.well_transimpedance(s.ravel()), s.shape)
+        return icp * transfer * oscillator / s / parameters.divide * np.exp(-s * delay_s)
 
     return gain
 
@@ -54,8 +72,8 @@ def bandwidth_hz(gain, low_hz=1e3, high_hz=1e10):
 
 def step_errors(parameters, band, vctrl, step_s, cycles=40, reference_hz=125e6):
     """Linear t_fb - t_ref at each reference edge after the reference moves step_s ahead: step_s 1/(1+G) sampled."""
-    loop_filter = LoopFilter(parameters.filter)
-    numerator, denominator = signal.ss2tf(loop_filter.a, loop_filter.b[:, :1], np.array([[0.0, 0.0, 1.0]]), np.zeros((1, 1)))
+    loop_filter = LoopFilter(parameters.filter, parameters.doublet)
+    numerator, denominator = signal.ss2tf(loop_filter.a, loop_filter.b[:, :1], loop_filter.steering[None, :], np.zeros((1, 1)))
     scale = parameters.pump.average_a(vctrl) * parameters.bands.gain(band, vctrl) / parameters.divide
     # G = scale num / (s den), so 1/(1+G) = s den / (s den + scale num)
     open_denominator = np.polymul(denominator, [1.0, 0.0])

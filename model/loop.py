@@ -4,23 +4,41 @@ import heapq
 import numpy as np
 from scipy import optimize
 
-from .filter import LoopFilter
+from .filter import CP, CTRL, LoopFilter
 from .oscillator import BandTable, Pump
 
 DIVIDE = 32
-WIDE_MARGIN_S = 250e-12
 # 10 kohm: the pump's force divider, two 20 kohm legs from vdd and ground to vdd/2
 FORCE_OHM = 10e3
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(6)
 
 
 @dataclasses.dataclass(frozen=True)
+class WideWindow:
+    """Phase errors t_fb - t_ref beyond which the PFD's sampler reads pd_wide: fb later than late_s or earlier than early_s."""
+    late_s: float
+    early_s: float
+
+    def __post_init__(self):
+        for name in ("late_s", "early_s"):
+            value = getattr(self, name)
+            if not (np.isfinite(value) and value > 0):
+                raise ValueError(f"pd_wide threshold {name} must be positive, not {value!r}")
+
+    def wide(self, error_s):
+        return bool(error_s > self.late_s or error_s < -self.early_s)
+
+
+@dataclasses.dataclass(frozen=True)
 class LoopParameters:
+    """The loop's blocks; doublet is None for an oscillator that follows its control at once."""
     filter: object
     pump: Pump
     bands: BandTable
     reset_delay_s: float
     vdd: float
+    doublet: object
+    window: WideWindow
     divider_delay_s: float = 0.0
     divide: int = DIVIDE
     force_ohm: float = FORCE_OHM
@@ -32,6 +50,8 @@ class LoopParameters:
             raise ValueError(f"vdd must be positive, not {self.vdd!r}")
         if not (np.isfinite(self.divider_delay_s) and self.divider_delay_s >= 0):
             raise ValueError(f"divider delay must not be negative, not {self.divider_delay_s!r}")
+        if not isinstance(self.window, WideWindow):
+            raise ValueError(f"the pd_wide window must be a WideWindow, not {self.window!r}")
 
 
 @dataclasses.dataclass
@@ -48,20 +68,21 @@ class EdgeLoop:
 
     Events are the reference edges, the divider's fb edges (rising after 32 oscillator cycles,
     falling after 16, each a divider delay late), and the PFD's reset. Between events the pump
-    current is constant at Icp_up(vcp) up - Icp_dn(vcp) dn, the filter moves exactly, and the
-    oscillator's cycles are the integral of f(band, vctrl(t)).
+    current is constant at Icp_up(vcp) up - Icp_dn(vcp) dn, the filter and the oscillator's slow
+    state move exactly, and the oscillator's cycles are the integral of f(band, v_steer(t)).
     A controller drives band, force, cp_en and the reference frequency, calls advance(until)
     and reads the returned fb, fb_half, phase-error and pd_wide events.
     """
 
     def __init__(self, parameters, band, vctrl=None, reference_hz=125e6, first_reference_s=0.0):
         self.parameters = parameters
-        self.filters = {False: LoopFilter(parameters.filter), True: LoopFilter(parameters.filter, parameters.force_ohm)}
+        self.filters = {force: LoopFilter(parameters.filter, parameters.doublet, parameters.force_ohm if force else None)
+                        for force in (False, True)}
         self.band = band
         self.force = False
         self.cp_en = True
         vctrl = parameters.vdd / 2 if vctrl is None else vctrl
-        self.state = np.full(3, float(vctrl))
+        self.state = np.full(self.filters[False].size, float(vctrl))
         self.time = 0.0
         self.cycles = 0.0
         self.fb_high = False
@@ -122,15 +143,19 @@ class EdgeLoop:
 
     @property
     def vcp(self):
-        return self.state[1]
+        return self.state[CP]
 
     @property
     def vctrl(self):
-        return self.state[2]
+        return self.state[CTRL]
+
+    @property
+    def steering(self):
+        return self.filters[False].steer(self.state)
 
     def frequency(self, state=None):
-        vctrl = self.vctrl if state is None else state[..., 2]
-        return self.parameters.bands.frequency(self.band, vctrl)
+        steering = self.filters[False].steer(self.state if state is None else state)
+        return self.parameters.bands.frequency(self.band, steering)
 
     # between events
 
@@ -192,7 +217,7 @@ class EdgeLoop:
         elif kind == "reset":
             error = self.down_since - self.up_since
             events.phase_errors.append((now, error))
-            events.pd_wide.append((now, abs(error) > self.parameters.reset_delay_s + WIDE_MARGIN_S))
+            events.pd_wide.append((now, self.parameters.window.wide(error)))
             self.up = self.down = False
             self.reset_at = None
         if self.up and self.down and self.reset_at is None:

@@ -1,17 +1,42 @@
 from pathlib import Path
 
+import numpy as np
+
 import model
 from model.fit import fit_filter
+from pllmeas.edges import chain_delay, crossings
 from pllmeas.wave import read_table
 
 from .failure import fail
 from .ngspice import deck_header
-from .oscillator import CIRCUIT, WINDOW_MARGIN_V, band_lines
+from .oscillator import CIRCUIT, SLICES, WINDOW_MARGIN_V, band_lines
 from .settings import number
 
-# the planned filter, a start for the fit only
-FILTER_GUESS = model.FilterValues(r1=11.5e3, c1=45e-12, c2=1.15e-12, r3=2.25e3, c3=2.21e-12)
-FILTER_VECTORS = ("y_re", "y_im", "c1_re", "c1_im", "ctrl_re", "ctrl_im")
+# the drawn filter and the wells' feed and load, a start for the fit only
+FILTER_GUESS = model.FilterValues(r1=11e3, c1=55e-12, c2=0.5e-12, r3=1e3, c3=0.5e-12, r4=800, c4=2.4e-12)
+FILTER_PARTS = ("y", "c1", "ctrl", "well")
+VARACTOR_PARTS = tuple(f"var{index}" for index in range(SLICES))
+FILTER_VECTORS = tuple(f"{name}_{part}" for name in FILTER_PARTS + VARACTOR_PARTS for part in ("re", "im"))
+
+# pd_wide's threshold of each sign, by bisection of the phase error between these ends
+WIDE_LOW_S = 100e-12
+WIDE_HIGH_S = 740e-12
+WIDE_STEPS = 6
+WIDE_SIGNS = {"late": 1, "early": -1}
+# the first edges come at 1.5 ns, and pd_wide is read once both samplers have taken them
+WIDE_EDGE_S = 1.5e-9
+WIDE_READ_S = 5.4e-9
+WIDE_STOP_S = 5.5e-9
+# 10 ps steps: at 20 ps the threshold at tt moved by one bisection step
+WIDE_TRAN = f"tran 1p {WIDE_STOP_S:g} 0 10p"
+
+DIVIDER_HZ = 4e9
+# The source's 100 ohm a side stands for the tank's drive; quad_gen's input couples to it through 200 fF.
+DIVIDER_SOURCE_OHM = 100
+DIVIDER_STOP_S = 6.5e-9
+DIVIDER_SETTLE_S = 2e-9
+# the oscillator's edge, then each divider stage's clock, to fb; each edge is caused by its predecessor's rising edge
+DIVIDER_CHAIN = ("source", "divided", "v(fbclk)", "v(xdiv.ck2)", "v(xdiv.ck3)", "v(xdiv.ck4)", "v(fb)")
 
 PUMP_AND_PFD = """
 vsupply vdd 0 {vdd}
@@ -77,15 +102,16 @@ def filter_deck(header, netlist, vdd, points):
             "reset",
             "alter vcontrol ac = 1",
             "ac dec 10 1k 300meg",
-            "let admittance = -i(vcontrol)/v(vcp)",
-            "let ratio1 = v(xfilter.vc1)/v(vcp)",
-            "let ratio3 = v(vctrl)/v(vcp)",
-            "let y_re = real(admittance)",
-            "let y_im = imag(admittance)",
-            "let c1_re = real(ratio1)",
-            "let c1_im = imag(ratio1)",
-            "let ctrl_re = real(ratio3)",
-            "let ctrl_im = imag(ratio3)",
+            "let y = -i(vcontrol)/v(vcp)",
+            "let c1 = v(xfilter.vc1)/v(vcp)",
+            "let ctrl = v(vctrl)/v(vcp)",
+            "let well = v(xvco.vwell)/v(vcp)",
+        ]
+        # each slice's varactor voltage against the wells' own
+        lines += [f"let var{slice_index} = (v(xvco.vwell)-v(xvco.var{slice_index}_p))/v(xvco.vwell)" for slice_index in range(SLICES)]
+        lines += [f"let {name}_{part} = {function}({name})" for name in FILTER_PARTS + VARACTOR_PARTS
+                  for part, function in (("re", "real"), ("im", "imag"))]
+        lines += [
             f"wrdata filter{index}.txt " + " ".join(FILTER_VECTORS),
             "destroy all",
         ]
@@ -124,15 +150,146 @@ def read_reset_delay(log):
     return (up + down) / 2
 
 
-def read_filter(folder, index, guess):
+def _filter_table(folder, index):
     path = Path(folder) / f"filter{index}.txt"
     try:
         table = read_table(path, FILTER_VECTORS)
     except ValueError as error:
         fail(str(error))
     frequency = table["y_re"][0]
-    parts = [table[f"{name}_re"][1] + 1j * table[f"{name}_im"][1] for name in ("y", "c1", "ctrl")]
+    parts = {name: table[f"{name}_re"][1] + 1j * table[f"{name}_im"][1] for name in FILTER_PARTS + VARACTOR_PARTS}
+    return path, frequency, parts
+
+
+def read_filter(folder, index, guess):
+    """R1 C1 C2 R3 C3 R4 C4 and the fit's worst miss from the filter deck's .ac at one point."""
+    path, frequency, parts = _filter_table(folder, index)
     try:
-        return fit_filter(frequency, *parts, guess)
+        return fit_filter(frequency, *(parts[name] for name in FILTER_PARTS), guess)
+    except ValueError as error:
+        fail(f"{path.name}: {error}")
+
+
+def read_varactors(folder, index):
+    """Frequencies and each slice's varactor voltage over the wells' voltage, from the same .ac."""
+    _, frequency, parts = _filter_table(folder, index)
+    return frequency, {slice_index: parts[f"var{slice_index}"] for slice_index in range(SLICES)}
+
+
+PFD_WIDE = """
+vsupply vdd 0 {vdd}
+
+* ref and fb through equal kit drivers, as from the reference pad and the divider
+vrefsource refsource 0 pulse(0 {vdd} {edge} 100p 100p 3.9n 8n)
+xrefinv1 refsource 0 0 vdd vdd refn sky130_fd_sc_hd__inv_1
+xrefinv2 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
+vfbsource fbsource 0 pulse(0 {vdd} {edge} 100p 100p 3.9n 8n)
+xfbinv1 fbsource 0 0 vdd vdd fbn sky130_fd_sc_hd__inv_1
+xfbinv2 fbn 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
+xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide pfd
+
+* pump inputs and the controller's flip-flop, as in the pfd bench
+xloadup up 0 0 vdd vdd up_load sky130_fd_sc_hd__inv_4
+xloadupb upb 0 0 vdd vdd upb_load sky130_fd_sc_hd__inv_4
+xloaddn dn 0 0 vdd vdd dn_load sky130_fd_sc_hd__inv_4
+xloaddnb dnb 0 0 vdd vdd dnb_load sky130_fd_sc_hd__inv_4
+xcontrol clk_ctrl pd_wide 0 0 vdd vdd control_q sky130_fd_sc_hd__dfxtp_1
+"""
+
+
+def wide_deck(header, netlist, vdd):
+    """pd_wide's threshold with fb late and with fb early, each by WIDE_STEPS runs bisecting the offset of fb's edge."""
+    supply = f"{vdd:.4f}"
+    circuit = PFD_WIDE.replace("{vdd}", supply).replace("{edge}", f"{WIDE_EDGE_S:g}")
+    lines = [deck_header("pd_wide thresholds", header, netlist), circuit, ".control", "set num_threads=1",
+             f"let half = {vdd / 2:.4f}"]
+    for name, sign in WIDE_SIGNS.items():
+        lines += [f"let low = {WIDE_LOW_S:g}", f"let high = {WIDE_HIGH_S:g}", "let step = 0", f"while step lt {WIDE_STEPS}",
+                  "  let probe = (low + high)/2", f"  let start = {WIDE_EDGE_S:g} + ({sign})*probe",
+                  f"  alter @vfbsource[pulse] = [ 0 {supply} $&start 100p 100p 3.9n 8n ]",
+                  f"  {WIDE_TRAN}",
+                  f"  meas tran t_ref when v(ref)={vdd / 2:.4f} rise=1",
+                  f"  meas tran t_fb when v(fb)={vdd / 2:.4f} rise=1",
+                  f"  meas tran level find v(pd_wide) at={WIDE_READ_S:g}",
+                  "  let error = t_fb - t_ref",
+                  f'  echo "wide {name} $&error $&level"',
+                  "  if level gt half", "    let high = probe", "  else", "    let low = probe", "  end",
+                  "  destroy all", "  let step = step + 1", "end"]
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_wide(log, vdd):
+    """model.WideWindow from the bisection's lines 'wide SIGN ERROR LEVEL'.
+
+    Each threshold is the middle of the gap between the largest error that read narrow and the smallest that read wide,
+    taken on the side of its sign. Each sign needs all its runs, pd_wide at a rail in each, at least one run either way,
+    and every wide run beyond every narrow one.
+    """
+    runs = {name: [] for name in WIDE_SIGNS}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] != ["wide"]:
+            continue
+        if len(fields) != 4 or fields[1] not in runs:
+            fail(f"garbled pd_wide line: {line.strip()!r}")
+        runs[fields[1]].append((number(fields[2], f"phase error in {line.strip()!r}"), number(fields[3], f"pd_wide in {line.strip()!r}")))
+    thresholds = {}
+    for name, sign in WIDE_SIGNS.items():
+        found = runs[name]
+        if len(found) != WIDE_STEPS:
+            fail(f"{len(found)} pd_wide runs with fb {name}, not {WIDE_STEPS}")
+        if any(sign * error <= 0 for error, _ in found):
+            fail(f"a pd_wide run with fb {name} has a phase error of the other sign: {[error for error, _ in found]}")
+        if any(0.2 * vdd < level < 0.8 * vdd for _, level in found):
+            fail(f"pd_wide read between its rails with fb {name}: {[level for _, level in found]}")
+        narrow = [sign * error for error, level in found if level <= 0.2 * vdd]
+        wide = [sign * error for error, level in found if level >= 0.8 * vdd]
+        if not narrow or not wide:
+            fail(f"pd_wide read {'wide' if wide else 'narrow'} in every run with fb {name}; its threshold lies outside "
+                 f"{WIDE_LOW_S * 1e12:.0f} to {WIDE_HIGH_S * 1e12:.0f} ps")
+        if max(narrow) >= min(wide):
+            fail(f"pd_wide with fb {name} read wide at {min(wide) * 1e12:.1f} ps and narrow at {max(narrow) * 1e12:.1f} ps")
+        thresholds[name] = (max(narrow) + min(wide)) / 2
+    return model.WideWindow(thresholds["late"], thresholds["early"])
+
+
+DIVIDERS = """
+vsupply vdd 0 {vdd}
+xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
+
+* the oscillator's drains, a differential sine about vosc
+vsource_p source_p 0 sin({vosc} {amplitude} {hz} 0 0 0)
+vsource_n source_n 0 sin({vosc} {amplitude} {hz} 0 0 180)
+rsource_p source_p d_p {ohm}
+rsource_n source_n d_n {ohm}
+xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
+cload0 ph0 0 50f
+cload90 ph90 0 50f
+cload180 ph180 0 50f
+cload270 ph270 0 50f
+xdiv vdd 0 fbclk fb fb_half tspc_div16
+* the divider's stages start cleared, so that fb rises at a fixed count within the run
+.ic v(xdiv.q1)=0 v(xdiv.q2)=0 v(xdiv.q3)=0 v(xdiv.q4)=0
+"""
+
+
+def divider_deck(header, netlist, swing_v):
+    """quad_gen and tspc_div16 driven at 4 GHz with the oscillator's swing, their edges written for chain_delay."""
+    circuit = (DIVIDERS.replace("{amplitude}", f"{swing_v / 4:.4f}").replace("{hz}", f"{DIVIDER_HZ:g}")
+               .replace("{ohm}", f"{DIVIDER_SOURCE_OHM:g}"))
+    return "\n".join([deck_header("divider delay from the oscillator to fb", header, netlist), circuit, ".control",
+                      "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"tran 1p {DIVIDER_STOP_S:g} 0 2.5p",
+                      "let source = v(d_p)-v(d_n)", "let divided = v(xquad.i_p)-v(xquad.i_n)",
+                      "wrdata divider.txt " + " ".join(DIVIDER_CHAIN), "rusage time", ".endc", ".end", ""])
+
+
+def read_divider_delay(folder, vdd):
+    """Delay from the oscillator's rising edge to the fb rising edge it causes, and each stage's share of it."""
+    path = Path(folder) / "divider.txt"
+    try:
+        table = read_table(path, DIVIDER_CHAIN)
+        edges = [crossings(*table[name], 0.0 if name in ("source", "divided") else vdd / 2, "rise") for name in DIVIDER_CHAIN]
+        return chain_delay(edges, DIVIDER_SETTLE_S)
     except ValueError as error:
         fail(f"{path.name}: {error}")

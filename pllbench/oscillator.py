@@ -11,6 +11,9 @@ CYCLES = 12
 LOWEST_HZ = 3.45e9
 MIN_SWING_V = 0.2
 SETTLED_BAND = 7
+SLICES = 3
+# each slice's varactor feed nodes start this much higher in its own run of the share deck
+SHARE_LIFT_V = 0.02
 BIAS_NODES = ("vb_osc", "xvco.var0_p", "xvco.var0_n", "xvco.var1_p", "xvco.var1_n", "xvco.var2_p", "xvco.var2_n")
 
 BANDS_AND_LOADS = """vband0 band0 0 dc {bit0}
@@ -142,6 +145,78 @@ def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ, initial=No
         ]
     lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def share_deck(header, netlist, vdd, band, vctrl, initial):
+    """The oscillator at one point, then again with each slice's varactor feed nodes started SHARE_LIFT_V higher.
+
+    The feeds take microseconds to return, so over a run each slice alone sits SHARE_LIFT_V lower, and the frequency
+    it loses against the first run is its share of K_VCO. Spans are printed in whole picoseconds and the rest, since
+    echo keeps six digits and the difference is a few hundred femtoseconds in 3 ns.
+    """
+    missing = [f"xvco.var{index}_{side}" for index in range(SLICES) for side in "pn" if f"xvco.var{index}_{side}" not in initial]
+    if missing:
+        fail(f"no starting voltage for {missing[0]}")
+    stop = SETTLE_S + (CYCLES + 1.5) / LOWEST_HZ
+    starts = []
+    for node, value in initial.items():
+        lifted = [index for index in range(SLICES) if node in (f"xvco.var{index}_p", f"xvco.var{index}_n")]
+        starts.append(f"v({node})={{{value}+lift{lifted[0]}}}" if lifted else f"v({node})={value}")
+    lines = [deck_header("oscillator gain of each varactor slice", header, netlist), CIRCUIT, KICK,
+             ".param " + " ".join(f"lift{index}=0" for index in range(SLICES)), ".ic " + " ".join(starts),
+             ".control", "set num_threads=1"]
+    for label in ["base", *range(SLICES)]:
+        lines += band_lines(band, vdd)
+        lines += [f"alterparam control = {vctrl:.4f}"]
+        lines += [f"alterparam lift{index} = {SHARE_LIFT_V if index == label else 0}" for index in range(SLICES)]
+        lines += [
+            "reset",
+            *window_lines(stop),
+            "meas tran swing pp vdiff from=$&ta to=$&tb",
+            "let span_ps = (tb-ta)*1e12",
+            "let whole_ps = floor(span_ps)",
+            "let rest_ps = span_ps - whole_ps",
+            f'echo "share {label} $&whole_ps $&rest_ps $&swing"',
+            "destroy all",
+        ]
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_shares(log, lift_v=SHARE_LIFT_V):
+    """Each slice's K_VCO in Hz/V from the share deck's lines 'share LABEL WHOLE_PS REST_PS SWING'."""
+    labels = ["base", *map(str, range(SLICES))]
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] != ["share"]:
+            continue
+        if len(fields) != 5 or fields[1] not in labels or fields[1] in found:
+            fail(f"garbled or repeated share line: {line.strip()!r}")
+        whole, rest, swing = (number(field, f"figure in {line.strip()!r}") for field in fields[2:])
+        if not (whole > 0 and 0 <= rest < 1):
+            fail(f"garbled span in {line.strip()!r}")
+        if swing < MIN_SWING_V:
+            fail(f"share run {fields[1]}: swing {swing:.3f} V, oscillator did not start")
+        found[fields[1]] = CYCLES / ((whole + rest) * 1e-12)
+    missing = [label for label in labels if label not in found]
+    if missing:
+        fail(f"no share run {missing[0]} in the log")
+    shares = {index: (found["base"] - found[str(index)]) / lift_v for index in range(SLICES)}
+    for index, share in shares.items():
+        if share < 0:
+            fail(f"slice {index}: the oscillator ran {-share * lift_v / 1e3:.1f} kHz faster with its varactor feeds "
+                 "started higher, against the varactors' sense")
+    return shares
+
+
+def read_swing(log, band, vctrl):
+    """The differential swing of one point of a frequency deck's log."""
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] == ["point"] and len(fields) == 7 and fields[1] == str(band) and round(number(fields[2], "vctrl"), 4) == round(vctrl, 4):
+            return number(fields[4], f"swing in {line!r}")
+    fail(f"no swing for band {band} at vctrl {vctrl:.3f} V")
 
 
 def open_loop_deck(header, netlist, vdd):

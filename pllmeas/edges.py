@@ -48,3 +48,41 @@ def frequency(times):
     if not span > 0:
         raise ValueError("edge times must increase")
     return (times.size - 1) / span
+
+
+def chain_delay(edges, settle_s):
+    """Delay through a chain of stages, from the first node's rising edge to the last node's final rising edge.
+
+    edges holds each node's rising-edge times, from the chain's input to its output, and each rising edge is caused
+    by the latest rising edge of the node before it. The search runs back from the output's last rising edge; a link
+    longer than half its input's period could have taken the edge before, so it fails, as does a chain whose input
+    edge falls before settle_s. Returns (total delay, the links' delays from input to output).
+    """
+    if len(edges) < 2:
+        raise ValueError("a chain needs at least two nodes")
+    edges = [np.asarray(times, dtype=float) for times in edges]
+    for position, times in enumerate(edges):
+        if times.ndim != 1 or not np.all(np.isfinite(times)):
+            raise ValueError(f"node {position} of the chain: edge times must be a finite sequence")
+        if times.size and np.any(np.diff(times) <= 0):
+            raise ValueError(f"node {position} of the chain: edge times must increase")
+    if not edges[-1].size:
+        raise ValueError("the chain's output has no rising edge")
+    moment = edges[-1][-1]
+    links = []
+    for position in range(len(edges) - 2, -1, -1):
+        times = edges[position]
+        earlier = times[times < moment]
+        if earlier.size < 2:
+            raise ValueError(f"node {position} of the chain has no two rising edges before {moment * 1e9:.3f} ns")
+        period = float(np.median(np.diff(earlier)))
+        link = moment - earlier[-1]
+        if link >= period / 2:
+            raise ValueError(f"link {position} to {position + 1} of the chain takes {link * 1e12:.1f} ps, half or more of its "
+                             f"input's {period * 1e12:.1f} ps period, so the edge that caused it is ambiguous")
+        links.append(link)
+        moment = earlier[-1]
+    if moment < settle_s:
+        raise ValueError(f"the chain's input edge at {moment * 1e9:.3f} ns comes before {settle_s * 1e9:.3f} ns")
+    links.reverse()
+    return float(sum(links)), links

@@ -8,7 +8,8 @@ from model import agreement
 
 ROOT = Path(__file__).resolve().parent.parent
 
-PLANNED = model.FilterValues(r1=14e3, c1=36e-12, c2=0.9e-12, r3=2.66e3, c3=1.88e-12)
+PLANNED = model.FilterValues(r1=14e3, c1=36e-12, c2=0.9e-12, r3=2.66e3, c3=1.88e-12, r4=None, c4=None)
+WINDOW = model.WideWindow(350e-12, 350e-12)
 STEP = 100e-12
 # 100 MHz/V with a slight bend, read 2 MHz high by the tuning run
 SHAPE = [(0.85, 3.997e9), (0.90, 4.002e9), (0.95, 4.0072e9)]
@@ -20,7 +21,7 @@ def pump(up=320e-6, down=320e-6):
 
 def parameters(up=320e-6, down=320e-6, measured=4.0e9):
     bands = agreement.band_through(7, SHAPE, 0.9, measured)
-    return model.LoopParameters(PLANNED, pump(up, down), bands, 100e-12, 1.8)
+    return model.LoopParameters(PLANNED, pump(up, down), bands, 100e-12, 1.8, doublet=None, window=WINDOW)
 
 
 def start(first=STEP):

@@ -11,14 +11,18 @@ from pllbench import loop_blocks
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 
-PLANNED = model.FilterValues(r1=14e3, c1=36e-12, c2=0.9e-12, r3=2.66e3, c3=1.88e-12)
+PLANNED = model.FilterValues(r1=14e3, c1=36e-12, c2=0.9e-12, r3=2.66e3, c3=1.88e-12, r4=None, c4=None)
 FLAT_PUMP = model.Pump([(0.45, 320e-6), (0.9, 320e-6), (1.35, 320e-6)], [(0.45, 320e-6), (0.9, 320e-6), (1.35, 320e-6)])
+# the drawn filter with the wells' feed and load, and a doublet like the measured ones
+DRAWN = model.FilterValues(r1=11e3, c1=55e-12, c2=0.5e-12, r3=1.2e3, c3=0.5e-12, r4=1.0e3, c4=2.4e-12)
+DOUBLET = model.Doublet(fast_ratio=0.93, slow_s=1.4e-6)
 # 100 MHz/V through 4.000 GHz at 0.9 V, as the by-hand loop
 LINE_BAND = model.BandTable({7: [(0.45, 3.955e9), (0.9, 4.0e9), (1.35, 4.045e9)]})
 
 
 def planned_loop(**changes):
-    settings = dict(filter=PLANNED, pump=FLAT_PUMP, bands=LINE_BAND, reset_delay_s=100e-12, vdd=1.8)
+    settings = dict(filter=PLANNED, pump=FLAT_PUMP, bands=LINE_BAND, reset_delay_s=100e-12, vdd=1.8, doublet=None,
+                    window=model.WideWindow(350e-12, 350e-12))
     settings.update(changes)
     return model.LoopParameters(**settings)
 
@@ -71,7 +75,7 @@ def test_transimpedance_against_closed_form():
 
 def test_constant_current_against_closed_form():
     # R3 so large that C3 is cut off: vcp(t) = I t/Ct + I R1 (C1/Ct)^2 (1 - exp(-t/tau)), tau = R1 C1 C2/Ct
-    values = model.FilterValues(r1=10e3, c1=20e-12, c2=2e-12, r3=1e18, c3=1e-12)
+    values = model.FilterValues(r1=10e3, c1=20e-12, c2=2e-12, r3=1e18, c3=1e-12, r4=None, c4=None)
     total = values.c1 + values.c2
     tau = values.r1 * values.c1 * values.c2 / total
     current = 300e-6
@@ -82,7 +86,7 @@ def test_constant_current_against_closed_form():
 
 
 def test_charge_shared_without_current():
-    values = model.FilterValues(r1=10e3, c1=20e-12, c2=2e-12, r3=1e18, c3=1e-12)
+    values = model.FilterValues(r1=10e3, c1=20e-12, c2=2e-12, r3=1e18, c3=1e-12, r4=None, c4=None)
     tau = values.r1 * values.c1 * values.c2 / (values.c1 + values.c2)
     final = values.c2 / (values.c1 + values.c2)
     state = model.LoopFilter(values).advance(np.array([0.0, 1.0, 0.0]), [tau], 0.0)[0]
@@ -102,30 +106,101 @@ def test_force_settles_every_node_on_its_voltage():
     assert np.allclose(state, 0.9, atol=1e-9)
 
 
+def test_bad_doublet_or_window_or_half_a_fourth_section_fails():
+    with pytest.raises(ValueError, match="r4 and c4"):
+        model.FilterValues(r1=11e3, c1=55e-12, c2=0.5e-12, r3=1e3, c3=0.5e-12, r4=800, c4=None)
+    with pytest.raises(ValueError, match="c4"):
+        model.FilterValues(r1=11e3, c1=55e-12, c2=0.5e-12, r3=1e3, c3=0.5e-12, r4=800, c4=-1e-12)
+    for fast in (0.0, 1.2, float("nan")):
+        with pytest.raises(ValueError, match="fast ratio"):
+            model.Doublet(fast, 1e-6)
+    with pytest.raises(ValueError, match="time constant"):
+        model.Doublet(0.9, -1e-6)
+    with pytest.raises(ValueError, match="early_s"):
+        model.WideWindow(400e-12, float("nan"))
+    with pytest.raises(ValueError, match="WideWindow"):
+        planned_loop(window=(400e-12, 400e-12))
+
+
 def test_bad_filter_value_fails():
     with pytest.raises(ValueError, match="r3"):
-        model.FilterValues(r1=14e3, c1=36e-12, c2=0.9e-12, r3=0.0, c3=1e-12)
+        model.FilterValues(r1=14e3, c1=36e-12, c2=0.9e-12, r3=0.0, c3=1e-12, r4=None, c4=None)
     with pytest.raises(ValueError, match="c1"):
-        model.FilterValues(r1=14e3, c1=float("nan"), c2=0.9e-12, r3=1e3, c3=1e-12)
+        model.FilterValues(r1=14e3, c1=float("nan"), c2=0.9e-12, r3=1e3, c3=1e-12, r4=None, c4=None)
 
 
 def test_filter_fit_recovers_values():
     frequencies = np.logspace(3, 8.5, 56)
-    found, miss = fit_filter(frequencies, *filter_response(PLANNED, frequencies), model.FilterValues(8e3, 50e-12, 2e-12, 5e3, 1e-12))
+    guess = model.FilterValues(8e3, 70e-12, 0.8e-12, 2e3, 0.3e-12, 700, 1.5e-12)
+    found, miss = fit_filter(frequencies, *filter_response(DRAWN, frequencies), guess)
     assert miss < 1e-6
-    for name in ("r1", "c1", "c2", "r3", "c3"):
-        assert getattr(found, name) == pytest.approx(getattr(PLANNED, name), rel=1e-5)
+    for name in ("r1", "c1", "c2", "r3", "c3", "r4", "c4"):
+        assert getattr(found, name) == pytest.approx(getattr(DRAWN, name), rel=1e-4)
 
 
 def test_filter_fit_refuses_a_poor_fit():
     frequencies = np.logspace(3, 8.5, 56)
-    admittance, ratio1, ratio3 = filter_response(PLANNED, frequencies)
+    admittance, ratio1, ratio3, ratio4 = filter_response(DRAWN, frequencies)
     with pytest.raises(ValueError, match="does not fit"):
-        fit_filter(frequencies, admittance, ratio1, ratio3 * (1 + 0.3j), PLANNED)
+        fit_filter(frequencies, admittance, ratio1, ratio3, ratio4 * (1 + 0.3j), DRAWN)
+    # the wells' probe taken for vctrl's
+    with pytest.raises(ValueError, match="does not fit"):
+        fit_filter(frequencies, admittance, ratio1, ratio4, ratio3, DRAWN)
     with pytest.raises(ValueError, match="not finite"):
-        fit_filter(frequencies, admittance * np.nan, ratio1, ratio3, PLANNED)
+        fit_filter(frequencies, admittance * np.nan, ratio1, ratio3, ratio4, DRAWN)
     with pytest.raises(ValueError, match="at least 10"):
-        fit_filter(frequencies[:5], admittance[:5], ratio1[:5], ratio3[:5], PLANNED)
+        fit_filter(frequencies[:5], admittance[:5], ratio1[:5], ratio3[:5], ratio4[:5], DRAWN)
+    with pytest.raises(ValueError, match="r4 and c4"):
+        fit_filter(frequencies, admittance, ratio1, ratio3, ratio4, PLANNED)
+
+
+def test_fourth_section_against_closed_form():
+    frequencies = np.array([1e4, 1e6, 3e7, 8e7, 1e9])
+    s = 2j * np.pi * frequencies
+    admittance, _, _, ratio4 = filter_response(DRAWN, frequencies)
+    # with the wells' load, Z_well is v_well/v_cp over the admittance at vcp
+    assert np.allclose(model.LoopFilter(DRAWN).well_transimpedance(s), ratio4 / admittance, rtol=1e-9)
+    # R4 C4 puts the fourth pole at 1/(2 pi 2.4 ns), 66 MHz: 3 dB below vctrl there
+    _, _, ratio3, ratio4 = filter_response(DRAWN, [1 / (2 * np.pi * DRAWN.r4 * DRAWN.c4)])
+    assert abs(ratio4[0] / ratio3[0]) == pytest.approx(1 / math.sqrt(2), rel=1e-12)
+
+
+def test_steering_transimpedance_is_the_wells_times_the_doublet():
+    s = 2j * np.pi * np.logspace(3, 9, 25)
+    loop_filter = model.LoopFilter(DRAWN, DOUBLET)
+    expected = model.LoopFilter(DRAWN).well_transimpedance(s) * (1 + s * 0.93 * 1.4e-6) / (1 + s * 1.4e-6)
+    assert np.allclose(loop_filter.transimpedance(s), expected, rtol=1e-9)
+    assert np.allclose(loop_filter.well_transimpedance(s), model.LoopFilter(DRAWN).well_transimpedance(s), rtol=1e-12)
+
+
+def test_doublet_step_against_closed_form():
+    # the network held at 1 V and the slow state at 0: the oscillator sees a + (1 - a)(1 - exp(-t/tau))
+    loop_filter = model.LoopFilter(DRAWN, DOUBLET)
+    start = np.array([1.0, 1.0, 1.0, 1.0, 0.0])
+    times = np.array([0.0, 1e-9, 0.3e-6, 1.4e-6, 5e-6])
+    states = loop_filter.advance(start, times, 0.0)
+    assert np.allclose(states[:, :4], 1.0, atol=1e-12)
+    assert np.allclose(loop_filter.steer(states), 0.93 + 0.07 * (1 - np.exp(-times / 1.4e-6)), rtol=1e-12)
+    assert loop_filter.steer(states[3]) == pytest.approx(1 - 0.07 / math.e, rel=1e-12)
+
+
+@pytest.mark.parametrize("force_ohm", [None, 10e3])
+@pytest.mark.parametrize("slow", ["measured", "a mode's own", "near a mode"])
+def test_advance_matches_the_matrix_exponential(slow, force_ohm):
+    from scipy.linalg import expm
+    rates = model.LoopFilter(DRAWN, None, force_ohm).rates
+    mode = -1 / rates[np.argsort(np.abs(rates))[1]]
+    slow_s = {"measured": 1.4e-6, "a mode's own": mode, "near a mode": mode * (1 + 1e-5)}[slow]
+    loop_filter = model.LoopFilter(DRAWN, model.Doublet(0.9, slow_s), force_ohm)
+    assert loop_filter.meeting.any() == (slow == "a mode's own")
+    start = np.array([0.7, 1.1, 0.95, 0.9, 0.8])
+    drive = loop_filter.b @ np.array([250e-6, 0.9])
+    for time in (1e-13, 5e-12, 8e-9, 3e-6):
+        augmented = np.zeros((6, 6))
+        augmented[:5, :5] = loop_filter.a * time
+        augmented[:5, 5] = drive * time
+        expected = (expm(augmented) @ np.append(start, 1.0))[:5]
+        assert np.allclose(loop_filter.advance(start, [time], 250e-6, 0.9)[0], expected, rtol=1e-9, atol=1e-12)
 
 
 # oscillator and pump
@@ -193,6 +268,28 @@ def test_phase_error_sign_and_pd_wide(step, sign):
     assert events.pd_wide == [(events.phase_errors[0][0], True)]
 
 
+@pytest.mark.parametrize("late, early", [(400e-12, 600e-12), (600e-12, 400e-12)])
+@pytest.mark.parametrize("step", [500e-12, -500e-12])
+def test_pd_wide_takes_each_sign_from_its_own_threshold(late, early, step):
+    loop = model.locked_loop(planned_loop(window=model.WideWindow(late, early)), 7)
+    loop.advance(10 / 125e6)
+    loop.shift_reference(step)
+    (_, wide), = loop.advance(loop.time + 1 / 125e6).pd_wide
+    assert wide == (step > late if step > 0 else -step > early)
+
+
+def test_oscillator_follows_the_wells_through_the_doublet():
+    # the pump off and the network moved 20 mV up at once: K a 20 mV at once, the rest with tau
+    loop = model.locked_loop(planned_loop(filter=DRAWN, doublet=DOUBLET), 7)
+    start = loop.frequency()
+    loop.set_cp_enable(False)
+    loop.state[:4] += 0.02
+    assert loop.frequency() - start == pytest.approx(100e6 * 0.02 * 0.93, rel=1e-9)
+    loop.advance(1.4e-6)
+    assert loop.frequency() - start == pytest.approx(100e6 * 0.02 * (1 - 0.07 / math.e), rel=1e-6)
+    assert loop.steering == pytest.approx(loop.vctrl - 0.02 * 0.07 / math.e, abs=1e-9)
+
+
 def test_narrow_error_is_not_wide():
     loop = model.locked_loop(planned_loop(), 7)
     loop.shift_reference(300e-12)
@@ -226,8 +323,9 @@ def test_bad_controls_fail():
         planned_loop(reset_delay_s=-1e-12)
 
 
-def test_stopped_reference_leaves_dn_on_and_the_oscillator_falls():
-    loop = model.locked_loop(planned_loop(), 7)
+@pytest.mark.parametrize("fourth_order", [False, True])
+def test_stopped_reference_leaves_dn_on_and_the_oscillator_falls(fourth_order):
+    loop = model.locked_loop(planned_loop(**({"filter": DRAWN, "doublet": DOUBLET} if fourth_order else {})), 7)
     loop.advance(10 / 125e6)
     start = loop.vctrl
     loop.stop_reference()
@@ -239,13 +337,14 @@ def test_stopped_reference_leaves_dn_on_and_the_oscillator_falls():
     intervals = np.diff(events.feedback)
     assert intervals[-1] > intervals[0] > 7.99e-9
     assert loop.down and not loop.up
-    # the flat pump's 320 uA into about 39 pF for 320 ns takes vctrl down by volts (this pump has no rail)
+    # the flat pump's 320 uA into 39 to 59 pF for 320 ns takes vctrl down by volts (this pump has no rail)
     assert loop.vctrl < start - 1.0
     assert loop.frequency() < 4.0e9 - 100e6
 
 
-def test_restarted_reference_compares_again():
-    loop = model.locked_loop(planned_loop(), 7)
+@pytest.mark.parametrize("fourth_order", [False, True])
+def test_restarted_reference_compares_again(fourth_order):
+    loop = model.locked_loop(planned_loop(**({"filter": DRAWN, "doublet": DOUBLET} if fourth_order else {})), 7)
     loop.advance(10 / 125e6)
     loop.stop_reference()
     loop.advance(loop.time + 5 / 125e6)
