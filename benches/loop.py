@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop bench of the PLL, with the edge-by-edge model refitted at its lock point."""
 import argparse
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -17,10 +18,11 @@ sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
 from model import agreement  # noqa: E402
+from model.fit import fit_doublet, weighted_response  # noqa: E402
 from pllbench.loop_blocks import (FILTER_GUESS, filter_deck, pump_and_pfd_deck, read_filter, read_pump,  # noqa: E402
-                                  read_reset_delay)
+                                  read_reset_delay, read_varactors)
 from pllbench.ngspice import run_deck  # noqa: E402
-from pllbench.oscillator import frequency_deck, read_points  # noqa: E402
+from pllbench.oscillator import frequency_deck, read_points, read_shares, settled_bias, share_deck  # noqa: E402
 from pllmeas import edges, phase, power, wave  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -403,33 +405,53 @@ def pump_deck(header, netlist, vdd):
 
 
 def refit(setup, shape, vctrl, frequency, first_error):
-    """The edge-by-edge model at this loop's lock point: short block runs at the corner, the pre-roll's frequency."""
+    """The edge-by-edge model at this loop's lock point: short block runs at the corner, the pre-roll's frequency.
+
+    The filter is fitted to its fourth order by .ac at the lock point, and the same .ac gives the slices' varactor
+    responses, weighted by their shares of K_VCO from a short oscillator run at the lock point. The step run has no
+    controller, so it needs no pd_wide thresholds.
+    """
     folder = str(setup.folder)
     header, netlist = str(setup.header), str(setup.netlist)
+    band = setup.preset.band
     if not shape[0][0] <= vctrl <= shape[-1][0]:
         shape = tuning_shape(setup, vctrl)
-    run_deck(folder, "filter", filter_deck(header, netlist, setup.vdd, [(setup.preset.band, vctrl)]))
+    initial, _ = settled_bias(folder, header, netlist, setup.vdd)
+    decks = {"pump_pfd": pump_deck(header, netlist, setup.vdd),
+             "shares": share_deck(header, netlist, setup.vdd, band, vctrl, initial),
+             "filter": filter_deck(header, netlist, setup.vdd, [(band, vctrl)])}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {name: pool.submit(run_deck, folder, name, text) for name, text in decks.items()}
+        logs = {name: run.result() for name, run in runs.items()}
     values, miss = read_filter(folder, 0, FILTER_GUESS)
-    pump_log = run_deck(folder, "pump_pfd", pump_deck(header, netlist, setup.vdd))
+    shares = read_shares(logs["shares"])
+    frequencies, responses = read_varactors(folder, 0)
+    doublet, _ = fit_doublet(frequencies, weighted_response(responses, shares))
+    pump_log = logs["pump_pfd"]
     pump = read_pump(pump_log, setup.vdd)
     reset_delay = read_reset_delay(pump_log)
     charge, up_width, down_width = agreement.pump_charge(pump_log)
     half = setup.vdd / 2
     extra = agreement.extra_charge(charge, pump.up_a(half), pump.down_a(half), up_width, down_width)
-    bands = agreement.band_through(setup.preset.band, shape, vctrl, frequency)
-    parameters = model.LoopParameters(values, pump, bands, reset_delay, setup.vdd)
-    start = agreement.Start(setup.preset.band, vctrl, setup.reference_hz, first_error)
+    bands = agreement.band_through(band, shape, vctrl, frequency)
+    parameters = model.LoopParameters(filter=values, pump=pump, bands=bands, reset_delay_s=reset_delay, vdd=setup.vdd,
+                                      doublet=doublet, window=None)
+    start = agreement.Start(band, vctrl, setup.reference_hz, first_error)
     errors, offset = agreement.step_run(parameters, start, CYCLES, reset_charge_c=extra)
-    log(f"model: K_VCO {bands.gain(setup.preset.band, vctrl) / 1e6:.1f} MHz/V, Icp up {pump.up_a(vctrl) * 1e6:.1f} uA, "
-        f"dn {pump.down_a(vctrl) * 1e6:.1f} uA, reset delay {reset_delay * 1e12:.1f} ps, extra charge {extra * 1e15:.2f} fC, "
-        f"filter fit within {miss * 100:.2f}%")
+    log(f"model: K_VCO {bands.gain(band, vctrl) / 1e6:.1f} MHz/V, {doublet.fast_ratio:.4f} of it at once and the rest "
+        f"with {doublet.slow_s * 1e9:.0f} ns, Icp up {pump.up_a(vctrl) * 1e6:.1f} uA, dn {pump.down_a(vctrl) * 1e6:.1f} uA, "
+        f"reset delay {reset_delay * 1e12:.1f} ps, extra charge {extra * 1e15:.2f} fC, filter fit within {miss * 100:.2f}%")
     log("model: " + " ".join(f"{value * 1e12:.1f}" for value in errors))
     return errors, offset, {
-        "kvco_mhz_per_v": bands.gain(setup.preset.band, vctrl) / 1e6,
+        "kvco_mhz_per_v": bands.gain(band, vctrl) / 1e6,
+        "kvco_fast_ratio": doublet.fast_ratio,
+        "kvco_slow_ns": doublet.slow_s * 1e9,
         "icp_up_ua": pump.up_a(vctrl) * 1e6,
         "icp_dn_ua": pump.down_a(vctrl) * 1e6,
         "reset_delay_ps": reset_delay * 1e12,
         "reset_charge_fc": extra * 1e15,
+        "r4_kohm": values.r4 / 1e3,
+        "c4_pf": values.c4 * 1e12,
     }
 
 

@@ -84,6 +84,8 @@ class ControllerPins:
                 moved = anchor + round((time + self.snap_s - anchor) / reference_period_s) * reference_period_s
             self._push(moved, "fb_half", int(level))
         for time, wide in events.pd_wide:
+            if wide is None:
+                raise ValueError("the loop has no measured pd_wide thresholds, so the controller cannot read pd_wide")
             self._push(time, "pd_wide", int(wide))
 
     def pop_until(self, time):

@@ -31,7 +31,11 @@ class WideWindow:
 
 @dataclasses.dataclass(frozen=True)
 class LoopParameters:
-    """The loop's blocks; doublet is None for an oscillator that follows its control at once."""
+    """The loop's blocks.
+
+    doublet is None for an oscillator that follows its control at once, and window is None for a loop run without
+    the controller, whose pd_wide events then read None.
+    """
     filter: object
     pump: Pump
     bands: BandTable
@@ -50,8 +54,8 @@ class LoopParameters:
             raise ValueError(f"vdd must be positive, not {self.vdd!r}")
         if not (np.isfinite(self.divider_delay_s) and self.divider_delay_s >= 0):
             raise ValueError(f"divider delay must not be negative, not {self.divider_delay_s!r}")
-        if not isinstance(self.window, WideWindow):
-            raise ValueError(f"the pd_wide window must be a WideWindow, not {self.window!r}")
+        if self.window is not None and not isinstance(self.window, WideWindow):
+            raise ValueError(f"the pd_wide window must be a WideWindow or None, not {self.window!r}")
 
 
 @dataclasses.dataclass
@@ -217,7 +221,8 @@ class EdgeLoop:
         elif kind == "reset":
             error = self.down_since - self.up_since
             events.phase_errors.append((now, error))
-            events.pd_wide.append((now, self.parameters.window.wide(error)))
+            window = self.parameters.window
+            events.pd_wide.append((now, None if window is None else window.wide(error)))
             self.up = self.down = False
             self.reset_at = None
         if self.up and self.down and self.reset_at is None:

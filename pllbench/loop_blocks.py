@@ -9,7 +9,7 @@ from pllmeas.wave import read_table
 
 from .failure import fail
 from .ngspice import deck_header
-from .oscillator import CIRCUIT, SLICES, WINDOW_MARGIN_V, band_lines
+from .oscillator import CIRCUIT, SLICES, WINDOW_MARGIN_V
 from .settings import number
 
 # the drawn filter and the wells' feed and load, a start for the fit only
@@ -95,12 +95,12 @@ def pump_and_pfd_deck(header, netlist, vdd):
 def filter_deck(header, netlist, vdd, points):
     lines = [deck_header("loop filter with the oscillator's vctrl load", header, netlist), CIRCUIT,
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    # the band and control move by their sources, so the circuit is read once
+    lines += ["alter vcontrol ac = 1"]
     for index, (band, vctrl) in enumerate(points):
-        lines += band_lines(band, vdd)
+        lines += [f"alter vband{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
         lines += [
-            f"alterparam control = {vctrl:.4f}",
-            "reset",
-            "alter vcontrol ac = 1",
+            f"alter vcontrol dc = {vctrl:.4f}",
             "ac dec 10 1k 300meg",
             "let y = -i(vcontrol)/v(vcp)",
             "let c1 = v(xfilter.vc1)/v(vcp)",

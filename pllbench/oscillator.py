@@ -29,6 +29,7 @@ cload270 ph270 0 50f
 xdiv vdd 0 fbclk fb fb_half tspc_div16
 """
 
+CIRCUIT_SETTINGS = ".param control=0.9 bit0=0 bit1=0 bit2=0 bit3=0"
 CIRCUIT = """
 vsupply vdd 0 {vdd}
 vrail vosc 0 {vosc}
@@ -162,15 +163,19 @@ def share_deck(header, netlist, vdd, band, vctrl, initial):
     for node, value in initial.items():
         lifted = [index for index in range(SLICES) if node in (f"xvco.var{index}_p", f"xvco.var{index}_n")]
         starts.append(f"v({node})={{{value}+lift{lifted[0]}}}" if lifted else f"v({node})={value}")
-    lines = [deck_header("oscillator gain of each varactor slice", header, netlist), CIRCUIT, KICK,
+    # the point is the circuit's own, so the first run needs no reset
+    settings = " ".join([f"control={vctrl:.4f}", *(f"bit{bit}={vdd if band >> bit & 1 else 0}" for bit in range(4))])
+    circuit = CIRCUIT.replace(CIRCUIT_SETTINGS, f".param {settings}")
+    if circuit == CIRCUIT:
+        fail("the oscillator deck's parameter line has changed")
+    lines = [deck_header("oscillator gain of each varactor slice", header, netlist), circuit, KICK,
              ".param " + " ".join(f"lift{index}=0" for index in range(SLICES)), ".ic " + " ".join(starts),
              ".control", "set num_threads=1"]
     for label in ["base", *range(SLICES)]:
-        lines += band_lines(band, vdd)
-        lines += [f"alterparam control = {vctrl:.4f}"]
-        lines += [f"alterparam lift{index} = {SHARE_LIFT_V if index == label else 0}" for index in range(SLICES)]
+        if label != "base":
+            lines += [f"alterparam lift{index} = {SHARE_LIFT_V if index == label else 0}" for index in range(SLICES)]
+            lines += ["reset"]
         lines += [
-            "reset",
             *window_lines(stop),
             "meas tran swing pp vdiff from=$&ta to=$&tb",
             "let span_ps = (tb-ta)*1e12",

@@ -109,13 +109,13 @@ def test_share_deck_lifts_each_slice_alone():
     initial = {"vb_osc": "0.68", **{f"xvco.var{index}_{side}": f"0.{index + 4}" for index in range(3) for side in "pn"}}
     text = oscillator.share_deck("h.spice", "n.spice", 1.8, 7, 0.93, initial)
     assert "v(xvco.var1_n)={0.5+lift1}" in text and "v(vb_osc)=0.68 " in text
-    runs = text.split("reset\n")[1:]
+    assert ".param control=0.9300 bit0=1.8 bit1=1.8 bit2=1.8 bit3=0" in text
+    runs = text.split(".control")[1].split('echo "share')[:-1]
     assert len(runs) == 4
-    lifted = [[line for line in text.split("reset\n")[position].splitlines() if line.startswith("alterparam lift")]
-              for position in range(4)]
-    assert all(line.endswith("= 0") for line in lifted[0])
+    lifts = [[line.split()[-1] for line in run.splitlines() if line.startswith("alterparam lift")] for run in runs]
+    assert lifts[0] == [] and "reset" not in runs[0]
     for index in range(3):
-        assert [line.endswith(f"= {oscillator.SHARE_LIFT_V}") for line in lifted[index + 1]] == [slot == index for slot in range(3)]
+        assert lifts[index + 1] == [str(oscillator.SHARE_LIFT_V) if slot == index else "0" for slot in range(3)]
     with pytest.raises(SystemExit, match="no starting voltage for xvco.var0_n"):
         oscillator.share_deck("h.spice", "n.spice", 1.8, 7, 0.93, {"xvco.var0_p": "0.4"})
 

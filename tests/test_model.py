@@ -122,6 +122,16 @@ def test_bad_doublet_or_window_or_half_a_fourth_section_fails():
         planned_loop(window=(400e-12, 400e-12))
 
 
+def test_loop_without_thresholds_reads_no_pd_wide_and_the_controller_refuses_it():
+    from model.cosim import ControllerPins
+    loop = model.locked_loop(planned_loop(window=None), 7)
+    loop.shift_reference(600e-12)
+    events = loop.advance(loop.time + 1 / 125e6)
+    assert [wide for _, wide in events.pd_wide] == [None]
+    with pytest.raises(ValueError, match="no measured pd_wide thresholds"):
+        ControllerPins().push(events, 8e-9)
+
+
 def test_bad_filter_value_fails():
     with pytest.raises(ValueError, match="r3"):
         model.FilterValues(r1=14e3, c1=36e-12, c2=0.9e-12, r3=0.0, c3=1e-12, r4=None, c4=None)
