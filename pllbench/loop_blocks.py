@@ -1,7 +1,5 @@
 from pathlib import Path
 
-import numpy as np
-
 import model
 from model.fit import fit_filter
 from pllmeas.edges import chain_delay, crossings

@@ -14,6 +14,8 @@ SETTLED_BAND = 7
 SLICES = 3
 # each slice's varactor feed nodes start this much higher in its own run of the share deck
 SHARE_LIFT_V = 0.02
+# meas keeps 7 digits, 1 fs in each time, so a share reads to about 0.13 MHz/V and one above -0.2 MHz/V is read as zero
+SHARE_FLOOR_HZ_PER_V = -0.2e6
 BIAS_NODES = ("vb_osc", "xvco.var0_p", "xvco.var0_n", "xvco.var1_p", "xvco.var1_n", "xvco.var2_p", "xvco.var2_n")
 
 BANDS_AND_LOADS = """vband0 band0 0 dc {bit0}
@@ -37,7 +39,7 @@ xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
 xtransformer d_p d_n vosc g_n g_p vb_osc transformer
 xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco
 xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
-.param control=0.9 bit0=0 bit1=0 bit2=0 bit3=0
+""" + CIRCUIT_SETTINGS + """
 * vctrl through the loop filter, as in the loop
 vcontrol vcp 0 dc {control}
 xfilter 0 vcp vctrl loop_filter
@@ -166,8 +168,6 @@ def share_deck(header, netlist, vdd, band, vctrl, initial):
     # the point is the circuit's own, so the first run needs no reset
     settings = " ".join([f"control={vctrl:.4f}", *(f"bit{bit}={vdd if band >> bit & 1 else 0}" for bit in range(4))])
     circuit = CIRCUIT.replace(CIRCUIT_SETTINGS, f".param {settings}")
-    if circuit == CIRCUIT:
-        fail("the oscillator deck's parameter line has changed")
     lines = [deck_header("oscillator gain of each varactor slice", header, netlist), circuit, KICK,
              ".param " + " ".join(f"lift{index}=0" for index in range(SLICES)), ".ic " + " ".join(starts),
              ".control", "set num_threads=1"]
@@ -209,10 +209,10 @@ def read_shares(log, lift_v=SHARE_LIFT_V):
         fail(f"no share run {missing[0]} in the log")
     shares = {index: (found["base"] - found[str(index)]) / lift_v for index in range(SLICES)}
     for index, share in shares.items():
-        if share < 0:
+        if share < SHARE_FLOOR_HZ_PER_V:
             fail(f"slice {index}: the oscillator ran {-share * lift_v / 1e3:.1f} kHz faster with its varactor feeds "
                  "started higher, against the varactors' sense")
-    return shares
+    return {index: max(share, 0.0) for index, share in shares.items()}
 
 
 def read_swing(log, band, vctrl):

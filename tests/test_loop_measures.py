@@ -94,6 +94,12 @@ def test_shares_from_a_known_log():
     assert oscillator.read_shares((CASES / "shares_reordered.log").read_text()) == shares
 
 
+def test_a_share_within_its_reading_of_zero_is_zero():
+    shares = oscillator.read_shares((CASES / "shares_zero.log").read_text())
+    assert shares[0] == 0.0
+    assert shares[2] == pytest.approx(70e6, rel=1e-3)
+
+
 @pytest.mark.parametrize("case, message", [
     ("shares_swapped.log", "slice 1: the oscillator ran"),
     ("shares_garbled.log", "garbled"),
