@@ -243,6 +243,9 @@ def main():
         doublets.append(doublet)
         doublet_misses.append(miss)
     slowest, slowest_at = least_fast(doublets)
+    print("doublet at each lock point (kvco_fast_ratio and kvco_slow_ns print the smallest a and its tau): "
+          + ", ".join(f"{target / 1e9:.1f} GHz {doublet.fast_ratio:.4f} with {doublet.slow_s * 1e9:.0f} ns"
+                      for target, doublet in zip(TARGETS_HZ, doublets)))
     print("slices' shares of K_VCO are measured by frequency, at the 4.0 GHz lock point: "
           + ", ".join(f"slice {index} {shares[index] / 1e6:.1f} MHz/V" for index in range(SLICES)))
     print("dividers' delay by stage, from the oscillator's edge to fb: "
