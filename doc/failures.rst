@@ -321,33 +321,6 @@ Model bench over its CPU budget
    fails the bench. At tt the bench gave the same figures as before (lock time 22.78 us, bandwidth 3.02 to 3.36 MHz,
    peaking 1.38 dB) with 197 s of CPU in place of 257 s; ff_cold took 292 s (model bench, schematic, side runs).
 
-Loop model after the wells' own node
-------------------------------------
-
-Third-order fit missed the filter by a third
-   Once the varactor wells sat on their own node behind the well resistor and about 2.4 pF, the model bench's fit of
-   R1 C1 C2 R3 C3 missed the filter's .ac by 33.7% at tt and the bench stopped. The fit now takes R4 and C4 as well,
-   from a fourth probe at the wells, and misses by 0.02 to 0.07% over the corners. R4 fits at 1.03 kohm at tt
-   (0.88 at ff_cold, 1.21 at ss_hot) and C4 at 2.03 to 2.64 pF across the pump window (model bench, schematic).
-
-Edge model four times slower with the doublet
-   The slow state first went through divided differences of exp for every filter mode at every step, and the
-   per-call cost of the small arrays made 2000 reference periods take 5.2 s against 1.3 s; the lock runs took 84 s
-   in place of 22 s and the bench 388 s of CPU at tt. The filter now moves on its modes as vectors, only a mode whose
-   rate meets the slow state's goes through divided differences, and the figures came out the same to their last
-   printed digit.
-
-pd_wide threshold moved with the time step
-   With 20 ps steps the bisection read the late threshold at tt one step higher (540 to 550 ps) than with 10 or
-   5 ps steps (530 to 540 ps). Its runs take 10 ps steps. alterparam with reset re-read the deck and the kit's
-   models, about 2 s a run, so fb's source is moved by alter instead.
-
-Slice shares read to six digits
-   echo prints six significant digits, so a 4 GHz frequency read to 10 kHz against 350 kHz for one slice's 20 mV.
-   The share deck prints each span in whole picoseconds and the rest. meas itself keeps seven digits, 1 fs in each
-   time, so a share reads to about 0.13 MHz/V, and one above -0.2 MHz/V is read as zero (slice 0 at ss_hot reads
-   1.1 MHz/V).
-
 Oscillator after the first loop
 -------------------------------
 
@@ -512,3 +485,30 @@ make bench-NAME did nothing
    The bench targets were listed as phony and made by a pattern rule, and make applies no pattern rule to a phony
    target, so every bench-NAME answered "Nothing to be done". The targets are now a static pattern rule over the
    bench list, which includes reset and logic.
+
+Loop model after the wells' own node
+------------------------------------
+
+Third-order fit missed the filter by a third
+   Once the varactor wells sat on their own node behind the well resistor and about 2.4 pF, the model bench's fit of
+   R1 C1 C2 R3 C3 missed the filter's .ac by 33.7% at tt and the bench stopped. The fit now takes R4 and C4 as well,
+   from a fourth probe at the wells, and misses by 0.02 to 0.07% over the corners. R4 fits at 1.03 kohm at tt
+   (0.88 at ff_cold, 1.21 at ss_hot) and C4 at 2.03 to 2.64 pF across the pump window (model bench, schematic).
+
+Edge model four times slower with the doublet
+   The slow state first went through divided differences of exp for every filter mode at every step, and the
+   per-call cost of the small arrays made 2000 reference periods take 5.2 s against 1.3 s; the lock runs took 84 s
+   in place of 22 s and the bench 388 s of CPU at tt. The filter now moves on its modes as vectors, only a mode whose
+   rate meets the slow state's goes through divided differences, and the figures came out the same to their last
+   printed digit.
+
+pd_wide threshold moved with the time step
+   With 20 ps steps the bisection read the late threshold at tt one step higher (540 to 550 ps) than with 10 or
+   5 ps steps (530 to 540 ps). Its runs take 10 ps steps. alterparam with reset re-read the deck and the kit's
+   models, about 2 s a run, so fb's source is moved by alter instead.
+
+Slice shares read to six digits
+   echo prints six significant digits, so a 4 GHz frequency read to 10 kHz against 350 kHz for one slice's 20 mV.
+   The share deck prints each span in whole picoseconds and the rest. meas itself keeps seven digits, 1 fs in each
+   time, so a share reads to about 0.13 MHz/V, and one above -0.2 MHz/V is read as zero (slice 0 at ss_hot reads
+   1.1 MHz/V).
