@@ -102,7 +102,8 @@ def dead_pump_offset_hz(window, reference_hz, divide=model.loop.DIVIDE):
     """The largest oscillator offset that a dead pump can hold through lock_stable.
 
     With the oscillator off by df, fb slips df / (N f_ref^2) a reference period, and lock_stable needs the phase error
-    to cross the whole pd_wide window (late plus early) over no fewer than CLEAN_REFERENCE_PERIODS.
+    to cross the whole pd_wide window (late plus early) over no fewer than CLEAN_REFERENCE_PERIODS. The bench takes
+    the reference range's top, where a given offset slips slowest.
     """
     if not (np.isfinite(reference_hz) and reference_hz > 0):
         raise ValueError(f"reference frequency must be positive, not {reference_hz!r}")
@@ -211,8 +212,8 @@ def main():
     centre = TARGETS_HZ.index(4.0e9)
     centre_band, centre_vctrl = locks[centre]
 
-    # Block runs, two at a time: the filter and varactors by .ac at each lock point and at the window's ends, the
-    # slices' shares of K_VCO at 4.0 GHz, the pump and PFD, pd_wide's thresholds, and the dividers' delay.
+    # block runs two at a time, the filter and varactors by .ac at each lock point and at the window's ends, the
+    # slices' shares of K_VCO at 4.0 GHz, the pump and PFD, pd_wide's thresholds and the dividers' delay
     filter_points = locks + [(centre_band, WINDOW_MARGIN_V), (centre_band, vdd - WINDOW_MARGIN_V)]
     swing = read_swing("\n".join(logs), centre_band, middle)
     decks = {
@@ -332,7 +333,7 @@ def main():
         *((f"kvco_slice{index}_mhz_per_v", shares[index] / 1e6) for index in range(SLICES)),
         ("pd_wide_late_ps", window.late_s * 1e12),
         ("pd_wide_early_ps", window.early_s * 1e12),
-        ("dead_pump_offset_mhz", dead_pump_offset_hz(window, min(REFERENCE_ENDS_HZ)) / 1e6),
+        ("dead_pump_offset_mhz", dead_pump_offset_hz(window, max(REFERENCE_ENDS_HZ)) / 1e6),
         ("divider_delay_ps", divider_delay * 1e12),
         ("icp_ua", pump.average_a(vdd / 2) * 1e6),
         ("reset_delay_ps", reset_delay * 1e12),

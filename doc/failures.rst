@@ -497,10 +497,10 @@ Third-order fit missed the filter by a third
 
 Edge model four times slower with the doublet
    The slow state first went through divided differences of exp for every filter mode at every step, and the
-   per-call cost of the small arrays made 2000 reference periods take 5.2 s against 1.3 s; the lock runs took 84 s
-   in place of 22 s and the bench 388 s of CPU at tt. The filter now moves on its modes as vectors, only a mode whose
-   rate meets the slow state's goes through divided differences, and the figures came out the same to their last
-   printed digit.
+   per-call cost of the small arrays made 2000 reference periods take 5.2 s against 1.3 s. The lock runs took 84 s
+   in place of 22 s, and the bench 388 s of CPU at tt. The filter now moves on its modes as vectors, only a mode
+   whose rate meets the slow state's goes through divided differences, and the figures came out the same to their
+   last printed digit.
 
 pd_wide threshold moved with the time step
    With 20 ps steps the bisection read the late threshold at tt one step higher (540 to 550 ps) than with 10 or

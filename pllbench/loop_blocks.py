@@ -25,15 +25,15 @@ WIDE_SIGNS = {"late": 1, "early": -1}
 WIDE_EDGE_S = 1.5e-9
 WIDE_READ_S = 5.4e-9
 WIDE_STOP_S = 5.5e-9
-# 10 ps steps: at 20 ps the threshold at tt moved by one bisection step
+# at 20 ps steps the threshold at tt moved by one bisection step
 WIDE_TRAN = f"tran 1p {WIDE_STOP_S:g} 0 10p"
 
 DIVIDER_HZ = 4e9
-# 100 ohm a side stands for the tank's drive; the delay at tt moved by under 0.1 ps between 50 and 200 ohm.
+# 100 ohm a side stands for the tank's drive, and the delay at tt moved by under 0.1 ps between 50 and 200 ohm
 DIVIDER_SOURCE_OHM = 100
 DIVIDER_STOP_S = 6.5e-9
 DIVIDER_SETTLE_S = 2e-9
-# the oscillator's edge, then each divider stage's clock, to fb; each edge is caused by its predecessor's rising edge
+# the oscillator's edge, each divider stage's clock and fb, each edge caused by its predecessor's rising edge
 DIVIDER_CHAIN = ("source", "divided", "v(fbclk)", "v(xdiv.ck2)", "v(xdiv.ck3)", "v(xdiv.ck4)", "v(fb)")
 
 PUMP_AND_PFD = """

@@ -14,7 +14,8 @@ SETTLED_BAND = 7
 SLICES = 3
 # each slice's varactor feed nodes start this much higher in its own run of the share deck
 SHARE_LIFT_V = 0.02
-# meas keeps 7 digits, 1 fs in each time, so a share reads to about 0.13 MHz/V and one above -0.2 MHz/V is read as zero
+# meas keeps 7 digits, 1 fs in each time, so a share reads to about 0.13 MHz/V, and one above -0.2 MHz/V
+# is read as zero
 SHARE_FLOOR_HZ_PER_V = -0.2e6
 BIAS_NODES = ("vb_osc", "xvco.var0_p", "xvco.var0_n", "xvco.var1_p", "xvco.var1_n", "xvco.var2_p", "xvco.var2_n")
 
