@@ -11,6 +11,12 @@ CYCLES = 12
 LOWEST_HZ = 3.45e9
 MIN_SWING_V = 0.2
 SETTLED_BAND = 7
+SLICES = 3
+# each slice's varactor feed nodes start this much higher in its own run of the share deck
+SHARE_LIFT_V = 0.02
+# meas keeps 7 digits, 1 fs in each time, so a share reads to about 0.13 MHz/V, and one above -0.2 MHz/V
+# is read as zero
+SHARE_FLOOR_HZ_PER_V = -0.2e6
 BIAS_NODES = ("vb_osc", "xvco.var0_p", "xvco.var0_n", "xvco.var1_p", "xvco.var1_n", "xvco.var2_p", "xvco.var2_n")
 
 BANDS_AND_LOADS = """vband0 band0 0 dc {bit0}
@@ -26,6 +32,7 @@ cload270 ph270 0 50f
 xdiv vdd 0 fbclk fb fb_half tspc_div16
 """
 
+CIRCUIT_SETTINGS = ".param control=0.9 bit0=0 bit1=0 bit2=0 bit3=0"
 CIRCUIT = """
 vsupply vdd 0 {vdd}
 vrail vosc 0 {vosc}
@@ -33,7 +40,7 @@ xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
 xtransformer d_p d_n vosc g_n g_p vb_osc transformer
 xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco
 xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
-.param control=0.9 bit0=0 bit1=0 bit2=0 bit3=0
+""" + CIRCUIT_SETTINGS + """
 * vctrl through the loop filter, as in the loop
 vcontrol vcp 0 dc {control}
 xfilter 0 vcp vctrl loop_filter
@@ -142,6 +149,80 @@ def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ, initial=No
         ]
     lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def share_deck(header, netlist, vdd, band, vctrl, initial):
+    """The oscillator at one point, then again with each slice's varactor feed nodes started SHARE_LIFT_V higher.
+
+    The feeds take microseconds to return, so over a run each slice alone sits SHARE_LIFT_V lower, and the frequency
+    it loses against the first run is its share of K_VCO. Spans are printed in whole picoseconds and the rest, since
+    echo keeps six digits and the difference is a few hundred femtoseconds in 3 ns.
+    """
+    missing = [f"xvco.var{index}_{side}" for index in range(SLICES) for side in "pn" if f"xvco.var{index}_{side}" not in initial]
+    if missing:
+        fail(f"no starting voltage for {missing[0]}")
+    stop = SETTLE_S + (CYCLES + 1.5) / LOWEST_HZ
+    starts = []
+    for node, value in initial.items():
+        lifted = [index for index in range(SLICES) if node in (f"xvco.var{index}_p", f"xvco.var{index}_n")]
+        starts.append(f"v({node})={{{value}+lift{lifted[0]}}}" if lifted else f"v({node})={value}")
+    # the point is the circuit's own, so the first run needs no reset
+    settings = " ".join([f"control={vctrl:.4f}", *(f"bit{bit}={vdd if band >> bit & 1 else 0}" for bit in range(4))])
+    circuit = CIRCUIT.replace(CIRCUIT_SETTINGS, f".param {settings}")
+    lines = [deck_header("oscillator gain of each varactor slice", header, netlist), circuit, KICK,
+             ".param " + " ".join(f"lift{index}=0" for index in range(SLICES)), ".ic " + " ".join(starts),
+             ".control", "set num_threads=1"]
+    for label in ["base", *range(SLICES)]:
+        if label != "base":
+            lines += [f"alterparam lift{index} = {SHARE_LIFT_V if index == label else 0}" for index in range(SLICES)]
+            lines += ["reset"]
+        lines += [
+            *window_lines(stop),
+            "meas tran swing pp vdiff from=$&ta to=$&tb",
+            "let span_ps = (tb-ta)*1e12",
+            "let whole_ps = floor(span_ps)",
+            "let rest_ps = span_ps - whole_ps",
+            f'echo "share {label} $&whole_ps $&rest_ps $&swing"',
+            "destroy all",
+        ]
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_shares(log, lift_v=SHARE_LIFT_V):
+    """Each slice's K_VCO in Hz/V from the share deck's lines 'share LABEL WHOLE_PS REST_PS SWING'."""
+    labels = ["base", *map(str, range(SLICES))]
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] != ["share"]:
+            continue
+        if len(fields) != 5 or fields[1] not in labels or fields[1] in found:
+            fail(f"garbled or repeated share line: {line.strip()!r}")
+        whole, rest, swing = (number(field, f"figure in {line.strip()!r}") for field in fields[2:])
+        if not (whole > 0 and 0 <= rest < 1):
+            fail(f"garbled span in {line.strip()!r}")
+        if swing < MIN_SWING_V:
+            fail(f"share run {fields[1]}: swing {swing:.3f} V, oscillator did not start")
+        found[fields[1]] = CYCLES / ((whole + rest) * 1e-12)
+    missing = [label for label in labels if label not in found]
+    if missing:
+        fail(f"no share run {missing[0]} in the log")
+    shares = {index: (found["base"] - found[str(index)]) / lift_v for index in range(SLICES)}
+    for index, share in shares.items():
+        if share < SHARE_FLOOR_HZ_PER_V:
+            fail(f"slice {index}: the oscillator ran {-share * lift_v / 1e3:.1f} kHz faster with its varactor feeds "
+                 "started higher, against the varactors' sense")
+    return {index: max(share, 0.0) for index, share in shares.items()}
+
+
+def read_swing(log, band, vctrl):
+    """The differential swing of one point of a frequency deck's log."""
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] == ["point"] and len(fields) == 7 and fields[1] == str(band) and round(number(fields[2], "vctrl"), 4) == round(vctrl, 4):
+            return number(fields[4], f"swing in {line!r}")
+    fail(f"no swing for band {band} at vctrl {vctrl:.3f} V")
 
 
 def open_loop_deck(header, netlist, vdd):
