@@ -1,4 +1,5 @@
 """Self-checking cases of pll_ctrl around hand-written plants (cocotb test module of the logic bench)."""
+import dataclasses
 import json
 import os
 import traceback
@@ -15,6 +16,9 @@ PLANTS = ROOT / "tests" / "cases" / "plants"
 DIVIDE = 32
 SETTLED_PS = 20.0
 US = 1e-6
+# The widest pd_wide threshold the model bench measured, 555 ps either way at ss_hot, so that a dead pump
+# hides behind the widest window the PFD has.
+WIDEST_WINDOW = model.WideWindow(555e-12, 555e-12)
 REFERENCE_ENDS_HZ = (121.875e6, 128.125e6)
 # the watchdog's stated worst case from the reference's last edge to lock falling and lol rising (doc/pll_ctrl.rst),
 # in reference periods, and its least: 16 fb_half cycles and the synchroniser's 2 after the toggle's last move, less
@@ -33,8 +37,10 @@ class Case:
             self.failures.append(message)
 
 
-def make_loop(plant, reference_hz=None):
+def make_loop(plant, reference_hz=None, window=None):
     parameters, plant_reference = read_plant(PLANTS / f"{plant}.toml")
+    if window is not None:
+        parameters = dataclasses.replace(parameters, window=window)
     # C1 starts discharged, as at power-up
     loop = model.EdgeLoop(parameters, 8, vctrl=0.0, reference_hz=reference_hz or plant_reference, first_reference_s=4e-9)
     return loop, parameters
@@ -161,7 +167,7 @@ async def case_inside_band_0(dut, case):
 
 async def dead_pump_case(dut, case, offset_hz):
     # the oscillator offset_hz above the target with code 8 at vdd/2
-    loop, parameters = make_loop("centred", reference_hz=(4.0e9 - offset_hz) / DIVIDE)
+    loop, parameters = make_loop("centred", reference_hz=(4.0e9 - offset_hz) / DIVIDE, window=WIDEST_WINDOW)
     harness = Harness(dut, loop, pump_dead=True)
     await harness.run(65 * US)
     last = harness.samples[-1]
