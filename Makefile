@@ -7,7 +7,7 @@ CORNER ?= tt
 BENCHES := transformer vco_tune vco_drift quad tspc pfd pump bias model loop reset logic
 SIM = . $(VENV)/bin/activate && $(SIGNOFF) sim $(CONFIG)
 
-.PHONY: all venv tables loop test unit signoff pending plots loop-behavioural $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all venv tables loop test unit signoff pending plots loop-behavioural gain-step $(addprefix bench-,$(BENCHES)) clean
 
 all: loop
 
@@ -32,6 +32,11 @@ $(addprefix bench-,$(BENCHES)): bench-%: venv
 
 loop-behavioural: venv
 	$(PY) benches/loop.py --behavioural
+
+# the oscillator's gain against time at a 20 mV step of vctrl, band 7 at 0.90 V (two 4 us runs, about 33 CPU-minutes each)
+gain-step: venv
+	$(SIM) vco_tune --corner $(CORNER)
+	$(PY) tools/gain_step.py build/signoff/pll.sim.vco_tune/spec/vco_tune/$(CORNER) --band 7 --vctrl 0.90
 
 tuning-plot: venv
 	$(SIM) vco_tune --corner $(CORNER)

@@ -1,5 +1,8 @@
 import math
 
+import numpy as np
+from scipy import optimize
+
 
 def nearest_band(frequencies, target):
     """Band whose frequency is nearest the target; frequencies maps band to Hz."""
@@ -35,3 +38,49 @@ def gain(low, high):
     if not slope > 0:
         raise ValueError(f"frequency does not rise with vctrl ({f_low:.6g} Hz at {v_low:g} V, {f_high:.6g} Hz at {v_high:g} V)")
     return slope
+
+
+def windowed_frequencies(edges, cycles):
+    """(centre time, frequency) of consecutive windows of `cycles` periods of a rising-edge sequence."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 * cycles + 1 or cycles < 1:
+        raise ValueError(f"need at least two windows of {cycles} cycles, got {edges.size} edges")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must be finite and increase")
+    starts = np.arange(0, edges.size - cycles, cycles)
+    spans = edges[starts + cycles] - edges[starts]
+    return (edges[starts] + edges[starts + cycles]) / 2, cycles / spans
+
+
+def step_response(flat_edges, stepped_edges, step_s, cycles=20):
+    """The frequency change that a step of the control voltage at step_s gives, against an unstepped twin run.
+
+    Both runs start alike, so everything but the step cancels in the difference of their windowed frequencies.
+    The difference after the step is fitted by total - slow e^(-t/tau): returns (total, immediate, tau) with
+    immediate = total - slow, in Hz and seconds, and the (time after the step, difference) points.
+    """
+    flat_centres, flat = windowed_frequencies(flat_edges, cycles)
+    step_centres, stepped = windowed_frequencies(stepped_edges, cycles)
+    count = min(flat.size, stepped.size)
+    if abs(flat_centres[count - 1] - step_centres[count - 1]) > 0.5 / flat[count - 1] * cycles:
+        raise ValueError("the two runs' windows drift apart by more than half a window; they are not twins")
+    centres, difference = step_centres[:count], stepped[:count] - flat[:count]
+    after = centres - step_s
+    # windows that straddle the step hold part of both states
+    span = cycles / flat[:count]
+    keep = after > span
+    if np.count_nonzero(keep) < 10 or np.count_nonzero(after < -span) < 2:
+        raise ValueError("too few windows before or after the step")
+    t, d = after[keep], difference[keep]
+    total = d[-1]
+    if not total > 0:
+        raise ValueError(f"the stepped run ends {total / 1e6:.3f} MHz below its twin; the runs are swapped or the step falls")
+
+    def misfit(parameters):
+        final, immediate, tau = parameters
+        return final - (final - immediate) * np.exp(-t / tau) - d
+
+    found = optimize.least_squares(misfit, [total, d[0], (t[-1] - t[0]) / 4],
+                                   bounds=([0, 0, 1e-12], [np.inf, np.inf, 10 * t[-1]]))
+    final, immediate, tau = found.x
+    return final, immediate, tau, (t, d)
