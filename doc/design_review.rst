@@ -240,3 +240,80 @@ column come from the sign-off run named in the datasheet's CPU table (schematic 
      - The logic bench runs hand-written plants in ``tests/cases/plants``, each labelled as such; lock on each
        corner's fit is the model bench's.
      - ``logic.failures`` and ``model.lock_time_us`` at every corner.
+
+After the controller
+--------------------
+
+The controller, the model and the three corners were read again from the blocks, benches, model and RTL and from the
+logs of a whole CI run on a fresh clone, which gave K1 to K7. Pairs of oscillator runs, one with vctrl stepped by
+20 mV and one without, measured the first case at each corner's loop preset before the fix. K5 and K6 are not built
+yet and stand in ``signoff/pending``. Figures in the last column are from the runs named in the datasheet
+(schematic unless the model is named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - K1
+     - Each varactor gate was fed from a shared ladder tap through 40 kohm and coupled through 5.3 Cmax, so a step of
+       vctrl reached the oscillator at 0.88 to 0.93 of its final value at once and the rest with 200 to 560 ns,
+       inside the lock run. The model took K_VCO as a static slope and judged peaking at the lock points only, with
+       no sampling. With the doublet, the window's K_VCO and 4.7 ns of sampling and divider delay a linear loop gave
+       2.1 to 2.2 dB at ff_cold.
+     - serious
+     - Coupling MIM at 11 Cmax and xhigh_po feeds, so the slow part is about 5% with a time constant of 1.1 to
+       1.7 us, more than a decade below the crossover. The model carries it as a state and the linear loop as a
+       doublet. Bandwidth and peaking are judged over the pump window in every used band, with the PFD's sampling
+       as half a reference period of delay and the dividers' measured delay. Filter recentred (R1 10.5 kohm, C1
+       65 pF, C2 0.4 pF, R3 1 kohm, C3 0.5 pF).
+     - ``model.kvco_fast_ratio`` and ``model.kvco_slow_ns`` at every corner, checked at tt against a 20 mV step in
+       a transient (``make gain-step``). bandwidth and peaking over the window (2.46 to 4.11 MHz, 1.43 dB at
+       most). model_agreement at every corner (6.2, 18.0 and 12.5% at tt, ss_hot and ff_cold).
+   * - K2
+     - The varactor wells sat on vctrl, which carried 128 to 215 mV at twice the oscillator's frequency, and the
+       oscillator ran 47.6 MHz higher through the filter than with vctrl held at the same mean.
+     - serious
+     - The wells meet on a node of their own, decoupled by 1 pF and fed from vctrl through 1 kohm, which the model
+       carries as a fourth filter section. Decoupling vctrl itself to 20 mV would take about 20 pF there (side
+       runs: 54 mV with 5 pF, 17 mV with 20 pF at tt), which the loop cannot carry without a far larger pump and
+       C1. Taps and slices were respread for the new bias of the varactors, and the band set moved with them.
+     - ``loop.vctrl_ripple_mv`` (row vctrl_ripple of the project's own, 20 mV; 5.8, 2.9 and 9.8 mV). osc_low,
+       osc_high, band_overlap and drift_margin at every corner.
+   * - K3
+     - pll_ctrl ran on clk_ctrl alone, so with no reference lock and lock_stable stayed high while the pump sank
+       without end.
+     - serious
+     - A watchdog in the fb_half domain counts fb_half cycles between moves of clk_ctrl divided by 8. After 16
+       quiet cycles it clears lock and lock_stable and sets lol, within 42 reference periods. The return of the
+       reference is a loss of lock, and auto_relock restarts the search.
+     - Logic cases reference_stops, reference_restarts and watchdog_quiet_in_lock. logic_reset (0 unknown outputs).
+   * - K4
+     - The model's pd_wide threshold was the reset delay plus a typed-in 250 ps, 100 to 350 ps wider than the
+       transistors' window.
+     - serious
+     - The model bench bisects the threshold of each sign in its own PFD run at each corner, and the model reads
+       pd_wide through it. The spread over corners is 1.44 times, so no replica of the reset path was needed. The
+       dead-pump cases of the logic bench use the widest window measured.
+     - ``model.pd_wide_late_ps`` and ``model.pd_wide_early_ps`` at every corner (535, 555 and 385 ps).
+       ``model.dead_pump_offset_mhz``. Logic cases dead_pump_1mhz_fast and dead_pump_1mhz_slow.
+   * - K5
+     - The pump's static error at ss_hot rises to +19.1 ps at vdd - 0.45 V, where the source stack runs out of
+       headroom and where the ss_hot loop sits after a cold search and warm-up. The worst of 10 mismatch samples is
+       37.9 ps against 40.
+     - serious
+     - Not built yet. The source stack needs headroom at the top of the window, or the pump a replica balance.
+     - static_phase_error and static_phase_error_mismatch at every corner. The item stands in ``signoff/pending``
+       as pump_headroom.
+   * - K6
+     - Each cml2cmos has four self-biased inverters with no enable, 24 in quad_gen, which draw 2.45 mA from 1.8 V
+       with bias_en low.
+     - serious
+     - Not built yet. Every buffer stage is to turn off with bias_en and draw less static current, before quad_gen
+       is drawn.
+     - An off-current bench and its row. The item stands in ``signoff/pending`` as buffer_enable.
+   * - K7
+     - Benches imported one another, and benches/model.py shadowed the model package.
+     - minor
+     - Shared deck code lives in the pllbench package. The model bench is benches/loop_model.py.
+     - The benches run unchanged in CI. The 119 decks that the benches write were compared before and after the
+       move and were identical.

@@ -311,7 +311,9 @@ Model faster than the transistor loop at ff_cold
    reach into the main run. That start was dropped. Three attempts are recorded (lock point, the pre-roll's own gain,
    the settled start), none of which holds the row at ff_cold in the bench as it stands, so model_agreement at ff_cold
    stays in signoff/pending with 22.5%; the next step is a model of vctrl's ripple and rectified current, measured by
-   a short run of the oscillator with vctrl behind the filter's R3.
+   a short run of the oscillator with vctrl behind the filter's R3. A fourth attempt came with the oscillator's
+   redesign: with the wells off vctrl, the slow part of the gain in the model and the filter recentred, the model
+   agrees within 12.5% at ff_cold (6.2% at tt, 18.0% at ss_hot), and the row is met.
 
 Model bench over its CPU budget
    The model bench measured all 16 bands at three control voltages (48 oscillator runs) and took 265 to 401 s of CPU
@@ -485,6 +487,30 @@ make bench-NAME did nothing
    The bench targets were listed as phony and made by a pattern rule, and make applies no pattern rule to a phony
    target, so every bench-NAME answered "Nothing to be done". The targets are now a static pattern rule over the
    bench list, which includes reset and logic.
+
+Oscillator after the controller
+------------------------------
+
+K_VCO fell at the top of the window with the wells off vctrl
+   With the wells on their own node and the coupling at 11 Cmax, the taps at 0.1, 0.33 and 0.75 of vdd left two
+   slices' steps below the pump window. K_VCO fell from 152 to 95 MHz/V across the window in band 7 at tt, and from
+   92 to 184 MHz/V over the used bands and corners (tuning bench, schematic). Under the swing each slice's step sits
+   about 0.6 V below its tap, which the 2f ripple on the old wells had blurred. The taps are now 0.22, 0.55 and 0.86
+   of vdd with slices of 60, 40 and 68 devices, and K_VCO runs 101 to 156 MHz/V over the used bands and corners.
+
+Floating wells doubled the drift
+   With the wells fed through their resistor and nothing else on their node, the tank's common mode no longer
+   reached the varactors, and the drift from -40 to 125 C at a fixed code grew from -7.4 to -15.3 MHz at ss_hot in
+   band 6 (side runs of the drift bench's points). The drift margin fell to 1.8 MHz against 3. A MIM of 1 pF on the
+   wells' node brings the drift to -9.2 MHz and the margin to 8.9 MHz, and keeps vctrl within 10 mV of ripple at
+   every corner. 2 pF gave -6.1 MHz, but a linear loop worked out beside the benches gave about 0.5 dB more peaking
+   at the top of K_VCO with that much capacitance behind the well resistor, so 1 pF was kept.
+
+Settled start moved the first pre-roll again
+   Starting the loop deck with vb_osc and the varactor gates where the swing leaves them, as the tuning bench does,
+   put the first pre-roll 1.6 to 2.2 MHz low and cost three pre-rolls at every corner, as it had before the
+   oscillator changed. The start was dropped, and the presets come from the bench's own first pre-rolls, which are
+   now on target at every corner (0.05 to 0.11 MHz off).
 
 Loop model after the wells' own node
 ------------------------------------
