@@ -7,7 +7,7 @@ rail vosc = 0.6 V, each within 5%, over -40 to 125 C, on the SKY130 kit (sky130A
 
 Every figure below names the run that made it and says whether it comes from the schematic, the model or an
 extracted layout. Nothing is drawn yet, so every circuit figure is from the schematic, with estimated wire loads.
-The sign-off run named below is `.ci/run` on a fresh clone on 8 cores at commit bab51c7.
+The sign-off run named below is `.ci/run` on a fresh clone on 8 cores at commit 66b291b.
 
 The controller pll_ctrl, its ports, registers and sequences are described in ``doc/pll_ctrl.rst``. Its force_en
 output drives the force input below (force is a reserved word in SystemVerilog).
@@ -20,9 +20,12 @@ drains and its centre tap is on vosc. The secondary is cross-connected to the ga
 which a replica of the pair in the bias block sets to about 0.66 V at tt, so the pair's current (2 mA a device at tt)
 follows the constant-gm reference. The transformer's tight differential and common-mode coupling (k_DM 0.83, k_CM
 0.48) presents low impedances at the second and third harmonics. A 4-bit binary MIM bank with nfet switches on the
-gate nodes selects one of 16 bands (code 0 is the highest frequency), and three varactor slices, AC-coupled to the
-drains through MIM and biased from a resistor ladder on vdd, tune within a band. Their wells are on vctrl, so raising
-vctrl raises the frequency.
+gate nodes selects one of 16 bands (code 0 is the highest frequency), and three varactor slices tune within a band.
+Each slice's gates are AC-coupled to the drains through MIM of 11 times the varactor's largest capacitance and fed
+from a tap of a resistor ladder on vdd through xhigh_po resistors. A step of vctrl therefore reaches the oscillator
+at about 0.93 to 0.95 of its final value at once and the rest with a time constant of 1.1 to 1.7 us, far below the
+loop's crossover. The slices' wells meet on a node of their own, decoupled by 1 pF and fed from vctrl through
+1 kohm, so raising vctrl raises the frequency while the tank's common mode at twice its frequency stays off vctrl.
 
 The drains are AC-coupled into a CML divide-by-2 whose master and slave latches give I and Q at half the oscillator
 frequency. Six identical CML-to-CMOS buffers drive ph0, ph90, ph180, ph270, the feedback clock and a dummy, so every
@@ -33,11 +36,15 @@ The PFD is two hand-drawn flip-flops with a delayed reset, and its outputs are b
 that the up and dn paths to the pump switches match. Its complementary outputs drive a cascoded current-steering pump
 of 320 uA whose current is set by a V/R reference (a fraction of vdd across a res_high_po resistor of the same kind as
 R1), so that Icp R1 tracks over corners. A unity-gain buffer holds the dump node at vcp. The third-order filter is
-R1 = 11.5 kohm and C1 = 45 pF in series with C2 = 1.15 pF from vcp, then R3 = 2.25 kohm to vctrl, where the
-oscillator's own capacitance (the varactors and a MIM that keeps their wells quiet, 2.28 pF at tt) is C3. The PFD
-also divides the reference by 2 for the controller (clk_ctrl) and samples up with a delayed reference and dn with an
-equally delayed feedback clock, so that a phase error wider than the reset
-pulse plus about 250 ps reads as pd_wide in either direction.
+R1 = 10.5 kohm and C1 = 65 pF in series with C2 = 0.4 pF from vcp, then R3 = 1 kohm to vctrl with C3 = 0.5 pF. The
+wells' feed resistor and the 2.4 pF on the wells' node (their MIM, the varactors and the nwell junction) add a
+fourth pole near 65 MHz. The PFD also divides the reference by 2 for the controller (clk_ctrl) and samples up with a
+delayed reference and dn with an equally delayed feedback clock, so that a phase error beyond 535 ps at tt (555 ps
+at ss_hot, 385 ps at ff_cold) reads as pd_wide in either direction.
+
+If the reference stops, a watchdog clocked by fb_half clears lock and lock_stable and sets lol within 42 reference
+periods of the last reference edge (345 ns at 121.875 MHz, 328 ns at 128.125 MHz). When the reference returns, lol
+stays set and, with auto_relock, the band search runs again and the loop relocks.
 
 Ports
 -----
@@ -80,7 +87,7 @@ Ports
      - reference / 2, clock of the controller
    * - pd_wide
      - output
-     - phase error wider than the reset pulse plus about 250 ps at the last sample
+     - phase error beyond 385 to 555 ps, by corner, at the last sample
 
 Results
 -------
@@ -107,11 +114,12 @@ plan's.
        recovered k_DM 0.830 and k_CM 0.480
      - none
    * - vco (vco_tune, vctrl through the filter)
-     - bands 3.693 to 4.285 GHz (3.557 to 4.171 at ss_hot, 3.827 to 4.406 at ff_cold), steps 28.3 to 35.0 MHz
-       (38.9 at ss_hot); K_VCO 103 to 154 MHz/V over the window and the used bands (1.50 times; 102 to 140 at
-       ss_hot, 109 to 164 at ff_cold), 139 MHz/V at vdd/2 in band 7; start-up gain 4.59 (3.39 at ss_hot); 2.28 pF
-       on vctrl; 4.0 GHz in band 7 at vctrl 0.99 V
-     - 5.03 mW on vosc, budget 2.0
+     - bands 3.704 to 4.306 GHz (3.572 to 4.194 at ss_hot, 3.833 to 4.420 at ff_cold), steps 28.5 to 35.4 MHz
+       (39.5 at ss_hot); K_VCO 118 to 146 MHz/V over the window and the used bands (1.23 times; 101 to 137 at
+       ss_hot, 114 to 156 at ff_cold), 134 MHz/V at vdd/2 in band 7; start-up gain 4.76 (3.46 at ss_hot); 2.38 pF
+       on vctrl through the wells' feed; 4.0 GHz in band 7 at vctrl 0.90 V; vctrl's swing at twice the oscillator's
+       frequency 5.8 mV in the loop (2.9 at ss_hot, 9.8 at ff_cold)
+     - 5.05 mW on vosc, budget 2.0
    * - quad_gen (quad)
      - spacing error 0.03 degree without mismatch, 3.51 degrees worst of 20 samples at ss_hot; duty within 1.43%
        of 50%; divides to 11 GHz input at ss_hot (scratch run)
@@ -121,13 +129,15 @@ plan's.
      - 0.17 mW, budget 1.0
    * - pfd (pfd)
      - reset pulse 375 ps (489 at ss_hot, 304 at ff_cold); no dead zone; gain error 1.31% (1.51% at ff_cold);
-       pd_wide reads 1 with fb 2 ns late or early and 0 at 0 and 100 ps
+       pd_wide reads 1 with fb 2 ns late or early and 0 at 0 and 100 ps; the model bench bisects its threshold at
+       535 ps either way (555 at ss_hot, 385 at ff_cold)
      - 0.26 mW
    * - cp, loop_filter (pump)
      - up and dn currents 317.6 and 319.2 uA at vdd/2 (0.75% apart); static phase error -6.0, +2.1 and +3.6 ps at
        0.45 V, vdd/2 and vdd - 0.45 V (-8.1, +3.4, +19.1 at ss_hot; -5.9, -8.8, -7.3 at ff_cold); worst of 10
        mismatch samples 26.7 ps (37.9 at ss_hot, 25.3 at ff_cold), every sample run to its end; K_VCO measured in the
-       run 141.5 MHz/V in band 7 (120.9 at ss_hot, 154.2 at ff_cold); spur -88.2 dBc (-83.8, -76.2)
+       run 134.4 MHz/V in band 7 (127.0 at ss_hot in band 4, 147.6 at ff_cold in band 11); spur -87.6 dBc (-80.5,
+       -75.3)
      - about 1.4 mW (estimated from the static currents), budget 2.0 with the pfd
    * - bias (bias)
      - unit current 49.9 uA (49.7 at ss_hot, 52.2 at ff_cold); vb_osc 675 mV; starts from a 10 us supply ramp and
@@ -155,75 +165,99 @@ of the pump window, and the measured reach to that edge. The residual is half th
      - Residual
      - Margin
    * - tt
-     - 10, 7, 3
-     - -15.8, -13.5, -10.2 MHz
-     - 132.8 MHz/V
-     - 59.8, 50.3 MHz
-     - 25.3 MHz
-     - 9.2 MHz
+     - 10, 7, 4
+     - -15.1, -12.6, -10.1 MHz
+     - 124.3 MHz/V
+     - 55.9, 55.3 MHz
+     - 25.5 MHz
+     - 14.7 MHz
    * - ss_hot
-     - 6, 3, 0
-     - -10.3, -7.0, -3.8 MHz
-     - 111.0 MHz/V
-     - 45.0, 42.2 MHz
-     - 27.3 MHz
-     - 4.6 MHz
+     - 6, 4, 1
+     - -9.2, -7.0, -3.3 MHz
+     - 119.7 MHz/V
+     - 48.5, 45.7 MHz
+     - 27.5 MHz
+     - 9.0 MHz
    * - ff_cold
-     - 15, 11, 7
-     - -20.6, -18.5, -16.1 MHz
-     - 142.1 MHz/V
-     - 70.3, 59.5 MHz
-     - 23.6 MHz
-     - 15.3 MHz
+     - 15, 11, 8
+     - -19.4, -17.2, -15.4 MHz
+     - 135.8 MHz/V
+     - 67.2, 62.0 MHz
+     - 23.7 MHz
+     - 18.9 MHz
 
 Loop model
 ----------
 
-The model bench fits the edge-by-edge model at its corner from short runs of the blocks (16 band points at vdd/2,
-and the window's two ends in the bands that the reference range uses, which are the bands within one band step of
-3.9 to 4.1 GHz at vdd/2, bands 3 to 10 at tt; the pump's currents over the window, the PFD's reset delay and the
-filter by .ac). A band measured at vdd/2 alone takes the tuning shape of the nearest band measured at three points,
-and a lock run that ends in such a band fails the bench. The bench then runs pll_ctrl on the model through cocotb
-from reset at both ends of the reference range and four positions across the band step at 4.0 GHz. Bandwidth and
-peaking come from the linear loop at the lowest and highest K_VCO of those lock points. Figures are from the
-sign-off run (model); to the digits given they match the sign-off run at commit 3b7ecfb, whose bench measured all
-48 oscillator points.
+The model bench fits the edge-by-edge model at its corner from short runs of the blocks: 16 band points at vdd/2 and
+the window's two ends in the bands that the reference range uses (the bands within one band step of 3.9 to 4.1 GHz
+at vdd/2), the pump's currents over the window, the PFD's reset delay, the fourth-order filter by .ac with a probe on
+the wells' node, the dividers' delay from the oscillator to fb (quad_gen and tspc_div16 driven at 4 GHz through
+100 ohm a side), and the pd_wide threshold of each sign, bisected to 10 ps in a PFD run. The oscillator's slow gain
+comes from an .ac from vctrl to each slice's varactor voltage at each lock point, weighted by each slice's share of
+K_VCO, which a short run measures by moving one slice's gate bias 20 mV at a time. That .ac is taken at the DC
+operating point, while under oscillation each varactor sees about 1.3 V peak to peak. The bench then runs pll_ctrl
+on the model through cocotb from reset at both ends of the reference range and four positions across the band step
+at 4.0 GHz.
+
+Bandwidth and peaking are judged on 13 points across the pump window in every band the reference range uses, with
+the pump's current and K_VCO at each point and the filter fitted at the nearest lock point. The linear loop includes
+the doublet, the PFD's sampling as half a reference period of delay and the dividers' measured delay. Figures are
+from the sign-off run (model).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Lock time, worst of 6 runs
-     - Bandwidth
-     - Peaking
+     - Bandwidth over the window
+     - Peaking over the window
      - K_VCO at the lock points
-     - Fitted R1, C1, C2, R3, C3
+     - Immediate fraction, time constant
+     - pd_wide threshold, late and early
+     - Dividers' delay
    * - tt
-     - 22.8 us (121.875 MHz)
-     - 3.02 to 3.36 MHz
-     - 1.38 dB
-     - 115.6 to 130.8 MHz/V
-     - 11.46 kohm, 45.2 pF, 1.15 pF, 2.26 kohm, 2.19 pF
+     - 23.3 us (121.875 MHz)
+     - 2.83 to 3.51 MHz
+     - 1.29 dB
+     - 123.8 to 141.4 MHz/V
+     - 0.941, 1375 ns
+     - 535 ps, 535 ps
+     - 638 ps
    * - ss_hot
-     - 26.5 us (128.125 MHz, end code 0)
-     - 2.69 to 2.92 MHz
-     - 1.34 dB
-     - 110.0 to 121.3 MHz/V
-     - 13.69 kohm, 50.6 pF, 1.30 pF, 2.67 kohm, 2.22 pF
+     - 26.2 us (128.125 MHz)
+     - 2.46 to 2.90 MHz
+     - 1.23 dB
+     - 113.0 to 129.0 MHz/V
+     - 0.949, 1718 ns
+     - 555 ps, 555 ps
+     - 837 ps
    * - ff_cold
-     - 22.0 us (121.875 MHz)
-     - 3.43 to 3.88 MHz
-     - 1.57 dB
-     - 125.0 to 143.6 MHz/V
-     - 9.57 kohm, 40.1 pF, 1.02 pF, 1.91 kohm, 2.30 pF
+     - 22.3 us (124.3 MHz)
+     - 3.00 to 4.11 MHz
+     - 1.43 dB
+     - 131.3 to 150.0 MHz/V
+     - 0.931, 1085 ns
+     - 385 ps, 385 ps
+     - 496 ps
 
-With the pump's reference resistor at half its length, which doubles Icp, the linear loop gives 2.25 to 2.98 dB of
-peaking over the corners (model/linear.py with each corner's fit, not a sign-off run), and the sign-off's fault run
-fault_circuit_model shows the peaking row failing.
+The immediate fraction and time constant are the smallest fraction over the three lock points and the time constant
+that goes with it. A transient at tt checks them once (``make gain-step``, tools/gain_step.py, schematic): two 4 us
+runs of the oscillator in band 7 with vctrl held at 0.90 V by a source, one stepped by 20 mV at 250 ns, whose
+frequency difference over 20-cycle windows gives 2.601 MHz (130 MHz/V) in all, 0.946 of it at once and the rest with
+a fitted 1209 ns. The difference reads 2.473 MHz 50 ns after the step, 2.537 MHz after 1 us and 2.598 MHz after 3.7 us. Each
+run took about 1960 s of CPU.
 
-A dead pump cannot hold lock_stable once the oscillator is more than about 0.27 MHz from the target at tt (0.33 MHz
-at ss_hot, 0.24 MHz at ff_cold). That is twice the sampler's window (the reset delay plus 250 ps) slipped over 1088
-clk_ctrl cycles, worked out by hand from the reset delays above and not simulated.
+The fitted filter at the 4.0 GHz lock point is R1 10.53 kohm, C1 65.1 pF, C2 0.41 pF, R3 1.03 kohm, C3 0.52 pF, R4
+1.03 kohm and C4 2.36 pF at tt (12.56 kohm and 72.9 pF for R1 and C1 at ss_hot, 8.82 kohm and 57.7 pF at ff_cold).
+
+With the pump's reference resistor at half its length, which doubles Icp, the sign-off's fault run fault_circuit_model
+shows the peaking row failing.
+
+A dead pump cannot hold lock_stable once the oscillator is more than about 0.27 MHz from the target at ss_hot
+(0.26 MHz at tt, 0.19 MHz at ff_cold). That is twice the measured pd_wide threshold slipped over 1088 clk_ctrl cycles
+at the top of the reference range, where an offset slips slowest, worked out from the model bench's thresholds and
+not simulated. The logic bench's dead-pump cases read pd_wide through the widest threshold measured, 555 ps.
 
 Jitter budget
 -------------
@@ -268,7 +302,7 @@ The oscillator follows A Compact 0.2-0.3-V Inverse-Class-F23 Oscillator for Low 
      - This design
      - Reason
    * - 2.02 to 2.87 GHz DCO (section V)
-     - 3.69 to 4.29 GHz VCO at tt, divided by 2 to the lanes
+     - 3.70 to 4.31 GHz VCO at tt, divided by 2 to the lanes
      - the lanes need four phases at 1.95 to 2.05 GHz, which a divide-by-2 makes
    * - 0.2 to 0.3 V supply (section V)
      - 0.6 V oscillator rail
@@ -283,7 +317,8 @@ The oscillator follows A Compact 0.2-0.3-V Inverse-Class-F23 Oscillator for Low 
    * - coarse, medium and 9-bit fine switched-capacitor banks (section IV)
      - 4-bit MIM bank on the gates and three AC-coupled varactor slices
      - the loop is an analog charge-pump loop; the kit varactor's C-V step would fall below the pump window with its
-       gate on the drains, so the slices are coupled through MIM and biased from a ladder
+       gate on the drains, so the slices are coupled through MIM and biased from a ladder, and their wells sit on a
+       decoupled node of their own, off the control line
    * - drawn 2:3 transformer of 350 x 350 um with Q above 12 (section II-A)
      - coupled pi model: halves of 0.30 and 0.675 nH, k_DM 0.83, k_CM 0.48, Q_p 11, Q_s 12
      - the transformer stays a model outside any drawn block
@@ -295,9 +330,9 @@ CPU time
 --------
 
 Every bench prints its own CPU time (cpu_s) and ``.ci/run`` sums them at its end with ``tools/cpu_table.py``. The
-table below is from the sign-off run at commit bab51c7 on 8 cores, faults included. In that run the pump's worst
-run took 0.36 of its 8-minute time-out, so the time-out is now 10 minutes; every other time-out is at least three
-times the worst CPU time seen here.
+table below is from the sign-off run at commit 66b291b on 8 cores, faults included, which took 122.4 CPU-minutes and
+about 25 minutes. Every time-out is at least three times the worst CPU time seen there (the largest share is the
+model bench's, 0.25).
 
 .. list-table::
    :header-rows: 1
@@ -309,47 +344,47 @@ times the worst CPU time seen here.
      - Time-out (s)
    * - vco_tune
      - 3
-     - 1001
-     - 387
-     - 1500
+     - 856
+     - 333
+     - 1800
    * - vco_drift
      - 3
-     - 821
-     - 315
+     - 801
+     - 304
      - 1800
    * - pump (3 nominal runs, 30 samples)
      - 33
-     - 2230
-     - 174
-     - 600 (480 in that run)
+     - 1685
+     - 131
+     - 600
    * - quad (20 samples at ss_hot)
      - 20
-     - 194
-     - 13
+     - 130
+     - 7
      - 1800
    * - model
      - 3
-     - 920
-     - 385
+     - 922
+     - 371
      - 1500
    * - loop
      - 3
-     - 2420
-     - 847
+     - 1941
+     - 688
      - 3300
    * - logic, reset, bias
      - 5
-     - 119
-     - 117
+     - 81
+     - 79
      - 480 (logic)
    * - faults: fault_circuit (bias), fault_circuit_model (model), fault_logic (logic)
      - 7
-     - 867
-     - 327
+     - 928
+     - 352
      - as their benches
    * - sum
      -
-     - 8572 from the rounded rows (142.9 CPU-minutes printed)
+     - 7344 (122.4 CPU-minutes printed)
      -
      -
 

@@ -502,7 +502,7 @@ Floating wells doubled the drift
    With the wells fed through their resistor and nothing else on their node, the tank's common mode no longer
    reached the varactors, and the drift from -40 to 125 C at a fixed code grew from -7.4 to -15.3 MHz at ss_hot in
    band 6 (side runs of the drift bench's points). The drift margin fell to 1.8 MHz against 3. A MIM of 1 pF on the
-   wells' node brings the drift to -9.2 MHz and the margin to 8.9 MHz, and keeps vctrl within 10 mV of ripple at
+   wells' node brings the drift to -9.2 MHz and the margin to 9.0 MHz, and keeps vctrl within 10 mV of ripple at
    every corner. 2 pF gave -6.1 MHz, but a linear loop worked out beside the benches gave about 0.5 dB more peaking
    at the top of K_VCO with that much capacitance behind the well resistor, so 1 pF was kept.
 
