@@ -281,24 +281,13 @@ module pll_ctrl #(
                     TRACK: begin
                         if (override_active)
                             band <= override_code;
-                        if (lost) begin
-                            lol_held <= 1'b1;
-                            if (auto_relock) begin
-                                state <= START;
-                                wait_cycles <= 8'(START_CYCLES - 1);
-                                cal_fail <= 1'b0;
-                                band <= 4'b1000;
-                                force_en <= 1'b1;
-                                cp_en <= 1'b0;
-                            end
-                        end
                     end
 
                     default: ;
                 endcase
 
-                // the reference stopped and came back: a loss of lock in any state but off
-                if (stop_rise && state != OFF) begin
+                // lock lost in tracking, or the reference stopped and came back in any state but off
+                if ((state == TRACK && lost) || (stop_rise && state != OFF)) begin
                     lol_held <= 1'b1;
                     if (auto_relock) begin
                         state <= START;

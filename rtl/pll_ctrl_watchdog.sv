@@ -27,16 +27,8 @@ module pll_ctrl_watchdog #(
 
     // fb_half side: reset asserted at once, released on fb_half
     logic fb_rst_n;
-    logic release_first;
 
-    always_ff @(posedge fb_half or negedge rst_n)
-        if (!rst_n) begin
-            release_first <= 1'b0;
-            fb_rst_n <= 1'b0;
-        end else begin
-            release_first <= 1'b1;
-            fb_rst_n <= release_first;
-        end
+    pll_ctrl_sync reset_release (.clk(fb_half), .rst_n(rst_n), .d(1'b1), .q(fb_rst_n));
 
     logic       toggle;
     logic       toggle_last;
