@@ -4,7 +4,6 @@ import concurrent.futures
 import dataclasses
 import json
 import math
-import os
 import resource
 import sys
 from pathlib import Path

@@ -37,9 +37,9 @@ says so and the part stands in ``signoff/pending``.
      - serious
      - Phase lock detection from the pfd's sampler (``pd_wide``); lock after 64 clean cycles, loss of lock on 4 wide
        pulses in 16 cycles.
-     - ``pfd`` bench prints ``pd_wide`` at 0, 100 ps and 2 ns either way. The logic cases (pump disabled, railed
-       loop, drift after lock) run in the logic bench as dead_pump_1mhz_fast, dead_pump_8mhz_slow and the like,
-       and relock_auto.
+     - ``pfd`` bench prints ``pd_wide`` at 0, 100 ps and 2 ns either way, and the model bench its threshold of each
+       sign at every corner (K4). The logic cases (pump disabled, railed loop, drift after lock) run in the logic
+       bench as dead_pump_1mhz_fast, dead_pump_8mhz_slow and the like, and relock_auto.
    * - 4
      - A preset taken from another deck is off by MHz, and every MHz adds 16 to 26 ps to the last 10 cycles.
      - serious
