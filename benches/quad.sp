@@ -27,7 +27,7 @@ rsource_n drive_n in_n {rsource}
 
 * bias and block
 xbias vdd_bias 0 vdd_bias vb_osc nb_cml nb_buf nb_cp bias
-xdut vdd 0 in_p in_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
+xdut vdd 0 in_p in_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk vdd_bias quad_gen
 
 * lane loads
 cload_ph0 ph0 0 50f

@@ -37,12 +37,19 @@ def main():
                                       first, CYCLES, "fbclk"))
     watts = power.average_power(t, supply, current, first, last)
 
+    # 20 to 80 % into the 50 fF lane loads
+    low, high = 0.2 * supply[0], 0.8 * supply[0]
+    rise = max(edges.transition_time(t, v, low, high, first, CYCLES, "rise") for v in phases)
+    fall = max(edges.transition_time(t, v, low, high, first, CYCLES, "fall") for v in phases)
+
     for name, value in zip(["0_90", "90_180", "180_270", "270_0"], degrees):
         print(f"spacing_{name}_deg = {value:.6g}")
     print(f"spacing_error_deg = {error:.6g}")
     print(f"duty_error_pct = {max(duty):.6g}")
     print(f"fout_ghz = {CYCLES / (last - first) / 1e9:.6g}")
     print(f"power_mw = {watts * 1e3:.6g}")
+    print(f"rise_ps = {rise * 1e12:.6g}")
+    print(f"fall_ps = {fall * 1e12:.6g}")
     cpu_time.main([])
 
 

@@ -6,10 +6,10 @@ xbias vdd vss bias_en vb_osc nb_cml nb_buf nb_cp bias
 * tank and oscillator
 * The secondary is cross-connected: s_p is in phase with d_p, so it drives the gate of the d_n device.
 xtransformer d_p d_n vosc g_n g_p vb_osc transformer
-xvco vdd vss d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco
+xvco vdd vss d_p d_n g_p g_n vctrl band0 band1 band2 band3 bias_en vco
 
 * quadrature divider and buffers
-xquad vdd vss d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
+xquad vdd vss d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk bias_en quad_gen
 
 * feedback divider
 xdiv vdd vss fbclk fb fb_half tspc_div16

@@ -1,8 +1,9 @@
-.subckt quad_gen vdd vss in_p in_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk
+.subckt quad_gen vdd vss in_p in_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk bias_en
 
 * clock common mode
 xreference_top vdd reference vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 0.7 vdd, 52 uA
-xreference_bottom reference vss vss sky130_fd_pr__res_high_po w=0.35 l=25
+xreference_bottom reference reference_foot vss sky130_fd_pr__res_high_po w=0.35 l=25
+xreference_gate reference_foot bias_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ about 120 ohm, 0.1% of the divider
 xreference_decap reference vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ac coupling from the drains
@@ -19,16 +20,18 @@ xdecap_buf nb_buf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdivider vdd vss clk_p clk_n nb_cml i_p i_n q_p q_n cml_div2
 
 * buffers
-xbuffer_ph0 vdd vss i_p i_n nb_buf ph0 cml2cmos
-xbuffer_ph180 vdd vss i_n i_p nb_buf ph180 cml2cmos
-xbuffer_fbclk vdd vss i_p i_n nb_buf fbclk cml2cmos
-xbuffer_ph90 vdd vss q_p q_n nb_buf ph90 cml2cmos
-xbuffer_ph270 vdd vss q_n q_p nb_buf ph270 cml2cmos
-xbuffer_dummy vdd vss q_p q_n nb_buf dummy cml2cmos
+xbuffer_ph0 vdd vss i_p i_n nb_buf bias_en ph0 fbclk cml2cmos
+xbuffer_ph180 vdd vss i_n i_p nb_buf bias_en ph180 tap180 cml2cmos
+xbuffer_ph90 vdd vss q_p q_n nb_buf bias_en ph90 tap90 cml2cmos
+xbuffer_ph270 vdd vss q_n q_p nb_buf bias_en ph270 tap270 cml2cmos
 
-* dummy load, a copy of the feedback divider's clock input
-xdummy_load_n dummy_out dummy vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xdummy_load_p dummy_out dummy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tap loads, copies of the feedback divider's clock input
+xtap_load90_n tap_load90 tap90 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xtap_load90_p tap_load90 tap90 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtap_load180_n tap_load180 tap180 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xtap_load180_p tap_load180 tap180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtap_load270_n tap_load270 tap270 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xtap_load270_p tap_load270 tap270 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads
 cw_clk_p clk_p vss 3f
@@ -37,6 +40,10 @@ cw_i_p i_p vss 5f
 cw_i_n i_n vss 5f
 cw_q_p q_p vss 5f
 cw_q_n q_n vss 5f
-cw_dummy dummy vss 6f
-cw_dummy_out dummy_out vss 1f
+cw_tap90 tap90 vss 6f
+cw_tap180 tap180 vss 6f
+cw_tap270 tap270 vss 6f
+cw_tap_load90 tap_load90 vss 1f
+cw_tap_load180 tap_load180 vss 1f
+cw_tap_load270 tap_load270 vss 1f
 .ends

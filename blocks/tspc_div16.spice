@@ -63,7 +63,7 @@ xfb fbb vss vss vdd vdd fb sky130_fd_sc_hd__inv_2
 xhalf fbb half_d vss vss vdd vdd fb_half half_d sky130_fd_sc_hd__dfxbp_1
 
 * wire loads
-* the clock input carries its 6 fF route from quad_gen's feedback buffer
+* the clock input carries its 6 fF route from the tap of quad_gen's ph0 buffer
 cw_clk clk vss 8f
 cw_q1 q1 vss 1f
 cw_ck2 ck2 vss 2f

@@ -261,7 +261,7 @@ vsource_p source_p 0 sin({vosc} {amplitude} {hz} 0 0 0)
 vsource_n source_n 0 sin({vosc} {amplitude} {hz} 0 0 180)
 rsource_p source_p d_p {ohm}
 rsource_n source_n d_n {ohm}
-xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
+xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk vdd quad_gen
 cload0 ph0 0 50f
 cload90 ph90 0 50f
 cload180 ph180 0 50f

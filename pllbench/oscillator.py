@@ -38,8 +38,8 @@ vsupply vdd 0 {vdd}
 vrail vosc 0 {vosc}
 xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
 xtransformer d_p d_n vosc g_n g_p vb_osc transformer
-xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco
-xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
+xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vdd vco
+xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk vdd quad_gen
 """ + CIRCUIT_SETTINGS + """
 * vctrl through the loop filter, as in the loop
 vcontrol vcp 0 dc {control}
@@ -55,9 +55,9 @@ vsupply vdd 0 {vdd}
 vrail vosc 0 {vosc}
 xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
 xtransformer d_p d_n vosc s_p s_n vb_osc transformer
-xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco
-xload vdd 0 vosc vosc s_n s_p vload band0 band1 band2 band3 vco
-xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
+xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vdd vco
+xload vdd 0 vosc vosc s_n s_p vload band0 band1 band2 band3 vdd vco
+xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk vdd quad_gen
 vgate_p g_p vb_osc dc 0 ac 0.5
 vgate_n g_n vb_osc dc 0 ac 0.5 180
 .param bit0=0 bit1=0 bit2=0 bit3=0

@@ -86,3 +86,37 @@ def chain_delay(edges, settle_s):
         raise ValueError(f"the chain's input edge at {moment * 1e9:.3f} ns comes before {settle_s * 1e9:.3f} ns")
     links.reverse()
     return float(sum(links)), links
+
+
+def transition_time(t, v, low, high, start, count, direction):
+    """Worst time between the low and high levels over count like edges after start.
+
+    A rising edge runs from its upward crossing of low to the next upward crossing of high, a falling edge from
+    its downward crossing of high to the next downward crossing of low. An edge that has not reached its second
+    level before the next edge of the same kind starts fails, as does a run with fewer than count edges.
+    """
+    if not low < high:
+        raise ValueError(f"the low level {low:.6g} must lie below the high level {high:.6g}")
+    if count < 1:
+        raise ValueError(f"need at least 1 edge, not {count}")
+    if direction == "rise":
+        first, second = low, high
+    elif direction == "fall":
+        first, second = high, low
+    else:
+        raise ValueError(f"direction must be 'rise' or 'fall', not {direction!r}")
+    if not (np.all(np.isfinite(np.asarray(t, dtype=float))) and np.all(np.isfinite(np.asarray(v, dtype=float)))):
+        raise ValueError("t and v must be finite")
+
+    starts = crossings(t, v, first, direction)
+    ends = crossings(t, v, second, direction)
+    starts = starts[starts >= start]
+    if starts.size < count + 1:
+        raise ValueError(f"need {count + 1} {direction} edges after {start:.6g} s, got {starts.size}")
+    worst = 0.0
+    for begin, following in zip(starts[:count], starts[1:count + 1]):
+        index = np.searchsorted(ends, begin, side="right")
+        if index == ends.size or ends[index] >= following:
+            raise ValueError(f"the {direction} edge from {begin:.6g} s never reaches {second:.6g}")
+        worst = max(worst, ends[index] - begin)
+    return worst

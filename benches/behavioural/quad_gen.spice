@@ -1,4 +1,4 @@
-.subckt quad_gen vdd vss in_p in_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk
+.subckt quad_gen vdd vss in_p in_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk bias_en
 
 * divide by two, master and slave on a 1 V scale, 40 ps tracking
 * Each node tracks a sharpened next state that includes its own state, so that it holds by
