@@ -27,14 +27,14 @@ xcml dcml nb_cml 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4
 xbuf dbuf nb_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcp dcp nb_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* rest of the consumers: divider tails 47 units, buffer tails 35, pump 2
+* rest of the consumers: divider tails 47 units, buffer tails 23, pump 2
 vtail_ramp tail_ramp 0 {vdd/2}
 vtail tail 0 {vdd/2}
 xcmlrest_ramp tail_ramp cml_ramp 0 0 sky130_fd_pr__nfet_01v8 w=94 l=0.5 nf=47 ad=13.92 as=13.92 pd=109.9 ps=109.9
-xbufrest_ramp tail_ramp buf_ramp 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=35 ad=10.44 as=10.44 pd=82.44 ps=82.44
+xbufrest_ramp tail_ramp buf_ramp 0 0 sky130_fd_pr__nfet_01v8 w=46 l=0.5 nf=23 ad=6.96 as=6.96 pd=54.96 ps=54.96
 xcprest_ramp tail_ramp cp_ramp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xcmlrest tail nb_cml 0 0 sky130_fd_pr__nfet_01v8 w=94 l=0.5 nf=47 ad=13.92 as=13.92 pd=109.9 ps=109.9
-xbufrest tail nb_buf 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=35 ad=10.44 as=10.44 pd=82.44 ps=82.44
+xbufrest tail nb_buf 0 0 sky130_fd_pr__nfet_01v8 w=46 l=0.5 nf=23 ad=6.96 as=6.96 pd=54.96 ps=54.96
 xcprest tail nb_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * centre-tap load on vb_osc

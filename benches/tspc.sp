@@ -13,7 +13,7 @@ vin src 0 pulse(0 {vdd} 100p 40p 40p {0.5/fclk - 40p} {1/fclk})
 xdrive1 src 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_2
 xdrive2 clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
-xdut vdd_dut 0 clk fb fb_half tspc_div16
+xdut vdd_dut 0 clk fb fb_half vdd_dut tspc_div16
 
 * phase detector and controller inputs
 xfbload fb 0 vdd 0 0 vdd vdd fbload_q sky130_fd_sc_hd__dfrtp_1

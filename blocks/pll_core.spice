@@ -12,10 +12,10 @@ xvco vdd vss d_p d_n g_p g_n vctrl band0 band1 band2 band3 bias_en vco
 xquad vdd vss d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk bias_en quad_gen
 
 * feedback divider
-xdiv vdd vss fbclk fb fb_half tspc_div16
+xdiv vdd vss fbclk fb fb_half bias_en tspc_div16
 
 * phase detector, pump and filter
-xpfd vdd vss ref fb up upb dn dnb clk_ctrl pd_wide pfd
+xpfd vdd vss ref fb up upb dn dnb clk_ctrl pd_wide bias_en pfd
 xcp vdd vss up upb dn dnb cp_en force nb_cp vcp cp
 xfilter vss vcp vctrl loop_filter
 

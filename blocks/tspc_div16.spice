@@ -1,4 +1,4 @@
-.subckt tspc_div16 vdd vss clk fb fb_half
+.subckt tspc_div16 vdd vss clk fb fb_half bias_en
 
 * stage 1, clk/2
 * 1 um, the first cut: toggles at 4.5 GHz or more at ss_hot; 2 um gains only 5%
@@ -53,6 +53,14 @@ xm4cn ys4 ck4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.
 xm4qp q4 y4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xm4qc q4 ck4 qs4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xm4qn qs4 y4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* parks
+* With the clock stopped low every q node floats, and at ff_cold one drifted to mid-rail and its buffer drew
+* 44 uA. bias_en low holds each q high, so every stage rests static and the count restarts from one state.
+xm1park q1 bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xm2park q2 bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xm3park q3 bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xm4park q4 bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * output buffers
 * q4 is held dynamically while ck4 is low, so it drives one small gate

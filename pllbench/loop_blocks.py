@@ -57,7 +57,7 @@ xrefinv1 edge 0 0 vdd vdd refn sky130_fd_sc_hd__inv_1
 xrefinv2 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 xfbinv1 edge 0 0 vdd vdd fbn sky130_fd_sc_hd__inv_1
 xfbinv2 fbn 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
-xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide pfd
+xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide vdd pfd
 xcpload vdd 0 up upb dn dnb tie_high tie_low nb_cp vcpload cp
 vload vcpload 0 {half}
 """
@@ -184,7 +184,7 @@ xrefinv2 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 vfbsource fbsource 0 pulse(0 {vdd} {edge} 100p 100p 3.9n 8n)
 xfbinv1 fbsource 0 0 vdd vdd fbn sky130_fd_sc_hd__inv_1
 xfbinv2 fbn 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
-xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide pfd
+xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide vdd pfd
 
 * pump inputs and the controller's flip-flop, as in the pfd bench
 xloadup up 0 0 vdd vdd up_load sky130_fd_sc_hd__inv_4
@@ -266,7 +266,7 @@ cload0 ph0 0 50f
 cload90 ph90 0 50f
 cload180 ph180 0 50f
 cload270 ph270 0 50f
-xdiv vdd 0 fbclk fb fb_half tspc_div16
+xdiv vdd 0 fbclk fb fb_half vdd tspc_div16
 * the divider's stages start cleared, so that fb rises at a fixed count within the run
 .ic v(xdiv.q1)=0 v(xdiv.q2)=0 v(xdiv.q3)=0 v(xdiv.q4)=0
 """

@@ -29,7 +29,7 @@ cload0 ph0 0 50f
 cload90 ph90 0 50f
 cload180 ph180 0 50f
 cload270 ph270 0 50f
-xdiv vdd 0 fbclk fb fb_half tspc_div16
+xdiv vdd 0 fbclk fb fb_half vdd tspc_div16
 """
 
 CIRCUIT_SETTINGS = ".param control=0.9 bit0=0 bit1=0 bit2=0 bit3=0"

@@ -1,4 +1,4 @@
-.subckt tspc_div16 vdd vss clk fb fb_half
+.subckt tspc_div16 vdd vss clk fb fb_half bias_en
 
 * five toggle stages as in the quadrature divider
 bclock0 clock0 vss v = 0.5*(1 + tanh((v(clk)-0.5*v(vdd))/0.6))
