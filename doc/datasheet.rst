@@ -28,9 +28,11 @@ loop's crossover. The slices' wells meet on a node of their own, decoupled by 1 
 1 kohm, so raising vctrl raises the frequency while the tank's common mode at twice its frequency stays off vctrl.
 
 The drains are AC-coupled into a CML divide-by-2 whose master and slave latches give I and Q at half the oscillator
-frequency. Six identical CML-to-CMOS buffers drive ph0, ph90, ph180, ph270, the feedback clock and a dummy, so every
-divider output carries the same load. A TSPC divide-by-16 returns the feedback clock fb at the reference frequency
-and a counting tap fb_half at half of it.
+frequency. Four identical CML-to-CMOS buffers drive ph0, ph90, ph180 and ph270. Each has a CML input stage, then two
+inverters that are AC-coupled and biased at their own threshold, so that their offsets drop out of the edge timing,
+then the output inverter and a small tap inverter. The tap of the ph0 buffer clocks a TSPC divide-by-16, and the taps
+of the others drive copies of its clock input, so every divider output and every phase carries the same load. The
+divide-by-16 returns the feedback clock fb at the reference frequency and a counting tap fb_half at half of it.
 
 The PFD is two hand-drawn flip-flops with a delayed reset, and its outputs are buffered by inv_4 and inv_8 cells so
 that the up and dn paths to the pump switches match. Its complementary outputs drive a cascoded current-steering pump
@@ -45,6 +47,11 @@ at ss_hot, 385 ps at ff_cold) reads as pd_wide in either direction.
 If the reference stops, a watchdog clocked by fb_half clears lock and lock_stable and sets lol within 42 reference
 periods of the last reference edge (345 ns at 121.875 MHz, 328 ns at 128.125 MHz). When the reference returns, lol
 stays set and, with auto_relock, the band search runs again and the loop relocks.
+
+With bias_en low every current source is off and every stage rests at a rail. The buffers' self-biased inverters
+lose their path to vss through a foot and their outputs are parked at vdd, the varactor ladder, the pump's
+references and quad_gen's clock reference lose their path to vss, the PFD's flip-flops are held cleared and the TSPC
+stages' dynamic nodes are parked, so the IP draws leakage only.
 
 Ports
 -----

@@ -538,3 +538,26 @@ Slice shares read to six digits
    The share deck prints each span in whole picoseconds and the rest. meas itself keeps seven digits, 1 fs in each
    time, so a share reads to about 0.13 MHz/V, and one above -0.2 MHz/V is read as zero (slice 0 at ss_hot reads
    1.1 MHz/V).
+
+Buffers and standby
+-------------------
+
+Gated feedback skewed the duty cycle
+   The first enable put an nfet in each self-biased inverter's feedback resistor and a pull-up on its input. The
+   drive stage's input swings nearly rail to rail, and the nfet passes its low half better than its high half, so
+   the bias point moved below the threshold and the duty cycle was 7.8% off at tt and 10.3% at ss_hot (quad
+   bench, scratch copies). A transmission gate still left 2.8%. The self-biased stages now have a foot in their
+   nmos source and a pull-up on their output, and the feedback is untouched.
+
+Foot slowed the output's rise
+   A foot of 3 um under the drive stage slowed its fall, which is the output's rise, to 80 ps into 50 fF at tt and
+   97 ps at ss_hot, and moved the duty cycle 2.5 to 3.6% off. The drive stage is now 2 and 4 um with an 8 um foot,
+   which gives 76 and 90 ps, as before the enable. The first stage keeps a 2 um foot, which balances the duty cycle
+   best (1.1% at tt).
+
+Floating nodes drew crowbar current in standby
+   The first operating point of the whole IP with bias_en low found 94 uA in the PFD and 44 uA in the TSPC divider
+   at ff_cold. A flip-flop's set node and the TSPC stages' outputs hold their state only dynamically while their
+   clocks are low, so with the clocks stopped they drift to mid-rail and the inverters after them conduct. The PFD's
+   reset is now held by bias_en low through an and-or cell in place of the and2, and a pull-up on each TSPC output
+   parks it high. The PFD's reset pulse stayed at 379, 490 and 307 ps at tt, ss_hot and ff_cold (pfd bench).
