@@ -308,9 +308,15 @@ yet and stand in ``signoff/pending``. Figures in the last column are from the ru
      - Each cml2cmos has four self-biased inverters with no enable, 24 in quad_gen, which draw 2.45 mA from 1.8 V
        with bias_en low.
      - serious
-     - Not built yet. Every buffer stage is to turn off with bias_en and draw less static current, before quad_gen
-       is drawn.
-     - An off-current bench and its row. The item stands in ``signoff/pending`` as buffer_enable.
+     - Four buffers in place of six: the feedback divider is clocked by a tap inverter on the ph0 buffer's drive
+       node, and the other three buffers carry the same tap into a copy of its clock input. Each buffer keeps one
+       self-biased inverter in its first stage (the other side of its CML stage carries a matched MIM) and one in
+       its second. Both have a foot on bias_en and a pull-up on their output, so every stage rests at a rail with
+       bias_en low. The varactor ladder and quad_gen's clock reference get a foot, the PFD's reset is held and the
+       TSPC's dynamic nodes are parked while bias_en is low.
+     - ``off.current_ua`` (row off_current of the project's own, 20 uA) at every corner. quad_gen's power, duty
+       cycle and 20 to 80% edges into 50 fF (``quad.power_mw``, ``quad.duty_error_pct``, ``quad.rise_ps``,
+       ``quad.fall_ps``) at every corner, quadrature (20 samples at ss_hot) and power in the loop.
    * - K7
      - Benches imported one another, and benches/model.py shadowed the model package.
      - minor
