@@ -561,3 +561,15 @@ Floating nodes drew crowbar current in standby
    clocks are low, so with the clocks stopped they drift to mid-rail and the inverters after them conduct. The PFD's
    reset is now held by bias_en low through an and-or cell in place of the and2, and a pull-up on each TSPC output
    parks it high. The PFD's reset pulse stayed at 379, 490 and 307 ps at tt, ss_hot and ff_cold (pfd bench).
+
+Pump at the window's top
+------------------------
+
+Static error of +19.1 ps at vdd - 0.45 V and ss_hot
+   Two causes shared it (pump bench copies at ss_hot, schematic). The pcascode diode (w = 16 um) left the pump
+   source about 0.2 V, so at vcp = 1.26 V the source cascode fell into triode and the up current sagged; a diode of
+   24 um alone brought the error to +11.9 ps. The dump buffer held dump 5.6 mV above vcp at 0.45 V and 14.3 mV below
+   it at 1.26 V, because its single-stage followers had too little gain, and the switch nodes share that step at
+   every pulse; an ideal buffer alone gave +6.1 ps. The followers' pairs and mirrors are now at l = 2 um (pairs
+   40 um), which keeps dump within 1.9 mV above and 12.8 mV below vcp, and with the 24 um diode the error is -5.4,
+   +3.5 and +1.7 ps at the three holds (2.9 ps worst at tt, 2.3 ps at ff_cold).
