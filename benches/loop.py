@@ -31,6 +31,7 @@ KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 KIT_LIBRARY = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 BUFFER = "sky130_fd_sc_hd__buf_2"
 TIE = "sky130_fd_sc_hd__conb_1"
+REFERENCE_DRIVERS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2")
 
 DIVIDE = 32
 REFERENCE_HZ = 125e6
@@ -135,7 +136,7 @@ def bench_cells(setup):
     """Kit cells that the bench uses and the netlist does not define, copied once from the kit."""
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", setup.netlist.read_text())}
     texts = []
-    for cell in (BUFFER, TIE):
+    for cell in (BUFFER, TIE, *REFERENCE_DRIVERS):
         if cell.lower() in defined:
             continue
         found = subcircuit_body(KIT_CELLS.read_text(), cell)
@@ -170,8 +171,14 @@ def deck(setup):
         else:
             high, low = (control, f"{control}_unused") if levels[control] else (f"{control}_unused", control)
             lines += [f"x{control} 0 0 vdd vdd {high} {low} {TIE}"]
-    lines += ["", "* reference through 50 ohm", f"vref_clear ref_clear 0 {idle}", f"vref ref_source ref_clear {idle}",
-              "rref ref_source ref 50", "", "* lane loads and controller inputs"]
+    # The reference comes through kit inverters, as in the pump and model benches, so that the PFD sees the same
+    # kind of edge on ref as on fb. A 100 ps ramp through 50 ohm against fb's inverter edge read as 20 ps of static
+    # offset at ss_hot, which no block bench has.
+    lines += ["", "* reference through kit drivers on a supply of their own", f"vref_clear ref_clear 0 {idle}",
+              f"vref ref_source ref_clear {idle}", "vvdd_reference vdd_reference 0 {vdd}",
+              f"xref_invert ref_source 0 0 vdd_reference vdd_reference ref_b {REFERENCE_DRIVERS[0]}",
+              f"xref_drive ref_b 0 0 vdd_reference vdd_reference ref {REFERENCE_DRIVERS[1]}",
+              "", "* lane loads and controller inputs"]
     lines += [f"cload_{node} {node} 0 {LOAD_F:.3e}" for node in PHASES]
     lines += [f"x{node}_load {node} 0 0 vdd vdd {node}_load {BUFFER}" for node in CONTROLLER_INPUTS]
     lines += ["", "xpll vdd 0 vosc ref band0 band1 band2 band3 force cp_en bias_en ph0 ph90 ph180 ph270 fb fb_half clk_ctrl pd_wide pll_core",
@@ -361,17 +368,46 @@ def trim(setup, session, gain):
     raise LoopError(f"the oscillator is still {offset / 1e6:+.3f} MHz off after {PREROLLS} pre-rolls (last preset {tried[-1][0]:.4f} V)")
 
 
+def reference_delay(setup):
+    """Delay of the reference's drivers from their source's mid-swing to the ref pin's, with the pin's load, at the corner."""
+    half = setup.vdd / 2
+    lines = [f"reference drivers at {setup.corner}", f'.include "{setup.header}"', f'.include "{setup.netlist}"']
+    if extra := bench_cells(setup):
+        lines.append(f'.include "{extra}"')
+    lines += ["vvdd vdd 0 {vdd}", "vsource ref_source 0 pulse(0 {vdd} 1n 100p 100p 3n 8n)",
+              f"xinvert ref_source 0 0 vdd vdd ref_b {REFERENCE_DRIVERS[0]}", f"xdrive ref_b 0 0 vdd vdd ref {REFERENCE_DRIVERS[1]}",
+              "* the PFD's input inverter and the pin's route",
+              "xinput_p ref_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+              "xinput_n ref_n ref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+              "cw_ref ref 0 6f", ".options method=trap", ".control", "set num_threads=1", "tran 1p 3n",
+              f"meas tran source_time when v(ref_source)={half:.4f} rise=1", f"meas tran pin_time when v(ref)={half:.4f} rise=1",
+              "let delay = pin_time - source_time", 'echo "reference_delay $&delay"', ".endc", ".end", ""]
+    log_text = run_deck(str(setup.folder), "reference_delay", "\n".join(lines))
+    found = [line.split() for line in log_text.splitlines() if line.startswith("reference_delay ")]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise LoopError("reference_delay.sp printed no single delay")
+    try:
+        delay = float(found[0][1])
+    except ValueError:
+        raise LoopError(f"garbled reference delay {found[0][1]!r}") from None
+    if not 0 < delay < 1e-9:
+        raise LoopError(f"reference drivers' delay {delay * 1e12:.1f} ps is not between 0 and 1 ns")
+    return delay
+
+
 def main_run(setup, session, frequency, edge, stop):
     """The same transient, run on with the reference placed STEP_S ahead of a feedback edge and the pump enabled."""
     period = 1 / setup.reference_hz
     feedback_period = DIVIDE / frequency
     ahead = math.ceil((stop + CLEAR_LEAD_S + EDGE_MARGIN_S - edge) / feedback_period)
     first = edge + ahead * feedback_period - STEP_S
+    # the source leads the pin by the drivers' delay
+    source = first - reference_delay(setup)
     # the last counted edge and its feedback edge, which lies within half a period of it
     end = float(f"{first + (CYCLES - 0.5) * period:.6e}")
     vdd = f"{setup.vdd:.4f}"
-    session.send(f"alter @vref_clear[pulse] = [ 0 {vdd} {first - CLEAR_LEAD_S - 50e-12:.6e} 100p 100p 1n 1 ]",
-                 f"alter @vref[pulse] = [ 0 {vdd} {first - 50e-12:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e} ]",
+    session.send(f"alter @vref_clear[pulse] = [ 0 {vdd} {source - CLEAR_LEAD_S - 50e-12:.6e} 100p 100p 1n 1 ]",
+                 f"alter @vref[pulse] = [ 0 {vdd} {source - 50e-12:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e} ]",
                  f"alter @vcp_en[pulse] = [ 0 {vdd} {first - ENABLE_LEAD_S:.6e} 100p 100p 1 2 ]",
                  f"stop when time = {end:.6e}", "resume")
     table = session.table("main", end)

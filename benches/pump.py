@@ -158,10 +158,12 @@ echo "idn_high_ua = $&idn_high_ua"
 """
 
 # Net charge in the last cycle of each hold with ref and fb aligned, and at vdd/2 again at an
-# offset 40 ps beyond the one that the pump current predicts. The slope of that pair, which moves
+# offset 60 ps beyond the one that the pump current predicts. The slope of that pair, which moves
 # under 1% across the window with the pump current, puts the zero of each hold.
 # A step of a few ps moves the charge by 1 to 2 fC, which is near the integral's accuracy, and
 # one sample read 0.4 of its slope so.
+# With 40 ps beyond, a pump of nearly no error put ref's and fb's 40 ps ramps corner to corner, and ngspice
+# stalled on the pair (ss_hot sample 4); 60 ps keeps every corner of one source 20 ps or more from the other's.
 HOLD_CONTROL = """
 tran 10p {stop}
 meas tran qmid0 integ i(vhold) from={mid_from} to={mid_to}
@@ -169,9 +171,9 @@ meas tran qlow0 integ i(vhold) from={low_from} to={low_to}
 meas tran qhigh0 integ i(vhold) from={high_from} to={high_to}
 let guess = -qmid0/{icp}
 if guess lt 0
-  let guess = guess - 40e-12
+  let guess = guess - 60e-12
 else
-  let guess = guess + 40e-12
+  let guess = guess + 60e-12
 end
 set qmid0 = "$&qmid0"
 set qlow0 = "$&qlow0"

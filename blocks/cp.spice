@@ -95,19 +95,19 @@ xmdndumpn1 dndumppd dndumpn vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=1 ad
 xmdndumpkeep dndump en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dump buffer, nmos pair
-* one pair for each half of the window
-* l=2 in the pairs and their mirrors for gain: at l=1 dump ran from 5.6 mV above vcp at 0.45 V to 14 mV below it
-* at vdd - 0.45 V (ss_hot), and the charge that the switch nodes share at each pulse put +19 ps of static error there
+* one pair for each half of the window, pairs w=20 against the first cut's 16.6
+* The mirrors are at l=2 for gain. At l=1 dump ran from 5.6 mV above vcp at 0.45 V to 14 mV below it at
+* vdd - 0.45 V (ss_hot), and the switch nodes share that step at every pulse.
 xmbnt btail nb_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbn1 bnmirror vcp btail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmbn2 dump dump btail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmbn1 bnmirror vcp btail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmbn2 dump dump btail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmbn3 bnmirror bnmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmbn4 dump bnmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * dump buffer, pmos pair
 xmbpt bptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbp1 bpmirror vcp bptail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmbp2 dump dump bptail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmbp1 bpmirror vcp bptail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmbp2 dump dump bptail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmbp3 bpmirror bpmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbp4 dump bpmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 0.45 pF holds dump through the pulses

@@ -570,6 +570,20 @@ Static error of +19.1 ps at vdd - 0.45 V and ss_hot
    source about 0.2 V, so at vcp = 1.26 V the source cascode fell into triode and the up current sagged; a diode of
    24 um alone brought the error to +11.9 ps. The dump buffer held dump 5.6 mV above vcp at 0.45 V and 14.3 mV below
    it at 1.26 V, because its single-stage followers had too little gain, and the switch nodes share that step at
-   every pulse; an ideal buffer alone gave +6.1 ps. The followers' pairs and mirrors are now at l = 2 um (pairs
-   40 um), which keeps dump within 1.9 mV above and 12.8 mV below vcp, and with the 24 um diode the error is -5.4,
-   +3.5 and +1.7 ps at the three holds (2.9 ps worst at tt, 2.3 ps at ff_cold).
+   every pulse; an ideal buffer alone gave +6.1 ps. With the 24 um diode and the followers' mirrors at l = 2 um the
+   error is -7.2, +3.5 and +8.5 ps at the three holds (5.7 ps worst at tt, 2.1 ps at ff_cold).
+
+Mismatch sample stalled with longer follower pairs
+   The followers' input pairs at l = 2 um as well (40 um) kept dump within 1.9 mV above and 12.8 mV below vcp and
+   gave +1.7 ps at the window's top, but ss_hot sample 4 stalled at its second reference edge, and with two fingers
+   in place of four it stopped on a time step too small there. Each of the three changes alone ran that sample in
+   under 30 s. The pairs are back at l = 1 um.
+
+Loop's static offset from the reference's edge
+   The loop bench drove ref with a 100 ps ramp through 50 ohm, while fb comes from the divider's inverter, and the
+   pump and model benches drive both through kit inverters. The PFD's input inverters answer the two edge shapes
+   differently: a copy of the pump bench's hold with these two drives put fb 27 ps ahead of ref at zero net charge
+   at ss_hot, against +3.5 ps with equal drivers. The loop read -15.6 ps of static offset there and the model +4.9 ps,
+   so model_agreement at ss_hot rose to 22.2% once the pump and buffers changed. The reference now comes through
+   inv_1 and inv_2 on a supply of their own, and the source leads the pin by the drivers' delay, measured at the
+   corner in a short run.
