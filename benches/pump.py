@@ -61,8 +61,10 @@ xcp vdd 0 up upb dn dnb tie_high tie_low nb_cp vcp vdd cp
 """
 
 # vcp held at vdd/2, the window's low end and its high end in turn, three cycles each
+# Gear integration, since under trap ss_hot sample 4 stopped on a time step too small 3 ns after an edge.
 HOLD = DETECTOR + """
 .param offset=0
+.options method=gear
 vhold hold 0 pwl(0 {half} {3*tref} {half} {3*tref+1n} {low} {6*tref} {low} {6*tref+1n} {high})
 rhold hold vcp 1
 """
