@@ -17,7 +17,7 @@ xfbinv1 fb_source vss vss vdd vdd fb_n sky130_fd_sc_hd__inv_1
 xfbinv2 fb_n vss vss vdd vdd fb sky130_fd_sc_hd__inv_2
 cw_fb fb vss 4f
 
-xpfd vdd_block vss ref fb up upb dn dnb clk_ctrl pd_wide vdd_block pfd
+xpfd vdd_block vss ref fb up upb dn dnb clk_ctrl pd_wide pfd
 
 * pump inputs: an inv_4 on each of up, upb, dn and dnb, loaded by its pre-driver gates at about 1 fF/um
 xloadup up vss vss vdd vdd up_load sky130_fd_sc_hd__inv_4

@@ -56,7 +56,7 @@ xrefinv1 refsource 0 0 vdd vdd refn sky130_fd_sc_hd__inv_1
 xrefinv2 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4
 xfbinv1 fbsource 0 0 vdd vdd fbn sky130_fd_sc_hd__inv_1
 xfbinv2 fbn 0 0 vdd vdd fb sky130_fd_sc_hd__inv_4
-xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide vdd pfd
+xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide pfd
 xcp vdd 0 up upb dn dnb tie_high tie_low nb_cp vcp vdd cp
 """
 

@@ -1,4 +1,4 @@
-.subckt pfd vdd vss ref fb up upb dn dnb clk_ctrl pd_wide bias_en
+.subckt pfd vdd vss ref fb up upb dn dnb clk_ctrl pd_wide
 
 * tie cell
 xtie vss vss vdd vdd high low sky130_fd_sc_hd__conb_1
@@ -65,11 +65,9 @@ cw_dn_setb dn_setb vss 1f
 cw_q_dn q_dn vss 2f
 
 * reset through a delay
-* The and-or and the flip-flops' own reset path give about 340 ps at tt, and the buf_2 that
+* The and2 and the flip-flops' own reset path give about 340 ps at tt, and the buf_2 that
 * drives the four reset gates adds about 30 ps. Pulses are 300 to 490 ps over the corners.
-* bias_en low holds both flops cleared, since a set node left floating when the clocks stop
-* drifts to mid-rail and its inverter then draws about 90 uA.
-xreset q_up q_dn bias_en vss vss vdd vdd reset_early sky130_fd_sc_hd__a21bo_1
+xreset q_up q_dn vss vss vdd vdd reset_early sky130_fd_sc_hd__and2_1
 xresetdelay reset_early vss vss vdd vdd reset sky130_fd_sc_hd__buf_2
 cw_reset_early reset_early vss 1f
 cw_reset reset vss 3f

@@ -15,7 +15,7 @@ xquad vdd vss d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk bias_en quad_gen
 xdiv vdd vss fbclk fb fb_half bias_en tspc_div16
 
 * phase detector, pump and filter
-xpfd vdd vss ref fb up upb dn dnb clk_ctrl pd_wide bias_en pfd
+xpfd vdd vss ref fb up upb dn dnb clk_ctrl pd_wide pfd
 xcp vdd vss up upb dn dnb cp_en force nb_cp vcp bias_en cp
 xfilter vss vcp vctrl loop_filter
 

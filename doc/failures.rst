@@ -558,9 +558,15 @@ Foot slowed the output's rise
 Floating nodes drew crowbar current in standby
    The first operating point of the whole IP with bias_en low found 94 uA in the PFD and 44 uA in the TSPC divider
    at ff_cold. A flip-flop's set node and the TSPC stages' outputs hold their state only dynamically while their
-   clocks are low, so with the clocks stopped they drift to mid-rail and the inverters after them conduct. The PFD's
-   reset is now held by bias_en low through an and-or cell in place of the and2, and a pull-up on each TSPC output
-   parks it high. The PFD's reset pulse stayed at 379, 490 and 307 ps at tt, ss_hot and ff_cold (pfd bench).
+   clocks are low, so with the clocks stopped they drift to mid-rail and the inverters after them conduct. A pull-up
+   on each TSPC output now parks it high. Three fixes in the PFD were tried. Holding its reset through an and-or cell
+   in place of the and2 met 20 uA at every corner, but put the worst of the 10 mismatch samples of the pump bench
+   at ss_hot at 43 ps, against the specification's 40 ps, and that sample read +4 to +18 ps with the and2 (pump
+   bench copy). Pull-ups on the set nodes fought the set path of a flop left armed with its clock input high
+   (about 110 uA). A pfet that cuts the arming path stopped the flops from arming at ff_cold. Operating points of
+   the whole IP also settle in different states with different shunts on the nodes (0.02 to 117 uA at tt). The PFD
+   is left as it was and the off current stays in signoff/pending.
+
 
 Pump at the window's top
 ------------------------

@@ -57,7 +57,7 @@ xrefinv1 edge 0 0 vdd vdd refn sky130_fd_sc_hd__inv_1
 xrefinv2 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 xfbinv1 edge 0 0 vdd vdd fbn sky130_fd_sc_hd__inv_1
 xfbinv2 fbn 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
-xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide vdd pfd
+xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide pfd
 xcpload vdd 0 up upb dn dnb tie_high tie_low nb_cp vcpload vdd cp
 vload vcpload 0 {half}
 """
@@ -184,7 +184,7 @@ xrefinv2 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 vfbsource fbsource 0 pulse(0 {vdd} {edge} 100p 100p 3.9n 8n)
 xfbinv1 fbsource 0 0 vdd vdd fbn sky130_fd_sc_hd__inv_1
 xfbinv2 fbn 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
-xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide vdd pfd
+xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide pfd
 
 * pump inputs and the controller's flip-flop, as in the pfd bench
 xloadup up 0 0 vdd vdd up_load sky130_fd_sc_hd__inv_4

@@ -1,4 +1,4 @@
-.subckt pfd vdd vss ref fb up upb dn dnb clk_ctrl pd_wide bias_en
+.subckt pfd vdd vss ref fb up upb dn dnb clk_ctrl pd_wide
 
 * clocks on a 1 V scale
 bref_clock ref_clock vss v = 0.5*(1 + tanh((v(ref)-0.5*v(vdd))/0.3))
