@@ -7,7 +7,7 @@ CORNER ?= tt
 BENCHES := transformer vco_tune vco_drift quad tspc pfd pump bias model loop reset logic
 SIM = . $(VENV)/bin/activate && $(SIGNOFF) sim $(CONFIG)
 
-.PHONY: all venv tables loop test unit signoff pending plots loop-behavioural gain-step pump-mismatch $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all venv tables loop test unit signoff pending plots loop-behavioural gain-step $(addprefix bench-,$(BENCHES)) clean
 
 all: loop
 
@@ -32,10 +32,6 @@ $(addprefix bench-,$(BENCHES)): bench-%: venv
 
 loop-behavioural: venv
 	$(PY) benches/loop.py --behavioural
-
-# the pump's static error under mismatch at ss_hot, 50 samples (outside CI, about 40 CPU-minutes)
-pump-mismatch: venv
-	$(SIM) pump --corner ss_hot --samples 50 -j 2
 
 # the oscillator's gain against time at a 20 mV step of vctrl, band 7 at 0.90 V (two 4 us runs, about 33 CPU-minutes each)
 gain-step: venv

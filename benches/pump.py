@@ -42,7 +42,7 @@ xupinv upcontrol 0 0 vdd vdd upstatic sky130_fd_sc_hd__inv_1
 xupbinv upstatic 0 0 vdd vdd upbstatic sky130_fd_sc_hd__inv_1
 xdninv dncontrol 0 0 vdd vdd dnstatic sky130_fd_sc_hd__inv_1
 xdnbinv dnstatic 0 0 vdd vdd dnbstatic sky130_fd_sc_hd__inv_1
-xcpstatic vdd 0 upstatic upbstatic dnstatic dnbstatic tie_high tie_low nb_cp vcpstatic vdd cp
+xcpstatic vdd 0 upstatic upbstatic dnstatic dnbstatic tie_high tie_low nb_cp vcpstatic cp
 vstatic vcpstatic 0 {half}
 """
 
@@ -57,14 +57,12 @@ xrefinv2 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4
 xfbinv1 fbsource 0 0 vdd vdd fbn sky130_fd_sc_hd__inv_1
 xfbinv2 fbn 0 0 vdd vdd fb sky130_fd_sc_hd__inv_4
 xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide pfd
-xcp vdd 0 up upb dn dnb tie_high tie_low nb_cp vcp vdd cp
+xcp vdd 0 up upb dn dnb tie_high tie_low nb_cp vcp cp
 """
 
 # vcp held at vdd/2, the window's low end and its high end in turn, three cycles each
-# Gear integration, since under trap ss_hot sample 4 stopped on a time step too small 3 ns after an edge.
 HOLD = DETECTOR + """
 .param offset=0
-.options method=gear
 vhold hold 0 pwl(0 {half} {3*tref} {half} {3*tref+1n} {low} {6*tref} {low} {6*tref+1n} {high})
 rhold hold vcp 1
 """
@@ -160,12 +158,10 @@ echo "idn_high_ua = $&idn_high_ua"
 """
 
 # Net charge in the last cycle of each hold with ref and fb aligned, and at vdd/2 again at an
-# offset 60 ps beyond the one that the pump current predicts. The slope of that pair, which moves
+# offset 40 ps beyond the one that the pump current predicts. The slope of that pair, which moves
 # under 1% across the window with the pump current, puts the zero of each hold.
 # A step of a few ps moves the charge by 1 to 2 fC, which is near the integral's accuracy, and
 # one sample read 0.4 of its slope so.
-# With 40 ps beyond, a pump of nearly no error put ref's and fb's 40 ps ramps corner to corner, and ngspice
-# stalled on the pair (ss_hot sample 4); 60 ps keeps every corner of one source 20 ps or more from the other's.
 HOLD_CONTROL = """
 tran 10p {stop}
 meas tran qmid0 integ i(vhold) from={mid_from} to={mid_to}
@@ -173,9 +169,9 @@ meas tran qlow0 integ i(vhold) from={low_from} to={low_to}
 meas tran qhigh0 integ i(vhold) from={high_from} to={high_to}
 let guess = -qmid0/{icp}
 if guess lt 0
-  let guess = guess - 60e-12
+  let guess = guess - 40e-12
 else
-  let guess = guess + 60e-12
+  let guess = guess + 40e-12
 end
 set qmid0 = "$&qmid0"
 set qlow0 = "$&qlow0"

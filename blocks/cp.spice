@@ -1,11 +1,10 @@
-.subckt cp vdd vss up upb dn dnb en force nb_cp vcp bias_en
+.subckt cp vdd vss up upb dn dnb en force nb_cp vcp
 
 * vdd/4 divider, 22 uA
 xrdiv1 vdd divider2 vss sky130_fd_pr__res_high_po w=1 l=60
 xrdiv2 divider2 divider1 vss sky130_fd_pr__res_high_po w=1 l=60
 xrdiv3 divider1 vref vss sky130_fd_pr__res_high_po w=1 l=60
-xrdiv4 vref divider_foot vss sky130_fd_pr__res_high_po w=1 l=60
-xdivider_gate divider_foot bias_en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ about 60 ohm, vref 0.2% high
+xrdiv4 vref vss vss sky130_fd_pr__res_high_po w=1 l=60
 
 * reference current, vdd/4 over r_ref
 * r_ref has the width of the filter's r1, so icp*r1 holds over corners. Its length of 41.2 um
@@ -36,10 +35,10 @@ xmnref nref nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 
 xmnrefc nbias ncascode nref vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * cascode and tail bias
-* The pcascode diode sets the pump source's vsd. w=24 leaves the source about 0.15 V and the cascode the rest of
-* the headroom at vdd - 0.45 V and ss_hot, where w=16 put the cascode in triode and the up current fell.
+* pcascode near 0.5 V leaves the pump source 0.2 V at 1.26 V and ss_hot (first cut w=10 left
+* the cascode in triode there)
 xmncd ncascode ncascode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpcd pcascode pcascode vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xmpcd pcascode pcascode vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpcdsink pcascode nb_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmptd ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmptdsink ptail nb_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -95,36 +94,30 @@ xmdndumpn1 dndumppd dndumpn vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=1 ad
 xmdndumpkeep dndump en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dump buffer, nmos pair
-* one pair for each half of the window, pairs w=20 against the first cut's 16.6
-* The mirrors are at l=2 for gain. At l=1 dump ran from 5.6 mV above vcp at 0.45 V to 14 mV below it at
-* vdd - 0.45 V (ss_hot), and the switch nodes share that step at every pulse.
+* one pair for each half of the window, l=1 for gain, dump within 20 mV of vcp
+* pairs w=20 against the first cut's 16.6
 xmbnt btail nb_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbn1 bnmirror vcp btail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmbn2 dump dump btail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmbn3 bnmirror bnmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmbn4 dump bnmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmbn3 bnmirror bnmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbn4 dump bnmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * dump buffer, pmos pair
 xmbpt bptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbp1 bpmirror vcp bptail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmbp2 dump dump bptail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmbp3 bpmirror bpmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbp4 dump bpmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbp3 bpmirror bpmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbp4 dump bpmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.45 pF holds dump through the pulses
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * force to vdd/2
-* 20 kohm each, settles vcp on c1 in about 1 us; the divider runs only while force is high
+* 20 kohm each, settles vcp on c1 in about 1 us
 xrforce1 vdd half vss sky130_fd_pr__res_high_po w=1 l=60
-xrforce2 half force_foot vss sky130_fd_pr__res_high_po w=1 l=60
-xforce_gate force_foot force vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xrforce2 half vss vss sky130_fd_pr__res_high_po w=1 l=60
 xforceb force vss vss vdd vdd forceb sky130_fd_sc_hd__inv_1
 xmfn vcp force half vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfp vcp forceb half vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* off state
-* The reference amplifier has no tail with nb_cp at 0, so pbias is parked at vdd.
-xmpark pbias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
 cw_pbias pbias vss 10f

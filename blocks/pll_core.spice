@@ -16,7 +16,7 @@ xdiv vdd vss fbclk fb fb_half bias_en tspc_div16
 
 * phase detector, pump and filter
 xpfd vdd vss ref fb up upb dn dnb clk_ctrl pd_wide pfd
-xcp vdd vss up upb dn dnb cp_en force nb_cp vcp bias_en cp
+xcp vdd vss up upb dn dnb cp_en force nb_cp vcp cp
 xfilter vss vcp vctrl loop_filter
 
 * wire loads

@@ -300,11 +300,12 @@ logs of a whole CI run on a fresh clone, which gave K1 to K7. Pairs of oscillato
        headroom and where the ss_hot loop sits after a cold search and warm-up. The worst of 10 mismatch samples is
        37.9 ps against 40.
      - serious
-     - The pcascode diode grew from 16 to 24 um, which leaves the source about 0.15 V and its cascode the rest of the
-       headroom at vdd - 0.45 V, and the dump followers' mirrors went to l = 2 um, so dump tracks vcp within a few
-       millivolts over the window. No replica loop was needed.
-     - static_phase_error and static_phase_error_mismatch at every corner (pump bench, the three holds in every
-       run). One 50-sample run at ss_hot outside CI (``make pump-mismatch``), recorded in the datasheet.
+     - Not built yet. Three attempts are recorded in doc/failures.rst (section "Pump at the window's top"): a
+       24 um pcascode diode with the dump followers' mirrors at l = 2 um held the nominal error within 8.3 ps at
+       every corner, but the worst of 10 mismatch samples at ss_hot read 43 to 51 ps against 40 over three
+       variants, so the pump is left as it was.
+     - static_phase_error and static_phase_error_mismatch at every corner. The item stands in ``signoff/pending``
+       as pump_headroom.
    * - K6
      - Each cml2cmos has four self-biased inverters with no enable, 24 in quad_gen, which draw 2.45 mA from 1.8 V
        with bias_en low.

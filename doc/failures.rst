@@ -572,18 +572,26 @@ Pump at the window's top
 ------------------------
 
 Static error of +19.1 ps at vdd - 0.45 V and ss_hot
-   Two causes shared it (pump bench copies at ss_hot, schematic). The pcascode diode (w = 16 um) left the pump
-   source about 0.2 V, so at vcp = 1.26 V the source cascode fell into triode and the up current sagged; a diode of
-   24 um alone brought the error to +11.9 ps. The dump buffer held dump 5.6 mV above vcp at 0.45 V and 14.3 mV below
-   it at 1.26 V, because its single-stage followers had too little gain, and the switch nodes share that step at
-   every pulse; an ideal buffer alone gave +6.1 ps. With the 24 um diode and the followers' mirrors at l = 2 um the
-   error is -7.2, +3.5 and +8.5 ps at the three holds (5.7 ps worst at tt, 2.1 ps at ff_cold).
+   Two causes share it (pump bench copies at ss_hot, schematic). The pcascode diode (w = 16 um) leaves the pump
+   source about 0.2 V, so at vcp = 1.26 V the source cascode falls into triode and the up current sags; a diode of
+   24 um alone brought the error to +11.9 ps. The dump buffer holds dump 5.6 mV above vcp at 0.45 V and 14.3 mV below
+   it at 1.26 V, because its single-stage followers have too little gain, and the switch nodes share that step at
+   every pulse; an ideal buffer alone gave +6.1 ps. Three attempts followed. With the 24 um diode and the followers'
+   pairs and mirrors at l = 2 um the nominal error was within 5.4 ps at every corner, but ss_hot sample 4 stalled in
+   the pump bench's second transient. With the mirrors alone at l = 2 um it was -7.9, +2.9 and +8.3 ps at the three
+   holds (8.3 ps worst over the corners), and the worst of 10 mismatch samples at ss_hot read 43.3 ps with the
+   PFD's reset held by an and-or cell and 50.8 ps with the PFD as it was (pump bench, gear integration). With the
+   24 um diode alone and the PFD as it was it read 45.1 ps. Changing a block reorders the samples' draws, and the
+   spread of one sample's signed error at ss_hot is 19 to 26 ps, so the worst of 10 moves by several picoseconds
+   between designs that differ little. The pump is left as it was (37.9 ps worst), and its headroom and matching
+   stay in signoff/pending.
 
-Mismatch sample stalled with longer follower pairs
-   The followers' input pairs at l = 2 um as well (40 um) kept dump within 1.9 mV above and 12.8 mV below vcp and
-   gave +1.7 ps at the window's top, but ss_hot sample 4 stalled at its second reference edge, and with two fingers
-   in place of four it stopped on a time step too small there. Each of the three changes alone ran that sample in
-   under 30 s. The pairs are back at l = 1 um.
+Mismatch sample stalled in the pump bench
+   With 40 ps beyond the predicted zero, a pump of nearly no error puts ref's and fb's 40 ps ramps corner to corner
+   in the second transient, and ngspice stalled there (ss_hot sample 4 of the first two attempts above); under trap
+   the same sample also stopped on a time step too small 3 ns after an edge in its first transient. A step of 60 ps
+   and gear integration ran every sample, but they change the bench's figures by a few picoseconds, so they were
+   not kept with the pump as it was.
 
 Loop's static offset from the reference's edge
    The loop bench drove ref with a 100 ps ramp through 50 ohm, while fb comes from the divider's inverter, and the

@@ -48,7 +48,7 @@ xupinv upcontrol 0 0 vdd vdd upstatic sky130_fd_sc_hd__inv_1
 xupbinv upstatic 0 0 vdd vdd upbstatic sky130_fd_sc_hd__inv_1
 xdninv dncontrol 0 0 vdd vdd dnstatic sky130_fd_sc_hd__inv_1
 xdnbinv dnstatic 0 0 vdd vdd dnbstatic sky130_fd_sc_hd__inv_1
-xcpstatic vdd 0 upstatic upbstatic dnstatic dnbstatic tie_high tie_low nb_cp vcpstatic vdd cp
+xcpstatic vdd 0 upstatic upbstatic dnstatic dnbstatic tie_high tie_low nb_cp vcpstatic cp
 vstatic vcpstatic 0 {half}
 
 * ref and fb together through equal chains, pfd driving a pump held at vdd/2
@@ -58,7 +58,7 @@ xrefinv2 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 xfbinv1 edge 0 0 vdd vdd fbn sky130_fd_sc_hd__inv_1
 xfbinv2 fbn 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
 xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide pfd
-xcpload vdd 0 up upb dn dnb tie_high tie_low nb_cp vcpload vdd cp
+xcpload vdd 0 up upb dn dnb tie_high tie_low nb_cp vcpload cp
 vload vcpload 0 {half}
 """
 
