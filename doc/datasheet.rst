@@ -49,10 +49,10 @@ periods of the last reference edge (345 ns at 121.875 MHz, 328 ns at 128.125 MHz
 stays set and, with auto_relock, the band search runs again and the loop relocks.
 
 With bias_en low every current source is off and every analog stage rests at a rail. The buffers' self-biased
-inverters lose their path to vss through a foot and their outputs are parked at vdd, the varactor ladder, the
-pump's references and quad_gen's clock reference lose their path to vss, and the TSPC stages' dynamic nodes are
-parked. The PFD's flip-flops still hold their state dynamically once the clocks stop, so the off current is not
-yet guaranteed (``signoff/pending``, off_current).
+inverters lose their path to vss through a foot and their outputs are parked at vdd, the varactor ladder and
+quad_gen's clock reference lose their path to vss, and the TSPC stages' dynamic nodes are parked. The pump's two
+resistive dividers (about 67 uA) still run, and the PFD's flip-flops still hold their state dynamically once the
+clocks stop, so the off current is not yet guaranteed (``signoff/pending``, off_current).
 
 Ports
 -----

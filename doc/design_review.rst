@@ -314,9 +314,9 @@ logs of a whole CI run on a fresh clone, which gave K1 to K7. Pairs of oscillato
        node, and the other three buffers carry the same tap into a copy of its clock input. Each buffer keeps one
        self-biased inverter in its first stage (the other side of its CML stage carries a matched MIM) and one in
        its second. Both have a foot on bias_en and a pull-up on their output, so every stage rests at a rail with
-       bias_en low. The varactor ladder, the pump's references and quad_gen's clock reference get a foot, and the TSPC's
-       dynamic nodes are parked while bias_en is low. The PFD's flip-flops are not yet made static with their
-       clocks stopped (off_current in ``signoff/pending``).
+       bias_en low. The varactor ladder and quad_gen's clock reference get a foot, and the TSPC's dynamic nodes are
+       parked while bias_en is low. The pump's dividers and the PFD's flip-flops are not yet off or static with
+       the clocks stopped (off_current in ``signoff/pending``).
      - ``off.current_ua`` from the off bench (no row yet). quad_gen's power, duty
        cycle and 20 to 80% edges into 50 fF (``quad.power_mw``, ``quad.duty_error_pct``, ``quad.rise_ps``,
        ``quad.fall_ps``) at every corner, quadrature (20 samples at ss_hot) and power in the loop.
