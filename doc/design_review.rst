@@ -246,8 +246,7 @@ After the controller
 
 The controller, the model and the three corners were read again from the blocks, benches, model and RTL and from the
 logs of a whole CI run on a fresh clone, which gave K1 to K7. Pairs of oscillator runs, one with vctrl stepped by
-20 mV and one without, measured the first case at each corner's loop preset before the fix. K5 and K6 are not built
-yet and stand in ``signoff/pending``. Figures in the last column are from the runs named in the datasheet
+20 mV and one without, measured the first case at each corner's loop preset before the fix. Figures in the last column are from the runs named in the datasheet
 (schematic unless the model is named).
 
 .. list-table::
@@ -301,16 +300,26 @@ yet and stand in ``signoff/pending``. Figures in the last column are from the ru
        headroom and where the ss_hot loop sits after a cold search and warm-up. The worst of 10 mismatch samples is
        37.9 ps against 40.
      - serious
-     - Not built yet. The source stack needs headroom at the top of the window, or the pump a replica balance.
+     - Not built yet. Three attempts are recorded in doc/failures.rst (section "Pump at the window's top"): a
+       24 um pcascode diode with the dump followers' mirrors at l = 2 um held the nominal error within 8.3 ps at
+       every corner, but the worst of 10 mismatch samples at ss_hot read 43 to 51 ps against 40 over three
+       variants, so the pump is left as it was.
      - static_phase_error and static_phase_error_mismatch at every corner. The item stands in ``signoff/pending``
        as pump_headroom.
    * - K6
      - Each cml2cmos has four self-biased inverters with no enable, 24 in quad_gen, which draw 2.45 mA from 1.8 V
        with bias_en low.
      - serious
-     - Not built yet. Every buffer stage is to turn off with bias_en and draw less static current, before quad_gen
-       is drawn.
-     - An off-current bench and its row. The item stands in ``signoff/pending`` as buffer_enable.
+     - Four buffers in place of six: the feedback divider is clocked by a tap inverter on the ph0 buffer's drive
+       node, and the other three buffers carry the same tap into a copy of its clock input. Each buffer keeps one
+       self-biased inverter in its first stage (the other side of its CML stage carries a matched MIM) and one in
+       its second. Both have a foot on bias_en and a pull-up on their output, so every stage rests at a rail with
+       bias_en low. The varactor ladder and quad_gen's clock reference get a foot, and the TSPC's dynamic nodes are
+       parked while bias_en is low. The pump's dividers and the PFD's flip-flops are not yet off or static with
+       the clocks stopped (off_current in ``signoff/pending``).
+     - ``off.current_ua`` from the off bench (no row yet). quad_gen's power, duty
+       cycle and 20 to 80% edges into 50 fF (``quad.power_mw``, ``quad.duty_error_pct``, ``quad.rise_ps``,
+       ``quad.fall_ps``) at every corner, quadrature (20 samples at ss_hot) and power in the loop.
    * - K7
      - Benches imported one another, and benches/model.py shadowed the model package.
      - minor

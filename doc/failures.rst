@@ -538,3 +538,66 @@ Slice shares read to six digits
    The share deck prints each span in whole picoseconds and the rest. meas itself keeps seven digits, 1 fs in each
    time, so a share reads to about 0.13 MHz/V, and one above -0.2 MHz/V is read as zero (slice 0 at ss_hot reads
    1.1 MHz/V).
+
+Buffers and standby
+-------------------
+
+Gated feedback skewed the duty cycle
+   The first enable put an nfet in each self-biased inverter's feedback resistor and a pull-up on its input. The
+   drive stage's input swings nearly rail to rail, and the nfet passes its low half better than its high half, so
+   the bias point moved below the threshold and the duty cycle was 7.8% off at tt and 10.3% at ss_hot (quad
+   bench, scratch copies). A transmission gate still left 2.8%. The self-biased stages now have a foot in their
+   nmos source and a pull-up on their output, and the feedback is untouched.
+
+Foot slowed the output's rise
+   A foot of 3 um under the drive stage slowed its fall, which is the output's rise, to 80 ps into 50 fF at tt and
+   97 ps at ss_hot, and moved the duty cycle 2.5 to 3.6% off. The drive stage is now 2 and 4 um with an 8 um foot,
+   which gives 76 and 90 ps, as before the enable. The first stage keeps a 2 um foot, which balances the duty cycle
+   best (1.1% at tt).
+
+Floating nodes drew crowbar current in standby
+   The first operating point of the whole IP with bias_en low found 94 uA in the PFD and 44 uA in the TSPC divider
+   at ff_cold. A flip-flop's set node and the TSPC stages' outputs hold their state only dynamically while their
+   clocks are low, so with the clocks stopped they drift to mid-rail and the inverters after them conduct. A pull-up
+   on each TSPC output now parks it high. Three fixes in the PFD were tried. Holding its reset through an and-or cell
+   in place of the and2 met 20 uA at every corner, but put the worst of the 10 mismatch samples of the pump bench
+   at ss_hot at 43 ps, against the specification's 40 ps, and that sample read +4 to +18 ps with the and2 (pump
+   bench copy). Pull-ups on the set nodes fought the set path of a flop left armed with its clock input high
+   (about 110 uA). A pfet that cuts the arming path stopped the flops from arming at ff_cold. Operating points of
+   the whole IP also settle in different states with different shunts on the nodes (0.02 to 117 uA at tt). The PFD
+   is left as it was and the off current stays in signoff/pending.
+
+
+Pump at the window's top
+------------------------
+
+Static error of +19.1 ps at vdd - 0.45 V and ss_hot
+   Two causes share it (pump bench copies at ss_hot, schematic). The pcascode diode (w = 16 um) leaves the pump
+   source about 0.2 V, so at vcp = 1.26 V the source cascode falls into triode and the up current sags; a diode of
+   24 um alone brought the error to +11.9 ps. The dump buffer holds dump 5.6 mV above vcp at 0.45 V and 14.3 mV below
+   it at 1.26 V, because its single-stage followers have too little gain, and the switch nodes share that step at
+   every pulse; an ideal buffer alone gave +6.1 ps. Three attempts followed. With the 24 um diode and the followers'
+   pairs and mirrors at l = 2 um the nominal error was within 5.4 ps at every corner, but ss_hot sample 4 stalled in
+   the pump bench's second transient. With the mirrors alone at l = 2 um it was -7.9, +2.9 and +8.3 ps at the three
+   holds (8.3 ps worst over the corners), and the worst of 10 mismatch samples at ss_hot read 43.3 ps with the
+   PFD's reset held by an and-or cell and 50.8 ps with the PFD as it was (pump bench, gear integration). With the
+   24 um diode alone and the PFD as it was it read 45.1 ps. Changing a block reorders the samples' draws, and the
+   spread of one sample's signed error at ss_hot is 19 to 26 ps, so the worst of 10 moves by several picoseconds
+   between designs that differ little. The pump is left as it was (37.9 ps worst), and its headroom and matching
+   stay in signoff/pending.
+
+Mismatch sample stalled in the pump bench
+   With 40 ps beyond the predicted zero, a pump of nearly no error puts ref's and fb's 40 ps ramps corner to corner
+   in the second transient, and ngspice stalled there (ss_hot sample 4 of the first two attempts above); under trap
+   the same sample also stopped on a time step too small 3 ns after an edge in its first transient. A step of 60 ps
+   and gear integration ran every sample, but they change the bench's figures by a few picoseconds, so they were
+   not kept with the pump as it was.
+
+Loop's static offset from the reference's edge
+   The loop bench drove ref with a 100 ps ramp through 50 ohm, while fb comes from the divider's inverter, and the
+   pump and model benches drive both through kit inverters. The PFD's input inverters answer the two edge shapes
+   differently: a copy of the pump bench's hold with these two drives put fb 27 ps ahead of ref at zero net charge
+   at ss_hot, against +3.5 ps with equal drivers. The loop read -15.6 ps of static offset there and the model +4.9 ps,
+   so model_agreement at ss_hot rose to 22.2% once the pump and buffers changed. The reference now comes through
+   inv_1 and inv_2 on a supply of their own, and the source leads the pin by the drivers' delay, measured at the
+   corner in a short run.

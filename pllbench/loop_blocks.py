@@ -261,12 +261,12 @@ vsource_p source_p 0 sin({vosc} {amplitude} {hz} 0 0 0)
 vsource_n source_n 0 sin({vosc} {amplitude} {hz} 0 0 180)
 rsource_p source_p d_p {ohm}
 rsource_n source_n d_n {ohm}
-xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk quad_gen
+xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk vdd quad_gen
 cload0 ph0 0 50f
 cload90 ph90 0 50f
 cload180 ph180 0 50f
 cload270 ph270 0 50f
-xdiv vdd 0 fbclk fb fb_half tspc_div16
+xdiv vdd 0 fbclk fb fb_half vdd tspc_div16
 * the divider's stages start cleared, so that fb rises at a fixed count within the run
 .ic v(xdiv.q1)=0 v(xdiv.q2)=0 v(xdiv.q3)=0 v(xdiv.q4)=0
 """
