@@ -129,9 +129,12 @@ plan's.
        frequency 5.8 mV in the loop (2.9 at ss_hot, 9.8 at ff_cold)
      - 5.05 mW on vosc, budget 2.0
    * - quad_gen (quad)
-     - spacing error 0.03 degree without mismatch, 3.51 degrees worst of 20 samples at ss_hot; duty within 1.43%
-       of 50%; divides to 11 GHz input at ss_hot (scratch run)
-     - 12.39 mW, budget 12.5
+     - spacing error 0.03 degree without mismatch (0.05 at ss_hot, 0.01 at ff_cold), 3.40 degrees worst of 20
+       samples at ss_hot; duty within 1.09% of 50% (1.08% at ss_hot, 1.23% at ff_cold); 20 to 80% edges into
+       50 fF rise in 76.5 ps and fall in 49.8 ps (90.2 and 68.2 at ss_hot, 66.4 and 39.0 at ff_cold); the same
+       figures before the buffers turned off with bias_en were 1.42% of duty and 76.1 and 50.3 ps (design runs of
+       the quad bench at commit 7be5091 and before it, 4.1 GHz input)
+     - 9.74 mW at a 4.1 GHz input (8.77 at ss_hot, 10.97 at ff_cold), budget 10; 12.39 mW with six buffers
    * - tspc_div16 (tspc)
      - first stage toggles to 6 GHz (4.5 GHz at ss_hot); ratios exactly 16 and 32; clk to fb 518 ps
      - 0.17 mW, budget 1.0
