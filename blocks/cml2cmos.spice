@@ -43,10 +43,4 @@ xout_p out drive vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74
 xtap_n tap drive vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtap_p tap drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire loads
-cw_stage_p stage_p vss 1f
-cw_stage_n stage_n vss 1f
-cw_mid mid vss 1f
-cw_drive drive vss 1f
-cw_tap tap vss 1f
 .ends

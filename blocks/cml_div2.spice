@@ -39,11 +39,4 @@ xlatch_slave_n q_n q_p hold_slave vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf
 xload_slave_p vdd q_p vss sky130_fd_pr__res_high_po w=2.85 l=2.6
 xload_slave_n vdd q_n vss sky130_fd_pr__res_high_po w=2.85 l=2.6
 
-* wire loads
-cw_tail_master tail_master vss 2f
-cw_track_master track_master vss 1f
-cw_hold_master hold_master vss 1f
-cw_tail_slave tail_slave vss 2f
-cw_track_slave track_slave vss 1f
-cw_hold_slave hold_slave vss 1f
 .ends

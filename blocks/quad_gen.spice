@@ -33,17 +33,4 @@ xtap_load180_p tap_load180 tap180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=
 xtap_load270_n tap_load270 tap270 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xtap_load270_p tap_load270 tap270 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire loads
-cw_clk_p clk_p vss 3f
-cw_clk_n clk_n vss 3f
-cw_i_p i_p vss 5f
-cw_i_n i_n vss 5f
-cw_q_p q_p vss 5f
-cw_q_n q_n vss 5f
-cw_tap90 tap90 vss 6f
-cw_tap180 tap180 vss 6f
-cw_tap270 tap270 vss 6f
-cw_tap_load90 tap_load90 vss 1f
-cw_tap_load180 tap_load180 vss 1f
-cw_tap_load270 tap_load270 vss 1f
 .ends
