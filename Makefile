@@ -7,7 +7,7 @@ CORNER ?= tt
 BENCHES := transformer vco_tune vco_drift quad tspc pfd pump bias off model loop reset logic
 SIM = . $(VENV)/bin/activate && $(SIGNOFF) sim $(CONFIG)
 
-.PHONY: all venv tables loop test unit signoff pending plots loop-behavioural gain-step $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all venv tables loop test unit signoff pending plots loop-behavioural gain-step devices layout $(addprefix bench-,$(BENCHES)) clean
 
 all: loop
 
@@ -41,6 +41,20 @@ gain-step: venv
 tuning-plot: venv
 	$(SIM) vco_tune --corner $(CORNER)
 	$(PY) tools/plots.py tuning build/signoff/pll.sim.vco_tune/spec/vco_tune/$(CORNER)/tuning.csv doc/tuning_curves.png
+
+# layout: the kit's device cells from Magic, placed and wired by the quadrature generator's script
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DEVICES := build/layout/devices
+
+$(DEVICES)/.done: layout/devices.tcl
+	mkdir -p $(DEVICES)
+	cd $(DEVICES) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/devices.tcl > magic.log 2>&1
+	touch $@
+
+devices: $(DEVICES)/.done
+
+layout: venv devices
+	$(PY) layout/quad_gen.py $(DEVICES) build/gds
 
 # tests: known-answer tests, then the whole sign-off
 test: unit signoff

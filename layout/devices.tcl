@@ -40,7 +40,6 @@ make cap_2p5 sky130_fd_pr__cap_mim_m3_1 w 2.5 l 2.5
 
 # top: clock common mode, coupling, decoupling, tap loads
 make n_2_2 sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 2
-make p_4_1b sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 1
 make rref_10 sky130_fd_pr__res_high_po_0p35 w 0.35 l 10
 make rref_25 sky130_fd_pr__res_high_po_0p35 w 0.35 l 25
 make cap_20 sky130_fd_pr__cap_mim_m3_1 w 20 l 20

@@ -203,3 +203,27 @@ class TwoPort(Device):
     def __init__(self, parent, cell, x, y, layer):
         super().__init__(parent, cell, x, y)
         self.pads = self.local(layer)
+
+
+def load_devices(lib, folder, names):
+    """Device cells by name from Magic's GDS files in folder, each added to lib once."""
+    found = {cell.name: cell for cell in lib.cells}
+    for name in names:
+        if name in found:
+            continue
+        path = f"{folder}/{name}.gds"
+        try:
+            source = gdstk.read_gds(path)
+        except (OSError, RuntimeError) as error:
+            raise SystemExit(f"layout: device cell {path} cannot be read ({error}); run make devices")
+        for cell in source.cells:
+            if cell.name not in found:
+                found[cell.name] = cell
+                lib.add(cell)
+        if name not in found:
+            raise SystemExit(f"layout: {path} holds no cell {name}")
+    return found
+
+
+def centre(rect):
+    return ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
