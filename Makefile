@@ -62,8 +62,12 @@ test: unit signoff
 unit: venv
 	$(PY) -m pytest tests -q
 
-signoff: venv
-	. $(VENV)/bin/activate && $(SIGNOFF) run $(CONFIG) $(if $(JOBS),-j $(JOBS))
+# the drawn quadrature generator first, then the whole PLL, which simulates its extraction; both always run
+signoff: venv layout
+	. $(VENV)/bin/activate; status=0; \
+	$(SIGNOFF) run signoff/quad_gen.toml $(if $(JOBS),-j $(JOBS)) || status=1; \
+	$(SIGNOFF) run $(CONFIG) $(if $(JOBS),-j $(JOBS)) || status=1; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

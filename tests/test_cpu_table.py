@@ -62,3 +62,12 @@ def test_empty_folder_fails(tmp_path):
 def test_missing_configuration_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         cpu_table.report(CASES / "run", tmp_path / "none.toml")
+
+
+def test_whole_sum_over_configurations(tmp_path):
+    # the case folder holds 469.7 s of runs with a cpu_s; a second folder adds 60 s
+    assert cpu_table.cpu_sum(CASES / "run") == pytest.approx(469.7)
+    folder = tmp_path / "spec" / "quad" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("cpu_s = 60\n")
+    assert cpu_table.cpu_sum(CASES / "run") + cpu_table.cpu_sum(tmp_path) == pytest.approx(529.7)

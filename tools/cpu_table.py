@@ -75,10 +75,20 @@ def report(out, config):
     return "\n".join(lines)
 
 
+def cpu_sum(out):
+    return sum(cpu for runs in collect(out).values() for _, cpu in runs if cpu is not None)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: cpu_table.py SIGNOFF_FOLDER CONFIG")
-    folder, config = Path(sys.argv[1]), Path(sys.argv[2])
-    if not folder.is_dir():
-        raise SystemExit(f"cpu_table: {folder} is not a folder")
-    print(report(folder, config))
+    arguments = sys.argv[1:]
+    if not arguments or len(arguments) % 2:
+        raise SystemExit("usage: cpu_table.py SIGNOFF_FOLDER CONFIG [SIGNOFF_FOLDER CONFIG ...]")
+    pairs = [(Path(arguments[k]), Path(arguments[k + 1])) for k in range(0, len(arguments), 2)]
+    for folder, config in pairs:
+        if not folder.is_dir():
+            raise SystemExit(f"cpu_table: {folder} is not a folder")
+    for folder, config in pairs:
+        print(f"{config}:")
+        print(report(folder, config))
+    if len(pairs) > 1:
+        print(f"whole sign-off, every configuration: {sum(cpu_sum(folder) for folder, _ in pairs) / 60:.1f} CPU-minutes")
