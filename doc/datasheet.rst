@@ -155,6 +155,43 @@ plan's.
        from enable at every corner
      - 0.41 mW, budget 0.3
 
+Pump mismatch run
+-----------------
+
+The pump's static phase error was run once on 50 mismatch samples at ss_hot, outside CI, with
+``signoff sim signoff/pll.toml pump --corner ss_hot --samples 50 -j 3`` at commit 52890f7 (schematic, the same pump
+as the sign-off run). Each sample reads the error at 0.45 V, vdd/2 and vdd - 0.45 V and reports the largest. Sample
+49 gave no figure, because the bench's secant search on the reference offset lost the net charge's sign at one of the
+three points, so the statistics are of 49 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point of the window
+     - Mean (ps)
+     - Sigma (ps)
+     - Range (ps)
+   * - vdd - 0.45 V (the top)
+     - 18.0
+     - 13.0
+     - -8.9 to 45.5
+   * - vdd/2
+     - 1.2
+     - 11.6
+     - -23.4 to 25.6
+   * - 0.45 V
+     - -11.0
+     - 13.4
+     - -37.3 to 15.3
+   * - largest of the three, magnitude
+     - 25.6
+     - 7.2
+     - 14.6 to 45.5
+
+Three of the 49 samples exceed the specification's 40 ps (45.5 ps worst, sample 50, at the window's top) and twelve
+exceed 30 ps. The first ten samples, which the sign-off's mismatch row runs, read 37.9 ps at worst. The pump's
+headroom at the top of the window is still pending (``signoff/pending``, pump_headroom).
+
 Temperature drift
 -----------------
 
