@@ -57,6 +57,7 @@ def wire(cell, layer, x0, y0, x1, y1, width=None):
 
 
 def square(cell, layer, x, y, size):
+    x, y = snap(x), snap(y)
     return box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
