@@ -12,16 +12,18 @@ xload_n vdd stage_n vss sky130_fd_pr__res_high_po w=0.69 l=3.1
 * first stage
 * The inverter is coupled in and biased at its own threshold, so its offset drops out of the edge timing.
 * Only stage_n goes on; stage_p carries a matched load, since the I and Q buffers see the same sides anyway.
+* Both inverters are twice their schematic-era size: the drawn wiring adds about 10 fF on each of their nodes, and
+* their delay spread, not the divider's, set the quadrature of the mismatch run.
 xcouple sense stage_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xfirst_n mid sense first_foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfirst_p mid sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfirst_n mid sense first_foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ w=2 gave 6.1 degrees of quadrature on the extraction
+xfirst_p mid sense vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xfeedback sense mid vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm
 xdummy stage_p vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ the coupling in series with the inverter's input
 
 * second stage
 xcouple_second second mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xdrive_n drive second drive_foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ w=1.5 before the foot
-xdrive_p drive second vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrive_n drive second drive_foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ twice the first cut for the drawn wiring
+xdrive_p drive second vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xfeedback_drive second drive vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * enable
@@ -29,8 +31,8 @@ xfeedback_drive second drive vss sky130_fd_pr__res_high_po w=0.35 l=20
 * so the output inverters rest with their inputs at a rail. A gate in the feedback instead skews the bias point
 * with the swing and costs 2 to 7% of duty cycle. The drive stage's foot is wide because its fall sets the
 * output's rise; the first stage's foot is narrow for the duty cycle's balance.
-xfirst_foot first_foot bias_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrive_foot drive_foot bias_en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xfirst_foot first_foot bias_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xdrive_foot drive_foot bias_en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 xfirst_park mid bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrive_park drive bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

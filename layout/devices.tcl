@@ -33,6 +33,9 @@ make p_4_1 sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 1
 make p_3_2 sky130_fd_pr__pfet_01v8 w 3 l 0.15 nf 2
 make p_2_1 sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1
 make p_0p42_1 sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 nf 1
+make nlvt_2_2 sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 nf 2
+make p_4_2 sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 2
+make n_4_4 sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 4
 make rfb_20 sky130_fd_pr__res_high_po_0p35 w 0.35 l 20
 make cap_7 sky130_fd_pr__cap_mim_m3_1 w 7 l 7
 make cap_5 sky130_fd_pr__cap_mim_m3_1 w 5 l 5
