@@ -22,6 +22,7 @@ xfilter vss vcp vctrl loop_filter
 * wire loads
 cw_nb_cp nb_cp vss 8f
 cw_fb fb vss 5f
+cw_fbclk fbclk vss 4f $ from quad_gen's upper edge to the TSPC beside it, 50 um of met3
 cw_fb_half fb_half vss 3f
 cw_ref ref vss 3f
 cw_up up vss 2f

@@ -119,7 +119,8 @@ xnwell vss vwell sky130_fd_pr__model__parasitic__diode_pd2nw area=1546 perim=383
 
 * wire loads
 * the drains and gates carry their routes to the transformer and quad_gen as well, 4 fF and 3 fF,
-* so that every bench and pll_core load the tank alike
+* so that every bench and pll_core load the tank alike; quad_gen's drawn in_p and in_n sit 1.9 um apart on its
+* lower edge, and 4 fF is 50 um of met4 pair at about 75 aF/um each
 cw_d_p d_p vss 14f
 cw_d_n d_n vss 14f
 cw_g_p g_p vss 13f
