@@ -5,7 +5,7 @@ import gdstk
 
 from draw import Mos, TwoPort, box, centre, label, load_devices, snap, via, wire
 
-NAMES = ["nlvt_2_4", "ntail_2_6", "rload_0p69", "nlvt_2_1", "nlvt_1p5_2", "nlvt_1_1", "n_2_1", "n_4_2", "p_4_1",
+NAMES = ["nlvt_2_4", "ntail_2_6", "rload_0p69", "nlvt_2_2", "nlvt_1p5_2", "nlvt_1_1", "n_2_2", "n_4_4", "p_4_2",
          "p_3_2", "p_2_1", "p_0p42_1", "rfb_20", "cap_7", "cap_5", "cap_2p5"]
 
 WIDTH = 13.8
@@ -23,8 +23,10 @@ VDD_DROP = WIDTH - 0.3
 BIAS_TRACK = 12.75
 # the feedback resistors run up the cell's edges; the left one sits where its mid end drops into the 5x5 MIM
 LEFT_RESISTOR = 1.55
-RIGHT_RESISTOR = WIDTH - 1.25
+RIGHT_RESISTOR = WIDTH - 1.55
 STAGE_X = AXIS - 1.225
+# the drive stage steps left so that its feedback resistor, and drive's riser on it, keep 0.6 um off the vdd trunk
+DRIVE_X = STAGE_X - 0.3
 
 
 def nwell(cell, devices):
@@ -151,10 +153,11 @@ def draw(lib, devices):
     # first stage
     row1 = snap(plate7[3] + 0.8)
     row2 = snap(row1 + 3.99 + ROW_GAP)
-    first_n = Mos(c, devices["nlvt_2_1"], STAGE_X, row1 + 1.995)
-    first_foot = Mos(c, devices["n_2_1"], STAGE_X + 2.45, row1 + 1.995)
-    first_p = Mos(c, devices["p_4_1"], STAGE_X, row2 + 3.095)
-    first_park = Mos(c, devices["p_0p42_1"], STAGE_X + 2.45, row2 + 1.305)
+    # feet and parks line up their gate bars for the bias_en riser
+    first_n = Mos(c, devices["nlvt_2_2"], STAGE_X, row1 + 1.995)
+    first_foot = Mos(c, devices["n_2_2"], STAGE_X + 2.97, row1 + 1.995)
+    first_p = Mos(c, devices["p_4_2"], STAGE_X, row2 + 3.095)
+    first_park = Mos(c, devices["p_0p42_1"], STAGE_X + 3.23, row2 + 1.305)
     fn = first_n.strap("left")
     ff = first_foot.strap("right")
     fp = first_p.strap("left")
@@ -177,25 +180,31 @@ def draw(lib, devices):
     wire(c, "m2", link_x, link0, link_x, link1, 0.3)
 
     # foot node and sources
-    yb, ya = centre(fn["b"])[1], centre(ff["a"])[1]
+    # drains take the middle strips (b), the side with the schematic's smaller ad
+    ya, yb = centre(fn["a"])[1], centre(ff["b"])[1]
     gap = snap((first_n.bbox[2] + first_foot.bbox[0]) / 2)
-    box(c, "m2", fn["b"][0], yb - 0.15, gap + 0.15, yb + 0.15)
+    box(c, "m2", fn["a"][0], ya - 0.15, gap + 0.15, ya + 0.15)
     box(c, "m2", gap - 0.15, ya - 0.15, gap + 0.15, yb + 0.15)
-    box(c, "m2", gap - 0.15, ya - 0.15, ff["a"][2], ya + 0.15)
-    down_strap(c, first_foot, "b", first_foot.x + 0.25)
-    down_strap(c, first_p, "b", first_p.x + 0.25)
+    box(c, "m2", gap - 0.15, yb - 0.15, ff["b"][2], yb + 0.15)
+    for dx in (-0.48, 0.48):
+        down_strap(c, first_foot, "a", first_foot.x + dx)
+    # one strap on the pfet, the other would crowd the gate link
+    down_strap(c, first_p, "a", first_p.x + 0.48)
     down_strap(c, first_park, "b", first_park.x + 0.19, 0)
 
     # mid: drains rise on metal3 into the second MIM's bottom plate, the resistor drops onto it
     second = TwoPort(c, devices["cap_5"], 4.75, row2 + 6.4 + 2.7, "m4")
     plate5 = second.local("m3")[0]
-    mid_x = snap(first_n.x - 0.22)
-    for bar in (fn["a"], fp["a"]):
+    mid_x = first_n.x
+    for bar in (fn["b"], fp["b"]):
         via(c, mid_x, snap(centre(bar)[1]), "m2", "m3")
-    stub(c, mid_x, centre(fn["a"])[1], plate5[1] + 0.1)
+    stub(c, mid_x, centre(fn["b"])[1], plate5[1] + 0.1)
+    # the park sits past the plate's edge, so its drain joins the stub at the pfet's drain
     park_x = snap(first_park.x - 0.275)
+    park_y = snap(centre(fp["b"])[1])
     via(c, park_x, snap(centre(fk["a"])[1]), "m2", "m3")
-    stub(c, park_x, centre(fk["a"])[1], plate5[1] + 0.1)
+    stub(c, park_x, centre(fk["a"])[1], park_y)
+    wire(c, "m3", mid_x, park_y, park_x, park_y, STUB)
     fb_high = snap(feedback.pads[1][1] + 0.2)
     via(c, LEFT_RESISTOR, fb_high, "m1", "m3")
     stub(c, LEFT_RESISTOR, plate5[3] - 0.1, fb_high)
@@ -213,10 +222,10 @@ def draw(lib, devices):
     # drive stage
     row3 = snap(plate5[3] + 1.5)
     row4 = snap(row3 + 5.99 + ROW_GAP)
-    drive_n = Mos(c, devices["nlvt_2_1"], STAGE_X, row3 + 1.995)
-    drive_foot = Mos(c, devices["n_4_2"], 8.8, row3 + 2.995)
-    drive_p = Mos(c, devices["p_4_1"], STAGE_X, row4 + 3.095)
-    drive_park = Mos(c, devices["p_0p42_1"], 9.06, row4 + 1.305)
+    drive_n = Mos(c, devices["nlvt_2_2"], DRIVE_X, row3 + 1.995)
+    drive_foot = Mos(c, devices["n_4_4"], DRIVE_X + 3.525, row3 + 2.995)
+    drive_p = Mos(c, devices["p_4_2"], DRIVE_X, row4 + 3.095)
+    drive_park = Mos(c, devices["p_0p42_1"], DRIVE_X + 4.265, row4 + 1.305)
     dn = drive_n.strap("left")
     df = drive_foot.strap("right")
     dp = drive_p.strap("left")
@@ -237,14 +246,14 @@ def draw(lib, devices):
     via(c, link_x, link1, "m1", "m2")
     wire(c, "m2", link_x, link0, link_x, link1, 0.3)
 
-    yb, ya = centre(dn["b"])[1], centre(df["b"])[1]
+    ya, yb = centre(dn["a"])[1], centre(df["b"])[1]
     gap = snap((drive_n.bbox[2] + drive_foot.bbox[0]) / 2)
-    box(c, "m2", dn["b"][0], yb - 0.15, gap + 0.15, yb + 0.15)
-    box(c, "m2", gap - 0.15, yb - 0.15, gap + 0.15, ya + 0.15)
-    box(c, "m2", gap - 0.15, ya - 0.15, df["b"][2], ya + 0.15)
-    down_strap(c, drive_foot, "a", drive_foot.x - 0.48)
-    down_strap(c, drive_foot, "a", drive_foot.x + 0.48)
-    down_strap(c, drive_p, "b", drive_p.x + 0.25)
+    box(c, "m2", dn["a"][0], ya - 0.15, gap + 0.15, ya + 0.15)
+    box(c, "m2", gap - 0.15, ya - 0.15, gap + 0.15, yb + 0.15)
+    box(c, "m2", gap - 0.15, yb - 0.15, df["b"][2], yb + 0.15)
+    for dx in (-0.96, 0.0, 0.96):
+        down_strap(c, drive_foot, "a", drive_foot.x + dx)
+    down_strap(c, drive_p, "a", drive_p.x + 0.48)
     down_strap(c, drive_park, "b", drive_park.x + 0.19, 0)
 
     # bias_en steps out past the second MIM (1.2 um from its plate)
@@ -287,10 +296,10 @@ def draw(lib, devices):
     bus_y = tap_gate[1]
     via(c, *tap_gate, "m1", "m3")
     via(c, *out_gate, "m1", "m3")
-    drive_x = snap(drive_n.x - 0.22)
-    for bar in (dn["a"], dp["a"]):
+    drive_x = drive_n.x
+    for bar in (dn["b"], dp["b"]):
         via(c, drive_x, snap(centre(bar)[1]), "m2", "m3")
-    stub(c, drive_x, centre(dn["a"])[1], bus_y)
+    stub(c, drive_x, centre(dn["b"])[1], bus_y)
     park2_x = snap(drive_park.x - 0.275)
     via(c, park2_x, snap(centre(dk["a"])[1]), "m2", "m3")
     stub(c, park2_x, centre(dk["a"])[1], bus_y)
