@@ -7,7 +7,7 @@ CORNER ?= tt
 BENCHES := transformer vco_tune vco_drift quad tspc pfd pump bias off model loop reset logic
 SIM = . $(VENV)/bin/activate && $(SIGNOFF) sim $(CONFIG)
 
-.PHONY: all venv tables loop test unit signoff pending plots loop-behavioural gain-step devices layout $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all venv tables loop test unit signoff pending plots loop-behavioural gain-step devices gds layout $(addprefix bench-,$(BENCHES)) clean
 
 all: loop
 
@@ -53,8 +53,13 @@ $(DEVICES)/.done: layout/devices.tcl
 
 devices: $(DEVICES)/.done
 
-layout: venv devices
+gds: venv devices
 	$(PY) layout/quad_gen.py $(DEVICES) build/gds
+
+# Magic's extraction with each transistor's fingers joined again, which the benches simulate
+layout: gds
+	$(SIGNOFF) extract layout/extract.toml quad_gen
+	$(PY) layout/merge_fingers.py build/extracted/quad_gen.spice build/extracted/quad_gen_merged.spice
 
 # tests: known-answer tests, then the whole sign-off
 test: unit signoff
