@@ -7,7 +7,7 @@ CORNER ?= tt
 BENCHES := transformer vco_tune vco_drift quad tspc pfd pump bias off model loop reset logic
 SIM = . $(VENV)/bin/activate && $(SIGNOFF) sim $(CONFIG)
 
-.PHONY: all venv tables loop test unit signoff pending plots loop-behavioural gain-step devices gds layout $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all venv tables loop test unit signoff pending plots loop-behavioural gain-step devices gds layout layout-plot $(addprefix bench-,$(BENCHES)) clean
 
 all: loop
 
@@ -60,6 +60,10 @@ gds: venv devices
 layout: gds
 	$(SIGNOFF) extract layout/extract.toml quad_gen
 	$(PY) layout/merge_fingers.py build/extracted/quad_gen.spice build/extracted/quad_gen_merged.spice
+
+layout-plot: layout
+	$$PYTHON_EXE tools/layout_png.py build/gds/quad_gen.gds doc/quad_gen_layout.png --width 600 \
+		--title "quad_gen as drawn, commit $$(git rev-parse --short HEAD)"
 
 # tests: known-answer tests, then the whole sign-off
 test: unit signoff

@@ -118,9 +118,12 @@ says so and the part stands in ``signoff/pending``.
      - Quadrature is judged on the schematic, so unequal routing of I and Q (2 ps is 1.4 degrees) and a layout with
        DRC or LVS errors would pass.
      - serious
-     - A configuration of kind analog for quad_gen with DRC, LVS and the 20-sample quadrature row on the extracted
-       netlist, which the loop then uses.
-     - Pending with the layout of quad_gen.
+     - quad_gen is drawn (``layout/quad_gen.py``) and signed off in ``signoff/quad_gen.toml`` of kind analog, with
+       DRC (Magic and KLayout), LVS and the nominal quadrature at every corner on the extraction. Every bench of
+       ``signoff/pll.toml`` that holds quad_gen, the loop included, simulates that extraction, and the 20-sample
+       quadrature row is judged on it.
+     - ``signoff run signoff/quad_gen.toml`` (drc, lvs, pex, quadrature_nominal and the fault fault_layout, whose
+       crossed inputs of the ph90 buffer LVS catches) and the quadrature row of ``signoff run signoff/pll.toml``.
    * - S4
      - After a search at -40 C the fine range left (7 MHz at the lowest K_VCO) is far less than an LC tank's drift
        to 125 C, so lock is lost as the die warms.

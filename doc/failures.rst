@@ -601,3 +601,27 @@ Loop's static offset from the reference's edge
    so model_agreement at ss_hot rose to 22.2% once the pump and buffers changed. The reference now comes through
    inv_1 and inv_2 on a supply of their own, and the source leads the pin by the drivers' delay, measured at the
    corner in a short run.
+
+Layout of quad_gen
+------------------
+
+MIM clearance of the first buffer layout
+  The first drawing kept unrelated met3 0.3 um from a MIM's bottom plate and failed the kit's KLayout deck, which
+  asks 1.2 um (capm.2b), and Magic, which asks 1.34 um between capm and via2 (capm.11). Gate links to the MIM top
+  plates now run on met4, and each bottom plate reaches vss through a met3 tab of its own.
+
+Quadrature of the mismatch run on the first extraction
+  On the first extraction the worst of 20 samples at ss_hot read 5.54 degrees against 5 (3.21 on the schematic), and
+  the spacings' sigma rose from 1.3 to 2.2 degrees. The drawn wiring put 8 to 12 fF on each node of the buffers'
+  self-biased inverters (drive, mid, sense, second), where the schematic had 1 fF. Runs on the schematic with those
+  loads added one group at a time showed that the inverters' nodes, not the divider's outputs (34 fF each) or the
+  CML stage's, set the spread, and that 33% more tail current in the divider did nothing (5.50 degrees). Both
+  inverters were made twice as wide (with their feet), which brought the worst of 20 on the extraction to 3.32
+  degrees, at 0.7 mW more at tt.
+
+Extraction twice as slow to simulate
+  Magic extracts each finger as a transistor of its own, 275 transistors where the schematic has 97, and the tuning
+  bench took 510 to 710 s of CPU a corner on it (253 to 333 before). ``layout/merge_fingers.py`` joins the fingers of
+  each transistor again, with their drain and source areas, and keeps every parasitic capacitor; the benches
+  simulate that netlist. The 20-sample quadrature run read 3.32 degrees on it and 3.40 on Magic's own netlist at
+  the same commit.
