@@ -334,8 +334,69 @@ noiseless transient run.
 Area
 ----
 
-No block is drawn yet, so no area is reported. The transformer is a coupled pi model and is never drawn in this
-IP.
+quad_gen is the one drawn block (``doc/quad_gen_layout.png``, drawn by ``make layout-plot``). Its cell is 70.8 by
+151.0 um, 10,687 um2 (quad_gen.area_um2 of ``signoff run signoff/quad_gen.toml``, extracted layout), of which the
+divider is 1,084 um2 and each of the four buffers 886 um2. It holds its coupling, common-mode and bias decoupling
+MIMs (their outlines 939 um2, the 20 by 20 um reference decoupling the largest) and the three tap loads.
+
+The other blocks are not drawn. Their areas below are estimates from ``tools/area_estimate.py``: each device is
+counted with the outline that the kit's Magic procedures draw for it with its guard ring (the same cells that
+quad_gen places), and the sky130_fd_sc_hd cells with their LEF size. Wiring and spacing between devices are not
+counted, so a drawn block will be larger. On quad_gen the same count gives 3,420 um2 against 10,687 drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - MIM (um2)
+     - Resistors (um2)
+     - Transistors (um2)
+     - Standard cells (um2)
+     - Devices in all (um2)
+   * - vco (bank, varactor slices, ladder, pair)
+     - 13,704
+     - 3,279
+     - 492
+     - 15
+     - 17,491
+   * - loop_filter
+     - 34,781
+     - 114
+     - 0
+     - 0
+     - 34,895
+   * - bias
+     - 8,298
+     - 1,300
+     - 425
+     - 4
+     - 10,026
+   * - cp
+     - 260
+     - 1,125
+     - 3,552
+     - 33
+     - 4,969
+   * - pfd
+     - 0
+     - 0
+     - 359
+     - 302
+     - 661
+   * - tspc_div16
+     - 0
+     - 0
+     - 270
+     - 31
+     - 301
+
+The transformer is a coupled pi model and is never drawn in this IP. Its footprint is estimated from its secondary,
+2.0 nH end to end (two halves of 0.675 nH coupled by 0.48), as an octagonal coil of 3 turns, 6 um wide at 2 um
+spacing, by the modified Wheeler expression of Simple Accurate Expressions for Planar Spiral Inductances (IEEE
+Journal of Solid-State Circuits, 1999, section II.A): 149 um across, about 22,200 um2. The primary (0.89 nH, 2
+turns) needs 127 um and is stacked in the same footprint. The turns, width and spacing are assumed, not designed.
+With the drawn quad_gen, the IP's devices and the transformer come to about 100,000 um2 (0.1 mm2) before the wiring
+of the undrawn blocks.
 
 Changes from the published 28 nm design
 ---------------------------------------
