@@ -71,9 +71,9 @@ Two commands do all the set-up on a fresh machine of this kind (Debian with ngsp
 | Command | What it does |
 |---|---|
 | `make loop` | the main job: the closed loop on transistors at typical, printing its lock figures and writing `doc/lock_transient.png` |
-| `make test` | the tests: the known-answer tests of the measurement code (pytest), then `signoff run signoff/pll.toml` whole |
+| `make test` | the tests: the known-answer tests of the measurement code (pytest), then the layout of quad_gen, `signoff run signoff/quad_gen.toml` and `signoff run signoff/pll.toml` whole |
 
-Other targets: `make bench-NAME` runs one bench at typical (`CORNER=ss_hot` for another corner), `make gain-step`
+Other targets: `make layout` draws quad_gen (`build/gds`) and writes its extraction with each transistor's fingers joined (`build/extracted/quad_gen_merged.spice`), which the benches simulate, `make layout-plot` writes `doc/quad_gen_layout.png`, `make bench-NAME` runs one bench at typical (`CORNER=ss_hot` for another corner), `make gain-step`
 steps vctrl by 20 mV against a twin run and reports the oscillator's gain against time, `make tables` builds
 the gm/ID and delay tables that the scripts in `sizing/` read, `make tuning-plot` writes `doc/tuning_curves.png`,
 `make loop-behavioural` runs the loop on behavioural blocks, and `make pending` prints the open items.
@@ -82,8 +82,9 @@ the gm/ID and delay tables that the scripts in `sizing/` read, `make tuning-plot
 
 The project needs `signoff` (the sign-off command, `signoff help`), ngspice 45, Icarus Verilog 13 (`iverilog` and
 `vvp`), the sky130A kit with sky130_fd_pr and sky130_fd_sc_hd, GNU make and Python 3.11 with numpy, scipy,
-matplotlib, pytest and cocotb from PyPI (`requirements.txt`). gdstk, which the specification names for the layout,
-comes into `requirements.txt` with that part. `.ci/run` makes the environment and calls `make test`; it fails on a
+matplotlib, pytest, cocotb and gdstk from PyPI (`requirements.txt`), and for the layout Magic with the kit's
+sky130A.magicrc (device cells, DRC and extraction), netgen and KLayout (through `signoff`), and `$PYTHON_EXE`, a
+Python with the klayout module, for the layout plot. `.ci/run` makes the environment and calls `make test`; it fails on a
 failing test and on SIGNOFF FAIL or ERROR. It prints `signoff/pending` first and ends with the CPU time of every
 bench run against its time-out (`tools/cpu_table.py`), and runs as many simulations at once as the machine's CPUs or
 its cgroup CPU quota allow, whichever is fewer.
@@ -100,8 +101,9 @@ its cgroup CPU quota allow, whichever is fewer.
 | `tests/` | known-answer tests; `tests/cases/` holds inputs written by the project |
 | `rtl/` | the controller pll_ctrl in SystemVerilog |
 | `model/` | the edge-by-edge loop model, its fits and its linear transfer functions |
-| `tools/` | plot script for the datasheet figures and the CPU table of a sign-off run |
+| `layout/` | the layout of quad_gen: the device list for Magic, one gdstk script a cell, and the finger merge of the extraction |
+| `tools/` | plot scripts for the datasheet figures and the layout, the area estimate and the CPU table of a sign-off run |
 | `doc/` | datasheet, design review, design failures, plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
 
-Only SIGNOFF PASS from `signoff run signoff/pll.toml` is signed off.
+Only SIGNOFF PASS from `signoff run signoff/quad_gen.toml` and `signoff run signoff/pll.toml` is signed off.
