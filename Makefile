@@ -22,23 +22,23 @@ tables: venv
 	$(PY) sizing/make_tables.py build/tables
 
 # main job: the closed loop at typical and its lock transient
-loop: venv
+loop: venv layout
 	$(SIM) loop --corner $(CORNER)
 	$(PY) tools/plots.py lock build/signoff/pll.sim.loop/spec/loop/$(CORNER)/phase_error.csv doc/lock_transient.png \
 		"loop bench at $(CORNER), schematic, commit $$(git rev-parse --short HEAD)"
 
-$(addprefix bench-,$(BENCHES)): bench-%: venv
+$(addprefix bench-,$(BENCHES)): bench-%: venv layout
 	$(SIM) $* --corner $(CORNER)
 
 loop-behavioural: venv
 	$(PY) benches/loop.py --behavioural
 
 # the oscillator's gain against time at a 20 mV step of vctrl, band 7 at 0.90 V (two 4 us runs, about 33 CPU-minutes each)
-gain-step: venv
+gain-step: venv layout
 	$(SIM) vco_tune --corner $(CORNER)
 	$(PY) tools/gain_step.py build/signoff/pll.sim.vco_tune/spec/vco_tune/$(CORNER) --band 7 --vctrl 0.90
 
-tuning-plot: venv
+tuning-plot: venv layout
 	$(SIM) vco_tune --corner $(CORNER)
 	$(PY) tools/plots.py tuning build/signoff/pll.sim.vco_tune/spec/vco_tune/$(CORNER)/tuning.csv doc/tuning_curves.png
 
