@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 SIGNOFF := signoff
 CONFIG := signoff/pll.toml
 CORNER ?= tt
-BENCHES := transformer vco_tune vco_drift quad tspc pfd pump bias off model loop reset logic
+BENCHES := transformer vco_tune vco_drift quad tspc pfd pump bias off model loop reset logic flow
 SIM = . $(VENV)/bin/activate && $(SIGNOFF) sim $(CONFIG)
 
 .PHONY: all venv tables loop test unit signoff pending plots loop-behavioural gain-step devices gds layout layout-plot $(addprefix bench-,$(BENCHES)) clean
