@@ -113,3 +113,85 @@ STATUS (2) 3      cal_fail
 STATUS (2) 7..4   state: 0 off, 1 reset wait, 2 search, 3 choice, 4 tracking
 COUNT (3)  7..0   last count, bits 7 to 0 on the first read and 9 to 8 on the second
 ========== ====== ==========================================================================
+
+Implementation
+--------------
+
+``flow/run.py`` takes pll_ctrl through the stock OpenROAD flow scripts in ``$FLOW_HOME`` on the sky130hd platform,
+from the SystemVerilog in rtl/ (read by the flow's own Yosys front end) to a routed layout, and then runs the
+flow's KLayout DRC on the final GDS. It is the bench flow of ``signoff/pll.toml`` (``make bench-flow``). Each run
+starts from an empty folder, which is ``orfs/`` in the bench's run folder under signoff or ``build/flow`` when the
+script is run by hand, and nothing is written under ``$FLOW_HOME``. Every tool runs on 2 threads, so the results do
+not depend on the machine.
+
+The flow sizes, buffers and repairs hold at two corners, and its final report is read at each of them.
+
+====== ================================== ======= ========
+Corner Liberty                            Vdd (V) Temp (C)
+====== ================================== ======= ========
+slow   sky130_fd_sc_hd__ss_100C_1v60.lib  1.60    100
+fast   sky130_fd_sc_hd__ff_n40C_1v95.lib  1.95    -40
+====== ================================== ======= ========
+
+The constraints are in ``flow/pll_ctrl.sdc``. clk_ctrl and fb_half are declared asynchronous, because every
+crossing between them goes through a synchroniser.
+
+========================== ==========================================================================
+Constraint                 Value
+========================== ==========================================================================
+clk_ctrl                   15.6 ns
+fb_half                    14 ns, both edges used, asynchronous to clk_ctrl
+clock uncertainty          0.1 ns for setup, 0.05 ns for hold
+derate                     0.95 early and 1.05 late, on cells and nets
+inputs (all but clocks)    3.0 ns max and 0.5 ns min after clk_ctrl, driven by sky130_fd_sc_hd__buf_2
+outputs                    3.0 ns max and 0 ns min before clk_ctrl, 10 fF load
+hold repair margin         0.1 ns (HOLD_SLACK_MARGIN)
+core utilisation           40%
+========================== ==========================================================================
+
+The bench prints these figures. The slack at a corner is the worst over every check, setup and recovery as well as
+hold and removal, with the derate applied.
+
+====================== ====== ===================================================================
+Figure                 Unit   Source
+====================== ====== ===================================================================
+routing_violations     count  detailed router's report (5_route_drc.rpt)
+drc_violations         count  markers of the KLayout DRC (6_drc.lyrdb)
+violations             count  sum of the two above (row flow_violations, at most 0)
+slack_slow_ns          ns     worst slack at slow (row slack_slow, at least 0)
+slack_fast_ns          ns     worst slack at fast (row slack_fast, at least 0)
+setup_slack_CORNER_ns  ns     worst setup or recovery slack at a corner
+hold_slack_CORNER_ns   ns     worst hold or removal slack at a corner
+power_CORNER_mw        mW     total power of the final report at a corner
+power_mw               mW     the larger of the two
+area_um2               um^2   standard-cell area in the core, taps included, fillers excluded
+cpu_s                  s      user and system CPU time of the flow's processes
+====================== ====== ===================================================================
+
+``signoff sim signoff/pll.toml flow`` at commit 3d3aecf read these figures, with a CPU time of 361 s. Earlier runs
+of the same flow took 374 s, and 498 s on a loaded machine, so the bench's time-out is 30 minutes. Pin access, which
+the flow runs once before global routing and again in detailed routing, takes about half of the time.
+
+=================== ========= =========
+Figure              slow      fast
+=================== ========= =========
+setup slack         4.957 ns  6.483 ns
+hold slack          0.332 ns  0.124 ns
+total power         1.06 mW   1.54 mW
+=================== ========= =========
+
+The routed layout has no routing or DRC violation, and its cell area is 13305 um^2 in a core of 28858 um^2. The
+power is the flow's vectorless estimate with its default switching activity, not the controller's own activity.
+
+Three workarounds were needed:
+
+- The stock final report gives the worst slack over both corners only. A hook (POST_FINAL_REPORT_TCL, written by
+  the script) writes ``6_corner_slack.rpt`` with the worst max and min slack of each corner, in the same session
+  and with the same parasitics.
+- The platform's DRC deck sets 4 threads. The script runs a copy with 2 threads and stops if the deck no longer
+  sets ``threads(4)`` exactly once.
+- The platform's config.mk sets KLAYOUT_DRC_FILE after the design's config, so the copy is named on make's command
+  line.
+
+The DRC deck checks the metal stack and the grid only (its FEOL group is off). The router's antenna check found no
+violation in the run above, but the bench does not count it.

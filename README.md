@@ -41,7 +41,7 @@ nothing is drawn yet. Where a row is judged at several corners or samples, the w
 | model agreement (model_agreement) | at most 20% | 15.6% at ss_hot (7.4% at tt, 13.2% at ff_cold) | loop | schematic against the model | met |
 | logic bench (logic_bench, logic_cases) | 0 failures, at least 5 cases | 0 failures in 21 cases | logic | RTL in Icarus with cocotb | met |
 | reset test (logic_reset) | 0 unknown outputs | 0 | reset | RTL in Icarus | met |
-| flow violations and slack | 0, 0 ns, 0 ns | not run | flow | flow script not built | pending |
+| flow violations and slack (flow_violations, slack_slow, slack_fast) | 0, at least 0 ns, at least 0 ns | 0 violations, 0.332 ns, 0.124 ns | flow, the flow's slow and fast corners | pll_ctrl through the stock OpenROAD flow, `signoff sim` at commit 3d3aecf | met |
 | oscillator figure of merit, 1/f3 corner (stretch) | -170 dB, 1 MHz | not estimated | vco_pn | not built | stretch, gates nothing |
 
 Three rows of the project's own are judged with them: the drift margin (drift_margin, at least 3 MHz, 8.9 MHz at
@@ -82,7 +82,8 @@ the gm/ID and delay tables that the scripts in `sizing/` read, `make tuning-plot
 
 The project needs `signoff` (the sign-off command, `signoff help`), ngspice 45, Icarus Verilog 13 (`iverilog` and
 `vvp`), the sky130A kit with sky130_fd_pr and sky130_fd_sc_hd, GNU make and Python 3.11 with numpy, scipy,
-matplotlib, pytest and cocotb from PyPI (`requirements.txt`). gdstk, which the specification names for the layout,
+matplotlib, pytest and cocotb from PyPI (`requirements.txt`). The flow bench needs the OpenROAD flow scripts in
+`FLOW_HOME` (platform sky130hd) with Yosys, OpenROAD and KLayout. gdstk, which the specification names for the layout,
 comes into `requirements.txt` with that part. `.ci/run` makes the environment and calls `make test`; it fails on a
 failing test and on SIGNOFF FAIL or ERROR. It prints `signoff/pending` first and ends with the CPU time of every
 bench run against its time-out (`tools/cpu_table.py`), and runs as many simulations at once as the machine's CPUs or
@@ -96,9 +97,10 @@ its cgroup CPU quota allow, whichever is fewer.
 | `benches/` | the benches that `signoff/pll.toml` runs, and behavioural stand-ins for loop-number checks |
 | `sizing/` | the table builder and first-cut sizing scripts |
 | `pllbench/` | code that several benches share (ngspice runs, the oscillator deck, the pump, PFD and filter decks, the ngspice CPU record, the cocotb harness of pll_ctrl) |
-| `pllmeas/` | measurement code (edges, phase error, frequency, supply power) |
+| `pllmeas/` | measurement code (edges, phase error, frequency, supply power, the flow's reports) |
 | `tests/` | known-answer tests; `tests/cases/` holds inputs written by the project |
 | `rtl/` | the controller pll_ctrl in SystemVerilog |
+| `flow/` | the script and SDC that take pll_ctrl through the stock OpenROAD flow |
 | `model/` | the edge-by-edge loop model, its fits and its linear transfer functions |
 | `tools/` | plot script for the datasheet figures and the CPU table of a sign-off run |
 | `doc/` | datasheet, design review, design failures, plots |
