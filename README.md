@@ -41,7 +41,7 @@ nothing is drawn yet. Where a row is judged at several corners or samples, the w
 | model agreement (model_agreement) | at most 20% | 15.6% at ss_hot (7.4% at tt, 13.2% at ff_cold) | loop | schematic against the model | met |
 | logic bench (logic_bench, logic_cases) | 0 failures, at least 5 cases | 0 failures in 21 cases | logic | RTL in Icarus with cocotb | met |
 | reset test (logic_reset) | 0 unknown outputs | 0 | reset | RTL in Icarus | met |
-| flow violations and slack | 0, 0 ns, 0 ns | not run | flow | flow script not built | pending |
+| flow violations and slack (flow_violations, slack_slow, slack_fast) | 0, at least 0 ns, at least 0 ns | 0 violations, 0.332 ns, 0.124 ns | flow, the flow's slow and fast corners | pll_ctrl through the stock OpenROAD flow, `signoff sim` at commit 3d3aecf | met |
 | oscillator figure of merit, 1/f3 corner (stretch) | -170 dB, 1 MHz | not estimated | vco_pn | not built | stretch, gates nothing |
 
 Three rows of the project's own are judged with them: the drift margin (drift_margin, at least 3 MHz, 8.9 MHz at
@@ -84,7 +84,8 @@ The project needs `signoff` (the sign-off command, `signoff help`), ngspice 45, 
 `vvp`), the sky130A kit with sky130_fd_pr and sky130_fd_sc_hd, GNU make and Python 3.11 with numpy, scipy,
 matplotlib, pytest, cocotb and gdstk from PyPI (`requirements.txt`), and for the layout Magic with the kit's
 sky130A.magicrc (device cells, DRC and extraction), netgen and KLayout (through `signoff`), and `$PYTHON_EXE`, a
-Python with the klayout module, for the layout plot. `.ci/run` makes the environment and calls `make test`; it fails on a
+Python with the klayout module, for the layout plot. The flow bench needs the OpenROAD flow scripts in `FLOW_HOME`
+(platform sky130hd) with Yosys, OpenROAD and KLayout. `.ci/run` makes the environment and calls `make test`; it fails on a
 failing test and on SIGNOFF FAIL or ERROR. It prints `signoff/pending` first and ends with the CPU time of every
 bench run against its time-out (`tools/cpu_table.py`), and runs as many simulations at once as the machine's CPUs or
 its cgroup CPU quota allow, whichever is fewer.
@@ -97,9 +98,10 @@ its cgroup CPU quota allow, whichever is fewer.
 | `benches/` | the benches that `signoff/pll.toml` runs, and behavioural stand-ins for loop-number checks |
 | `sizing/` | the table builder and first-cut sizing scripts |
 | `pllbench/` | code that several benches share (ngspice runs, the oscillator deck, the pump, PFD and filter decks, the ngspice CPU record, the cocotb harness of pll_ctrl) |
-| `pllmeas/` | measurement code (edges, phase error, frequency, supply power) |
+| `pllmeas/` | measurement code (edges, phase error, frequency, supply power, the flow's reports) |
 | `tests/` | known-answer tests; `tests/cases/` holds inputs written by the project |
 | `rtl/` | the controller pll_ctrl in SystemVerilog |
+| `flow/` | the script and SDC that take pll_ctrl through the stock OpenROAD flow |
 | `model/` | the edge-by-edge loop model, its fits and its linear transfer functions |
 | `layout/` | the layout of quad_gen: the device list for Magic, one gdstk script a cell, and the finger merge of the extraction |
 | `tools/` | plot scripts for the datasheet figures and the layout, the area estimate and the CPU table of a sign-off run |
