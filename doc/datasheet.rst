@@ -6,8 +6,9 @@ quadrature phases at 1.95 to 2.05 GHz, each driving 50 fF of lane load. It runs 
 rail vosc = 0.6 V, each within 5%, over -40 to 125 C, on the SKY130 kit (sky130A).
 
 Every figure below names the run that made it and says whether it comes from the schematic, the model or an
-extracted layout. Nothing is drawn yet, so every circuit figure is from the schematic, with estimated wire loads.
-The sign-off run named below is `.ci/run` on a fresh clone on 8 cores at commit 66b291b.
+extracted layout. quad_gen is drawn, and every bench that holds it simulates its extraction. The other blocks are
+schematics with estimated wire loads. Older sign-off runs named below are `.ci/run` on a fresh clone on 8 cores at
+the commit given; the current figures of every row are in the results table of ``README.md``.
 
 The controller pll_ctrl, its ports, registers and sequences are described in ``doc/pll_ctrl.rst``. Its force_en
 output drives the force input below (force is a reserved word in SystemVerilog).
@@ -129,12 +130,14 @@ plan's.
        frequency 5.8 mV in the loop (2.9 at ss_hot, 9.8 at ff_cold)
      - 5.05 mW on vosc, budget 2.0
    * - quad_gen (quad)
-     - spacing error 0.03 degree without mismatch (0.05 at ss_hot, 0.01 at ff_cold), 3.40 degrees worst of 20
-       samples at ss_hot; duty within 1.09% of 50% (1.08% at ss_hot, 1.23% at ff_cold); 20 to 80% edges into
-       50 fF rise in 76.5 ps and fall in 49.8 ps (90.2 and 68.2 at ss_hot, 66.4 and 39.0 at ff_cold); the same
-       figures before the buffers turned off with bias_en were 1.42% of duty and 76.1 and 50.3 ps (design runs of
-       the quad bench at commit 7be5091 and before it, 4.1 GHz input)
-     - 9.74 mW at a 4.1 GHz input (8.77 at ss_hot, 10.97 at ff_cold), budget 10; 12.39 mW with six buffers
+     - extracted layout: spacing error 0.38 degree without mismatch (0.40 at ss_hot, 0.30 at ff_cold), 3.32
+       degrees worst of 20 samples at ss_hot (3.40 on Magic's own finger-by-finger netlist); duty within 1.19% of
+       50% (1.30% at ss_hot, 1.26% at ff_cold); 20 to 80% edges into 50 fF rise in 81.3 ps and fall in 52.5 ps
+       (94.3 and 71.1 at ss_hot, 71.2 and 42.0 at ff_cold) (``signoff run signoff/quad_gen.toml`` at commit e6f86ef
+       and the quadrature row of ``signoff sim signoff/pll.toml quad --corner ss_hot``, 4.1 GHz input); on the
+       schematic before the layout, 0.03 degree nominal, 3.40 degrees of 20 samples, 76.5 and 49.8 ps edges
+     - 10.84 mW at a 4.1 GHz input (9.71 at ss_hot, 12.46 at ff_cold), extracted, budget 10; 9.74 mW on the
+       schematic before the inverters were doubled
    * - tspc_div16 (tspc)
      - first stage toggles to 6 GHz (4.5 GHz at ss_hot); ratios exactly 16 and 32; clk to fb 518 ps
      - 0.17 mW, budget 1.0

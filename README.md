@@ -18,47 +18,50 @@ oscillator rail on the SKY130 kit (sky130A), over -40 to 125 C.
 
 ## Results
 
-Figures come from `.ci/run` on a fresh clone on 8 cores (commit 82d62fd, the whole `signoff run signoff/pll.toml`
-with its faults), except where a row names another run. Every block is a schematic with estimated wire loads, since
-nothing is drawn yet. Where a row is judged at several corners or samples, the worst is given.
+Figures come from `.ci/run` on a fresh clone on 8 cores at commit e4785ea (`signoff run signoff/quad_gen.toml` and
+the whole `signoff run signoff/pll.toml`, with their faults), except where a row names another run. quad_gen is drawn
+(`doc/quad_gen_layout.png`) and every bench that holds it simulates its extraction (Magic's, with each transistor's
+fingers joined again); the other blocks are schematics with estimated wire loads. "Schematic + extracted quad_gen"
+marks a figure from such a bench. Where a row is judged at several corners or samples, the worst is given.
 
 | Row of the specification | Limit | Figure | Bench, corner | Source | Status |
 |---|---|---|---|---|---|
-| oscillator low end (osc_low) | at most 3.9 GHz | 3.833 GHz | vco_tune, ff_cold | schematic | met |
-| oscillator high end (osc_high) | at least 4.1 GHz | 4.193 GHz | vco_tune, ss_hot | schematic | met |
-| band overlap (band_overlap) | at least 20% of a step | 127.0% | vco_tune, ss_hot | schematic | met |
-| lock from reset (lock_time) | at most 30 us | 25.8 us | model, ss_hot (128.125 MHz) | model fitted at its corner, with pll_ctrl | met |
-| bandwidth (bandwidth) | 2 to 5 MHz | 2.46 to 4.12 MHz | model, ss_hot and ff_cold, over the pump window with the loop's sampling | model | met |
-| peaking (peaking) | at most 2 dB | 1.43 dB | model, ff_cold, over the pump window with the loop's sampling | model | met |
-| random jitter (random_jitter) | at most 1.5 ps | not estimated | model | noise estimate not built | pending |
+| oscillator low end (osc_low) | at most 3.9 GHz | 3.825 GHz | vco_tune, ff_cold | schematic + extracted quad_gen | met |
+| oscillator high end (osc_high) | at least 4.1 GHz | 4.183 GHz | vco_tune, ss_hot | schematic + extracted quad_gen | met |
+| band overlap (band_overlap) | at least 20% of a step | 127.4% | vco_tune, ss_hot | schematic + extracted quad_gen | met |
+| lock from reset (lock_time) | at most 30 us | 26.0 us | model, ss_hot (128.125 MHz) | model fitted at its corner, with pll_ctrl | met |
+| bandwidth (bandwidth) | 2 to 5 MHz | 2.47 to 4.05 MHz | model, ss_hot and ff_cold, over the pump window with the loop's sampling | model | met |
+| peaking (peaking) | at most 2 dB | 1.45 dB | model, ff_cold, over the pump window with the loop's sampling | model | met |
+| random jitter (random_jitter) | at most 1.5 ps | not estimated in this run | model | noise estimate on branch noise, not yet in a CI run | pending |
 | reference spur (ref_spur) | at most -40 dBc | -75.3 dBc | pump, ff_cold | schematic, K_VCO measured in the run | met |
 | static phase error (static_phase_error) | at most 40 ps | 19.1 ps | pump, ss_hot (window's high end) | schematic | met |
 | static phase error, 10 mismatch samples a corner (static_phase_error_mismatch) | at most 40 ps | 37.9 ps | pump, ss_hot sample 10 | schematic | met |
-| quadrature, 20 mismatch samples (quadrature) | at most 5 deg | 3.40 deg | quad, ss_hot sample 15 | schematic (the specification asks for the extracted layout) | met on the schematic |
-| lock on transistors at typical (lock_tt) | at most 60 ps | 19.8 ps | loop, tt | schematic | met |
-| lock on transistors (lock) | at most 60 ps | 26.1 ps at ss_hot (20.5 at ff_cold, 19.8 at tt) | loop | schematic | met |
-| total power with all phases loaded (power) | at most 30 mW | 17.0 mW | loop, tt | schematic | met |
-| model agreement (model_agreement) | at most 20% | 15.6% at ss_hot (7.4% at tt, 13.2% at ff_cold) | loop | schematic against the model | met |
+| quadrature, 20 mismatch samples (quadrature) | at most 5 deg | 3.32 deg | quad, ss_hot sample 7 | extracted layout | met |
+| quadrature without mismatch (quadrature_nominal, signoff/quad_gen.toml) | at most 5 deg | 0.40 deg | quad, ss_hot | extracted layout, with DRC and LVS clean | met |
+| lock on transistors at typical (lock_tt) | at most 60 ps | 32.9 ps | loop, tt | schematic + extracted quad_gen | met |
+| lock on transistors (lock) | at most 60 ps | 37.4 ps at ss_hot (35.1 at ff_cold, 32.9 at tt) | loop | schematic + extracted quad_gen | met |
+| total power with all phases loaded (power) | at most 30 mW | 18.1 mW | loop, tt | schematic + extracted quad_gen | met |
+| model agreement (model_agreement) | at most 20% | 25.1% at ss_hot (18.1% at tt, 13.4% at ff_cold) | loop | schematic + extracted quad_gen against the model | missed, pending |
 | logic bench (logic_bench, logic_cases) | 0 failures, at least 5 cases | 0 failures in 21 cases | logic | RTL in Icarus with cocotb | met |
 | reset test (logic_reset) | 0 unknown outputs | 0 | reset | RTL in Icarus | met |
-| flow violations and slack (flow_violations, slack_slow, slack_fast) | 0, at least 0 ns, at least 0 ns | 0 violations, 0.332 ns, 0.124 ns | flow, the flow's slow and fast corners | pll_ctrl through the stock OpenROAD flow, `signoff sim` at commit 3d3aecf | met |
-| oscillator figure of merit, 1/f3 corner (stretch) | -170 dB, 1 MHz | not estimated | vco_pn | not built | stretch, gates nothing |
+| flow violations and slack (flow_violations, slack_slow, slack_fast) | 0, at least 0 ns, at least 0 ns | 0 violations, 0.332 ns, 0.124 ns | flow, the flow's slow and fast corners | pll_ctrl through the stock OpenROAD flow | met |
+| oscillator figure of merit, 1/f3 corner (stretch) | -170 dB, 1 MHz | not estimated in this run | vco_pn | on branch noise | stretch, gates nothing |
 
-Three rows of the project's own are judged with them: the drift margin (drift_margin, at least 3 MHz, 8.9 MHz at
+Three rows of the project's own are judged with them: the drift margin (drift_margin, at least 3 MHz, 9.0 MHz at
 ss_hot from vco_drift), the bias start-up (bias_startup, met at every corner) and vctrl's swing at twice the
-oscillator's frequency in the loop (vctrl_ripple, at most 20 mV, 9.8 mV at ff_cold).
+oscillator's frequency in the loop (vctrl_ripple, at most 20 mV, 10.1 mV at ff_cold).
 
-Closed loop on transistors and static error under mismatch, by corner (schematic, sign-off run at commit 82d62fd).
-The loop's reference now comes through kit inverters, as in the pump and model benches. The pump's static error at
-the locked vctrl is read between the pump bench's three points. At ss_hot it and the loop's static offset still lie
-about 20 ps apart, more than the 10 ps that the design review asks, so the item stands in `signoff/pending`
-(static_offset_agreement) with the pump's headroom.
+Closed loop on transistors and static error under mismatch, by corner (schematic with the extracted quad_gen,
+commit e4785ea). Since the buffers' self-biased inverters were doubled for the quadrature on the extraction, the
+loop's phase step settles 16 to 20 ps below the model's at every corner, on the schematic as on the extraction (a
+run at tt on the schematic read the same), which misses model_agreement at ss_hot. The cause is not found yet and
+stands in `signoff/pending` with the pump's headroom.
 
-| Corner | lock_error_ps (60) | static_offset_ps | pump's static error at the locked vctrl | model_error_pct (20) | vctrl_ripple_mv (20) | mismatch, worst of 10 (40 ps) |
-|---|---|---|---|---|---|---|
-| tt | 19.8 | -3.7 | about +2.3 (+2.1 at vdd/2, +3.6 at vdd - 0.45 V) | 7.4 | 5.8 | 26.7 ps, all 10 ran |
-| ss_hot | 26.1 | -11.1 | about +9 (+3.4 at vdd/2, +19.1 at vdd - 0.45 V) | 15.6 | 2.9 | 37.9 ps, all 10 ran |
-| ff_cold | 20.5 | -3.9 | about -8.6 (-8.8 at vdd/2, -7.3 at vdd - 0.45 V) | 13.2 | 9.9 | 25.3 ps, all 10 ran |
+| Corner | lock_error_ps (60) | static_offset_ps | model_error_pct (20) | vctrl_ripple_mv (20) | mismatch, worst of 10 (40 ps) |
+|---|---|---|---|---|---|
+| tt | 32.9 | -16.1 | 18.1 | 5.9 | 26.7 ps, all 10 ran |
+| ss_hot | 37.4 | -20.4 | 25.1 | 2.8 | 37.9 ps, all 10 ran |
+| ff_cold | 35.1 | -17.3 | 13.4 | 10.1 | 25.3 ps, all 10 ran |
 
 The loop model's table in `doc/datasheet.rst` gives every corner. The lock transient at tt is in
 `doc/lock_transient.png` and the tuning curves at tt in `doc/tuning_curves.png`, both drawn by `tools/plots.py`.
