@@ -626,12 +626,13 @@ Extraction twice as slow to simulate
   simulate that netlist. The 20-sample quadrature run read 3.32 degrees on it and 3.40 on Magic's own netlist at
   the same commit.
 
-Loop's step settles below the model since the inverters were doubled
+Loop's step settles below the model since commit 82d62fd
   In the design run of the whole sign-off at commit e6f86ef (extracted quad_gen) the loop's 100 ps phase step
   undershot to -33, -37 and -35 ps at tt, ss_hot and ff_cold where the model undershoots to -15, -13 and -23 ps, so
   model_error_pct read 18.1, 25.1 and 13.4% (7.4, 15.6 and 13.2% at commit 82d62fd) and ss_hot misses its 20%. A
   run at tt on the schematic at the same commit read the same 18.1%, and so did one on the extraction without the
-  new 4 fF on fbclk, so neither the extraction nor that load is the cause. Since commit 82d62fd only the buffers' inverters (doubled) and
-  the wire loads of quad_gen, cml_div2 and cml2cmos (removed) changed in the schematic. The loop's trim now needs 4 to
+  new 4 fF on fbclk, so neither the extraction nor that load is the cause. A run at tt on the schematic with the
+  buffers' inverters at their old size read 18.0% too, so the doubling is not the cause either. Since commit 82d62fd
+  the only other change in the schematic is the removal of the wire loads of quad_gen, cml_div2 and cml2cmos. The loop's trim now needs 4 to
   5 pre-rolls, whose successive readings give the oscillator a third of its gain, which points to a frequency that
   is still moving in the main run. Not yet mended; model_agreement stands in ``signoff/pending``.

@@ -54,8 +54,13 @@ oscillator's frequency in the loop (vctrl_ripple, at most 20 mV, 10.1 mV at ff_c
 Closed loop on transistors and static error under mismatch, by corner (schematic with the extracted quad_gen,
 commit e4785ea). Since the buffers' self-biased inverters were doubled for the quadrature on the extraction, the
 loop's phase step settles 16 to 20 ps below the model's at every corner, on the schematic as on the extraction (a
-run at tt on the schematic read the same), which misses model_agreement at ss_hot. The cause is not found yet and
-stands in `signoff/pending` with the pump's headroom.
+run at tt on the schematic read the same, and so did one with the inverters at their old size), which misses
+model_agreement at ss_hot. The cause is not found yet and stands in `signoff/pending` with the pump's headroom.
+
+That `.ci/run` took 52 minutes on 8 cores and 235.3 CPU-minutes of bench runs in both configurations with every
+fault, over the 200 that CI allows on a 2-core machine (`signoff/pending`, ci_cpu). The loop (up to 1867 s a
+corner), the model (575 s) and the pump (223 s a run) ran over a third of their time-outs then; their time-outs were
+raised to three times those runs after it.
 
 | Corner | lock_error_ps (60) | static_offset_ps | model_error_pct (20) | vctrl_ripple_mv (20) | mismatch, worst of 10 (40 ps) |
 |---|---|---|---|---|---|
