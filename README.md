@@ -52,8 +52,8 @@ ss_hot from vco_drift), the bias start-up (bias_startup, met at every corner) an
 oscillator's frequency in the loop (vctrl_ripple, at most 20 mV, 10.1 mV at ff_cold).
 
 Closed loop on transistors and static error under mismatch, by corner (schematic with the extracted quad_gen,
-commit e4785ea). Since the buffers' self-biased inverters were doubled for the quadrature on the extraction, the
-loop's phase step settles 16 to 20 ps below the model's at every corner, on the schematic as on the extraction (a
+commit e4785ea). Since commit 82d62fd the loop's phase step settles 16 to 20 ps below the model's at every corner,
+on the schematic as on the extraction (a
 run at tt on the schematic read the same, and so did one with the inverters at their old size), which misses
 model_agreement at ss_hot. The cause is not found yet and stands in `signoff/pending` with the pump's headroom.
 
