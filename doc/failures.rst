@@ -633,6 +633,9 @@ Loop's step settles below the model since commit 82d62fd
   run at tt on the schematic at the same commit read the same 18.1%, and so did one on the extraction without the
   new 4 fF on fbclk, so neither the extraction nor that load is the cause. A run at tt on the schematic with the
   buffers' inverters at their old size read 18.0% too, so the doubling is not the cause either. Since commit 82d62fd
-  the only other change in the schematic is the removal of the wire loads of quad_gen, cml_div2 and cml2cmos. The loop's trim now needs 4 to
+  the only other change in the schematic is the removal of the wire loads of quad_gen, cml_div2 and cml2cmos, and a
+  run at tt on the schematic with those 23 loads put back read 7.3% (lock 19.9 ps, static offset -3.8 ps, one
+  pre-roll, 1005 s of CPU), the figures of commit 82d62fd. The circuit's own change is a few fF, so the loop bench's
+  trim is what moves: with the loads it settles after one pre-roll, without them or on the extraction it takes 4 to 5. The loop's trim now needs 4 to
   5 pre-rolls, whose successive readings give the oscillator a third of its gain, which points to a frequency that
   is still moving in the main run. Not yet mended; model_agreement stands in ``signoff/pending``.
