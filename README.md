@@ -55,7 +55,9 @@ Closed loop on transistors and static error under mismatch, by corner (schematic
 commit e4785ea). Since commit 82d62fd the loop's phase step settles 16 to 20 ps below the model's at every corner,
 on the schematic as on the extraction (a
 run at tt on the schematic read the same, and so did one with the inverters at their old size), which misses
-model_agreement at ss_hot. The cause is not found yet and stands in `signoff/pending` with the pump's headroom.
+model_agreement at ss_hot. With the divider's and buffers' old wire loads put back on the schematic, the loop
+bench's trim settles after one pre-roll instead of 4 to 5 and tt reads 7.3% again, so the bench's trim is what
+moves; it stands in `signoff/pending` with the pump's headroom.
 
 That `.ci/run` took 52 minutes on 8 cores and 235.3 CPU-minutes of bench runs in both configurations with every
 fault, over the 200 that CI allows on a 2-core machine (`signoff/pending`, ci_cpu). The loop (up to 1867 s a
