@@ -68,6 +68,25 @@ def stub(cell, x, y0, y1, width=STUB):
     return box(cell, "m3", x - width / 2, y0, x + width / 2, y1)
 
 
+def gate_link(cell, nfet, pfet):
+    """Join an inverter's nfet and pfet gates on metal2, across the pfet's ring rail."""
+    link_x, low = gate_via(nfet, "top")
+    _, high = gate_via(pfet, "bottom")
+    via(cell, link_x, low, "m1", "m2")
+    via(cell, link_x, high, "m1", "m2")
+    wire(cell, "m2", link_x, low, link_x, high, 0.3)
+
+
+def foot_join(cell, nfet, foot):
+    """The nfet's source bar to its foot's drain bar on metal2, through the gap between them."""
+    source, drain = nfet.terminals["a"], foot.terminals["b"]
+    ya, yb = centre(source)[1], centre(drain)[1]
+    gap = snap((nfet.bbox[2] + foot.bbox[0]) / 2)
+    box(cell, "m2", source[0], ya - 0.15, gap + 0.15, ya + 0.15)
+    box(cell, "m2", gap - 0.15, ya - 0.15, gap + 0.15, yb + 0.15)
+    box(cell, "m2", gap - 0.15, yb - 0.15, drain[2], yb + 0.15)
+
+
 def draw(lib, devices):
     c = lib.new_cell("cml2cmos")
     ports = {}
@@ -159,7 +178,7 @@ def draw(lib, devices):
     first_p = Mos(c, devices["p_4_2"], STAGE_X, row2 + 3.095)
     first_park = Mos(c, devices["p_0p42_1"], STAGE_X + 3.23, row2 + 1.305)
     fn = first_n.strap("left")
-    ff = first_foot.strap("right")
+    first_foot.strap("right")
     fp = first_p.strap("left")
     fk = first_park.strap("right")
     nwell(c, [first_p, first_park])
@@ -172,20 +191,11 @@ def draw(lib, devices):
     wire(c, "m4", sense_x, centre(couple.pads[0])[1], sense_x, sense_y, 0.3)
     via(c, LEFT_RESISTOR, sense_y, "m1", "m2")
     wire(c, "m2", LEFT_RESISTOR, sense_y, sense_x, sense_y, 0.3)
-    # gate link on metal2, across the pfet ring rail
-    link_x, link0 = gate_via(first_n, "top")
-    _, link1 = gate_via(first_p, "bottom")
-    via(c, link_x, link0, "m1", "m2")
-    via(c, link_x, link1, "m1", "m2")
-    wire(c, "m2", link_x, link0, link_x, link1, 0.3)
+    gate_link(c, first_n, first_p)
 
     # foot node and sources
     # drains take the middle strips (b), the side with the schematic's smaller ad
-    ya, yb = centre(fn["a"])[1], centre(ff["b"])[1]
-    gap = snap((first_n.bbox[2] + first_foot.bbox[0]) / 2)
-    box(c, "m2", fn["a"][0], ya - 0.15, gap + 0.15, ya + 0.15)
-    box(c, "m2", gap - 0.15, ya - 0.15, gap + 0.15, yb + 0.15)
-    box(c, "m2", gap - 0.15, yb - 0.15, ff["b"][2], yb + 0.15)
+    foot_join(c, first_n, first_foot)
     for dx in (-0.48, 0.48):
         down_strap(c, first_foot, "a", first_foot.x + dx)
     # one strap on the pfet, the other would crowd the gate link
@@ -227,7 +237,7 @@ def draw(lib, devices):
     drive_p = Mos(c, devices["p_4_2"], DRIVE_X, row4 + 3.095)
     drive_park = Mos(c, devices["p_0p42_1"], DRIVE_X + 4.265, row4 + 1.305)
     dn = drive_n.strap("left")
-    df = drive_foot.strap("right")
+    drive_foot.strap("right")
     dp = drive_p.strap("left")
     dk = drive_park.strap("right")
     nwell(c, [drive_p, drive_park])
@@ -240,17 +250,9 @@ def draw(lib, devices):
     wire(c, "m4", second_x, centre(second.pads[0])[1], second_x, second_y, 0.3)
     via(c, RIGHT_RESISTOR, second_y, "m1", "m4")
     wire(c, "m4", second_x, second_y, RIGHT_RESISTOR, second_y, 0.3)
-    link_x, link0 = gate_via(drive_n, "top")
-    _, link1 = gate_via(drive_p, "bottom")
-    via(c, link_x, link0, "m1", "m2")
-    via(c, link_x, link1, "m1", "m2")
-    wire(c, "m2", link_x, link0, link_x, link1, 0.3)
+    gate_link(c, drive_n, drive_p)
 
-    ya, yb = centre(dn["a"])[1], centre(df["b"])[1]
-    gap = snap((drive_n.bbox[2] + drive_foot.bbox[0]) / 2)
-    box(c, "m2", dn["a"][0], ya - 0.15, gap + 0.15, ya + 0.15)
-    box(c, "m2", gap - 0.15, ya - 0.15, gap + 0.15, yb + 0.15)
-    box(c, "m2", gap - 0.15, yb - 0.15, df["b"][2], yb + 0.15)
+    foot_join(c, drive_n, drive_foot)
     for dx in (-0.96, 0.0, 0.96):
         down_strap(c, drive_foot, "a", drive_foot.x + dx)
     down_strap(c, drive_p, "a", drive_p.x + 0.48)
