@@ -21,11 +21,12 @@ venv: $(VENV)/.done
 tables: venv
 	$(PY) sizing/make_tables.py build/tables
 
-# main job: the closed loop at typical and its lock transient
+# main job: the closed loop at typical and its lock transient (LOCK_PLOT=doc/lock_transient.png renews the datasheet's)
+LOCK_PLOT ?= build/lock_transient.png
 loop: venv layout
 	$(SIM) loop --corner $(CORNER)
-	$(PY) tools/plots.py lock build/signoff/pll.sim.loop/spec/loop/$(CORNER)/phase_error.csv doc/lock_transient.png \
-		"loop bench at $(CORNER), schematic, commit $$(git rev-parse --short HEAD)"
+	$(PY) tools/plots.py lock build/signoff/pll.sim.loop/spec/loop/$(CORNER)/phase_error.csv $(LOCK_PLOT) \
+		"loop bench at $(CORNER), schematic with extracted quad_gen, commit $$(git rev-parse --short HEAD)"
 
 $(addprefix bench-,$(BENCHES)): bench-%: venv layout
 	$(SIM) $* --corner $(CORNER)

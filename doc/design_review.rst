@@ -256,6 +256,11 @@ logs of a whole CI run on a fresh clone, which gave K1 to K7. Pairs of oscillato
    :header-rows: 1
    :widths: 4 30 8 30 28
 
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - K1
      - Each varactor gate was fed from a shared ladder tap through 40 kohm and coupled through 5.3 Cmax, so a step of
        vctrl reached the oscillator at 0.88 to 0.93 of its final value at once and the rest with 200 to 560 ns,
