@@ -15,6 +15,9 @@ LOCK_LIMIT_S = 60 * US
 # the phase error must stay within its limit this long before the run ends
 QUIET_S = 2 * US
 AFTER_LOCK_S = 15 * US
+# the IP's off state: c1, vcp, vctrl and the wells at 0 V, the varactor gates on their taps, which the slow state
+# at the wells' voltage stands for
+OFF_V = 0.0
 
 
 def parameters_from(setup):
@@ -26,7 +29,7 @@ def parameters_from(setup):
 
 
 async def lock_run(dut, parameters, reference_hz):
-    loop = model.EdgeLoop(parameters, 8, vctrl=0.0, reference_hz=reference_hz, first_reference_s=4e-9)
+    loop = model.EdgeLoop(parameters, 8, vctrl=OFF_V, reference_hz=reference_hz, first_reference_s=4e-9)
     harness = Harness(dut, loop)
     sample = await harness.run(LOCK_LIMIT_S, stop=lambda h, s: s.lock == 1)
     if sample.lock != 1:

@@ -70,7 +70,7 @@ rhold hold vcp 1
 # the filter in place of the hold, with a 0.4 pF stand-in for the oscillator's varactors on vctrl
 LOCKED = DETECTOR + """
 .param offset={offset}
-xfilter 0 vcp vctrl loop_filter
+xfilter 0 tie_low vcp vctrl loop_filter
 xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 .ic v(vcp)={half} v(xfilter.vc1)={half} v(vctrl)={half}
 """

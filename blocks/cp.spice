@@ -112,12 +112,15 @@ xmbp4 dump bpmirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * force to vdd/2
-* 20 kohm each, settles vcp on c1 in about 1 us
-xrforce1 vdd half vss sky130_fd_pr__res_high_po w=1 l=60
-xrforce2 half vss vss sky130_fd_pr__res_high_po w=1 l=60
+* The divider's midpoint is vcp itself and both legs are switched by force, so it draws nothing outside the
+* start and needs no series switch. 6 kohm legs charge c1 from 0 V through the filter's r1 bypass with a time
+* constant of 0.17 to 0.30 us over the corners, for 145 uA while force is high. The pfet is four times the
+* nfet for equal drops of about 20 mV, which holds the midpoint within 4 mV of vdd/2 at every corner.
+xrforce1 forcetop vcp vss sky130_fd_pr__res_high_po w=1 l=18
+xrforce2 vcp forcefoot vss sky130_fd_pr__res_high_po w=1 l=18
 xforceb force vss vss vdd vdd forceb sky130_fd_sc_hd__inv_1
-xmfn vcp force half vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmfp vcp forceb half vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfn forcefoot force vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmfp forcetop forceb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * wire loads
 cw_pbias pbias vss 10f
@@ -137,4 +140,6 @@ cw_nswitch nswitch vss 5f
 cw_dump dump vss 5f
 cw_enb enb vss 2f
 cw_forceb forceb vss 2f
+cw_forcetop forcetop vss 1f
+cw_forcefoot forcefoot vss 1f
 .ends

@@ -6,7 +6,7 @@ xbias vdd vss bias_en vb_osc nb_cml nb_buf nb_cp bias
 * tank and oscillator
 * The secondary is cross-connected: s_p is in phase with d_p, so it drives the gate of the d_n device.
 xtransformer d_p d_n vosc g_n g_p vb_osc transformer
-xvco vdd vss d_p d_n g_p g_n vctrl band0 band1 band2 band3 bias_en vco
+xvco vdd vss d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco
 
 * quadrature divider and buffers
 xquad vdd vss d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk bias_en quad_gen
@@ -17,7 +17,7 @@ xdiv vdd vss fbclk fb fb_half bias_en tspc_div16
 * phase detector, pump and filter
 xpfd vdd vss ref fb up upb dn dnb clk_ctrl pd_wide pfd
 xcp vdd vss up upb dn dnb cp_en force nb_cp vcp cp
-xfilter vss vcp vctrl loop_filter
+xfilter vss force vcp vctrl loop_filter
 
 * wire loads
 cw_nb_cp nb_cp vss 8f

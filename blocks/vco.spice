@@ -1,4 +1,4 @@
-.subckt vco vdd vss d_p d_n g_p g_n vctrl band0 band1 band2 band3 bias_en
+.subckt vco vdd vss d_p d_n g_p g_n vctrl band0 band1 band2 band3
 
 * cross-coupled pair
 * 2.0 mA each at vb_osc about 0.66 V (tt), 10 uA/um as a w=100 device at 1.0 mA
@@ -76,8 +76,9 @@ xfix_pn d_n vss sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
 xladder0 vdd tap2 vss sky130_fd_pr__res_high_po w=0.35 l=25.4
 xladder1 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=56.1
 xladder2 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=59.8
-xladder3 tap0 ladder_foot vss sky130_fd_pr__res_high_po w=0.35 l=39.8
-xladder_gate ladder_foot bias_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ off with the bias; 1 mV at tap0
+* The ladder stays on with bias_en low, for 10 uA in standby. Switched off, its taps and the varactor gates rose to
+* vdd and came back through the feeds' 1.1 to 1.7 us after enable, which read the first search window low.
+xladder3 tap0 vss vss sky130_fd_pr__res_high_po w=0.35 l=39.8
 
 * varactor slices
 * vm is the varactor model's own count of parallel devices.

@@ -81,15 +81,21 @@ class LoopFilter:
 
     The nodes are vc1, vcp, vctrl and the wells' node vwell (vctrl itself where the filter has no R4), so that
     C dv/dt = -G v + e_cp (I_pump + v_force / R_force), and a doublet adds v_slow with dv_slow/dt = (v_well - v_slow)/tau.
+    While force is on, a bypass of bypass_ohm lies across R1, and G holds it too.
     The oscillator is steered by a v_well + (1 - a) v_slow, which at DC is v_well. With x the states and
     u = (pump current, force voltage), dx/dt = A x + B u, and between edges
     x(t) = e^(A t) x(0) + (integral of e^(A s) ds from 0 to t) B u, taken on the eigenvectors of the network.
     A mode whose rate meets the slow state's goes through divided differences of exp, which stay exact there.
     """
 
-    def __init__(self, values, doublet=None, force_ohm=None):
+    def __init__(self, values, doublet=None, force_ohm=None, bypass_ohm=None):
         self.values = values
         self.doublet = doublet
+        for name, value in (("force", force_ohm), ("bypass", bypass_ohm)):
+            if value is not None and not (isinstance(value, (int, float)) and np.isfinite(value) and value > 0):
+                raise ValueError(f"{name} resistance must be positive and finite, not {value!r}")
+        if bypass_ohm is not None and force_ohm is None:
+            raise ValueError("the r1 bypass is on only with force")
         g_force = 0.0 if force_ohm is None else 1.0 / force_ohm
         nodes = 4 if values.has_well else 3
         self.well = 3 if values.has_well else CTRL
@@ -98,7 +104,10 @@ class LoopFilter:
 
         # nodal equations of the network
         conductance = np.zeros((nodes, nodes))
-        for first, second, ohm in [(C1, CP, values.r1), (CP, CTRL, values.r3)] + ([(CTRL, 3, values.r4)] if values.has_well else []):
+        branches = [(C1, CP, values.r1), (CP, CTRL, values.r3)] + ([(CTRL, 3, values.r4)] if values.has_well else [])
+        if bypass_ohm is not None:
+            branches.append((C1, CP, bypass_ohm))
+        for first, second, ohm in branches:
             conductance[[first, second], [first, second]] += 1 / ohm
             conductance[[first, second], [second, first]] -= 1 / ohm
         conductance[CP, CP] += g_force

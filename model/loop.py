@@ -8,8 +8,10 @@ from .filter import CP, CTRL, LoopFilter
 from .oscillator import BandTable, Pump
 
 DIVIDE = 32
-# 10 kohm: the pump's force divider, two 20 kohm legs from vdd and ground to vdd/2
-FORCE_OHM = 10e3
+# the pump's force divider, two switched 6 kohm legs from vdd and ground meeting on vcp, and the filter's r1 bypass,
+# both at tt; a design run of the pump and filter from 0 V read time constants of 0.16 to 0.29 us over the corners
+FORCE_OHM = 3.1e3
+BYPASS_OHM = 0.2e3
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(6)
 
 
@@ -46,6 +48,7 @@ class LoopParameters:
     divider_delay_s: float = 0.0
     divide: int = DIVIDE
     force_ohm: float = FORCE_OHM
+    bypass_ohm: float = BYPASS_OHM
 
     def __post_init__(self):
         if not (np.isfinite(self.reset_delay_s) and self.reset_delay_s > 0):
@@ -80,8 +83,8 @@ class EdgeLoop:
 
     def __init__(self, parameters, band, vctrl=None, reference_hz=125e6, first_reference_s=0.0):
         self.parameters = parameters
-        self.filters = {force: LoopFilter(parameters.filter, parameters.doublet, parameters.force_ohm if force else None)
-                        for force in (False, True)}
+        self.filters = {False: LoopFilter(parameters.filter, parameters.doublet),
+                        True: LoopFilter(parameters.filter, parameters.doublet, parameters.force_ohm, parameters.bypass_ohm)}
         self.band = band
         self.force = False
         self.cp_en = True

@@ -38,12 +38,12 @@ vsupply vdd 0 {vdd}
 vrail vosc 0 {vosc}
 xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
 xtransformer d_p d_n vosc g_n g_p vb_osc transformer
-xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vdd vco
+xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco
 xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk vdd quad_gen
 """ + CIRCUIT_SETTINGS + """
 * vctrl through the loop filter, as in the loop
 vcontrol vcp 0 dc {control}
-xfilter 0 vcp vctrl loop_filter
+xfilter 0 0 vcp vctrl loop_filter
 """ + BANDS_AND_LOADS
 
 KICK = "ikick 0 d_p pwl(0 0 20p 4m 120p 4m 140p 0)\n"
@@ -55,8 +55,8 @@ vsupply vdd 0 {vdd}
 vrail vosc 0 {vosc}
 xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
 xtransformer d_p d_n vosc s_p s_n vb_osc transformer
-xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vdd vco
-xload vdd 0 vosc vosc s_n s_p vload band0 band1 band2 band3 vdd vco
+xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco
+xload vdd 0 vosc vosc s_n s_p vload band0 band1 band2 band3 vco
 xquad vdd 0 d_p d_n nb_cml nb_buf ph0 ph90 ph180 ph270 fbclk vdd quad_gen
 vgate_p g_p vb_osc dc 0 ac 0.5
 vgate_n g_n vb_osc dc 0 ac 0.5 180

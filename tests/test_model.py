@@ -106,6 +106,42 @@ def test_force_settles_every_node_on_its_voltage():
     assert np.allclose(state, 0.9, atol=1e-9)
 
 
+# the drawn start: 10.5 kohm and 65 pF, forced from 0 V through 3.1 kohm with 0.2 kohm across R1
+START = model.FilterValues(r1=10.5e3, c1=65e-12, c2=0.4e-12, r3=1e3, c3=0.5e-12, r4=None, c4=None)
+
+
+@pytest.mark.parametrize("bypass_ohm, path_ohm", [(0.2e3, 3.1e3 + 1 / (1 / 10.5e3 + 1 / 0.2e3)), (None, 3.1e3 + 10.5e3)])
+def test_force_charges_c1_through_the_bypass(bypass_ohm, path_ohm):
+    tau = path_ohm * (START.c1 + START.c2 + START.c3)
+    loop_filter = model.LoopFilter(START, force_ohm=3.1e3, bypass_ohm=bypass_ohm)
+    times = np.array([0.5, 1.0, 3.0]) * tau
+    states = loop_filter.advance(np.zeros(3), times, 0.0, 0.9)
+    assert np.allclose(states[:, 0], 0.9 * (1 - np.exp(-times / tau)), rtol=1e-2)
+
+
+def test_edge_loop_forces_through_the_bypass_and_frees_it():
+    loop = model.EdgeLoop(planned_loop(filter=START, force_ohm=3.1e3, bypass_ohm=0.2e3), 7, vctrl=0.0)
+    loop.set_cp_enable(False)
+    loop.set_force(True)
+    loop.advance(1e-6)
+    tau = (3.1e3 + 1 / (1 / 10.5e3 + 1 / 0.2e3)) * (START.c1 + START.c2 + START.c3)
+    assert loop.state[0] == pytest.approx(0.9 * (1 - math.exp(-1e-6 / tau)), rel=1e-3)
+    loop.set_force(False)
+    held = loop.state[0]
+    loop.advance(2e-6)
+    assert loop.state[0] == pytest.approx(held, abs=1e-4)
+
+
+def test_bad_force_path_fails():
+    with pytest.raises(ValueError, match="only with force"):
+        model.LoopFilter(START, bypass_ohm=0.2e3)
+    for value in (0.0, -3e3, float("nan")):
+        with pytest.raises(ValueError, match="bypass resistance"):
+            model.LoopFilter(START, force_ohm=3.1e3, bypass_ohm=value)
+        with pytest.raises(ValueError, match="force resistance"):
+            model.LoopFilter(START, force_ohm=value)
+
+
 def test_bad_doublet_or_window_or_half_a_fourth_section_fails():
     with pytest.raises(ValueError, match="r4 and c4"):
         model.FilterValues(r1=11e3, c1=55e-12, c2=0.5e-12, r3=1e3, c3=0.5e-12, r4=800, c4=None)

@@ -17,7 +17,7 @@ from pllbench.ngspice import deck_header  # noqa: E402
 from pllmeas import edges  # noqa: E402
 from pllmeas.oscillator import step_response  # noqa: E402
 
-HELD = "vcontrol vcp 0 dc {control}\nxfilter 0 vcp vctrl loop_filter"
+HELD = "vcontrol vcp 0 dc {control}\nxfilter 0 0 vcp vctrl loop_filter"
 STEP_S = 5e-12
 
 

@@ -1,4 +1,4 @@
-.subckt vco vdd vss d_p d_n g_p g_n vctrl band0 band1 band2 band3 bias_en
+.subckt vco vdd vss d_p d_n g_p g_n vctrl band0 band1 band2 band3
 
 * band code, 25 MHz a step, code 8 at 4 GHz
 bcode code vss v = u(v(band0)-0.5*v(vdd)) + 2*u(v(band1)-0.5*v(vdd)) + 4*u(v(band2)-0.5*v(vdd)) + 8*u(v(band3)-0.5*v(vdd))
