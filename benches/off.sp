@@ -14,14 +14,14 @@ xref low 0 0 vdd_drive vdd_drive ref_b sky130_fd_sc_hd__inv_1
 xref_drive ref_b 0 0 vdd_drive vdd_drive ref sky130_fd_sc_hd__inv_1
 xpll vdd 0 vosc ref low low low high low low low ph0 ph90 ph180 ph270 fb fb_half clk_ctrl pd_wide pll_core
 
-* The control line and the pump's switch nodes float with the pump off, and the varactor gates rise to vdd with the
-* ladder off. A 1 Tohm shunt on every node gives the floating ones a DC path, which adds under 5 nA, and Newton
-* starts the others where they settle. Without both the varactor model's expressions leave their range.
+* The control line and the pump's switch nodes float with the pump off, and the varactor gates sit on the ladder's
+* taps, which stay on. A 1 Tohm shunt on every node gives the floating ones a DC path, which adds under 5 nA, and
+* Newton starts the others where they settle. Without both the varactor model's expressions leave their range.
 .options rshunt=1e12
 .nodeset v(xpll.vcp)={vdd/2} v(xpll.vctrl)={vdd/2} v(xpll.xvco.vwell)={vdd/2}
-.nodeset v(xpll.xvco.tap0)={vdd} v(xpll.xvco.tap1)={vdd} v(xpll.xvco.tap2)={vdd}
-.nodeset v(xpll.xvco.var0_p)={vdd} v(xpll.xvco.var0_n)={vdd} v(xpll.xvco.var1_p)={vdd}
-.nodeset v(xpll.xvco.var1_n)={vdd} v(xpll.xvco.var2_p)={vdd} v(xpll.xvco.var2_n)={vdd}
+.nodeset v(xpll.xvco.tap0)={0.22*vdd} v(xpll.xvco.tap1)={0.55*vdd} v(xpll.xvco.tap2)={0.86*vdd}
+.nodeset v(xpll.xvco.var0_p)={0.22*vdd} v(xpll.xvco.var0_n)={0.22*vdd} v(xpll.xvco.var1_p)={0.55*vdd}
+.nodeset v(xpll.xvco.var1_n)={0.55*vdd} v(xpll.xvco.var2_p)={0.86*vdd} v(xpll.xvco.var2_n)={0.86*vdd}
 
 * lane loads
 cload_ph0 ph0 0 50f

@@ -138,6 +138,15 @@ Mismatch sample stopped with a time step too small
    still stopped at 17.9 ns, so the resistors were taken out. The cause is not found, and the
    sample stands with its row in ``signoff/pending``.
 
+First search window read low after standby
+   The start-up wait of 192 cycles was sized for C1 charging through R1 and a 10 kohm force divider with a time
+   constant of 0.86 us. With R1 at 10.5 kohm and C1 at 65 pF the path took 1.33 us at tt and about 1.8 us at
+   ss_hot, so from C1 at 0 V, where standby leaves it, the first window of the band search read 0.4 to 0.9 count
+   low. The force divider now has two 6 kohm legs switched by force that meet on vcp, and the filter bypasses R1
+   while force is high. Runs of the pump and filter from 0 V (design decks, schematic) read time constants of
+   0.22, 0.29 and 0.16 us at tt, ss_hot and ff_cold and the forced vcp within 4 mV of vdd/2. The divider no
+   longer draws its 45 uA outside the start.
+
 Bench scripting
 ---------------
 
@@ -511,6 +520,14 @@ Settled start moved the first pre-roll again
    put the first pre-roll 1.6 to 2.2 MHz low and cost three pre-rolls at every corner, as it had before the
    oscillator changed. The start was dropped, and the presets come from the bench's own first pre-rolls, which are
    now on target at every corner (0.05 to 0.11 MHz off).
+
+Varactor gates started at vdd after standby
+   With bias_en low the ladder's foot switch was off, so the taps and, through the feeds, the varactor gates rose
+   to vdd. After enable the gates came back with the feeds' time constant, and the oscillator ran 115 MHz low
+   decaying over 1.48 us (band 8 at vdd/2 and ss_hot, a 1.6 us run from the off state against a twin started with
+   the gates on their taps, schematic with the extracted quad_gen). Over the first search window that is 4.5 MHz,
+   0.57 count low. The ladder now stays on in standby, for 10 uA, and the twin started on the taps settles to
+   within 0.011 count of its final frequency over the same window.
 
 Loop model after the wells' own node
 ------------------------------------
