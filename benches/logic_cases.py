@@ -25,6 +25,8 @@ REFERENCE_ENDS_HZ = (121.875e6, 128.125e6)
 # the 3.5 clk_ctrl cycles by which that move can come before the last edge
 DETECTION_PERIODS = 42
 EARLIEST_PERIODS = 28
+# pll_ctrl's count window in clk_ctrl cycles
+COUNT_WINDOW = 256
 
 
 class Case:
@@ -435,19 +437,24 @@ async def case_watchdog_quiet_in_lock(dut, case):
         harness.watch_watchdog()
         harness.watch_outputs()
         period = loop.reference_period
-        # fb_half moved round clk_ctrl's period in eighths, each phase held 0.6 us, then its edges put on
-        # clk_ctrl's rising and falling edges
+        # fb_half moved round clk_ctrl's period in eighths, then its edges put on clk_ctrl's rising and falling
+        # edges. Each phase is held for longer than a count window, so that no window sees more than one move.
+        # Held 0.6 us each, the moves slipped fb_half by 2 counts within one window when lock came a little later.
+        hold = 2 * (COUNT_WINDOW + 24) * period
         for step in range(1, 9):
             harness.shift_fb_half(step * period / 4)
-            await harness.run(harness.loop.time + 0.6 * US)
+            await harness.run(harness.loop.time + hold)
         for snap in (2.5, 3.5):
             harness.snap_fb_half(snap * period)
-            await harness.run(harness.loop.time + 1 * US)
+            await harness.run(harness.loop.time + hold)
         harness.close()
         dut._log.info(f"watchdog_quiet_in_lock {label}: at most {search_quiet} fb_half cycles without a move "
                       f"before lock, {harness.quiet_max} in lock, {harness.pins_coincident} coincident edges")
         held = [s for s in harness.samples if s.time >= locked]
-        case.check(all(s.lock == 1 for s in held) and not harness.changes, f"{label}: lock fell {harness.changes[:2]}")
+        # lock_stable comes 1024 cycles after lock, inside the held phases, and is the one change expected
+        changes = [change for change in harness.changes if change[1:] != ("lock_stable", 1)]
+        rises = len(harness.changes) - len(changes)
+        case.check(all(s.lock == 1 for s in held) and not changes and rises <= 1, f"{label}: lock fell {harness.changes[:2]}")
         case.check(not harness.ever("lol"), f"{label}: lol asserted")
         case.check(not harness.ever("ref_stopped"), f"{label}: the watchdog tripped")
         case.check(search_quiet <= 5, f"{label}: {search_quiet} fb_half cycles without a move before lock")
