@@ -497,6 +497,13 @@ make bench-NAME did nothing
    target, so every bench-NAME answered "Nothing to be done". The targets are now a static pattern rule over the
    bench list, which includes reset and logic.
 
+Watchdog case slipped its own count window
+   The logic case watchdog_quiet_in_lock moved fb_half later in eighths of clk_ctrl's period every 0.6 us and then
+   snapped it by up to 1.5 periods, 3.5 reference periods in all within about 7 us. With C1 forced faster at
+   start-up, lock came 0.4 us later at 121.875 MHz, one count window caught 2.5 periods of the moves, read 510,
+   and lol rose. The case now holds each phase for longer than a count window, so no window sees more than one
+   move, and takes the rise of lock_stable inside the longer run as the one expected change.
+
 Oscillator after the controller
 ------------------------------
 
