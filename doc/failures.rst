@@ -533,8 +533,9 @@ Varactor gates started at vdd after standby
    to vdd. After enable the gates came back with the feeds' time constant, and the oscillator ran 115 MHz low
    decaying over 1.48 us (band 8 at vdd/2 and ss_hot, a 1.6 us run from the off state against a twin started with
    the gates on their taps, schematic with the extracted quad_gen). Over the first search window that is 4.5 MHz,
-   0.57 count low. The ladder now stays on in standby, for 10 uA, and the twin started on the taps settles to
-   within 0.011 count of its final frequency over the same window.
+   0.57 count low, and 0.47 count at tt (137 MHz decaying over 1.31 us). The ladder now stays on in standby, for
+   10 uA, and the twins started on the taps settle to within 0.011 count (ss_hot) and 0.003 count (tt) of their
+   final frequency over the same window.
 
 Loop model after the wells' own node
 ------------------------------------
