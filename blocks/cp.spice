@@ -114,7 +114,7 @@ xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * force to vdd/2
 * The divider's midpoint is vcp itself and both legs are switched by force, so it draws nothing outside the
 * start and needs no series switch. 6 kohm legs charge c1 from 0 V through the filter's r1 bypass with a time
-* constant of 0.17 to 0.30 us over the corners, for 145 uA while force is high. The pfet is four times the
+* constant of 0.16 to 0.29 us over the corners, for 145 uA while force is high. The pfet is four times the
 * nfet for equal drops of about 20 mV, which holds the midpoint within 4 mV of vdd/2 at every corner.
 xrforce1 forcetop vcp vss sky130_fd_pr__res_high_po w=1 l=18
 xrforce2 vcp forcefoot vss sky130_fd_pr__res_high_po w=1 l=18

@@ -41,7 +41,7 @@ xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * r1 bypass while force is high
 * The pump's force divider then charges c1 directly, where through r1 the start took 1.3 to 1.8 us. An lvt
-* device keeps 0.3 V of overdrive with both ends at vdd/2 (about 0.2 kohm), and off it sees only the ripple
+* device keeps 0.3 V of overdrive with both ends at vdd/2 (about 0.2 kohm by hand), and off it sees only the ripple
 * across r1, so its leakage stays negligible against r1.
 xbypass vcp force vc1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 

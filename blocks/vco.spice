@@ -77,7 +77,7 @@ xladder0 vdd tap2 vss sky130_fd_pr__res_high_po w=0.35 l=25.4
 xladder1 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=56.1
 xladder2 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=59.8
 * The ladder stays on with bias_en low, for 10 uA in standby. Switched off, its taps and the varactor gates rose to
-* vdd and came back through the feeds' 1.1 to 1.7 us after enable, which read the first search window low.
+* vdd and came back through the feeds over 1.3 to 1.5 us after enable, which read the first search window low.
 xladder3 tap0 vss vss sky130_fd_pr__res_high_po w=0.35 l=39.8
 
 * varactor slices
