@@ -1,6 +1,6 @@
 module pll_ctrl #(
     // 3.1 us at 62.5 MHz. The pump's force divider charges C1 from 0 V past R1's bypass with a time
-    // constant of 0.16 to 0.29 us, so C1 is within 1 mV of vdd/2 by 2 us at every corner, and the rest
+    // constant of 0.16 to 0.29 us, so C1 has settled within 1 mV by 2 us at every corner, and the rest
     // covers the oscillator's bias and varactor nodes, which the swing pulls at start-up and which
     // return over about 1 us, so the first window reads within about 0.1 count of the settled oscillator
     parameter int START_CYCLES = 192,
