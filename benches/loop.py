@@ -22,6 +22,7 @@ from model.fit import fit_doublet, weighted_response  # noqa: E402
 from pllbench.loop_blocks import (FILTER_GUESS, filter_deck, pump_and_pfd_deck, read_filter, read_pump,  # noqa: E402
                                   read_reset_delay, read_varactors)
 from pllbench.ngspice import run_deck  # noqa: E402
+from pllbench.pfd_drive import FAST_RISE_S, REFERENCE_WIRE_F, SOURCE_OHM, ramp_s  # noqa: E402
 from pllbench.oscillator import frequency_deck, read_points, read_shares, settled_bias, share_deck  # noqa: E402
 from pllmeas import edges, phase, power, wave  # noqa: E402
 from pllmeas.ripple import tone_peak_to_peak  # noqa: E402
@@ -31,7 +32,6 @@ KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 KIT_LIBRARY = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 BUFFER = "sky130_fd_sc_hd__buf_2"
 TIE = "sky130_fd_sc_hd__conb_1"
-REFERENCE_DRIVERS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2")
 
 DIVIDE = 32
 REFERENCE_HZ = 125e6
@@ -136,7 +136,7 @@ def bench_cells(setup):
     """Kit cells that the bench uses and the netlist does not define, copied once from the kit."""
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", setup.netlist.read_text())}
     texts = []
-    for cell in (BUFFER, TIE, *REFERENCE_DRIVERS):
+    for cell in (BUFFER, TIE):
         if cell.lower() in defined:
             continue
         found = subcircuit_body(KIT_CELLS.read_text(), cell)
@@ -171,14 +171,11 @@ def deck(setup):
         else:
             high, low = (control, f"{control}_unused") if levels[control] else (f"{control}_unused", control)
             lines += [f"x{control} 0 0 vdd vdd {high} {low} {TIE}"]
-    # The reference comes through kit inverters, as in the pump and model benches, so that the PFD sees the same
-    # kind of edge on ref as on fb. A 100 ps ramp through 50 ohm against fb's inverter edge read as 20 ps of static
-    # offset at ss_hot, which no block bench has.
-    lines += ["", "* reference through kit drivers on a supply of their own", f"vref_clear ref_clear 0 {idle}",
-              f"vref ref_source ref_clear {idle}", "vvdd_reference vdd_reference 0 {vdd}",
-              f"xref_invert ref_source 0 0 vdd_reference vdd_reference ref_b {REFERENCE_DRIVERS[0]}",
-              f"xref_drive ref_b 0 0 vdd_reference vdd_reference ref {REFERENCE_DRIVERS[1]}",
-              "", "* lane loads and controller inputs"]
+    ramp = ramp_s(FAST_RISE_S)
+    reference_idle = f"pulse(0 {{vdd}} {IDLE_S:g} {ramp:.4e} {ramp:.4e} 1n 1)"
+    lines += ["", "* reference: the fast stated edge through the stated source resistance (a bench fixture)",
+              f"vref_clear ref_clear 0 {reference_idle}", f"vref ref_source ref_clear {reference_idle}",
+              f"rref ref_source ref {SOURCE_OHM}", "", "* lane loads and controller inputs"]
     lines += [f"cload_{node} {node} 0 {LOAD_F:.3e}" for node in PHASES]
     lines += [f"x{node}_load {node} 0 0 vdd vdd {node}_load {BUFFER}" for node in CONTROLLER_INPUTS]
     lines += ["", "xpll vdd 0 vosc ref band0 band1 band2 band3 force cp_en bias_en ph0 ph90 ph180 ph270 fb fb_half clk_ctrl pd_wide pll_core",
@@ -369,17 +366,18 @@ def trim(setup, session, gain):
 
 
 def reference_delay(setup):
-    """Delay of the reference's drivers from their source's mid-swing to the ref pin's, with the pin's load, at the corner."""
+    """Delay from the reference source's mid-swing to the ref pin's, through its resistance into the PFD, at the corner."""
     half = setup.vdd / 2
-    lines = [f"reference drivers at {setup.corner}", f'.include "{setup.header}"', f'.include "{setup.netlist}"']
+    ramp = ramp_s(FAST_RISE_S)
+    lines = [f"reference source at {setup.corner}", f'.include "{setup.header}"', f'.include "{setup.netlist}"']
     if extra := bench_cells(setup):
         lines.append(f'.include "{extra}"')
-    lines += ["vvdd vdd 0 {vdd}", "vsource ref_source 0 pulse(0 {vdd} 1n 100p 100p 3n 8n)",
-              f"xinvert ref_source 0 0 vdd vdd ref_b {REFERENCE_DRIVERS[0]}", f"xdrive ref_b 0 0 vdd vdd ref {REFERENCE_DRIVERS[1]}",
-              "* the PFD's input inverter and the pin's route",
-              "xinput_p ref_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-              "xinput_n ref_n ref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-              "cw_ref ref 0 6f", ".options method=trap", ".control", "set num_threads=1", "tran 1p 3n",
+    lines += ["vvdd vdd 0 {vdd}", f"vsource ref_source 0 pulse(0 {{vdd}} 1n {ramp:.4e} {ramp:.4e} 3n 8n)",
+              f"rsource ref_source ref {SOURCE_OHM}",
+              "* the pin's load: the PFD, with fb held low, and the pin's route",
+              f"cw_ref ref 0 {REFERENCE_WIRE_F:.3e}", "vfb fb 0 0",
+              "xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide pfd", ".options method=trap", ".control",
+              "set num_threads=1", "tran 1p 3n",
               f"meas tran source_time when v(ref_source)={half:.4f} rise=1", f"meas tran pin_time when v(ref)={half:.4f} rise=1",
               "let delay = pin_time - source_time", 'echo "reference_delay $&delay"', ".endc", ".end", ""]
     log_text = run_deck(str(setup.folder), "reference_delay", "\n".join(lines))
@@ -390,8 +388,8 @@ def reference_delay(setup):
         delay = float(found[0][1])
     except ValueError:
         raise LoopError(f"garbled reference delay {found[0][1]!r}") from None
-    if not 0 < delay < 1e-9:
-        raise LoopError(f"reference drivers' delay {delay * 1e12:.1f} ps is not between 0 and 1 ns")
+    if not 0 < delay < 100e-12:
+        raise LoopError(f"reference source's delay to the pin {delay * 1e12:.2f} ps is not between 0 and 100 ps")
     return delay
 
 
@@ -401,13 +399,14 @@ def main_run(setup, session, frequency, edge, stop):
     feedback_period = DIVIDE / frequency
     ahead = math.ceil((stop + CLEAR_LEAD_S + EDGE_MARGIN_S - edge) / feedback_period)
     first = edge + ahead * feedback_period - STEP_S
-    # the source leads the pin by the drivers' delay
+    # the source leads the pin by the delay of its resistance into the pin's load
     source = first - reference_delay(setup)
+    ramp = ramp_s(FAST_RISE_S)
     # the last counted edge and its feedback edge, which lies within half a period of it
     end = float(f"{first + (CYCLES - 0.5) * period:.6e}")
     vdd = f"{setup.vdd:.4f}"
-    session.send(f"alter @vref_clear[pulse] = [ 0 {vdd} {source - CLEAR_LEAD_S - 50e-12:.6e} 100p 100p 1n 1 ]",
-                 f"alter @vref[pulse] = [ 0 {vdd} {source - 50e-12:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e} ]",
+    session.send(f"alter @vref_clear[pulse] = [ 0 {vdd} {source - CLEAR_LEAD_S - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} 1n 1 ]",
+                 f"alter @vref[pulse] = [ 0 {vdd} {source - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} {period / 2 - ramp:.6e} {period:.6e} ]",
                  f"alter @vcp_en[pulse] = [ 0 {vdd} {first - ENABLE_LEAD_S:.6e} 100p 100p 1 2 ]",
                  f"stop when time = {end:.6e}", "resume")
     table = session.table("main", end)

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pllbench.oscillator import frequency_deck, read_points  # noqa: E402
-from pllmeas import edges, oscillator, spur, wave  # noqa: E402
+from pllbench.pfd_drive import FAST_RISE_S, SLOW_RISE_S, feedback, reference_pwl  # noqa: E402
+from pllmeas import edges, oscillator, phase, spur, wave  # noqa: E402
 
 REFERENCE_HZ = 125e6
 TARGET_HZ = 4e9
@@ -46,16 +47,13 @@ xcpstatic vdd 0 upstatic upbstatic dnstatic dnbstatic tie_high tie_low nb_cp vcp
 vstatic vcpstatic 0 {half}
 """
 
-# ref ahead of fb by offset, both through kit inverters as from the divider
+# ref ahead of fb by offset at the pins, ref from the stated source and fb from the divider's output stage
 DETECTOR = SUPPLY + """
 .param fref={fref}
 .param tref={1/fref}
-vrefsource refsource 0 pulse(0 {vdd} {2n-offset/2} 40p 40p {tref/2-40p} {tref})
-vfbsource fbsource 0 pulse(0 {vdd} {2n+offset/2} 40p 40p {tref/2-40p} {tref})
-xrefinv1 refsource 0 0 vdd vdd refn sky130_fd_sc_hd__inv_1
-xrefinv2 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4
-xfbinv1 fbsource 0 0 vdd vdd fbn sky130_fd_sc_hd__inv_1
-xfbinv2 fbn 0 0 vdd vdd fb sky130_fd_sc_hd__inv_4
+.param align=0
+{reference}
+{feedback}
 xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide pfd
 xcp vdd 0 up upb dn dnb tie_high tie_low nb_cp vcp cp
 """
@@ -157,43 +155,70 @@ echo "idn_mid_ua = $&idn_mid_ua"
 echo "idn_high_ua = $&idn_high_ua"
 """
 
-# Net charge in the last cycle of each hold with ref and fb aligned, and at vdd/2 again at an
-# offset 40 ps beyond the one that the pump current predicts. The slope of that pair, which moves
-# under 1% across the window with the pump current, puts the zero of each hold.
-# A step of a few ps moves the charge by 1 to 2 fC, which is near the integral's accuracy, and
-# one sample read 0.4 of its slope so.
-HOLD_CONTROL = """
-tran 10p {stop}
-meas tran qmid0 integ i(vhold) from={mid_from} to={mid_to}
-meas tran qlow0 integ i(vhold) from={low_from} to={low_to}
-meas tran qhigh0 integ i(vhold) from={high_from} to={high_to}
-let guess = -qmid0/{icp}
-if guess lt 0
-  let guess = guess - 40e-12
-else
-  let guess = guess + 40e-12
-end
-set qmid0 = "$&qmid0"
-set qlow0 = "$&qlow0"
-set qhigh0 = "$&qhigh0"
-set guess = "$&guess"
-alterparam offset = $guess
-reset
-tran 10p {mid_to}
-meas tran qmid1 integ i(vhold) from={mid_from} to={mid_to}
-let guess = $guess
-let slope = (qmid1-($qmid0))/guess
-if slope lt 0.5*{icp}
-  echo "Error: net charge does not follow the offset"
-end
-let error_mid_ps = -($qmid0)/slope*1e12
-let error_low_ps = -($qlow0)/slope*1e12
-let error_high_ps = -($qhigh0)/slope*1e12
-echo "error_mid_ps = $&error_mid_ps"
-echo "error_low_ps = $&error_low_ps"
-echo "error_high_ps = $&error_high_ps"
-"""
+# Each hold of vcp (vdd/2, the window's low end, its high end) runs three cycles: one to settle, one read with the
+# slow stated ref edge and one with the fast. The net charge of a read cycle and the pins' offset in it are taken
+# with ref and fb close to aligned, and again for the vdd/2 hold at an offset 40 ps beyond the one that the pump
+# current predicts. The slope of that pair, which moves under 1% across the window with the pump current, puts the
+# zero of each hold. A step of a few ps moves the charge by 1 to 2 fC, which is near the integral's accuracy, and
+# one sample read 0.4 of its slope so. Both edges run in one session, so that a mismatch sample sees one draw.
+EDGES = {"slow": SLOW_RISE_S, "fast": FAST_RISE_S}
+HOLDS = ("mid", "low", "high")
+READ_CYCLES = {(edge, hold): 3 * index + 1 + step for index, hold in enumerate(HOLDS) for step, edge in enumerate(EDGES)}
+HOLD_CYCLES = 9
+EDGE_S = 2e-9
 
+
+def cycle_measures(run, holds, tref, half):
+    lines = []
+    for (edge, hold), cycle in READ_CYCLES.items():
+        if hold not in holds:
+            continue
+        name = f"{edge}_{hold}"
+        lines += [f"meas tran q_{name} integ i(vhold) from={cycle * tref:.6e} to={(cycle + 1) * tref:.6e}",
+                  f"meas tran r_{name} when v(ref)={half:.4f} rise=1 td={cycle * tref:.6e}",
+                  f"meas tran f_{name} when v(fb)={half:.4f} rise=1 td={cycle * tref:.6e}",
+                  f"let p_{name} = f_{name} - r_{name}",
+                  f'echo "charge {edge} {hold} {run} $&p_{name} $&q_{name}"']
+    return lines
+
+
+def alignment(half):
+    """A run to the first edges that moves fb's source until its pin meets ref's, then a reset."""
+    return [f"tran 10p {EDGE_S + 0.6e-9:.6e}", f"meas tran align_ref when v(ref)={half:.4f} rise=1",
+            f"meas tran align_fb when v(fb)={half:.4f} rise=1", "let align = align_fb - align_ref",
+            'set align = "$&align"', "alterparam align = $align", "reset"]
+
+
+def hold_control(tref, half, icp):
+    lines = [*alignment(half), f"tran 10p {HOLD_CYCLES * tref:.6e}", *cycle_measures(1, HOLDS, tref, half),
+             f"let guess = -(q_slow_mid + q_fast_mid)/(2*{icp:.6e})",
+             "if guess lt 0", "  let guess = guess - 40e-12", "else", "  let guess = guess + 40e-12", "end",
+             'set guess = "$&guess"', "alterparam offset = $guess", "reset",
+             f"tran 10p {3 * tref:.6e}", *cycle_measures(2, ("mid",), tref, half)]
+    return "\n".join(lines)
+
+
+def read_charges(log):
+    """(pin offset, net charge) of each read cycle, from the lines 'charge EDGE HOLD RUN OFFSET CHARGE'."""
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] != ["charge"]:
+            continue
+        if len(fields) != 6 or fields[1] not in EDGES or fields[2] not in HOLDS or fields[3] not in ("1", "2"):
+            fail(f"garbled charge line: {line.strip()!r}")
+        key = (fields[1], fields[2], int(fields[3]))
+        if key in found:
+            fail(f"charge of {' '.join(fields[1:4])} printed twice")
+        found[key] = (number(fields[4], f"pin offset in {line.strip()!r}"), number(fields[5], f"charge in {line.strip()!r}"))
+    wanted = [(edge, hold, 1) for edge in EDGES for hold in HOLDS] + [(edge, "mid", 2) for edge in EDGES]
+    missing = [key for key in wanted if key not in found]
+    if missing:
+        fail(f"no charge for the {missing[0][0]} edge at the {missing[0][1]} hold, run {missing[0][2]}")
+    return found
+
+
+LOCKED_CYCLES = 11
 LOCKED_CONTROL = """
 tran 10p 80n
 set wr_singlescale
@@ -202,16 +227,37 @@ wrdata {waveform} v(vctrl) v(ref)
 """
 
 
-def static_error(header, netlist, folder, vdd, icp):
+def hold_circuit(vdd):
     tref = 1 / REFERENCE_HZ
-    values = {"vdd": vdd, "half": vdd / 2, "low": WINDOW_MARGIN_V, "high": vdd - WINDOW_MARGIN_V, "fref": REFERENCE_HZ,
-              "icp": icp, "stop": 9 * tref}
-    for index, name in enumerate(("mid", "low", "high")):
-        values[f"{name}_from"] = (3 * index + 2) * tref
-        values[f"{name}_to"] = (3 * index + 3) * tref
-    log = run_deck(folder, "static_error", deck("pump static error", header, netlist, HOLD, HOLD_CONTROL, values))
-    found = read_echoes(log, ("error_mid_ps", "error_low_ps", "error_high_ps"))
-    return {name: found[f"error_{name}_ps"] * 1e-12 for name in ("mid", "low", "high")}
+    middles = [EDGE_S + cycle * tref for cycle in range(HOLD_CYCLES)]
+    rises = [FAST_RISE_S if cycle % 3 == 2 else SLOW_RISE_S for cycle in range(HOLD_CYCLES)]
+    if any(rises[READ_CYCLES[(edge, hold)]] != EDGES[edge] for edge, hold in READ_CYCLES):
+        fail("a read cycle of the hold has the wrong edge")
+    return detector(vdd, reference_pwl(vdd, middles, rises, tref, shift="-offset/2"), HOLD)
+
+
+def detector(vdd, reference, circuit):
+    fixture, _ = feedback(vdd, EDGE_S, 1 / REFERENCE_HZ, shift="+offset/2-align")
+    return circuit.replace("{reference}", reference).replace("{feedback}", fixture)
+
+
+def static_error(header, netlist, folder, vdd, icp):
+    """Zero-charge offset of the pins (fb late positive) at each hold, for the slow and the fast stated ref edge."""
+    tref = 1 / REFERENCE_HZ
+    values = {"vdd": vdd, "half": vdd / 2, "low": WINDOW_MARGIN_V, "high": vdd - WINDOW_MARGIN_V, "fref": REFERENCE_HZ}
+    control = hold_control(tref, vdd / 2, icp)
+    log = run_deck(folder, "static_error", deck("pump static error", header, netlist, hold_circuit(vdd), control, values))
+    charges = read_charges(log)
+    errors = {}
+    for edge in EDGES:
+        try:
+            slope = phase.charge_slope(charges[(edge, "mid", 1)], charges[(edge, "mid", 2)])
+            if slope < 0.5 * icp:
+                fail(f"net charge does not follow the offset with the {edge} edge ({slope * 1e6:.1f} uA against {icp * 1e6:.1f})")
+            errors[edge] = {hold: phase.zero_offset(*charges[(edge, hold, 1)], slope) for hold in HOLDS}
+        except ValueError as error:
+            fail(f"{edge} edge: {error}")
+    return errors
 
 
 def currents(header, netlist, folder, vdd):
@@ -227,8 +273,12 @@ def currents(header, netlist, folder, vdd):
 
 def ripple(header, netlist, folder, vdd, offset):
     values = {"vdd": vdd, "half": vdd / 2, "fref": REFERENCE_HZ, "offset": offset}
-    control = LOCKED_CONTROL.replace("{waveform}", SPUR_WAVEFORM)
-    run_deck(folder, "locked", deck("pump locked on the filter", header, netlist, LOCKED, control, values))
+    control = "\n".join(alignment(vdd / 2)) + LOCKED_CONTROL.replace("{waveform}", SPUR_WAVEFORM)
+    tref = 1 / REFERENCE_HZ
+    middles = [EDGE_S + cycle * tref for cycle in range(LOCKED_CYCLES)]
+    reference = reference_pwl(vdd, middles, [FAST_RISE_S] * LOCKED_CYCLES, tref, shift="-offset/2")
+    circuit = detector(vdd, reference, LOCKED)
+    run_deck(folder, "locked", deck("pump locked on the filter", header, netlist, circuit, control, values))
     try:
         table = wave.read_table(os.path.join(folder, SPUR_WAVEFORM), ["v(vctrl)", "v(ref)"])
         t, vctrl = table["v(vctrl)"]
@@ -294,15 +344,19 @@ def main():
     pump = currents(header, netlist, folder, vdd)
     icp = (pump["iup_mid_ua"] + pump["idn_mid_ua"]) * 0.5e-6
     errors = static_error(header, netlist, folder, vdd, icp)
-    worst = max(errors.values(), key=abs)
-    figures = [("phase_error_ps", abs(worst) * 1e12), ("phase_error_signed_ps", worst * 1e12)]
-    figures += [(f"phase_error_{name}_ps", errors[name] * 1e12) for name in ("mid", "low", "high")]
+    worst = {edge: phase.worst([errors[edge][hold] for hold in HOLDS]) for edge in EDGES}
+    overall = phase.worst([worst["slow"], worst["fast"]])
+    # both static-error rows read the worse edge
+    figures = [("phase_error_ps", abs(overall) * 1e12), ("phase_error_signed_ps", overall * 1e12),
+               ("static_error_slow_edge_ps", worst["slow"] * 1e12), ("static_error_fast_edge_ps", worst["fast"] * 1e12)]
+    # the holds' own figures are for the fast edge, the one that the loop bench and the model see
+    figures += [(f"phase_error_{hold}_ps", errors["fast"][hold] * 1e12) for hold in HOLDS]
 
     if not sample:
         figures += list(pump.items())
         pairs = [(pump[f"iup_{point}_ua"], pump[f"idn_{point}_ua"]) for point in ("low", "mid", "high")]
         figures.append(("mismatch_pct", 200 * max(abs(up - dn) / (up + dn) for up, dn in pairs)))
-        offset = errors["mid"] if abs(errors["mid"]) >= SMALLEST_OFFSET_S else 0.0
+        offset = errors["fast"]["mid"] if abs(errors["fast"]["mid"]) >= SMALLEST_OFFSET_S else 0.0
         amplitude, frequency = ripple(header, netlist, folder, vdd, offset)
         band, frequency_half, gain = oscillator_gain(header, netlist, folder, vdd)
         figures += [("ripple_uv", amplitude * 1e6), ("band_4000", band), ("f_half_ghz", frequency_half / 1e9),

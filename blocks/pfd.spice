@@ -3,18 +3,33 @@
 * tie cell
 xtie vss vss vdd vdd high low sky130_fd_sc_hd__conb_1
 
-* input buffers, hand-drawn for matching
-xmrefbufp1 ref_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrefbufn1 ref_n ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrefbufp2 ref_buf ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrefbufn2 ref_buf ref_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfbbufp1 fb_n fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfbbufn1 fb_n fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfbbufp2 fb_buf fb_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmfbbufn2 fb_buf fb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input receivers, the same on ref and fb
+* The first stage is wide against its load, so it switches near its threshold even on slow edges, and that
+* threshold sits 30 to 60 mV under vdd/2 to cancel the overdrive its load still needs. An lvt pfet at l=0.35
+* with an nfet at l=0.25 holds it within about 20 mV over the corners, where pfet_01v8 with nfet_01v8 moved 90 mV.
+xmrefrxp1 ref_n ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrefrxn1 ref_n ref vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmrefrxp2 ref_rx2 ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmrefrxn2 ref_rx2 ref_n vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xmrefrxp3 ref_rx3 ref_rx2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrefrxn3 ref_rx3 ref_rx2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrefrxp4 ref_buf ref_rx3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrefrxn4 ref_buf ref_rx3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfbrxp1 fb_n fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfbrxn1 fb_n fb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmfbrxp2 fb_rx2 fb_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmfbrxn2 fb_rx2 fb_n vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xmfbrxp3 fb_rx3 fb_rx2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfbrxn3 fb_rx3 fb_rx2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfbrxp4 fb_buf fb_rx3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfbrxn4 fb_buf fb_rx3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_ref_n ref_n vss 1f
-cw_fb_n fb_n vss 1f
+cw_ref_rx2 ref_rx2 vss 1f
+cw_ref_rx3 ref_rx3 vss 1f
 cw_ref_buf ref_buf vss 4f
+cw_fb_n fb_n vss 1f
+cw_fb_rx2 fb_rx2 vss 1f
+cw_fb_rx3 fb_rx3 vss 1f
 cw_fb_buf fb_buf vss 4f
 
 * up flip-flop

@@ -8,6 +8,7 @@ from pllmeas.wave import read_table
 from .failure import fail
 from .ngspice import deck_header
 from .oscillator import CIRCUIT, SLICES, WINDOW_MARGIN_V
+from .pfd_drive import FAST_RISE_S, feedback, reference_pulse
 from .settings import number
 
 # the drawn filter and the wells' feed and load, a start for the fit only
@@ -36,6 +37,10 @@ DIVIDER_SETTLE_S = 2e-9
 # the oscillator's edge, each divider stage's clock and fb, each edge caused by its predecessor's rising edge
 DIVIDER_CHAIN = ("source", "divided", "v(fbclk)", "v(xdiv.ck2)", "v(xdiv.ck3)", "v(xdiv.ck4)", "v(fb)")
 
+PERIOD_S = 8e-9
+# ref and fb at the pins after the alignment run
+ALIGN_S = 0.5e-12
+
 PUMP_AND_PFD = """
 vsupply vdd 0 {vdd}
 xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
@@ -51,12 +56,10 @@ xdnbinv dnstatic 0 0 vdd vdd dnbstatic sky130_fd_sc_hd__inv_1
 xcpstatic vdd 0 upstatic upbstatic dnstatic dnbstatic tie_high tie_low nb_cp vcpstatic cp
 vstatic vcpstatic 0 {half}
 
-* ref and fb together through equal chains, pfd driving a pump held at vdd/2
-vedge edge 0 pulse(0 {vdd} 1n 100p 100p 3.9n 8n)
-xrefinv1 edge 0 0 vdd vdd refn sky130_fd_sc_hd__inv_1
-xrefinv2 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
-xfbinv1 edge 0 0 vdd vdd fbn sky130_fd_sc_hd__inv_1
-xfbinv2 fbn 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
+* ref from the fast stated edge and fb from the divider's output stage, as in the loop, lined up at the pins by a
+* first run; pfd driving a pump held at vdd/2
+{reference}
+{feedback}
 xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide pfd
 xcpload vdd 0 up upb dn dnb tie_high tie_low nb_cp vcpload cp
 vload vcpload 0 {half}
@@ -68,9 +71,31 @@ def frequency_points(vdd):
     return [(band, round(v, 4)) for band in range(16) for v in controls]
 
 
+def aligned_feedback(vdd, pin_s, stop_s, edge):
+    """fb's fixture and the control lines of a first run that moves its source until fb's pin meets ref's at edge."""
+    text, start = feedback(vdd, pin_s, PERIOD_S)
+    half = f"{vdd / 2:.4f}"
+    lines = [f"tran 1p {stop_s:g} 0 5p",
+             f"meas tran align_ref when v(ref)={half} rise={edge}", f"meas tran align_fb when v(fb)={half} rise={edge}",
+             f"let align_start = {start:.6e} - (align_fb - align_ref)",
+             f"alter @vfbsource[pulse] = [ {vdd:.4f} 0 $&align_start 40p 40p {PERIOD_S / 2 - 40e-12:.6e} {PERIOD_S:.6e} ]",
+             'set align_start = "$&align_start"', "destroy all"]
+    return text, lines
+
+
+def alignment_check(vdd, after_s):
+    """Control lines that fail the deck when ref's and fb's pins are over ALIGN_S apart after the alignment."""
+    half = f"{vdd / 2:.4f}"
+    return [f"meas tran check_ref when v(ref)={half} rise=1 td={after_s:g}", f"meas tran check_fb when v(fb)={half} rise=1 td={after_s:g}",
+            "let misaligned = abs(check_fb - check_ref)", f"if misaligned gt {ALIGN_S:g}",
+            '  echo "Error: ref and fb are $&misaligned s apart at the pins after the alignment"', "end"]
+
+
 def pump_and_pfd_deck(header, netlist, vdd):
     low, high = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
-    circuit = PUMP_AND_PFD.replace("{vdd}", f"{vdd:.4f}").replace("{half}", f"{vdd / 2:.4f}")
+    fixture, alignment = aligned_feedback(vdd, 1e-9, 9.5e-9, 2)
+    circuit = (PUMP_AND_PFD.replace("{reference}", reference_pulse(vdd, 1e-9, FAST_RISE_S, PERIOD_S)).replace("{feedback}", fixture)
+               .replace("{vdd}", f"{vdd:.4f}").replace("{half}", f"{vdd / 2:.4f}"))
     lines = [deck_header("pump currents and pfd reset delay", header, netlist), circuit, ".control", "set num_threads=1"]
     for direction, source in (("up", "vupcontrol"), ("dn", "vdncontrol")):
         # up and dn are on with their control low; the pump sources up current into vcp
@@ -81,7 +106,7 @@ def pump_and_pfd_deck(header, netlist, vdd):
             lines += [f"let point = current[{index}]", f'echo "pump {direction} {v:.4f} $&point"']
         lines += [f"alter {source} dc = {vdd:.4f}", "destroy all"]
     half = f"{vdd / 2:.4f}"
-    lines += ["tran 1p 11n 0 5p"]
+    lines += alignment + ["tran 1p 11n 0 5p"] + alignment_check(vdd, 8.5e-9)
     for node in ("up", "dn"):
         lines += [f"meas tran {node}_rise when v({node})={half} rise=1 td=8.5n",
                   f"meas tran {node}_fall when v({node})={half} fall=1 td=8.5n"]
@@ -177,13 +202,9 @@ def read_varactors(folder, index):
 PFD_WIDE = """
 vsupply vdd 0 {vdd}
 
-* ref and fb through equal kit drivers, as from the reference pad and the divider
-vrefsource refsource 0 pulse(0 {vdd} {edge} 100p 100p 3.9n 8n)
-xrefinv1 refsource 0 0 vdd vdd refn sky130_fd_sc_hd__inv_1
-xrefinv2 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
-vfbsource fbsource 0 pulse(0 {vdd} {edge} 100p 100p 3.9n 8n)
-xfbinv1 fbsource 0 0 vdd vdd fbn sky130_fd_sc_hd__inv_1
-xfbinv2 fbn 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
+* ref from the fast stated edge and fb from the divider's output stage, as in the loop
+{reference}
+{feedback}
 xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide pfd
 
 * pump inputs and the controller's flip-flop, as in the pfd bench
@@ -196,15 +217,21 @@ xcontrol clk_ctrl pd_wide 0 0 vdd vdd control_q sky130_fd_sc_hd__dfxtp_1
 
 
 def wide_deck(header, netlist, vdd):
-    """pd_wide's threshold with fb late and with fb early, each by WIDE_STEPS runs bisecting the offset of fb's edge."""
+    """pd_wide's threshold with fb late and with fb early, each by WIDE_STEPS runs bisecting the offset of fb's edge.
+
+    A first run lines fb's pin up with ref's, and every probe moves fb's source from there.
+    """
     supply = f"{vdd:.4f}"
-    circuit = PFD_WIDE.replace("{vdd}", supply).replace("{edge}", f"{WIDE_EDGE_S:g}")
+    fixture, alignment = aligned_feedback(vdd, WIDE_EDGE_S, WIDE_STOP_S, 1)
+    circuit = (PFD_WIDE.replace("{reference}", reference_pulse(vdd, WIDE_EDGE_S, FAST_RISE_S, PERIOD_S))
+               .replace("{feedback}", fixture).replace("{vdd}", supply))
+    width = f"{PERIOD_S / 2 - 40e-12:.6e}"
     lines = [deck_header("pd_wide thresholds", header, netlist), circuit, ".control", "set num_threads=1",
-             f"let half = {vdd / 2:.4f}"]
+             *alignment, f"let half = {vdd / 2:.4f}"]
     for name, sign in WIDE_SIGNS.items():
         lines += [f"let low = {WIDE_LOW_S:g}", f"let high = {WIDE_HIGH_S:g}", "let step = 0", f"while step lt {WIDE_STEPS}",
-                  "  let probe = (low + high)/2", f"  let start = {WIDE_EDGE_S:g} + ({sign})*probe",
-                  f"  alter @vfbsource[pulse] = [ 0 {supply} $&start 100p 100p 3.9n 8n ]",
+                  "  let probe = (low + high)/2", f"  let start = $align_start + ({sign})*probe",
+                  f"  alter @vfbsource[pulse] = [ {supply} 0 $&start 40p 40p {width} {PERIOD_S:.6e} ]",
                   f"  {WIDE_TRAN}",
                   f"  meas tran t_ref when v(ref)={vdd / 2:.4f} rise=1",
                   f"  meas tran t_fb when v(fb)={vdd / 2:.4f} rise=1",

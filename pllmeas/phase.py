@@ -49,3 +49,24 @@ def mean_offset(values):
     if values.size == 0:
         raise ValueError("no values")
     return float(np.mean(values))
+
+
+def charge_slope(first, second):
+    """Net charge per second of pin offset between two (offset, charge) points of one edge and hold."""
+    (offset_a, charge_a), (offset_b, charge_b) = first, second
+    values = np.array([offset_a, charge_a, offset_b, charge_b], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"offsets and charges must be finite: {values.tolist()}")
+    if abs(offset_b - offset_a) < 1e-12:
+        raise ValueError(f"the two offsets {offset_a:.4g} and {offset_b:.4g} s lie under 1 ps apart")
+    return (charge_b - charge_a) / (offset_b - offset_a)
+
+
+def zero_offset(offset, charge, slope):
+    """Pin offset (fb late positive) at which the net charge vanishes, from one point and the slope."""
+    values = np.array([offset, charge, slope], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"offset, charge and slope must be finite: {values.tolist()}")
+    if slope <= 0:
+        raise ValueError(f"net charge falls as fb comes later (slope {slope:.4g} A), so up and dn are swapped")
+    return offset - charge / slope
