@@ -5,8 +5,8 @@ xtie vss vss vdd vdd high low sky130_fd_sc_hd__conb_1
 
 * input receivers, the same on ref and fb
 * The first stage is wide against its load, so it switches near its threshold even on slow edges, and that
-* threshold sits 30 to 60 mV under vdd/2 to cancel the overdrive its load still needs. An lvt pfet at l=0.35
-* with an nfet at l=0.25 holds it within about 20 mV over the corners, where pfet_01v8 with nfet_01v8 moved 90 mV.
+* threshold sits 91 to 98 mV under vdd/2 to cancel the overdrive its load still needs. An lvt pfet at l=0.35
+* with an nfet at l=0.25 holds it there over the corners, where pfet_01v8 with nfet_01v8 at l=0.15 moved 90 mV.
 xmrefrxp1 ref_n ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrefrxn1 ref_n ref vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmrefrxp2 ref_rx2 ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
