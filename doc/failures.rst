@@ -73,6 +73,31 @@ pd_wide threshold fell to 100 ps at ss_hot
    The reset path slows more than the dlygate chain at that corner. A sixth delay cell puts the threshold at 200 to
    400 ps at every corner.
 
+The static error followed the reference's edge
+   The loop's static offset at the pins moved by 0.34 ps per ps of ref's 20 to 80% rise at tt, while fb rose in
+   106.5 ps from the divider. The input inverters (2/1 um into 4/2 um) need an overdrive past their threshold that
+   grows with the input's transition time, and their threshold (0.87 V) lies under vdd/2 by an amount that differs
+   at every corner (pfet_01v8 with nfet_01v8 moved it by 90 mV against vdd/2 from ss_hot to ff_cold). In hand runs
+   of the receiver alone (schematic, pin to ref_buf from a ramp through 50 ohm) the delay rose from 93.5 to 157.8 ps
+   between 100 and 500 ps edges at tt. The receivers are now four stages, the first an lvt pfet (4 um, l=0.35) with
+   an nfet (12 um, l=0.25) loaded by a 1.5/0.75 um stage. Its threshold sits 91 to 98 mV under vdd/2 at every corner,
+   which cancels most of the overdrive, and the same runs read 139.0 to 143.3 ps at tt, 173.7 to 182.6 ps at ss_hot
+   and 109.6 to 113.8 ps at ff_cold for edges from 100 to 400 ps. Below 100 ps the delay still falls by about 0.2 ps
+   per ps (5 ps between 50 and 100 ps at tt), so the ref port is stated from 100 to 400 ps.
+
+A comparator against vdd/2 was slower on slow edges
+   A mirror-loaded nmos pair and a complementary self-biased pair, each comparing the pin with vdd/2 from a kit
+   resistor divider, held their DC thresholds within 9 mV of vdd/2 at every corner, but their delay rose by 45 to
+   180 ps from 50 ps to 1 ns edges (hand runs, schematic). The high-gain output node lags a slow ramp by its gain
+   times C/gm, and the divider's node (10 kohm and 0.2 pF) follows the pair's kick-back. Both also draw a static
+   current that the standby row cannot carry. Neither was kept.
+
+fb slowed under the receiver's input
+   The wider first stage loads fb with about 45 fF more than the old inverter, so fb's 20 to 80% rise from the
+   divider's inv_2 went from 106.5 to 294 ps at tt (344 ps at ss_hot, 277 ps at ff_cold, schematic hand runs of the
+   pump bench's fb fixture). That is inside the stated range, so the receiver times it like a reference edge, and
+   the divider was left as it was.
+
 Quadrature generator
 --------------------
 
