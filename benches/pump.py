@@ -61,7 +61,7 @@ xcp vdd 0 up upb dn dnb tie_high tie_low nb_cp vcp cp
 # vcp held at vdd/2, the window's low end and its high end in turn, three cycles each
 HOLD = DETECTOR + """
 .param offset=0
-vhold hold 0 pwl(0 {half} {3*tref} {half} {3*tref+1n} {low} {6*tref} {low} {6*tref+1n} {high})
+vhold hold 0 pwl(0 {half} {3*tref} {half} {3*tref+1n} {low} {7*tref} {low} {7*tref+1n} {high})
 rhold hold vcp 1
 """
 
@@ -155,16 +155,21 @@ echo "idn_mid_ua = $&idn_mid_ua"
 echo "idn_high_ua = $&idn_high_ua"
 """
 
-# Each hold of vcp (vdd/2, the window's low end, its high end) runs three cycles: one to settle, one read with the
-# slow stated ref edge and one with the fast. The net charge of a read cycle and the pins' offset in it are taken
-# with ref and fb close to aligned, and again for the vdd/2 hold at an offset 40 ps beyond the one that the pump
-# current predicts. The slope of that pair, which moves under 1% across the window with the pump current, puts the
-# zero of each hold. A step of a few ps moves the charge by 1 to 2 fC, which is near the integral's accuracy, and
-# one sample read 0.4 of its slope so. Both edges run in one session, so that a mismatch sample sees one draw.
+# Each hold of vcp (vdd/2, the window's low end, its high end) settles, then reads one cycle with the slow stated
+# ref edge and one with the fast. The first cycle after a step of vcp reads up to 9 ps off at the high end (ss_hot)
+# and the second 0.25 ps, so the low and high holds settle for two cycles and vdd/2, which starts from the operating
+# point, for one. The net charge of a read cycle and the pins' offset in it are taken with ref and fb close to
+# aligned, and again for the vdd/2 hold at an offset 40 ps beyond the one that the pump current predicts. The slope
+# of that pair, which moves under 1% across the window with the pump current, puts the zero of each hold. A step of
+# a few ps moves the charge by 1 to 2 fC, which is near the integral's accuracy, and one sample read 0.4 of its
+# slope so. Both edges run in one session, so that a mismatch sample sees one draw.
 EDGES = {"slow": SLOW_RISE_S, "fast": FAST_RISE_S}
 HOLDS = ("mid", "low", "high")
-READ_CYCLES = {(edge, hold): 3 * index + 1 + step for index, hold in enumerate(HOLDS) for step, edge in enumerate(EDGES)}
-HOLD_CYCLES = 9
+HOLD_STARTS = {"mid": 0, "low": 3, "high": 7}
+SETTLE_CYCLES = {"mid": 1, "low": 2, "high": 2}
+READ_CYCLES = {(edge, hold): HOLD_STARTS[hold] + SETTLE_CYCLES[hold] + step for hold in HOLDS
+               for step, edge in enumerate(EDGES)}
+HOLD_CYCLES = 11
 EDGE_S = 2e-9
 
 
@@ -230,7 +235,8 @@ wrdata {waveform} v(vctrl) v(ref)
 def hold_circuit(vdd):
     tref = 1 / REFERENCE_HZ
     middles = [EDGE_S + cycle * tref for cycle in range(HOLD_CYCLES)]
-    rises = [FAST_RISE_S if cycle % 3 == 2 else SLOW_RISE_S for cycle in range(HOLD_CYCLES)]
+    fast = {READ_CYCLES[(edge, hold)] for edge, hold in READ_CYCLES if edge == "fast"}
+    rises = [FAST_RISE_S if cycle in fast else SLOW_RISE_S for cycle in range(HOLD_CYCLES)]
     if any(rises[READ_CYCLES[(edge, hold)]] != EDGES[edge] for edge, hold in READ_CYCLES):
         fail("a read cycle of the hold has the wrong edge")
     return detector(vdd, reference_pwl(vdd, middles, rises, tref, shift="-offset/2"), HOLD)

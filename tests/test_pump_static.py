@@ -138,3 +138,13 @@ def test_model_decks_line_the_pins_up_first():
     wide_text = loop_blocks.wide_deck("h.spice", "n.spice", 1.8)
     assert wide_text.index('set align_start') < wide_text.index("while step lt")
     assert "let start = $align_start + (1)*probe" in wide_text
+
+
+def test_reads_follow_the_settling_cycles_of_their_hold():
+    ends = dict(zip(pump.HOLDS, [pump.HOLD_STARTS[hold] for hold in pump.HOLDS[1:]] + [pump.HOLD_CYCLES]))
+    for (edge, hold), cycle in pump.READ_CYCLES.items():
+        assert pump.HOLD_STARTS[hold] + pump.SETTLE_CYCLES[hold] <= cycle < ends[hold]
+        if hold != "mid":
+            assert pump.SETTLE_CYCLES[hold] >= 2
+            assert f"{{{pump.HOLD_STARTS[hold]}*tref+1n}} {{{hold}}}" in pump.HOLD
+    assert sorted(pump.READ_CYCLES.values()) == sorted(set(pump.READ_CYCLES.values()))
