@@ -183,6 +183,13 @@ Time step collapsed when the oscillator was started by .ic
    An .ic on node voltages across an inductor gives a gigaampere inductor current at the first step. Oscillators
    are kicked with a short current pulse instead.
 
+The pump read 9 ps off in the first cycle after a step of vcp
+   With both stated ref edges read in one transient, each hold of vcp first ran one cycle to settle, and the slow and
+   fast edges differed by 17.5 ps at the window's top at ss_hot. With the fast edge in every cycle, the net charge of
+   the first cycle after the step from the low end to the high end differed from the next by 2.3 fC (9 ps), and after
+   a step from vdd/2 the first cycle read 2.5 ps off and the second 0.25 ps (hand runs of the bench's deck at
+   ss_hot, schematic). The low and high holds now settle for two cycles before their reads.
+
 Oscillator
 ----------
 
