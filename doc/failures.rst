@@ -98,6 +98,15 @@ fb slowed under the receiver's input
    pump bench's fb fixture). That is inside the stated range, so the receiver times it like a reference edge, and
    the divider was left as it was.
 
+Two mismatch samples over 40 ps at ss_hot after the receivers
+   The pump bench with both stated ref edges and fb through the divider's output stage read 56.6 and 40.4 ps in
+   samples 10 and 9 of 10 at ss_hot (22.5 to 56.6 ps in all, schematic, commit ec5c979), where the bench with kit
+   inverters on both inputs read 37.9 ps at most. Hand reruns of those samples' decks, which reproduce their charges
+   exactly, read the delay of the ref receiver less that of the fb receiver. It moved from the nominal by -4.0 ps in
+   sample 10 and by +3.2 to +4.3 ps in sample 9, so sample 9 is over 40 ps because of the receivers and sample 10
+   (-52 ps without them) because of its draw for the pump and the flip-flops, which the fb fixture's kit cells and
+   the receivers' devices move, since every instance before them in the deck takes its draw first. Not fixed.
+
 Quadrature generator
 --------------------
 
