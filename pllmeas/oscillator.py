@@ -84,3 +84,29 @@ def step_response(flat_edges, stepped_edges, step_s, cycles=20):
                                    bounds=([0, 0, 1e-12], [np.inf, np.inf, 10 * t[-1]]))
     final, immediate, tau = found.x
     return final, immediate, tau, (t, d)
+
+
+def frequency_slope(edges, cycles, start, stop):
+    """Slope in Hz/s of the frequency of the rising edges from start to stop, a straight line through its windows.
+
+    The edges between start and stop are cut into consecutive windows of `cycles` periods, each read as cycles over
+    its span at its centre time. At least three windows are needed, so that the line has a residual.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise ValueError("edges must be a one-dimensional sequence of times")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must be finite and increase")
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise ValueError(f"the span must run forward, not from {start!r} to {stop!r}")
+    if not (isinstance(cycles, int) and cycles >= 1):
+        raise ValueError(f"a window must hold a whole number of periods, not {cycles!r}")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    windows = (inside.size - 1) // cycles
+    if windows < 3:
+        raise ValueError(f"{inside.size} edges from {start:.6g} to {stop:.6g} s make {max(windows, 0)} windows of "
+                         f"{cycles} periods; the slope needs at least 3")
+    marks = inside[: windows * cycles + 1 : cycles]
+    centres = (marks[1:] + marks[:-1]) / 2
+    frequencies = cycles / np.diff(marks)
+    return float(np.polyfit(centres - centres.mean(), frequencies, 1)[0])
