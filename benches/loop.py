@@ -24,6 +24,7 @@ from pllbench.loop_blocks import (FILTER_GUESS, filter_deck, pump_and_pfd_deck, 
 from pllbench.ngspice import run_deck  # noqa: E402
 from pllbench.oscillator import frequency_deck, read_points, read_shares, settled_bias, share_deck  # noqa: E402
 from pllmeas import edges, phase, power, wave  # noqa: E402
+from pllmeas.oscillator import frequency_slope  # noqa: E402
 from pllmeas.ripple import tone_peak_to_peak  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -42,9 +43,13 @@ LOAD_F = 50e-15
 
 TIME_STEP_S = 5e-12
 # The pre-roll measures the oscillator over MEASURE_CYCLES feedback periods from SETTLE_S on and,
-# once on target, runs on as the main run, so every extra pre-roll nanosecond is paid once.
+# once on target, runs on as the main run, so every extra pre-roll nanosecond is paid once. The first pre-roll runs
+# DRIFT_CYCLES periods instead, and the line through its windows of DRIFT_WINDOW periods gives drift_khz_per_ns. It
+# is read there, with the pump off, and not in a twin run, so it comes from the span just before the main run's.
 SETTLE_S = 40e-9
 MEASURE_CYCLES = 1
+DRIFT_CYCLES = 20
+DRIFT_WINDOW = 4
 IDLE_S = 1.0
 EDGE_MARGIN_S = 0.5e-9
 GAIN_SPAN_V = 0.05
@@ -84,6 +89,7 @@ FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) 
 class Preset:
     band: int
     vctrl: float
+    bias_offset: float = 0.0
 
 
 # band and vctrl where this bench's own first pre-rolls put the oscillator at 4.000 GHz near vdd/2: at tt 0.96 V gave
@@ -94,6 +100,18 @@ PRESETS = {
     "ss_hot": Preset(band=4, vctrl=1.0),
     "ff_cold": Preset(band=11, vctrl=0.9673),
 }
+# Settling fixture. The varactor feeds, the ladder taps and vb_osc settle over about 1 us under the swing, while in
+# use the loop has run for tens of microseconds before its step response matters. Switches hold them until
+# SETTLE_HOLD_S, once the swing has built up, and then open. The taps and feeds are held by 10 nF stores that the
+# operating point charges to the nodes' own DC, since no DC flows in them once settled. The feeds carry the drains'
+# swing, so their switches are 2 kohm, well above the tank's few hundred ohms.
+# vb_osc is held at the replica plus the preset's bias_offset, where it settles in this deck. The pair's gates leak
+# tens of nA of DC in ngspice at the deck's 5 ps step and default reltol, a numerical charge error that shrinks with
+# tighter tolerances, and the 240 kohm filter turns it into millivolts over its 1 us (doc/failures.rst).
+SETTLE_HOLD_S = 30e-9
+SETTLE_STORE_F = 10e-9
+FEED_NODES = tuple(f"var{index}_{side}" for index in range(3) for side in "pn")
+TAP_NODES = ("tap0", "tap1", "tap2")
 # a failed operating point is tried again with the filter this far away (it then moves to the preset through the
 # switches in the first nanoseconds of the transient)
 OPERATING_POINT_NUDGE_V = 0.002
@@ -192,8 +210,35 @@ def deck(setup):
               ".model preset_switch sw vt={vdd/2} vh=0 ron=10 roff=1e15",
               *(f"sstart_{index} {node} start_node hold_start 0 preset_switch" for index, node in enumerate(HELD_NODES)),
               *(f"shold_{index} {node} preset_node hold 0 preset_switch" for index, node in enumerate(HELD_NODES)),
-              "", ".options method=trap", ".end", ""]
+              *settle_fixture(setup), "", ".options method=trap", ".end", ""]
     return "\n".join(lines)
+
+
+def settle_fixture(setup):
+    """Bench switches that hold the oscillator's slow nodes from the operating point until SETTLE_HOLD_S.
+
+    Blocks that lack the nodes (behavioural ones) get no fixture.
+    """
+    text = setup.netlist.read_text()
+    vco, bias = subcircuit_body(text, "vco"), subcircuit_body(text, "bias")
+    stored = [(f"xpll.xvco.{node}", "settle_quiet") for node in TAP_NODES if re.search(rf"\b{node}\b", vco)]
+    stored += [(f"xpll.xvco.{node}", "settle_swing") for node in FEED_NODES if re.search(rf"\b{node}\b", vco)]
+    follow = bool(re.search(r"\breplica\b", bias))
+    if not stored and not follow:
+        return []
+    lines = ["", "* settling fixture, bench only: ideal switches, stores and a follower on the replica",
+             f"vsettle settle 0 pulse({{vdd}} 0 {SETTLE_HOLD_S:g} 100p 100p 1 2)",
+             ".model settle_quiet sw vt={vdd/2} vh=0 ron=100 roff=1e15",
+             ".model settle_swing sw vt={vdd/2} vh=0 ron=2k roff=1e15"]
+    if follow:
+        lines += ["esettle_bias settle_bias_follow 0 xpll.xbias.replica 0 1",
+                  f"vsettle_bias_offset settle_bias_store settle_bias_follow {setup.preset.bias_offset:.6f}",
+                  "vsettle_bias_meter settle_bias_meter settle_bias_store 0",
+                  "ssettle_bias xpll.vb_osc settle_bias_meter settle 0 settle_quiet"]
+    for node, model in stored:
+        name = node.rsplit(".", 1)[1]
+        lines += [f"ssettle_{name} {node} settle_{name} settle 0 {model}", f"csettle_{name} settle_{name} 0 {SETTLE_STORE_F:g}"]
+    return lines
 
 
 def pinned_nodes(setup):
@@ -276,17 +321,19 @@ class Session:
 
 
 def preroll(setup, session, index, vctrl, begin):
-    """Oscillator frequency with the pump off and the filter preset at vctrl, and the last feedback edge.
+    """Oscillator frequency with the pump off and the filter preset at vctrl, the last feedback edge and the drift.
 
     The first pre-roll starts the transient; each later one goes on with it from `begin`, where the hold switches
     set the filter to its new preset for REPRESET_S, so the operating point is found once and the bias stays settled.
+    Only the first reads the drift (Hz/s at the oscillator), since a later one follows a step of the filter.
     """
     period = 1 / setup.reference_hz
     settle_from = SETTLE_S if index == 1 else begin + REPRESET_S + RESETTLE_S
-    stop = settle_from + (MEASURE_CYCLES + 1) * period
+    cycles = DRIFT_CYCLES if index == 1 else MEASURE_CYCLES
+    stop = settle_from + (cycles + 1) * period
     if index == 1:
-        longest = (SETTLE_S + (PREROLLS - 1) * (REPRESET_S + RESETTLE_S) + PREROLLS * (MEASURE_CYCLES + 1) * period
-                   + CLEAR_LEAD_S + EDGE_MARGIN_S + (CYCLES + 4) * period)
+        longest = (SETTLE_S + (PREROLLS - 1) * (REPRESET_S + RESETTLE_S) + (DRIFT_CYCLES + 1) * period
+                   + (PREROLLS - 1) * (MEASURE_CYCLES + 1) * period + CLEAR_LEAD_S + EDGE_MARGIN_S + (CYCLES + 4) * period)
         text = session.send("save " + " ".join(VECTORS), f"stop when time = {stop:.6e}",
                             f"tran {TIME_STEP_S:g} {longest:.6e} 0 {TIME_STEP_S:g}")
         if "Transient op started" in text:
@@ -299,7 +346,7 @@ def preroll(setup, session, index, vctrl, begin):
     table = session.table(f"preroll{index}", stop)
     rising = edges.crossings(*table["v(fb)"], setup.vdd / 2, "rise")
     settled = rising[rising >= settle_from]
-    if settled.size < MEASURE_CYCLES + 1:
+    if settled.size < cycles + 1:
         raise LoopError(f"preroll{index}: {settled.size} feedback edges after {settle_from * 1e9:g} ns; the oscillator or the dividers did not run")
     periods = np.diff(settled)
     if periods.max() - periods.min() > 0.01 * periods.mean():
@@ -308,7 +355,11 @@ def preroll(setup, session, index, vctrl, begin):
     oscillator_hz = DIVIDE * edges.frequency(settled)
     log(f"preroll{index}: vctrl {vctrl:.5f} V, oscillator {oscillator_hz / 1e9:.6f} GHz, "
         f"offset {(oscillator_hz - DIVIDE * setup.reference_hz) / 1e6:+.3f} MHz")
-    return oscillator_hz, settled[-1], stop
+    drift = None
+    if index == 1:
+        drift = DIVIDE * frequency_slope(settled, DRIFT_WINDOW, settle_from, stop)
+        log(f"preroll1: drift {drift * 1e-12:+.3f} kHz/ns from {settle_from * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    return oscillator_hz, settled[-1], stop, drift
 
 
 def tuning_shape(setup, vctrl):
@@ -329,7 +380,7 @@ def trim(setup, session, gain):
     for index in range(1, PREROLLS + 1):
         for attempt in range(OPERATING_POINT_TRIES if index == 1 else 1):
             try:
-                frequency, edge, stop = preroll(setup, session, index, vctrl, stop if index > 1 else 0.0)
+                frequency, edge, stop, reading = preroll(setup, session, index, vctrl, stop if index > 1 else 0.0)
                 break
             except OperatingPointError:
                 if attempt == OPERATING_POINT_TRIES - 1:
@@ -338,10 +389,12 @@ def trim(setup, session, gain):
                     f"{OPERATING_POINT_NUDGE_V * 1e3:g} mV higher")
                 start += OPERATING_POINT_NUDGE_V
                 session.send("delete all", "destroy all", f"alterparam start = {start:.6f}", "reset", OPERATING_POINT_TRANSIENT)
+        if index == 1:
+            drift = reading
         offset = frequency - target
         tried.append((vctrl, frequency))
         if abs(offset) < TOLERANCE_HZ:
-            return vctrl, frequency, edge, stop, index
+            return vctrl, frequency, edge, stop, index, drift
         if index == 1:
             if abs(offset) / gain > 2 * (setup.vdd / 2 - WINDOW_V):
                 raise LoopError(f"preroll1: {offset / 1e6:+.1f} MHz off, far beyond the pump window at {gain / 1e6:.1f} MHz/V; "
@@ -497,7 +550,7 @@ def run(setup):
     log(f"tuning run: {gain / 1e6:.1f} MHz/V at {setup.preset.vctrl:.4f} V in band {setup.preset.band}")
     session = Session(setup)
     try:
-        vctrl, frequency, edge, stop, count = trim(setup, session, gain)
+        vctrl, frequency, edge, stop, count, drift = trim(setup, session, gain)
         log(f"main: preset {vctrl:.5f} V after {count} pre-rolls")
         first, end, table = main_run(setup, session, frequency, edge, stop)
     finally:
@@ -532,6 +585,8 @@ def run(setup):
         "model_error_pct": agreement.error_pct(errors, model_errors, STEP_S),
         "model_static_offset_ps": model_offset * 1e12,
         "preroll_offset_mhz": abs(frequency - DIVIDE * setup.reference_hz) / 1e6,
+        "prerolls": count,
+        "drift_khz_per_ns": drift * 1e-12,
         "power_mw": watts * 1e3,
         "vctrl_ripple_mv": ripple * 1e3,
         **fitted,
@@ -575,7 +630,8 @@ def local_setup(arguments):
             raise LoopError(f"{header}: no '.param {name}=' line")
         supplies[name] = float(found[1])
     preset = BEHAVIOURAL if arguments.behavioural else PRESETS["tt"]
-    preset = Preset(preset.band if arguments.band is None else arguments.band, preset.vctrl if arguments.vctrl is None else arguments.vctrl)
+    preset = Preset(preset.band if arguments.band is None else arguments.band, preset.vctrl if arguments.vctrl is None else arguments.vctrl,
+                    preset.bias_offset)
     return Setup("tt", folder, header, netlist, supplies["vdd"], supplies["vosc"], preset, arguments.reference_mhz * 1e6,
                  os.environ | {"SPICE_USERINIT_DIR": str(folder)})
 
