@@ -46,7 +46,7 @@ TIME_STEP_S = 5e-12
 # once on target, runs on as the main run, so every extra pre-roll nanosecond is paid once. The first pre-roll runs
 # DRIFT_CYCLES periods instead, and the line through its windows of DRIFT_WINDOW periods gives drift_khz_per_ns. It
 # is read there, with the pump off, and not in a twin run, so it comes from the span just before the main run's.
-SETTLE_S = 40e-9
+SETTLE_S = 70e-9
 MEASURE_CYCLES = 1
 DRIFT_CYCLES = 20
 DRIFT_WINDOW = 4
@@ -96,9 +96,9 @@ class Preset:
 # 4.00215 GHz, at ss_hot 1.0 V gave 4.00010 GHz and at ff_cold 0.98 V gave 4.00191 GHz, at about 140 MHz/V. A preset
 # that misses costs later pre-rolls in the same transient, whose filter steps and drift then reach into the main run.
 PRESETS = {
-    "tt": Preset(band=7, vctrl=0.9447),
-    "ss_hot": Preset(band=4, vctrl=1.0),
-    "ff_cold": Preset(band=11, vctrl=0.9673),
+    "tt": Preset(band=7, vctrl=1.026, bias_offset=0.0057),
+    "ss_hot": Preset(band=4, vctrl=1.07, bias_offset=0.0093),
+    "ff_cold": Preset(band=11, vctrl=1.03, bias_offset=0.0016),
 }
 # Settling fixture. The varactor feeds, the ladder taps and vb_osc settle over about 1 us under the swing, while in
 # use the loop has run for tens of microseconds before its step response matters. Switches hold them until
@@ -108,7 +108,7 @@ PRESETS = {
 # vb_osc is held at the replica plus the preset's bias_offset, where it settles in this deck. The pair's gates leak
 # tens of nA of DC in ngspice at the deck's 5 ps step and default reltol, a numerical charge error that shrinks with
 # tighter tolerances, and the 240 kohm filter turns it into millivolts over its 1 us (doc/failures.rst).
-SETTLE_HOLD_S = 30e-9
+SETTLE_HOLD_S = 60e-9
 SETTLE_STORE_F = 10e-9
 FEED_NODES = tuple(f"var{index}_{side}" for index in range(3) for side in "pn")
 TAP_NODES = ("tap0", "tap1", "tap2")
