@@ -62,15 +62,16 @@ ENABLE_LEAD_S = 3e-9
 
 FILTER_NODES = ("xpll.vcp", "xpll.xfilter.vc1", "xpll.vctrl")
 # The deck's operating point has the filter at the preset's start voltage (.ic, and 10 ohm switches on its pump side
-# until START_S); switches then hold the pump side at the preset until HOLD_S, long before SETTLE_S. A later pre-roll
-# closes them again for REPRESET_S (over 10 time constants of 10 ohm and C1) at its new preset and measures after
-# RESETTLE_S more, in the same transient. vctrl is left free: the oscillation pumps a few millivolts of DC into it
-# through the varactors, held it would jump by some 30 mV at release, and through R3 it follows vcp within about 7 ns.
+# until START_S); switches then hold the pump side at the preset to the end of the first pre-roll. A later pre-roll
+# closes them again at its new preset from its start to its end and measures from REPRESET_S + RESETTLE_S on, in the
+# same transient. Each pre-roll thus reads the oscillator with the filter at rest: released after 3 ns, vcp settled
+# onto vc1 over about 100 ns and read as -2.0 kHz/ns over the first pre-roll at tt. vctrl is left free: the
+# oscillation pumps a few millivolts of DC into it through the varactors, held it would jump by some 30 mV at
+# release, and through R3 it follows vcp within about 7 ns.
 HELD_NODES = ("xpll.vcp", "xpll.xfilter.vc1")
 # a gain measured between pre-rolls is used when within these multiples of the tuning run's
 GAIN_TRUST = (0.5, 2.0)
 START_S = 0.5e-9
-HOLD_S = 3e-9
 REPRESET_S = 5e-9
 RESETTLE_S = 25e-9
 # When gmin and source stepping fail, ngspice falls back on a transient operating point, by default 10 us long,
@@ -96,9 +97,9 @@ class Preset:
 # 4.00215 GHz, at ss_hot 1.0 V gave 4.00010 GHz and at ff_cold 0.98 V gave 4.00191 GHz, at about 140 MHz/V. A preset
 # that misses costs later pre-rolls in the same transient, whose filter steps and drift then reach into the main run.
 PRESETS = {
-    "tt": Preset(band=7, vctrl=1.026, bias_offset=0.0057),
-    "ss_hot": Preset(band=4, vctrl=1.07, bias_offset=0.0093),
-    "ff_cold": Preset(band=11, vctrl=1.03, bias_offset=0.0016),
+    "tt": Preset(band=7, vctrl=1.0403, bias_offset=0.0057),
+    "ss_hot": Preset(band=4, vctrl=1.1150, bias_offset=0.0093),
+    "ff_cold": Preset(band=11, vctrl=1.0500, bias_offset=0.0016),
 }
 # Settling fixture. The varactor feeds, the ladder taps and vb_osc settle over about 1 us under the swing, while in
 # use the loop has run for tens of microseconds before its step response matters. Switches hold them until
@@ -202,11 +203,12 @@ def deck(setup):
     lines += ["", "xpll vdd 0 vosc ref band0 band1 band2 band3 force cp_en bias_en ph0 ph90 ph180 ph270 fb fb_half clk_ctrl pd_wide pll_core",
               "", "* oscillator kick across the drains", "ikick xpll.d_p xpll.d_n pwl(0 0 50p 0 100p 1m 150p 0)",
               "", "* filter: the operating point at start, by .ic and through switches until START_S, then the preset",
-              "* through switches until HOLD_S, in the transient, so that it holds in a transient operating point too",
+              "* through switches to the end of the first pre-roll, so that it holds in a transient operating point too",
               ".ic " + " ".join(f"v({node})={{start}}" for node in FILTER_NODES),
               *([".ic " + " ".join(f"v({node})={value}" for node, value in pins)] if (pins := pinned_nodes(setup)) else []),
               "vstart start_node 0 {start}", f"vhold_start hold_start 0 pulse({{vdd}} 0 {START_S:g} 50p 50p 1 2)",
-              "vpreset preset_node 0 {preset}", f"vhold hold 0 pulse(0 {{vdd}} {START_S:g} 50p 50p {HOLD_S - START_S:g} 2)",
+              "vpreset preset_node 0 {preset}",
+              f"vhold hold 0 pulse(0 {{vdd}} {START_S:g} 50p 50p {first_stop(setup) - START_S:.6e} 2)",
               ".model preset_switch sw vt={vdd/2} vh=0 ron=10 roff=1e15",
               *(f"sstart_{index} {node} start_node hold_start 0 preset_switch" for index, node in enumerate(HELD_NODES)),
               *(f"shold_{index} {node} preset_node hold 0 preset_switch" for index, node in enumerate(HELD_NODES)),
@@ -330,7 +332,7 @@ def preroll(setup, session, index, vctrl, begin):
     period = 1 / setup.reference_hz
     settle_from = SETTLE_S if index == 1 else begin + REPRESET_S + RESETTLE_S
     cycles = DRIFT_CYCLES if index == 1 else MEASURE_CYCLES
-    stop = settle_from + (cycles + 1) * period
+    stop = first_stop(setup) if index == 1 else settle_from + (cycles + 1) * period
     if index == 1:
         longest = (SETTLE_S + (PREROLLS - 1) * (REPRESET_S + RESETTLE_S) + (DRIFT_CYCLES + 1) * period
                    + (PREROLLS - 1) * (MEASURE_CYCLES + 1) * period + CLEAR_LEAD_S + EDGE_MARGIN_S + (CYCLES + 4) * period)
@@ -341,7 +343,7 @@ def preroll(setup, session, index, vctrl, begin):
     else:
         vdd = f"{setup.vdd:.4f}"
         session.send(f"alter vpreset dc = {vctrl:.6f}",
-                     f"alter @vhold[pulse] = [ 0 {vdd} {begin:.6e} 100p 100p {REPRESET_S - 200e-12:.6e} 1 ]",
+                     f"alter @vhold[pulse] = [ 0 {vdd} {begin:.6e} 100p 100p {stop - begin - 200e-12:.6e} 1 ]",
                      f"stop when time = {stop:.6e}", "resume")
     table = session.table(f"preroll{index}", stop)
     rising = edges.crossings(*table["v(fb)"], setup.vdd / 2, "rise")
@@ -360,6 +362,11 @@ def preroll(setup, session, index, vctrl, begin):
         drift = DIVIDE * frequency_slope(settled, DRIFT_WINDOW, settle_from, stop)
         log(f"preroll1: drift {drift * 1e-12:+.3f} kHz/ns from {settle_from * 1e9:.0f} to {stop * 1e9:.0f} ns")
     return oscillator_hz, settled[-1], stop, drift
+
+
+def first_stop(setup):
+    """End of the first pre-roll, DRIFT_CYCLES feedback periods and one more from SETTLE_S."""
+    return SETTLE_S + (DRIFT_CYCLES + 1) / setup.reference_hz
 
 
 def tuning_shape(setup, vctrl):
