@@ -99,7 +99,7 @@ class Preset:
 PRESETS = {
     "tt": Preset(band=7, vctrl=1.0403, bias_offset=0.0057),
     "ss_hot": Preset(band=4, vctrl=1.1150, bias_offset=0.0093),
-    "ff_cold": Preset(band=11, vctrl=1.0500, bias_offset=0.0016),
+    "ff_cold": Preset(band=11, vctrl=1.0518, bias_offset=0.0038),
 }
 # Settling fixture. The varactor feeds, the ladder taps and vb_osc settle over about 1 us under the swing, while in
 # use the loop has run for tens of microseconds before its step response matters. Switches hold them until

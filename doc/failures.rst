@@ -323,6 +323,26 @@ Model bench over its CPU budget
    fails the bench. At tt the bench gave the same figures as before (lock time 22.78 us, bandwidth 3.02 to 3.36 MHz,
    peaking 1.38 dB) with 197 s of CPU in place of 257 s; ff_cold took 292 s (model bench, schematic, side runs).
 
+Oscillator still drifting in the main run
+   At commit 1468b96 the loop bench started from its deck's operating point, and its main run, 0.25 to 0.57 us in,
+   saw the oscillator fall by 1.21 kHz/ns at tt and 2.04 kHz/ns at ss_hot (a twin with the pump held off), while the
+   trim took 4 to 5 pre-rolls (1148 to 1474 s of CPU a corner). The varactor feeds, the ladder taps and vb_osc settle
+   over about 1 us under the swing. With the feeds and vb_osc shorted to their taps and the replica for 60 ns, vb_osc
+   still climbed past the replica (0.6737 to 0.6793 V over 1.5 us against 0.6745 V, oscillator deck at tt), as if
+   over 20 nA flowed into it through the transformer's centre tap. The kit's FET models have no gate current and
+   every resistor on these nodes is linear (a DC sweep of the feed and filter devices), so the current was looked for
+   in the simulator. A deck with one pair device, its gate swung 1.4 V about a 0.6745 V source through the 240 kohm
+   filter and its drain swung in antiphase, settled 20.4 mV above the source at 5 ps steps and reltol 1e-3, 8.0 mV at
+   2.5 ps, 4.8 mV at reltol 1e-4 and 0.8 mV at 1e-5, and not at all with a MIM in the device's place. The DC is
+   therefore ngspice's charge error at the gates at the benches' tolerances, which the filter turns into millivolts.
+   Runs of the loop deck with the filter resistor cut to a hundredth (3.4 kohm at tt) put it at 24, 33 and 8 nA at
+   tt, ss_hot and ff_cold, so vb_osc settles 5.7, 9.3 and 1.6 mV above the replica. At reltol 1e-4 the oscillator
+   deck ran at about half the speed, so the tolerances and the IP are unchanged. The bench now holds the feeds and
+   taps at their operating point and vb_osc at the replica plus those offsets until 60 ns, and holds the filter's
+   pump side at the preset through each pre-roll: released after 3 ns, vcp settled onto vc1 over about 100 ns, which
+   read as -2.0 kHz/ns over the first pre-roll at tt (commit e7fa02a). With the filter held, the loop deck at tt
+   stayed within 10 kHz from 60 to 300 ns.
+
 Oscillator after the first loop
 -------------------------------
 
