@@ -93,9 +93,12 @@ class Preset:
     bias_offset: float = 0.0
 
 
-# band and vctrl where this bench's own first pre-rolls put the oscillator at 4.000 GHz near vdd/2: at tt 0.96 V gave
-# 4.00215 GHz, at ss_hot 1.0 V gave 4.00010 GHz and at ff_cold 0.98 V gave 4.00191 GHz, at about 140 MHz/V. A preset
-# that misses costs later pre-rolls in the same transient, whose filter steps and drift then reach into the main run.
+# band and vctrl where this bench's own first pre-roll, from the settled start, puts the oscillator at 4.000 GHz: at
+# commit a1198dd tt 1.0403 V gave 3.999848 GHz, ss_hot 1.1150 V 3.999903 GHz and ff_cold 1.0500 V 4.000002 GHz;
+# ff_cold's vctrl was then raised by 1.8 mV with its bias_offset. bias_offset is where vb_osc settles above the
+# replica in this deck, from hand runs with the filter resistor cut to a hundredth (24, 33 and 8 nA); ff_cold's
+# 1.6 mV read -0.355 kHz/ns and was raised by 2.2 mV. A preset that misses costs later pre-rolls in the same
+# transient, whose filter steps then reach into the main run.
 PRESETS = {
     "tt": Preset(band=7, vctrl=1.0403, bias_offset=0.0057),
     "ss_hot": Preset(band=4, vctrl=1.1150, bias_offset=0.0093),
