@@ -238,8 +238,7 @@ def settle_fixture(setup):
     if follow:
         lines += ["esettle_bias settle_bias_follow 0 xpll.xbias.replica 0 1",
                   f"vsettle_bias_offset settle_bias_store settle_bias_follow {setup.preset.bias_offset:.6f}",
-                  "vsettle_bias_meter settle_bias_meter settle_bias_store 0",
-                  "ssettle_bias xpll.vb_osc settle_bias_meter settle 0 settle_quiet"]
+                  "ssettle_bias xpll.vb_osc settle_bias_store settle 0 settle_quiet"]
     for node, model in stored:
         name = node.rsplit(".", 1)[1]
         lines += [f"ssettle_{name} {node} settle_{name} settle 0 {model}", f"csettle_{name} settle_{name} 0 {SETTLE_STORE_F:g}"]
@@ -329,7 +328,8 @@ def preroll(setup, session, index, vctrl, begin):
     """Oscillator frequency with the pump off and the filter preset at vctrl, the last feedback edge and the drift.
 
     The first pre-roll starts the transient; each later one goes on with it from `begin`, where the hold switches
-    set the filter to its new preset for REPRESET_S, so the operating point is found once and the bias stays settled.
+    set the filter to its new preset and hold it to the pre-roll's end, so the operating point is found once and the
+    bias stays settled.
     Only the first reads the drift (Hz/s at the oscillator), since a later one follows a step of the filter.
     """
     period = 1 / setup.reference_hz
