@@ -97,13 +97,14 @@ class Preset:
 # commit a1198dd tt 1.0403 V gave 3.999848 GHz, ss_hot 1.1150 V 3.999903 GHz and ff_cold 1.0500 V 4.000002 GHz;
 # ff_cold's vctrl was then raised by 1.8 mV with its bias_offset. bias_offset is where vb_osc settles above the
 # replica in this deck, from hand runs with the filter resistor cut to a hundredth (24, 33 and 8 nA). At ff_cold the
-# first pre-roll read -0.355 kHz/ns with 1.6 mV and -0.214 kHz/ns with 3.8 mV (commit 3cb7fe4, 4.000114 GHz), so
-# it is raised again in proportion. A preset that misses costs later pre-rolls in the same transient, whose filter
-# steps then reach into the main run.
+# first pre-roll read -0.355 kHz/ns with 1.6 mV, -0.214 kHz/ns with 3.8 mV (commit 3cb7fe4, 4.000114 GHz) and
+# +0.553 kHz/ns with 6.4 mV (commit f33f2ab), so the drift there does not follow the offset in proportion and 3.8 mV
+# stands. A preset that misses costs later pre-rolls in the same transient, whose filter steps then reach into the
+# main run.
 PRESETS = {
     "tt": Preset(band=7, vctrl=1.0403, bias_offset=0.0057),
     "ss_hot": Preset(band=4, vctrl=1.1150, bias_offset=0.0093),
-    "ff_cold": Preset(band=11, vctrl=1.0518, bias_offset=0.0064),
+    "ff_cold": Preset(band=11, vctrl=1.0518, bias_offset=0.0038),
 }
 # Settling fixture. The varactor feeds, the ladder taps and vb_osc settle over about 1 us under the swing, while in
 # use the loop has run for tens of microseconds before its step response matters. Switches hold them until

@@ -343,10 +343,12 @@ Oscillator still drifting in the main run
    read as -2.0 kHz/ns over the first pre-roll at tt (commit e7fa02a). With the filter held, the loop deck at tt
    stayed within 10 kHz from 60 to 300 ns. At commit a1198dd the first pre-roll read -0.113 kHz/ns at tt and -0.126
    kHz/ns at ss_hot, and every corner's preset held the oscillator within 0.16 MHz, so the trim took one pre-roll. At
-   ff_cold it read -0.355 kHz/ns, and -0.214 kHz/ns with vb_osc held 2.2 mV higher (commit 3cb7fe4), so its offset
-   was raised again. The settled start moved the loop's static offset from -16.1 to -22.7 ps at tt and from -20.4 to
-   -29.2 ps at ss_hot, and model_error_pct from 18.1 to 25.1% and from 25.1 to 33.9%: the falling frequency had held
-   the offset up, and what is left is the edges at the PFD, which the model does not see (design review, P3).
+   ff_cold it read -0.355 kHz/ns, -0.214 kHz/ns with vb_osc held 2.2 mV higher (commit 3cb7fe4) and +0.553 kHz/ns
+   with it 4.8 mV higher (commit f33f2ab), so the drift there does not follow vb_osc's start alone and the row misses
+   at ff_cold by 0.014 kHz/ns. Not yet mended. The settled start moved the loop's static offset from -16.1 to -22.7
+   ps at tt and from -20.4 to -29.2 ps at ss_hot, and model_error_pct from 18.1 to 25.1% and from 25.1 to 33.9%: the
+   falling frequency had held the offset up, and what is left is the edges at the PFD, which the model does not see
+   (design review, P3).
 
 Oscillator after the first loop
 -------------------------------
