@@ -346,10 +346,10 @@ Oscillator still drifting in the main run
    ff_cold it read -0.355 kHz/ns, -0.214 kHz/ns with vb_osc held 2.2 mV higher (commit 3cb7fe4) and +0.553 kHz/ns
    with it 4.8 mV higher (commit f33f2ab), so the drift there does not follow vb_osc's start alone and the row misses
    at ff_cold by 0.014 kHz/ns. Not yet mended. The settled start moved the loop's static offset from -16.1 to -22.7
-   ps at tt, from -20.4 to -29.2 ps at ss_hot and from -17.3 to -24.5 ps at ff_cold (commit 3cb7fe4), and
-   model_error_pct from 18.1 to 25.1%, from 25.1 to 33.9% and from 13.4 to 21.2%, so model_agreement misses at every
-   corner: the falling frequency had held the offset up, and what is left is the edges at the PFD, which the model
-   does not see (design review, P3).
+   ps at tt, from -20.4 to -29.2 ps at ss_hot and from -17.3 to -24.5 ps at ff_cold (commit 3cb7fe4, against a run at
+   1468b96 at tt and the README's run at e4785ea at the other corners), and model_error_pct from 18.1 to 25.1%, from
+   25.1 to 33.9% and from 13.4 to 21.2%, so model_agreement misses at every corner: the falling frequency had held
+   the offset up, and what is left is the edges at the PFD, which the model does not see (design review, P3).
 
 Oscillator after the first loop
 -------------------------------
