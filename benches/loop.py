@@ -25,6 +25,7 @@ from pllbench.ngspice import run_deck  # noqa: E402
 from pllbench.pfd_drive import FAST_RISE_S, REFERENCE_WIRE_F, SOURCE_OHM, ramp_s  # noqa: E402
 from pllbench.oscillator import frequency_deck, read_points, read_shares, settled_bias, share_deck  # noqa: E402
 from pllmeas import edges, phase, power, wave  # noqa: E402
+from pllmeas.oscillator import frequency_slope  # noqa: E402
 from pllmeas.ripple import tone_peak_to_peak  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -42,9 +43,13 @@ LOAD_F = 50e-15
 
 TIME_STEP_S = 5e-12
 # The pre-roll measures the oscillator over MEASURE_CYCLES feedback periods from SETTLE_S on and,
-# once on target, runs on as the main run, so every extra pre-roll nanosecond is paid once.
-SETTLE_S = 40e-9
+# once on target, runs on as the main run, so every extra pre-roll nanosecond is paid once. The first pre-roll runs
+# DRIFT_CYCLES periods instead, and the line through its windows of DRIFT_WINDOW periods gives drift_khz_per_ns. It
+# is read there, with the pump off, and not in a twin run, so it comes from the span just before the main run's.
+SETTLE_S = 70e-9
 MEASURE_CYCLES = 1
+DRIFT_CYCLES = 20
+DRIFT_WINDOW = 4
 IDLE_S = 1.0
 EDGE_MARGIN_S = 0.5e-9
 GAIN_SPAN_V = 0.05
@@ -57,15 +62,16 @@ ENABLE_LEAD_S = 3e-9
 
 FILTER_NODES = ("xpll.vcp", "xpll.xfilter.vc1", "xpll.vctrl")
 # The deck's operating point has the filter at the preset's start voltage (.ic, and 10 ohm switches on its pump side
-# until START_S); switches then hold the pump side at the preset until HOLD_S, long before SETTLE_S. A later pre-roll
-# closes them again for REPRESET_S (over 10 time constants of 10 ohm and C1) at its new preset and measures after
-# RESETTLE_S more, in the same transient. vctrl is left free: the oscillation pumps a few millivolts of DC into it
-# through the varactors, held it would jump by some 30 mV at release, and through R3 it follows vcp within about 7 ns.
+# until START_S); switches then hold the pump side at the preset to the end of the first pre-roll. A later pre-roll
+# closes them again at its new preset from its start to its end and measures from REPRESET_S + RESETTLE_S on, in the
+# same transient. Each pre-roll thus reads the oscillator with the filter at rest: released after 3 ns, vcp settled
+# onto vc1 over about 100 ns and read as -2.0 kHz/ns over the first pre-roll at tt. vctrl is left free: the
+# oscillation pumps a few millivolts of DC into it through the varactors, held it would jump by some 30 mV at
+# release, and through R3 it follows vcp within about 7 ns.
 HELD_NODES = ("xpll.vcp", "xpll.xfilter.vc1")
 # a gain measured between pre-rolls is used when within these multiples of the tuning run's
 GAIN_TRUST = (0.5, 2.0)
 START_S = 0.5e-9
-HOLD_S = 3e-9
 REPRESET_S = 5e-9
 RESETTLE_S = 25e-9
 # When gmin and source stepping fail, ngspice falls back on a transient operating point, by default 10 us long,
@@ -84,16 +90,34 @@ FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) 
 class Preset:
     band: int
     vctrl: float
+    bias_offset: float = 0.0
 
 
-# band and vctrl where this bench's own first pre-rolls put the oscillator at 4.000 GHz near vdd/2: at tt 0.96 V gave
-# 4.00215 GHz, at ss_hot 1.0 V gave 4.00010 GHz and at ff_cold 0.98 V gave 4.00191 GHz, at about 140 MHz/V. A preset
-# that misses costs later pre-rolls in the same transient, whose filter steps and drift then reach into the main run.
+# band and vctrl where this bench's own first pre-roll, from the settled start, puts the oscillator at 4.000 GHz: at
+# commit a1198dd tt 1.0403 V gave 3.999848 GHz, ss_hot 1.1150 V 3.999903 GHz and ff_cold 1.0500 V 4.000002 GHz;
+# ff_cold's vctrl was then raised by 1.8 mV with its bias_offset. bias_offset is where vb_osc settles above the
+# replica in this deck, from hand runs with the filter resistor cut to a hundredth (24, 33 and 8 nA). At ff_cold the
+# first pre-roll read -0.355 kHz/ns with 1.6 mV, -0.214 kHz/ns with 3.8 mV (commit 3cb7fe4, 4.000114 GHz) and
+# +0.553 kHz/ns with 6.4 mV (commit f33f2ab), so the drift there does not follow the offset in proportion and 3.8 mV
+# stands. A preset that misses costs later pre-rolls in the same transient, whose filter steps then reach into the
+# main run.
 PRESETS = {
-    "tt": Preset(band=7, vctrl=0.9447),
-    "ss_hot": Preset(band=4, vctrl=1.0),
-    "ff_cold": Preset(band=11, vctrl=0.9673),
+    "tt": Preset(band=7, vctrl=1.0403, bias_offset=0.0057),
+    "ss_hot": Preset(band=4, vctrl=1.1150, bias_offset=0.0093),
+    "ff_cold": Preset(band=11, vctrl=1.0518, bias_offset=0.0038),
 }
+# Settling fixture. The varactor feeds, the ladder taps and vb_osc settle over about 1 us under the swing, while in
+# use the loop has run for tens of microseconds before its step response matters. Switches hold them until
+# SETTLE_HOLD_S, once the swing has built up, and then open. The taps and feeds are held by 10 nF stores that the
+# operating point charges to the nodes' own DC, since no DC flows in them once settled. The feeds carry the drains'
+# swing, so their switches are 2 kohm, well above the tank's few hundred ohms.
+# vb_osc is held at the replica plus the preset's bias_offset, where it settles in this deck. The pair's gates leak
+# tens of nA of DC in ngspice at the deck's 5 ps step and default reltol, a numerical charge error that shrinks with
+# tighter tolerances, and the 240 kohm filter turns it into millivolts over its 1 us (doc/failures.rst).
+SETTLE_HOLD_S = 60e-9
+SETTLE_STORE_F = 10e-9
+FEED_NODES = tuple(f"var{index}_{side}" for index in range(3) for side in "pn")
+TAP_NODES = ("tap0", "tap1", "tap2")
 # a failed operating point is tried again with the filter this far away (it then moves to the preset through the
 # switches in the first nanoseconds of the transient)
 OPERATING_POINT_NUDGE_V = 0.002
@@ -181,16 +205,43 @@ def deck(setup):
     lines += ["", "xpll vdd 0 vosc ref band0 band1 band2 band3 force cp_en bias_en ph0 ph90 ph180 ph270 fb fb_half clk_ctrl pd_wide pll_core",
               "", "* oscillator kick across the drains", "ikick xpll.d_p xpll.d_n pwl(0 0 50p 0 100p 1m 150p 0)",
               "", "* filter: the operating point at start, by .ic and through switches until START_S, then the preset",
-              "* through switches until HOLD_S, in the transient, so that it holds in a transient operating point too",
+              "* through switches to the end of the first pre-roll, so that it holds in a transient operating point too",
               ".ic " + " ".join(f"v({node})={{start}}" for node in FILTER_NODES),
               *([".ic " + " ".join(f"v({node})={value}" for node, value in pins)] if (pins := pinned_nodes(setup)) else []),
               "vstart start_node 0 {start}", f"vhold_start hold_start 0 pulse({{vdd}} 0 {START_S:g} 50p 50p 1 2)",
-              "vpreset preset_node 0 {preset}", f"vhold hold 0 pulse(0 {{vdd}} {START_S:g} 50p 50p {HOLD_S - START_S:g} 2)",
+              "vpreset preset_node 0 {preset}",
+              f"vhold hold 0 pulse(0 {{vdd}} {START_S:g} 50p 50p {first_stop(setup) - START_S:.6e} 2)",
               ".model preset_switch sw vt={vdd/2} vh=0 ron=10 roff=1e15",
               *(f"sstart_{index} {node} start_node hold_start 0 preset_switch" for index, node in enumerate(HELD_NODES)),
               *(f"shold_{index} {node} preset_node hold 0 preset_switch" for index, node in enumerate(HELD_NODES)),
-              "", ".options method=trap", ".end", ""]
+              *settle_fixture(setup), "", ".options method=trap", ".end", ""]
     return "\n".join(lines)
+
+
+def settle_fixture(setup):
+    """Bench switches that hold the oscillator's slow nodes from the operating point until SETTLE_HOLD_S.
+
+    Blocks that lack the nodes (behavioural ones) get no fixture.
+    """
+    text = setup.netlist.read_text()
+    vco, bias = subcircuit_body(text, "vco"), subcircuit_body(text, "bias")
+    stored = [(f"xpll.xvco.{node}", "settle_quiet") for node in TAP_NODES if re.search(rf"\b{node}\b", vco)]
+    stored += [(f"xpll.xvco.{node}", "settle_swing") for node in FEED_NODES if re.search(rf"\b{node}\b", vco)]
+    follow = bool(re.search(r"\breplica\b", bias))
+    if not stored and not follow:
+        return []
+    lines = ["", "* settling fixture, bench only: ideal switches, stores and a follower on the replica",
+             f"vsettle settle 0 pulse({{vdd}} 0 {SETTLE_HOLD_S:g} 100p 100p 1 2)",
+             ".model settle_quiet sw vt={vdd/2} vh=0 ron=100 roff=1e15",
+             ".model settle_swing sw vt={vdd/2} vh=0 ron=2k roff=1e15"]
+    if follow:
+        lines += ["esettle_bias settle_bias_follow 0 xpll.xbias.replica 0 1",
+                  f"vsettle_bias_offset settle_bias_store settle_bias_follow {setup.preset.bias_offset:.6f}",
+                  "ssettle_bias xpll.vb_osc settle_bias_store settle 0 settle_quiet"]
+    for node, model in stored:
+        name = node.rsplit(".", 1)[1]
+        lines += [f"ssettle_{name} {node} settle_{name} settle 0 {model}", f"csettle_{name} settle_{name} 0 {SETTLE_STORE_F:g}"]
+    return lines
 
 
 def pinned_nodes(setup):
@@ -273,17 +324,20 @@ class Session:
 
 
 def preroll(setup, session, index, vctrl, begin):
-    """Oscillator frequency with the pump off and the filter preset at vctrl, and the last feedback edge.
+    """Oscillator frequency with the pump off and the filter preset at vctrl, the last feedback edge and the drift.
 
     The first pre-roll starts the transient; each later one goes on with it from `begin`, where the hold switches
-    set the filter to its new preset for REPRESET_S, so the operating point is found once and the bias stays settled.
+    set the filter to its new preset and hold it to the pre-roll's end, so the operating point is found once and the
+    bias stays settled.
+    Only the first reads the drift (Hz/s at the oscillator), since a later one follows a step of the filter.
     """
     period = 1 / setup.reference_hz
     settle_from = SETTLE_S if index == 1 else begin + REPRESET_S + RESETTLE_S
-    stop = settle_from + (MEASURE_CYCLES + 1) * period
+    cycles = DRIFT_CYCLES if index == 1 else MEASURE_CYCLES
+    stop = first_stop(setup) if index == 1 else settle_from + (cycles + 1) * period
     if index == 1:
-        longest = (SETTLE_S + (PREROLLS - 1) * (REPRESET_S + RESETTLE_S) + PREROLLS * (MEASURE_CYCLES + 1) * period
-                   + CLEAR_LEAD_S + EDGE_MARGIN_S + (CYCLES + 4) * period)
+        longest = (SETTLE_S + (PREROLLS - 1) * (REPRESET_S + RESETTLE_S) + (DRIFT_CYCLES + 1) * period
+                   + (PREROLLS - 1) * (MEASURE_CYCLES + 1) * period + CLEAR_LEAD_S + EDGE_MARGIN_S + (CYCLES + 4) * period)
         text = session.send("save " + " ".join(VECTORS), f"stop when time = {stop:.6e}",
                             f"tran {TIME_STEP_S:g} {longest:.6e} 0 {TIME_STEP_S:g}")
         if "Transient op started" in text:
@@ -291,12 +345,12 @@ def preroll(setup, session, index, vctrl, begin):
     else:
         vdd = f"{setup.vdd:.4f}"
         session.send(f"alter vpreset dc = {vctrl:.6f}",
-                     f"alter @vhold[pulse] = [ 0 {vdd} {begin:.6e} 100p 100p {REPRESET_S - 200e-12:.6e} 1 ]",
+                     f"alter @vhold[pulse] = [ 0 {vdd} {begin:.6e} 100p 100p {stop - begin - 200e-12:.6e} 1 ]",
                      f"stop when time = {stop:.6e}", "resume")
     table = session.table(f"preroll{index}", stop)
     rising = edges.crossings(*table["v(fb)"], setup.vdd / 2, "rise")
     settled = rising[rising >= settle_from]
-    if settled.size < MEASURE_CYCLES + 1:
+    if settled.size < cycles + 1:
         raise LoopError(f"preroll{index}: {settled.size} feedback edges after {settle_from * 1e9:g} ns; the oscillator or the dividers did not run")
     periods = np.diff(settled)
     if periods.max() - periods.min() > 0.01 * periods.mean():
@@ -305,7 +359,16 @@ def preroll(setup, session, index, vctrl, begin):
     oscillator_hz = DIVIDE * edges.frequency(settled)
     log(f"preroll{index}: vctrl {vctrl:.5f} V, oscillator {oscillator_hz / 1e9:.6f} GHz, "
         f"offset {(oscillator_hz - DIVIDE * setup.reference_hz) / 1e6:+.3f} MHz")
-    return oscillator_hz, settled[-1], stop
+    drift = None
+    if index == 1:
+        drift = DIVIDE * frequency_slope(settled, DRIFT_WINDOW, settle_from, stop)
+        log(f"preroll1: drift {drift * 1e-12:+.3f} kHz/ns from {settle_from * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    return oscillator_hz, settled[-1], stop, drift
+
+
+def first_stop(setup):
+    """End of the first pre-roll, DRIFT_CYCLES feedback periods and one more from SETTLE_S."""
+    return SETTLE_S + (DRIFT_CYCLES + 1) / setup.reference_hz
 
 
 def tuning_shape(setup, vctrl):
@@ -326,7 +389,7 @@ def trim(setup, session, gain):
     for index in range(1, PREROLLS + 1):
         for attempt in range(OPERATING_POINT_TRIES if index == 1 else 1):
             try:
-                frequency, edge, stop = preroll(setup, session, index, vctrl, stop if index > 1 else 0.0)
+                frequency, edge, stop, reading = preroll(setup, session, index, vctrl, stop if index > 1 else 0.0)
                 break
             except OperatingPointError:
                 if attempt == OPERATING_POINT_TRIES - 1:
@@ -335,10 +398,12 @@ def trim(setup, session, gain):
                     f"{OPERATING_POINT_NUDGE_V * 1e3:g} mV higher")
                 start += OPERATING_POINT_NUDGE_V
                 session.send("delete all", "destroy all", f"alterparam start = {start:.6f}", "reset", OPERATING_POINT_TRANSIENT)
+        if index == 1:
+            drift = reading
         offset = frequency - target
         tried.append((vctrl, frequency))
         if abs(offset) < TOLERANCE_HZ:
-            return vctrl, frequency, edge, stop, index
+            return vctrl, frequency, edge, stop, index, drift
         if index == 1:
             if abs(offset) / gain > 2 * (setup.vdd / 2 - WINDOW_V):
                 raise LoopError(f"preroll1: {offset / 1e6:+.1f} MHz off, far beyond the pump window at {gain / 1e6:.1f} MHz/V; "
@@ -496,7 +561,7 @@ def run(setup):
     log(f"tuning run: {gain / 1e6:.1f} MHz/V at {setup.preset.vctrl:.4f} V in band {setup.preset.band}")
     session = Session(setup)
     try:
-        vctrl, frequency, edge, stop, count = trim(setup, session, gain)
+        vctrl, frequency, edge, stop, count, drift = trim(setup, session, gain)
         log(f"main: preset {vctrl:.5f} V after {count} pre-rolls")
         first, end, table = main_run(setup, session, frequency, edge, stop)
     finally:
@@ -531,6 +596,8 @@ def run(setup):
         "model_error_pct": agreement.error_pct(errors, model_errors, STEP_S),
         "model_static_offset_ps": model_offset * 1e12,
         "preroll_offset_mhz": abs(frequency - DIVIDE * setup.reference_hz) / 1e6,
+        "prerolls": count,
+        "drift_khz_per_ns": drift * 1e-12,
         "power_mw": watts * 1e3,
         "vctrl_ripple_mv": ripple * 1e3,
         **fitted,
@@ -574,7 +641,8 @@ def local_setup(arguments):
             raise LoopError(f"{header}: no '.param {name}=' line")
         supplies[name] = float(found[1])
     preset = BEHAVIOURAL if arguments.behavioural else PRESETS["tt"]
-    preset = Preset(preset.band if arguments.band is None else arguments.band, preset.vctrl if arguments.vctrl is None else arguments.vctrl)
+    preset = Preset(preset.band if arguments.band is None else arguments.band, preset.vctrl if arguments.vctrl is None else arguments.vctrl,
+                    preset.bias_offset)
     return Setup("tt", folder, header, netlist, supplies["vdd"], supplies["vosc"], preset, arguments.reference_mhz * 1e6,
                  os.environ | {"SPICE_USERINIT_DIR": str(folder)})
 
