@@ -17,9 +17,11 @@ xfbstage fbsource 0 0 vdd vdd fb_q4 sky130_fd_sc_hd__inv_1
 cw_fb_q4 fb_q4 0 1f
 xfbb fb_q4 0 0 vdd vdd fb_b sky130_fd_sc_hd__inv_1
 cw_fb_b fb_b 0 2f
-xfbhalf fb_b fb_half_d 0 0 vdd vdd fb_half fb_half_d sky130_fd_sc_hd__dfxbp_1
-cw_fb_half_d fb_half_d 0 1f
-cw_fb_half fb_half 0 13f
+* the counting flip-flop's clock pin, as the one inverter it drives; the flip-flop itself gave a mismatch sample's
+* operating point no solution at ss_hot
+xfbhalfclkn fb_half_clk fb_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfbhalfclkp fb_half_clk fb_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+cw_fb_half_clk fb_half_clk 0 2f
 xfbdrive fb_b 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
 * 10 fF in the divider and 5 fF in pll_core
 cw_fb fb 0 15f
