@@ -35,10 +35,19 @@ then the output inverter and a small tap inverter. The tap of the ph0 buffer clo
 of the others drive copies of its clock input, so every divider output and every phase carries the same load. The
 divide-by-16 returns the feedback clock fb at the reference frequency and a counting tap fb_half at half of it.
 
-The PFD is two hand-drawn flip-flops with a delayed reset, and its outputs are buffered by inv_4 and inv_8 cells so
-that the up and dn paths to the pump switches match. Its complementary outputs drive a cascoded current-steering pump
+ref and fb enter the PFD through the same four-stage receiver. Its first stage (an lvt pfet of 4 um at l = 0.35
+and an nfet of 12 um at l = 0.25) drives a small second stage, so it switches close to its own threshold even on a
+slow edge, and that threshold sits 91 to 98 mV under vdd/2 at every corner, which cancels most of the overdrive that
+its load still needs. The delay from the pin to the flip-flops then moves by 4.3 ps at tt (8.9 at ss_hot, 4.2 at
+ff_cold) between a 100 and a 400 ps edge, where the two small inverters before it moved by 64 ps at tt (hand runs of
+the receiver alone, schematic). fb from the divider rises in 294 ps at tt (344 at ss_hot, 277 at ff_cold) into
+this receiver, inside the range stated for ref. The PFD is two hand-drawn flip-flops with a delayed reset, and its
+outputs are buffered by inv_4 and inv_8 cells so that the up and dn paths to the pump switches match. Its complementary outputs drive a cascoded current-steering pump
 of 320 uA whose current is set by a V/R reference (a fraction of vdd across a res_high_po resistor of the same kind as
-R1), so that Icp R1 tracks over corners. A unity-gain buffer holds the dump node at vcp. The third-order filter is
+R1), so that Icp R1 tracks over corners. A unity-gain buffer holds the dump node at vcp. While force is high, two 6 kohm legs switched at their outer
+ends hold vcp at vdd/2 and an lvt nfet in the filter bypasses R1, so C1 charges from 0 V with a time constant of
+0.22 us at tt (0.29 at ss_hot, 0.16 at ff_cold, design runs of the pump and filter, schematic). The third-order
+filter is
 R1 = 10.5 kohm and C1 = 65 pF in series with C2 = 0.4 pF from vcp, then R3 = 1 kohm to vctrl with C3 = 0.5 pF. The
 wells' feed resistor and the 2.4 pF on the wells' node (their MIM, the varactors and the nwell junction) add a
 fourth pole near 65 MHz. The PFD also divides the reference by 2 for the controller (clk_ctrl) and samples up with a
@@ -50,10 +59,13 @@ periods of the last reference edge (345 ns at 121.875 MHz, 328 ns at 128.125 MHz
 stays set and, with auto_relock, the band search runs again and the loop relocks.
 
 With bias_en low every current source is off and every analog stage rests at a rail. The buffers' self-biased
-inverters lose their path to vss through a foot and their outputs are parked at vdd, the varactor ladder and
-quad_gen's clock reference lose their path to vss, and the TSPC stages' dynamic nodes are parked. The pump's two
-resistive dividers (about 67 uA) still run, and the PFD's flip-flops still hold their state dynamically once the
-clocks stop, so the off current is not yet guaranteed (``signoff/pending``, off_current).
+inverters lose their path to vss through a foot and their outputs are parked at vdd, quad_gen's clock reference
+loses its path to vss, and the TSPC stages' dynamic nodes are parked. The varactor ladder stays on (10 uA), so its
+taps and the varactor gates stay where they run and the first search window after standby reads the settled
+oscillator: with the ladder switched off, the gates rose to vdd and the first window read 0.5 to 0.6 count low. The
+force divider draws nothing outside the start. The pump's vdd/4 reference divider (about 22 uA) still runs, and the
+PFD's flip-flops still hold their state dynamically once the clocks stop, so the off current is not yet guaranteed
+(``signoff/pending``, off_current).
 
 Ports
 -----
@@ -72,13 +84,13 @@ Ports
      - 0.6 V oscillator rail (transformer primary centre tap)
    * - ref
      - input
-     - reference clock, 121.875 to 128.125 MHz, CMOS
+     - reference clock, 121.875 to 128.125 MHz, 0 to vdd, 20 to 80% rise of 100 to 400 ps from 50 ohm
    * - band0 to band3
      - input
      - band code, 0 is the highest band
    * - force
      - input
-     - ties vcp to vdd/2 during the band search
+     - holds vcp at vdd/2 and bypasses R1 during the start and the band search
    * - cp_en
      - input
      - enables the charge pump; low steers both currents to the dump node

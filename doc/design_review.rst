@@ -334,3 +334,108 @@ logs of a whole CI run on a fresh clone, which gave K1 to K7. Pairs of oscillato
      - Shared deck code lives in the pllbench package. The model bench is benches/loop_model.py.
      - The benches run unchanged in CI. The 119 decks that the benches write were compared before and after the
        move and were identical.
+
+After the layout
+----------------
+
+The work after the controller (the oscillator's slow gain and quiet control line, the watchdog, the measured lock
+window, the buffers' enable, the drawn and extracted quad_gen and the controller's flow) was read again from the
+tree and from a whole CI run on a fresh clone, which reproduced every figure of the README. Runs of the loop deck
+open-loop, twins of its sequence with the pump held off, the loop at tt with ref slowed by an RC on its pin, and
+short runs of the tuning deck for the devices' largest voltages gave P1 to P8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The loop deck starts from its operating point, and nodes that settle under the swing for microseconds were
+       still moving in the main run's window. With the pump held off, the oscillator fell by 1.21 kHz/ns at tt and
+       2.04 kHz/ns at ss_hot there, about 12.6 ps of lag per kHz/ns in a type-II loop, and the trim took 4 to 5
+       pre-rolls, which read gains of 14 to 383 MHz/V.
+     - serious
+     - The loop bench holds the varactor feeds and the ladder taps at their operating point, and vb_osc at its
+       replica plus the offset at which it settles in this deck, until 60 ns, once the swing has built up, and
+       holds the filter's pump side at the preset through each pre-roll. The offset is a numerical charge error of
+       ngspice at the pair's gates at the benches' 5 ps step and default tolerances (20.4 mV into the 240 kohm
+       filter at 5 ps and 0.8 mV at reltol 1e-5 in a one-device deck), not a gate current, since the kit's FET models
+       have none. The presets were found again from the settled start, and the trim takes one pre-roll.
+     - ``loop.drift_khz_per_ns`` (the oscillator's slope over the first pre-roll, pump off) with the row drift of
+       the project's own (-0.2 to +0.2 kHz/ns) and ``loop.prerolls`` at every corner; model_agreement, lock and
+       lock_tt at every corner.
+   * - P2
+     - With no reference edge the dn flip-flop stays set, the pump sinks into C1 and vctrl reaches 0 V within about
+       200 ns, and lol comes only after 328 to 345 ns. A varactor then sees 2.36 V (band 0) and 2.29 V (band 15) at
+       ff_cold, where the kit's documentation gives its model to 2.0 V ("1.8V accumulation-mode MOS varactors",
+       operating voltages).
+     - serious
+     - Not built yet. The pump is to stop once one side of the PFD has waited more than a reference period, so that
+       vctrl holds, and a bench of the devices' voltages over the modes is to hold every device inside its range.
+       The item stands in ``signoff/pending`` as reference_loss.
+     - A bench of device voltages over vctrl from 0 to vdd, the end bands and bias_en low at ff_cold, and a loop
+       run with the reference stopped after lock (not built).
+   * - P3
+     - The loop's static offset at the pins followed ref's edge: with fb rising in 106 ps from the TSPC, ref at
+       42, 153, 217 and 407 ps (20 to 80%) read -16.1, +21.3, +35.4 and +64.2 ps at tt, while the pump bench and
+       the model drove both inputs through equal kit inverters. The 16 to 20 ps by which the transistor loop's step
+       settled below the model's came from the difference.
+     - serious
+     - ref and fb pass through the same four-stage receiver in the PFD. Its first stage (an lvt pfet of 4 um at
+       l = 0.35 and an nfet of 12 um at l = 0.25) is lightly loaded and switches 91 to 98 mV under vdd/2 at every
+       corner, which cancels most of the overdrive that its load needs. The ref port is stated as a 0 to vdd clock
+       with a 20 to 80% rise of 100 to 400 ps from 50 ohm, and fb from the divider rises in 277 to 344 ps, inside
+       that range. The pump bench drives ref with both stated edges and fb through a copy of the divider's output
+       stage, and the model's pump-and-PFD and pd_wide decks drive the PFD the same way.
+     - ``pump.static_error_slow_edge_ps`` and ``pump.static_error_fast_edge_ps`` at every corner, whose worse is
+       the figure of static_phase_error and static_phase_error_mismatch; the loop's static offset against the pump
+       bench's error at the locked vctrl; model_agreement at every corner.
+   * - P4
+     - The 50-sample pump run at ss_hot read a sigma of 11.6 to 13.4 ps at each point of the window and 3 of 49
+       samples over 40 ps (45.5 ps worst). The reset pulse is 375, 489 and 304 ps at tt, ss_hot and ff_cold, and
+       any up-dn mismatch acts over it.
+     - serious
+     - Not built yet. The spread's sources are to be found first (the samples run with the pump's and the PFD's
+       mismatch apart), then the reset pulse cut to what the switches need. The item stands in
+       ``signoff/pending`` as static_error_spread.
+     - The 10-sample row at every corner, and the 50-sample run at ss_hot recorded again in the datasheet.
+   * - P5
+     - The controller's first wait was sized for C1 charging through R1 and the force divider in 0.86 us, where the
+       filter as built takes 1.33 us at tt and about 1.8 us at ss_hot, so from C1 at 0 V the first search window
+       read 0.4 to 0.9 count low. The model started C1 at vdd/2.
+     - moderate
+     - The pump's force divider is two 6 kohm legs switched by force that meet on vcp, so it draws nothing outside the
+       start, and an lvt nfet in the filter bypasses R1 while force is high. C1 charges from 0 V with a time
+       constant of 0.16 to 0.29 us over the corners. The varactor ladder stays on with bias_en low (10 uA), since
+       with its foot off the varactor gates rose to vdd and came back over 1.3 to 1.5 us, which read the first
+       search window 0.5 to 0.6 count low. The model forces the filter through the same path and starts its lock
+       from C1, vcp, vctrl and the wells at 0 V.
+     - ``model.lock_time_us`` at every corner from the off state; the logic bench and the reset test.
+   * - P6
+     - random_jitter had no figure in CI, since the noise estimate and the phase-noise bench were never merged.
+     - serious
+     - Not built yet. The noise estimate is to go into the model bench and a vco_pn bench. random_jitter and
+       vco_pn stand in ``signoff/pending``.
+     - random_jitter at every corner, with vco_fom and flicker_corner printed (not built).
+   * - P7
+     - The datasheet gave the loop's and the model's time-outs as 3300 and 1500 s where ``signoff/pll.toml`` had
+       95 and 30 minutes, and the lock time as 26.2 us where the run read 26.0 us. ``make loop`` overwrote the
+       committed lock plot with a label that said "schematic" where quad_gen was extracted.
+     - minor
+     - Every figure and time-out in the README and the datasheet is taken from the run it names. ``make loop``
+       draws its plot into ``build/`` unless ``LOCK_PLOT`` names the committed one, labelled with the extracted
+       quad_gen.
+     - The README's and the datasheet's figures against the fresh-clone run named there.
+   * - P8
+     - The pair's gate swings past the 1.95 V to which the kit's documentation gives the 1.8 V FET models: 2.04 V
+       above its drain at ff_cold in band 11 at the lock point, 1.92 V at tt, 2.07 V at the control rails at
+       ff_cold, and a varactor sees 2.36 V and -2.17 V at the rails.
+     - serious
+     - Not built yet. The swing is to be held inside the range at every corner (a gate centre-tap bias that falls
+       where the swing is largest, or an amplitude loop), with the start-up gain kept at ss_hot. The item stands in
+       ``signoff/pending`` as device_range.
+     - The device-voltage bench of P2 at every corner, in the lock band and the end bands (not built).

@@ -107,6 +107,16 @@ Two mismatch samples over 40 ps at ss_hot after the receivers
    (-52 ps without them) because of its draw for the pump and the flip-flops, which the fb fixture's kit cells and
    the receivers' devices move, since every instance before them in the deck takes its draw first. Not fixed.
 
+An ss_hot mismatch sample found no operating point
+   After the start path and the receivers were merged, sample 8 of 10 at ss_hot stopped in the pump bench's first
+   transient: gmin and source stepping failed and the transient operating point failed on a node inside the fb
+   fixture's counting flip-flop (a dfxbp_1 whose state the deck leaves open). The fixture now carries the flip-flop's
+   clock pin as the one inverter it drives (nfet 0.42 um, hvt pfet 0.64 um, 2 fF), which loads fb's driver the same
+   way and has one DC state. The changed fixture also changed the order of every later draw: at commit bc826f6 the
+   ten samples read 24.7, 35.7 and 21.6 ps at worst at tt, ss_hot and ff_cold (signoff sim, schematic), against
+   39.2, 56.6 and 39.8 ps at commit ec5c979. The row's ten samples therefore say little about the spread, which the
+   50-sample run measures (``signoff/pending``, static_error_spread).
+
 Quadrature generator
 --------------------
 
@@ -400,6 +410,16 @@ Oscillator still drifting in the main run
    1468b96 at tt and the README's run at e4785ea at the other corners), and model_error_pct from 18.1 to 25.1%, from
    25.1 to 33.9% and from 13.4 to 21.2%, so model_agreement misses at every corner: the falling frequency had held
    the offset up, and what is left is the edges at the PFD, which the model does not see (design review, P3).
+
+Drift at ss_hot after the receivers and the start path
+   With the PFD's receivers, the stated reference drive and the forced start merged, the loop's first pre-roll read
+   +0.075, -0.798 and -0.210 kHz/ns at tt, ss_hot and ff_cold (signoff sim at commit acf62e8, schematic with the
+   extracted quad_gen), where the same presets and vb_osc offsets had read -0.113, -0.126 and -0.214 kHz/ns. The
+   pre-roll runs with the pump off and the filter held, so neither change acts on the oscillator there. What they
+   change is the deck's time steps, and the vb_osc offset that the fixture holds stands for a numerical charge error
+   that follows the time steps, so an offset found on one deck does not carry to the next. model_error_pct read 7.5,
+   11.5 and 7.8% in the same runs. Not yet mended: the offset is to be measured in the bench itself, or vb_osc given
+   a path that the error does not move (``signoff/pending``, pll:spec:drift).
 
 Oscillator after the first loop
 -------------------------------
