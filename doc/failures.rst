@@ -594,7 +594,7 @@ Watchdog case slipped its own count window
    move, and takes the rise of lock_stable inside the longer run as the one expected change.
 
 Oscillator after the controller
-------------------------------
+-------------------------------
 
 K_VCO fell at the top of the window with the wells off vctrl
    With the wells on their own node and the coupling at 11 Cmax, the taps at 0.1, 0.33 and 0.75 of vdd left two
