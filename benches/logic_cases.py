@@ -16,8 +16,8 @@ PLANTS = ROOT / "tests" / "cases" / "plants"
 DIVIDE = 32
 SETTLED_PS = 20.0
 US = 1e-6
-# The widest pd_wide threshold the model bench measured, 555 ps either way at ss_hot, so that a dead pump
-# hides behind the widest window the PFD has.
+# The widest pd_wide threshold the model bench measured, 555 ps either way at ss_hot with the old input
+# inverters (545 ps with the receivers), so that a dead pump hides behind a window no narrower than the PFD's.
 WIDEST_WINDOW = model.WideWindow(555e-12, 555e-12)
 REFERENCE_ENDS_HZ = (121.875e6, 128.125e6)
 # the watchdog's stated worst case from the reference's last edge to lock falling and lol rising (doc/pll_ctrl.rst),

@@ -51,7 +51,7 @@ filter is
 R1 = 10.5 kohm and C1 = 65 pF in series with C2 = 0.4 pF from vcp, then R3 = 1 kohm to vctrl with C3 = 0.5 pF. The
 wells' feed resistor and the 2.4 pF on the wells' node (their MIM, the varactors and the nwell junction) add a
 fourth pole near 65 MHz. The PFD also divides the reference by 2 for the controller (clk_ctrl) and samples up with a
-delayed reference and dn with an equally delayed feedback clock, so that a phase error beyond 535 ps at tt (555 ps
+delayed reference and dn with an equally delayed feedback clock, so that a phase error beyond 535 to 545 ps at tt (545 ps
 at ss_hot, 385 ps at ff_cold) reads as pd_wide in either direction.
 
 If the reference stops, a watchdog clocked by fb_half clears lock and lock_stable and sets lol within 42 reference
@@ -108,7 +108,7 @@ Ports
      - reference / 2, clock of the controller
    * - pd_wide
      - output
-     - phase error beyond 385 to 555 ps, by corner, at the last sample
+     - phase error beyond 385 to 545 ps, by corner, at the last sample
 
 Results
 -------
@@ -139,7 +139,7 @@ plan's.
        (39.5 at ss_hot); K_VCO 118 to 146 MHz/V over the window and the used bands (1.23 times; 101 to 137 at
        ss_hot, 114 to 156 at ff_cold), 134 MHz/V at vdd/2 in band 7; start-up gain 4.76 (3.46 at ss_hot); 2.38 pF
        on vctrl through the wells' feed; 4.0 GHz in band 7 at vctrl 0.90 V; vctrl's swing at twice the oscillator's
-       frequency 5.8 mV in the loop (2.9 at ss_hot, 9.8 at ff_cold)
+       frequency 6.1 mV in the loop (2.9 at ss_hot, 10.2 at ff_cold, sign-off run at commit cb8cb89)
      - 5.05 mW on vosc, budget 2.0
    * - quad_gen (quad)
      - extracted layout: spacing error 0.38 degree without mismatch (0.40 at ss_hot, 0.30 at ff_cold), 3.32
@@ -156,14 +156,18 @@ plan's.
    * - pfd (pfd)
      - reset pulse 375 ps (489 at ss_hot, 304 at ff_cold); no dead zone; gain error 1.31% (1.51% at ff_cold);
        pd_wide reads 1 with fb 2 ns late or early and 0 at 0 and 100 ps; the model bench bisects its threshold at
-       535 ps either way (555 at ss_hot, 385 at ff_cold)
+       535 ps late and 545 ps early (545 at ss_hot, 385 at ff_cold, sign-off run at commit cb8cb89); the reset
+       pulse and pd_wide figures before it are from the old input inverters, and the bench's own ref and fb edges
+       (kit inverters, about 60 ps) now lie below the stated range, so its skew reads -9.6 ps at tt (a run outside
+       CI on the receivers)
      - 0.26 mW
    * - cp, loop_filter (pump)
-     - up and dn currents 317.6 and 319.2 uA at vdd/2 (0.75% apart); static phase error -6.0, +2.1 and +3.6 ps at
-       0.45 V, vdd/2 and vdd - 0.45 V (-8.1, +3.4, +19.1 at ss_hot; -5.9, -8.8, -7.3 at ff_cold); worst of 10
-       mismatch samples 26.7 ps (37.9 at ss_hot, 25.3 at ff_cold), every sample run to its end; K_VCO measured in the
-       run 134.4 MHz/V in band 7 (127.0 at ss_hot in band 4, 147.6 at ff_cold in band 11); spur -87.6 dBc (-80.5,
-       -75.3)
+     - up and dn currents 317.6 and 319.2 uA at vdd/2 (0.5% apart); static phase error with the fast stated ref edge
+       -12.5, -3.3 and -2.1 ps at 0.45 V, vdd/2 and vdd - 0.45 V (-23.0, -9.7, +10.0 at ss_hot; -4.0, -7.8, -6.1 at
+       ff_cold), worst with the slow edge -8.2 ps (+19.0 at ss_hot, -11.4 at ff_cold); worst of 10 mismatch samples
+       24.7 ps (35.7 at ss_hot, 21.6 at ff_cold), every sample run to its end; K_VCO measured in the run 133.5 MHz/V
+       in band 7 (129.6 at ss_hot in band 3, 146.6 at ff_cold in band 11); spur -75.8 dBc (-72.8, -72.6); sign-off
+       run at commit cb8cb89
      - about 1.4 mW (estimated from the static currents), budget 2.0 with the pfd
    * - bias (bias)
      - unit current 49.9 uA (49.7 at ss_hot, 52.2 at ff_cold); vb_osc 675 mV; starts from a 10 us supply ramp and
@@ -204,7 +208,12 @@ three points, so the statistics are of 49 samples.
      - 14.6 to 45.5
 
 Three of the 49 samples exceed the specification's 40 ps (45.5 ps worst, sample 50, at the window's top) and twelve
-exceed 30 ps. The first ten samples, which the sign-off's mismatch row runs, read 37.9 ps at worst. The pump's
+exceed 30 ps. The first ten samples, which the sign-off's mismatch row ran then, read 37.9 ps at worst. That run
+drove both inputs through equal kit inverters. With the PFD's receivers and the stated ref edges the row's ten
+samples read 35.7 ps at ss_hot at commit cb8cb89 and 56.6 ps at commit ec5c979, whose pump bench had one more
+flip-flop in its fb fixture. Every instance takes its draw in the deck's order, so the ten samples move with any
+change ahead of the pump, and the 50-sample run has not been repeated on the receivers (``signoff/pending``,
+static_error_spread). The pump's
 headroom at the top of the window is still pending (``signoff/pending``, pump_headroom).
 
 Temperature drift
@@ -266,7 +275,10 @@ at 4.0 GHz.
 Bandwidth and peaking are judged on 13 points across the pump window in every band the reference range uses, with
 the pump's current and K_VCO at each point and the filter fitted at the nearest lock point. The linear loop includes
 the doublet, the PFD's sampling as half a reference period of delay and the dividers' measured delay. Figures are
-from the sign-off run (model).
+from the sign-off run at commit cb8cb89 (model). Lock from reset starts where standby leaves the IP, with C1, vcp,
+vctrl and the wells at 0 V and the varactor gates on their taps, and the model forces the filter through the force
+divider and R1's bypass as built. The dividers' delay now includes the PFD's receivers, since the model's PFD decks
+drive fb through a copy of the divider's output stage.
 
 .. list-table::
    :header-rows: 1
@@ -280,29 +292,29 @@ from the sign-off run (model).
      - pd_wide threshold, late and early
      - Dividers' delay
    * - tt
-     - 23.3 us (121.875 MHz)
-     - 2.83 to 3.51 MHz
+     - 23.4 us (121.875 MHz)
+     - 2.87 to 3.49 MHz
      - 1.29 dB
-     - 123.8 to 141.4 MHz/V
-     - 0.941, 1375 ns
-     - 535 ps, 535 ps
-     - 638 ps
+     - 123.3 to 140.8 MHz/V
+     - 0.940, 1363 ns
+     - 535 ps, 545 ps
+     - 765 ps
    * - ss_hot
-     - 26.2 us (128.125 MHz)
-     - 2.46 to 2.90 MHz
-     - 1.23 dB
-     - 113.0 to 129.0 MHz/V
-     - 0.949, 1718 ns
-     - 555 ps, 555 ps
-     - 837 ps
+     - 27.0 us (128.125 MHz)
+     - 2.46 to 2.96 MHz
+     - 1.28 dB
+     - 112.3 to 128.0 MHz/V
+     - 0.955, 1764 ns
+     - 545 ps, 545 ps
+     - 995 ps
    * - ff_cold
-     - 22.3 us (124.3 MHz)
-     - 3.00 to 4.11 MHz
-     - 1.43 dB
-     - 131.3 to 150.0 MHz/V
-     - 0.931, 1085 ns
+     - 22.3 us (121.875 MHz)
+     - 2.96 to 4.05 MHz
+     - 1.45 dB
+     - 130.0 to 148.8 MHz/V
+     - 0.920, 1075 ns
      - 385 ps, 385 ps
-     - 496 ps
+     - 592 ps
 
 The immediate fraction and time constant are the smallest fraction over the three lock points and the time constant
 that goes with it. A transient at tt checks them once (``make gain-step``, tools/gain_step.py, schematic): two 4 us
@@ -317,10 +329,11 @@ The fitted filter at the 4.0 GHz lock point is R1 10.53 kohm, C1 65.1 pF, C2 0.4
 With the pump's reference resistor at half its length, which doubles Icp, the sign-off's fault run fault_circuit_model
 shows the peaking row failing.
 
-A dead pump cannot hold lock_stable once the oscillator is more than about 0.27 MHz from the target at ss_hot
+A dead pump cannot hold lock_stable once the oscillator is more than about 0.26 MHz from the target at ss_hot
 (0.26 MHz at tt, 0.19 MHz at ff_cold). That is twice the measured pd_wide threshold slipped over 1088 clk_ctrl cycles
 at the top of the reference range, where an offset slips slowest, worked out from the model bench's thresholds and
-not simulated. The logic bench's dead-pump cases read pd_wide through the widest threshold measured, 555 ps.
+not simulated. The logic bench's dead-pump cases read pd_wide through a 555 ps threshold, the widest measured with
+the PFD's old input inverters, which is wider than the 545 ps measured now.
 
 Jitter budget
 -------------
@@ -454,9 +467,10 @@ CPU time
 --------
 
 Every bench prints its own CPU time (cpu_s) and ``.ci/run`` sums them at its end with ``tools/cpu_table.py``. The
-table below is from the sign-off run at commit 66b291b on 8 cores, faults included, which took 122.4 CPU-minutes and
-about 25 minutes. Every time-out is at least three times the worst CPU time seen there (the largest share is the
-model bench's, 0.25).
+table below is from the sign-off run at commit cb8cb89 on 8 cores, both configurations and every fault included,
+which took 167.8 CPU-minutes and about 38 minutes. The time-outs are those of ``signoff/pll.toml`` and
+``signoff/quad_gen.toml`` in that run, and the largest share of a time-out was 0.23 (the model bench in
+fault_circuit_model).
 
 .. list-table::
    :header-rows: 1
@@ -468,47 +482,57 @@ model bench's, 0.25).
      - Time-out (s)
    * - vco_tune
      - 3
-     - 856
-     - 333
+     - 890
+     - 332
      - 1800
    * - vco_drift
      - 3
-     - 801
-     - 304
+     - 866
+     - 315
      - 1800
    * - pump (3 nominal runs, 30 samples)
      - 33
-     - 1685
-     - 131
-     - 600
+     - 2119
+     - 150
+     - 720
    * - quad (20 samples at ss_hot)
      - 20
-     - 130
-     - 7
+     - 164
+     - 12
      - 1800
    * - model
      - 3
-     - 922
-     - 371
-     - 1500
+     - 1024
+     - 401
+     - 1800
    * - loop
      - 3
-     - 1941
-     - 688
-     - 3300
+     - 3370
+     - 1171
+     - 5700
+   * - flow
+     - 1
+     - 362
+     - 362
+     - 1800
    * - logic, reset, bias
      - 5
-     - 81
-     - 79
-     - 480 (logic)
+     - 94
+     - 92
+     - 480 (logic), 1800 (reset, bias)
    * - faults: fault_circuit (bias), fault_circuit_model (model), fault_logic (logic)
      - 7
-     - 928
-     - 352
+     - 1155
+     - 418
      - as their benches
+   * - quad_gen.toml (quad without mismatch)
+     - 3
+     - 22
+     - 8
+     - 1800
    * - sum
      -
-     - 7344 (122.4 CPU-minutes printed)
+     - 10066 (167.8 CPU-minutes printed)
      -
      -
 

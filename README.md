@@ -18,7 +18,7 @@ oscillator rail on the SKY130 kit (sky130A), over -40 to 125 C.
 
 ## Results
 
-Figures come from `.ci/run` on a fresh clone on 8 cores at commit e4785ea (`signoff run signoff/quad_gen.toml` and
+Figures come from `.ci/run` on a fresh clone on 8 cores at commit cb8cb89 (`signoff run signoff/quad_gen.toml` and
 the whole `signoff run signoff/pll.toml`, with their faults), except where a row names another run. quad_gen is drawn
 (`doc/quad_gen_layout.png`) and every bench that holds it simulates its extraction (Magic's, with each transistor's
 fingers joined again); the other blocks are schematics with estimated wire loads. "Schematic + extracted quad_gen"
@@ -28,47 +28,55 @@ marks a figure from such a bench. Where a row is judged at several corners or sa
 |---|---|---|---|---|---|
 | oscillator low end (osc_low) | at most 3.9 GHz | 3.825 GHz | vco_tune, ff_cold | schematic + extracted quad_gen | met |
 | oscillator high end (osc_high) | at least 4.1 GHz | 4.183 GHz | vco_tune, ss_hot | schematic + extracted quad_gen | met |
-| band overlap (band_overlap) | at least 20% of a step | 127.4% | vco_tune, ss_hot | schematic + extracted quad_gen | met |
-| lock from reset (lock_time) | at most 30 us | 26.0 us | model, ss_hot (128.125 MHz) | model fitted at its corner, with pll_ctrl | met |
-| bandwidth (bandwidth) | 2 to 5 MHz | 2.47 to 4.05 MHz | model, ss_hot and ff_cold, over the pump window with the loop's sampling | model | met |
+| band overlap (band_overlap) | at least 20% of a step | 127.1% | vco_tune, ss_hot | schematic + extracted quad_gen | met |
+| lock from reset (lock_time) | at most 30 us | 27.0 us | model, ss_hot (128.125 MHz), from the off state | model fitted at its corner, with pll_ctrl | met |
+| bandwidth (bandwidth) | 2 to 5 MHz | 2.46 to 4.05 MHz | model, ss_hot and ff_cold, over the pump window with the loop's sampling | model | met |
 | peaking (peaking) | at most 2 dB | 1.45 dB | model, ff_cold, over the pump window with the loop's sampling | model | met |
-| random jitter (random_jitter) | at most 1.5 ps | not estimated in this run | model | noise estimate on branch noise, not yet in a CI run | pending |
-| reference spur (ref_spur) | at most -40 dBc | -75.3 dBc | pump, ff_cold | schematic, K_VCO measured in the run | met |
-| static phase error (static_phase_error) | at most 40 ps | 19.1 ps | pump, ss_hot (window's high end) | schematic | met |
-| static phase error, 10 mismatch samples a corner (static_phase_error_mismatch) | at most 40 ps | 37.9 ps | pump, ss_hot sample 10 | schematic | met |
+| random jitter (random_jitter) | at most 1.5 ps | not estimated in this run | model | noise estimate not built | pending |
+| reference spur (ref_spur) | at most -40 dBc | -72.6 dBc | pump, ff_cold | schematic, K_VCO measured in the run | met |
+| static phase error, worse of the two stated ref edges (static_phase_error) | at most 40 ps | 23.0 ps | pump, ss_hot (fast edge, window's low end) | schematic | met |
+| static phase error, 10 mismatch samples a corner (static_phase_error_mismatch) | at most 40 ps | 35.7 ps; the 50-sample run at ss_hot at commit 52890f7 had 3 of 49 samples over 40 ps (45.5 ps worst) | pump, ss_hot sample 8 | schematic | met on the 10 samples, pending as static_error_spread |
 | quadrature, 20 mismatch samples (quadrature) | at most 5 deg | 3.32 deg | quad, ss_hot sample 7 | extracted layout | met |
 | quadrature without mismatch (quadrature_nominal, signoff/quad_gen.toml) | at most 5 deg | 0.40 deg | quad, ss_hot | extracted layout, with DRC and LVS clean | met |
-| lock on transistors at typical (lock_tt) | at most 60 ps | 32.9 ps | loop, tt | schematic + extracted quad_gen | met |
-| lock on transistors (lock) | at most 60 ps | 37.4 ps at ss_hot (35.1 at ff_cold, 32.9 at tt) | loop | schematic + extracted quad_gen | met |
+| lock on transistors at typical (lock_tt) | at most 60 ps | 18.8 ps | loop, tt | schematic + extracted quad_gen | met |
+| lock on transistors (lock) | at most 60 ps | 24.5 ps at ff_cold (21.0 at ss_hot, 18.8 at tt) | loop | schematic + extracted quad_gen | met |
 | total power with all phases loaded (power) | at most 30 mW | 18.1 mW | loop, tt | schematic + extracted quad_gen | met |
-| model agreement (model_agreement) | at most 20% | 25.1% at ss_hot (18.1% at tt, 13.4% at ff_cold) | loop | schematic + extracted quad_gen against the model | missed, pending |
+| model agreement (model_agreement) | at most 20% | 11.5% at ss_hot (7.5% at tt, 7.8% at ff_cold) | loop | schematic + extracted quad_gen against the model | met |
 | logic bench (logic_bench, logic_cases) | 0 failures, at least 5 cases | 0 failures in 21 cases | logic | RTL in Icarus with cocotb | met |
 | reset test (logic_reset) | 0 unknown outputs | 0 | reset | RTL in Icarus | met |
 | flow violations and slack (flow_violations, slack_slow, slack_fast) | 0, at least 0 ns, at least 0 ns | 0 violations, 0.332 ns, 0.124 ns | flow, the flow's slow and fast corners | pll_ctrl through the stock OpenROAD flow | met |
-| oscillator figure of merit, 1/f3 corner (stretch) | -170 dB, 1 MHz | not estimated in this run | vco_pn | on branch noise | stretch, gates nothing |
+| oscillator figure of merit, 1/f3 corner (stretch) | -170 dB, 1 MHz | not estimated in this run | vco_pn | bench not built | stretch, gates nothing |
 
-Three rows of the project's own are judged with them: the drift margin (drift_margin, at least 3 MHz, 9.0 MHz at
-ss_hot from vco_drift), the bias start-up (bias_startup, met at every corner) and vctrl's swing at twice the
-oscillator's frequency in the loop (vctrl_ripple, at most 20 mV, 10.1 mV at ff_cold).
+Four rows of the project's own are judged with them: the drift margin (drift_margin, at least 3 MHz, 9.0 MHz at
+ss_hot from vco_drift), the bias start-up (bias_startup, met at every corner), vctrl's swing at twice the
+oscillator's frequency in the loop (vctrl_ripple, at most 20 mV, 10.2 mV at ff_cold), and the oscillator's drift
+over the loop's first pre-roll (drift, -0.2 to +0.2 kHz/ns), which reads +0.075 kHz/ns at tt and misses at ss_hot
+(-0.798) and ff_cold (-0.210), so it stands in `signoff/pending`.
 
-Closed loop on transistors and static error under mismatch, by corner (schematic with the extracted quad_gen,
-commit e4785ea). Since commit 82d62fd the loop's phase step settles 16 to 20 ps below the model's at every corner,
-on the schematic as on the extraction (a
-run at tt on the schematic read the same, and so did one with the inverters at their old size), which misses
-model_agreement at ss_hot. With the divider's and buffers' old wire loads put back on the schematic, the loop
-bench's trim settles after one pre-roll instead of 4 to 5 and tt reads 7.3% again, so the bench's trim is what
-moves; it stands in `signoff/pending` with the pump's headroom.
+The ref port is stated as a 0 to vdd clock with a 20 to 80% rise of 100 to 400 ps from 50 ohm. ref and fb pass
+through the same receiver in the PFD, the pump bench reads the static error with both stated edges and fb from a copy
+of the divider's output stage, and the loop drives ref with the fast edge. The loop bench holds the oscillator's slow
+nodes until its swing has built up, so its first pre-roll is on target at every corner and the main run starts from
+a settled oscillator.
 
-That `.ci/run` took 52 minutes on 8 cores and 235.3 CPU-minutes of bench runs in both configurations with every
-fault, over the 200 that CI allows on a 2-core machine (`signoff/pending`, ci_cpu). The loop (up to 1867 s a
-corner), the model (575 s) and the pump (223 s a run) ran over a third of their time-outs then; their time-outs were
-raised to three times those runs after it.
+Closed loop on transistors and static error under mismatch, by corner (schematic with the extracted quad_gen, the
+`.ci/run` at commit cb8cb89). The pump's figure is its fast-edge error at the loop's locked vctrl, interpolated
+between its holds.
 
-| Corner | lock_error_ps (60) | static_offset_ps | model_error_pct (20) | vctrl_ripple_mv (20) | mismatch, worst of 10 (40 ps) |
-|---|---|---|---|---|---|
-| tt | 32.9 | -16.1 | 18.1 | 5.9 | 26.7 ps, all 10 ran |
-| ss_hot | 37.4 | -20.4 | 25.1 | 2.8 | 37.9 ps, all 10 ran |
-| ff_cold | 35.1 | -17.3 | 13.4 | 10.1 | 25.3 ps, all 10 ran |
+| Corner | lock_error_ps (60) | static_offset_ps | pump at the lock point (ps) | model_error_pct (20) | vctrl_ripple_mv (20) | drift_khz_per_ns | pre-rolls | mismatch, worst of 10 (40 ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 18.8 | -5.7 | -2.9 | 7.5 | 6.1 | +0.075 | 1 | 24.7 ps, all 10 ran |
+| ss_hot | 21.0 | -8.8 | +2.9 | 11.5 | 2.9 | -0.798 | 1 | 35.7 ps, all 10 ran |
+| ff_cold | 24.5 | -6.5 | -7.4 | 7.8 | 10.2 | -0.210 | 1 | 21.6 ps, all 10 ran |
+
+The ten samples of the mismatch row move with the order in which the deck's devices take their draws, so they say
+little about the spread: the same row read 56.6 ps at ss_hot at commit ec5c979, with one more flip-flop in the pump
+bench's fb fixture. The spread itself is the 50-sample run's, recorded in the datasheet.
+
+That `.ci/run` took 38 minutes on 8 cores and 167.8 CPU-minutes of bench runs in both configurations with every
+fault, under the 200 that CI allows on a 2-core machine. Every bench stayed under a quarter of its time-out; the loop
+took 1084 to 1171 s a corner (0.21 of its 95 minutes), over the 10 CPU-minutes a corner that it aims at
+(`signoff/pending`, loop_cpu).
 
 The loop model's table in `doc/datasheet.rst` gives every corner. The lock transient at tt is in
 `doc/lock_transient.png` and the tuning curves at tt in `doc/tuning_curves.png`, both drawn by `tools/plots.py`.
@@ -80,7 +88,7 @@ Two commands do all the set-up on a fresh machine of this kind (Debian with ngsp
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the closed loop on transistors at typical, printing its lock figures and writing `doc/lock_transient.png` |
+| `make loop` | the main job: the closed loop on transistors at typical, printing its lock figures and drawing its lock transient into `build/lock_transient.png` (`LOCK_PLOT=doc/lock_transient.png` renews the committed plot) |
 | `make test` | the tests: the known-answer tests of the measurement code (pytest), then the layout of quad_gen, `signoff run signoff/quad_gen.toml` and `signoff run signoff/pll.toml` whole |
 
 Other targets: `make layout` draws quad_gen (`build/gds`) and writes its extraction with each transistor's fingers joined (`build/extracted/quad_gen_merged.spice`), which the benches simulate, `make layout-plot` writes `doc/quad_gen_layout.png`, `make bench-NAME` runs one bench at typical (`CORNER=ss_hot` for another corner), `make gain-step`
