@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""Oscillator phase-noise bench: the estimate from the ISF and device noise at the band that the corner locks in
+near 4.0 GHz, with vctrl found for 4.0 GHz in that band. With PN_BANDS=all in the environment it runs every band
+at vdd/2 and writes bands.csv in place of the figures (make vco-pn-bands)."""
+import csv
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.loop import PRESETS  # noqa: E402
+from pllbench.failure import fail  # noqa: E402
+from pllbench.ngspice import run_deck  # noqa: E402
+from pllbench.oscillator import WINDOW_MARGIN_V, frequency_deck, read_points, settled_bias  # noqa: E402
+from pllbench.phase_noise import OFFSET_HZ, oscillator_noise  # noqa: E402
+from pllbench.settings import number, setting  # noqa: E402
+from pllmeas.phase_noise import worst  # noqa: E402
+
+TARGET_HZ = 4.0e9
+SEARCH_POINTS = 3
+
+
+def vctrl_for(frequencies, target_hz):
+    """vctrl where a rising tuning curve, given as (vctrl, Hz) points, reaches the target, linear between points."""
+    points = sorted(frequencies)
+    if len(points) < 2:
+        fail("need at least two tuning points to find vctrl")
+    volts = np.array([v for v, _ in points])
+    hertz = np.array([f for _, f in points])
+    if np.any(np.diff(hertz) <= 0):
+        fail(f"frequency does not rise with vctrl: {points}")
+    if not hertz[0] <= target_hz <= hertz[-1]:
+        fail(f"{target_hz / 1e9:.4f} GHz is outside {hertz[0] / 1e9:.4f} to {hertz[-1] / 1e9:.4f} GHz over the window")
+    return float(np.interp(target_hz, hertz, volts))
+
+
+def find_vctrl(folder, header, netlist, vdd, band):
+    initial, _ = settled_bias(folder, header, netlist, vdd, "search_bias")
+    low, high = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
+    points = [(band, round(low + k * (high - low) / (SEARCH_POINTS - 1), 4)) for k in range(SEARCH_POINTS)]
+    table = read_points(run_deck(folder, "search", frequency_deck(header, netlist, vdd, points, initial=initial)), points)
+    return vctrl_for([(vctrl, table[(band, vctrl)][0]) for _, vctrl in points], TARGET_HZ)
+
+
+def figures(result):
+    return [
+        ("phase_noise_1mhz_dbc", float(result.dbc_per_hz(OFFSET_HZ))),
+        ("white_1mhz_dbc", result.white_dbc_at_1mhz),
+        ("fom_db", result.fom_db),
+        ("flicker_corner_khz", result.corner_hz / 1e3),
+        ("carrier_ghz", result.frequency_hz / 1e9),
+        ("power_mw", result.power_w * 1e3),
+        ("gamma_rms", result.gamma_rms),
+        ("gamma_dc", result.gamma_dc),
+        *((f"{name}_1mhz_dbc", level) for name, level in result.contributions),
+        ("noise_cpu_s", result.cpu_s),
+    ]
+
+
+def all_bands(folder, header, netlist, vdd):
+    rows = {}
+    for band in range(16):
+        result = oscillator_noise(folder, header, netlist, vdd, band, round(vdd / 2, 4))
+        rows[band] = dict(figures(result))
+        print(f"band {band}: " + ", ".join(f"{name} {value:.4g}" for name, value in rows[band].items()), flush=True)
+    names = list(rows[0])
+    with open(os.path.join(folder, "bands.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", *names])
+        for band, row in rows.items():
+            writer.writerow([band, *(f"{row[name]:.6g}" for name in names)])
+    fom_band, fom = worst({f"band {band}": row["fom_db"] for band, row in rows.items()})
+    corner_band, corner = worst({f"band {band}": row["flicker_corner_khz"] for band, row in rows.items()})
+    return [("fom_db", fom), ("flicker_corner_khz", corner)], f"worst FoM in {fom_band}, largest corner in {corner_band}"
+
+
+def main():
+    header = setting("SIGNOFF_HEADER")
+    netlist = setting("SIGNOFF_NETLIST")
+    folder = setting("SIGNOFF_DIR")
+    corner = setting("SIGNOFF_CORNER")
+    vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
+
+    if os.environ.get("PN_BANDS") == "all":
+        results, note = all_bands(folder, header, netlist, vdd)
+        print(note)
+    else:
+        if corner not in PRESETS:
+            fail(f"no lock band for corner {corner!r}")
+        band = PRESETS[corner].band
+        vctrl = find_vctrl(folder, header, netlist, vdd, band)
+        result = oscillator_noise(folder, header, netlist, vdd, band, vctrl)
+        results = [("band", band), ("vctrl_v", vctrl), *figures(result)]
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, value in [*results, ("cpu_s", cpu.ru_utime + cpu.ru_stime)]:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
