@@ -4,10 +4,10 @@ PY := $(VENV)/bin/python
 SIGNOFF := signoff
 CONFIG := signoff/pll.toml
 CORNER ?= tt
-BENCHES := transformer vco_tune vco_drift quad tspc pfd pump bias off model loop reset logic flow
+BENCHES := transformer vco_tune vco_drift vco_pn quad tspc pfd pump bias off model loop reset logic flow
 SIM = . $(VENV)/bin/activate && $(SIGNOFF) sim $(CONFIG)
 
-.PHONY: all venv tables loop test unit signoff pending plots loop-behavioural gain-step devices gds layout layout-plot $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all venv tables loop test unit signoff pending plots loop-behavioural gain-step vco-pn-bands vco-pn-linearity devices gds layout layout-plot $(addprefix bench-,$(BENCHES)) clean
 
 all: loop
 
@@ -38,6 +38,15 @@ loop-behavioural: venv
 gain-step: venv layout
 	$(SIM) vco_tune --corner $(CORNER)
 	$(PY) tools/gain_step.py build/signoff/pll.sim.vco_tune/spec/vco_tune/$(CORNER) --band 7 --vctrl 0.90
+
+# phase noise estimate in every band at vdd/2, tt (16 estimates of about 2 CPU-minutes each)
+vco-pn-bands: venv layout
+	. $(VENV)/bin/activate && PN_SWEEP=bands $(SIGNOFF) sim $(CONFIG) vco_pn --corner tt --out build/vco_pn_bands
+	cp build/vco_pn_bands/spec/vco_pn/tt/bands.csv build/vco_pn_bands.csv
+
+# the ISF at the kick charge against half of it, in the corner's lock band
+vco-pn-linearity: venv layout
+	. $(VENV)/bin/activate && PN_SWEEP=linearity $(SIGNOFF) sim $(CONFIG) vco_pn --corner $(CORNER) --out build/vco_pn_linearity
 
 tuning-plot: venv layout
 	$(SIM) vco_tune --corner $(CORNER)

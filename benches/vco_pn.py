@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Oscillator phase-noise bench: the estimate from the ISF and device noise at the band that the corner locks in
-near 4.0 GHz, with vctrl found for 4.0 GHz in that band. With PN_BANDS=all in the environment it runs every band
-at vdd/2 and writes bands.csv in place of the figures (make vco-pn-bands)."""
+near 4.0 GHz, with vctrl found for 4.0 GHz in that band.
+
+Two sweeps run outside CI through the environment: PN_SWEEP=bands runs every band at vdd/2 and writes bands.csv
+(make vco-pn-bands), PN_SWEEP=linearity reads the ISF at the kick charge and at half of it (make vco-pn-linearity).
+"""
 import csv
 import os
 import resource
@@ -17,7 +20,7 @@ from benches.loop import PRESETS  # noqa: E402
 from pllbench.failure import fail  # noqa: E402
 from pllbench.ngspice import run_deck  # noqa: E402
 from pllbench.oscillator import WINDOW_MARGIN_V, frequency_deck, read_points, settled_bias  # noqa: E402
-from pllbench.phase_noise import OFFSET_HZ, oscillator_noise  # noqa: E402
+from pllbench.phase_noise import OFFSET_HZ, linearity, oscillator_noise  # noqa: E402
 from pllbench.settings import number, setting  # noqa: E402
 from pllmeas.phase_noise import worst  # noqa: E402
 
@@ -86,16 +89,24 @@ def main():
     corner = setting("SIGNOFF_CORNER")
     vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
 
-    if os.environ.get("PN_BANDS") == "all":
+    sweep = os.environ.get("PN_SWEEP", "")
+    if sweep == "bands":
         results, note = all_bands(folder, header, netlist, vdd)
         print(note)
-    else:
+    elif sweep in ("", "linearity"):
         if corner not in PRESETS:
             fail(f"no lock band for corner {corner!r}")
         band = PRESETS[corner].band
         vctrl = find_vctrl(folder, header, netlist, vdd, band)
-        result = oscillator_noise(folder, header, netlist, vdd, band, vctrl)
-        results = [("band", band), ("vctrl_v", vctrl), *figures(result)]
+        if sweep == "linearity":
+            spread, largest = linearity(folder, header, netlist, vdd, band, vctrl)
+            results = [("band", band), ("vctrl_v", vctrl), ("half_charge_difference_pct", spread * 100),
+                       ("largest_shift_per_charge_rad_per_fc", largest * 1e-15)]
+        else:
+            result = oscillator_noise(folder, header, netlist, vdd, band, vctrl)
+            results = [("band", band), ("vctrl_v", vctrl), *figures(result)]
+    else:
+        fail(f"unknown PN_SWEEP {sweep!r}; known: bands, linearity")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, value in [*results, ("cpu_s", cpu.ru_utime + cpu.ru_stime)]:

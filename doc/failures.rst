@@ -266,6 +266,16 @@ Fine range too small for the drift at ss_hot
    across the 0.405 V from vdd/2 to the window edge at 1.71 V) gives 30.8 MHz. The fix, a larger K_VCO at the slow
    corner or finer band steps, is not made yet and stands in ``signoff/pending`` (oscillator_drift).
 
+ISF from the kicked run's own period disagreed with itself
+   The first ISF of the phase-noise estimate read each kick's shift against a period fitted to the same run's
+   crossings between kicks (tt, band 7, vctrl 0.973 V, 24 kicks 5 cycles apart, design runs by hand, schematic with
+   the extracted quad_gen). Shifts at 10 fC, doubled, missed those at 20 fC by up to 3.3 mrad against a largest
+   shift of 8 mrad, and moved with the number of crossings left out after each kick, because ngspice's timing error
+   at the default reltol is a few tens of femtoseconds a crossing and the period fit carried it into every shift.
+   The shifts are now read against an unkicked twin run that has the same kick source at zero current, so both runs
+   share every time step up to the first kick. The shifts at 10, 20 and 40 fC then agreed within 2% of the largest
+   (4% for 40 fC) with 1, 2 or 3 crossings left out.
+
 Loop bench
 ----------
 

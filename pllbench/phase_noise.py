@@ -7,11 +7,12 @@ Phase Noise in Electrical Oscillators", IEEE JSSC, 1998).
 
 Sources and where they enter:
 - each pair device's drain noise (white and flicker), held at the cycle's terminal voltages, into its own drain;
-- the tank's differential noise at the drains (transformer, bank, varactors, quad_gen's inputs, every other device
-  of the deck but the pair), with the drains held, through the odd part of the ISF.
+- the tank's differential noise at the drains (transformer, bank, varactors, bias and the filter's feed), with the
+  drains held, through the odd part of the ISF.
 
-Left out: the tank's common-mode noise, which reaches the phase only through the even part of the ISF, and
-low-frequency noise on vb_osc, the varactor feeds and vctrl (the loop filter's noise belongs to the loop).
+Left out: the tank's common-mode noise, which reaches the phase only through the even part of the ISF,
+low-frequency noise on vb_osc, the varactor feeds and vctrl (the loop filter's noise belongs to the loop), and the
+noise of quad_gen's input devices into the drains.
 """
 import math
 import os
@@ -29,13 +30,14 @@ from .oscillator import CIRCUIT, CIRCUIT_SETTINGS, KICK, MIN_SWING_V, frequency_
 from .settings import number
 
 KICKS = 24
-CYCLES_PER_KICK = 4
-# the amplitude settles within a cycle of a kick: shifts read with 1, 2 and 3 cycles left out agree within 1%
+CYCLES_PER_KICK = 3
+# The amplitude settles within a cycle of most kicks. With 5 cycles between kicks, shifts read with 1, 2 and 3
+# cycles left out agreed within 1% (tt, band 7); with 3 cycles and 1 left out they match those within 5%.
 SKIP_CYCLES = 1
 LEAD_CYCLES = 3
 STEPS_PER_CYCLE = 200
 SETTLE_S = 1.5e-9
-# 20 fC against a qmax near 3 pC: shifts at 10, 20 and 40 fC agree within 2% of the largest (tt, band 7)
+# 20 fC against a qmax near 2.5 pC: the ISF at half the charge is within 3.6% of the largest (tt, band 7)
 KICK_CHARGE_C = 20e-15
 KICK_RISE_S = 2e-12
 KICK_FLAT_S = 4e-12
@@ -46,7 +48,6 @@ OFFSET_HZ = 1e6
 # capacitance that resonates with the primary's differential inductance (0.888 nH, transformer bench).
 PRIMARY_DM_H = 0.888e-9
 PAIR = ("xpair_p", "xpair_n")
-TANK_NOISE_NODES = ("d_p", "d_n")
 REPLICA_DEVICE = "@m.xbias.xreplican.msky130_fd_pr__nfet_01v8_lvt[id]"
 
 
@@ -78,26 +79,11 @@ def oscillator_noise(folder, header, netlist, vdd, band, vctrl):
     start = _cpu()
     initial, _ = settled_bias(folder, header, netlist, vdd, "pn_bias")
 
-    # carrier, for the kick spacing
-    point = [(band, vctrl)]
-    table = read_points(run_deck(folder, "pn_frequency", frequency_deck(header, netlist, vdd, point, initial=initial)), point)
-    period = 1 / table[(band, round(vctrl, 4))][0]
-
-    # kicked run and its twin
-    starts = [SETTLE_S + LEAD_CYCLES * period + k * (CYCLES_PER_KICK + 1 / KICKS) * period for k in range(KICKS)]
-    stop = starts[-1] + (CYCLES_PER_KICK + 1) * period
-    runs = {}
-    for name, charge in (("pn_kicked", KICK_CHARGE_C), ("pn_reference", 0.0)):
-        deck = kick_deck(header, netlist, vdd, band, vctrl, initial, period, starts, charge, stop, name)
-        run_deck(folder, name, deck)
-        runs[name] = read_waves(os.path.join(folder, f"{name}.dat"), name, stop)
-    kicked, reference = runs["pn_kicked"], runs["pn_reference"]
+    reference, crossings, kick_times, shifts_by_charge, period = kick_runs(
+        folder, header, netlist, vdd, band, vctrl, initial, (KICK_CHARGE_C,))
+    phases, shifts = shifts_by_charge[KICK_CHARGE_C]
 
     # ISF at d_p
-    kick_times = np.array(starts) + KICK_RISE_S + KICK_FLAT_S / 2
-    crossings = pn.rising_crossings(reference["time"], reference["d_p"] - reference["d_n"])
-    phases, shifts, period = pn.kick_shifts(
-        pn.rising_crossings(kicked["time"], kicked["d_p"] - kicked["d_n"]), crossings, kick_times, SKIP_CYCLES)
     cycle, bias = bias_points(reference, crossings, kick_times[0])
     swing = (np.max(cycle["d_p"]) - np.min(cycle["d_p"])) / 2
     if 2 * swing < MIN_SWING_V:
@@ -125,6 +111,41 @@ def oscillator_noise(folder, header, netlist, vdd, band, vctrl):
     contributions = tuple((source.name, pn.white_dbc_per_hz([source], qmax, OFFSET_HZ)) for source in sources
                           if source.white_a2_per_hz * source.gamma_rms > 0)
     return OscillatorNoise(1 / period, power, white, corner, isf.rms, isf.dc, qmax, contributions, _cpu() - start)
+
+
+def kick_runs(folder, header, netlist, vdd, band, vctrl, initial, charges):
+    """One kicked run for each charge and the unkicked twin. Returns the twin's waves and crossings, the kick times,
+    (phases, shifts) for each charge, and the twin's period."""
+    point = [(band, vctrl)]
+    table = read_points(run_deck(folder, "pn_frequency", frequency_deck(header, netlist, vdd, point, initial=initial)), point)
+    period = 1 / table[(band, round(vctrl, 4))][0]
+
+    starts = [SETTLE_S + LEAD_CYCLES * period + k * (CYCLES_PER_KICK + 1 / KICKS) * period for k in range(KICKS)]
+    stop = starts[-1] + (CYCLES_PER_KICK + 1) * period
+    kick_times = np.array(starts) + KICK_RISE_S + KICK_FLAT_S / 2
+    runs = {}
+    for index, charge in enumerate((0.0, *charges)):
+        name = f"pn_kicked{index}" if index else "pn_reference"
+        run_deck(folder, name, kick_deck(header, netlist, vdd, band, vctrl, initial, period, starts, charge, stop, name))
+        wave = read_waves(os.path.join(folder, f"{name}.dat"), name, stop)
+        runs[charge] = (wave, pn.rising_crossings(wave["time"], wave["d_p"] - wave["d_n"]))
+    reference, crossings = runs[0.0]
+    shifts = {}
+    for charge in charges:
+        phases, values, period = pn.kick_shifts(runs[charge][1], crossings, kick_times, SKIP_CYCLES)
+        shifts[charge] = (phases, values)
+    return reference, crossings, kick_times, shifts, period
+
+
+def linearity(folder, header, netlist, vdd, band, vctrl):
+    """Largest difference of the ISF read at KICK_CHARGE_C and at half of it, as a share of the ISF's largest value,
+    and that largest value."""
+    initial, _ = settled_bias(folder, header, netlist, vdd, "pn_bias")
+    charges = (KICK_CHARGE_C, KICK_CHARGE_C / 2)
+    *_, shifts, _ = kick_runs(folder, header, netlist, vdd, band, vctrl, initial, charges)
+    full, half = (pn.isf_from_kicks(*shifts[charge], charge, 1.0) for charge in charges)
+    largest = float(np.max(np.abs(full.gamma)))
+    return float(np.max(np.abs(full.gamma - half.gamma))) / largest, largest
 
 
 def effective_sources(isf, theta, pair, tank):
@@ -306,15 +327,31 @@ def tank_cell(netlist_text):
     return "\n".join(lines)
 
 
+TANK_CIRCUIT = """
+vsupply vdd 0 {vdd}
+vrail vosc 0 {vosc}
+xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
+xtransformer d_p d_n vosc g_n g_p vb_osc transformer
+xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco_tank
+vcontrol vcp 0 dc {control}
+xfilter 0 0 vcp vctrl loop_filter
+vband0 band0 0 dc {bit0}
+vband1 band1 0 dc {bit1}
+vband2 band2 0 dc {bit2}
+vband3 band3 0 dc {bit3}
+vhold_p d_p 0 dc {vosc} ac 1
+vhold_n d_n 0 dc {vosc}
+hsense_p sense_p 0 vhold_p 1
+hsense_n sense_n 0 vhold_n 1
+"""
+
+
 def tank_deck(header, netlist, netlist_text, vdd, band, vctrl, carrier_hz):
+    """The tank with its drains held at vosc. quad_gen and the divider hang only on the held drains, so they are
+    left out, which also spares the operating point their latches (it stalled at ss_hot with them)."""
     settings = " ".join([f"control={vctrl:.4f}", *(f"bit{bit}={vdd if band >> bit & 1 else 0}" for bit in range(4))])
-    circuit = CIRCUIT.replace(CIRCUIT_SETTINGS, f".param {settings}")
-    if " vco\n" not in circuit:
-        fail("no vco instance in the oscillator deck")
-    circuit = circuit.replace(" vco\n", " vco_tank\n")
-    lines = [deck_header("oscillator tank noise at the drains", header, netlist), tank_cell(netlist_text), circuit,
-             "vhold_p d_p 0 dc {vosc} ac 1", "vhold_n d_n 0 dc {vosc}",
-             "hsense_p sense_p 0 vhold_p 1", "hsense_n sense_n 0 vhold_n 1",
+    lines = [deck_header("oscillator tank noise at the drains", header, netlist), tank_cell(netlist_text),
+             TANK_CIRCUIT, f".param {settings}",
              ".control", "set num_threads=1", "op", f"let replica = {REPLICA_DEVICE}", 'echo "replica $&replica"',
              "destroy all", f"noise v(sense_p, sense_n) vhold_p lin 1 {carrier_hz:.6e} {carrier_hz:.6e}",
              "let density = onoise_spectrum", 'echo "tanknoise $&density"', "rusage time", ".endc", ".end", ""]
