@@ -37,7 +37,8 @@ SKIP_CYCLES = 1
 LEAD_CYCLES = 3
 STEPS_PER_CYCLE = 200
 SETTLE_S = 1.5e-9
-# 20 fC against a qmax near 2.5 pC: the ISF at half the charge is within 3.6% of the largest (tt, band 7)
+# 20 fC against a qmax near 2.5 pC: the ISF at half the charge is within 3.8% of the largest in every corner's
+# lock band (make vco-pn-linearity, schematic with the extracted quad_gen)
 KICK_CHARGE_C = 20e-15
 KICK_RISE_S = 2e-12
 KICK_FLAT_S = 4e-12
