@@ -39,10 +39,13 @@ gain-step: venv layout
 	$(SIM) vco_tune --corner $(CORNER)
 	$(PY) tools/gain_step.py build/signoff/pll.sim.vco_tune/spec/vco_tune/$(CORNER) --band 7 --vctrl 0.90
 
-# phase noise estimate in every band at vdd/2, tt (16 estimates of about 2 CPU-minutes each)
+# phase noise estimate in every band at vdd/2, tt (16 estimates of about 2 CPU-minutes each, two bands a run)
+PN_BAND_PAIRS := 0-1 2-3 4-5 6-7 8-9 10-11 12-13 14-15
 vco-pn-bands: venv layout
-	. $(VENV)/bin/activate && PN_SWEEP=bands $(SIGNOFF) sim $(CONFIG) vco_pn --corner tt --out build/vco_pn_bands
-	cp build/vco_pn_bands/spec/vco_pn/tt/bands.csv build/vco_pn_bands.csv
+	. $(VENV)/bin/activate && for bands in $(PN_BAND_PAIRS); do \
+		PN_SWEEP=bands PN_BANDS=$$bands $(SIGNOFF) sim $(CONFIG) vco_pn --corner tt --out build/vco_pn_bands/$$bands || exit 1; \
+	done
+	$(PY) benches/vco_pn.py --merge build/vco_pn_bands.csv $(foreach bands,$(PN_BAND_PAIRS),build/vco_pn_bands/$(bands)/spec/vco_pn/tt/bands.csv)
 
 # the ISF at the kick charge against half of it, in the corner's lock band
 vco-pn-linearity: venv layout

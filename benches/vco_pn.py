@@ -2,8 +2,10 @@
 """Oscillator phase-noise bench: the estimate from the ISF and device noise at the band that the corner locks in
 near 4.0 GHz, with vctrl found for 4.0 GHz in that band.
 
-Two sweeps run outside CI through the environment: PN_SWEEP=bands runs every band at vdd/2 and writes bands.csv
-(make vco-pn-bands), PN_SWEEP=linearity reads the ISF at the kick charge and at half of it (make vco-pn-linearity).
+Two sweeps run outside CI through the environment: PN_SWEEP=bands runs the bands PN_BANDS (for example 4-5) at
+vdd/2 and writes bands.csv (make vco-pn-bands, which runs two bands a call to stay inside the bench's time-out and
+merges the tables with --merge), PN_SWEEP=linearity reads the ISF at the kick charge and at half of it
+(make vco-pn-linearity).
 """
 import csv
 import os
@@ -65,13 +67,59 @@ def figures(result):
     ]
 
 
-def all_bands(folder, header, netlist, vdd):
+def band_list(text):
+    """Bands from 'A-B' or 'A,B,C'."""
+    try:
+        if "-" in text:
+            low, high = (int(part) for part in text.split("-"))
+            bands = list(range(low, high + 1))
+        else:
+            bands = [int(part) for part in text.split(",")]
+    except ValueError:
+        fail(f"garbled PN_BANDS {text!r}; give A-B or A,B,C")
+    if not bands or any(not 0 <= band <= 15 for band in bands) or len(set(bands)) != len(bands):
+        fail(f"PN_BANDS {text!r} must name distinct bands from 0 to 15")
+    return bands
+
+
+def merge_tables(paths, target):
+    """One table of every band from the sweeps' bands.csv files, each band exactly once."""
     rows = {}
-    for band in range(16):
+    names = None
+    for path in paths:
+        try:
+            with open(path, newline="") as handle:
+                table = list(csv.DictReader(handle))
+        except OSError as error:
+            fail(f"cannot read {path}: {error}")
+        for row in table:
+            if names is None:
+                names = [name for name in row if name != "band"]
+            if sorted(row) != sorted(["band", *names]) or any(value in (None, "") for value in row.values()):
+                fail(f"{path}: garbled row {row}")
+            band = int(number(row["band"], f"band in {path}"))
+            if band in rows:
+                fail(f"band {band} appears twice")
+            rows[band] = {name: number(row[name], f"{name} of band {band} in {path}") for name in names}
+    if sorted(rows) != list(range(16)):
+        fail(f"bands missing from the sweep: {sorted(set(range(16)) - set(rows))}")
+    with open(target, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", *names])
+        for band in range(16):
+            writer.writerow([band, *(f"{rows[band][name]:.6g}" for name in names)])
+    fom = worst({f"band {band}": row["fom_db"] for band, row in rows.items()})
+    corner = worst({f"band {band}": row["flicker_corner_khz"] for band, row in rows.items()})
+    return fom, corner
+
+
+def all_bands(folder, header, netlist, vdd, bands):
+    rows = {}
+    for band in bands:
         result = oscillator_noise(folder, header, netlist, vdd, band, round(vdd / 2, 4))
         rows[band] = dict(figures(result))
         print(f"band {band}: " + ", ".join(f"{name} {value:.4g}" for name, value in rows[band].items()), flush=True)
-    names = list(rows[0])
+    names = list(rows[bands[0]])
     with open(os.path.join(folder, "bands.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", *names])
@@ -83,6 +131,12 @@ def all_bands(folder, header, netlist, vdd):
 
 
 def main():
+    if sys.argv[1:2] == ["--merge"]:
+        if len(sys.argv) < 4:
+            fail("usage: vco_pn.py --merge TARGET.csv BANDS.csv ...")
+        (fom_band, fom), (corner_band, corner) = merge_tables(sys.argv[3:], sys.argv[2])
+        print(f"worst FoM {fom:.2f} dB in {fom_band}, largest 1/f3 corner {corner:.1f} kHz in {corner_band}")
+        return
     header = setting("SIGNOFF_HEADER")
     netlist = setting("SIGNOFF_NETLIST")
     folder = setting("SIGNOFF_DIR")
@@ -91,7 +145,7 @@ def main():
 
     sweep = os.environ.get("PN_SWEEP", "")
     if sweep == "bands":
-        results, note = all_bands(folder, header, netlist, vdd)
+        results, note = all_bands(folder, header, netlist, vdd, band_list(os.environ.get("PN_BANDS", "0-15")))
         print(note)
     elif sweep in ("", "linearity"):
         if corner not in PRESETS:

@@ -128,3 +128,40 @@ def test_vctrl_for_four_gigahertz():
     for bad in ([(0.45, 3.96e9)], [(0.45, 4.02e9), (0.9, 3.96e9)], [(0.45, 4.01e9), (0.9, 4.02e9)]):
         with pytest.raises(SystemExit):
             vco_pn.vctrl_for(bad, 4.0e9)
+
+
+def test_band_list():
+    assert vco_pn.band_list("4-5") == [4, 5]
+    assert vco_pn.band_list("3,0,15") == [3, 0, 15]
+    for text in ("", "4-", "a-b", "14-16", "3,3", "5-4"):
+        with pytest.raises(SystemExit):
+            vco_pn.band_list(text)
+
+
+def write_bands(path, bands, fom=lambda band: -196.0, corner=lambda band: 10.0):
+    lines = ["band,fom_db,flicker_corner_khz"] + [f"{band},{fom(band)},{corner(band)}" for band in bands]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_merge_picks_the_worst_in_either_order(tmp_path):
+    low = write_bands(tmp_path / "a.csv", range(8), fom=lambda band: -190.0 if band == 3 else -196.0)
+    high = write_bands(tmp_path / "b.csv", range(8, 16), corner=lambda band: 40.0 if band == 12 else 10.0)
+    for order in ([low, high], [high, low]):
+        fom, corner = vco_pn.merge_tables(order, tmp_path / "all.csv")
+        assert fom == ("band 3", -190.0) and corner == ("band 12", 40.0)
+    assert (tmp_path / "all.csv").read_text().splitlines()[1].startswith("0,")
+
+
+def test_merge_refuses_missing_repeated_or_garbled_bands(tmp_path):
+    low = write_bands(tmp_path / "a.csv", range(8))
+    with pytest.raises(SystemExit):
+        vco_pn.merge_tables([low], tmp_path / "all.csv")
+    with pytest.raises(SystemExit):
+        vco_pn.merge_tables([low, write_bands(tmp_path / "b.csv", range(7, 16))], tmp_path / "all.csv")
+    garbled = write_bands(tmp_path / "c.csv", range(8, 16))
+    garbled.write_text(garbled.read_text().replace("-196.0", "nan", 1))
+    with pytest.raises(SystemExit):
+        vco_pn.merge_tables([low, garbled], tmp_path / "all.csv")
+    with pytest.raises(SystemExit):
+        vco_pn.merge_tables([low, tmp_path / "missing.csv"], tmp_path / "all.csv")
