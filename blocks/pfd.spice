@@ -44,7 +44,9 @@ xmupsetn1 up_setb ref_buf up_setn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad
 xmupsetn2 up_setn up_arm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmupqp q_up up_setb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmupqn q_up up_setb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* weak keepers, l=1
+* weak keepers, l=1, and l=2 on arm's pull-down
+* At ss, -40 C and 1.71 V an l=1 pull-down on arm matched the arming pfets at 0.72 V, below armb's
+* threshold, so arm never rose again after the first reset.
 * The low keeper holds only while ref_buf is high, so the flop has a single DC state (cleared). A
 * start in the set state kept the pump on for a whole reference cycle and left the dump node at vss.
 xmupkeepp up_setb q_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -53,7 +55,7 @@ xmupkeepn up_setb q_up up_keep vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.
 xmuparmbp up_armb up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmuparmbn up_armb up_arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmuparmkp up_arm up_armb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmuparmkn up_arm up_armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmuparmkn up_arm up_armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_up_arm up_arm vss 1f
 cw_up_setb up_setb vss 1f
 cw_q_up q_up vss 2f
@@ -74,7 +76,7 @@ xmdnkeepn dn_setb q_dn dn_keep vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.
 xmdnarmbp dn_armb dn_arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdnarmbn dn_armb dn_arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdnarmkp dn_arm dn_armb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdnarmkn dn_arm dn_armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdnarmkn dn_arm dn_armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_dn_arm dn_arm vss 1f
 cw_dn_setb dn_setb vss 1f
 cw_q_dn q_dn vss 2f
