@@ -114,13 +114,15 @@ xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * force to vdd/2
 * The divider's midpoint is vcp itself and both legs are switched by force, so it draws nothing outside the
 * start and needs no series switch. 6 kohm legs charge c1 from 0 V through the filter's r1 bypass with a time
-* constant of 0.16 to 0.29 us over the corners, for 145 uA while force is high. The pfet is four times the
-* nfet for equal drops of about 20 mV, which holds the midpoint within 4 mV of vdd/2 at every corner.
+* constant of 0.16 to 0.29 us over the corners, for 145 uA while force is high. Both legs drop about 20 mV,
+* which holds the midpoint within 4 mV of vdd/2 at every corner.
+* The pfet is hvt because a pfet_01v8 of 24 um leaked 0.94 uA into vcp at ff, 125 C and 1.71 V with vcp at
+* 0.45 V, which the pump made up with 26 ps of static error. The hvt pfet leaks 1.6 nA there.
 xrforce1 forcetop vcp vss sky130_fd_pr__res_high_po w=1 l=18
 xrforce2 vcp forcefoot vss sky130_fd_pr__res_high_po w=1 l=18
 xforceb force vss vss vdd vdd forceb sky130_fd_sc_hd__inv_1
 xmfn forcefoot force vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmfp forcetop forceb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xmfp forcetop forceb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=32 l=0.15 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * wire loads
 cw_pbias pbias vss 10f
