@@ -117,6 +117,16 @@ An ss_hot mismatch sample found no operating point
    39.2, 56.6 and 39.8 ps at commit ec5c979. The row's ten samples therefore say little about the spread, which the
    50-sample run measures (``signoff/pending``, static_error_spread).
 
+Flops stopped re-arming at ss, -40 C and 1.71 V
+   At the ss_cold crossing the pump bench stopped on a net charge that did not follow the offset (0.4 uA against
+   271.5 uA), and the pfd bench failed 10 of its measurement groups (``signoff sim signoff/crossings.toml``, commit
+   401d4e1, schematic). After the first reset each flop's arm node rose only to 0.72 V (hand run of the pump bench's
+   hold deck at ss_cold). The two series pfets of 1 um that pull arm up carried 48 uA there, and so did the keeper's
+   l = 1 um nfet pull-down, which armb holds on until arm passes armb's threshold near 0.8 V. At ss_hot the pfets
+   carry 61 uA against the keeper's 26 uA (DC runs of the devices alone). The pull-down is now l = 2 um, arm rises
+   within 1 ns at ss_cold, and the PFD runs there with a reset pulse of 561 ps and no dead zone. The pfd bench reads
+   reset pulses of 375.5, 490.4 and 303.7 ps at tt, ss_hot and ff_cold, as before (commit 2c26dd0).
+
 Quadrature generator
 --------------------
 
@@ -626,6 +636,15 @@ Varactor gates started at vdd after standby
    10 uA, and the twins started on the taps settle to within 0.011 count (ss_hot) and 0.003 count (tt) of their
    final frequency over the same window.
 
+Lowest band above 3.9 GHz with slow transistors and fast passives
+   At the ss_fast_passives crossing (ss, 125 C, 1.71 V, low resistors and capacitors) the tuning bench read bands
+   from 3.904 to 4.477 GHz, so osc_low misses by 3.7 MHz (``signoff sim signoff/crossings.toml vco_tune``, commit
+   401d4e1, schematic with the extracted quad_gen). The MIM bank and couplings at their low corner lift the range by
+   about 330 MHz against ss_hot (3.572 to 4.194 GHz), and slow transistors at 125 C add the least device
+   capacitance. The other crossings hold, but ff_slow_passives reaches only 4.113 GHz at the top, so a shift of the
+   range alone would leave under 10 MHz at either end and the bands need a wider range. Not fixed. The case stands
+   as a row of ``signoff/crossings.toml`` at that corner.
+
 Loop model after the wells' own node
 ------------------------------------
 
@@ -681,6 +700,14 @@ Floating nodes drew crowbar current in standby
    the whole IP also settle in different states with different shunts on the nodes (0.02 to 117 uA at tt). The PFD
    is left as it was and the off current stays in signoff/pending.
 
+
+Standby operating point voided at the cold crossings
+   At ss_cold and ff_slow_passives the off bench's operating point converged (28.5 and 30.2 uA) only through dynamic
+   gmin stepping, during which the varactor model's log(cosh()) took an argument of 16167 and ngspice printed an
+   error, which voids the run (``signoff sim signoff/crossings.toml off``, commit 401d4e1). Source stepping in place
+   of gmin stepping, no first Newton pass, a higher iteration limit, a larger gmin and nodesets on the varactors'
+   inner nodes each left the error in place (hand runs of the bench's deck at ss_cold). Not fixed. The bench has no
+   row, and its figures at these crossings are those of the voided runs.
 
 Pump at the window's top
 ------------------------
