@@ -700,7 +700,6 @@ Floating nodes drew crowbar current in standby
    the whole IP also settle in different states with different shunts on the nodes (0.02 to 117 uA at tt). The PFD
    is left as it was and the off current stays in signoff/pending.
 
-
 Standby operating point voided at the cold crossings
    At ss_cold and ff_slow_passives the off bench's operating point converged (28.5 and 30.2 uA) only through dynamic
    gmin stepping, during which the varactor model's log(cosh()) took an argument of 16167 and ngspice printed an
@@ -708,6 +707,7 @@ Standby operating point voided at the cold crossings
    of gmin stepping, no first Newton pass, a higher iteration limit, a larger gmin and nodesets on the varactors'
    inner nodes each left the error in place (hand runs of the bench's deck at ss_cold). Not fixed. The bench has no
    row, and its figures at these crossings are those of the voided runs.
+
 
 Pump at the window's top
 ------------------------
