@@ -124,7 +124,8 @@ Flops stopped re-arming at ss, -40 C and 1.71 V
    hold deck at ss_cold). The two series pfets of 1 um that pull arm up carried 48 uA there, and so did the keeper's
    l = 1 um nfet pull-down, which armb holds on until arm passes armb's threshold near 0.8 V. At ss_hot the pfets
    carry 61 uA against the keeper's 26 uA (DC runs of the devices alone). The pull-down is now l = 2 um, arm rises
-   within 1 ns at ss_cold, and the PFD runs there with a reset pulse of 561 ps and no dead zone. The pfd bench reads
+   within 1 ns at ss_cold, and the PFD runs there with a reset pulse of 561 ps and no dead zone, and the pump bench
+   reads 25.5 ps of static error (commit 2c26dd0). The pfd bench reads
    reset pulses of 375.5, 490.4 and 303.7 ps at tt, ss_hot and ff_cold, as before (commit 2c26dd0).
 
 Quadrature generator
@@ -200,6 +201,18 @@ First search window read low after standby
    while force is high. Runs of the pump and filter from 0 V (design decks, schematic) read time constants of
    0.22, 0.29 and 0.16 us at tt, ss_hot and ff_cold and the forced vcp within 4 mV of vdd/2. The divider no
    longer draws its 45 uA outside the start.
+
+Force leg leaked into vcp at ff, 125 C and 1.71 V
+   At the ff_hot_low crossing the pump bench read a static error of -50.3 ps with the slow edge and -48.2 ps with
+   the fast edge at vcp = 0.45 V, -24.4 ps at vdd/2 and +4.0 ps at vdd - 0.45 V (``signoff sim
+   signoff/crossings.toml pump``, commit 401d4e1, schematic). A hand run of the bench's hold deck with current
+   probes read 16.2 fC a cycle into vcp with the pins aligned at 0.45 V. The pulses gave 8.6 fC of it, and the
+   force leg's off pfet (pfet_01v8, 24 um) gave the rest, a steady 0.94 uA through its 6 kohm leg (0.40 uA at
+   vdd/2, 20 nA at ss_hot, 0.1 nA at ff_cold). That pfet is now pfet_01v8_hvt of 32 um, which leaks 1.6 nA there
+   and drops 16 to 21 mV while force is high, against 18 to 24 mV before (DC runs of the leg alone). The crossing
+   now reads -23.2 ps worst (commit 8b51a95). At tt, ss_hot and ff_cold the pump bench reads 12.5, 22.3 and 11.4 ps
+   and the worst of 10 mismatch samples 24.6, 35.0 and 21.6 ps, and the model bench's lock from reset 23.4, 27.0
+   and 22.3 us (commit 186ebda for the pump at tt and ss_hot, 8b51a95 for the rest, with the PFD's mend).
 
 Bench scripting
 ---------------
@@ -705,8 +718,9 @@ Standby operating point voided at the cold crossings
    gmin stepping, during which the varactor model's log(cosh()) took an argument of 16167 and ngspice printed an
    error, which voids the run (``signoff sim signoff/crossings.toml off``, commit 401d4e1). Source stepping in place
    of gmin stepping, no first Newton pass, a higher iteration limit, a larger gmin and nodesets on the varactors'
-   inner nodes each left the error in place (hand runs of the bench's deck at ss_cold). Not fixed. The bench has no
-   row, and its figures at these crossings are those of the voided runs.
+   inner nodes each left the error in place (hand runs of the bench's deck at ss_cold). After the PFD's and the
+   force leg's mends the same error voided ss_cold and ss_fast_passives, while ff_slow_passives ran (30.2 uA, commit
+   8b51a95), so which crossing fails follows the solver's path. Not fixed. The bench has no row.
 
 
 Pump at the window's top
