@@ -124,9 +124,9 @@ Flops stopped re-arming at ss, -40 C and 1.71 V
    hold deck at ss_cold). The two series pfets of 1 um that pull arm up carried 48 uA there, and so did the keeper's
    l = 1 um nfet pull-down, which armb holds on until arm passes armb's threshold near 0.8 V. At ss_hot the pfets
    carry 61 uA against the keeper's 26 uA (DC runs of the devices alone). The pull-down is now l = 2 um, arm rises
-   within 1 ns at ss_cold, and the PFD runs there with a reset pulse of 561 ps and no dead zone, and the pump bench
-   reads 25.5 ps of static error (commit 2c26dd0). The pfd bench reads
-   reset pulses of 375.5, 490.4 and 303.7 ps at tt, ss_hot and ff_cold, as before (commit 2c26dd0).
+   within 1 ns at ss_cold, and the PFD runs there with a reset pulse of 561 ps and no dead zone. The pump bench
+   reads 25.5 ps of static error there, and the pfd bench reads reset pulses of 375.5, 490.4 and 303.7 ps at tt,
+   ss_hot and ff_cold, as before (commit 2c26dd0).
 
 Quadrature generator
 --------------------
