@@ -155,6 +155,16 @@ Kit model bins that fail
 Mismatch samples took up to 111 s
    At a 1 ps step the samples were slow when run in parallel. A 2 ps step over 16 ns brings a sample to 3 to 6 s.
 
+Buffer outputs short of the rail at ss, -40 C and 1.71 V
+   At the ss_cold crossing the quad bench read a spacing error of 0.58 degree without mismatch, but the phases
+   peaked at 1.48 to 1.49 V of 1.71 V with a 20 to 80% rise of 124 ps into 50 fF and a duty error of 5.8%
+   (``signoff sim signoff/crossings.toml quad``, commit 401d4e1, extracted quad_gen). Under mismatch (20 samples,
+   commit 8b51a95) one phase of samples 5, 8, 11 to 15, 17 and 20 peaked at 1.10 to 1.45 V, under the 80% level
+   of 1.368 V, so quad_post stopped on those 9 samples and the quadrature row has no value there. The output's rise
+   is the output pfet (pfet_01v8, 6 um) turned on by the drive stage's fall through its lvt nfet and foot, both
+   slowest with slow, cold pfets at the low supply. Not fixed, since quad_gen is drawn. The case stands in the
+   quadrature row of ``signoff/crossings.toml``.
+
 Charge pump and filter
 ----------------------
 
