@@ -161,9 +161,11 @@ Buffer outputs short of the rail at ss, -40 C and 1.71 V
    (``signoff sim signoff/crossings.toml quad``, commit 401d4e1, extracted quad_gen). Under mismatch (20 samples,
    commit 8b51a95) one phase of samples 5, 8, 11 to 15, 17 and 20 peaked at 1.10 to 1.45 V, under the 80% level
    of 1.368 V, so quad_post stopped on those 9 samples and the quadrature row has no value there. The output's rise
-   comes from the output pfet (pfet_01v8, 6 um), which the drive stage's fall turns on. The drive node was not
-   probed, so which of the two stages runs out of time is not known yet. Not fixed, since quad_gen is drawn. The
-   case stands in the quadrature row of ``signoff/crossings.toml``.
+   comes from the output pfet (pfet_01v8, 6 um), which the drive stage's fall turns on. A hand run of sample 15's
+   deck, which did not reproduce that sample's draw, read the drive nodes swinging 0.04 to 1.45 V and the phases
+   peaking at 1.43 to 1.51 V, so the output stage does not finish its rise within a half period. Which stage to
+   strengthen is not settled. Not fixed, since quad_gen is drawn. The case stands in the quadrature row of
+   ``signoff/crossings.toml``.
 
 Charge pump and filter
 ----------------------
