@@ -769,6 +769,15 @@ Loop's static offset from the reference's edge
    inv_1 and inv_2 on a supply of their own, and the source leads the pin by the drivers' delay, measured at the
    corner in a short run.
 
+Static error at the window's top with slow transistors and fast passives
+   At the ss_fast_passives crossing the pump bench reads +35.6 ps with the slow stated ref edge and +24.7 ps with
+   the fast edge at vcp = vdd - 0.45 V, against -24.9 ps at 0.45 V, and the worst of 10 mismatch samples is 44.6 ps
+   (sample 10, slow edge, 27.8 to 44.6 ps in all), over the specification's 40 ps (``signoff sim
+   signoff/crossings.toml pump --samples 10``, commit 8b51a95, schematic). The slope over the window is the one
+   seen at ss_hot (-22.3 to +10.1 ps), steeper by the top of the window, where the source cascode loses headroom,
+   and by the slow edge, whose receiver delay grows most at ss and 125 C. Not fixed. The case stands in the
+   mismatch row of ``signoff/crossings.toml``, with the pump's headroom and matching in ``signoff/pending``.
+
 Layout of quad_gen
 ------------------
 
