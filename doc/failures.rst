@@ -774,8 +774,9 @@ Static error at the window's top with slow transistors and fast passives
    the fast edge at vcp = vdd - 0.45 V, against -24.9 ps at 0.45 V, and the worst of 10 mismatch samples is 44.6 ps
    (sample 10, slow edge, 27.8 to 44.6 ps in all), over the specification's 40 ps (``signoff sim
    signoff/crossings.toml pump --samples 10``, commit 8b51a95, schematic). The slope over the window is the one
-   seen at ss_hot (-22.3 to +10.1 ps), steeper by the top of the window, where the source cascode loses headroom,
-   and by the slow edge, whose receiver delay grows most at ss and 125 C. Not fixed. The case stands in the
+   seen at ss_hot (-22.3 to +10.1 ps) but steeper. Runs at ss_hot traced the top's error to the source cascode's
+   headroom, and the receivers' delay moves most with the edge at ss and 125 C, but the crossing itself was not
+   probed. Not fixed. The case stands in the
    mismatch row of ``signoff/crossings.toml``, with the pump's headroom and matching in ``signoff/pending``.
 
 Layout of quad_gen
