@@ -117,6 +117,17 @@ An ss_hot mismatch sample found no operating point
    39.2, 56.6 and 39.8 ps at commit ec5c979. The row's ten samples therefore say little about the spread, which the
    50-sample run measures (``signoff/pending``, static_error_spread).
 
+Flops stopped re-arming at ss, -40 C and 1.71 V
+   At the ss_cold crossing the pump bench stopped on a net charge that did not follow the offset (0.4 uA against
+   271.5 uA), and the pfd bench failed 10 of its measurement groups (``signoff sim signoff/crossings.toml``, commit
+   401d4e1, schematic). After the first reset each flop's arm node rose only to 0.72 V (hand run of the pump bench's
+   hold deck at ss_cold). The two series pfets of 1 um that pull arm up carried 48 uA there, and so did the keeper's
+   l = 1 um nfet pull-down, which armb holds on until arm passes armb's threshold near 0.8 V. At ss_hot the pfets
+   carry 61 uA against the keeper's 26 uA (DC runs of the devices alone). The pull-down is now l = 2 um, arm rises
+   within 1 ns at ss_cold, and the PFD runs there with a reset pulse of 561 ps and no dead zone. The pump bench
+   reads 25.5 ps of static error there, and the pfd bench reads reset pulses of 375.5, 490.4 and 303.7 ps at tt,
+   ss_hot and ff_cold, as before (commit 2c26dd0).
+
 Quadrature generator
 --------------------
 
@@ -143,6 +154,18 @@ Kit model bins that fail
 
 Mismatch samples took up to 111 s
    At a 1 ps step the samples were slow when run in parallel. A 2 ps step over 16 ns brings a sample to 3 to 6 s.
+
+Buffer outputs short of the rail at ss, -40 C and 1.71 V
+   At the ss_cold crossing the quad bench read a spacing error of 0.58 degree without mismatch, but the phases
+   peaked at 1.48 to 1.49 V of 1.71 V with a 20 to 80% rise of 124 ps into 50 fF and a duty error of 5.8%
+   (``signoff sim signoff/crossings.toml quad``, commit 401d4e1, extracted quad_gen). Under mismatch (20 samples,
+   commit 8b51a95) one phase of samples 5, 8, 11 to 15, 17 and 20 peaked at 1.10 to 1.45 V, under the 80% level
+   of 1.368 V, so quad_post stopped on those 9 samples and the quadrature row has no value there. The output's rise
+   comes from the output pfet (pfet_01v8, 6 um), which the drive stage's fall turns on. A hand run of sample 15's
+   deck, which did not reproduce that sample's draw, read the drive nodes swinging 0.04 to 1.45 V and the phases
+   peaking at 1.43 to 1.51 V, so the output stage does not finish its rise within a half period. Which stage to
+   strengthen is not settled. Not fixed, since quad_gen is drawn. The case stands in the quadrature row of
+   ``signoff/crossings.toml``.
 
 Charge pump and filter
 ----------------------
@@ -190,6 +213,18 @@ First search window read low after standby
    while force is high. Runs of the pump and filter from 0 V (design decks, schematic) read time constants of
    0.22, 0.29 and 0.16 us at tt, ss_hot and ff_cold and the forced vcp within 4 mV of vdd/2. The divider no
    longer draws its 45 uA outside the start.
+
+Force leg leaked into vcp at ff, 125 C and 1.71 V
+   At the ff_hot_low crossing the pump bench read a static error of -50.3 ps with the slow edge and -48.2 ps with
+   the fast edge at vcp = 0.45 V, -24.4 ps at vdd/2 and +4.0 ps at vdd - 0.45 V (``signoff sim
+   signoff/crossings.toml pump``, commit 401d4e1, schematic). A hand run of the bench's hold deck with current
+   probes read 16.2 fC a cycle into vcp with the pins aligned at 0.45 V. The pulses gave 8.6 fC of it, and the
+   force leg's off pfet (pfet_01v8, 24 um) gave the rest, a steady 0.94 uA through its 6 kohm leg (0.40 uA at
+   vdd/2, 20 nA at ss_hot, 0.1 nA at ff_cold). That pfet is now pfet_01v8_hvt of 32 um, which leaks 1.6 nA there
+   and drops 16 to 21 mV while force is high, against 18 to 24 mV before (DC runs of the leg alone). The crossing
+   now reads -23.2 ps worst (commit 8b51a95). At tt, ss_hot and ff_cold the pump bench reads 12.5, 22.3 and 11.4 ps
+   and the worst of 10 mismatch samples 24.6, 35.0 and 21.6 ps, and the model bench's lock from reset 23.4, 27.0
+   and 22.3 us (commit 186ebda for the pump at tt and ss_hot, 8b51a95 for the rest, with the PFD's mend).
 
 Bench scripting
 ---------------
@@ -636,6 +671,15 @@ Varactor gates started at vdd after standby
    10 uA, and the twins started on the taps settle to within 0.011 count (ss_hot) and 0.003 count (tt) of their
    final frequency over the same window.
 
+Lowest band above 3.9 GHz with slow transistors and fast passives
+   At the ss_fast_passives crossing (ss, 125 C, 1.71 V, low resistors and capacitors) the tuning bench read bands
+   from 3.904 to 4.477 GHz, so osc_low misses by 3.7 MHz (``signoff sim signoff/crossings.toml vco_tune``, commit
+   401d4e1, schematic with the extracted quad_gen). The MIM bank and couplings at their low corner lift the range by
+   about 330 MHz against ss_hot (3.572 to 4.194 GHz), and slow transistors at 125 C add the least device
+   capacitance. The other crossings hold, but ff_slow_passives reaches only 4.113 GHz at the top, so a shift of the
+   range alone would leave under 10 MHz at either end and the bands need a wider range. Not fixed. The case stands
+   as a row of ``signoff/crossings.toml`` at that corner.
+
 Loop model after the wells' own node
 ------------------------------------
 
@@ -691,6 +735,15 @@ Floating nodes drew crowbar current in standby
    the whole IP also settle in different states with different shunts on the nodes (0.02 to 117 uA at tt). The PFD
    is left as it was and the off current stays in signoff/pending.
 
+Standby operating point voided at the cold crossings
+   At ss_cold and ff_slow_passives the off bench's operating point converged (28.5 and 30.2 uA) only through dynamic
+   gmin stepping, during which the varactor model's log(cosh()) took an argument of 16167 and ngspice printed an
+   error, which voids the run (``signoff sim signoff/crossings.toml off``, commit 401d4e1). Source stepping in place
+   of gmin stepping, no first Newton pass, a higher iteration limit, a larger gmin and nodesets on the varactors'
+   inner nodes each left the error in place (hand runs of the bench's deck at ss_cold). After the PFD's and the
+   force leg's mends the same error voided ss_cold and ss_fast_passives, while ff_slow_passives ran (30.2 uA, commit
+   8b51a95), so which crossing fails follows the solver's path. Not fixed. The bench has no row.
+
 
 Pump at the window's top
 ------------------------
@@ -725,6 +778,16 @@ Loop's static offset from the reference's edge
    so model_agreement at ss_hot rose to 22.2% once the pump and buffers changed. The reference now comes through
    inv_1 and inv_2 on a supply of their own, and the source leads the pin by the drivers' delay, measured at the
    corner in a short run.
+
+Static error at the window's top with slow transistors and fast passives
+   At the ss_fast_passives crossing the pump bench reads +35.6 ps with the slow stated ref edge and +24.7 ps with
+   the fast edge at vcp = vdd - 0.45 V, against -24.9 ps at 0.45 V, and the worst of 10 mismatch samples is 44.6 ps
+   (sample 10, slow edge, 27.8 to 44.6 ps in all), over the specification's 40 ps (``signoff sim
+   signoff/crossings.toml pump --samples 10``, commit 8b51a95, schematic). The slope over the window is the one
+   seen at ss_hot (-22.3 to +10.1 ps) but steeper. Runs at ss_hot traced the top's error to the source cascode's
+   headroom, and the receivers' delay moves most with the edge at ss and 125 C, but the crossing itself was not
+   probed. Not fixed. The case stands in the
+   mismatch row of ``signoff/crossings.toml``, with the pump's headroom and matching in ``signoff/pending``.
 
 Layout of quad_gen
 ------------------
