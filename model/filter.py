@@ -191,6 +191,27 @@ class LoopFilter:
         states = np.linalg.solve(systems, np.broadcast_to(self.b[:, 0], (s.size, self.size))[..., None])[..., 0]
         return states @ output
 
+    def resistor_to_well(self, s, name):
+        """v_well per volt of noise in series with r1, r3 or r4, force off.
+
+        A source e in series with R from node a to node b is a current e/R drawn from a and driven into b, so
+        v_well/e = (Z_b,well - Z_a,well)/R with Z_k,well the transimpedance from a current into node k.
+        """
+        branches = {"r1": (C1, CP), "r3": (CP, CTRL)}
+        if self.values.has_well:
+            branches["r4"] = (CTRL, 3)
+        if name not in branches:
+            raise ValueError(f"no resistor {name!r} in the filter, only {', '.join(branches)}")
+        first, second = branches[name]
+        capacitance = [self.values.c1, self.values.c2, self.values.c3, self.values.c4]
+        drive = np.zeros(self.size)
+        drive[second] = 1 / capacitance[second]
+        drive[first] = -1 / capacitance[first]
+        s = np.atleast_1d(np.asarray(s, dtype=complex))
+        systems = s[:, None, None] * np.eye(self.size) - self.a
+        states = np.linalg.solve(systems, np.broadcast_to(drive, (s.size, self.size))[..., None])[..., 0]
+        return states[:, self.well] / getattr(self.values, name)
+
     def transimpedance(self, s):
         """Z(s) = steering voltage / pump current, force off, the doublet included."""
         return self._response(s, self.steering)

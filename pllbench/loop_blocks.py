@@ -6,6 +6,7 @@ from pllmeas.edges import chain_delay, crossings
 from pllmeas.wave import read_table
 
 from .failure import fail
+from .loop_noise import SLEW_VECTORS
 from .ngspice import deck_header
 from .oscillator import CIRCUIT, SLICES, WINDOW_MARGIN_V
 from .pfd_drive import FAST_RISE_S, feedback, reference_pulse
@@ -306,7 +307,8 @@ def divider_deck(header, netlist, swing_v):
     return "\n".join([deck_header("divider delay from the oscillator to fb", header, netlist), circuit, ".control",
                       "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"tran 1p {DIVIDER_STOP_S:g} 0 2.5p",
                       "let source = v(d_p)-v(d_n)", "let divided = v(xquad.i_p)-v(xquad.i_n)",
-                      "wrdata divider.txt " + " ".join(DIVIDER_CHAIN), "rusage time", ".endc", ".end", ""])
+                      "wrdata divider.txt " + " ".join(DIVIDER_CHAIN), "wrdata slews.txt " + " ".join(SLEW_VECTORS),
+                      "rusage time", ".endc", ".end", ""])
 
 
 def read_divider_delay(folder, vdd):

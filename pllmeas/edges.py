@@ -120,3 +120,29 @@ def transition_time(t, v, low, high, start, count, direction):
             raise ValueError(f"the {direction} edge from {begin:.6g} s never reaches {second:.6g}")
         worst = max(worst, ends[index] - begin)
     return worst
+
+
+def edge_slew(t, v, level, start):
+    """The slower of the mean rising and mean falling slopes (V/s) where v crosses level after start.
+
+    Each slope is the chord of the two samples around the crossing. A run with no rising or no falling crossing
+    after start fails.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("t and v must be one-dimensional arrays of the same length, at least 2 samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v)) and np.isfinite(level)):
+        raise ValueError("t, v and the level must be finite")
+    slopes = {}
+    for direction in ("rise", "fall"):
+        found = []
+        for moment in crossings(t, v, level, direction):
+            if moment < start:
+                continue
+            index = min(max(int(np.searchsorted(t, moment)), 1), t.size - 1)
+            found.append(abs((v[index] - v[index - 1]) / (t[index] - t[index - 1])))
+        if not found:
+            raise ValueError(f"no {direction} crossing of {level:.6g} after {start:.6g} s")
+        slopes[direction] = float(np.mean(found))
+    return min(slopes.values())
