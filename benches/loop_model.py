@@ -19,10 +19,14 @@ from pllbench.failure import fail  # noqa: E402
 from pllbench.loop_blocks import (FILTER_GUESS, divider_deck, filter_deck, frequency_points, pump_and_pfd_deck,  # noqa: E402
                                   read_divider_delay, read_filter, read_pump, read_reset_delay, read_varactors, read_wide,
                                   wide_deck)
+from pllbench.loop_noise import (STAGES, noise_deck, read_pump_noise, read_switching_noise, read_temperature,  # noqa: E402
+                                  thermal_density)
 from pllbench.ngspice import run_deck  # noqa: E402
 from pllbench.oscillator import (SLICES, WINDOW_MARGIN_V, frequency_deck, read_points, read_shares, read_swing,  # noqa: E402
                                  settled_bias, share_deck)
+from pllbench.phase_noise import oscillator_noise  # noqa: E402
 from pllbench.settings import number, setting  # noqa: E402
+from pllmeas import jitter  # noqa: E402
 
 TARGETS_HZ = (3.9e9, 4.0e9, 4.1e9)
 REFERENCE_ENDS_HZ = (121.875e6, 128.125e6)
@@ -35,6 +39,48 @@ STEP_S = 10e-12
 WINDOW_POINTS = 13
 # pll_ctrl's lock after 64 clean clk_ctrl cycles and lock_stable after 1024 more, at two reference periods a cycle
 CLEAN_REFERENCE_PERIODS = 2 * (64 + 1024)
+NOISE_RESISTORS = ("r1", "r3", "r4")
+NOISE_SOURCES = ("oscillator", "pump", "filter", "dividers")
+
+
+def noise_at(parameters, band, vctrl, target_hz, delay_s, oscillator, pump_noise, switching, temperature_c):
+    """L(f) of the 4 GHz oscillator's phase in the loop at one lock point, by source, on jitter.offsets().
+
+    The pump's on-state noise is weighted by its duty at lock, the PFD's reset pulse over the reference period.
+    """
+    grid = jitter.offsets()
+    gain = model.open_loop(parameters, band, vctrl, delay_s)
+    loop = jitter.loop_gain(gain, grid)
+    reference_hz = target_hz / parameters.divide
+    duty = parameters.reset_delay_s * reference_hz
+    icp = parameters.pump.average_a(vctrl)
+    sources = {}
+
+    sources["oscillator"] = jitter.from_dbc(oscillator.dbc_per_hz(grid)) * np.abs(jitter.oscillator_to_output(loop)) ** 2
+
+    pump = jitter.phase_density(pump_noise.at(grid) * duty, jitter.pump_to_output(loop, icp, parameters.divide))
+    sources["pump"] = jitter.ssb_from_phase(pump)
+
+    network = model.LoopFilter(parameters.filter)
+    s = 2j * np.pi * grid
+    tuning = parameters.bands.gain(band, vctrl) * parameters.doublet.response(s)
+    filter_phase = np.zeros(grid.size)
+    for name in NOISE_RESISTORS:
+        transfer = jitter.resistor_to_output(loop, network.resistor_to_well(s, name), tuning, grid)
+        density = np.full(grid.size, thermal_density(getattr(parameters.filter, name), temperature_c))
+        filter_phase += jitter.phase_density(density, transfer)
+    sources["filter"] = jitter.ssb_from_phase(filter_phase)
+
+    # the phase's own edges at half the oscillator, fb's edges at the reference
+    time_density = sum(jitter.switching_point(grid, point.frequency_hz, point.density, point.slew_v_per_s,
+                                              point.stage.path, loop, target_hz / 2, reference_hz) for point in switching)
+    sources["dividers"] = jitter.ssb_from_phase(jitter.phase_from_time(time_density, target_hz))
+    return grid, sources
+
+
+def one_phase_jitter_s(grid, ssb, target_hz):
+    """rms jitter of one 2 GHz phase: the oscillator's L falls by 6 dB at half the carrier."""
+    return jitter.rms_jitter_s(grid, jitter.divided(ssb, 2), target_hz / 2)
 
 
 def used_bands(middle_hz, reference_ends_hz):
@@ -221,6 +267,7 @@ def main():
         "pd_wide": wide_deck(header, netlist, vdd),
         "dividers": divider_deck(header, netlist, swing),
         "filter": filter_deck(header, netlist, vdd, filter_points),
+        "noise": noise_deck(header, netlist, vdd, swing, [vctrl for _, vctrl in locks]),
     }
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = {name: pool.submit(run_deck, folder, name, text) for name, text in decks.items()}
@@ -231,6 +278,9 @@ def main():
     divider_delay, divider_links = read_divider_delay(folder, vdd)
     shares = read_shares(block_logs["shares"])
     fits = [read_filter(folder, index, FILTER_GUESS) for index in range(len(filter_points))]
+    temperature = read_temperature(block_logs["noise"], number(setting("SIGNOFF_TEMP"), "SIGNOFF_TEMP"))
+    pump_noises = read_pump_noise(folder, [vctrl for _, vctrl in locks])
+    switching = read_switching_noise(folder, block_logs["noise"], vdd)
 
     # doublet at each lock point, the slices' responses weighted by their shares at 4.0 GHz
     doublets, doublet_misses = [], []
@@ -268,6 +318,52 @@ def main():
         edge = model.phase_step_response(parameters, band, STEP_S, reference_hz=reference_hz)
         linear = model.step_errors(parameters, band, vctrl, STEP_S, reference_hz=reference_hz)
         agreements.append(np.max(np.abs(edge - linear)) / STEP_S * 100)
+
+    # random jitter at each lock point; the oscillator's estimate runs once, at the 4.0 GHz lock point, whose band
+    # is the corner's locked band or its neighbour, since a second run costs about 2 CPU-minutes
+    try:
+        oscillator = oscillator_noise(folder, header, netlist, vdd, centre_band, centre_vctrl)
+    except ValueError as error:
+        fail(f"the oscillator's noise estimate: {error}")
+    jitters, spectra = [], []
+    for index, (target, (band, vctrl), (values, _)) in enumerate(zip(TARGETS_HZ, locks, fits)):
+        parameters = model.LoopParameters(filter=values, pump=pump, bands=bands, reset_delay_s=reset_delay, vdd=vdd,
+                                          doublet=doublets[index], window=window, divider_delay_s=divider_delay)
+        delay = model.loop_delay(target / model.loop.DIVIDE, divider_delay)
+        try:
+            grid, sources = noise_at(parameters, band, vctrl, target, delay, oscillator, pump_noises[index], switching,
+                                     temperature)
+            total = sum(sources.values())
+            parts = {name: one_phase_jitter_s(grid, sources[name], target) for name in NOISE_SOURCES}
+            jitters.append((one_phase_jitter_s(grid, total, target), parts))
+        except ValueError as error:
+            fail(f"random jitter at {target / 1e9:.1f} GHz: {error}")
+        spectra.append((grid, sources, total))
+    try:
+        rj_worst, rj_at = jitter.worst([total for total, _ in jitters])
+    except ValueError as error:
+        fail(f"random jitter: {error}")
+    grid, sources, total = spectra[rj_at]
+    rows = [",".join(["offset_hz", *NOISE_SOURCES, "total"])]
+    rows += [",".join(f"{value:.6e}" for value in (grid[i], *(sources[name][i] for name in NOISE_SOURCES), total[i]))
+             for i in range(grid.size)]
+    (Path(folder) / "phase_noise.csv").write_text("\n".join(rows) + "\n")
+    print("random jitter is an estimate from simulated sensitivities and device noise (the oscillator's impulse "
+          "sensitivity and .noise at its bias points, the pump's and ph0 chain's .noise, the filter's 4kTR), "
+          "through the model's linear loop; it is not measured in a transient")
+    print(f"oscillator estimate at band {centre_band}, {centre_vctrl:.3f} V: {oscillator.frequency_hz / 1e9:.4f} GHz, "
+          f"{oscillator.white_dbc_at_1mhz:.1f} dBc/Hz at 1 MHz, corner {oscillator.corner_hz / 1e3:.0f} kHz, "
+          f"FoM {oscillator.fom_db:.1f} dB")
+    print(f"noise at {temperature:g} C; pump on-state noise at each lock point, 100 kHz and 10 MHz: "
+          + ", ".join(f"{np.sqrt(noise.at([1e5])[0]) * 1e12:.1f} and {np.sqrt(noise.at([1e7])[0]) * 1e12:.1f} pA/rtHz"
+                      for noise in pump_noises))
+    print("switching points (noise at 1 MHz, slew): " + ", ".join(
+        f"{point.stage.name} {np.sqrt(jitter.baseband([1e6], point.frequency_hz, point.density)[0]) * 1e9:.1f} nV/rtHz "
+        f"{point.slew_v_per_s / 1e9:.2f} V/ns" for point in switching))
+    for target, (value, parts) in zip(TARGETS_HZ, jitters):
+        print(f"one phase's jitter at {target / 1e9:.1f} GHz: {value * 1e12:.3f} ps (" + ", ".join(
+            f"{name} {parts[name] * 1e12:.3f}" for name in NOISE_SOURCES) + ")")
+    rj_parts = jitters[rj_at][1]
 
     # sampled linear loop over the pump window in every used band
     centre_filter = fits[centre][0]
@@ -348,6 +444,10 @@ def main():
         ("c4_pf", centre_filter.c4 * 1e12),
         ("filter_fit_miss_pct", max(miss for _, miss in fits) * 100),
         ("step_disagreement_pct", max(agreements)),
+        ("rj_ps", rj_worst * 1e12),
+        *((f"rj_{name}_ps", rj_parts[name] * 1e12) for name in NOISE_SOURCES),
+        ("rj_target_mhz", TARGETS_HZ[rj_at] / 1e6),
+        ("oscillator_white_dbc_1mhz", oscillator.white_dbc_at_1mhz),
         ("cpu_s", cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime),
     ]
     for name, value in figures:
