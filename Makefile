@@ -7,7 +7,7 @@ CORNER ?= tt
 BENCHES := transformer vco_tune vco_drift vco_pn quad tspc pfd pump bias off model loop reset logic flow
 SIM = . $(VENV)/bin/activate && $(SIGNOFF) sim $(CONFIG)
 
-.PHONY: all venv tables loop test unit signoff pending plots loop-behavioural gain-step vco-pn-bands vco-pn-linearity devices gds layout layout-plot $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all venv tables loop test unit signoff pending plots phase-noise-plot loop-behavioural gain-step vco-pn-bands vco-pn-linearity devices gds layout layout-plot $(addprefix bench-,$(BENCHES)) clean
 
 all: loop
 
@@ -50,6 +50,12 @@ vco-pn-bands: venv layout
 # the ISF at the kick charge against half of it, in the corner's lock band
 vco-pn-linearity: venv layout
 	. $(VENV)/bin/activate && PN_SWEEP=linearity $(SIGNOFF) sim $(CONFIG) vco_pn --corner $(CORNER) --out build/vco_pn_linearity
+
+# one phase's phase noise by source at tt from the model bench (about 7 CPU-minutes)
+phase-noise-plot: venv layout
+	$(SIM) model --corner tt
+	$(PY) tools/plots.py phase-noise build/signoff/pll.sim.model/spec/model/tt/phase_noise.csv doc/phase_noise.png \
+		"model bench at tt, schematic with extracted quad_gen, commit $$(git rev-parse --short HEAD)"
 
 tuning-plot: venv layout
 	$(SIM) vco_tune --corner $(CORNER)

@@ -149,8 +149,8 @@ def aliases(offset_hz, frequency_hz, density, rate_hz):
     table = _frequencies("noise frequencies", frequency_hz)
     values = _density("noise density", density, table.size)
     rate = _positive("edge rate", rate_hz)
-    if offset[-1] > rate / 2:
-        raise ValueError(f"offset {offset[-1]:g} Hz is above half the edge rate {rate:g} Hz")
+    if offset[-1] >= rate:
+        raise ValueError(f"offset {offset[-1]:g} Hz is not below the edge rate {rate:g} Hz")
     if rate - offset[-1] < table[0]:
         raise ValueError(f"the noise table starts at {table[0]:g} Hz, above the first image")
     orders = np.arange(1, int(table[-1] // rate) + 2)

@@ -148,10 +148,18 @@ def test_a_bad_path_or_slew_fails():
         switching("output", np.array([0j]), slew=-1e9)
 
 
-def test_offsets_beyond_half_the_edge_rate_fail():
+def test_offsets_at_or_beyond_the_edge_rate_fail():
     table = np.logspace(3, 11, 81)
     with pytest.raises(ValueError):
-        jitter.aliases([70e6], table, np.ones(table.size), 125e6)
+        jitter.aliases([130e6], table, np.ones(table.size), 125e6)
+
+
+def test_aliases_are_even_about_half_the_edge_rate():
+    table = np.logspace(3, 11, 81)
+    density = 1e-16 * (1e6 / table)
+    below = jitter.baseband([50e6], table, density) + jitter.aliases([50e6], table, density, 120e6)
+    above = jitter.baseband([70e6], table, density) + jitter.aliases([70e6], table, density, 120e6)
+    assert below[0] == pytest.approx(above[0], rel=1e-9)
 
 
 # worst over lock points

@@ -3,8 +3,10 @@
 
     plots.py lock phase_error.csv lock_transient.png "run that made it"
     plots.py tuning tuning.csv tuning_curves.png
+    plots.py phase-noise phase_noise.csv phase_noise.png "run that made it"
 """
 import csv
+import math
 import sys
 
 import matplotlib
@@ -14,6 +16,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 LOCK_LIMIT_PS = 60.0
 JUDGED_CYCLES = 10
+NOISE_SOURCES = ("oscillator", "pump", "filter", "dividers")
+NOISE_BAND_HZ = (10e3, 62.5e6)
 
 
 def read_rows(path, columns):
@@ -64,12 +68,33 @@ def tuning_plot(source, target):
     figure.savefig(target)
 
 
+def phase_noise_plot(source, target, run):
+    """One 2 GHz phase's L(f) by source: the model bench's 4 GHz table less 6 dB."""
+    rows = read_rows(source, ["offset_hz", *NOISE_SOURCES, "total"])
+    offsets = [row["offset_hz"] for row in rows]
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=90)
+    for name in (*NOISE_SOURCES, "total"):
+        levels = [10 * math.log10(max(row[name] / 4, 1e-30)) for row in rows]
+        axes.semilogx(offsets, levels, "k-" if name == "total" else "-", linewidth=1.4 if name == "total" else 0.9,
+                      label=name)
+    axes.axvspan(*NOISE_BAND_HZ, color="0.93")
+    axes.set_ylim(-190, -80)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) of one 2 GHz phase (dBc/Hz)")
+    axes.set_title("estimate from simulated sensitivities and device noise, integrated over the shaded band\n" + run,
+                   fontsize=7)
+    axes.legend(fontsize=7)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def main(argv):
-    kinds = {"lock": (lock_plot, 5), "tuning": (tuning_plot, 4)}
+    kinds = {"lock": (lock_plot, 5), "tuning": (tuning_plot, 4), "phase-noise": (phase_noise_plot, 5)}
     if len(argv) < 2 or argv[1] not in kinds or len(argv) != kinds[argv[1]][1]:
         sys.exit(__doc__)
-    if argv[1] == "lock" and not argv[4].strip():
-        sys.exit("plots: the lock plot needs the run that made it")
+    if argv[1] in ("lock", "phase-noise") and not argv[4].strip():
+        sys.exit(f"plots: the {argv[1]} plot needs the run that made it")
     try:
         kinds[argv[1]][0](*argv[2:])
     except (ValueError, KeyError) as error:
