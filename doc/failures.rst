@@ -763,3 +763,20 @@ Loop's step settles below the model since commit 82d62fd
   trim is what moves: with the loads it settles after one pre-roll, without them or on the extraction it takes 4 to 5. The loop's trim now needs 4 to
   5 pre-rolls, whose successive readings give the oscillator a third of its gain, which points to a frequency that
   is still moving in the main run. Not yet mended; model_agreement stands in ``signoff/pending``.
+
+Loop noise
+----------
+
+Noise points stalled past ph0's first inverter
+   In the first noise deck at tt (schematic with the extracted quad_gen, by hand) every stage of ph0's chain and of
+   the feedback divider had its input held by a fixture source. Once the first inverter's output was held, the
+   operating point went through about 400 rounds of gmin stepping, and the dc sweep that finds the output
+   inverter's trip point took about 2 s a point, so the deck ran 18 minutes and was stopped. The same stall came
+   with the fixture resistor at 1 ohm in place of 1 mohm. The deck now holds only the divider, the buffer's input
+   pair and its first inverter, which ran in seconds. The drive and output inverters, the tap and the TSPC's
+   stages are left out of the estimate until their points are found another way.
+
+Jitter integration refused the 3.9 GHz lock point
+   The feedback divider's edges come at the reference, 121.875 MHz at 3.9 GHz, so the band's top of 62.5 MHz lay
+   above half the edge rate and the folding of the edge noise stopped the model bench at tt and ss_hot. The sum of
+   the folded images is even and periodic in the edge rate, so it now holds for offsets up to the edge rate itself.
