@@ -7,7 +7,7 @@ CORNER ?= tt
 BENCHES := transformer vco_tune vco_drift vco_pn quad tspc pfd pump bias off model loop reset logic flow
 SIM = . $(VENV)/bin/activate && $(SIGNOFF) sim $(CONFIG)
 
-.PHONY: all venv tables loop test unit signoff pending plots phase-noise-plot loop-behavioural gain-step vco-pn-bands vco-pn-linearity devices gds layout layout-plot $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all venv tables loop test unit signoff pending plots phase-noise-plot loop-behavioural gain-step vco-pn-bands vco-pn-linearity loop-fine-step devices gds layout layout-plot $(addprefix bench-,$(BENCHES)) clean
 
 all: loop
 
@@ -56,6 +56,13 @@ phase-noise-plot: venv layout
 	$(SIM) model --corner tt
 	$(PY) tools/plots.py phase-noise build/signoff/pll.sim.model/spec/model/tt/phase_noise.csv doc/phase_noise.png \
 		"model bench at tt, schematic with extracted quad_gen, commit $$(git rev-parse --short HEAD)"
+
+# the loop at tt at half the bench's time step, from the cells and header of make loop's run (about 40 CPU-minutes)
+LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
+loop-fine-step: venv layout
+	$(SIM) loop --corner tt
+	$(PY) benches/loop.py --netlist $(LOOP_RUN)/cells.spice --header $(LOOP_RUN)/header.spice --dir build/loop_fine_step \
+		--time-step-ps 2.5
 
 tuning-plot: venv layout
 	$(SIM) vco_tune --corner $(CORNER)

@@ -46,7 +46,7 @@ TIME_STEP_S = 5e-12
 # once on target, runs on as the main run, so every extra pre-roll nanosecond is paid once. The first pre-roll runs
 # DRIFT_CYCLES periods instead, and the line through its windows of DRIFT_WINDOW periods gives drift_khz_per_ns. It
 # is read there, with the pump off, and not in a twin run, so it comes from the span just before the main run's.
-SETTLE_S = 70e-9
+SETTLE_S = 80e-9
 MEASURE_CYCLES = 1
 DRIFT_CYCLES = 20
 DRIFT_WINDOW = 4
@@ -90,7 +90,6 @@ FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) 
 class Preset:
     band: int
     vctrl: float
-    bias_offset: float = 0.0
 
 
 # band and vctrl where this bench's own first pre-roll, from the settled start, puts the oscillator at 4.000 GHz: at
@@ -102,19 +101,31 @@ class Preset:
 # stands. A preset that misses costs later pre-rolls in the same transient, whose filter steps then reach into the
 # main run.
 PRESETS = {
-    "tt": Preset(band=7, vctrl=1.0403, bias_offset=0.0057),
-    "ss_hot": Preset(band=4, vctrl=1.1150, bias_offset=0.0093),
-    "ff_cold": Preset(band=11, vctrl=1.0518, bias_offset=0.0038),
+    "tt": Preset(band=7, vctrl=1.0338),
+    "ss_hot": Preset(band=4, vctrl=1.1001),
+    "ff_cold": Preset(band=11, vctrl=1.0483),
 }
 # Settling fixture. The varactor feeds, the ladder taps and vb_osc settle over about 1 us under the swing, while in
-# use the loop has run for tens of microseconds before its step response matters. Switches hold them until
-# SETTLE_HOLD_S, once the swing has built up, and then open. The taps and feeds are held by 10 nF stores that the
-# operating point charges to the nodes' own DC, since no DC flows in them once settled. The feeds carry the drains'
-# swing, so their switches are 2 kohm, well above the tank's few hundred ohms.
-# vb_osc is held at the replica plus the preset's bias_offset, where it settles in this deck. The pair's gates leak
-# tens of nA of DC in ngspice at the deck's 5 ps step and default reltol, a numerical charge error that shrinks with
-# tighter tolerances, and the 240 kohm filter turns it into millivolts over its 1 us (doc/failures.rst).
-SETTLE_HOLD_S = 60e-9
+# use the loop has run for tens of microseconds before its step response matters. Bench conductances hold the taps
+# and feeds until NODE_HOLD_S, once the swing has built up, and then fall by 12 decades over SETTLE_RELEASE_S. They
+# are held by 10 nF stores that the operating point charges to the nodes' own DC, since no DC flows in them once
+# settled. The feeds carry the drains' swing, so their holds are 2 kohm, well above the tank's few hundred ohms. An
+# ideal switch that opens cuts the swing's current through it at whatever phase it has and leaves that charge on the
+# node (1.3 mV on vb_osc at ss_hot), which then decays over the node's microsecond, so every hold is released slowly.
+# vb_osc is held at the replica, its DC in the circuit, by 100 ohm until SETTLE_HOLD_S and by 3 kohm after that, to
+# the end. The pair's gates return 20 to 90 nA of DC into vb_osc in ngspice at the deck's 5 ps step and default
+# reltol, a charge error that shrinks with tighter tolerances (the models have no gate current), which the 240 kohm
+# filter would turn into 5 to 20 mV over its 1 us and the oscillator into a drift of about 0.15 MHz/mV
+# (doc/failures.rst). Through 3 kohm it leaves vb_osc within 0.3 mV of the replica and settles in 12 ns, while the
+# swing at 2f still sees the filter's 4 pF (5 ohm). An integrator that measured the error while held and cancelled
+# it after release read 30 to 90 nA at ss_hot from one run to the next, so the hold stays.
+NODE_HOLD_S = 20e-9
+SETTLE_HOLD_S = 55e-9
+SETTLE_RELEASE_S = 15e-9
+RELEASE_DECADES = 12
+QUIET_HOLD_OHM = 100
+SWING_HOLD_OHM = 2e3
+BIAS_HOLD_OHM = 3e3
 SETTLE_STORE_F = 10e-9
 FEED_NODES = tuple(f"var{index}_{side}" for index in range(3) for side in "pn")
 TAP_NODES = ("tap0", "tap1", "tap2")
@@ -144,6 +155,7 @@ class Setup:
     preset: Preset
     reference_hz: float
     environment: dict
+    time_step_s: float = TIME_STEP_S
 
 
 def log(text):
@@ -219,29 +231,42 @@ def deck(setup):
 
 
 def settle_fixture(setup):
-    """Bench switches that hold the oscillator's slow nodes from the operating point until SETTLE_HOLD_S.
+    """Bench holds on the oscillator's slow nodes from the operating point until SETTLE_HOLD_S, released slowly.
 
     Blocks that lack the nodes (behavioural ones) get no fixture.
     """
     text = setup.netlist.read_text()
     vco, bias = subcircuit_body(text, "vco"), subcircuit_body(text, "bias")
-    stored = [(f"xpll.xvco.{node}", "settle_quiet") for node in TAP_NODES if re.search(rf"\b{node}\b", vco)]
-    stored += [(f"xpll.xvco.{node}", "settle_swing") for node in FEED_NODES if re.search(rf"\b{node}\b", vco)]
+    stored = [(f"xpll.xvco.{node}", QUIET_HOLD_OHM) for node in TAP_NODES if re.search(rf"\b{node}\b", vco)]
+    stored += [(f"xpll.xvco.{node}", SWING_HOLD_OHM) for node in FEED_NODES if re.search(rf"\b{node}\b", vco)]
     follow = bool(re.search(r"\breplica\b", bias))
     if not stored and not follow:
         return []
-    lines = ["", "* settling fixture, bench only: ideal switches, stores and a follower on the replica",
-             f"vsettle settle 0 pulse({{vdd}} 0 {SETTLE_HOLD_S:g} 100p 100p 1 2)",
-             ".model settle_quiet sw vt={vdd/2} vh=0 ron=100 roff=1e15",
-             ".model settle_swing sw vt={vdd/2} vh=0 ron=2k roff=1e15"]
+    lines = ["", "* settling fixture, bench only: ideal conductances, stores and a follower on the replica",
+             release(), release("settle_release_nodes", NODE_HOLD_S)]
     if follow:
-        lines += ["esettle_bias settle_bias_follow 0 xpll.xbias.replica 0 1",
-                  f"vsettle_bias_offset settle_bias_store settle_bias_follow {setup.preset.bias_offset:.6f}",
-                  "ssettle_bias xpll.vb_osc settle_bias_store settle 0 settle_quiet"]
-    for node, model in stored:
+        lines += bias_hold()
+    for node, ohms in stored:
         name = node.rsplit(".", 1)[1]
-        lines += [f"ssettle_{name} {node} settle_{name} settle 0 {model}", f"csettle_{name} settle_{name} 0 {SETTLE_STORE_F:g}"]
+        lines += [hold(name, node, f"settle_{name}", ohms, "settle_release_nodes"), f"csettle_{name} settle_{name} 0 {SETTLE_STORE_F:g}"]
     return lines
+
+
+def release(name="settle_release", start=SETTLE_HOLD_S):
+    return f"v{name} {name} 0 pwl(0 0 {start:g} 0 {start + SETTLE_RELEASE_S:g} 1)"
+
+
+def bias_hold():
+    """vb_osc held at the replica, by QUIET_HOLD_OHM and then by BIAS_HOLD_OHM to the end of the run."""
+    decades = math.log10(BIAS_HOLD_OHM / QUIET_HOLD_OHM)
+    return ["esettle_bias settle_bias_follow 0 xpll.xbias.replica 0 1",
+            hold("bias", "xpll.vb_osc", "settle_bias_follow", QUIET_HOLD_OHM, decades=decades)]
+
+
+def hold(name, node, store, ohms, release_node="settle_release", decades=RELEASE_DECADES):
+    """A conductance from node to store that falls by decades as the release node rises from 0 to 1."""
+    return (f"bsettle_{name} {node} {store} i=(v({node})-v({store}))*{1 / ohms:g}"
+            f"*exp(-{decades * math.log(10):.4f}*v({release_node}))")
 
 
 def pinned_nodes(setup):
@@ -339,7 +364,7 @@ def preroll(setup, session, index, vctrl, begin):
         longest = (SETTLE_S + (PREROLLS - 1) * (REPRESET_S + RESETTLE_S) + (DRIFT_CYCLES + 1) * period
                    + (PREROLLS - 1) * (MEASURE_CYCLES + 1) * period + CLEAR_LEAD_S + EDGE_MARGIN_S + (CYCLES + 4) * period)
         text = session.send("save " + " ".join(VECTORS), f"stop when time = {stop:.6e}",
-                            f"tran {TIME_STEP_S:g} {longest:.6e} 0 {TIME_STEP_S:g}")
+                            f"tran {setup.time_step_s:g} {longest:.6e} 0 {setup.time_step_s:g}")
         if "Transient op started" in text:
             raise OperatingPointError("ngspice fell back on a transient operating point, which is not a DC solution; see loop.log")
     else:
@@ -641,10 +666,11 @@ def local_setup(arguments):
             raise LoopError(f"{header}: no '.param {name}=' line")
         supplies[name] = float(found[1])
     preset = BEHAVIOURAL if arguments.behavioural else PRESETS["tt"]
-    preset = Preset(preset.band if arguments.band is None else arguments.band, preset.vctrl if arguments.vctrl is None else arguments.vctrl,
-                    preset.bias_offset)
+    preset = Preset(preset.band if arguments.band is None else arguments.band, preset.vctrl if arguments.vctrl is None else arguments.vctrl)
+    if not (math.isfinite(arguments.time_step_ps) and 0 < arguments.time_step_ps <= 5):
+        raise LoopError(f"--time-step-ps must lie in (0, 5], not {arguments.time_step_ps:g}")
     return Setup("tt", folder, header, netlist, supplies["vdd"], supplies["vosc"], preset, arguments.reference_mhz * 1e6,
-                 os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+                 os.environ | {"SPICE_USERINIT_DIR": str(folder)}, arguments.time_step_ps * 1e-12)
 
 
 def main():
@@ -656,6 +682,7 @@ def main():
     parser.add_argument("--reference-mhz", type=float, default=REFERENCE_HZ / 1e6, help="reference frequency outside signoff")
     parser.add_argument("--band", type=int, help="band outside signoff")
     parser.add_argument("--vctrl", type=float, help="first preset outside signoff, in volts")
+    parser.add_argument("--time-step-ps", type=float, default=TIME_STEP_S * 1e12, help="time step outside signoff")
     arguments = parser.parse_args()
     try:
         if arguments.behavioural or arguments.netlist:

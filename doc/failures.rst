@@ -466,6 +466,20 @@ Drift at ss_hot after the receivers and the start path
    11.5 and 7.8% in the same runs. Not yet mended: the offset is to be measured in the bench itself, or vb_osc given
    a path that the error does not move (``signoff/pending``, pll:spec:drift).
 
+Holds released at an instant, and an error current measured once
+   The fixture's ideal switches opened within 100 ps, cutting the swing's current through them at whatever phase it
+   had. That charge stayed on the node (1.3 mV on vb_osc and about 2 mV on a feed at ss_hot, hand runs of the loop
+   deck's first pre-roll) and decayed over the node's microsecond, into the drift window. The holds are now
+   conductances that fall by 12 decades over 15 ns. An integrator on vb_osc's hold current that set a matching sink
+   before release read 30, 50 and 67 nA at ss_hot in three runs that differed only in when the feeds let go, since
+   the error follows the swing and the swing moves as the feeds are released, so the first pre-roll read -0.17 to
+   -0.45 kHz/ns there. The feeds and taps now let go at 20 to 35 ns, and vb_osc stays held at the replica through 3
+   kohm to the end of the run. That leaves vb_osc within 0.3 mV of the replica, settled in 12 ns, with the 2f swing
+   still on the filter's 4 pF. The first pre-roll then read -0.052, -0.131 and +0.253 kHz/ns at tt, ss_hot and
+   ff_cold (signoff sim, schematic with the extracted quad_gen, the commit that brought this fixture). At ff_cold
+   the frequency falls by 40 kHz to about 145 ns and rises by 60 kHz after it, which no held node follows. Not yet
+   mended (``signoff/pending``, pll:spec:drift).
+
 Oscillator after the first loop
 -------------------------------
 
