@@ -92,14 +92,10 @@ class Preset:
     vctrl: float
 
 
-# band and vctrl where this bench's own first pre-roll, from the settled start, puts the oscillator at 4.000 GHz: at
-# commit a1198dd tt 1.0403 V gave 3.999848 GHz, ss_hot 1.1150 V 3.999903 GHz and ff_cold 1.0500 V 4.000002 GHz;
-# ff_cold's vctrl was then raised by 1.8 mV with its bias_offset. bias_offset is where vb_osc settles above the
-# replica in this deck, from hand runs with the filter resistor cut to a hundredth (24, 33 and 8 nA). At ff_cold the
-# first pre-roll read -0.355 kHz/ns with 1.6 mV, -0.214 kHz/ns with 3.8 mV (commit 3cb7fe4, 4.000114 GHz) and
-# +0.553 kHz/ns with 6.4 mV (commit f33f2ab), so the drift there does not follow the offset in proportion and 3.8 mV
-# stands. A preset that misses costs later pre-rolls in the same transient, whose filter steps then reach into the
-# main run.
+# band and vctrl where this bench's own first pre-roll, from the settled start with vb_osc on its replica, puts the
+# oscillator at 4.000 GHz: at commit 863a837 tt 1.0338 V gave 3.999733 GHz, ss_hot 1.1001 V 3.999991 GHz and
+# ff_cold 1.0483 V 3.999927 GHz. A preset that misses costs later pre-rolls in the same transient, whose filter
+# steps then reach into the main run.
 PRESETS = {
     "tt": Preset(band=7, vctrl=1.0338),
     "ss_hot": Preset(band=4, vctrl=1.1001),
