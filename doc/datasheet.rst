@@ -338,26 +338,148 @@ the PFD's old input inverters, which is wider than the 545 ps measured now.
 Jitter budget
 -------------
 
-The random jitter of one phase, integrated from 10 kHz to 62.5 MHz, is budgeted as below. These are budgets, not
-estimates: the estimate from simulated sensitivities and device noise needs the oscillator's impulse sensitivity
-function and the .noise runs of the pump, filter and dividers, which are not built yet (see ``signoff/pending``). No jitter figure is quoted from a
-noiseless transient run.
+Random jitter and phase noise are estimates from simulated sensitivities and device noise, not measurements of a
+transient. The oscillator's impulse sensitivity function comes from 24 charge kicks of 20 fC at d_p, each read
+against an unkicked twin run at 200 steps a cycle, and the pair's drain noise from .noise at 32 bias points of one
+settled cycle, with the tank's differential noise read with the drains held (Hajimiri and Lee, "A General Theory of
+Phase Noise in Electrical Oscillators", IEEE JSSC, 1998, sections on the ISF and on 1/f3 upconversion). Halving the
+kick charge moves the ISF by at most 3.8% of its largest value (make vco-pn-linearity). The pump's current noise comes
+from .noise with up and dn both on at each lock point's vctrl, weighted by the reset pulse over the reference period,
+the filter resistors' from 4kTR through their transfer to the wells, and the dividers' and buffers' from .noise at
+their switching points divided by the edge's slew. The model bench takes each through the loop's transfer functions
+and integrates one phase from 10 kHz to 62.5 MHz at every lock point.
+
+By source, at the worst lock point of each corner (model bench, signoff sim at commit ed00c51, schematic with the
+extracted quad_gen, estimates):
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Budget (ps rms)
+     - tt
+     - ss_hot
+     - ff_cold
    * - oscillator
      - 0.5
+     - 0.018
+     - 0.026
+     - 0.015
    * - charge pump
      - 0.1
-   * - R1 and R3
+     - 0.588
+     - 0.693
+     - 0.510
+   * - R1, R3 and R4
      - 0.1
-   * - dividers and buffers
+     - 0.066
+     - 0.082
+     - 0.053
+   * - dividers and buffers (ph0's CML divider, the buffer's input pair and first inverter only)
      - 0.1
-   * - specification's limit
-     - 1.5
+     - 0.111
+     - 0.125
+     - 0.096
+   * - total (random_jitter, at most 1.5)
+     -
+     - 0.603
+     - 0.710
+     - 0.522
+
+The pump takes five to seven times its budget, since its current sources are at l = 1 um and the reset pulse (375,
+490 and 304 ps) sets its duty. The divider part leaves out the drive and output inverters, the tap and the TSPC
+(``signoff/pending``, divider_noise_points). ``doc/phase_noise.png`` shows one phase's phase noise by source at tt with
+the integration band (make phase-noise-plot).
+
+Oscillator phase noise in the band each corner locks in at 4.0 GHz (vco_pn, signoff sim at commit 8d62a42, estimates):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - L at 1 MHz (dBc/Hz)
+     - FoM (dB, at most -170)
+     - 1/f3 corner (kHz, at most 1000)
+     - Power (mW)
+   * - tt
+     - 7
+     - -130.7
+     - -195.6
+     - 8.8
+     - 5.12
+   * - ss_hot
+     - 4
+     - -128.1
+     - -193.7
+     - 6.3
+     - 4.43
+   * - ff_cold
+     - 11
+     - -132.2
+     - -196.8
+     - 51.4
+     - 5.58
+
+Over every band at vdd/2 at tt (make vco-pn-bands at commit 16127b3) the FoM runs from -196.6 to -193.0 dB and the
+corner from 0.5 to 41.8 kHz, both worst in band 15. The corner is resolved only to about a factor of 3 by 32 bias
+points, and the estimate leaves out vb_osc's and the varactor feeds' low-frequency noise and the tank's common-mode
+noise (``signoff/pending``, oscillator_noise_sources).
+
+Crossings
+---------
+
+Each block's shortest bench ran once outside CI at the four crossings of ``signoff/crossings.limits.toml``, with
+``signoff sim signoff/crossings.toml BENCH --corner C -j 1`` (schematic with the extracted quad_gen). The PFD's arm
+keepers (l = 2 um) and the pump's force pfet (hvt, 32 um) were changed after the first runs, which failed at ss_cold
+and ff_hot_low. Misses stand in ``signoff/pending`` (crossing_*).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold
+     - ff_hot_low
+     - ss_fast_passives
+     - ff_slow_passives
+   * - vco_tune: fmin, fmax (GHz), overlap
+     - 3.583, 4.182, 130%
+     - 3.808, 4.391, 338%
+     - 3.904 (misses osc_low), 4.477, 213%
+     - 3.503, 4.113, 253%
+   * - quad: spacing error, nominal
+     - 0.58 deg; 9 of 20 mismatch samples give no value (swing under the 80% point)
+     - 0.23 deg
+     - 0.27 deg
+     - 0.37 deg
+   * - pump: static error, spur
+     - 25.5 ps, -67.5 dBc
+     - 23.2 ps, -62.5 dBc
+     - 35.6 ps, -69.3 dBc; worst of 10 samples 44.6 ps (misses)
+     - 12.4 ps, -76.0 dBc
+   * - pfd: reset pulse, dead zone
+     - 561 ps, 0
+     - 364 ps, 0
+     - 491 ps, 0
+     - 304 ps, 0
+   * - tspc: highest clock
+     - 3 GHz
+     - 5 GHz
+     - 3.5 GHz
+     - 5.5 GHz
+   * - bias: start-up
+     - met
+     - met
+     - met
+     - met
+   * - off: standby current
+     - operating point fails
+     - 42.96 uA
+     - operating point fails
+     - 30.24 uA
+
+The vco_tune runs are at commit 401d4e1, the pump, quad samples and off runs at commit 8b51a95 and the pfd run at
+ss_cold at commit 2c26dd0.
 
 Area
 ----

@@ -418,9 +418,12 @@ short runs of the tuning deck for the devices' largest voltages gave P1 to P8.
    * - P6
      - random_jitter had no figure in CI, since the noise estimate and the phase-noise bench were never merged.
      - serious
-     - Not built yet. The noise estimate is to go into the model bench and a vco_pn bench. random_jitter and
-       vco_pn stand in ``signoff/pending``.
-     - random_jitter at every corner, with vco_fom and flicker_corner printed (not built).
+     - The model bench estimates random jitter from the oscillator's ISF and .noise, the pump's .noise at its duty,
+       the filter resistors and the first switching points of ph0's chain, and the vco_pn bench prints the
+       oscillator's phase noise in each corner's lock band. The dividers' later stages and the oscillator's bias and
+       feed noise are not in the estimate (``signoff/pending``, divider_noise_points, oscillator_noise_sources).
+     - random_jitter 0.603, 0.710 and 0.522 ps (model bench, signoff sim at commit ed00c51); vco_fom -195.6, -193.7
+       and -196.8 dB and flicker_corner 8.8, 6.3 and 51.4 kHz (vco_pn, commit 8d62a42), all estimates.
    * - P7
      - The datasheet gave the loop's and the model's time-outs as 3300 and 1500 s where ``signoff/pll.toml`` had
        95 and 30 minutes, and the lock time as 26.2 us where the run read 26.0 us. ``make loop`` overwrote the

@@ -32,7 +32,7 @@ marks a figure from such a bench. Where a row is judged at several corners or sa
 | lock from reset (lock_time) | at most 30 us | 27.0 us | model, ss_hot (128.125 MHz), from the off state | model fitted at its corner, with pll_ctrl | met |
 | bandwidth (bandwidth) | 2 to 5 MHz | 2.46 to 4.05 MHz | model, ss_hot and ff_cold, over the pump window with the loop's sampling | model | met |
 | peaking (peaking) | at most 2 dB | 1.45 dB | model, ff_cold, over the pump window with the loop's sampling | model | met |
-| random jitter (random_jitter) | at most 1.5 ps | not estimated in this run | model | noise estimate not built | pending |
+| random jitter (random_jitter) | at most 1.5 ps | 0.710 ps at ss_hot (0.603 at tt, 0.522 at ff_cold), the pump 0.69 ps of it | model, signoff sim at commit ed00c51 | model, estimated from simulated sensitivities and device noise (schematic + extracted quad_gen) | met |
 | reference spur (ref_spur) | at most -40 dBc | -72.6 dBc | pump, ff_cold | schematic, K_VCO measured in the run | met |
 | static phase error, worse of the two stated ref edges (static_phase_error) | at most 40 ps | 23.0 ps | pump, ss_hot (fast edge, window's low end) | schematic | met |
 | static phase error, 10 mismatch samples a corner (static_phase_error_mismatch) | at most 40 ps | 35.7 ps; the 50-sample run at ss_hot at commit 52890f7 had 3 of 49 samples over 40 ps (45.5 ps worst) | pump, ss_hot sample 8 | schematic | met on the 10 samples, pending as static_error_spread |
@@ -45,13 +45,13 @@ marks a figure from such a bench. Where a row is judged at several corners or sa
 | logic bench (logic_bench, logic_cases) | 0 failures, at least 5 cases | 0 failures in 21 cases | logic | RTL in Icarus with cocotb | met |
 | reset test (logic_reset) | 0 unknown outputs | 0 | reset | RTL in Icarus | met |
 | flow violations and slack (flow_violations, slack_slow, slack_fast) | 0, at least 0 ns, at least 0 ns | 0 violations, 0.332 ns, 0.124 ns | flow, the flow's slow and fast corners | pll_ctrl through the stock OpenROAD flow | met |
-| oscillator figure of merit, 1/f3 corner (stretch) | -170 dB, 1 MHz | not estimated in this run | vco_pn | bench not built | stretch, gates nothing |
+| oscillator figure of merit, 1/f3 corner (vco_fom, flicker_corner, stretch) | at most -170 dB, at most 1 MHz | -193.7 dB at ss_hot (-195.6 at tt, -196.8 at ff_cold); 51.4 kHz at ff_cold (8.8 at tt, 6.3 at ss_hot) | vco_pn, the lock band at 4.0 GHz, signoff sim at commit 8d62a42 | estimate from the ISF and .noise, schematic + extracted quad_gen | met, stretch |
 
 Four rows of the project's own are judged with them: the drift margin (drift_margin, at least 3 MHz, 9.0 MHz at
 ss_hot from vco_drift), the bias start-up (bias_startup, met at every corner), vctrl's swing at twice the
 oscillator's frequency in the loop (vctrl_ripple, at most 20 mV, 10.2 mV at ff_cold), and the oscillator's drift
-over the loop's first pre-roll (drift, -0.2 to +0.2 kHz/ns), which reads +0.075 kHz/ns at tt and misses at ss_hot
-(-0.798) and ff_cold (-0.210), so it stands in `signoff/pending`.
+over the loop's first pre-roll (drift, -0.2 to +0.2 kHz/ns), which reads -0.052 kHz/ns at tt and -0.131 at ss_hot
+and misses at ff_cold (+0.253, signoff sim at commit 863a837), so it stands in `signoff/pending`.
 
 The ref port is stated as a 0 to vdd clock with a 20 to 80% rise of 100 to 400 ps from 50 ohm. ref and fb pass
 through the same receiver in the PFD, the pump bench reads the static error with both stated edges and fb from a copy
@@ -59,15 +59,18 @@ of the divider's output stage, and the loop drives ref with the fast edge. The l
 nodes until its swing has built up, so its first pre-roll is on target at every corner and the main run starts from
 a settled oscillator.
 
-Closed loop on transistors and static error under mismatch, by corner (schematic with the extracted quad_gen, the
-`.ci/run` at commit cb8cb89). The pump's figure is its fast-edge error at the loop's locked vctrl, interpolated
-between its holds.
+Closed loop on transistors, by corner (schematic with the extracted quad_gen, signoff sim of the loop bench at commit
+863a837, whose fixture holds vb_osc at its replica through 3 kohm; the `.ci/run` at commit cb8cb89 for the mismatch
+column). The loop's CPU was 1356, 1476 and 1480 s on a loaded machine.
 
-| Corner | lock_error_ps (60) | static_offset_ps | pump at the lock point (ps) | model_error_pct (20) | vctrl_ripple_mv (20) | drift_khz_per_ns | pre-rolls | mismatch, worst of 10 (40 ps) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 18.8 | -5.7 | -2.9 | 7.5 | 6.1 | +0.075 | 1 | 24.7 ps, all 10 ran |
-| ss_hot | 21.0 | -8.8 | +2.9 | 11.5 | 2.9 | -0.798 | 1 | 35.7 ps, all 10 ran |
-| ff_cold | 24.5 | -6.5 | -7.4 | 7.8 | 10.2 | -0.210 | 1 | 21.6 ps, all 10 ran |
+| Corner | lock_error_ps (60) | static_offset_ps | model_error_pct (20) | vctrl_ripple_mv (20) | drift_khz_per_ns | pre-rolls | mismatch, worst of 10 (40 ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 15.6 | -5.4 | 7.1 | 6.0 | -0.052 | 1 | 24.7 ps, all 10 ran |
+| ss_hot | 26.0 | -12.9 | 15.7 | 2.9 | -0.131 | 1 | 35.7 ps, all 10 ran |
+| ff_cold | 20.5 | -6.3 | 8.0 | 10.2 | +0.253 | 1 | 21.6 ps, all 10 ran |
+
+The loop at tt with a 2.5 ps step (`make loop-fine-step`, commit 863a837's cells, 2774 CPU-s) read a lock error of
+18.3 ps against the 5 ps run's 15.6 ps, a static offset of -3.9 ps against -5.4 ps, and took 3 pre-rolls.
 
 The ten samples of the mismatch row move with the order in which the deck's devices take their draws, so they say
 little about the spread: the same row read 56.6 ps at ss_hot at commit ec5c979, with one more flip-flop in the pump
