@@ -18,7 +18,7 @@ oscillator rail on the SKY130 kit (sky130A), over -40 to 125 C.
 
 ## Results
 
-Figures come from `.ci/run` on a fresh clone on 8 cores at commit cb8cb89 (`signoff run signoff/quad_gen.toml` and
+Figures come from `.ci/run` on a fresh clone on 8 cores at commit e238775 (`signoff run signoff/quad_gen.toml` and
 the whole `signoff run signoff/pll.toml`, with their faults), except where a row names another run. quad_gen is drawn
 (`doc/quad_gen_layout.png`) and every bench that holds it simulates its extraction (Magic's, with each transistor's
 fingers joined again); the other blocks are schematics with estimated wire loads. "Schematic + extracted quad_gen"
@@ -32,26 +32,26 @@ marks a figure from such a bench. Where a row is judged at several corners or sa
 | lock from reset (lock_time) | at most 30 us | 27.0 us | model, ss_hot (128.125 MHz), from the off state | model fitted at its corner, with pll_ctrl | met |
 | bandwidth (bandwidth) | 2 to 5 MHz | 2.46 to 4.05 MHz | model, ss_hot and ff_cold, over the pump window with the loop's sampling | model | met |
 | peaking (peaking) | at most 2 dB | 1.45 dB | model, ff_cold, over the pump window with the loop's sampling | model | met |
-| random jitter (random_jitter) | at most 1.5 ps | 0.710 ps at ss_hot (0.603 at tt, 0.522 at ff_cold), the pump 0.69 ps of it | model, signoff sim at commit ed00c51 | model, estimated from simulated sensitivities and device noise (schematic + extracted quad_gen) | met |
+| random jitter (random_jitter) | at most 1.5 ps | 0.710 ps at ss_hot (0.603 at tt, 0.522 at ff_cold), the pump 0.69 ps of it | model | model, estimated from simulated sensitivities and device noise (schematic + extracted quad_gen) | met |
 | reference spur (ref_spur) | at most -40 dBc | -72.6 dBc | pump, ff_cold | schematic, K_VCO measured in the run | met |
-| static phase error, worse of the two stated ref edges (static_phase_error) | at most 40 ps | 23.0 ps | pump, ss_hot (fast edge, window's low end) | schematic | met |
-| static phase error, 10 mismatch samples a corner (static_phase_error_mismatch) | at most 40 ps | 35.7 ps; the 50-sample run at ss_hot at commit 52890f7 had 3 of 49 samples over 40 ps (45.5 ps worst) | pump, ss_hot sample 8 | schematic | met on the 10 samples, pending as static_error_spread |
+| static phase error, worse of the two stated ref edges (static_phase_error) | at most 40 ps | 22.3 ps | pump, ss_hot | schematic | met |
+| static phase error, 10 mismatch samples a corner (static_phase_error_mismatch) | at most 40 ps | 35.0 ps; the 50-sample run at ss_hot at commit 52890f7 had 3 of 49 samples over 40 ps (45.5 ps worst) | pump, ss_hot sample 8 | schematic | met on the 10 samples, pending as static_error_spread |
 | quadrature, 20 mismatch samples (quadrature) | at most 5 deg | 3.32 deg | quad, ss_hot sample 7 | extracted layout | met |
 | quadrature without mismatch (quadrature_nominal, signoff/quad_gen.toml) | at most 5 deg | 0.40 deg | quad, ss_hot | extracted layout, with DRC and LVS clean | met |
-| lock on transistors at typical (lock_tt) | at most 60 ps | 18.8 ps | loop, tt | schematic + extracted quad_gen | met |
-| lock on transistors (lock) | at most 60 ps | 24.5 ps at ff_cold (21.0 at ss_hot, 18.8 at tt) | loop | schematic + extracted quad_gen | met |
+| lock on transistors at typical (lock_tt) | at most 60 ps | 15.6 ps | loop, tt | schematic + extracted quad_gen | met |
+| lock on transistors (lock) | at most 60 ps | 26.0 ps at ss_hot (20.5 at ff_cold, 15.6 at tt) | loop | schematic + extracted quad_gen | met |
 | total power with all phases loaded (power) | at most 30 mW | 18.1 mW | loop, tt | schematic + extracted quad_gen | met |
-| model agreement (model_agreement) | at most 20% | 11.5% at ss_hot (7.5% at tt, 7.8% at ff_cold) | loop | schematic + extracted quad_gen against the model | met |
+| model agreement (model_agreement) | at most 20% | 15.7% at ss_hot (7.1% at tt, 8.0% at ff_cold) | loop | schematic + extracted quad_gen against the model | met |
 | logic bench (logic_bench, logic_cases) | 0 failures, at least 5 cases | 0 failures in 21 cases | logic | RTL in Icarus with cocotb | met |
 | reset test (logic_reset) | 0 unknown outputs | 0 | reset | RTL in Icarus | met |
 | flow violations and slack (flow_violations, slack_slow, slack_fast) | 0, at least 0 ns, at least 0 ns | 0 violations, 0.332 ns, 0.124 ns | flow, the flow's slow and fast corners | pll_ctrl through the stock OpenROAD flow | met |
-| oscillator figure of merit, 1/f3 corner (vco_fom, flicker_corner, stretch) | at most -170 dB, at most 1 MHz | -193.7 dB at ss_hot (-195.6 at tt, -196.8 at ff_cold); 51.4 kHz at ff_cold (8.8 at tt, 6.3 at ss_hot) | vco_pn, the lock band at 4.0 GHz, signoff sim at commit 8d62a42 | estimate from the ISF and .noise, schematic + extracted quad_gen | met, stretch |
+| oscillator figure of merit, 1/f3 corner (vco_fom, flicker_corner, stretch) | at most -170 dB, at most 1 MHz | -193.7 dB at ss_hot (-195.6 at tt, -196.8 at ff_cold); 51.4 kHz at ff_cold (8.8 at tt, 6.3 at ss_hot) | vco_pn, the lock band at 4.0 GHz | estimate from the ISF and .noise, schematic + extracted quad_gen | met, stretch |
 
 Four rows of the project's own are judged with them: the drift margin (drift_margin, at least 3 MHz, 9.0 MHz at
 ss_hot from vco_drift), the bias start-up (bias_startup, met at every corner), vctrl's swing at twice the
 oscillator's frequency in the loop (vctrl_ripple, at most 20 mV, 10.2 mV at ff_cold), and the oscillator's drift
 over the loop's first pre-roll (drift, -0.2 to +0.2 kHz/ns), which reads -0.052 kHz/ns at tt and -0.131 at ss_hot
-and misses at ff_cold (+0.253, signoff sim at commit 863a837), so it stands in `signoff/pending`.
+and misses at ff_cold (+0.253), so it stands in `signoff/pending`.
 
 The ref port is stated as a 0 to vdd clock with a 20 to 80% rise of 100 to 400 ps from 50 ohm. ref and fb pass
 through the same receiver in the PFD, the pump bench reads the static error with both stated edges and fb from a copy
@@ -59,9 +59,9 @@ of the divider's output stage, and the loop drives ref with the fast edge. The l
 nodes until its swing has built up, so its first pre-roll is on target at every corner and the main run starts from
 a settled oscillator.
 
-Closed loop on transistors, by corner (schematic with the extracted quad_gen, signoff sim of the loop bench at commit
-863a837, whose fixture holds vb_osc at its replica through 3 kohm; the `.ci/run` at commit cb8cb89 for the mismatch
-column). The loop's CPU was 1356, 1476 and 1480 s on a loaded machine.
+Closed loop on transistors, by corner (schematic with the extracted quad_gen, the `.ci/run` at commit e238775, whose loop
+fixture holds vb_osc at its replica through 3 kohm; the mismatch column from the `.ci/run` at commit cb8cb89, before
+the pump's force pfet changed, which now reads 35.0 ps at ss_hot).
 
 | Corner | lock_error_ps (60) | static_offset_ps | model_error_pct (20) | vctrl_ripple_mv (20) | drift_khz_per_ns | pre-rolls | mismatch, worst of 10 (40 ps) |
 |---|---|---|---|---|---|---|---|
@@ -76,10 +76,10 @@ The ten samples of the mismatch row move with the order in which the deck's devi
 little about the spread: the same row read 56.6 ps at ss_hot at commit ec5c979, with one more flip-flop in the pump
 bench's fb fixture. The spread itself is the 50-sample run's, recorded in the datasheet.
 
-That `.ci/run` took 38 minutes on 8 cores and 167.8 CPU-minutes of bench runs in both configurations with every
-fault, under the 200 that CI allows on a 2-core machine. Every bench stayed under a quarter of its time-out; the loop
-took 1084 to 1171 s a corner (0.21 of its 95 minutes), over the 10 CPU-minutes a corner that it aims at
-(`signoff/pending`, loop_cpu).
+That `.ci/run` took 181.4 CPU-minutes of bench runs in both configurations with every fault, under the 200 that CI
+allows on a 2-core machine, and every bench stayed within 0.24 of its time-out. The loop took 1139 s at its slowest
+corner, over the 10 CPU-minutes a corner that it aims at (`signoff/pending`, loop_cpu), and the model 551 s with its
+noise estimate (model_cpu).
 
 The loop model's table in `doc/datasheet.rst` gives every corner. The lock transient at tt is in
 `doc/lock_transient.png` and the tuning curves at tt in `doc/tuning_curves.png`, both drawn by `tools/plots.py`.
