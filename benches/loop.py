@@ -114,7 +114,7 @@ PRESETS = {
 # filter would turn into 5 to 20 mV over its 1 us and the oscillator into a drift of about 0.15 MHz/mV
 # (doc/failures.rst). Through 3 kohm it leaves vb_osc within 0.3 mV of the replica and settles in 12 ns, while the
 # swing at 2f still sees the filter's 4 pF (5 ohm). An integrator that measured the error while held and cancelled
-# it after release read 30 to 90 nA at ss_hot from one run to the next, so the hold stays.
+# it after release read 30 to 67 nA at ss_hot from one run to the next, so the hold stays.
 NODE_HOLD_S = 20e-9
 SETTLE_HOLD_S = 55e-9
 SETTLE_RELEASE_S = 15e-9
