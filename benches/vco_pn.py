@@ -8,6 +8,7 @@ merges the tables with --merge), PN_SWEEP=linearity reads the ISF at the kick ch
 (make vco-pn-linearity).
 """
 import csv
+import math
 import os
 import resource
 import sys
@@ -22,7 +23,7 @@ from benches.loop import PRESETS  # noqa: E402
 from pllbench.failure import fail  # noqa: E402
 from pllbench.ngspice import run_deck  # noqa: E402
 from pllbench.oscillator import WINDOW_MARGIN_V, frequency_deck, read_points, settled_bias  # noqa: E402
-from pllbench.phase_noise import OFFSET_HZ, linearity, oscillator_noise  # noqa: E402
+from pllbench.phase_noise import LOW_OFFSET_HZ, OFFSET_HZ, linearity, oscillator_noise  # noqa: E402
 from pllbench.settings import number, setting  # noqa: E402
 from pllmeas.phase_noise import worst  # noqa: E402
 
@@ -45,26 +46,54 @@ def vctrl_for(frequencies, target_hz):
 
 
 def find_vctrl(folder, header, netlist, vdd, band):
+    """vctrl for TARGET_HZ in the band, and the settled starting voltages that the search used."""
     initial, _ = settled_bias(folder, header, netlist, vdd, "search_bias")
     low, high = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
     points = [(band, round(low + k * (high - low) / (SEARCH_POINTS - 1), 4)) for k in range(SEARCH_POINTS)]
     table = read_points(run_deck(folder, "search", frequency_deck(header, netlist, vdd, points, initial=initial)), points)
-    return vctrl_for([(vctrl, table[(band, vctrl)][0]) for _, vctrl in points], TARGET_HZ)
+    return vctrl_for([(vctrl, table[(band, vctrl)][0]) for _, vctrl in points], TARGET_HZ), initial
 
 
 def figures(result):
-    return [
+    total = {offset: 10 ** (float(result.dbc_per_hz(offset)) / 10) for offset in (OFFSET_HZ, LOW_OFFSET_HZ)}
+    rows = [
         ("phase_noise_1mhz_dbc", float(result.dbc_per_hz(OFFSET_HZ))),
+        ("phase_noise_10khz_dbc", float(result.dbc_per_hz(LOW_OFFSET_HZ))),
         ("white_1mhz_dbc", result.white_dbc_at_1mhz),
         ("fom_db", result.fom_db),
         ("flicker_corner_khz", result.corner_hz / 1e3),
+        ("device_corner_khz", result.device_corner_hz / 1e3),
         ("carrier_ghz", result.frequency_hz / 1e9),
         ("power_mw", result.power_w * 1e3),
         ("gamma_rms", result.gamma_rms),
         ("gamma_dc", result.gamma_dc),
         *((f"{name}_1mhz_dbc", level) for name, level in result.contributions),
-        ("noise_cpu_s", result.cpu_s),
     ]
+    slices = [node.hz_per_v for node in result.nodes if node.name.startswith("slice")]
+    rows.append(("slices_mhz_per_v", sum(slices) / 1e6))
+    for node in result.nodes:
+        rows.append((f"{node.name}_mhz_per_v", node.hz_per_v / 1e6))
+        for offset, label in ((OFFSET_HZ, "1mhz"), (LOW_OFFSET_HZ, "10khz")):
+            level = result.node_dbc(node.name, offset)
+            rows += [(f"{node.name}_{label}_dbc", level), (f"{node.name}_{label}_pct", 100 * 10 ** (level / 10) / total[offset])]
+    for label, whole, device in result.half_corners_hz:
+        rows += [(f"corner_{label}_khz", whole / 1e3), (f"device_corner_{label}_khz", device / 1e3)]
+    rows += [("corner_half_spread", corner_spread(result.corner_hz, [whole for _, whole, _ in result.half_corners_hz])),
+             ("device_corner_half_spread",
+              corner_spread(result.device_corner_hz, [device for _, _, device in result.half_corners_hz])),
+             ("noise_cpu_s", result.cpu_s)]
+    return rows
+
+
+def corner_spread(corner_hz, halves):
+    """Largest departure of a 1/f3 corner's readings from half of the bias points or kicks, as a share of the
+    corner from all of them."""
+    values = [corner_hz, *halves]
+    if not halves:
+        fail("no half readings of the 1/f3 corner")
+    if not all(isinstance(value, float) and math.isfinite(value) and value > 0 for value in values):
+        fail(f"1/f3 corner readings must be positive and finite: {values}")
+    return max(abs(value / corner_hz - 1) for value in halves)
 
 
 def band_list(text):
@@ -151,13 +180,13 @@ def main():
         if corner not in PRESETS:
             fail(f"no lock band for corner {corner!r}")
         band = PRESETS[corner].band
-        vctrl = find_vctrl(folder, header, netlist, vdd, band)
+        vctrl, initial = find_vctrl(folder, header, netlist, vdd, band)
         if sweep == "linearity":
             spread, largest = linearity(folder, header, netlist, vdd, band, vctrl)
             results = [("band", band), ("vctrl_v", vctrl), ("half_charge_difference_pct", spread * 100),
                        ("largest_shift_per_charge_rad_per_fc", largest * 1e-15)]
         else:
-            result = oscillator_noise(folder, header, netlist, vdd, band, vctrl)
+            result = oscillator_noise(folder, header, netlist, vdd, band, vctrl, initial)
             results = [("band", band), ("vctrl_v", vctrl), *figures(result)]
     else:
         fail(f"unknown PN_SWEEP {sweep!r}; known: bands, linearity")

@@ -3,16 +3,18 @@
 ngspice has no periodic noise analysis and its devices are silent in transient, so the estimate joins two pieces:
 the ISF at the drain d_p from small charge kicks in one transient, read against an unkicked twin run, and each
 source's noise density from .noise at the bias points of one settled cycle (Hajimiri and Lee, "A General Theory of
-Phase Noise in Electrical Oscillators", IEEE JSSC, 1998).
+Phase Noise in Electrical Oscillators", IEEE JSSC, 1998). Slow nodes are read apart: their voltage noise from .noise
+at the operating point, and the frequency per volt of each from a run with the node started higher.
 
 Sources and where they enter:
-- each pair device's drain noise (white and flicker), held at the cycle's terminal voltages, into its own drain;
-- the tank's differential noise at the drains (transformer, bank, varactors, bias and the filter's feed), with the
-  drains held, through the odd part of the ISF.
+- each pair device's drain noise (thermal and flicker), held at the cycle's terminal voltages, into its own drain;
+- the tank's differential noise at the drains, with the drains held, through the odd part of the ISF, and its common
+  mode at twice the carrier through the even part;
+- vb_osc and the mean of each varactor slice's two feed nodes (feed resistors, ladder and taps), each as a voltage
+  times the frequency per volt of that node.
 
-Left out: the tank's common-mode noise, which reaches the phase only through the even part of the ISF,
-low-frequency noise on vb_osc, the varactor feeds and vctrl (the loop filter's noise belongs to the loop), and the
-noise of quad_gen's input devices into the drains.
+Left out: the noise on vctrl and the wells, which the loop filter, its R4 to the wells and the pump set and the loop
+model carries, the 0.6 V rail, and the noise of quad_gen's input devices and its bias into the drains.
 """
 import math
 import os
@@ -26,7 +28,8 @@ from pllmeas import phase_noise as pn
 
 from .failure import fail
 from .ngspice import deck_header, run_deck
-from .oscillator import CIRCUIT, CIRCUIT_SETTINGS, KICK, MIN_SWING_V, frequency_deck, read_points, settled_bias
+from .oscillator import (CIRCUIT, CIRCUIT_SETTINGS, KICK, LOWEST_HZ, MIN_SWING_V, SETTLE_S, SLICES, STEP_S,
+                         frequency_deck, read_points, settled_bias)
 from .settings import number
 
 KICKS = 24
@@ -36,20 +39,30 @@ CYCLES_PER_KICK = 3
 SKIP_CYCLES = 1
 LEAD_CYCLES = 3
 STEPS_PER_CYCLE = 200
-SETTLE_S = 1.5e-9
 # 20 fC against a qmax near 2.5 pC: the ISF at half the charge is within 3.8% of the largest in every corner's
 # lock band (make vco-pn-linearity, schematic with the extracted quad_gen)
 KICK_CHARGE_C = 20e-15
 KICK_RISE_S = 2e-12
 KICK_FLAT_S = 4e-12
-BIAS_POINTS = 32
+# A pair device's flicker density rises about 30 times within 1/32 of a cycle as it turns on, and the ISF's mean
+# over its conduction is a small difference of two lobes, so 32 points moved the 1/f3 corner by up to 2.8 times
+# between their halves. The points cost a device copy each in one .noise deck.
+BIAS_POINTS = 128
 FLICKER_HZ = 1e5
 OFFSET_HZ = 1e6
+LOW_OFFSET_HZ = 1e4
 # qmax only scales Gamma, and cancels in L(df). It is taken as the drain's peak swing on the single-ended
 # capacitance that resonates with the primary's differential inductance (0.888 nH, transformer bench).
 PRIMARY_DM_H = 0.888e-9
 PAIR = ("xpair_p", "xpair_n")
 REPLICA_DEVICE = "@m.xbias.xreplican.msky130_fd_pr__nfet_01v8_lvt[id]"
+
+# slow nodes, started LIFT_V higher in runs of their own and read over LIFT_CYCLES
+LIFT_V = 0.02
+LIFT_CYCLES = 8
+SLOW_NODES = {"vb_osc": ("vb_osc",), **{f"slice{index}": (f"xvco.var{index}_p", f"xvco.var{index}_n")
+                                         for index in range(SLICES)}}
+NODE_SWEEP = (1e2, 1e8, 4)
 
 
 @dataclass(frozen=True)
@@ -63,26 +76,54 @@ class OscillatorNoise:
     qmax_c: float = math.nan
     contributions: tuple = ()
     cpu_s: float = math.nan
+    # the pair's flicker against the device and tank sources' thermal noise, without the slow nodes
+    device_corner_hz: float = math.nan
+    nodes: tuple = ()
+    half_corners_hz: tuple = ()
 
-    def dbc_per_hz(self, offset_hz):
-        """Single-sideband phase noise of the carrier: the 1/f^2 part and the 1/f^3 part above it."""
-        offsets = np.asarray(offset_hz, dtype=float)
+    def parts(self, offset_hz):
+        """(thermal-born, flicker-born) single-sideband phase noise in 1/Hz at the offsets."""
+        offsets = np.atleast_1d(np.asarray(offset_hz, dtype=float))
         if offsets.size == 0 or not np.all(np.isfinite(offsets)) or np.any(offsets <= 0):
             raise ValueError("offsets must be positive and finite")
-        return self.white_dbc_at_1mhz + 20 * np.log10(OFFSET_HZ / offsets) + 10 * np.log10(1 + self.corner_hz / offsets)
+        device_corner = self.device_corner_hz if self.nodes else self.corner_hz
+        if not (math.isfinite(device_corner) and device_corner >= 0):
+            raise ValueError(f"device 1/f3 corner must be finite, not {device_corner!r}")
+        white = 10 ** (self.white_dbc_at_1mhz / 10) * (OFFSET_HZ / offsets) ** 2
+        thermal, flicker = white, white * device_corner / offsets
+        for node in self.nodes:
+            node_thermal, node_flicker = pn.node_parts(node, offsets)
+            thermal, flicker = thermal + node_thermal, flicker + node_flicker
+        return thermal, flicker
+
+    def dbc_per_hz(self, offset_hz):
+        """Single-sideband phase noise of the carrier from every source."""
+        thermal, flicker = self.parts(offset_hz)
+        return (10 * np.log10(thermal + flicker)).reshape(np.shape(offset_hz))
+
+    def node_dbc(self, name, offset_hz):
+        """One slow node's phase noise in dBc/Hz."""
+        for node in self.nodes:
+            if node.name == name:
+                thermal, flicker = pn.node_parts(node, np.asarray([offset_hz], dtype=float))
+                return float(10 * np.log10(thermal[0] + flicker[0]))
+        raise ValueError(f"no slow node {name!r} in the estimate")
 
     @property
     def fom_db(self):
         return pn.figure_of_merit_db(float(self.dbc_per_hz(OFFSET_HZ)), self.frequency_hz, OFFSET_HZ, self.power_w)
 
 
-def oscillator_noise(folder, header, netlist, vdd, band, vctrl):
+def oscillator_noise(folder, header, netlist, vdd, band, vctrl, initial=None):
     start = _cpu()
-    initial, _ = settled_bias(folder, header, netlist, vdd, "pn_bias")
+    if initial is None:
+        initial, _ = settled_bias(folder, header, netlist, vdd, "pn_bias")
 
-    reference, crossings, kick_times, shifts_by_charge, period = kick_runs(
-        folder, header, netlist, vdd, band, vctrl, initial, (KICK_CHARGE_C,))
+    period, sensitivities = node_sensitivities(folder, header, netlist, vdd, band, vctrl, initial)
+    reference, crossings, kick_times, shifts_by_charge = kick_runs(
+        folder, header, netlist, vdd, band, vctrl, initial, period, (KICK_CHARGE_C,))
     phases, shifts = shifts_by_charge[KICK_CHARGE_C]
+    period = float(np.median(np.diff(crossings[crossings > kick_times[0]])))
 
     # ISF at d_p
     cycle, bias = bias_points(reference, crossings, kick_times[0])
@@ -92,35 +133,74 @@ def oscillator_noise(folder, header, netlist, vdd, band, vctrl):
     qmax = 2 / ((2 * math.pi / period) ** 2 * PRIMARY_DM_H) * swing
     isf = pn.isf_from_kicks(phases, shifts, KICK_CHARGE_C, qmax)
 
-    # device noise at the bias points, tank noise and the replica's current
+    # every .noise in one deck
     netlist_text = _read(netlist)
-    pair = pair_densities(folder, header, netlist_text, bias, 1 / period)
-    tank, replica_a = tank_density(folder, header, netlist, netlist_text, vdd, band, vctrl, 1 / period)
+    noise = noise_densities(folder, header, netlist, netlist_text, vdd, band, vctrl, bias, 1 / period)
 
     # power over whole cycles of the twin run
     first, last = crossings[crossings > kick_times[0]][[0, -1]]
     inside = (reference["time"] >= first) & (reference["time"] <= last)
     rail_a = -np.trapezoid(reference["i_rail"][inside], reference["time"][inside]) / (last - first)
     rail_v = float(np.mean(reference["vosc"][inside]))
-    power = rail_v * rail_a + vdd * replica_a
+    power = rail_v * rail_a + vdd * noise["replica"]
     if not power > 0:
         fail(f"oscillator power {power:g} W is not positive")
 
-    sources = effective_sources(isf, bias["theta"], pair, tank)
+    nodes = node_sources(sensitivities, noise["nodes"])
+    sources = effective_sources(isf, bias["theta"], noise["pair"], noise["tank"], noise["tank_cm"])
     white = pn.white_dbc_per_hz(sources, qmax, OFFSET_HZ)
-    corner = pn.upconverted_corner_hz(sources)
+    device_corner = pn.upconverted_corner_hz(sources)
+    corner = whole_corner(white, device_corner, nodes)
+
+    # the corner again from every other bias point and from every other kick
+    halves = []
+    for label, start_index in (("even", 0), ("odd", 1)):
+        chosen = slice(start_index, None, 2)
+        pair = {device: {kind: values[chosen] for kind, values in densities.items()}
+                for device, densities in noise["pair"].items()}
+        half = effective_sources(isf, bias["theta"][chosen], pair, noise["tank"], noise["tank_cm"])
+        halves.append(half_reading(f"{label}_points", half, qmax, nodes))
+    order = np.argsort(np.mod(phases, 2 * math.pi))
+    for label, start_index in (("even", 0), ("odd", 1)):
+        chosen = order[start_index::2]
+        half_isf = pn.isf_from_kicks(phases[chosen], shifts[chosen], KICK_CHARGE_C, qmax)
+        half = effective_sources(half_isf, bias["theta"], noise["pair"], noise["tank"], noise["tank_cm"])
+        halves.append(half_reading(f"{label}_kicks", half, qmax, nodes))
+
     contributions = tuple((source.name, pn.white_dbc_per_hz([source], qmax, OFFSET_HZ)) for source in sources
                           if source.white_a2_per_hz * source.gamma_rms > 0)
-    return OscillatorNoise(1 / period, power, white, corner, isf.rms, isf.dc, qmax, contributions, _cpu() - start)
+    return OscillatorNoise(1 / period, power, white, corner, isf.rms, isf.dc, qmax, contributions, _cpu() - start,
+                           device_corner, tuple(nodes), tuple(halves))
 
 
-def kick_runs(folder, header, netlist, vdd, band, vctrl, initial, charges):
-    """One kicked run for each charge and the unkicked twin. Returns the twin's waves and crossings, the kick times,
-    (phases, shifts) for each charge, and the twin's period."""
-    point = [(band, vctrl)]
-    table = read_points(run_deck(folder, "pn_frequency", frequency_deck(header, netlist, vdd, point, initial=initial)), point)
-    period = 1 / table[(band, round(vctrl, 4))][0]
+def half_reading(label, sources, qmax, nodes):
+    """(label, whole 1/f3 corner, device corner) from a half of the bias points or of the kicks."""
+    device_corner = pn.upconverted_corner_hz(sources)
+    return label, whole_corner(pn.white_dbc_per_hz(sources, qmax, OFFSET_HZ), device_corner, nodes), device_corner
 
+
+def whole_corner(white_dbc, device_corner_hz, nodes):
+    result = OscillatorNoise(1.0, 1.0, white_dbc, math.nan, device_corner_hz=device_corner_hz, nodes=tuple(nodes))
+    try:
+        return pn.whole_corner_hz(result.parts)
+    except ValueError as error:
+        fail(f"1/f3 corner: {error}")
+
+
+def node_sources(sensitivities, tables):
+    """The slow nodes as NodeSource: vb_osc and each slice's two feed nodes together."""
+    nodes = []
+    for name, gain in sensitivities.items():
+        if name not in tables:
+            fail(f"no noise table for the slow node {name}")
+        offsets, total, flicker = tables[name]
+        nodes.append(pn.NodeSource(name, gain, tuple(offsets), tuple(total - flicker), tuple(flicker)))
+    return nodes
+
+
+def kick_runs(folder, header, netlist, vdd, band, vctrl, initial, period, charges):
+    """One kicked run for each charge and the unkicked twin. Returns the twin's waves and crossings, the kick times
+    and (phases, shifts) for each charge."""
     starts = [SETTLE_S + LEAD_CYCLES * period + k * (CYCLES_PER_KICK + 1 / KICKS) * period for k in range(KICKS)]
     stop = starts[-1] + (CYCLES_PER_KICK + 1) * period
     kick_times = np.array(starts) + KICK_RISE_S + KICK_FLAT_S / 2
@@ -133,37 +213,48 @@ def kick_runs(folder, header, netlist, vdd, band, vctrl, initial, charges):
     reference, crossings = runs[0.0]
     shifts = {}
     for charge in charges:
-        phases, values, period = pn.kick_shifts(runs[charge][1], crossings, kick_times, SKIP_CYCLES)
+        try:
+            phases, values, _ = pn.kick_shifts(runs[charge][1], crossings, kick_times, SKIP_CYCLES)
+        except ValueError as error:
+            fail(f"kicks of {charge * 1e15:g} fC: {error}")
         shifts[charge] = (phases, values)
-    return reference, crossings, kick_times, shifts, period
+    return reference, crossings, kick_times, shifts
 
 
 def linearity(folder, header, netlist, vdd, band, vctrl):
     """Largest difference of the ISF read at KICK_CHARGE_C and at half of it, as a share of the ISF's largest value,
     and that largest value."""
     initial, _ = settled_bias(folder, header, netlist, vdd, "pn_bias")
+    point = [(band, vctrl)]
+    table = read_points(run_deck(folder, "pn_frequency", frequency_deck(header, netlist, vdd, point, initial=initial)),
+                        point)
     charges = (KICK_CHARGE_C, KICK_CHARGE_C / 2)
-    *_, shifts, _ = kick_runs(folder, header, netlist, vdd, band, vctrl, initial, charges)
+    *_, shifts = kick_runs(folder, header, netlist, vdd, band, vctrl, initial, 1 / table[(band, round(vctrl, 4))][0],
+                           charges)
     full, half = (pn.isf_from_kicks(*shifts[charge], charge, 1.0) for charge in charges)
     largest = float(np.max(np.abs(full.gamma)))
     return float(np.max(np.abs(full.gamma - half.gamma))) / largest, largest
 
 
-def effective_sources(isf, theta, pair, tank):
-    """The pair devices as cyclostationary sources (pair_n sees the ISF half a cycle on), the tank through the odd
-    part of the ISF."""
+def effective_sources(isf, theta, pair, tank, tank_cm):
+    """The pair devices as cyclostationary sources (pair_n sees the ISF half a cycle on), the tank's differential
+    noise through the odd part of the ISF and its common mode through the even part less its mean, which the common
+    mode's density at twice the carrier does not reach."""
     sources = []
     for device, shift in zip(PAIR, (0.0, math.pi)):
         seen = shifted_isf(isf, shift)
         white = pair[device]["white"]
-        flicker = np.clip(pair[device]["low"] - white, 0, None)
+        flicker = pair[device]["flicker"]
         _, _, white_rms, white_peak = pn.effective_isf(seen, theta, white)
         _, flicker_dc, _, flicker_peak = pn.effective_isf(seen, theta, flicker)
         sources.append(pn.EffectiveSource(device.removeprefix("x"), white_peak, white_rms,
                                           flicker_peak * FLICKER_HZ, flicker_dc))
-    odd = (pn.periodic_interpolate(isf.theta, isf.gamma, theta)
-           - pn.periodic_interpolate(isf.theta, isf.gamma, theta + math.pi)) / 2
+    here = pn.periodic_interpolate(isf.theta, isf.gamma, theta)
+    opposite = pn.periodic_interpolate(isf.theta, isf.gamma, theta + math.pi)
+    odd, even = (here - opposite) / 2, (here + opposite) / 2
+    even = even - pn.periodic_mean(theta, even)
     sources.append(pn.EffectiveSource("tank", tank, math.sqrt(pn.periodic_mean(theta, odd ** 2))))
+    sources.append(pn.EffectiveSource("tank_cm", tank_cm, math.sqrt(pn.periodic_mean(theta, even ** 2))))
     return sources
 
 
@@ -172,6 +263,81 @@ def shifted_isf(isf, shift):
     theta = np.mod(isf.theta - shift, 2 * math.pi)
     order = np.argsort(theta)
     return pn.Isf(theta[order], isf.gamma[order], isf.dc, isf.rms)
+
+
+DIVIDER = "xdiv vdd 0 fbclk fb fb_half vdd tspc_div16"
+# bench fixture in place of the divider: its clock input's four 1 um gates and 8 fF route. The divider took a third
+# of a run's CPU and left the period as it was to 1 fs in 12 cycles (tt, band 7).
+DIVIDER_LOAD = "cdivider fbclk 0 15f"
+
+
+def circuit_at(vdd, band, vctrl):
+    if CIRCUIT.count(DIVIDER) != 1 or CIRCUIT.count(CIRCUIT_SETTINGS) != 1:
+        fail("the oscillator deck's divider or settings line has changed")
+    settings = " ".join([f"control={vctrl:.4f}", *(f"bit{bit}={vdd if band >> bit & 1 else 0}" for bit in range(4))])
+    return CIRCUIT.replace(CIRCUIT_SETTINGS, f".param {settings}").replace(DIVIDER, DIVIDER_LOAD)
+
+
+def sensitivity_deck(header, netlist, vdd, band, vctrl, initial):
+    """The oscillator at one point, then again with each slow node (a slice's two feed nodes together) started LIFT_V
+    higher. The nodes take microseconds to return, so over a run each sits LIFT_V higher, and the frequency it moves
+    against the first run is its frequency per volt. Spans are printed in whole picoseconds and the rest, since echo
+    keeps six digits."""
+    missing = [node for nodes in SLOW_NODES.values() for node in nodes if node not in initial]
+    if missing:
+        fail(f"no starting voltage for {missing[0]}")
+    stop = SETTLE_S + (LIFT_CYCLES + 1.5) / LOWEST_HZ
+    labels = list(SLOW_NODES)
+    starts = []
+    for node, value in initial.items():
+        lifted = [index for index, label in enumerate(labels) if node in SLOW_NODES[label]]
+        starts.append(f"v({node})={{{value}+lift{lifted[0]}}}" if lifted else f"v({node})={value}")
+    lines = [deck_header("oscillator frequency per volt of its slow nodes", header, netlist),
+             circuit_at(vdd, band, vctrl), KICK, ".param " + " ".join(f"lift{index}=0" for index in range(len(labels))),
+             ".ic " + " ".join(starts), ".control", "set num_threads=1"]
+    for label in ["base", *labels]:
+        if label != "base":
+            lines += [f"alterparam lift{index} = {LIFT_V if name == label else 0}" for index, name in enumerate(labels)]
+            lines += ["reset"]
+        lines += [f"tran {STEP_S:g} {stop:.4g} 0 {STEP_S:g}",
+                  "let vdiff = v(d_p)-v(d_n)",
+                  f"meas tran ta when vdiff=0 rise=1 td={SETTLE_S:g}",
+                  f"meas tran tb when vdiff=0 rise={LIFT_CYCLES + 1} td={SETTLE_S:g}",
+                  "meas tran swing pp vdiff from=$&ta to=$&tb",
+                  "let span_ps = (tb-ta)*1e12",
+                  "let whole_ps = floor(span_ps)",
+                  "let rest_ps = span_ps - whole_ps",
+                  f'echo "lift {label} $&whole_ps $&rest_ps $&swing"',
+                  "destroy all"]
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_sensitivities(log, lift_v=LIFT_V):
+    """The base run's period and each slow node's frequency per volt (Hz/V, signed) from 'lift LABEL WHOLE_PS REST_PS
+    SWING' lines."""
+    labels = ["base", *SLOW_NODES]
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] != ["lift"]:
+            continue
+        if len(fields) != 5 or fields[1] not in labels or fields[1] in found:
+            fail(f"garbled or repeated lift line: {line.strip()!r}")
+        whole, rest, swing = (number(field, f"figure in {line.strip()!r}") for field in fields[2:])
+        if not (whole > 0 and 0 <= rest < 1):
+            fail(f"garbled span in {line.strip()!r}")
+        if swing < MIN_SWING_V:
+            fail(f"lift run {fields[1]}: swing {swing:.3f} V, oscillator did not start")
+        found[fields[1]] = LIFT_CYCLES / ((whole + rest) * 1e-12)
+    missing = [label for label in labels if label not in found]
+    if missing:
+        fail(f"no lift run {missing[0]} in the log")
+    return 1 / found["base"], {label: (found[label] - found["base"]) / lift_v for label in SLOW_NODES}
+
+
+def node_sensitivities(folder, header, netlist, vdd, band, vctrl, initial):
+    return read_sensitivities(run_deck(folder, "pn_frequency", sensitivity_deck(header, netlist, vdd, band, vctrl, initial)))
 
 
 def kick_deck(header, netlist, vdd, band, vctrl, initial, period, starts, charge, stop, name):
@@ -183,11 +349,10 @@ def kick_deck(header, netlist, vdd, band, vctrl, initial, period, starts, charge
         points += [f"{time:.6e} 0", f"{time + KICK_RISE_S:.6e} {amplitude:.6e}",
                    f"{time + KICK_RISE_S + KICK_FLAT_S:.6e} {amplitude:.6e}",
                    f"{time + 2 * KICK_RISE_S + KICK_FLAT_S:.6e} 0"]
-    settings = " ".join([f"control={vctrl:.4f}", *(f"bit{bit}={vdd if band >> bit & 1 else 0}" for bit in range(4))])
     step = period / STEPS_PER_CYCLE
     lines = [
         deck_header("oscillator charge kicks", header, netlist),
-        CIRCUIT.replace(CIRCUIT_SETTINGS, f".param {settings}"),
+        circuit_at(vdd, band, vctrl),
         KICK,
         "iisf 0 d_p pwl(" + " ".join(points) + ")",
         ".ic " + " ".join(f"v({node})={value}" for node, value in initial.items()),
@@ -224,20 +389,20 @@ def read_waves(path, name, stop):
     return {column: data[:, index] for index, column in enumerate(WAVE_COLUMNS)}
 
 
-def bias_points(wave, crossings, before):
-    """Terminal voltages at BIAS_POINTS phases of the twin run's last whole cycle before the first kick's time,
+def bias_points(wave, crossings, before, points=BIAS_POINTS):
+    """Terminal voltages at evenly spread phases of the twin run's last whole cycle before the first kick's time,
     theta 0 at the rising zero crossing of d_p - d_n, as the ISF's."""
     earlier = crossings[crossings < before]
     if earlier.size < 2:
         fail("no whole settled cycle before the first kick")
     start, end = earlier[-2], earlier[-1]
-    theta = 2 * math.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
+    theta = 2 * math.pi * np.arange(points) / points
     times = start + theta / (2 * math.pi) * (end - start)
     inside = (wave["time"] >= start) & (wave["time"] <= end)
     cycle = {node: wave[node][inside] for node in ("d_p", "d_n")}
-    points = {"theta": theta}
-    points.update({node: np.interp(times, wave["time"], wave[node]) for node in ("d_p", "d_n", "g_p", "g_n")})
-    return cycle, points
+    found = {"theta": theta}
+    found.update({node: np.interp(times, wave["time"], wave[node]) for node in ("d_p", "d_n", "g_p", "g_n")})
+    return cycle, found
 
 
 def pair_lines(netlist_text):
@@ -256,59 +421,75 @@ def pair_lines(netlist_text):
     return found
 
 
-def pair_deck(header, netlist_text, bias, carrier_hz):
-    """Each pair device alone with its drain and gate held at the sampled voltages (source and body at vss), and
-    .noise on the drain source's current at FLICKER_HZ and at the carrier."""
+def pair_copies(netlist_text, bias):
+    """A copy of each pair device at every bias point, source and body at ground, drain and gate held at the sampled
+    voltages. The copies' drain currents add up in a chain of current-sensing sources, so one .noise of the chain's
+    top reads every copy's own density from its per-device lines."""
     devices = pair_lines(netlist_text)
-    lines = ["pair drain noise at the cycle's bias points", f".include {header}"]
-    for device, (drain, gate) in zip(PAIR, (("d_p", "g_p"), ("d_n", "g_n"))):
-        side = device[-1]
-        lines += [f"{device} nd_{side} ng_{side} 0 0 {devices[device]}",
-                  f"vdrain_{side} nd_{side} 0 dc {bias[drain][0]:.6f}",
-                  f"vgate_{side} ng_{side} 0 dc {bias[gate][0]:.6f} ac 1",
-                  f"hsense_{side} sense_{side} 0 vdrain_{side} 1"]
-    lines += [".control", "set num_threads=1"]
-    for index in range(BIAS_POINTS):
+    lines = ["* pair copies at the bias points"]
+    below = "0"
+    for index in range(len(bias["theta"])):
         for device, (drain, gate) in zip(PAIR, (("d_p", "g_p"), ("d_n", "g_n"))):
-            side = device[-1]
-            lines += [f"alter vdrain_{side} dc = {bias[drain][index]:.6f}", f"alter vgate_{side} dc = {bias[gate][index]:.6f}"]
-            for label, frequency in (("low", FLICKER_HZ), ("white", carrier_hz)):
-                lines += [f"noise v(sense_{side}) vgate_{side} lin 1 {frequency:.6e} {frequency:.6e}",
-                          "let density = onoise_spectrum",
-                          f'echo "pairnoise {device} {index} {label} $&density"',
-                          "destroy all"]
-    lines += ["rusage time", ".endc", ".end", ""]
-    return "\n".join(lines)
+            copy = f"{device}{index}"
+            lines += [f"{copy} nd_{copy} ng_{copy} 0 0 {devices[device]}",
+                      f"vdrain_{copy} nd_{copy} 0 dc {bias[drain][index]:.6f}",
+                      f"vgate_{copy} ng_{copy} 0 dc {bias[gate][index]:.6f}",
+                      f"hsense_{copy} sum_{copy} {below} vdrain_{copy} 1"]
+            below = f"sum_{copy}"
+    return "\n".join(lines), below
 
 
-def read_pair(log):
-    """Drain noise densities (A^2/Hz) of each pair device at each bias point, from 'pairnoise DEVICE INDEX LABEL
-    DENSITY' lines."""
-    found = {device: {"low": {}, "white": {}} for device in PAIR}
-    for line in log.splitlines():
-        fields = line.split()
-        if fields[:1] != ["pairnoise"]:
-            continue
-        if len(fields) != 5 or fields[1] not in found or fields[3] not in ("low", "white"):
-            fail(f"garbled pair noise line: {line!r}")
-        index = int(number(fields[2], f"bias point in {line!r}"))
-        value = number(fields[4], f"noise density in {line!r}")
-        if value < 0 or index in found[fields[1]][fields[3]]:
-            fail(f"negative or repeated pair noise: {line!r}")
-        found[fields[1]][fields[3]][index] = value ** 2
-    densities = {}
+def read_raw(path):
+    """Vectors of an ngspice ascii raw file of one real plot, as {name: array}."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        fail(f"cannot read {path}: {error}")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first, values_at = lines.index("Variables:") + 1, lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        fail(f"{path}: not an ngspice ascii raw file")
+    names = [line.split()[1] for line in lines[first:values_at] if len(line.split()) >= 2]
+    if len(names) != count or len(set(names)) != count or count < 2 or points < 1:
+        fail(f"{path}: garbled list of {count} variables")
+    tokens = " ".join(lines[values_at + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        fail(f"{path}: {len(tokens)} values where {points} points of {count} variables were expected")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        fail(f"{path}: a value is not a number")
+    if not np.all(np.isfinite(table)) or np.any(table[:, 0] != np.arange(points)):
+        fail(f"{path}: values are not finite or their points are out of order")
+    return {name: table[:, index + 1] for index, name in enumerate(names)}
+
+
+def read_pair(low, white, points):
+    """Each pair copy's flicker density at FLICKER_HZ (its 1/f generator) and whole density at the carrier, in
+    A^2/Hz, from the raw vectors of the two .noise runs of the chain."""
+    densities = {device: {"flicker": np.full(points, math.nan), "white": np.full(points, math.nan)}
+                 for device in PAIR}
+    # a device's own line is onoise.m.COPY.DEVICE, its 1/f generator onoise.m.COPY.DEVICE.1overf
+    for kind, vectors, wanted in (("flicker", low, 5), ("white", white, 4)):
+        for name, values in vectors.items():
+            parts = name.split(".")
+            match = re.fullmatch(r"(xpair_[pn])(\d+)", parts[2]) if len(parts) > 2 else None
+            if parts[:2] != ["onoise", "m"] or not match or len(parts) != wanted or parts[4:] not in ([], ["1overf"]):
+                continue
+            device, index = match.group(1), int(match.group(2))
+            if index >= points or values.size != 1 or not values[0] >= 0:
+                fail(f"garbled pair noise vector {name}: {values}")
+            if not math.isnan(densities[device][kind][index]):
+                fail(f"pair noise vector {name} repeated")
+            densities[device][kind][index] = values[0] ** 2
     for device in PAIR:
-        densities[device] = {}
-        for label in ("low", "white"):
-            values = found[device][label]
-            if sorted(values) != list(range(BIAS_POINTS)):
-                fail(f"{device}: {label} noise missing at some of the {BIAS_POINTS} bias points")
-            densities[device][label] = np.array([values[index] for index in range(BIAS_POINTS)])
+        for kind in ("flicker", "white"):
+            if np.any(np.isnan(densities[device][kind])):
+                fail(f"{device}: {kind} noise missing at some of the {points} bias points")
     return densities
-
-
-def pair_densities(folder, header, netlist_text, bias, carrier_hz):
-    return read_pair(run_deck(folder, "pn_pair", pair_deck(header, netlist_text, bias, carrier_hz)))
 
 
 def tank_cell(netlist_text):
@@ -328,14 +509,14 @@ def tank_cell(netlist_text):
     return "\n".join(lines)
 
 
+# vctrl is held by its source: the filter's noise belongs to the loop, and the loop model carries it.
 TANK_CIRCUIT = """
 vsupply vdd 0 {vdd}
 vrail vosc 0 {vosc}
 xbias vdd 0 vdd vb_osc nb_cml nb_buf nb_cp bias
 xtransformer d_p d_n vosc g_n g_p vb_osc transformer
 xvco vdd 0 d_p d_n g_p g_n vctrl band0 band1 band2 band3 vco_tank
-vcontrol vcp 0 dc {control}
-xfilter 0 0 vcp vctrl loop_filter
+vcontrol vctrl 0 dc {control}
 vband0 band0 0 dc {bit0}
 vband1 band1 0 dc {bit1}
 vband2 band2 0 dc {bit2}
@@ -344,18 +525,35 @@ vhold_p d_p 0 dc {vosc} ac 1
 vhold_n d_n 0 dc {vosc}
 hsense_p sense_p 0 vhold_p 1
 hsense_n sense_n 0 vhold_n 1
-"""
+* readers of the common-mode current and of each slice's mean feed voltage
+bsense_cm sense_cm 0 v=v(sense_p)+v(sense_n)
+""" + "".join(f"bslice{index} slice{index} 0 v=(v(xvco.var{index}_p)+v(xvco.var{index}_n))/2\n" for index in range(SLICES))
+
+NODE_OUTPUTS = {"vb_osc": "vb_osc", **{f"slice{index}": f"slice{index}" for index in range(SLICES)}}
 
 
-def tank_deck(header, netlist, netlist_text, vdd, band, vctrl, carrier_hz):
-    """The tank with its drains held at vosc. quad_gen and the divider hang only on the held drains, so they are
-    left out, which also spares the operating point their latches (it stalled at ss_hot with them)."""
+def noise_deck(header, netlist, netlist_text, vdd, band, vctrl, bias, carrier_hz):
+    """The tank with its drains held at vosc beside the pair copies. quad_gen and the divider hang only on the held
+    drains, so they are left out, which also spares the operating point their latches (it stalled at ss_hot with
+    them)."""
     settings = " ".join([f"control={vctrl:.4f}", *(f"bit{bit}={vdd if band >> bit & 1 else 0}" for bit in range(4))])
-    lines = [deck_header("oscillator tank noise at the drains", header, netlist), tank_cell(netlist_text),
-             TANK_CIRCUIT, f".param {settings}",
-             ".control", "set num_threads=1", "op", f"let replica = {REPLICA_DEVICE}", 'echo "replica $&replica"',
-             "destroy all", f"noise v(sense_p, sense_n) vhold_p lin 1 {carrier_hz:.6e} {carrier_hz:.6e}",
-             "let density = onoise_spectrum", 'echo "tanknoise $&density"', "rusage time", ".endc", ".end", ""]
+    copies, chain = pair_copies(netlist_text, bias)
+    low, high, per_decade = NODE_SWEEP
+    lines = [deck_header("oscillator noise at the drains, the pair's bias points and the slow nodes", header, netlist),
+             tank_cell(netlist_text), TANK_CIRCUIT, f".param {settings}", copies,
+             ".control", "set num_threads=1", "set filetype=ascii", "op", f"let replica = {REPLICA_DEVICE}",
+             'echo "replica $&replica"', "destroy all"]
+    for label, frequency in (("low", FLICKER_HZ), ("white", carrier_hz)):
+        lines += [f"noise v({chain}) vhold_p lin 1 {frequency:.6e} {frequency:.6e} 1", "setplot noise1",
+                  f"write pn_pair_{label}.raw", "destroy all"]
+    for label, output, frequency in (("tanknoise", "sense_p, sense_n", carrier_hz),
+                                     ("tankcm", "sense_cm", 2 * carrier_hz)):
+        lines += [f"noise v({output}) vhold_p lin 1 {frequency:.6e} {frequency:.6e}", "let density = onoise_spectrum",
+                  f'echo "{label} $&density"', "destroy all"]
+    for name, output in NODE_OUTPUTS.items():
+        lines += [f"noise v({output}) vhold_p dec {per_decade} {low:g} {high:g} 1", "setplot noise1",
+                  f"write pn_node_{name}.raw", "destroy all"]
+    lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -363,20 +561,42 @@ def read_tank(log):
     values = {}
     for line in log.splitlines():
         fields = line.split()
-        if fields[:1] in (["replica"], ["tanknoise"]):
+        if fields[:1] in (["replica"], ["tanknoise"], ["tankcm"]):
             if len(fields) != 2 or fields[0] in values:
                 fail(f"garbled or repeated line: {line!r}")
             values[fields[0]] = number(fields[1], f"figure in {line!r}")
-    for key in ("replica", "tanknoise"):
+    for key in ("replica", "tanknoise", "tankcm"):
         if key not in values:
-            fail(f"no {key} figure in the tank deck's log")
-    if not (values["tanknoise"] > 0 and values["replica"] > 0):
-        fail(f"tank noise {values['tanknoise']:g} and replica current {values['replica']:g} must be positive")
-    return values["tanknoise"] ** 2, values["replica"]
+            fail(f"no {key} figure in the noise deck's log")
+        if not values[key] > 0:
+            fail(f"{key} figure {values[key]:g} must be positive")
+    return values["tanknoise"] ** 2, values["tankcm"] ** 2, values["replica"]
 
 
-def tank_density(folder, header, netlist, netlist_text, vdd, band, vctrl, carrier_hz):
-    return read_tank(run_deck(folder, "pn_tank", tank_deck(header, netlist, netlist_text, vdd, band, vctrl, carrier_hz)))
+def node_table(vectors, name):
+    """(offsets, total density, flicker density) in V^2/Hz of one slow node's .noise sweep; the flicker part is the
+    sum of every 1/f generator."""
+    for key in ("frequency", "onoise_spectrum"):
+        if key not in vectors:
+            fail(f"{name}: no {key} in the node's .noise")
+    offsets = vectors["frequency"]
+    total = vectors["onoise_spectrum"] ** 2
+    flicker = sum((values ** 2 for key, values in vectors.items() if key.startswith("onoise") and key.endswith("1overf")),
+                  np.zeros(offsets.size))
+    if offsets.size < 2 or np.any(np.diff(offsets) <= 0) or not np.all(total > 0):
+        fail(f"{name}: the node's .noise sweep is garbled or silent")
+    if np.any(flicker > total * (1 + 1e-6)):
+        fail(f"{name}: 1/f generators exceed the node's whole noise")
+    return offsets, total, np.minimum(flicker, total)
+
+
+def noise_densities(folder, header, netlist, netlist_text, vdd, band, vctrl, bias, carrier_hz):
+    log = run_deck(folder, "pn_noise", noise_deck(header, netlist, netlist_text, vdd, band, vctrl, bias, carrier_hz))
+    tank, tank_cm, replica = read_tank(log)
+    pair = read_pair(read_raw(os.path.join(folder, "pn_pair_low.raw")),
+                     read_raw(os.path.join(folder, "pn_pair_white.raw")), len(bias["theta"]))
+    nodes = {name: node_table(read_raw(os.path.join(folder, f"pn_node_{name}.raw")), name) for name in NODE_OUTPUTS}
+    return {"tank": tank, "tank_cm": tank_cm, "replica": replica, "pair": pair, "nodes": nodes}
 
 
 def _cell_body(netlist_text, cell):

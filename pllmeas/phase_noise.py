@@ -208,6 +208,93 @@ def flicker_corner_hz(device_corner_hz, gamma_dc, gamma_rms):
     return corner * (float(gamma_dc) / rms) ** 2
 
 
+@dataclass(frozen=True)
+class NodeSource:
+    """A slow node whose voltage noise moves the frequency: the frequency per volt of the node and its density at
+    ascending offsets, thermal and flicker apart (V^2/Hz)."""
+    name: str
+    hz_per_v: float
+    offsets_hz: tuple
+    thermal_v2_per_hz: tuple
+    flicker_v2_per_hz: tuple
+
+
+def node_densities(source, offset_hz):
+    """(thermal, flicker) density of a node source at the offsets, straight lines on log scales between its points
+    and its end slopes beyond them."""
+    offsets = _vector(offset_hz, "offsets")
+    if np.any(offsets <= 0):
+        raise ValueError("offsets must be positive")
+    table = _vector(source.offsets_hz, f"{source.name}: offsets", 2)
+    if np.any(table <= 0) or np.any(np.diff(table) <= 0):
+        raise ValueError(f"{source.name}: offsets must be positive and ascend")
+    parts = []
+    for what, values in (("thermal", source.thermal_v2_per_hz), ("flicker", source.flicker_v2_per_hz)):
+        density = _vector(values, f"{source.name}: {what} density", 2)
+        if density.size != table.size:
+            raise ValueError(f"{source.name}: {density.size} {what} densities against {table.size} offsets")
+        # a node with no flicker generator at all reads zero at every offset
+        if what == "flicker" and np.all(density == 0):
+            parts.append(np.zeros(offsets.size))
+        elif np.all(density > 0):
+            parts.append(_loglog(table, density, offsets))
+        else:
+            raise ValueError(f"{source.name}: {what} density must be positive")
+    return parts[0], parts[1]
+
+
+def _loglog(table, density, offsets):
+    x, y, at = np.log(table), np.log(density), np.log(offsets)
+    inside = np.interp(at, x, y)
+    low = y[0] + (at - x[0]) * (y[1] - y[0]) / (x[1] - x[0])
+    high = y[-1] + (at - x[-1]) * (y[-1] - y[-2]) / (x[-1] - x[-2])
+    return np.exp(np.where(at < x[0], low, np.where(at > x[-1], high, inside)))
+
+
+def node_phase_density(hz_per_v, v2_per_hz, offset_hz):
+    """Single-sideband phase noise (1/Hz) of a frequency-modulating voltage: S_phi = K^2 S_v / f^2 one sided, and
+    L = S_phi / 2."""
+    gain = float(hz_per_v) if isinstance(hz_per_v, (int, float)) else math.nan
+    if not math.isfinite(gain):
+        raise ValueError(f"frequency per volt must be finite, not {hz_per_v!r}")
+    density = np.asarray(v2_per_hz, dtype=float)
+    offsets = np.asarray(offset_hz, dtype=float)
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0)):
+        raise ValueError("a node density is negative or not finite")
+    if not (np.all(np.isfinite(offsets)) and np.all(offsets > 0)):
+        raise ValueError("offsets must be positive and finite")
+    return gain ** 2 * density / (2 * offsets ** 2)
+
+
+def node_parts(source, offset_hz):
+    """(thermal, flicker) single-sideband phase noise (1/Hz) of a node source at the offsets."""
+    thermal, flicker = node_densities(source, offset_hz)
+    return (node_phase_density(source.hz_per_v, thermal, offset_hz),
+            node_phase_density(source.hz_per_v, flicker, offset_hz))
+
+
+def whole_corner_hz(parts, low_hz=1.0, high_hz=1e9):
+    """Offset where the flicker-born phase noise meets the thermal-born, from parts(offsets) -> (thermal, flicker)
+    in 1/Hz. Their ratio must fall through 1 between low_hz and high_hz."""
+    def excess(offset):
+        thermal, flicker = parts(np.array([offset]))
+        if not (thermal[0] > 0 and np.isfinite(thermal[0]) and np.isfinite(flicker[0]) and flicker[0] >= 0):
+            raise ValueError(f"phase noise parts at {offset:g} Hz are not finite and positive")
+        return math.log(max(flicker[0], 1e-300) / thermal[0])
+    low, high = math.log(low_hz), math.log(high_hz)
+    if not excess(low_hz) > 0:
+        raise ValueError(f"flicker stays under the thermal part down to {low_hz:g} Hz")
+    if not excess(high_hz) < 0:
+        raise ValueError(f"flicker stays over the thermal part up to {high_hz:g} Hz")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if excess(math.exp(middle)) > 0:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
+
+
 def figure_of_merit_db(dbc_per_hz, carrier_hz, offset_hz, power_w):
     """FoM = L(df) - 20 log10(f0 / df) + 10 log10(P / 1 mW)."""
     level = float(dbc_per_hz)

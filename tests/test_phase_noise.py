@@ -228,3 +228,132 @@ def test_sources_refuse_bad_input():
         pn.white_dbc_per_hz([pn.EffectiveSource("a", -1e-22, 0.5)], QMAX, 1e6)
     with pytest.raises(ValueError):
         pn.white_dbc_per_hz([pn.EffectiveSource("a", 1e-22, 0.5)], QMAX, 0)
+
+
+# slow nodes
+
+def flat_node(name="node", gain=100e6, thermal=1e-16, flicker=0.0, offsets=(1e2, 1e4, 1e6, 1e8)):
+    offsets = np.array(offsets)
+    return pn.NodeSource(name, gain, tuple(offsets), tuple(np.full(offsets.size, thermal)),
+                         tuple(flicker / offsets if flicker else np.zeros(offsets.size)))
+
+
+def test_node_phase_noise_closed_form():
+    # 100 MHz/V on 1e-16 V^2/Hz at 1 MHz: S_phi = 1e16 * 1e-16 / 1e12, L = half of it
+    assert 10 * math.log10(pn.node_phase_density(100e6, 1e-16, 1e6)) == pytest.approx(-123.01, abs=0.01)
+    # twice the gain is 6 dB, twice the density 3 dB, the gain's sign nothing, a decade down 20 dB
+    base = pn.node_phase_density(100e6, 1e-16, 1e6)
+    assert pn.node_phase_density(200e6, 1e-16, 1e6) == pytest.approx(4 * base)
+    assert pn.node_phase_density(100e6, 2e-16, 1e6) == pytest.approx(2 * base)
+    assert pn.node_phase_density(-100e6, 1e-16, 1e6) == pytest.approx(base)
+    assert pn.node_phase_density(100e6, 1e-16, 1e5) == pytest.approx(100 * base)
+
+
+@pytest.mark.parametrize("gain, density, offset", [
+    (math.nan, 1e-16, 1e6), ("fast", 1e-16, 1e6), (100e6, -1e-16, 1e6), (100e6, math.nan, 1e6), (100e6, 1e-16, 0.0),
+    (100e6, 1e-16, -1e6),
+])
+def test_node_phase_noise_refuses_bad_input(gain, density, offset):
+    with pytest.raises(ValueError):
+        pn.node_phase_density(gain, density, offset)
+
+
+def test_node_densities_between_and_beyond_the_points():
+    # a 1/f flicker and a first-order roll-off above 1 MHz, read on and between the points and past both ends
+    offsets = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
+    thermal = 1e-16 / (1 + (offsets / 1e6) ** 2)
+    node = pn.NodeSource("n", 1e6, tuple(offsets), tuple(thermal), tuple(1e-12 / offsets))
+    between_thermal, between_flicker = pn.node_densities(node, [3.1623e3, 1e2, 1e8])
+    assert between_flicker == pytest.approx(1e-12 / np.array([3.1623e3, 1e2, 1e8]), rel=1e-4)
+    assert between_thermal[0] == pytest.approx(1e-16, rel=1e-4)
+    assert between_thermal[1] == pytest.approx(1e-16, rel=1e-4)
+    # past the last point the last slope, about -20 dB a decade, carries on
+    assert between_thermal[2] == pytest.approx(thermal[-1] * (thermal[-1] / thermal[-2]), rel=1e-9)
+
+
+@pytest.mark.parametrize("change", ["short", "unsorted", "negative", "nan", "partly_zero_flicker", "zero_thermal"])
+def test_node_densities_refuse_bad_tables(change):
+    offsets, thermal, flicker = [1e3, 1e4, 1e5], [1e-16, 1e-16, 1e-16], [1e-15, 1e-16, 1e-17]
+    if change == "short":
+        thermal = thermal[:2]
+    elif change == "unsorted":
+        offsets = [1e4, 1e3, 1e5]
+    elif change == "negative":
+        flicker = [1e-15, -1e-16, 1e-17]
+    elif change == "nan":
+        thermal = [1e-16, math.nan, 1e-16]
+    elif change == "partly_zero_flicker":
+        flicker = [1e-15, 0.0, 1e-17]
+    elif change == "zero_thermal":
+        thermal = [0.0, 0.0, 0.0]
+    with pytest.raises(ValueError):
+        pn.node_densities(pn.NodeSource("n", 1e6, tuple(offsets), tuple(thermal), tuple(flicker)), [1e4])
+
+
+def test_node_with_no_flicker_reads_zero():
+    thermal, flicker = pn.node_parts(flat_node(), [1e3, 1e5])
+    assert np.all(flicker == 0)
+    assert thermal == pytest.approx(pn.node_phase_density(100e6, 1e-16, np.array([1e3, 1e5])))
+
+
+def test_whole_corner_of_a_node_alone():
+    # S_v = s + c/f on a node gives L_flicker / L_thermal = c / (s f), so the corner is c / s
+    node = flat_node(thermal=1e-16, flicker=1e-16 * 20e3)
+    corner = pn.whole_corner_hz(lambda offsets: pn.node_parts(node, offsets))
+    assert corner == pytest.approx(20e3, rel=1e-6)
+
+
+def test_whole_corner_of_device_and_node():
+    # device: W / f^2 with a 10 kHz corner; node: thermal K^2 s / 2f^2 and flicker K^2 c / 2f^3
+    white, device_corner = 1e-13 * 1e12, 10e3
+    node = flat_node(gain=100e6, thermal=1e-17, flicker=1e-17 * 50e3)
+    def parts(offsets):
+        thermal, flicker = pn.node_parts(node, offsets)
+        return white / offsets ** 2 + thermal, white * device_corner / offsets ** 3 + flicker
+    node_white = 100e6 ** 2 * 1e-17 / 2
+    expected = (white * device_corner + node_white * 50e3) / (white + node_white)
+    assert pn.whole_corner_hz(parts) == pytest.approx(expected, rel=1e-6)
+    # a node with more flicker moves the corner up, never down
+    louder = flat_node(gain=100e6, thermal=1e-17, flicker=1e-17 * 500e3)
+    def louder_parts(offsets):
+        thermal, flicker = pn.node_parts(louder, offsets)
+        return white / offsets ** 2 + thermal, white * device_corner / offsets ** 3 + flicker
+    assert pn.whole_corner_hz(louder_parts) > expected
+
+
+def test_whole_corner_refuses_what_it_cannot_read():
+    with pytest.raises(ValueError):
+        pn.whole_corner_hz(lambda offsets: (offsets ** -2, 0 * offsets))
+    with pytest.raises(ValueError):
+        pn.whole_corner_hz(lambda offsets: (offsets ** -2, 1e12 * offsets ** -2))
+    with pytest.raises(ValueError):
+        pn.whole_corner_hz(lambda offsets: (math.nan * offsets, offsets ** -3))
+
+
+# the flicker ISF's mean from a source that turns on sharply
+
+def switching_source(points):
+    """An ISF whose two lobes nearly cancel over a source that conducts for 0.4 of a cycle and turns on and off
+    within about 1/32 of a cycle, loudest at its edges, as a pair device's flicker density is."""
+    theta = 2 * math.pi * np.arange(points) / points
+    centred = theta - 3.7
+    gamma = np.sin(centred) + 0.1 * np.sin(2 * centred) + 0.2 * np.cos(theta)
+    width = 2 * math.pi / 32 / 3.4
+    on = 1 / (1 + np.exp(-(np.cos(centred) - math.cos(1.3)) / width))
+    return theta, gamma, on * (0.05 + 4 * (1 - np.cos(centred)) ** 2)
+
+
+def weighted_isf_mean(points, start=0, step=1):
+    """Mean of Gamma times the root of the density, from every step-th of the points."""
+    theta, gamma, density = switching_source(points)
+    _, dc, _, peak = pn.effective_isf(pn.Isf(theta, gamma, 0.0, 1.0), theta[start::step], density[start::step])
+    return dc * math.sqrt(peak)
+
+
+def test_flicker_mean_converges_with_the_bias_points():
+    # against 8192 points, 128 points and both their halves read the mean within 1%, 32 points' halves miss by 15%
+    exact = weighted_isf_mean(8192)
+    assert weighted_isf_mean(128) == pytest.approx(exact, rel=0.01)
+    for start in (0, 1):
+        assert weighted_isf_mean(128, start, 2) == pytest.approx(exact, rel=0.01)
+    assert max(abs(weighted_isf_mean(32, start, 2) / exact - 1) for start in (0, 1)) > 0.15

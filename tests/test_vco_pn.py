@@ -19,149 +19,180 @@ xfix_pp d_p vss sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
 """
 
 
-def pair_log(points=bench.BIAS_POINTS, scale=1.0):
-    lines = []
-    for index in range(points):
-        for device in bench.PAIR:
-            lines.append(f"pairnoise {device} {index} low {2e-10 * scale:.6g}")
-            lines.append(f"pairnoise {device} {index} white {3e-11 * scale:.6g}")
+def raw_text(vectors, points=1):
+    """An ngspice ascii raw file of the given vectors ({name: values})."""
+    names = list(vectors)
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
     return "\n".join(lines) + "\n"
 
 
-def test_pair_lines_come_from_the_vco_cell():
-    found = bench.pair_lines(NETLIST)
-    assert found["xpair_p"] == "sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40"
+def pair_vectors(points, flicker=2e-10, white=3e-11):
+    vectors = {"frequency": [1e5], "inoise_spectrum": [1.0]}
+    for index in range(points):
+        for device in bench.PAIR:
+            stem = f"onoise.m.{device}{index}.msky130_fd_pr__nfet_01v8_lvt"
+            vectors[stem] = [white]
+            vectors[stem + ".1overf"] = [flicker]
+            vectors[stem + ".id"] = [white / 2]
+    vectors["onoise_spectrum"] = [1.0]
+    return {name: np.array(values, dtype=float) for name, values in vectors.items()}
+
+
+def test_read_raw_round_trip(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text(raw_text({"frequency": [1e2, 1e3, 1e4], "onoise_spectrum": [3e-8, 2e-8, 1e-8]}, 3))
+    vectors = bench.read_raw(path)
+    assert vectors["frequency"] == pytest.approx([1e2, 1e3, 1e4])
+    assert vectors["onoise_spectrum"][2] == pytest.approx(1e-8)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "word", "no_values", "count", "missing"])
+def test_read_raw_refuses_garbled_files(tmp_path, change):
+    path = tmp_path / "a.raw"
+    text = raw_text({"frequency": [1e2, 1e3], "onoise_spectrum": [3e-8, 2e-8]}, 2)
+    if change == "short":
+        text = text.rsplit("\n", 2)[0] + "\n"
+    elif change == "nan":
+        text = text.replace("2.000000000000000e-08", "nan")
+    elif change == "word":
+        text = text.replace("2.000000000000000e-08", "garbled")
+    elif change == "no_values":
+        text = text.replace("Values:", "")
+    elif change == "count":
+        text = text.replace("No. Variables: 2", "No. Variables: 3")
+    if change != "missing":
+        path.write_text(text)
     with pytest.raises(SystemExit):
-        bench.pair_lines(NETLIST.replace("xpair_n", "xother_n"))
+        bench.read_raw(path)
+
+
+def test_read_pair_squares_the_device_lines():
+    points = 4
+    densities = bench.read_pair(pair_vectors(points), pair_vectors(points, white=5e-11), points)
+    # the device line, not its parts, is the white density; the 1/f generator alone is the flicker
+    assert densities["xpair_n"]["white"] == pytest.approx(np.full(points, 25e-22))
+    assert densities["xpair_p"]["flicker"] == pytest.approx(np.full(points, 4e-20))
+
+
+@pytest.mark.parametrize("change", ["missing_point", "extra_point", "negative", "missing_flicker"])
+def test_read_pair_refuses_garbled_vectors(change):
+    points = 4
+    low = pair_vectors(points)
+    if change == "missing_point":
+        low = {name: values for name, values in low.items() if ".xpair_n2." not in name}
+    elif change == "extra_point":
+        low["onoise.m.xpair_p7.msky130_fd_pr__nfet_01v8_lvt.1overf"] = np.array([1e-10])
+    elif change == "negative":
+        low["onoise.m.xpair_p1.msky130_fd_pr__nfet_01v8_lvt.1overf"] = np.array([-1e-10])
+    elif change == "missing_flicker":
+        low = {name: values for name, values in low.items() if not name.endswith(".1overf")}
     with pytest.raises(SystemExit):
-        bench.pair_lines(NETLIST.replace(".subckt vco ", ".subckt vco_old "))
+        bench.read_pair(low, pair_vectors(points), points)
 
 
-def test_tank_cell_moves_only_the_pair_drains():
-    cell = bench.tank_cell(NETLIST)
-    lines = cell.splitlines()
-    assert lines[0] == ".subckt vco_tank vdd vss d_p d_n g_p g_n vctrl band0 band1 band2 band3"
-    assert "xpair_p pair_drain_p g_p vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40" in lines
-    assert "vpairhold_n pair_drain_n vss dc {vosc}" in lines
-    assert "xfix_pp d_p vss sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1" in lines
-    assert lines[-1] == ".ends vco_tank"
-    with pytest.raises(SystemExit):
-        bench.tank_cell(NETLIST.replace(".ends\n", "", 2))
-
-
-def test_read_pair_squares_the_densities():
-    densities = bench.read_pair("noise\n" + pair_log())
-    assert densities["xpair_n"]["white"] == pytest.approx(np.full(bench.BIAS_POINTS, 9e-22))
-    assert densities["xpair_p"]["low"][3] == pytest.approx(4e-20)
-
-
-@pytest.mark.parametrize("log", [
-    pair_log(bench.BIAS_POINTS - 1),
-    pair_log().replace("white 3e-11", "white nan", 1),
-    pair_log().replace("white 3e-11", "white", 1),
-    pair_log().replace("white 3e-11", "white -3e-11", 1),
-    pair_log() + "pairnoise xpair_p 0 low 2e-10\n",
-    pair_log().replace("xpair_n 5 low", "xpair_x 5 low"),
-    "",
-])
-def test_read_pair_refuses_garbled_logs(log):
-    with pytest.raises(SystemExit):
-        bench.read_pair(log)
+def test_pair_copies_chain_every_point():
+    theta = np.arange(3) * 2 * math.pi / 3
+    bias = {"theta": theta, "d_p": [0.1, 0.2, 0.3], "d_n": [1.1, 1.2, 1.3], "g_p": [0.4, 0.5, 0.6], "g_n": [0.7, 0.8, 0.9]}
+    text, top = bench.pair_copies(NETLIST, bias)
+    lines = text.splitlines()
+    assert "xpair_n2 nd_xpair_n2 ng_xpair_n2 0 0 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40" in lines
+    assert "vdrain_xpair_n1 nd_xpair_n1 0 dc 1.200000" in lines
+    assert "vgate_xpair_p2 ng_xpair_p2 0 dc 0.600000" in lines
+    assert "hsense_xpair_p0 sum_xpair_p0 0 vdrain_xpair_p0 1" in lines
+    assert "hsense_xpair_n0 sum_xpair_n0 sum_xpair_p0 vdrain_xpair_n0 1" in lines
+    assert top == "sum_xpair_n2"
 
 
 def test_read_tank():
-    assert bench.read_tank("replica 5.1e-05\ntanknoise 1.4e-11\n") == (pytest.approx(1.96e-22), pytest.approx(5.1e-5))
-    for log in ("replica 5.1e-05\n", "tanknoise 1.4e-11\n", "replica 5.1e-05\ntanknoise\n",
-                "replica 5.1e-05\ntanknoise 1.4e-11\ntanknoise 1.4e-11\n", "replica 0\ntanknoise 1.4e-11\n"):
+    assert bench.read_tank("replica 5.1e-05\ntanknoise 1.4e-11\ntankcm 2e-12\n") == (
+        pytest.approx(1.96e-22), pytest.approx(4e-24), pytest.approx(5.1e-5))
+    for log in ("replica 5.1e-05\ntanknoise 1.4e-11\n", "tanknoise 1.4e-11\ntankcm 2e-12\n",
+                "replica 5.1e-05\ntanknoise\ntankcm 2e-12\n",
+                "replica 5.1e-05\ntanknoise 1.4e-11\ntanknoise 1.4e-11\ntankcm 2e-12\n",
+                "replica 0\ntanknoise 1.4e-11\ntankcm 2e-12\n", "replica 5.1e-05\ntanknoise 1.4e-11\ntankcm 0\n"):
         with pytest.raises(SystemExit):
             bench.read_tank(log)
 
 
-def test_read_waves(tmp_path):
-    path = tmp_path / "run.dat"
-    rows = "\n".join(" ".join(f"{value:.6e}" for value in (k * 1e-12, 0.6, 0.6, 0.7, 0.7, -0.004, 0.6)) for k in range(200))
-    path.write_text("time v(d_p) v(d_n) v(g_p) v(g_n) i(vrail) v(vosc)\n" + rows + "\n")
-    waves = bench.read_waves(path, "run", 199e-12)
-    assert waves["i_rail"][0] == pytest.approx(-0.004)
+def node_vectors(flicker_share=0.25):
+    offsets = np.array([1e2, 1e4, 1e6])
+    total = np.array([4e-8, 2e-8, 1e-8])
+    vectors = {"frequency": offsets, "onoise_spectrum": total, "inoise_spectrum": total,
+               "onoise.m.xbias.xreplican.msky130_fd_pr__nfet_01v8_lvt.1overf": total * math.sqrt(flicker_share / 2),
+               "onoise_r.xbias.xfilterr.rbody_1overf": total * math.sqrt(flicker_share / 2),
+               "onoise_r.xbias.xfilterr.rbody_thermal": total * math.sqrt(max(1 - flicker_share, 0))}
+    return vectors
+
+
+def test_node_table_sums_the_flicker_generators():
+    offsets, total, flicker = bench.node_table(node_vectors(), "vb_osc")
+    assert total == pytest.approx([16e-16, 4e-16, 1e-16])
+    assert flicker == pytest.approx(total / 4)
     with pytest.raises(SystemExit):
-        bench.read_waves(path, "run", 300e-12)
-    path.write_text("time v(d_p)\n" + rows + "\n")
+        bench.node_table({name: values for name, values in node_vectors().items() if name != "onoise_spectrum"}, "vb_osc")
     with pytest.raises(SystemExit):
-        bench.read_waves(path, "run", 199e-12)
+        bench.node_table(node_vectors(flicker_share=1.5), "vb_osc")
+
+
+def lift_log(base_ps=3000.0, lifted_ps=None):
+    lifted_ps = lifted_ps or {}
+    lines = [f"lift base {math.floor(base_ps)} {base_ps % 1:.6f} 1.1"]
+    for label in bench.SLOW_NODES:
+        span = lifted_ps.get(label, base_ps)
+        lines.append(f"lift {label} {math.floor(span)} {span % 1:.6f} 1.1")
+    return "\n".join(lines) + "\n"
+
+
+def test_read_sensitivities_sign_and_size():
+    # 8 cycles in 2000 ps is 4 GHz; a node whose lift slows the span by 0.2 ps loses 400 kHz in 20 mV
+    assert bench.LIFT_CYCLES == 8 and bench.LIFT_V == 0.02
+    period, gains = bench.read_sensitivities(lift_log(2000.0, {"slice1": 2000.2, "vb_osc": 1999.9}))
+    assert period == pytest.approx(250e-12)
+    assert gains["slice1"] == pytest.approx(-(4e9 - 8 / 2000.2e-12) / 0.02, rel=1e-9)
+    assert gains["slice1"] == pytest.approx(-20e6, rel=1e-3)
+    assert gains["vb_osc"] == pytest.approx(10e6, rel=1e-3)
+    assert gains["slice0"] == 0
+
+
+def test_sensitivity_deck_lifts_one_node_at_a_time():
+    initial = {node: "0.5" for nodes in bench.SLOW_NODES.values() for node in nodes}
+    deck = bench.sensitivity_deck("h.spice", "n.spice", 1.8, 7, 0.9, initial)
+    assert "v(xvco.var1_n)={0.5+lift2}" in deck and "v(vb_osc)={0.5+lift0}" in deck
+    assert "cdivider fbclk 0 15f" in deck and "tspc_div16" not in deck
+    runs = deck.split("reset")
+    assert len(runs) == 1 + len(bench.SLOW_NODES)
+    assert "alterparam lift2 = 0.02" in runs[2] and "alterparam lift1 = 0" in runs[2]
     with pytest.raises(SystemExit):
-        bench.read_waves(tmp_path / "missing.dat", "run", 199e-12)
+        bench.sensitivity_deck("h.spice", "n.spice", 1.8, 7, 0.9, {"vb_osc": "0.6"})
 
 
-def test_effective_sources_use_the_other_half_cycle_for_pair_n():
-    theta = 2 * math.pi * np.arange(bench.BIAS_POINTS) / bench.BIAS_POINTS
-    isf = pn.isf_from_kicks(theta, np.sin(theta), 1.0, 1.0)
-    # pair_p is noisy where sin is positive, pair_n half a cycle later, so both see the positive lobe
-    on = np.where(np.sin(theta) > 0, 1e-21, 0.0)
-    pair = {"xpair_p": {"white": on, "low": 2 * on}, "xpair_n": {"white": np.roll(on, bench.BIAS_POINTS // 2),
-                                                                "low": 2 * np.roll(on, bench.BIAS_POINTS // 2)}}
-    sources = bench.effective_sources(isf, theta, pair, 2e-22)
-    by_name = {source.name: source for source in sources}
-    assert by_name["pair_p"].gamma_dc == pytest.approx(1 / math.pi, rel=0.02)
-    assert by_name["pair_n"].gamma_dc == pytest.approx(by_name["pair_p"].gamma_dc, rel=1e-6)
-    assert by_name["pair_p"].flicker_a2 == pytest.approx(1e-21 * bench.FLICKER_HZ)
-    # a sine ISF is all odd, so the tank sees its whole rms
-    assert by_name["tank"].gamma_rms == pytest.approx(1 / math.sqrt(2), rel=1e-3)
-
-
-def test_oscillator_noise_shape():
-    result = bench.OscillatorNoise(4e9, 5e-3, -130.0, 100e3)
-    levels = result.dbc_per_hz(np.array([1e5, 1e6, 1e7]))
-    assert levels[1] == pytest.approx(-130 + 10 * math.log10(1.1))
-    assert levels[2] == pytest.approx(-150 + 10 * math.log10(1.01))
-    # below the corner the slope is 30 dB a decade
-    assert result.dbc_per_hz(1e3) - result.dbc_per_hz(1e2) == pytest.approx(-30, abs=0.05)
-    assert result.fom_db == pytest.approx(levels[1] - 72.04 + 6.99, abs=0.01)
-    for offsets in ([], [0.0], [math.nan], [-1e6]):
-        with pytest.raises(ValueError):
-            result.dbc_per_hz(np.array(offsets))
-
-
-def test_vctrl_for_four_gigahertz():
-    points = [(0.45, 3.96e9), (0.9, 4.02e9), (1.35, 4.08e9)]
-    assert vco_pn.vctrl_for(points, 4.0e9) == pytest.approx(0.75)
-    assert vco_pn.vctrl_for(points[::-1], 4.05e9) == pytest.approx(1.125)
-    for bad in ([(0.45, 3.96e9)], [(0.45, 4.02e9), (0.9, 3.96e9)], [(0.45, 4.01e9), (0.9, 4.02e9)]):
-        with pytest.raises(SystemExit):
-            vco_pn.vctrl_for(bad, 4.0e9)
-
-
-def test_band_list():
-    assert vco_pn.band_list("4-5") == [4, 5]
-    assert vco_pn.band_list("3,0,15") == [3, 0, 15]
-    for text in ("", "4-", "a-b", "14-16", "3,3", "5-4"):
-        with pytest.raises(SystemExit):
-            vco_pn.band_list(text)
-
-
-def write_bands(path, bands, fom=lambda band: -196.0, corner=lambda band: 10.0):
-    lines = ["band,fom_db,flicker_corner_khz"] + [f"{band},{fom(band)},{corner(band)}" for band in bands]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def test_merge_picks_the_worst_in_either_order(tmp_path):
-    low = write_bands(tmp_path / "a.csv", range(8), fom=lambda band: -190.0 if band == 3 else -196.0)
-    high = write_bands(tmp_path / "b.csv", range(8, 16), corner=lambda band: 40.0 if band == 12 else 10.0)
-    for order in ([low, high], [high, low]):
-        fom, corner = vco_pn.merge_tables(order, tmp_path / "all.csv")
-        assert fom == ("band 3", -190.0) and corner == ("band 12", 40.0)
-    assert (tmp_path / "all.csv").read_text().splitlines()[1].startswith("0,")
-
-
-def test_merge_refuses_missing_repeated_or_garbled_bands(tmp_path):
-    low = write_bands(tmp_path / "a.csv", range(8))
+@pytest.mark.parametrize("log", [
+    lift_log().replace("lift slice2", "lift slice9"),
+    lift_log().replace("lift base 3000", "lift base -3000"),
+    lift_log() + "lift slice0 3000 0.5 1.1\n",
+    lift_log().replace(" 1.1\n", " 0.05\n", 1),
+    lift_log().replace("lift vb_osc 3000 0.000000", "lift vb_osc 3000"),
+    "",
+])
+def test_read_sensitivities_refuses_garbled_logs(log):
     with pytest.raises(SystemExit):
-        vco_pn.merge_tables([low], tmp_path / "all.csv")
+        bench.read_sensitivities(log)
+
+
+def test_node_sources_split_thermal_and_flicker():
+    table = (np.array([1e3, 1e6]), np.array([4e-16, 1e-16]), np.array([1e-16, 1e-18]))
+    tables = {name: table for name in bench.NODE_OUTPUTS}
+    gains = {"vb_osc": -120e6, "slice0": -8e6, "slice1": -50e6, "slice2": -74e6}
+    nodes = {node.name: node for node in bench.node_sources(gains, tables)}
+    assert sorted(nodes) == sorted(gains)
+    assert nodes["vb_osc"].hz_per_v == -120e6
+    assert nodes["slice2"].thermal_v2_per_hz == pytest.approx((3e-16, 0.99e-16))
+    assert nodes["slice2"].flicker_v2_per_hz == pytest.approx((1e-16, 1e-18))
     with pytest.raises(SystemExit):
-        vco_pn.merge_tables([low, write_bands(tmp_path / "b.csv", range(7, 16))], tmp_path / "all.csv")
-    garbled = write_bands(tmp_path / "c.csv", range(8, 16))
-    garbled.write_text(garbled.read_text().replace("-196.0", "nan", 1))
-    with pytest.raises(SystemExit):
-        vco_pn.merge_tables([low, garbled], tmp_path / "all.csv")
-    with pytest.raises(SystemExit):
-        vco_pn.merge_tables([low, tmp_path / "missing.csv"], tmp_path / "all.csv")
+        bench.node_sources(gains, {name: table for name in bench.NODE_OUTPUTS if name != "slice1"})
