@@ -196,3 +196,38 @@ def test_node_sources_split_thermal_and_flicker():
     assert nodes["slice2"].flicker_v2_per_hz == pytest.approx((1e-16, 1e-18))
     with pytest.raises(SystemExit):
         bench.node_sources(gains, {name: table for name in bench.NODE_OUTPUTS if name != "slice1"})
+
+
+def test_corner_spread_in_either_order():
+    assert vco_pn.corner_spread(10e3, [8e3, 12.5e3]) == pytest.approx(0.25)
+    assert vco_pn.corner_spread(10e3, [12.5e3, 8e3]) == pytest.approx(0.25)
+    assert vco_pn.corner_spread(10e3, [10e3, 13e3, 9e3]) == pytest.approx(0.3)
+    for corner, halves in ((10e3, []), (10e3, [math.nan]), (10e3, [0.0]), (0.0, [1e3]), (10e3, [8e3, -1e3])):
+        with pytest.raises(SystemExit):
+            vco_pn.corner_spread(corner, halves)
+
+
+def test_figures_give_each_node_its_share():
+    # a node as loud as the devices' thermal part at both offsets; the devices' 1 kHz corner adds 10% at 10 kHz
+    node = pn.NodeSource("vb_osc", -100e6, (1e3, 1e7), (2e-17, 2e-17), (0.0, 0.0))
+    result = bench.OscillatorNoise(4e9, 5e-3, -130.0, 50e3, device_corner_hz=1e3, nodes=(node,),
+                                   half_corners_hz=(("even_points", 55e3, 1.1e3), ("odd_points", 45e3, 0.95e3)))
+    rows = dict(vco_pn.figures(result))
+    assert rows["vb_osc_1mhz_dbc"] == pytest.approx(-130.0, abs=1e-6)
+    assert rows["vb_osc_10khz_dbc"] == pytest.approx(-90.0, abs=1e-6)
+    assert rows["vb_osc_1mhz_pct"] == pytest.approx(100 / 2.001)
+    assert rows["vb_osc_10khz_pct"] == pytest.approx(100 / 2.1)
+    assert rows["phase_noise_1mhz_dbc"] == pytest.approx(-130 + 10 * math.log10(2.001))
+    assert rows["vb_osc_mhz_per_v"] == pytest.approx(-100.0)
+    assert rows["corner_half_spread"] == pytest.approx(0.1)
+    assert rows["device_corner_half_spread"] == pytest.approx(0.1)
+    assert rows["flicker_corner_khz"] == pytest.approx(50.0)
+
+
+def test_whole_corner_without_nodes_is_the_devices():
+    assert bench.whole_corner(-130.0, 10e3, []) == pytest.approx(10e3, rel=1e-6)
+    # a thermal-only node lowers the corner as it adds to the 1/f^2 part: here by half
+    node = pn.NodeSource("slice0", 100e6, (1e3, 1e7), (2e-17, 2e-17), (0.0, 0.0))
+    assert bench.whole_corner(-130.0, 10e3, [node]) == pytest.approx(5e3, rel=1e-6)
+    with pytest.raises(SystemExit):
+        bench.whole_corner(-130.0, 0.0, [node])
