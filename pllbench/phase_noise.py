@@ -86,7 +86,8 @@ class OscillatorNoise:
         offsets = np.atleast_1d(np.asarray(offset_hz, dtype=float))
         if offsets.size == 0 or not np.all(np.isfinite(offsets)) or np.any(offsets <= 0):
             raise ValueError("offsets must be positive and finite")
-        device_corner = self.device_corner_hz if self.nodes else self.corner_hz
+        # without slow nodes the whole estimate's corner is the devices'
+        device_corner = self.corner_hz if math.isnan(self.device_corner_hz) and not self.nodes else self.device_corner_hz
         if not (math.isfinite(device_corner) and device_corner >= 0):
             raise ValueError(f"device 1/f3 corner must be finite, not {device_corner!r}")
         white = 10 ** (self.white_dbc_at_1mhz / 10) * (OFFSET_HZ / offsets) ** 2
