@@ -29,10 +29,15 @@ from pllmeas import phase_noise as pn
 from .failure import fail
 from .ngspice import deck_header, run_deck
 from .oscillator import (CIRCUIT, CIRCUIT_SETTINGS, KICK, LOWEST_HZ, MIN_SWING_V, SETTLE_S, SLICES, STEP_S,
-                         frequency_deck, read_points, settled_bias)
+                         settled_bias)
 from .settings import number
 
 KICKS = 24
+# Kicks gather where the pair conducts, theta from pi to 2 pi, which pair_n sees through Gamma(theta + pi) too: the
+# flicker's weighted mean needs the ISF only there, and it changes fastest at the conduction's edges.
+DENSE_KICKS = 16
+# a kick that lands further than this from its phase means the runs' starts did not line up
+KICK_PHASE_SLIP_RAD = 0.3
 CYCLES_PER_KICK = 3
 # The amplitude settles within a cycle of most kicks. With 5 cycles between kicks, shifts read with 1, 2 and 3
 # cycles left out agreed within 1% (tt, band 7); with 3 cycles and 1 left out they match those within 5%.
@@ -120,9 +125,9 @@ def oscillator_noise(folder, header, netlist, vdd, band, vctrl, initial=None):
     if initial is None:
         initial, _ = settled_bias(folder, header, netlist, vdd, "pn_bias")
 
-    period, sensitivities = node_sensitivities(folder, header, netlist, vdd, band, vctrl, initial)
+    period, first_crossing, sensitivities = node_sensitivities(folder, header, netlist, vdd, band, vctrl, initial)
     reference, crossings, kick_times, shifts_by_charge = kick_runs(
-        folder, header, netlist, vdd, band, vctrl, initial, period, (KICK_CHARGE_C,))
+        folder, header, netlist, vdd, band, vctrl, initial, period, first_crossing, (KICK_CHARGE_C,))
     phases, shifts = shifts_by_charge[KICK_CHARGE_C]
     period = float(np.median(np.diff(crossings[crossings > kick_times[0]])))
 
@@ -199,10 +204,28 @@ def node_sources(sensitivities, tables):
     return nodes
 
 
-def kick_runs(folder, header, netlist, vdd, band, vctrl, initial, period, charges):
+def kick_phases(kicks=KICKS, dense=DENSE_KICKS):
+    """Target phases of the kicks, ascending: dense of them evenly over [pi, 2 pi), the rest over [0, pi)."""
+    sparse = kicks - dense
+    if not 0 < dense < kicks:
+        raise ValueError(f"{dense} dense kicks of {kicks}")
+    return np.concatenate([(np.arange(sparse) + 0.5) * math.pi / sparse,
+                           math.pi + (np.arange(dense) + 0.5) * math.pi / dense])
+
+
+def kick_starts(first_crossing, period, phases):
+    """Pulse starts that put each kick's centre at its phase after a rising crossing of d_p - d_n, the first
+    LEAD_CYCLES after first_crossing and each at least CYCLES_PER_KICK after the one before."""
+    centre = KICK_RISE_S + KICK_FLAT_S / 2
+    return [first_crossing + (LEAD_CYCLES + index * CYCLES_PER_KICK + phase / (2 * math.pi)) * period - centre
+            for index, phase in enumerate(phases)]
+
+
+def kick_runs(folder, header, netlist, vdd, band, vctrl, initial, period, first_crossing, charges):
     """One kicked run for each charge and the unkicked twin. Returns the twin's waves and crossings, the kick times
     and (phases, shifts) for each charge."""
-    starts = [SETTLE_S + LEAD_CYCLES * period + k * (CYCLES_PER_KICK + 1 / KICKS) * period for k in range(KICKS)]
+    targets = kick_phases()
+    starts = kick_starts(first_crossing, period, targets)
     stop = starts[-1] + (CYCLES_PER_KICK + 1) * period
     kick_times = np.array(starts) + KICK_RISE_S + KICK_FLAT_S / 2
     runs = {}
@@ -218,6 +241,9 @@ def kick_runs(folder, header, netlist, vdd, band, vctrl, initial, period, charge
             phases, values, _ = pn.kick_shifts(runs[charge][1], crossings, kick_times, SKIP_CYCLES)
         except ValueError as error:
             fail(f"kicks of {charge * 1e15:g} fC: {error}")
+        slip = np.max(np.abs(np.angle(np.exp(1j * (phases - targets)))))
+        if slip > KICK_PHASE_SLIP_RAD:
+            fail(f"kicks of {charge * 1e15:g} fC landed up to {slip:.2f} rad off their phases")
         shifts[charge] = (phases, values)
     return reference, crossings, kick_times, shifts
 
@@ -226,12 +252,9 @@ def linearity(folder, header, netlist, vdd, band, vctrl):
     """Largest difference of the ISF read at KICK_CHARGE_C and at half of it, as a share of the ISF's largest value,
     and that largest value."""
     initial, _ = settled_bias(folder, header, netlist, vdd, "pn_bias")
-    point = [(band, vctrl)]
-    table = read_points(run_deck(folder, "pn_frequency", frequency_deck(header, netlist, vdd, point, initial=initial)),
-                        point)
+    period, first_crossing, _ = node_sensitivities(folder, header, netlist, vdd, band, vctrl, initial)
     charges = (KICK_CHARGE_C, KICK_CHARGE_C / 2)
-    *_, shifts = kick_runs(folder, header, netlist, vdd, band, vctrl, initial, 1 / table[(band, round(vctrl, 4))][0],
-                           charges)
+    *_, shifts = kick_runs(folder, header, netlist, vdd, band, vctrl, initial, period, first_crossing, charges)
     full, half = (pn.isf_from_kicks(*shifts[charge], charge, 1.0) for charge in charges)
     largest = float(np.max(np.abs(full.gamma)))
     return float(np.max(np.abs(full.gamma - half.gamma))) / largest, largest
@@ -308,19 +331,30 @@ def sensitivity_deck(header, netlist, vdd, band, vctrl, initial):
                   "let span_ps = (tb-ta)*1e12",
                   "let whole_ps = floor(span_ps)",
                   "let rest_ps = span_ps - whole_ps",
-                  f'echo "lift {label} $&whole_ps $&rest_ps $&swing"',
-                  "destroy all"]
+                  f'echo "lift {label} $&whole_ps $&rest_ps $&swing"']
+        if label == "base":
+            lines += ["let start_ps = ta*1e12", "let start_whole_ps = floor(start_ps)",
+                      "let start_rest_ps = start_ps - start_whole_ps", 'echo "start $&start_whole_ps $&start_rest_ps"']
+        lines += ["destroy all"]
     lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def read_sensitivities(log, lift_v=LIFT_V):
-    """The base run's period and each slow node's frequency per volt (Hz/V, signed) from 'lift LABEL WHOLE_PS REST_PS
-    SWING' lines."""
+    """The base run's period and first rising crossing, and each slow node's frequency per volt (Hz/V, signed), from
+    'lift LABEL WHOLE_PS REST_PS SWING' lines and a 'start WHOLE_PS REST_PS' line."""
     labels = ["base", *SLOW_NODES]
     found = {}
+    starts = []
     for line in log.splitlines():
         fields = line.split()
+        if fields[:1] == ["start"]:
+            if len(fields) != 3:
+                fail(f"garbled start line: {line.strip()!r}")
+            whole, rest = (number(field, f"figure in {line.strip()!r}") for field in fields[1:])
+            if not (whole > 0 and 0 <= rest < 1):
+                fail(f"garbled start in {line.strip()!r}")
+            starts.append((whole + rest) * 1e-12)
         if fields[:1] != ["lift"]:
             continue
         if len(fields) != 5 or fields[1] not in labels or fields[1] in found:
@@ -334,7 +368,9 @@ def read_sensitivities(log, lift_v=LIFT_V):
     missing = [label for label in labels if label not in found]
     if missing:
         fail(f"no lift run {missing[0]} in the log")
-    return 1 / found["base"], {label: (found[label] - found["base"]) / lift_v for label in SLOW_NODES}
+    if len(starts) != 1:
+        fail(f"expected one start line in the log, found {len(starts)}")
+    return 1 / found["base"], starts[0], {label: (found[label] - found["base"]) / lift_v for label in SLOW_NODES}
 
 
 def node_sensitivities(folder, header, netlist, vdd, band, vctrl, initial):

@@ -142,7 +142,7 @@ def test_node_table_sums_the_flicker_generators():
 
 def lift_log(base_ps=3000.0, lifted_ps=None):
     lifted_ps = lifted_ps or {}
-    lines = [f"lift base {math.floor(base_ps)} {base_ps % 1:.6f} 1.1"]
+    lines = [f"lift base {math.floor(base_ps)} {base_ps % 1:.6f} 1.1", "start 1612 0.25"]
     for label in bench.SLOW_NODES:
         span = lifted_ps.get(label, base_ps)
         lines.append(f"lift {label} {math.floor(span)} {span % 1:.6f} 1.1")
@@ -152,8 +152,9 @@ def lift_log(base_ps=3000.0, lifted_ps=None):
 def test_read_sensitivities_sign_and_size():
     # 8 cycles in 2000 ps is 4 GHz; a node whose lift slows the span by 0.2 ps loses 400 kHz in 20 mV
     assert bench.LIFT_CYCLES == 8 and bench.LIFT_V == 0.02
-    period, gains = bench.read_sensitivities(lift_log(2000.0, {"slice1": 2000.2, "vb_osc": 1999.9}))
+    period, start, gains = bench.read_sensitivities(lift_log(2000.0, {"slice1": 2000.2, "vb_osc": 1999.9}))
     assert period == pytest.approx(250e-12)
+    assert start == pytest.approx(1612.25e-12)
     assert gains["slice1"] == pytest.approx(-(4e9 - 8 / 2000.2e-12) / 0.02, rel=1e-9)
     assert gains["slice1"] == pytest.approx(-20e6, rel=1e-3)
     assert gains["vb_osc"] == pytest.approx(10e6, rel=1e-3)
@@ -178,6 +179,10 @@ def test_sensitivity_deck_lifts_one_node_at_a_time():
     lift_log() + "lift slice0 3000 0.5 1.1\n",
     lift_log().replace(" 1.1\n", " 0.05\n", 1),
     lift_log().replace("lift vb_osc 3000 0.000000", "lift vb_osc 3000"),
+    lift_log().replace("start 1612 0.25\n", ""),
+    lift_log().replace("start 1612 0.25", "start 1612"),
+    lift_log().replace("start 1612 0.25", "start 1612 1.25"),
+    lift_log() + "start 1612 0.25\n",
     "",
 ])
 def test_read_sensitivities_refuses_garbled_logs(log):
@@ -231,3 +236,23 @@ def test_whole_corner_without_nodes_is_the_devices():
     assert bench.whole_corner(-130.0, 10e3, [node]) == pytest.approx(5e3, rel=1e-6)
     with pytest.raises(SystemExit):
         bench.whole_corner(-130.0, 0.0, [node])
+
+
+def test_kicks_gather_where_the_pair_conducts():
+    phases = bench.kick_phases(24, 16)
+    assert phases.size == 24 and np.all(np.diff(phases) > 0)
+    assert np.sum(phases > math.pi) == 16
+    assert phases[0] == pytest.approx(math.pi / 16) and phases[-1] == pytest.approx(2 * math.pi - math.pi / 32)
+    with pytest.raises(ValueError):
+        bench.kick_phases(24, 24)
+
+
+def test_kick_starts_put_each_centre_at_its_phase():
+    period, first = 250e-12, 1.6e-9
+    phases = bench.kick_phases()
+    starts = np.array(bench.kick_starts(first, period, phases))
+    centres = starts + bench.KICK_RISE_S + bench.KICK_FLAT_S / 2
+    cycles = (centres - first) / period
+    assert np.mod(cycles, 1) * 2 * math.pi == pytest.approx(phases, abs=1e-9)
+    assert cycles[0] == pytest.approx(bench.LEAD_CYCLES + phases[0] / (2 * math.pi))
+    assert np.all(np.diff(cycles) >= bench.CYCLES_PER_KICK)
