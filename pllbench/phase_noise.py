@@ -38,10 +38,11 @@ KICKS = 24
 DENSE_KICKS = 16
 # a kick that lands further than this from its phase means the runs' starts did not line up
 KICK_PHASE_SLIP_RAD = 0.3
-CYCLES_PER_KICK = 3
-# The amplitude settles within a cycle of most kicks. With 5 cycles between kicks, shifts read with 1, 2 and 3
-# cycles left out agreed within 1% (tt, band 7); with 3 cycles and 1 left out they match those within 5%.
-SKIP_CYCLES = 1
+# After a kick the crossings still relax by about 5 fs in the second cycle, where the pair conducts fully a kick
+# moves them by only 3 to 10 fs, so two cycles are left out and two read. At ss_hot the pair's corner read from
+# either half of the kicks moved by 30% with 3 cycles and 1 left out, and by 18% with 4 and 2.
+CYCLES_PER_KICK = 4
+SKIP_CYCLES = 2
 LEAD_CYCLES = 3
 STEPS_PER_CYCLE = 200
 # 20 fC against a qmax near 2.5 pC: the ISF at half the charge is within 3.8% of the largest in every corner's
