@@ -32,16 +32,17 @@ from .oscillator import (CIRCUIT, CIRCUIT_SETTINGS, KICK, LOWEST_HZ, MIN_SWING_V
                          settled_bias)
 from .settings import number
 
-KICKS = 24
 # Kicks gather where the pair conducts, theta from pi to 2 pi, which pair_n sees through Gamma(theta + pi) too: the
-# flicker's weighted mean needs the ISF only there, and it changes fastest at the conduction's edges.
-DENSE_KICKS = 16
+# flicker's weighted mean needs the ISF only there, and it changes fastest at the conduction's edges. At tt the
+# pair's corner read from either half of the kicks moved by 40% with 24 kicks (16 there, 4 cycles each) and by 10%
+# with 32 (24 there, 3 cycles each), in runs of the same length.
+KICKS = 32
+DENSE_KICKS = 24
 # a kick that lands further than this from its phase means the runs' starts did not line up
 KICK_PHASE_SLIP_RAD = 0.3
-# After a kick the crossings still relax by about 5 fs in the second cycle, where the pair conducts fully a kick
-# moves them by only 3 to 10 fs, so two cycles are left out and two read. At ss_hot the pair's corner read from
-# either half of the kicks moved by 30% with 3 cycles and 1 left out, and by 18% with 4 and 2.
-CYCLES_PER_KICK = 4
+# After a kick the crossings still relax by about 5 fs in the second cycle, and where the pair conducts fully a
+# kick moves them by only 3 to 10 fs, so two cycles are left out and the third is read.
+CYCLES_PER_KICK = 3
 SKIP_CYCLES = 2
 LEAD_CYCLES = 3
 STEPS_PER_CYCLE = 200
@@ -225,7 +226,7 @@ def kick_starts(first_crossing, period, phases):
 def kick_runs(folder, header, netlist, vdd, band, vctrl, initial, period, first_crossing, charges):
     """One kicked run for each charge and the unkicked twin. Returns the twin's waves and crossings, the kick times
     and (phases, shifts) for each charge."""
-    targets = kick_phases()
+    targets = kick_phases(KICKS, DENSE_KICKS)
     starts = kick_starts(first_crossing, period, targets)
     stop = starts[-1] + (CYCLES_PER_KICK + 1) * period
     kick_times = np.array(starts) + KICK_RISE_S + KICK_FLAT_S / 2

@@ -114,8 +114,8 @@ def kick_shifts(kicked, reference, kick_times, skip_cycles):
     means = []
     for window in range(len(edges) - 1):
         inside = np.nonzero((kicked > edges[window]) & (kicked < edges[window + 1]))[0][int(skip_cycles) if window else 0:]
-        if inside.size < 2:
-            raise ValueError(f"fewer than 2 settled crossings between kick {window - 1} and kick {window}")
+        if inside.size < 1:
+            raise ValueError(f"no settled crossing between kick {window - 1} and kick {window}")
         means.append(float(np.mean(kicked[inside] - reference[inside])))
     shifts = -TWO_PI * np.diff(means) / period
 

@@ -99,6 +99,21 @@ def test_kick_shift_ignores_the_settling_crossings():
     assert not np.allclose(unskipped, shifts)
 
 
+def test_kick_shift_from_one_crossing_a_window():
+    # 3 cycles a kick with 2 left out reads the third crossing alone; the two that still ring are ignored
+    period = 250e-12
+    moves = np.linspace(3e-15, -1e-15, 32)
+    kicked, reference, kicks = crossing_trains(moves, kick_every=3, count=32)
+    for time in kicks:
+        after = np.nonzero(reference > time)[0]
+        kicked[after[0]] += 30e-15
+        kicked[after[1]] += 6e-15
+    _, shifts, _ = pn.kick_shifts(kicked, reference, kicks, 2)
+    assert shifts == pytest.approx(-2 * math.pi * moves / period, rel=1e-6)
+    with pytest.raises(ValueError):
+        pn.kick_shifts(kicked, reference, kicks, 3)
+
+
 @pytest.mark.parametrize("change", ["short", "nan", "strayed", "no_lead", "order"])
 def test_kick_shifts_refuse_bad_input(change):
     kicked, reference, kicks = crossing_trains(np.zeros(24))
