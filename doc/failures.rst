@@ -311,6 +311,31 @@ ISF from the kicked run's own period disagreed with itself
    share every time step up to the first kick. The shifts at 10, 20 and 40 fC then agreed within 2% of the largest
    (4% for 40 fC) with 1, 2 or 3 crossings left out.
 
+1/f3 corner moved with the bias points it was read from
+   The phase-noise estimate at commit 8d62a42 took the pair's noise at 32 bias points, and its 1/f3 corner read from
+   every other point moved by 0.1 to 2.8 times (8.8, 6.3 and 51.4 kHz from all 32 at tt, ss_hot and ff_cold,
+   schematic with the extracted quad_gen). A pair device's flicker density rises about 30 times within 1/32 of a
+   cycle as it turns on and is loudest near its edges, and the ISF weighted by it has a negative lobe at turn-on and
+   a positive one at turn-off. Their mean, the source's Gamma_dc, is about 20 times smaller than its rms, so a
+   trapezoid over 16 points misplaced the edges. Read again from 256 points of runs at commit b1ab5a0 at tt and
+   ff_cold, the weighted mean moved by under 4% from 64 points on. The estimate now reads 128 points, each a copy of
+   the device in one .noise deck. The kicks then set the spread: with 24 kicks spread evenly the corner from either
+   half of them still moved by 51% in a vco_pn run at ss_hot, since where the pair conducts fully the ISF is about
+   0.02 and a kick moves the crossings by only 3 to 10 fs while they relax by about 5 fs in the second cycle after
+   it. 24 of 32 kicks now fall in the half cycle where the pair conducts, and each is read at its third crossing. At
+   commit 2adfb7c the pair's corner from either half of the points moves by at most 1.3% and from either half of the
+   kicks by 10.0, 9.8 and 13.5% at tt, ss_hot and ff_cold (vco_pn, estimates).
+
+Bias noise on vb_osc sets the oscillator's phase noise
+   With the slow nodes in the estimate, vb_osc gives 78, 83 and 74% of the phase noise at 1 MHz and 99% at 10 kHz at
+   tt, ss_hot and ff_cold (vco_pn at commit 2adfb7c, estimates on the schematic with the extracted quad_gen). The
+   frequency moves by -119 MHz/V of vb_osc at tt (-173 at ss_hot, -90 at ff_cold), and vb_osc carries 186 nV/rtHz at
+   10 kHz at tt: the flicker of the constant-gm core's nfets (xcorediode and xcorewide), of its pfets and of the
+   replica, which the 240 kohm and 4 pF filter passes below its 160 kHz pole, and 63 nV/rtHz from the filter
+   resistor itself. The 1/f3 corner rises from the pair's 6.4 kHz to 86 kHz and the FoM worsens from -195.6 to
+   -187.0 dB at tt, both still inside their rows. The fix, a quieter core (longer and wider devices) with a filter
+   pole a decade lower, or less frequency per volt of the gate bias, is not made yet.
+
 Loop bench
 ----------
 
