@@ -34,14 +34,15 @@ from .settings import number
 
 # Kicks gather where the pair conducts, theta from pi to 2 pi, which pair_n sees through Gamma(theta + pi) too: the
 # flicker's weighted mean needs the ISF only there, and it changes fastest at the conduction's edges. At tt the
-# pair's corner read from either half of the kicks moved by 40% with 24 kicks (16 there, 4 cycles each) and by 10%
-# with 32 (24 there, 3 cycles each), in runs of the same length.
+# pair's corner read from either half of the kicks moved by 40% with 24 kicks (16 there, 4 cycles each, vco_pn at
+# commit c67fa2b) and by 10% with 32 (24 there, 3 cycles each, commit 2adfb7c), in runs of the same length.
 KICKS = 32
 DENSE_KICKS = 24
 # a kick that lands further than this from its phase means the runs' starts did not line up
 KICK_PHASE_SLIP_RAD = 0.3
 # After a kick the crossings still relax by about 5 fs in the second cycle, and where the pair conducts fully a
-# kick moves them by only 3 to 10 fs, so two cycles are left out and the third is read.
+# kick moves them by only 3 to 10 fs (vco_pn at tt, commit c67fa2b), so two cycles are left out and the third is
+# read.
 CYCLES_PER_KICK = 3
 SKIP_CYCLES = 2
 LEAD_CYCLES = 3
@@ -53,7 +54,7 @@ KICK_RISE_S = 2e-12
 KICK_FLAT_S = 4e-12
 # A pair device's flicker density rises about 30 times within 1/32 of a cycle as it turns on, and the ISF's mean
 # over its conduction is a small difference of two lobes, so 32 points moved the 1/f3 corner by up to 2.8 times
-# between their halves. The points cost a device copy each in one .noise deck.
+# between their halves (commit 8d62a42). The points cost a device copy each in one .noise deck.
 BIAS_POINTS = 128
 FLICKER_HZ = 1e5
 OFFSET_HZ = 1e6
@@ -292,8 +293,9 @@ def shifted_isf(isf, shift):
 
 
 DIVIDER = "xdiv vdd 0 fbclk fb fb_half vdd tspc_div16"
-# bench fixture in place of the divider: its clock input's four 1 um gates and 8 fF route. The divider took a third
-# of a run's CPU and left the period as it was to 1 fs in 12 cycles (tt, band 7).
+# bench fixture in place of the divider: its clock input's four 1 um gates and 8 fF route. In a hand run of the
+# frequency deck at tt, band 7 (schematic with the extracted quad_gen), the divider took a third of the CPU and
+# left the period as it was to 1 fs in 12 cycles.
 DIVIDER_LOAD = "cdivider fbclk 0 15f"
 
 
