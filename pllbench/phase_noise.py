@@ -276,6 +276,9 @@ def effective_sources(isf, theta, pair, tank, tank_cm):
         _, flicker_dc, _, flicker_peak = pn.effective_isf(seen, theta, flicker)
         sources.append(pn.EffectiveSource(device.removeprefix("x"), white_peak, white_rms,
                                           flicker_peak * FLICKER_HZ, flicker_dc))
+    # Kicking both drains at once (a hand run of the kick decks at tt, band 7) read an ISF with 1.11 times the rms
+    # of d_p's and within 5.9% of its largest value of Gamma(theta) + Gamma(theta + pi), so the common mode is
+    # taken from the d_p kicks.
     here = pn.periodic_interpolate(isf.theta, isf.gamma, theta)
     opposite = pn.periodic_interpolate(isf.theta, isf.gamma, theta + math.pi)
     odd, even = (here - opposite) / 2, (here + opposite) / 2
