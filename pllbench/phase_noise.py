@@ -142,7 +142,7 @@ def oscillator_noise(folder, header, netlist, vdd, band, vctrl, initial=None):
     qmax = 2 / ((2 * math.pi / period) ** 2 * PRIMARY_DM_H) * swing
     isf = pn.isf_from_kicks(phases, shifts, KICK_CHARGE_C, qmax)
 
-    # every .noise in one deck
+    # .noise of the pair copies, the tank and the slow nodes
     netlist_text = _read(netlist)
     noise = noise_densities(folder, header, netlist, netlist_text, vdd, band, vctrl, bias, 1 / period)
 
@@ -468,7 +468,8 @@ def pair_lines(netlist_text):
 def pair_copies(netlist_text, bias):
     """A copy of each pair device at every bias point, source and body at ground, drain and gate held at the sampled
     voltages. The copies' drain currents add up in a chain of current-sensing sources, so one .noise of the chain's
-    top reads every copy's own density from its per-device lines."""
+    top reads every copy's own density from its per-device lines. Returns the lines, the chain's top and the gate
+    source that .noise takes as its input."""
     devices = pair_lines(netlist_text)
     lines = ["* pair copies at the bias points"]
     below = "0"
@@ -477,10 +478,22 @@ def pair_copies(netlist_text, bias):
             copy = f"{device}{index}"
             lines += [f"{copy} nd_{copy} ng_{copy} 0 0 {devices[device]}",
                       f"vdrain_{copy} nd_{copy} 0 dc {bias[drain][index]:.6f}",
-                      f"vgate_{copy} ng_{copy} 0 dc {bias[gate][index]:.6f}",
+                      f"vgate_{copy} ng_{copy} 0 dc {bias[gate][index]:.6f}" + (" ac 1" if below == "0" else ""),
                       f"hsense_{copy} sum_{copy} {below} vdrain_{copy} 1"]
             below = f"sum_{copy}"
-    return "\n".join(lines), below
+    return "\n".join(lines), below, f"vgate_{PAIR[0]}0"
+
+
+def pair_deck(header, netlist_text, bias, carrier_hz):
+    """.noise of the pair copies' chain at FLICKER_HZ and at the carrier, each written whole as a raw file."""
+    copies, chain, source = pair_copies(netlist_text, bias)
+    lines = ["pair drain noise at the cycle's bias points", f".include {header}", copies,
+             ".control", "set num_threads=1", "set filetype=ascii"]
+    for label, frequency in (("low", FLICKER_HZ), ("white", carrier_hz)):
+        lines += [f"noise v({chain}) {source} lin 1 {frequency:.6e} {frequency:.6e} 1", "setplot noise1",
+                  f"write pn_pair_{label}.raw", "destroy all"]
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def read_raw(path):
@@ -576,20 +589,17 @@ bsense_cm sense_cm 0 v=v(sense_p)+v(sense_n)
 NODE_OUTPUTS = {"vb_osc": "vb_osc", **{f"slice{index}": f"slice{index}" for index in range(SLICES)}}
 
 
-def noise_deck(header, netlist, netlist_text, vdd, band, vctrl, bias, carrier_hz):
-    """The tank with its drains held at vosc beside the pair copies. quad_gen and the divider hang only on the held
+def noise_deck(header, netlist, netlist_text, vdd, band, vctrl, carrier_hz):
+    """The tank with its drains held at vosc, and the slow nodes. quad_gen and the divider hang only on the held
     drains, so they are left out, which also spares the operating point their latches (it stalled at ss_hot with
-    them)."""
+    them). The pair copies have a deck of their own, since every .noise point here would solve and report them too
+    (in a hand run at ff_cold, 20 s of CPU against 5 for the two decks)."""
     settings = " ".join([f"control={vctrl:.4f}", *(f"bit{bit}={vdd if band >> bit & 1 else 0}" for bit in range(4))])
-    copies, chain = pair_copies(netlist_text, bias)
     low, high, per_decade = NODE_SWEEP
-    lines = [deck_header("oscillator noise at the drains, the pair's bias points and the slow nodes", header, netlist),
-             tank_cell(netlist_text), TANK_CIRCUIT, f".param {settings}", copies,
+    lines = [deck_header("oscillator noise at the drains and the slow nodes", header, netlist),
+             tank_cell(netlist_text), TANK_CIRCUIT, f".param {settings}",
              ".control", "set num_threads=1", "set filetype=ascii", "op", f"let replica = {REPLICA_DEVICE}",
              'echo "replica $&replica"', "destroy all"]
-    for label, frequency in (("low", FLICKER_HZ), ("white", carrier_hz)):
-        lines += [f"noise v({chain}) vhold_p lin 1 {frequency:.6e} {frequency:.6e} 1", "setplot noise1",
-                  f"write pn_pair_{label}.raw", "destroy all"]
     for label, output, frequency in (("tanknoise", "sense_p, sense_n", carrier_hz),
                                      ("tankcm", "sense_cm", 2 * carrier_hz)):
         lines += [f"noise v({output}) vhold_p lin 1 {frequency:.6e} {frequency:.6e}", "let density = onoise_spectrum",
@@ -635,7 +645,8 @@ def node_table(vectors, name):
 
 
 def noise_densities(folder, header, netlist, netlist_text, vdd, band, vctrl, bias, carrier_hz):
-    log = run_deck(folder, "pn_noise", noise_deck(header, netlist, netlist_text, vdd, band, vctrl, bias, carrier_hz))
+    run_deck(folder, "pn_pair", pair_deck(header, netlist_text, bias, carrier_hz))
+    log = run_deck(folder, "pn_noise", noise_deck(header, netlist, netlist_text, vdd, band, vctrl, carrier_hz))
     tank, tank_cm, replica = read_tank(log)
     pair = read_pair(read_raw(os.path.join(folder, "pn_pair_low.raw")),
                      read_raw(os.path.join(folder, "pn_pair_white.raw")), len(bias["theta"]))

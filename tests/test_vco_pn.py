@@ -99,7 +99,7 @@ def test_read_pair_refuses_garbled_vectors(change):
 def test_pair_copies_chain_every_point():
     theta = np.arange(3) * 2 * math.pi / 3
     bias = {"theta": theta, "d_p": [0.1, 0.2, 0.3], "d_n": [1.1, 1.2, 1.3], "g_p": [0.4, 0.5, 0.6], "g_n": [0.7, 0.8, 0.9]}
-    text, top = bench.pair_copies(NETLIST, bias)
+    text, top, source = bench.pair_copies(NETLIST, bias)
     lines = text.splitlines()
     assert "xpair_n2 nd_xpair_n2 ng_xpair_n2 0 0 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40" in lines
     assert "vdrain_xpair_n1 nd_xpair_n1 0 dc 1.200000" in lines
@@ -107,6 +107,12 @@ def test_pair_copies_chain_every_point():
     assert "hsense_xpair_p0 sum_xpair_p0 0 vdrain_xpair_p0 1" in lines
     assert "hsense_xpair_n0 sum_xpair_n0 sum_xpair_p0 vdrain_xpair_n0 1" in lines
     assert top == "sum_xpair_n2"
+    # one gate source carries the input that .noise asks for, and no other
+    assert source == "vgate_xpair_p0" and "vgate_xpair_p0 ng_xpair_p0 0 dc 0.400000 ac 1" in lines
+    assert sum(" ac 1" in line for line in lines) == 1
+    deck = bench.pair_deck("h.spice", NETLIST, bias, 4e9)
+    assert "noise v(sum_xpair_n2) vgate_xpair_p0 lin 1 1.000000e+05 1.000000e+05 1" in deck
+    assert "write pn_pair_white.raw" in deck
 
 
 def test_read_tank():
