@@ -45,7 +45,8 @@ KICK_PHASE_SLIP_RAD = 0.3
 # read.
 CYCLES_PER_KICK = 3
 SKIP_CYCLES = 2
-LEAD_CYCLES = 3
+# the bias points come from the last whole cycle before the first kick
+LEAD_CYCLES = 2
 STEPS_PER_CYCLE = 200
 # 20 fC against a qmax near 2.5 pC: the ISF at half the charge is within 3.8% of the largest in every corner's
 # lock band (make vco-pn-linearity, schematic with the extracted quad_gen)
@@ -67,7 +68,7 @@ REPLICA_DEVICE = "@m.xbias.xreplican.msky130_fd_pr__nfet_01v8_lvt[id]"
 
 # slow nodes, started LIFT_V higher in runs of their own and read over LIFT_CYCLES
 LIFT_V = 0.02
-LIFT_CYCLES = 8
+LIFT_CYCLES = 6
 SLOW_NODES = {"vb_osc": ("vb_osc",), **{f"slice{index}": (f"xvco.var{index}_p", f"xvco.var{index}_n")
                                          for index in range(SLICES)}}
 NODE_SWEEP = (1e2, 1e8, 4)
@@ -229,7 +230,8 @@ def kick_runs(folder, header, netlist, vdd, band, vctrl, initial, period, first_
     and (phases, shifts) for each charge."""
     targets = kick_phases(KICKS, DENSE_KICKS)
     starts = kick_starts(first_crossing, period, targets)
-    stop = starts[-1] + (CYCLES_PER_KICK + 1) * period
+    # the last kick's read crossing comes within SKIP_CYCLES + 1 periods of it, whatever its phase
+    stop = starts[-1] + (SKIP_CYCLES + 1.5) * period
     kick_times = np.array(starts) + KICK_RISE_S + KICK_FLAT_S / 2
     runs = {}
     for index, charge in enumerate((0.0, *charges)):

@@ -156,12 +156,12 @@ def lift_log(base_ps=3000.0, lifted_ps=None):
 
 
 def test_read_sensitivities_sign_and_size():
-    # 8 cycles in 2000 ps is 4 GHz; a node whose lift slows the span by 0.2 ps loses 400 kHz in 20 mV
-    assert bench.LIFT_CYCLES == 8 and bench.LIFT_V == 0.02
-    period, start, gains = bench.read_sensitivities(lift_log(2000.0, {"slice1": 2000.2, "vb_osc": 1999.9}))
+    # 6 cycles in 1500 ps is 4 GHz; a node whose lift slows the span by 0.15 ps loses 400 kHz in 20 mV
+    assert bench.LIFT_CYCLES == 6 and bench.LIFT_V == 0.02
+    period, start, gains = bench.read_sensitivities(lift_log(1500.0, {"slice1": 1500.15, "vb_osc": 1499.925}))
     assert period == pytest.approx(250e-12)
     assert start == pytest.approx(1612.25e-12)
-    assert gains["slice1"] == pytest.approx(-(4e9 - 8 / 2000.2e-12) / 0.02, rel=1e-9)
+    assert gains["slice1"] == pytest.approx(-(4e9 - 6 / 1500.15e-12) / 0.02, rel=1e-9)
     assert gains["slice1"] == pytest.approx(-20e6, rel=1e-3)
     assert gains["vb_osc"] == pytest.approx(10e6, rel=1e-3)
     assert gains["slice0"] == 0
