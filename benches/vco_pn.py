@@ -75,7 +75,8 @@ def figures(result):
         rows.append((f"{node.name}_mhz_per_v", node.hz_per_v / 1e6))
         for offset, label in ((OFFSET_HZ, "1mhz"), (LOW_OFFSET_HZ, "10khz")):
             level = result.node_dbc(node.name, offset)
-            rows += [(f"{node.name}_{label}_dbc", level), (f"{node.name}_{label}_pct", 100 * 10 ** (level / 10) / total[offset])]
+            share = 100 * 10 ** (level / 10) / total[offset]
+            rows += [(f"{node.name}_{label}_dbc", level), (f"{node.name}_{label}_pct", share)]
     for label, whole, device in result.half_corners_hz:
         rows += [(f"corner_{label}_khz", whole / 1e3), (f"device_corner_{label}_khz", device / 1e3)]
     rows += [("corner_half_spread", corner_spread(result.corner_hz, [whole for _, whole, _ in result.half_corners_hz])),

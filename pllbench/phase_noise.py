@@ -96,7 +96,9 @@ class OscillatorNoise:
         if offsets.size == 0 or not np.all(np.isfinite(offsets)) or np.any(offsets <= 0):
             raise ValueError("offsets must be positive and finite")
         # without slow nodes the whole estimate's corner is the devices'
-        device_corner = self.corner_hz if math.isnan(self.device_corner_hz) and not self.nodes else self.device_corner_hz
+        device_corner = self.device_corner_hz
+        if math.isnan(device_corner) and not self.nodes:
+            device_corner = self.corner_hz
         if not (math.isfinite(device_corner) and device_corner >= 0):
             raise ValueError(f"device 1/f3 corner must be finite, not {device_corner!r}")
         white = 10 ** (self.white_dbc_at_1mhz / 10) * (OFFSET_HZ / offsets) ** 2
@@ -383,7 +385,8 @@ def read_sensitivities(log, lift_v=LIFT_V):
 
 
 def node_sensitivities(folder, header, netlist, vdd, band, vctrl, initial):
-    return read_sensitivities(run_deck(folder, "pn_frequency", sensitivity_deck(header, netlist, vdd, band, vctrl, initial)))
+    deck = sensitivity_deck(header, netlist, vdd, band, vctrl, initial)
+    return read_sensitivities(run_deck(folder, "pn_frequency", deck))
 
 
 def kick_deck(header, netlist, vdd, band, vctrl, initial, period, starts, charge, stop, name):
@@ -637,8 +640,10 @@ def node_table(vectors, name):
             fail(f"{name}: no {key} in the node's .noise")
     offsets = vectors["frequency"]
     total = vectors["onoise_spectrum"] ** 2
-    flicker = sum((values ** 2 for key, values in vectors.items() if key.startswith("onoise") and key.endswith("1overf")),
-                  np.zeros(offsets.size))
+    flicker = np.zeros(offsets.size)
+    for key, values in vectors.items():
+        if key.startswith("onoise") and key.endswith("1overf"):
+            flicker = flicker + values ** 2
     if offsets.size < 2 or np.any(np.diff(offsets) <= 0) or not np.all(total > 0):
         fail(f"{name}: the node's .noise sweep is garbled or silent")
     if np.any(flicker > total * (1 + 1e-6)):
