@@ -323,18 +323,19 @@ ISF from the kicked run's own period disagreed with itself
    half of them still moved by 51% in a vco_pn run at ss_hot, since where the pair conducts fully the ISF is about
    0.02 and a kick moves the crossings by only 3 to 10 fs while they relax by about 5 fs in the second cycle after
    it. 24 of 32 kicks now fall in the half cycle where the pair conducts, and each is read at its third crossing. At
-   commit 2adfb7c the pair's corner from either half of the points moves by at most 1.3% and from either half of the
-   kicks by 10.0, 9.8 and 13.5% at tt, ss_hot and ff_cold (vco_pn, estimates).
+   commit 72fe6f5 (ff_cold at 8a63d97, the same code) the pair's corner from either half of the points moves by at
+   most 0.9% and from either half of the kicks by 10.5, 10.2 and 16.1% at tt, ss_hot and ff_cold (vco_pn,
+   estimates).
 
 Bias noise on vb_osc sets the oscillator's phase noise
    With the slow nodes in the estimate, vb_osc gives 78, 83 and 74% of the phase noise at 1 MHz and 99% at 10 kHz at
-   tt, ss_hot and ff_cold (vco_pn at commit 2adfb7c, estimates on the schematic with the extracted quad_gen). The
-   frequency moves by -119 MHz/V of vb_osc at tt (-173 at ss_hot, -90 at ff_cold), and vb_osc carries 186 nV/rtHz at
-   10 kHz at tt: the flicker of the constant-gm core's nfets (xcorediode and xcorewide), of its pfets and of the
-   replica, which the 240 kohm and 4 pF filter passes below its 160 kHz pole, and 63 nV/rtHz from the filter
-   resistor itself. The 1/f3 corner rises from the pair's 6.4 kHz to 86 kHz and the FoM worsens from -195.6 to
-   -187.0 dB at tt, both still inside their rows. The fix, a quieter core (longer and wider devices) with a filter
-   pole a decade lower, or less frequency per volt of the gate bias, is not made yet.
+   tt, ss_hot and ff_cold (vco_pn at commit 72fe6f5, ff_cold at 8a63d97, estimates on the schematic with the
+   extracted quad_gen). The frequency moves by -118 MHz/V of vb_osc at tt (-171 at ss_hot, -90 at ff_cold), and
+   vb_osc carries 186 nV/rtHz at 10 kHz at tt: the flicker of the constant-gm core's nfets (xcorediode and
+   xcorewide), of its pfets and of the replica, which the 240 kohm and 4 pF filter passes below its 160 kHz pole,
+   and 63 nV/rtHz from the filter resistor itself. The 1/f3 corner rises from the pair's 6.4 kHz to 86 kHz and the
+   FoM worsens from -195.6 to -187.0 dB at tt, both still inside their rows. The fix, a quieter core (longer and
+   wider devices) with a filter pole a decade lower, or less frequency per volt of the gate bias, is not made yet.
 
 Loop bench
 ----------
