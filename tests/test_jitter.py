@@ -193,3 +193,55 @@ def test_bad_offsets_or_carrier_fail():
         jitter.rms_jitter_s([1e4, 1e5], [1e-12], CARRIER_HZ)
     with pytest.raises(ValueError):
         jitter.band_jitter_s(lambda f: np.full(f.shape, float("nan")), CARRIER_HZ)
+
+
+# edges of a transient
+
+def sawtooth(rise_s=400e-12, fall_s=100e-12, cycles=6, step_s=1e-12, swing=1.8):
+    period = rise_s + fall_s
+    t = np.arange(0, cycles * period, step_s)
+    phase = np.mod(t, period)
+    return t, np.where(phase < rise_s, swing * phase / rise_s, swing * (period - phase) / fall_s)
+
+
+def test_last_edge_gives_each_direction_its_own_slope_and_instant():
+    t, v = sawtooth()
+    instant, slope = jitter.last_edge(t, v, 0.9, "rise", 0.0)
+    assert slope == pytest.approx(1.8 / 400e-12, rel=1e-6)
+    assert instant == pytest.approx(5 * 500e-12 + 200e-12, abs=1e-15)
+    instant, slope = jitter.last_edge(t, v, 0.9, "fall", 0.0)
+    assert slope == pytest.approx(1.8 / 100e-12, rel=1e-6)
+    assert instant == pytest.approx(5 * 500e-12 + 450e-12, abs=1e-15)
+    # the inverted wave swaps the two
+    assert jitter.last_edge(t, 1.8 - v, 0.9, "fall", 0.0)[1] == pytest.approx(1.8 / 400e-12, rel=1e-6)
+
+
+def test_last_edge_fails_without_an_edge_or_on_garbled_input():
+    t, v = sawtooth()
+    with pytest.raises(ValueError):
+        jitter.last_edge(t, v, 2.5, "rise", 0.0)
+    with pytest.raises(ValueError):
+        jitter.last_edge(t, v, 0.9, "rise", t[-1])
+    with pytest.raises(ValueError):
+        jitter.last_edge(t, v, 0.9, "either", 0.0)
+    with pytest.raises(ValueError):
+        jitter.last_edge(t[::-1], v, 0.9, "rise", 0.0)
+    with pytest.raises(ValueError):
+        jitter.last_edge(t, v[:-1], 0.9, "rise", 0.0)
+    with pytest.raises(ValueError):
+        jitter.last_edge(t, np.where(t > 1e-9, np.nan, v), 0.9, "rise", 0.0)
+    with pytest.raises(ValueError):
+        jitter.last_edge(t, v, float("nan"), "rise", 0.0)
+
+
+def test_sample_at_interpolates_and_refuses_an_instant_outside_the_run():
+    t = np.array([0.0, 1e-9, 2e-9])
+    v = np.array([0.0, 1.0, 3.0])
+    assert jitter.sample_at(t, v, 1.5e-9) == pytest.approx(2.0)
+    assert jitter.sample_at(t, v, 0.25e-9) == pytest.approx(0.25)
+    with pytest.raises(ValueError):
+        jitter.sample_at(t, v, 3e-9)
+    with pytest.raises(ValueError):
+        jitter.sample_at(t, v, None)
+    with pytest.raises(ValueError):
+        jitter.sample_at(t, v[:2], 1e-9)
