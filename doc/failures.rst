@@ -853,6 +853,17 @@ Noise points stalled past ph0's first inverter
    pair and its first inverter, which ran in seconds. The drive and output inverters, the tap and the TSPC's
    stages are left out of the estimate until their points are found another way.
 
+Trip sweeps stalled with the stages' neighbours held
+   The next deck held every node between the stages (ph0's chain, the tap and each TSPC stage's x, y, q and clock)
+   at its value where the stage's output crosses in the divider deck's transient, freed the stage's output and swept
+   its input in dc for the output's vdd/2. Run by hand at tt without the sign-off's ``.spiceinit`` it finished in
+   35 s. Under the sign-off's settings (``ngbehavior=hsa``) the first held operating point took about 70 rounds of
+   gmin stepping, and with ``rshunt=1e12`` the deck still stalled in the sweep for ck3's trip point after 5 minutes.
+   Every stage after the first inverter now keeps its output held at its crossing as well, and .noise takes that
+   hold as its input, so the input-referred noise is the noise current into the hold over the node's admittance,
+   which is the free node's voltage noise. It read the same spectra as a separate .ac of the admittance (hand runs
+   at tt, schematic with the extracted quad_gen), and the deck takes about 15 s of CPU with all 16 stages.
+
 Jitter integration refused the 3.9 GHz lock point
    The feedback divider's edges come at the reference, 121.875 MHz at 3.9 GHz, so the band's top of 62.5 MHz lay
    above half the edge rate and the folding of the edge noise stopped the model bench at tt and ss_hot. The sum of
