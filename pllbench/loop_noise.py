@@ -46,9 +46,9 @@ class Stage:
 
     @property
     def spectrum(self):
-        """The .noise vector that holds the output's voltage noise. A held stage's input is its own hold, so the
-        input-referred noise is the noise current into the hold over the node's admittance, which is the free node's
-        voltage noise."""
+        """The .noise vector that holds the output's voltage noise. A held stage's input is its own hold and its output
+        the voltage across the hold's resistor, so the input-referred noise is the noise current into the hold over
+        the node's admittance, which is the free node's voltage noise."""
         return "inoise_spectrum" if self.method == "held" else "onoise_spectrum"
 
     @property
@@ -59,7 +59,9 @@ class Stage:
 
 
 def _anchored(name, path, output, edge, method="held", source=""):
-    noise_output = f"v(sense_{_node(output)})" if method == "held" else f"v({output})"
+    # a held output is read across its 1 ohm hold, since a current sense (a CCVS on the hold) stalled the pump's
+    # operating point at ss_hot
+    noise_output = f"v(force_{_node(output)},{output})" if method == "held" else f"v({output})"
     level = "mean" if method == "self" else "half"
     return Stage(name, path, (), output, noise_output, f"v({output})", level, edge, method, source)
 
@@ -99,11 +101,16 @@ STAGES = (
     _anchored("fb_inverter", "feedback", "xdiv.fbb", "fall"),
     _anchored("fb_driver", "feedback", "fb", "rise"),
 )
-# every node between the stages, held for the anchored stages at its value at their crossing
+# every node between the stages, held for the anchored stages at its value at their crossing; a stage frees its own
+# output unless held
+TSPC_NODES = tuple(f"xdiv.{node}{stage}" for stage in range(1, 5) for node in ("x", "y", "q"))
 ANCHORS = ("xquad.clk_p", "xquad.clk_n", "xquad.i_p", "xquad.i_n", "xquad.q_p", "xquad.q_n",
            "xquad.xbuffer_ph0_stage_n", "xquad.xbuffer_ph0_mid", "xquad.xbuffer_ph0_drive", "ph0", "fbclk",
-           "xdiv.x1", "xdiv.y1", "xdiv.q1", "xdiv.ck2", "xdiv.x2", "xdiv.y2", "xdiv.q2", "xdiv.ck3",
-           "xdiv.x3", "xdiv.y3", "xdiv.q3", "xdiv.ck4", "xdiv.x4", "xdiv.y4", "xdiv.q4", "xdiv.fbb", "fb")
+           *TSPC_NODES, "xdiv.ck2", "xdiv.ck3", "xdiv.ck4", "xdiv.fbb", "fb")
+# fbb clocks the counting flip-flop, and held high at ss_hot it left the later TSPC stages' operating points to a
+# transient op, so the stages before fbb's own hold it low, where it rests between fb's edges
+FLOP_CLOCK = "xdiv.fbb"
+FLOP_STAGE = next(stage for stage in STAGES if stage.output == FLOP_CLOCK)
 ANCHOR_VECTORS = tuple(f"v({node})" for node in ANCHORS)
 SLEW_VECTORS = tuple(dict.fromkeys([stage.slew for stage in STAGES] + list(ANCHOR_VECTORS)))
 FORCED = tuple(dict.fromkeys([node for stage in STAGES for node in stage.forced] + list(ANCHORS)))
@@ -175,8 +182,6 @@ def noise_deck(header, netlist, vdd, swing_v, controls, anchors):
     for node in FORCED:
         forces += [f"vforce_{_node(node)} force_{_node(node)} 0 dc 0",
                    f"rforce_{_node(node)} force_{_node(node)} {node} {FORCE_OPEN_OHM:g} noisy=0"]
-    forces += [f"hsense_{_node(stage.output)} sense_{_node(stage.output)} 0 vforce_{_node(stage.output)} 1"
-               for stage in STAGES if stage.method == "held"]
     circuit = PUMP_AND_DIVIDERS.replace("{vdd}", f"{vdd:.4f}").replace("{half}", f"{vdd / 2:.4f}")
     half = f"{vdd / 2:.4f}"
     lines = [deck_header("pump and divider noise", header, netlist), circuit,
@@ -205,7 +210,10 @@ def noise_deck(header, netlist, vdd, swing_v, controls, anchors):
         if stage.method == "free":
             held = stage.forced
         else:
-            lines += [f"alter vforce_{_node(node)} dc = {anchors[stage.name][node]:.6f}" for node in ANCHORS]
+            values = dict(anchors[stage.name])
+            if STAGES.index(stage) < STAGES.index(FLOP_STAGE):
+                values[FLOP_CLOCK] = 0.0
+            lines += [f"alter vforce_{_node(node)} dc = {values[node]:.6f}" for node in ANCHORS]
             held = [node for node in ANCHORS if node != stage.output or stage.method == "held"]
         lines += [f"alter rforce_{_node(node)} = {FORCE_SHORT_OHM:g}" for node in held]
         lines += [f"alter {source} ac = 1"]

@@ -133,10 +133,10 @@ def test_deck_fails_without_every_anchor():
 def test_a_held_stage_reads_its_input_referred_noise_through_its_own_hold():
     stage = next(stage for stage in loop_noise.STAGES if stage.name == "tspc_q1")
     assert stage.method == "held" and stage.spectrum == "inoise_spectrum"
-    assert stage.input_source == "vforce_xdiv_q1" and stage.noise_output == "v(sense_xdiv_q1)"
+    assert stage.input_source == "vforce_xdiv_q1" and stage.noise_output == "v(force_xdiv_q1,xdiv.q1)"
     text = loop_noise.noise_deck("h.spice", "n.spice", 1.8, 1.6, [0.9], anchors())
-    assert "hsense_xdiv_q1 sense_xdiv_q1 0 vforce_xdiv_q1 1" in text
-    assert "noise v(sense_xdiv_q1) vforce_xdiv_q1" in text
+    assert "rforce_xdiv_q1 force_xdiv_q1 xdiv.q1 1e+12 noisy=0" in text
+    assert "noise v(force_xdiv_q1,xdiv.q1) vforce_xdiv_q1" in text
     free = next(stage for stage in loop_noise.STAGES if stage.name == "buffer_first")
     assert free.spectrum == "onoise_spectrum"
 
@@ -243,3 +243,15 @@ def test_a_held_stage_without_its_input_referred_spectrum_fails(tmp_path):
     found = loop_noise.read_switching_noise(tmp_path, log, 1.8)
     assert [point.stage.name for point in found] == [stage.name for stage in loop_noise.STAGES]
     assert found[0].density[0] == pytest.approx(1e-16)
+
+
+def test_stages_before_fbb_hold_the_flip_flop_s_clock_low():
+    text = loop_noise.noise_deck("h.spice", "n.spice", 1.8, 1.6, [0.9], anchors(0.9))
+    blocks = text.split("noise v(")
+    order = [stage for stage in loop_noise.STAGES]
+    found = {}
+    for stage in order:
+        head = next(index for index, block in enumerate(blocks) if block.startswith(stage.noise_output[2:]))
+        found[stage.name] = "alter vforce_xdiv_fbb dc = 0.000000" in blocks[head - 1]
+    assert found["tspc_q4"] and found["tspc_q1"] and found["tap"]
+    assert not found["fb_inverter"] and not found["fb_driver"]
