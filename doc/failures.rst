@@ -859,19 +859,21 @@ Trip sweeps stalled with the stages' neighbours held
    its input in dc for the output's vdd/2. Run by hand at tt without the sign-off's ``.spiceinit`` it finished in
    35 s. Under the sign-off's settings (``ngbehavior=hsa``) the first held operating point took about 70 rounds of
    gmin stepping, and with ``rshunt=1e12`` the deck still stalled in the sweep for ck3's trip point after 5 minutes.
-   Every stage after the first inverter now keeps its output held at its crossing as well, and .noise takes that
-   hold as its input, so the input-referred noise is the noise current into the hold over the node's admittance,
-   which is the free node's voltage noise. It read the same spectra as a separate .ac of the admittance (hand runs
-   at tt, schematic with the extracted quad_gen), and the deck takes about 15 s of CPU with all 16 stages.
+   The drive inverter sits at its crossing through its own feedback, and every stage after it now keeps its output
+   held at its crossing as well, with .noise taking that hold as its input, so the input-referred noise is the noise
+   current into the hold over the node's admittance, which is the free node's voltage noise. It read the same
+   spectra as a separate .ac of the admittance (hand runs at tt, schematic with the extracted quad_gen), and the
+   deck takes about 15 s of CPU with all 16 stages.
 
 Held stages stalled the noise deck at ss_hot
-   The first model bench at ss_hot with the held stages stopped in the noise deck after 15 minutes: the pump's second
-   operating point failed gmin and source stepping and went to a transient op. A current sense (a CCVS on each
-   stage's hold) caused it, since the same deck without the senses solved in 2 s. Each held output is now read as the
-   voltage across its 1 ohm hold. The deck then finished, but the operating points of q2 to q4 still fell back to a
-   transient op, because fbb sat high at their crossings and clocked the counting flip-flop into a state that no dc
-   method solved. The stages before fbb's own now hold it low, where it rests between fb's edges, which moved q4's
-   noise by 0.6% and left no transient op (hand runs at ss_hot, schematic with the extracted quad_gen, 22 s of CPU).
+   The first model bench at ss_hot with the held stages stopped in the noise deck after 15 minutes: the pump's
+   second operating point failed gmin and source stepping and went to a transient op. A current sense (a CCVS on
+   each stage's hold) caused it, since the deck's first two pump points without the senses solved in 2 s. Each held
+   output is now read as the voltage across its 1 ohm hold. The deck then finished, but the operating points of q2
+   to q4 still fell back to a transient op, because fbb sat high at their crossings and clocked the counting
+   flip-flop into a state that no dc method solved. The stages before fbb's own now hold it low, where it rests
+   between fb's edges, which moved q4's noise by 0.6% and left no transient op (hand runs at ss_hot, schematic with
+   the extracted quad_gen, 22 s of CPU).
 
 Jitter integration refused the 3.9 GHz lock point
    The feedback divider's edges come at the reference, 121.875 MHz at 3.9 GHz, so the band's top of 62.5 MHz lay
