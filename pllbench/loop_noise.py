@@ -78,8 +78,9 @@ def _node(name):
 # fbclk's rise makes q1 fall through the clocked stack (y1 high), ck2 rise, q2 and q3 fall in turn, ck4 rise, y4
 # fall (x4 high), q4 rise, fbb fall and fb rise. Only one fbclk edge in 16 reaches fb, so the tap and the divider's
 # stages are sampled at the reference rate.
-# Not counted: the other three phases' buffers (ph0 stands for each), the clock's bias resistors and the drains'
-# coupling, the supply's noise, and the PFD's own gates.
+# Each stage's noise is taken as stationary at its crossing's bias, which errs high for an edge that passes in tens of
+# picoseconds. Not counted: the other three phases' buffers (ph0 stands for each), the clock's bias resistors and the
+# drains' coupling, the supply's noise, and the PFD's own gates.
 STAGES = (
     Stage("divider", "shared", ("xquad.clk_p", "xquad.clk_n", "xquad.q_p", "xquad.q_n"), "xquad.i_p",
           "v(xquad.i_p,xquad.i_n)", "divided", "zero"),
