@@ -325,7 +325,7 @@ def main():
     # random jitter at each lock point; the oscillator's estimate runs once, at the 4.0 GHz lock point, whose band
     # is the corner's locked band or its neighbour, since a second run costs about 2 CPU-minutes
     try:
-        oscillator = oscillator_noise(folder, header, netlist, vdd, centre_band, centre_vctrl)
+        oscillator = oscillator_noise(folder, header, netlist, vdd, centre_band, centre_vctrl, initial=initial)
     except ValueError as error:
         fail(f"the oscillator's noise estimate: {error}")
     jitters, spectra = [], []
@@ -356,7 +356,7 @@ def main():
           "crossings, the filter's 4kTR), "
           "through the model's linear loop; it is not measured in a transient")
     print(f"oscillator estimate at band {centre_band}, {centre_vctrl:.3f} V: {oscillator.frequency_hz / 1e9:.4f} GHz, "
-          f"{oscillator.white_dbc_at_1mhz:.1f} dBc/Hz at 1 MHz, corner {oscillator.corner_hz / 1e3:.0f} kHz, "
+          f"{float(oscillator.dbc_per_hz(1e6)):.1f} dBc/Hz at 1 MHz, corner {oscillator.corner_hz / 1e3:.0f} kHz, "
           f"FoM {oscillator.fom_db:.1f} dB")
     print(f"noise at {temperature:g} C; pump on-state noise at each lock point, 100 kHz and 10 MHz: "
           + ", ".join(f"{np.sqrt(noise.at([1e5])[0]) * 1e12:.1f} and {np.sqrt(noise.at([1e7])[0]) * 1e12:.1f} pA/rtHz"
