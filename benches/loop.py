@@ -19,8 +19,8 @@ sys.path.insert(0, str(ROOT))
 import model  # noqa: E402
 from model import agreement  # noqa: E402
 from model.fit import fit_doublet, weighted_response  # noqa: E402
-from pllbench.loop_blocks import (FILTER_GUESS, filter_deck, pump_and_pfd_deck, read_filter, read_pump,  # noqa: E402
-                                  read_reset_delay, read_varactors)
+from pllbench.loop_blocks import (FILTER_GUESS, filter_deck, model_reset_charge, pump_and_pfd_deck, read_filter,  # noqa: E402
+                                  read_pump, read_reset_delay, read_varactors)
 from pllbench.ngspice import run_deck  # noqa: E402
 from pllbench.pfd_drive import FAST_RISE_S, REFERENCE_WIRE_F, SOURCE_OHM, ramp_s  # noqa: E402
 from pllbench.oscillator import frequency_deck, read_points, read_shares, settled_bias, share_deck  # noqa: E402
@@ -514,13 +514,14 @@ def transistor_errors(setup, first, table):
     return errors
 
 
-def pump_deck(header, netlist, vdd):
+def pump_deck(header, netlist, vdd, vcp):
     """The model bench's pump and PFD run, one cycle longer, with the charge that one cycle at zero phase error leaves."""
-    text = pump_and_pfd_deck(header, netlist, vdd)
+    text = pump_and_pfd_deck(header, netlist, vdd, vcp)
     if text.count(PUMP_TRAN) != 1 or text.count("rusage time") != 1:
         raise LoopError("the model bench's pump and PFD deck has changed; its transient or its end is not where expected")
-    # the load pump sits at vdd/2 and its source's current is the up current, so its integral over one
-    # reference period of edges at once is the charge left at zero phase error
+    # The load pump sits at the lock point and its source's current is the up current, so its integral over one
+    # reference period of edges at once is the charge left at zero phase error. That charge bends across the window
+    # (ss_hot, pump bench holds: 2.3 fC at vdd/2 and 1.7 fC at 1.10 V), so vdd/2 does not stand for the lock point.
     text = text.replace(PUMP_TRAN, "tran 1p 17n 0 5p")
     return text.replace("rusage time", 'meas tran charge integ i(vload) from=8.5n to=16.5n\necho "pump_charge $&charge"\nrusage time')
 
@@ -538,7 +539,7 @@ def refit(setup, shape, vctrl, frequency, first_error):
     if not shape[0][0] <= vctrl <= shape[-1][0]:
         shape = tuning_shape(setup, vctrl)
     initial, _ = settled_bias(folder, header, netlist, setup.vdd)
-    decks = {"pump_pfd": pump_deck(header, netlist, setup.vdd),
+    decks = {"pump_pfd": pump_deck(header, netlist, setup.vdd, vctrl),
              "shares": share_deck(header, netlist, setup.vdd, band, vctrl, initial),
              "filter": filter_deck(header, netlist, setup.vdd, [(band, vctrl)])}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -551,9 +552,7 @@ def refit(setup, shape, vctrl, frequency, first_error):
     pump_log = logs["pump_pfd"]
     pump = read_pump(pump_log, setup.vdd)
     reset_delay = read_reset_delay(pump_log)
-    charge, up_width, down_width = agreement.pump_charge(pump_log)
-    half = setup.vdd / 2
-    extra = agreement.extra_charge(charge, pump.up_a(half), pump.down_a(half), up_width, down_width)
+    extra = model_reset_charge(pump_log, pump, vctrl)
     bands = agreement.band_through(band, shape, vctrl, frequency)
     parameters = model.LoopParameters(filter=values, pump=pump, bands=bands, reset_delay_s=reset_delay, vdd=setup.vdd,
                                       doublet=doublet, window=None)

@@ -1,6 +1,7 @@
 from pathlib import Path
 
 import model
+from model import agreement
 from model.fit import fit_filter
 from pllmeas.edges import chain_delay, crossings
 from pllmeas.wave import read_table
@@ -63,7 +64,7 @@ vstatic vcpstatic 0 {half}
 {feedback}
 xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide pfd
 xcpload vdd 0 up upb dn dnb tie_high tie_low nb_cp vcpload cp
-vload vcpload 0 {half}
+vload vcpload 0 {load}
 """
 
 
@@ -92,11 +93,15 @@ def alignment_check(vdd, after_s):
             '  echo "Error: ref and fb are $&misaligned s apart at the pins after the alignment"', "end"]
 
 
-def pump_and_pfd_deck(header, netlist, vdd):
+def pump_and_pfd_deck(header, netlist, vdd, load_v=None):
+    """Pump currents over the window, then the pfd's pulses into a pump held at load_v (vdd/2 unless given)."""
     low, high = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
+    load_v = vdd / 2 if load_v is None else load_v
+    if not low <= load_v <= high:
+        fail(f"pump load at {load_v:.4f} V lies outside the window {low:.4f} to {high:.4f} V")
     fixture, alignment = aligned_feedback(vdd, 1e-9, 9.5e-9, 2)
     circuit = (PUMP_AND_PFD.replace("{reference}", reference_pulse(vdd, 1e-9, FAST_RISE_S, PERIOD_S)).replace("{feedback}", fixture)
-               .replace("{vdd}", f"{vdd:.4f}").replace("{half}", f"{vdd / 2:.4f}"))
+               .replace("{vdd}", f"{vdd:.4f}").replace("{half}", f"{vdd / 2:.4f}").replace("{load}", f"{load_v:.4f}"))
     lines = [deck_header("pump currents and pfd reset delay", header, netlist), circuit, ".control", "set num_threads=1"]
     for direction, source in (("up", "vupcontrol"), ("dn", "vdncontrol")):
         # up and dn are on with their control low; the pump sources up current into vcp
@@ -172,6 +177,21 @@ def read_reset_delay(log):
     if not (0 < up < 1e-9 and 0 < down < 1e-9):
         fail(f"pfd pulse widths {up * 1e12:.1f} and {down * 1e12:.1f} ps are not a reset pulse")
     return (up + down) / 2
+
+
+def model_reset_charge(log, pump, vcp_v):
+    """Charge that the model adds at each reset, from a pump and pfd run at zero phase error with its load at vcp_v.
+
+    The model's up and dn pulses both last the reset delay, the mean of the two widths, so only the currents'
+    difference over that delay is theirs and the rest of the run's charge is the reset's. Against the two measured
+    widths the model lost their difference, up 11 ps longer than dn at ss_hot (2.8 fC, 11 ps of static offset).
+    """
+    try:
+        charge, up_width, down_width = agreement.pump_charge(log)
+        delay = (up_width + down_width) / 2
+        return agreement.extra_charge(charge, pump.up_a(vcp_v), pump.down_a(vcp_v), delay, delay)
+    except ValueError as error:
+        fail(str(error))
 
 
 def _filter_table(folder, index):
