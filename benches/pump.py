@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.loop import PRESETS  # noqa: E402
 from pllbench.oscillator import frequency_deck, read_points  # noqa: E402
 from pllbench.pfd_drive import FAST_RISE_S, SLOW_RISE_S, feedback, reference_pwl  # noqa: E402
 from pllmeas import edges, oscillator, phase, spur, wave  # noqa: E402
@@ -58,10 +59,11 @@ xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide pfd
 xcp vdd 0 up upb dn dnb tie_high tie_low nb_cp vcp cp
 """
 
-# vcp held at vdd/2, the window's low end and its high end in turn, three cycles each
+# vcp held at vdd/2, the window's low end, its high end and the loop's lock point in turn
 HOLD = DETECTOR + """
 .param offset=0
-vhold hold 0 pwl(0 {half} {3*tref} {half} {3*tref+1n} {low} {7*tref} {low} {7*tref+1n} {high})
+vhold hold 0 pwl(0 {half} {3*tref} {half} {3*tref+1n} {low} {7*tref} {low} {7*tref+1n} {high} {11*tref} {high}
++ {11*tref+1n} {lock})
 rhold hold vcp 1
 """
 
@@ -163,14 +165,21 @@ echo "idn_high_ua = $&idn_high_ua"
 # of that pair, which moves under 1% across the window with the pump current, puts the zero of each hold. A step of
 # a few ps moves the charge by 1 to 2 fC, which is near the integral's accuracy, and one sample read 0.4 of its
 # slope so. Both edges run in one session, so that a mismatch sample sees one draw.
+# The nominal run holds vcp at the loop bench's lock point last. The error bends sharply towards the window's top
+# (ss_hot: -9.34 ps at vdd/2, -6.69 at 1.10 V, +10.12 at 1.26 V), so a straight line through the three window holds
+# read +2.44 ps at the lock point, 9 ps off.
 EDGES = {"slow": SLOW_RISE_S, "fast": FAST_RISE_S}
 HOLDS = ("mid", "low", "high")
-HOLD_STARTS = {"mid": 0, "low": 3, "high": 7}
-SETTLE_CYCLES = {"mid": 1, "low": 2, "high": 2}
-READ_CYCLES = {(edge, hold): HOLD_STARTS[hold] + SETTLE_CYCLES[hold] + step for hold in HOLDS
+LOCK_HOLDS = HOLDS + ("lock",)
+HOLD_STARTS = {"mid": 0, "low": 3, "high": 7, "lock": 11}
+SETTLE_CYCLES = {"mid": 1, "low": 2, "high": 2, "lock": 2}
+READ_CYCLES = {(edge, hold): HOLD_STARTS[hold] + SETTLE_CYCLES[hold] + step for hold in LOCK_HOLDS
                for step, edge in enumerate(EDGES)}
-HOLD_CYCLES = 11
 EDGE_S = 2e-9
+
+
+def hold_cycles(holds):
+    return max(READ_CYCLES[(edge, hold)] for edge in EDGES for hold in holds) + 1
 
 
 def cycle_measures(run, holds, tref, half):
@@ -194,8 +203,8 @@ def alignment(half):
             'set align = "$&align"', "alterparam align = $align", "reset"]
 
 
-def hold_control(tref, half, icp):
-    lines = [*alignment(half), f"tran 10p {HOLD_CYCLES * tref:.6e}", *cycle_measures(1, HOLDS, tref, half),
+def hold_control(tref, half, icp, holds=HOLDS):
+    lines = [*alignment(half), f"tran 10p {hold_cycles(holds) * tref:.6e}", *cycle_measures(1, holds, tref, half),
              f"let guess = -(q_slow_mid + q_fast_mid)/(2*{icp:.6e})",
              "if guess lt 0", "  let guess = guess - 40e-12", "else", "  let guess = guess + 40e-12", "end",
              'set guess = "$&guess"', "alterparam offset = $guess", "reset",
@@ -203,20 +212,20 @@ def hold_control(tref, half, icp):
     return "\n".join(lines)
 
 
-def read_charges(log):
+def read_charges(log, holds=HOLDS):
     """(pin offset, net charge) of each read cycle, from the lines 'charge EDGE HOLD RUN OFFSET CHARGE'."""
     found = {}
     for line in log.splitlines():
         fields = line.split()
         if fields[:1] != ["charge"]:
             continue
-        if len(fields) != 6 or fields[1] not in EDGES or fields[2] not in HOLDS or fields[3] not in ("1", "2"):
+        if len(fields) != 6 or fields[1] not in EDGES or fields[2] not in holds or fields[3] not in ("1", "2"):
             fail(f"garbled charge line: {line.strip()!r}")
         key = (fields[1], fields[2], int(fields[3]))
         if key in found:
             fail(f"charge of {' '.join(fields[1:4])} printed twice")
         found[key] = (number(fields[4], f"pin offset in {line.strip()!r}"), number(fields[5], f"charge in {line.strip()!r}"))
-    wanted = [(edge, hold, 1) for edge in EDGES for hold in HOLDS] + [(edge, "mid", 2) for edge in EDGES]
+    wanted = [(edge, hold, 1) for edge in EDGES for hold in holds] + [(edge, "mid", 2) for edge in EDGES]
     missing = [key for key in wanted if key not in found]
     if missing:
         fail(f"no charge for the {missing[0][0]} edge at the {missing[0][1]} hold, run {missing[0][2]}")
@@ -232,12 +241,14 @@ wrdata {waveform} v(vctrl) v(ref)
 """
 
 
-def hold_circuit(vdd):
+def hold_circuit(vdd, holds=HOLDS):
     tref = 1 / REFERENCE_HZ
-    middles = [EDGE_S + cycle * tref for cycle in range(HOLD_CYCLES)]
-    fast = {READ_CYCLES[(edge, hold)] for edge, hold in READ_CYCLES if edge == "fast"}
-    rises = [FAST_RISE_S if cycle in fast else SLOW_RISE_S for cycle in range(HOLD_CYCLES)]
-    if any(rises[READ_CYCLES[(edge, hold)]] != EDGES[edge] for edge, hold in READ_CYCLES):
+    cycles = hold_cycles(holds)
+    read = {key: cycle for key, cycle in READ_CYCLES.items() if key[1] in holds}
+    middles = [EDGE_S + cycle * tref for cycle in range(cycles)]
+    fast = {cycle for (edge, _), cycle in read.items() if edge == "fast"}
+    rises = [FAST_RISE_S if cycle in fast else SLOW_RISE_S for cycle in range(cycles)]
+    if any(rises[cycle] != EDGES[edge] for (edge, _), cycle in read.items()):
         fail("a read cycle of the hold has the wrong edge")
     return detector(vdd, reference_pwl(vdd, middles, rises, tref, shift="-offset/2"), HOLD)
 
@@ -247,20 +258,28 @@ def detector(vdd, reference, circuit):
     return circuit.replace("{reference}", reference).replace("{feedback}", fixture)
 
 
-def static_error(header, netlist, folder, vdd, icp):
-    """Zero-charge offset of the pins (fb late positive) at each hold, for the slow and the fast stated ref edge."""
+def static_error(header, netlist, folder, vdd, icp, lock_v=None):
+    """Zero-charge offset of the pins (fb late positive) at each hold, for the slow and the fast stated ref edge.
+
+    With lock_v the run holds vcp there as well, last.
+    """
     tref = 1 / REFERENCE_HZ
-    values = {"vdd": vdd, "half": vdd / 2, "low": WINDOW_MARGIN_V, "high": vdd - WINDOW_MARGIN_V, "fref": REFERENCE_HZ}
-    control = hold_control(tref, vdd / 2, icp)
-    log = run_deck(folder, "static_error", deck("pump static error", header, netlist, hold_circuit(vdd), control, values))
-    charges = read_charges(log)
+    low, high = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
+    if lock_v is not None and not low <= lock_v <= high:
+        fail(f"lock point {lock_v:.4f} V lies outside the window {low:.4f} to {high:.4f} V")
+    holds = HOLDS if lock_v is None else LOCK_HOLDS
+    values = {"vdd": vdd, "half": vdd / 2, "low": low, "high": high, "lock": high if lock_v is None else lock_v,
+              "fref": REFERENCE_HZ}
+    control = hold_control(tref, vdd / 2, icp, holds)
+    log = run_deck(folder, "static_error", deck("pump static error", header, netlist, hold_circuit(vdd, holds), control, values))
+    charges = read_charges(log, holds)
     errors = {}
     for edge in EDGES:
         try:
             slope = phase.charge_slope(charges[(edge, "mid", 1)], charges[(edge, "mid", 2)])
             if slope < 0.5 * icp:
                 fail(f"net charge does not follow the offset with the {edge} edge ({slope * 1e6:.1f} uA against {icp * 1e6:.1f})")
-            errors[edge] = {hold: phase.zero_offset(*charges[(edge, hold, 1)], slope) for hold in HOLDS}
+            errors[edge] = {hold: phase.zero_offset(*charges[(edge, hold, 1)], slope) for hold in holds}
         except ValueError as error:
             fail(f"{edge} edge: {error}")
     return errors
@@ -342,14 +361,21 @@ def main():
     header = setting("SIGNOFF_HEADER")
     netlist = setting("SIGNOFF_NETLIST")
     folder = setting("SIGNOFF_DIR")
+    corner = setting("SIGNOFF_CORNER")
     vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
     # a mismatch sample carries its seed; the nominal run has it empty
     seed = setting("SIGNOFF_SEED", empty=True)
     sample = bool(seed.strip())
 
+    lock_v = None
+    if not sample:
+        if corner not in PRESETS:
+            fail(f"no loop lock point for corner {corner!r}; known corners: {', '.join(PRESETS)}")
+        lock_v = PRESETS[corner].vctrl
+
     pump = currents(header, netlist, folder, vdd)
     icp = (pump["iup_mid_ua"] + pump["idn_mid_ua"]) * 0.5e-6
-    errors = static_error(header, netlist, folder, vdd, icp)
+    errors = static_error(header, netlist, folder, vdd, icp, lock_v)
     worst = {edge: phase.worst([errors[edge][hold] for hold in HOLDS]) for edge in EDGES}
     overall = phase.worst([worst["slow"], worst["fast"]])
     # both static-error rows read the worse edge
@@ -359,6 +385,8 @@ def main():
     figures += [(f"phase_error_{hold}_ps", errors["fast"][hold] * 1e12) for hold in HOLDS]
 
     if not sample:
+        # the loop bench's static offset is compared with this one
+        figures += [("lock_vctrl_v", lock_v), ("phase_error_lock_ps", errors["fast"]["lock"] * 1e12)]
         figures += list(pump.items())
         pairs = [(pump[f"iup_{point}_ua"], pump[f"idn_{point}_ua"]) for point in ("low", "mid", "high")]
         figures.append(("mismatch_pct", 200 * max(abs(up - dn) / (up + dn) for up, dn in pairs)))

@@ -5,6 +5,7 @@ import pytest
 
 import model
 from model import agreement
+from pllbench import loop_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -198,3 +199,22 @@ def test_reset_charge_sets_the_static_offset_with_its_sign():
     assert doubled == pytest.approx(-20e-12, abs=0.4e-12)
     with pytest.raises(ValueError, match="not finite"):
         agreement.step_run(parameters(), start(), 40, reset_charge_c=float("inf"))
+
+
+def test_model_reset_charge_keeps_the_measured_charge_at_zero_error():
+    # 3.2 fC at zero error with up on for 110 ps at 320 uA and dn for 90 ps at 330 uA. The model's pulses both last
+    # the 100 ps mean, so it adds 3.2 + 1.0 fC at each reset, and fb then settles 3.2 fC / 330 uA early.
+    log = "pump_charge 3.2e-15\nwidths 110e-12 90e-12\n"
+    extra = loop_blocks.model_reset_charge(log, pump(320e-6, 330e-6), 0.9)
+    assert extra == pytest.approx(4.2e-15, abs=1e-20)
+    assert loop_blocks.model_reset_charge("pump_charge 3.2e-15\nwidths 90e-12 110e-12\n", pump(320e-6, 330e-6), 0.9) == extra
+    assert loop_blocks.model_reset_charge(log, pump(330e-6, 320e-6), 0.9) == pytest.approx(2.2e-15, abs=1e-20)
+    _, offset = agreement.step_run(parameters(320e-6, 330e-6), start(), 40, settle_cycles=800, reset_charge_c=extra)
+    assert offset == pytest.approx(-3.2e-15 / 330e-6, abs=0.3e-12)
+
+
+def test_model_reset_charge_needs_the_run_lines():
+    with pytest.raises(SystemExit, match="no 'widths'"):
+        loop_blocks.model_reset_charge("pump_charge 3.2e-15\n", pump(), 0.9)
+    with pytest.raises(SystemExit, match="garbled"):
+        loop_blocks.model_reset_charge("pump_charge 3.2e-15x\nwidths 110e-12 90e-12\n", pump(), 0.9)

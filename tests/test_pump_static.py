@@ -88,7 +88,7 @@ def test_worse_edge_in_either_order(slow, fast):
 
 
 def test_each_edge_is_read_in_its_own_cycle():
-    text = pump.hold_circuit(1.8)
+    text = pump.hold_circuit(1.8, pump.LOCK_HOLDS)
     points = re.search(r"vrefsource refsource 0 pwl\((.*)\)", text)[1].split()
     times = [float(re.match(r"\{([-+.0-9e]+)-offset/2\}", token)[1]) for token in points[2::2]]
     levels = [float(token) for token in points[3::2]]
@@ -141,10 +141,53 @@ def test_model_decks_line_the_pins_up_first():
 
 
 def test_reads_follow_the_settling_cycles_of_their_hold():
-    ends = dict(zip(pump.HOLDS, [pump.HOLD_STARTS[hold] for hold in pump.HOLDS[1:]] + [pump.HOLD_CYCLES]))
+    ends = dict(zip(pump.LOCK_HOLDS, [pump.HOLD_STARTS[hold] for hold in pump.LOCK_HOLDS[1:]] + [pump.hold_cycles(pump.LOCK_HOLDS)]))
     for (edge, hold), cycle in pump.READ_CYCLES.items():
         assert pump.HOLD_STARTS[hold] + pump.SETTLE_CYCLES[hold] <= cycle < ends[hold]
         if hold != "mid":
             assert pump.SETTLE_CYCLES[hold] >= 2
             assert f"{{{pump.HOLD_STARTS[hold]}*tref+1n}} {{{hold}}}" in pump.HOLD
     assert sorted(pump.READ_CYCLES.values()) == sorted(set(pump.READ_CYCLES.values()))
+
+
+def test_lock_hold_comes_last_and_only_in_the_nominal_run():
+    assert pump.hold_cycles(pump.HOLDS) == 11
+    assert pump.hold_cycles(pump.LOCK_HOLDS) == 15
+    assert pump.READ_CYCLES[("fast", "lock")] == 14
+    sample = pump.hold_circuit(1.8)
+    nominal = pump.hold_circuit(1.8, pump.LOCK_HOLDS)
+    assert sample.count("{") < nominal.count("{")
+    assert "tran 10p 8.800000e-08" in pump.hold_control(8e-9, 0.9, ICP)
+    control = pump.hold_control(8e-9, 0.9, ICP, pump.LOCK_HOLDS)
+    assert "tran 10p 1.200000e-07" in control
+    assert "meas tran q_fast_lock integ i(vhold) from=1.120000e-07 to=1.200000e-07" in control
+    assert "q_fast_lock" not in pump.hold_control(8e-9, 0.9, ICP)
+
+
+def charge_lines(holds):
+    lines = [f"charge {edge} {hold} 1 0.3e-12 {1e-15 * index}" for index, (edge, hold) in
+             enumerate((edge, hold) for edge in pump.EDGES for hold in holds)]
+    return "\n".join(lines + [f"charge {edge} mid 2 -40e-12 -12e-15" for edge in pump.EDGES]) + "\n"
+
+
+def test_lock_charges_are_read_and_required():
+    found = pump.read_charges(charge_lines(pump.LOCK_HOLDS), pump.LOCK_HOLDS)
+    assert found[("fast", "lock", 1)] == pytest.approx((0.3e-12, 7e-15))
+    assert found[("slow", "lock", 1)] == pytest.approx((0.3e-12, 3e-15))
+    with pytest.raises(SystemExit, match="fast edge at the lock hold"):
+        pump.read_charges(charge_lines(pump.HOLDS) + "charge slow lock 1 0.3e-12 1e-15\n", pump.LOCK_HOLDS)
+    with pytest.raises(SystemExit, match="garbled charge line"):
+        pump.read_charges(charge_lines(pump.LOCK_HOLDS), pump.HOLDS)
+
+
+def test_lock_points_are_the_loop_benchs_presets():
+    from benches import loop
+    assert pump.PRESETS is loop.PRESETS
+    assert set(pump.PRESETS) == {"tt", "ss_hot", "ff_cold"}
+
+
+def test_model_pump_deck_holds_its_load_where_asked():
+    assert "vload vcpload 0 0.9000" in loop_blocks.pump_and_pfd_deck("h.spice", "n.spice", 1.8)
+    assert "vload vcpload 0 1.1001" in loop_blocks.pump_and_pfd_deck("h.spice", "n.spice", 1.8, 1.1001)
+    with pytest.raises(SystemExit, match="outside the window"):
+        loop_blocks.pump_and_pfd_deck("h.spice", "n.spice", 1.8, 1.4)
