@@ -521,7 +521,8 @@ def pump_deck(header, netlist, vdd, vcp):
         raise LoopError("the model bench's pump and PFD deck has changed; its transient or its end is not where expected")
     # The load pump sits at the lock point and its source's current is the up current, so its integral over one
     # reference period of edges at once is the charge left at zero phase error. That charge bends across the window
-    # (ss_hot, pump bench holds: 2.3 fC at vdd/2 and 1.7 fC at 1.10 V), so vdd/2 does not stand for the lock point.
+    # (2.25 fC at vdd/2 and 1.47 fC at 1.10 V in this deck at ss_hot, schematic), so vdd/2 does not stand for the
+    # lock point.
     text = text.replace(PUMP_TRAN, "tran 1p 17n 0 5p")
     return text.replace("rusage time", 'meas tran charge integ i(vload) from=8.5n to=16.5n\necho "pump_charge $&charge"\nrusage time')
 

@@ -166,8 +166,8 @@ echo "idn_high_ua = $&idn_high_ua"
 # a few ps moves the charge by 1 to 2 fC, which is near the integral's accuracy, and one sample read 0.4 of its
 # slope so. Both edges run in one session, so that a mismatch sample sees one draw.
 # The nominal run holds vcp at the loop bench's lock point last. The error bends sharply towards the window's top
-# (ss_hot: -9.34 ps at vdd/2, -6.69 at 1.10 V, +10.12 at 1.26 V), so a straight line through the three window holds
-# read +2.44 ps at the lock point, 9 ps off.
+# (fast edge at ss_hot: -9.34 ps at vdd/2, -6.74 ps at 1.10 V and +10.12 ps at 1.26 V, this bench on the schematic),
+# so a straight line through the three window holds read +2.44 ps at the lock point, 9 ps off.
 EDGES = {"slow": SLOW_RISE_S, "fast": FAST_RISE_S}
 HOLDS = ("mid", "low", "high")
 LOCK_HOLDS = HOLDS + ("lock",)
