@@ -59,11 +59,10 @@ xpfd vdd 0 ref fb up upb dn dnb clk_ctrl pd_wide pfd
 xcp vdd 0 up upb dn dnb tie_high tie_low nb_cp vcp cp
 """
 
-# vcp held at vdd/2, the window's low end, its high end and the loop's lock point in turn
+# vcp held at vdd/2, the window's low end and its high end in turn, three cycles each
 HOLD = DETECTOR + """
 .param offset=0
-vhold hold 0 pwl(0 {half} {3*tref} {half} {3*tref+1n} {low} {7*tref} {low} {7*tref+1n} {high} {11*tref} {high}
-+ {11*tref+1n} {lock})
+vhold hold 0 pwl(0 {half} {3*tref} {half} {3*tref+1n} {low} {7*tref} {low} {7*tref+1n} {high})
 rhold hold vcp 1
 """
 
@@ -73,6 +72,18 @@ LOCKED = DETECTOR + """
 xfilter 0 tie_low vcp vctrl loop_filter
 xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 .ic v(vcp)={half} v(xfilter.vc1)={half} v(vctrl)={half}
+"""
+
+# The filter at the loop's lock point, fed through a meter, for the static error that the loop sees. A held vcp
+# misses the pump's own ripple on vcp (about 30 mV at ss_hot), which the dump buffer follows late, and at ss_hot
+# the filter moved the zero from -5.6 to -15.7 ps (hand runs of this circuit, schematic).
+LOCK = DETECTOR.replace("nb_cp vcp cp", "nb_cp vcpout cp") + """
+.param offset=0
+vmeter vcpout vcp 0
+cw_vcp vcp 0 3f
+xfilter 0 tie_low vcp vctrl loop_filter
+xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+.ic v(vcp)={lock} v(xfilter.vc1)={lock} v(vctrl)={lock}
 """
 
 
@@ -165,21 +176,14 @@ echo "idn_high_ua = $&idn_high_ua"
 # of that pair, which moves under 1% across the window with the pump current, puts the zero of each hold. A step of
 # a few ps moves the charge by 1 to 2 fC, which is near the integral's accuracy, and one sample read 0.4 of its
 # slope so. Both edges run in one session, so that a mismatch sample sees one draw.
-# The nominal run holds vcp at the loop bench's lock point last. The error bends sharply towards the window's top
-# (fast edge at ss_hot: -9.34 ps at vdd/2, -6.74 ps at 1.10 V and +10.12 ps at 1.26 V, this bench on the schematic),
-# so a straight line through the three window holds read +2.44 ps at the lock point, 9 ps off.
 EDGES = {"slow": SLOW_RISE_S, "fast": FAST_RISE_S}
 HOLDS = ("mid", "low", "high")
-LOCK_HOLDS = HOLDS + ("lock",)
-HOLD_STARTS = {"mid": 0, "low": 3, "high": 7, "lock": 11}
-SETTLE_CYCLES = {"mid": 1, "low": 2, "high": 2, "lock": 2}
-READ_CYCLES = {(edge, hold): HOLD_STARTS[hold] + SETTLE_CYCLES[hold] + step for hold in LOCK_HOLDS
+HOLD_STARTS = {"mid": 0, "low": 3, "high": 7}
+SETTLE_CYCLES = {"mid": 1, "low": 2, "high": 2}
+READ_CYCLES = {(edge, hold): HOLD_STARTS[hold] + SETTLE_CYCLES[hold] + step for hold in HOLDS
                for step, edge in enumerate(EDGES)}
+HOLD_CYCLES = 11
 EDGE_S = 2e-9
-
-
-def hold_cycles(holds):
-    return max(READ_CYCLES[(edge, hold)] for edge in EDGES for hold in holds) + 1
 
 
 def cycle_measures(run, holds, tref, half):
@@ -203,8 +207,8 @@ def alignment(half):
             'set align = "$&align"', "alterparam align = $align", "reset"]
 
 
-def hold_control(tref, half, icp, holds=HOLDS):
-    lines = [*alignment(half), f"tran 10p {hold_cycles(holds) * tref:.6e}", *cycle_measures(1, holds, tref, half),
+def hold_control(tref, half, icp):
+    lines = [*alignment(half), f"tran 10p {HOLD_CYCLES * tref:.6e}", *cycle_measures(1, HOLDS, tref, half),
              f"let guess = -(q_slow_mid + q_fast_mid)/(2*{icp:.6e})",
              "if guess lt 0", "  let guess = guess - 40e-12", "else", "  let guess = guess + 40e-12", "end",
              'set guess = "$&guess"', "alterparam offset = $guess", "reset",
@@ -212,24 +216,83 @@ def hold_control(tref, half, icp, holds=HOLDS):
     return "\n".join(lines)
 
 
-def read_charges(log, holds=HOLDS):
+def read_charges(log):
     """(pin offset, net charge) of each read cycle, from the lines 'charge EDGE HOLD RUN OFFSET CHARGE'."""
     found = {}
     for line in log.splitlines():
         fields = line.split()
         if fields[:1] != ["charge"]:
             continue
-        if len(fields) != 6 or fields[1] not in EDGES or fields[2] not in holds or fields[3] not in ("1", "2"):
+        if len(fields) != 6 or fields[1] not in EDGES or fields[2] not in HOLDS or fields[3] not in ("1", "2"):
             fail(f"garbled charge line: {line.strip()!r}")
         key = (fields[1], fields[2], int(fields[3]))
         if key in found:
             fail(f"charge of {' '.join(fields[1:4])} printed twice")
         found[key] = (number(fields[4], f"pin offset in {line.strip()!r}"), number(fields[5], f"charge in {line.strip()!r}"))
-    wanted = [(edge, hold, 1) for edge in EDGES for hold in holds] + [(edge, "mid", 2) for edge in EDGES]
+    wanted = [(edge, hold, 1) for edge in EDGES for hold in HOLDS] + [(edge, "mid", 2) for edge in EDGES]
     missing = [key for key in wanted if key not in found]
     if missing:
         fail(f"no charge for the {missing[0][0]} edge at the {missing[0][1]} hold, run {missing[0][2]}")
     return found
+
+
+# Two cycles settle the pump and the filter's start, and the third is read, once near zero and once 10 ps beyond
+# the zero that the pump current predicts. Into the filter the charge bends with the offset (215 uA of slope over
+# 0 to -20 ps at ss_hot, 205 uA over 0 to -54 ps), and a second point 40 ps beyond read the zero 2 ps early there.
+LOCK_CYCLES = 3
+LOCK_BEYOND_S = 10e-12
+
+
+def lock_control(tref, half, icp):
+    read = LOCK_CYCLES - 1
+    lines = [*alignment(half)]
+    for run in (1, 2):
+        if run == 2:
+            lines += [f"let guess = p_1 - q_1/{icp:.6e}", "if guess lt p_1", f"  let guess = guess - {LOCK_BEYOND_S:g}", "else",
+                      f"  let guess = guess + {LOCK_BEYOND_S:g}", "end", 'set guess = "$&guess"', "alterparam offset = $guess", "reset"]
+        lines += [f"tran 10p {LOCK_CYCLES * tref:.6e}",
+                  f"meas tran q_{run} integ i(vmeter) from={read * tref:.6e} to={LOCK_CYCLES * tref:.6e}",
+                  f"meas tran r_{run} when v(ref)={half:.4f} rise=1 td={read * tref:.6e}",
+                  f"meas tran f_{run} when v(fb)={half:.4f} rise=1 td={read * tref:.6e}",
+                  f"let p_{run} = f_{run} - r_{run}", f'echo "lock {run} $&p_{run} $&q_{run}"']
+    return "\n".join(lines)
+
+
+def read_lock(log):
+    """(pin offset, net charge) of the lock read's two runs, from the lines 'lock RUN OFFSET CHARGE'."""
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] != ["lock"]:
+            continue
+        if len(fields) != 4 or fields[1] not in ("1", "2") or fields[1] in found:
+            fail(f"garbled or repeated lock line: {line.strip()!r}")
+        found[fields[1]] = (number(fields[2], f"pin offset in {line.strip()!r}"), number(fields[3], f"charge in {line.strip()!r}"))
+    missing = [run for run in ("1", "2") if run not in found]
+    if missing:
+        fail(f"no charge for run {missing[0]} of the lock read")
+    return found["1"], found["2"]
+
+
+def lock_error(header, netlist, folder, vdd, icp, lock_v):
+    """Zero-charge offset of the pins (fb late positive) with the fast edge and the pump into the filter at lock_v."""
+    low, high = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
+    if not low <= lock_v <= high:
+        fail(f"lock point {lock_v:.4f} V lies outside the window {low:.4f} to {high:.4f} V")
+    tref = 1 / REFERENCE_HZ
+    middles = [EDGE_S + cycle * tref for cycle in range(LOCK_CYCLES)]
+    circuit = detector(vdd, reference_pwl(vdd, middles, [FAST_RISE_S] * LOCK_CYCLES, tref, shift="-offset/2"), LOCK)
+    values = {"vdd": vdd, "half": vdd / 2, "lock": lock_v, "fref": REFERENCE_HZ}
+    log = run_deck(folder, "lock_error", deck("pump into the filter at the lock point", header, netlist, circuit,
+                                              lock_control(tref, vdd / 2, icp), values))
+    first, second = read_lock(log)
+    try:
+        slope = phase.charge_slope(first, second)
+        if slope < 0.5 * icp:
+            fail(f"net charge into the filter does not follow the offset ({slope * 1e6:.1f} uA against {icp * 1e6:.1f})")
+        return phase.zero_offset(*first, slope)
+    except ValueError as error:
+        fail(f"lock read: {error}")
 
 
 LOCKED_CYCLES = 11
@@ -241,14 +304,12 @@ wrdata {waveform} v(vctrl) v(ref)
 """
 
 
-def hold_circuit(vdd, holds=HOLDS):
+def hold_circuit(vdd):
     tref = 1 / REFERENCE_HZ
-    cycles = hold_cycles(holds)
-    read = {key: cycle for key, cycle in READ_CYCLES.items() if key[1] in holds}
-    middles = [EDGE_S + cycle * tref for cycle in range(cycles)]
-    fast = {cycle for (edge, _), cycle in read.items() if edge == "fast"}
-    rises = [FAST_RISE_S if cycle in fast else SLOW_RISE_S for cycle in range(cycles)]
-    if any(rises[cycle] != EDGES[edge] for (edge, _), cycle in read.items()):
+    middles = [EDGE_S + cycle * tref for cycle in range(HOLD_CYCLES)]
+    fast = {READ_CYCLES[(edge, hold)] for edge, hold in READ_CYCLES if edge == "fast"}
+    rises = [FAST_RISE_S if cycle in fast else SLOW_RISE_S for cycle in range(HOLD_CYCLES)]
+    if any(rises[READ_CYCLES[(edge, hold)]] != EDGES[edge] for edge, hold in READ_CYCLES):
         fail("a read cycle of the hold has the wrong edge")
     return detector(vdd, reference_pwl(vdd, middles, rises, tref, shift="-offset/2"), HOLD)
 
@@ -258,28 +319,20 @@ def detector(vdd, reference, circuit):
     return circuit.replace("{reference}", reference).replace("{feedback}", fixture)
 
 
-def static_error(header, netlist, folder, vdd, icp, lock_v=None):
-    """Zero-charge offset of the pins (fb late positive) at each hold, for the slow and the fast stated ref edge.
-
-    With lock_v the run holds vcp there as well, last.
-    """
+def static_error(header, netlist, folder, vdd, icp):
+    """Zero-charge offset of the pins (fb late positive) at each hold, for the slow and the fast stated ref edge."""
     tref = 1 / REFERENCE_HZ
-    low, high = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
-    if lock_v is not None and not low <= lock_v <= high:
-        fail(f"lock point {lock_v:.4f} V lies outside the window {low:.4f} to {high:.4f} V")
-    holds = HOLDS if lock_v is None else LOCK_HOLDS
-    values = {"vdd": vdd, "half": vdd / 2, "low": low, "high": high, "lock": high if lock_v is None else lock_v,
-              "fref": REFERENCE_HZ}
-    control = hold_control(tref, vdd / 2, icp, holds)
-    log = run_deck(folder, "static_error", deck("pump static error", header, netlist, hold_circuit(vdd, holds), control, values))
-    charges = read_charges(log, holds)
+    values = {"vdd": vdd, "half": vdd / 2, "low": WINDOW_MARGIN_V, "high": vdd - WINDOW_MARGIN_V, "fref": REFERENCE_HZ}
+    control = hold_control(tref, vdd / 2, icp)
+    log = run_deck(folder, "static_error", deck("pump static error", header, netlist, hold_circuit(vdd), control, values))
+    charges = read_charges(log)
     errors = {}
     for edge in EDGES:
         try:
             slope = phase.charge_slope(charges[(edge, "mid", 1)], charges[(edge, "mid", 2)])
             if slope < 0.5 * icp:
                 fail(f"net charge does not follow the offset with the {edge} edge ({slope * 1e6:.1f} uA against {icp * 1e6:.1f})")
-            errors[edge] = {hold: phase.zero_offset(*charges[(edge, hold, 1)], slope) for hold in holds}
+            errors[edge] = {hold: phase.zero_offset(*charges[(edge, hold, 1)], slope) for hold in HOLDS}
         except ValueError as error:
             fail(f"{edge} edge: {error}")
     return errors
@@ -367,15 +420,9 @@ def main():
     seed = setting("SIGNOFF_SEED", empty=True)
     sample = bool(seed.strip())
 
-    lock_v = None
-    if not sample:
-        if corner not in PRESETS:
-            fail(f"no loop lock point for corner {corner!r}; known corners: {', '.join(PRESETS)}")
-        lock_v = PRESETS[corner].vctrl
-
     pump = currents(header, netlist, folder, vdd)
     icp = (pump["iup_mid_ua"] + pump["idn_mid_ua"]) * 0.5e-6
-    errors = static_error(header, netlist, folder, vdd, icp, lock_v)
+    errors = static_error(header, netlist, folder, vdd, icp)
     worst = {edge: phase.worst([errors[edge][hold] for hold in HOLDS]) for edge in EDGES}
     overall = phase.worst([worst["slow"], worst["fast"]])
     # both static-error rows read the worse edge
@@ -386,7 +433,10 @@ def main():
 
     if not sample:
         # the loop bench's static offset is compared with this one
-        figures += [("lock_vctrl_v", lock_v), ("phase_error_lock_ps", errors["fast"]["lock"] * 1e12)]
+        if corner not in PRESETS:
+            fail(f"no loop lock point for corner {corner!r}; known corners: {', '.join(PRESETS)}")
+        lock_v = PRESETS[corner].vctrl
+        figures += [("lock_vctrl_v", lock_v), ("phase_error_lock_ps", lock_error(header, netlist, folder, vdd, icp, lock_v) * 1e12)]
         figures += list(pump.items())
         pairs = [(pump[f"iup_{point}_ua"], pump[f"idn_{point}_ua"]) for point in ("low", "mid", "high")]
         figures.append(("mismatch_pct", 200 * max(abs(up - dn) / (up + dn) for up, dn in pairs)))

@@ -88,7 +88,7 @@ def test_worse_edge_in_either_order(slow, fast):
 
 
 def test_each_edge_is_read_in_its_own_cycle():
-    text = pump.hold_circuit(1.8, pump.LOCK_HOLDS)
+    text = pump.hold_circuit(1.8)
     points = re.search(r"vrefsource refsource 0 pwl\((.*)\)", text)[1].split()
     times = [float(re.match(r"\{([-+.0-9e]+)-offset/2\}", token)[1]) for token in points[2::2]]
     levels = [float(token) for token in points[3::2]]
@@ -141,7 +141,7 @@ def test_model_decks_line_the_pins_up_first():
 
 
 def test_reads_follow_the_settling_cycles_of_their_hold():
-    ends = dict(zip(pump.LOCK_HOLDS, [pump.HOLD_STARTS[hold] for hold in pump.LOCK_HOLDS[1:]] + [pump.hold_cycles(pump.LOCK_HOLDS)]))
+    ends = dict(zip(pump.HOLDS, [pump.HOLD_STARTS[hold] for hold in pump.HOLDS[1:]] + [pump.HOLD_CYCLES]))
     for (edge, hold), cycle in pump.READ_CYCLES.items():
         assert pump.HOLD_STARTS[hold] + pump.SETTLE_CYCLES[hold] <= cycle < ends[hold]
         if hold != "mid":
@@ -150,34 +150,40 @@ def test_reads_follow_the_settling_cycles_of_their_hold():
     assert sorted(pump.READ_CYCLES.values()) == sorted(set(pump.READ_CYCLES.values()))
 
 
-def test_lock_hold_comes_last_and_only_in_the_nominal_run():
-    assert pump.hold_cycles(pump.HOLDS) == 11
-    assert pump.hold_cycles(pump.LOCK_HOLDS) == 15
-    assert pump.READ_CYCLES[("fast", "lock")] == 14
-    sample = pump.hold_circuit(1.8)
-    nominal = pump.hold_circuit(1.8, pump.LOCK_HOLDS)
-    assert sample.count("{") < nominal.count("{")
-    assert "tran 10p 8.800000e-08" in pump.hold_control(8e-9, 0.9, ICP)
-    control = pump.hold_control(8e-9, 0.9, ICP, pump.LOCK_HOLDS)
-    assert "tran 10p 1.200000e-07" in control
-    assert "meas tran q_fast_lock integ i(vhold) from=1.120000e-07 to=1.200000e-07" in control
-    assert "q_fast_lock" not in pump.hold_control(8e-9, 0.9, ICP)
+# static error with the pump into the filter at the loop's lock point
+
+def test_lock_read_runs_twice_and_reads_its_last_cycle():
+    control = pump.lock_control(8e-9, 0.9, ICP)
+    assert control.count("tran 10p 2.400000e-08") == 2
+    assert control.count("meas tran q_1 integ i(vmeter) from=1.600000e-08 to=2.400000e-08") == 1
+    assert control.count("meas tran q_2 integ i(vmeter) from=1.600000e-08 to=2.400000e-08") == 1
+    assert control.index("alterparam align") < control.index("q_1") < control.index("alterparam offset") < control.index("q_2")
+    assert "nb_cp vcpout cp" in pump.LOCK and "vmeter vcpout vcp 0" in pump.LOCK
+    assert "v(vcp)={lock} v(xfilter.vc1)={lock} v(vctrl)={lock}" in pump.LOCK
 
 
-def charge_lines(holds):
-    lines = [f"charge {edge} {hold} 1 0.3e-12 {1e-15 * index}" for index, (edge, hold) in
-             enumerate((edge, hold) for edge in pump.EDGES for hold in holds)]
-    return "\n".join(lines + [f"charge {edge} mid 2 -40e-12 -12e-15" for edge in pump.EDGES]) + "\n"
+@pytest.mark.parametrize("zero", [-15.6e-12, 6e-12])
+def test_lock_read_finds_its_zero_from_either_order(zero):
+    near, far = (0.4e-12, charge(0.4e-12, zero, 215e-6)), (zero - 40e-12, charge(zero - 40e-12, zero, 215e-6))
+    for first, second in ((near, far), (far, near)):
+        log = f"lock 1 {first[0]:.6e} {first[1]:.6e}\nlock 2 {second[0]:.6e} {second[1]:.6e}\n"
+        one, two = pump.read_lock(log)
+        slope = phase.charge_slope(one, two)
+        assert slope == pytest.approx(215e-6, rel=1e-6)
+        assert phase.zero_offset(*one, slope) == pytest.approx(zero, abs=1e-15)
 
 
-def test_lock_charges_are_read_and_required():
-    found = pump.read_charges(charge_lines(pump.LOCK_HOLDS), pump.LOCK_HOLDS)
-    assert found[("fast", "lock", 1)] == pytest.approx((0.3e-12, 7e-15))
-    assert found[("slow", "lock", 1)] == pytest.approx((0.3e-12, 3e-15))
-    with pytest.raises(SystemExit, match="fast edge at the lock hold"):
-        pump.read_charges(charge_lines(pump.HOLDS) + "charge slow lock 1 0.3e-12 1e-15\n", pump.LOCK_HOLDS)
-    with pytest.raises(SystemExit, match="garbled charge line"):
-        pump.read_charges(charge_lines(pump.LOCK_HOLDS), pump.HOLDS)
+def test_lock_read_with_a_missing_or_garbled_line_fails():
+    log = "lock 1 4.0e-13 3.0e-15\nlock 2 -4.0e-11 -5.6e-15\n"
+    assert pump.read_lock(log) == ((4.0e-13, 3.0e-15), (-4.0e-11, -5.6e-15))
+    with pytest.raises(SystemExit, match="no charge for run 2"):
+        pump.read_lock(log.splitlines()[0] + "\n")
+    with pytest.raises(SystemExit, match="garbled"):
+        pump.read_lock(log.replace("-5.6e-15", "-5.6e-15 x"))
+    with pytest.raises(SystemExit, match="garbled charge"):
+        pump.read_lock(log.replace("3.0e-15", "3.0e-15q"))
+    with pytest.raises(SystemExit, match="repeated"):
+        pump.read_lock(log + "lock 2 -4.0e-11 -5.6e-15\n")
 
 
 def test_lock_points_are_the_loop_benchs_presets():
