@@ -236,10 +236,11 @@ def read_charges(log):
     return found
 
 
-# Two cycles settle the pump and the filter's start, and the third is read, once near zero and once 10 ps beyond
-# the zero that the pump current predicts. Into the filter the charge bends with the offset (215 uA of slope over
-# 0 to -20 ps at ss_hot, 205 uA over 0 to -54 ps), and a second point 40 ps beyond read the zero 2 ps early there.
-LOCK_CYCLES = 3
+# One cycle settles the pump and the filter's start (the next cycles moved by under 0.02 fC, 0.1 ps, at ss_hot),
+# and the second is read, once near zero and once 10 ps beyond the zero that the pump current predicts. Into the
+# filter the charge bends with the offset (215 uA of slope over 0 to -20 ps at ss_hot, 205 uA over 0 to -54 ps),
+# and a second point 40 ps beyond read the zero 2 ps early there.
+LOCK_CYCLES = 2
 LOCK_BEYOND_S = 10e-12
 
 

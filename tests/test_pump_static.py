@@ -154,9 +154,9 @@ def test_reads_follow_the_settling_cycles_of_their_hold():
 
 def test_lock_read_runs_twice_and_reads_its_last_cycle():
     control = pump.lock_control(8e-9, 0.9, ICP)
-    assert control.count("tran 10p 2.400000e-08") == 2
-    assert control.count("meas tran q_1 integ i(vmeter) from=1.600000e-08 to=2.400000e-08") == 1
-    assert control.count("meas tran q_2 integ i(vmeter) from=1.600000e-08 to=2.400000e-08") == 1
+    assert control.count("tran 10p 1.600000e-08") == 2
+    assert control.count("meas tran q_1 integ i(vmeter) from=8.000000e-09 to=1.600000e-08") == 1
+    assert control.count("meas tran q_2 integ i(vmeter) from=8.000000e-09 to=1.600000e-08") == 1
     assert control.index("alterparam align") < control.index("q_1") < control.index("alterparam offset") < control.index("q_2")
     assert "nb_cp vcpout cp" in pump.LOCK and "vmeter vcpout vcp 0" in pump.LOCK
     assert "v(vcp)={lock} v(xfilter.vc1)={lock} v(vctrl)={lock}" in pump.LOCK
