@@ -76,7 +76,7 @@ xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 # The filter at the loop's lock point, fed through a meter, for the static error that the loop sees. A held vcp
 # misses the pump's own ripple on vcp (about 30 mV at ss_hot), which the dump buffer follows late, and at ss_hot
-# the filter moved the zero from -5.6 to -15.7 ps (hand runs of this circuit, schematic).
+# the filter moved the zero from -5.6 to -15.6 ps (hand runs of this circuit at 1.100 V, schematic).
 LOCK = DETECTOR.replace("nb_cp vcp cp", "nb_cp vcpout cp") + """
 .param offset=0
 vmeter vcpout vcp 0
@@ -239,7 +239,7 @@ def read_charges(log):
 # One cycle settles the pump and the filter's start (the next cycles moved by under 0.02 fC, 0.1 ps, at ss_hot),
 # and the second is read, once near zero and once 10 ps beyond the zero that the pump current predicts. Into the
 # filter the charge bends with the offset (215 uA of slope over 0 to -20 ps at ss_hot, 205 uA over 0 to -54 ps),
-# and a second point 40 ps beyond read the zero 2 ps early there.
+# so a second point 40 ps beyond read the zero 1 ps earlier there (-17.6 against -16.6 ps).
 LOCK_CYCLES = 2
 LOCK_BEYOND_S = 10e-12
 
