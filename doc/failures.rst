@@ -480,6 +480,43 @@ Holds released at an instant, and an error current measured once
    the frequency falls by 40 kHz to about 145 ns and rises by 60 kHz after it, which no held node follows. Not yet
    mended (``signoff/pending``, pll:spec:drift).
 
+Static offset 15 ps under the pump bench's at ss_hot
+   The loop's static offset read -12.9 ps at ss_hot, where a straight line through the pump bench's three holds
+   gave +2.4 ps at the lock point (1.100 V) and the model's own static offset was +2.6 ps (signoff sim at b1ab5a0,
+   schematic with the extracted quad_gen). Hand decks at ss_hot from that run's cells took the suspects one at a
+   time. Leakage into the filter and the oscillator's control line, with vcp held at 1.100 V, was 0.97 nA (0.83 nA
+   of it the wells' junction), which moves the offset by 0.03 ps at 251 uA and 8 ns. The running oscillator put
+   3 nA of DC into a held vctrl (band 4, 5 ps steps, 20 to 30 ns), which is 0.1 ps. fb from the TSPC divider and
+   from the pump bench's fixture, each into a PFD and pump held at 1.100 V, rose in 344.5 and 344.4 ps at the pin
+   and in 29.2 and 28.7 ps after the receiver, and their net charges near zero offset differed by under 1 fC. The
+   loop's error less the model's stayed within 0.5 ps over the last 10 cycles, so the tail had settled.
+
+   Three causes were found, none in a block. The pump's static error bends sharply towards the window's top (fast
+   edge -9.34 ps at vdd/2, -6.74 ps at 1.10 V and +10.12 ps at 1.26 V, vcp held), so the straight line read 9 ps
+   high. A held vcp also misses the pump's own ripple on vcp, about 30 mV at the reference rate, which the dump
+   buffer follows late. With the pump driving the loop filter from the same lock point the zero moved from -5.6 to
+   -15.6 ps, and the slope fell from 251 to 215 uA (hand runs of the pump bench's circuit at ss_hot, constant
+   offsets of -2 and -22 ps). Last, the model took its reset charge against the two measured pulse widths although
+   its own up and dn pulses both last their mean. Up is 11 ps longer than dn at ss_hot, so the model lost 2.8 fC a
+   cycle (11 ps), and it took the charge at vdd/2. The pump bench's nominal run now reads phase_error_lock_ps with
+   the pump into the filter at the loop's lock point, and the loop's refit takes the reset charge from a pump held at
+   the lock point, against the model's own pulses. That pump's vcp is still held, so the model does not see the
+   ripple's share.
+
+   The figures after the change, each from signoff sim on the schematic with the extracted quad_gen (the loop at
+   cef3f90, the pump's lock read at e8a0a35, and the pump with vcp held at the lock point at c683164, a commit whose
+   hold was later replaced by the read into the filter):
+
+   ======= ========== ================ =================== ============== ====================== ===============
+   Corner  lock vctrl static_offset_ps phase_error_lock_ps held at lock   model_static_offset_ps model_error_pct
+   ======= ========== ================ =================== ============== ====================== ===============
+   tt      1.0338 V   -4.56            -7.85               -4.17          -4.42                  6.3%
+   ss_hot  1.1001 V   -11.80           -16.60              -6.74          -6.09                  5.8%
+   ff_cold 1.0483 V   -6.36            -9.25               -7.05          -3.95                  7.7%
+   ======= ========== ================ =================== ============== ====================== ===============
+
+   The loop now sits 2.9 to 4.8 ps later than the pump bench's lock read at every corner.
+
 Oscillator after the first loop
 -------------------------------
 
