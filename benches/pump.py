@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.loop import PRESETS  # noqa: E402
 from pllbench.oscillator import frequency_deck, read_points  # noqa: E402
 from pllbench.pfd_drive import FAST_RISE_S, SLOW_RISE_S, feedback, reference_pwl  # noqa: E402
 from pllmeas import edges, oscillator, phase, spur, wave  # noqa: E402
@@ -71,6 +72,18 @@ LOCKED = DETECTOR + """
 xfilter 0 tie_low vcp vctrl loop_filter
 xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 .ic v(vcp)={half} v(xfilter.vc1)={half} v(vctrl)={half}
+"""
+
+# The filter at the loop's lock point, fed through a meter, for the static error that the loop sees. A held vcp
+# misses the pump's own ripple on vcp (about 30 mV at ss_hot), which the dump buffer follows late, and at ss_hot
+# the filter moved the zero from -5.6 to -15.6 ps (hand runs of this circuit at 1.100 V, schematic).
+LOCK = DETECTOR.replace("nb_cp vcp cp", "nb_cp vcpout cp") + """
+.param offset=0
+vmeter vcpout vcp 0
+cw_vcp vcp 0 3f
+xfilter 0 tie_low vcp vctrl loop_filter
+xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+.ic v(vcp)={lock} v(xfilter.vc1)={lock} v(vctrl)={lock}
 """
 
 
@@ -223,6 +236,66 @@ def read_charges(log):
     return found
 
 
+# One cycle settles the pump and the filter's start (the next cycles moved by under 0.02 fC, 0.1 ps, at ss_hot),
+# and the second is read, once near zero and once 10 ps beyond the zero that the pump current predicts. Into the
+# filter the charge bends with the offset (215 uA of slope over 0 to -20 ps at ss_hot, 205 uA over 0 to -54 ps),
+# so a second point 40 ps beyond read the zero 1 ps earlier there (-17.6 against -16.6 ps).
+LOCK_CYCLES = 2
+LOCK_BEYOND_S = 10e-12
+
+
+def lock_control(tref, half, icp):
+    read = LOCK_CYCLES - 1
+    lines = [*alignment(half)]
+    for run in (1, 2):
+        if run == 2:
+            lines += [f"let guess = p_1 - q_1/{icp:.6e}", "if guess lt p_1", f"  let guess = guess - {LOCK_BEYOND_S:g}", "else",
+                      f"  let guess = guess + {LOCK_BEYOND_S:g}", "end", 'set guess = "$&guess"', "alterparam offset = $guess", "reset"]
+        lines += [f"tran 10p {LOCK_CYCLES * tref:.6e}",
+                  f"meas tran q_{run} integ i(vmeter) from={read * tref:.6e} to={LOCK_CYCLES * tref:.6e}",
+                  f"meas tran r_{run} when v(ref)={half:.4f} rise=1 td={read * tref:.6e}",
+                  f"meas tran f_{run} when v(fb)={half:.4f} rise=1 td={read * tref:.6e}",
+                  f"let p_{run} = f_{run} - r_{run}", f'echo "lock {run} $&p_{run} $&q_{run}"']
+    return "\n".join(lines)
+
+
+def read_lock(log):
+    """(pin offset, net charge) of the lock read's two runs, from the lines 'lock RUN OFFSET CHARGE'."""
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] != ["lock"]:
+            continue
+        if len(fields) != 4 or fields[1] not in ("1", "2") or fields[1] in found:
+            fail(f"garbled or repeated lock line: {line.strip()!r}")
+        found[fields[1]] = (number(fields[2], f"pin offset in {line.strip()!r}"), number(fields[3], f"charge in {line.strip()!r}"))
+    missing = [run for run in ("1", "2") if run not in found]
+    if missing:
+        fail(f"no charge for run {missing[0]} of the lock read")
+    return found["1"], found["2"]
+
+
+def lock_error(header, netlist, folder, vdd, icp, lock_v):
+    """Zero-charge offset of the pins (fb late positive) with the fast edge and the pump into the filter at lock_v."""
+    low, high = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
+    if not low <= lock_v <= high:
+        fail(f"lock point {lock_v:.4f} V lies outside the window {low:.4f} to {high:.4f} V")
+    tref = 1 / REFERENCE_HZ
+    middles = [EDGE_S + cycle * tref for cycle in range(LOCK_CYCLES)]
+    circuit = detector(vdd, reference_pwl(vdd, middles, [FAST_RISE_S] * LOCK_CYCLES, tref, shift="-offset/2"), LOCK)
+    values = {"vdd": vdd, "half": vdd / 2, "lock": lock_v, "fref": REFERENCE_HZ}
+    log = run_deck(folder, "lock_error", deck("pump into the filter at the lock point", header, netlist, circuit,
+                                              lock_control(tref, vdd / 2, icp), values))
+    first, second = read_lock(log)
+    try:
+        slope = phase.charge_slope(first, second)
+        if slope < 0.5 * icp:
+            fail(f"net charge into the filter does not follow the offset ({slope * 1e6:.1f} uA against {icp * 1e6:.1f})")
+        return phase.zero_offset(*first, slope)
+    except ValueError as error:
+        fail(f"lock read: {error}")
+
+
 LOCKED_CYCLES = 11
 LOCKED_CONTROL = """
 tran 10p 80n
@@ -342,6 +415,7 @@ def main():
     header = setting("SIGNOFF_HEADER")
     netlist = setting("SIGNOFF_NETLIST")
     folder = setting("SIGNOFF_DIR")
+    corner = setting("SIGNOFF_CORNER")
     vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
     # a mismatch sample carries its seed; the nominal run has it empty
     seed = setting("SIGNOFF_SEED", empty=True)
@@ -359,6 +433,11 @@ def main():
     figures += [(f"phase_error_{hold}_ps", errors["fast"][hold] * 1e12) for hold in HOLDS]
 
     if not sample:
+        # the loop bench's static offset is compared with this one
+        if corner not in PRESETS:
+            fail(f"no loop lock point for corner {corner!r}; known corners: {', '.join(PRESETS)}")
+        lock_v = PRESETS[corner].vctrl
+        figures += [("lock_vctrl_v", lock_v), ("phase_error_lock_ps", lock_error(header, netlist, folder, vdd, icp, lock_v) * 1e12)]
         figures += list(pump.items())
         pairs = [(pump[f"iup_{point}_ua"], pump[f"idn_{point}_ua"]) for point in ("low", "mid", "high")]
         figures.append(("mismatch_pct", 200 * max(abs(up - dn) / (up + dn) for up, dn in pairs)))

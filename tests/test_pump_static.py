@@ -148,3 +148,52 @@ def test_reads_follow_the_settling_cycles_of_their_hold():
             assert pump.SETTLE_CYCLES[hold] >= 2
             assert f"{{{pump.HOLD_STARTS[hold]}*tref+1n}} {{{hold}}}" in pump.HOLD
     assert sorted(pump.READ_CYCLES.values()) == sorted(set(pump.READ_CYCLES.values()))
+
+
+# static error with the pump into the filter at the loop's lock point
+
+def test_lock_read_runs_twice_and_reads_its_last_cycle():
+    control = pump.lock_control(8e-9, 0.9, ICP)
+    assert control.count("tran 10p 1.600000e-08") == 2
+    assert control.count("meas tran q_1 integ i(vmeter) from=8.000000e-09 to=1.600000e-08") == 1
+    assert control.count("meas tran q_2 integ i(vmeter) from=8.000000e-09 to=1.600000e-08") == 1
+    assert control.index("alterparam align") < control.index("q_1") < control.index("alterparam offset") < control.index("q_2")
+    assert "nb_cp vcpout cp" in pump.LOCK and "vmeter vcpout vcp 0" in pump.LOCK
+    assert "v(vcp)={lock} v(xfilter.vc1)={lock} v(vctrl)={lock}" in pump.LOCK
+
+
+@pytest.mark.parametrize("zero", [-15.6e-12, 6e-12])
+def test_lock_read_finds_its_zero_from_either_order(zero):
+    near, far = (0.4e-12, charge(0.4e-12, zero, 215e-6)), (zero - 40e-12, charge(zero - 40e-12, zero, 215e-6))
+    for first, second in ((near, far), (far, near)):
+        log = f"lock 1 {first[0]:.6e} {first[1]:.6e}\nlock 2 {second[0]:.6e} {second[1]:.6e}\n"
+        one, two = pump.read_lock(log)
+        slope = phase.charge_slope(one, two)
+        assert slope == pytest.approx(215e-6, rel=1e-6)
+        assert phase.zero_offset(*one, slope) == pytest.approx(zero, abs=1e-15)
+
+
+def test_lock_read_with_a_missing_or_garbled_line_fails():
+    log = "lock 1 4.0e-13 3.0e-15\nlock 2 -4.0e-11 -5.6e-15\n"
+    assert pump.read_lock(log) == ((4.0e-13, 3.0e-15), (-4.0e-11, -5.6e-15))
+    with pytest.raises(SystemExit, match="no charge for run 2"):
+        pump.read_lock(log.splitlines()[0] + "\n")
+    with pytest.raises(SystemExit, match="garbled"):
+        pump.read_lock(log.replace("-5.6e-15", "-5.6e-15 x"))
+    with pytest.raises(SystemExit, match="garbled charge"):
+        pump.read_lock(log.replace("3.0e-15", "3.0e-15q"))
+    with pytest.raises(SystemExit, match="repeated"):
+        pump.read_lock(log + "lock 2 -4.0e-11 -5.6e-15\n")
+
+
+def test_lock_points_are_the_loop_benchs_presets():
+    from benches import loop
+    assert pump.PRESETS is loop.PRESETS
+    assert set(pump.PRESETS) == {"tt", "ss_hot", "ff_cold"}
+
+
+def test_model_pump_deck_holds_its_load_where_asked():
+    assert "vload vcpload 0 0.9000" in loop_blocks.pump_and_pfd_deck("h.spice", "n.spice", 1.8)
+    assert "vload vcpload 0 1.1001" in loop_blocks.pump_and_pfd_deck("h.spice", "n.spice", 1.8, 1.1001)
+    with pytest.raises(SystemExit, match="outside the window"):
+        loop_blocks.pump_and_pfd_deck("h.spice", "n.spice", 1.8, 1.4)
