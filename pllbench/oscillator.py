@@ -1,3 +1,7 @@
+import math
+import re
+from pathlib import Path
+
 from .failure import fail
 from .ngspice import analysis_temperatures, deck_header, run_deck
 from .settings import number
@@ -18,6 +22,24 @@ SHARE_LIFT_V = 0.02
 # is read as zero
 SHARE_FLOOR_HZ_PER_V = -0.2e6
 BIAS_NODES = ("vb_osc", "xvco.var0_p", "xvco.var0_n", "xvco.var1_p", "xvco.var1_n", "xvco.var2_p", "xvco.var2_n")
+
+# Settling fixture, after the loop bench's (benches/loop.py, settle_fixture). The ladder taps and the varactor feeds
+# are held from the operating point to 10 nF stores, which the operating point charges to the nodes' own DC, the
+# mean they return to once settled, since no DC flows in the feeds. The holds supply the charge that the growing
+# swing pulls through the varactors, and then fall by 12 decades over FIXTURE_RELEASE_S, slowly against a period, so
+# that opening them leaves no part-cycle charge behind. vb_osc follows the replica through 100 ohm and then 3 kohm
+# to the end of the point, as in the loop bench, since ngspice's charge error at the pair's gates would pull it off
+# its replica over the filter's microsecond.
+FIXTURE_HOLD_S = 1.5e-9
+FIXTURE_RELEASE_S = 3e-9
+FIXTURE_READ_S = 5e-9
+FIXTURE_RELEASE_DECADES = 12
+FIXTURE_TAP_OHM = 100
+FIXTURE_FEED_OHM = 2e3
+FIXTURE_BIAS_OHM = 3e3
+FIXTURE_STORE_F = 10e-9
+FIXTURE_TAPS = ("tap0", "tap1", "tap2")
+FIXTURE_FEEDS = tuple(f"var{index}_{side}" for index in range(SLICES) for side in "pn")
 
 BANDS_AND_LOADS = """vband0 band0 0 dc {bit0}
 vband1 band1 0 dc {bit1}
@@ -70,13 +92,40 @@ def band_lines(band, vdd):
     return [f"alterparam bit{bit} = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
 
 
-def window_lines(stop):
+def window_lines(stop, start=SETTLE_S, cycles=CYCLES):
     return [
         f"tran {STEP_S:g} {stop:.4g} 0 {STEP_S:g}",
         "let vdiff = v(d_p)-v(d_n)",
-        f"meas tran ta when vdiff=0 rise=1 td={SETTLE_S:g}",
-        f"meas tran tb when vdiff=0 rise={CYCLES + 1} td={SETTLE_S:g}",
+        f"meas tran ta when vdiff=0 rise=1 td={start:g}",
+        f"meas tran tb when vdiff=0 rise={cycles + 1} td={start:g}",
     ]
+
+
+def subcircuit_body(netlist_text, cell):
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b", netlist_text)
+    return found[0] if found else ""
+
+
+def fixture_lines(netlist):
+    """The settling fixture's elements for the oscillator deck, after checking that the nodes it holds exist."""
+    text = Path(netlist).read_text()
+    vco, bias = subcircuit_body(text, "vco"), subcircuit_body(text, "bias")
+    missing = [node for node in FIXTURE_TAPS + FIXTURE_FEEDS if not re.search(rf"\b{node}\b", vco)]
+    if not re.search(r"\breplica\b", bias):
+        missing.append("replica")
+    if missing:
+        fail(f"the settling fixture's node {missing[0]} is not in {netlist}")
+    scale = FIXTURE_RELEASE_DECADES * math.log(10)
+    lines = ["* settling fixture, bench only: ideal conductances, stores and a follower on the replica",
+             f"vfixture_release fixture_release 0 pwl(0 0 {FIXTURE_HOLD_S:g} 0 {FIXTURE_HOLD_S + FIXTURE_RELEASE_S:g} 1)",
+             "efixture_replica fixture_replica 0 xbias.replica 0 1",
+             f"bfixture_bias vb_osc fixture_replica i=(v(vb_osc)-v(fixture_replica))*{1 / FIXTURE_TAP_OHM:g}"
+             f"*exp(-{math.log(FIXTURE_BIAS_OHM / FIXTURE_TAP_OHM):.4f}*v(fixture_release))"]
+    for node, ohms in [*((tap, FIXTURE_TAP_OHM) for tap in FIXTURE_TAPS), *((feed, FIXTURE_FEED_OHM) for feed in FIXTURE_FEEDS)]:
+        lines += [f"bfixture_{node} xvco.{node} fixture_{node} i=(v(xvco.{node})-v(fixture_{node}))*{1 / ohms:g}"
+                  f"*exp(-{scale:.4f}*v(fixture_release))",
+                  f"cfixture_{node} fixture_{node} 0 {FIXTURE_STORE_F:g}"]
+    return "\n".join(lines) + "\n"
 
 
 def bias_deck(header, netlist, vdd, temp=None):
@@ -126,9 +175,19 @@ def settled_bias(folder, header, netlist, vdd, name="bias", temp=None):
     return read_bias(log)
 
 
-def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ, initial=None):
-    stop = SETTLE_S + (CYCLES + 1.5) / lowest_hz
+def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ, initial=None, settle=False, cycles=CYCLES):
+    """Frequency, swing, rail current and vb_osc of each (band, vctrl) point, one reset run a point.
+
+    A point starts from the .ic of `initial` and is read after SETTLE_S, or with `settle` from the settling fixture
+    and read after FIXTURE_READ_S.
+    """
+    if settle and initial:
+        fail("frequency_deck: a point starts from the settling fixture or from initial conditions, not both")
+    start = FIXTURE_READ_S if settle else SETTLE_S
+    stop = start + (cycles + 1.5) / lowest_hz
     lines = [deck_header("oscillator frequency points", header, netlist), CIRCUIT, KICK]
+    if settle:
+        lines.append(fixture_lines(netlist))
     if initial:
         lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in initial.items()))
     lines += [".control", "set num_threads=1"]
@@ -139,11 +198,11 @@ def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ, initial=No
         lines += [
             f"alterparam control = {vctrl:.4f}",
             "reset",
-            *window_lines(stop),
+            *window_lines(stop, start, cycles),
             "meas tran swing pp vdiff from=$&ta to=$&tb",
             "meas tran irail avg i(vrail) from=$&ta to=$&tb",
             "meas tran vbias avg v(vb_osc) from=$&ta to=$&tb",
-            f"let freq = {CYCLES}/(tb-ta)",
+            f"let freq = {cycles}/(tb-ta)",
             f'echo "point {band} {vctrl:.4f} $&freq $&swing $&irail $&vbias"',
             "destroy all",
         ]
