@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator tuning bench: band ends, K_VCO over the pump window, start-up gain and power, from the settled bias."""
+"""Oscillator tuning bench: band ends, K_VCO over the pump window, start-up gain and power, each point read settled."""
 import csv
 import math
 import os
@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from pllbench.failure import fail  # noqa: E402
 from pllbench.ngspice import run_deck  # noqa: E402
-from pllbench.oscillator import (TARGETS_GHZ, WINDOW_MARGIN_V, frequency_deck, open_loop_deck, pick_band,  # noqa: E402
-                                 read_open_loop, read_points, settled_bias)
+from pllbench.oscillator import (LOWEST_HZ, TARGETS_GHZ, WINDOW_MARGIN_V, chain_deck, open_loop_deck, pick_band,  # noqa: E402
+                                 read_chain, read_open_loop)
 from pllbench.settings import number, setting  # noqa: E402
 
 SWEEP_STEP_V = 0.125
@@ -28,11 +28,10 @@ def main():
     high = vdd - WINDOW_MARGIN_V
     half = vdd / 2
 
-    # settled bias, then band ends
-    initial, vb_dc = settled_bias(folder, header, netlist, vdd)
+    # band ends, both ends of a band in one chain
     ends_points = [(band, v) for band in range(16) for v in (low, high)]
-    log = run_deck(folder, "band_ends", frequency_deck(header, netlist, vdd, ends_points, initial=initial))
-    table = read_points(log, ends_points)
+    runs = [(band, [low, high]) for band in range(16)]
+    table = read_chain(run_deck(folder, "band_ends", chain_deck(header, netlist, vdd, runs, LOWEST_HZ)), ends_points)
     ends = {band: (table[(band, round(low, 4))][0], table[(band, round(high, 4))][0]) for band in range(16)}
 
     # K_VCO sweeps in the bands used at the targets
@@ -41,10 +40,10 @@ def main():
     count = math.ceil((half - low) / SWEEP_STEP_V - 1e-9)
     spacing = (half - low) / count
     grid = [round(half + k * spacing, 4) for k in range(-count, count + 1)]
-    sweep_points = [(band, v) for band in sorted(set(used.values())) for v in grid if (band, v) not in table]
+    runs = [(band, [v for v in grid if (band, v) not in table]) for band in sorted(set(used.values()))]
     lowest = 0.95 * min(ends[band][0] for band in used.values())
-    log = run_deck(folder, "kvco_sweep", frequency_deck(header, netlist, vdd, sweep_points, lowest, initial))
-    table.update(read_points(log, sweep_points))
+    log = run_deck(folder, "kvco_sweep", chain_deck(header, netlist, vdd, runs, lowest))
+    table.update(read_chain(log, [(band, v) for band, levels in runs for v in levels]))
 
     # start-up gain and capacitance on vctrl
     log = run_deck(folder, "open_loop", open_loop_deck(header, netlist, vdd).replace("{half}", f"{half:.4f}"))
@@ -108,7 +107,8 @@ def main():
         ("startup_gain", startup_gain),
         ("osc_mw", osc_power * 1e3),
         ("cvctrl_ff", cvctrl * 1e15),
-        ("bias_settle_mv", max(abs(vbias - vb_dc) for _, _, vbias in table.values()) * 1e3),
+        ("bias_offset_mv", max(abs(bias) for _, _, bias, _ in table.values()) * 1e3),
+        ("feed_offset_mv", max(abs(feed) for *_, feed in table.values()) * 1e3),
     ]
     if vctrl_4000 is not None:
         figures += [("vctrl_4000_v", vctrl_4000), ("kvco_4000_mhz_per_v", kvco_4000 / 1e6)]

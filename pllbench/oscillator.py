@@ -23,23 +23,37 @@ SHARE_LIFT_V = 0.02
 SHARE_FLOOR_HZ_PER_V = -0.2e6
 BIAS_NODES = ("vb_osc", "xvco.var0_p", "xvco.var0_n", "xvco.var1_p", "xvco.var1_n", "xvco.var2_p", "xvco.var2_n")
 
-# Settling fixture, after the loop bench's (benches/loop.py, settle_fixture). The ladder taps and the varactor feeds
-# are held from the operating point to 10 nF stores, which the operating point charges to the nodes' own DC, the
-# mean they return to once settled, since no DC flows in the feeds. The holds supply the charge that the growing
-# swing pulls through the varactors, and then fall by 12 decades over FIXTURE_RELEASE_S, slowly against a period, so
-# that opening them leaves no part-cycle charge behind. vb_osc follows the replica through 100 ohm and then 3 kohm
-# to the end of the point, as in the loop bench, since ngspice's charge error at the pair's gates would pull it off
-# its replica over the filter's microsecond.
-FIXTURE_HOLD_S = 1.5e-9
-FIXTURE_RELEASE_S = 3e-9
-FIXTURE_READ_S = 5e-9
-FIXTURE_RELEASE_DECADES = 12
-FIXTURE_TAP_OHM = 100
-FIXTURE_FEED_OHM = 2e3
+# Settling fixture, after the loop bench's (benches/loop.py, settle_fixture), for points read in a chain within one
+# transient. Every slow node is held while the swing builds up or after each step of vcp, and released before the
+# read: the ladder taps and quad_gen's clock reference by 100 ohm to 10 nF stores that the operating point charges to
+# their DC, vctrl and the varactor wells by 100 ohm to vcp, and vb_osc by 100 ohm to a follower on the replica and by
+# 3 kohm to the end, as in the loop bench, since ngspice's charge error at the pair's gates would pull it off its
+# replica over the filter's microsecond. The varactor feeds and quad_gen's coupled clock inputs carry the drains'
+# swing, so a resistor there would load the tank and change the swing, and with it the charge the varactors pull.
+# Each pair is held by its common mode instead, filtered by two 0.1 ns poles against the second harmonic, which
+# injects the same current into both sides and none at the fundamental. Once settled no DC flows in the feeds or
+# the clock bias resistors, so a feed's mean is its tap and a clock input's mean is the reference. Every hold falls
+# to zero along a raised cosine over FIXTURE_RELEASE_S, slow enough against a period that no part-cycle charge is
+# left behind.
+FIXTURE_BUILD_S = 2.5e-9
+FIXTURE_STEP_S = 1.5e-9
+FIXTURE_RELEASE_S = 0.8e-9
+FIXTURE_ENGAGE_S = 0.2e-9
+FIXTURE_EDGE_S = 50e-12
+# the window needs cycles + 1 rising edges after the read starts
+FIXTURE_SPARE_S = 50e-12
+FIXTURE_HOLD_OHM = 100
 FIXTURE_BIAS_OHM = 3e3
+FIXTURE_POLE_S = 0.1e-9
 FIXTURE_STORE_F = 10e-9
-FIXTURE_TAPS = ("tap0", "tap1", "tap2")
-FIXTURE_FEEDS = tuple(f"var{index}_{side}" for index in range(SLICES) for side in "pn")
+FIXTURE_TAPS = ("xvco.tap0", "xvco.tap1", "xvco.tap2")
+# (positive, negative, target, siemens): each pair's gain puts its loop's crossover near 3e9 rad/s, from 2.5 to 4.2 pF
+# on a feed and about 0.25 pF on a clock input, below the filter's poles at 1e10 rad/s
+FIXTURE_PAIRS = tuple((f"xvco.var{index}_p", f"xvco.var{index}_n", f"xvco.tap{index}", 10e-3) for index in range(SLICES)) + (
+    ("xquad.clk_p", "xquad.clk_n", "xquad.reference", 0.7e-3),)
+FIXTURE_STORED = FIXTURE_TAPS + ("xquad.reference",)
+FIXTURE_FOLLOWING = ("vctrl", "xvco.vwell")
+CHAIN_CYCLES = 6
 
 BANDS_AND_LOADS = """vband0 band0 0 dc {bit0}
 vband1 band1 0 dc {bit1}
@@ -92,40 +106,13 @@ def band_lines(band, vdd):
     return [f"alterparam bit{bit} = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
 
 
-def window_lines(stop, start=SETTLE_S, cycles=CYCLES):
+def window_lines(stop):
     return [
         f"tran {STEP_S:g} {stop:.4g} 0 {STEP_S:g}",
         "let vdiff = v(d_p)-v(d_n)",
-        f"meas tran ta when vdiff=0 rise=1 td={start:g}",
-        f"meas tran tb when vdiff=0 rise={cycles + 1} td={start:g}",
+        f"meas tran ta when vdiff=0 rise=1 td={SETTLE_S:g}",
+        f"meas tran tb when vdiff=0 rise={CYCLES + 1} td={SETTLE_S:g}",
     ]
-
-
-def subcircuit_body(netlist_text, cell):
-    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b", netlist_text)
-    return found[0] if found else ""
-
-
-def fixture_lines(netlist):
-    """The settling fixture's elements for the oscillator deck, after checking that the nodes it holds exist."""
-    text = Path(netlist).read_text()
-    vco, bias = subcircuit_body(text, "vco"), subcircuit_body(text, "bias")
-    missing = [node for node in FIXTURE_TAPS + FIXTURE_FEEDS if not re.search(rf"\b{node}\b", vco)]
-    if not re.search(r"\breplica\b", bias):
-        missing.append("replica")
-    if missing:
-        fail(f"the settling fixture's node {missing[0]} is not in {netlist}")
-    scale = FIXTURE_RELEASE_DECADES * math.log(10)
-    lines = ["* settling fixture, bench only: ideal conductances, stores and a follower on the replica",
-             f"vfixture_release fixture_release 0 pwl(0 0 {FIXTURE_HOLD_S:g} 0 {FIXTURE_HOLD_S + FIXTURE_RELEASE_S:g} 1)",
-             "efixture_replica fixture_replica 0 xbias.replica 0 1",
-             f"bfixture_bias vb_osc fixture_replica i=(v(vb_osc)-v(fixture_replica))*{1 / FIXTURE_TAP_OHM:g}"
-             f"*exp(-{math.log(FIXTURE_BIAS_OHM / FIXTURE_TAP_OHM):.4f}*v(fixture_release))"]
-    for node, ohms in [*((tap, FIXTURE_TAP_OHM) for tap in FIXTURE_TAPS), *((feed, FIXTURE_FEED_OHM) for feed in FIXTURE_FEEDS)]:
-        lines += [f"bfixture_{node} xvco.{node} fixture_{node} i=(v(xvco.{node})-v(fixture_{node}))*{1 / ohms:g}"
-                  f"*exp(-{scale:.4f}*v(fixture_release))",
-                  f"cfixture_{node} fixture_{node} 0 {FIXTURE_STORE_F:g}"]
-    return "\n".join(lines) + "\n"
 
 
 def bias_deck(header, netlist, vdd, temp=None):
@@ -175,19 +162,9 @@ def settled_bias(folder, header, netlist, vdd, name="bias", temp=None):
     return read_bias(log)
 
 
-def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ, initial=None, settle=False, cycles=CYCLES):
-    """Frequency, swing, rail current and vb_osc of each (band, vctrl) point, one reset run a point.
-
-    A point starts from the .ic of `initial` and is read after SETTLE_S, or with `settle` from the settling fixture
-    and read after FIXTURE_READ_S.
-    """
-    if settle and initial:
-        fail("frequency_deck: a point starts from the settling fixture or from initial conditions, not both")
-    start = FIXTURE_READ_S if settle else SETTLE_S
-    stop = start + (cycles + 1.5) / lowest_hz
+def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ, initial=None):
+    stop = SETTLE_S + (CYCLES + 1.5) / lowest_hz
     lines = [deck_header("oscillator frequency points", header, netlist), CIRCUIT, KICK]
-    if settle:
-        lines.append(fixture_lines(netlist))
     if initial:
         lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in initial.items()))
     lines += [".control", "set num_threads=1"]
@@ -198,16 +175,167 @@ def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ, initial=No
         lines += [
             f"alterparam control = {vctrl:.4f}",
             "reset",
-            *window_lines(stop, start, cycles),
+            *window_lines(stop),
             "meas tran swing pp vdiff from=$&ta to=$&tb",
             "meas tran irail avg i(vrail) from=$&ta to=$&tb",
             "meas tran vbias avg v(vb_osc) from=$&ta to=$&tb",
-            f"let freq = {cycles}/(tb-ta)",
+            f"let freq = {CYCLES}/(tb-ta)",
             f'echo "point {band} {vctrl:.4f} $&freq $&swing $&irail $&vbias"',
             "destroy all",
         ]
     lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def chain_times(count, lowest_hz, cycles=CHAIN_CYCLES):
+    """(start, release, read, end) of each of count points read in one transient."""
+    times = []
+    start = 0.0
+    for index in range(count):
+        release = start + (FIXTURE_BUILD_S if index == 0 else FIXTURE_STEP_S)
+        read = release + FIXTURE_RELEASE_S
+        end = read + (cycles + 1) / lowest_hz + FIXTURE_SPARE_S
+        times.append((start, release, read, end))
+        start = end
+    return times
+
+
+def fixture_nodes(netlist):
+    """Fail unless every node that the settling fixture holds is in the netlist's blocks."""
+    text = Path(netlist).read_text()
+    missing = []
+    for node in {*FIXTURE_TAPS, *(node for pair in FIXTURE_PAIRS for node in pair[:3]), *FIXTURE_FOLLOWING}:
+        if "." in node:
+            instance, name = node.split(".")
+            body = subcircuit_body(text, {"xvco": "vco", "xquad": "quad_gen"}[instance])
+            if not re.search(rf"\b{name}\b", body):
+                missing.append(node)
+    if not re.search(r"\breplica\b", subcircuit_body(text, "bias")):
+        missing.append("xbias.replica")
+    if missing:
+        fail(f"the settling fixture's node {sorted(missing)[0]} is not in {netlist}")
+
+
+def subcircuit_body(netlist_text, cell):
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b", netlist_text)
+    return found[0] if found else ""
+
+
+def fixture_lines(netlist, times):
+    """The settling fixture's elements, held before each point of `times` and released before its read."""
+    fixture_nodes(netlist)
+    release = ["0 0"]
+    for index, (start, hold_end, read, _) in enumerate(times):
+        if index:
+            release += [f"{start:.4e} 1", f"{start + FIXTURE_ENGAGE_S:.4e} 0"]
+        release += [f"{hold_end:.4e} 0", f"{read:.4e} 1"]
+    held = "0.5*(1+cos(pi*min(max(v(fixture_release),0),1)))"
+    lines = ["* settling fixture, bench only: ideal conductances, stores, followers and filters",
+             f"vfixture_release fixture_release 0 pwl({' '.join(release)})",
+             "bfixture_replica fixture_replica 0 v=v(xbias.replica)",
+             f"bfixture_bias vb_osc fixture_replica i=(v(vb_osc)-v(fixture_replica))"
+             f"*({1 / FIXTURE_BIAS_OHM:g}+{1 / FIXTURE_HOLD_OHM - 1 / FIXTURE_BIAS_OHM:g}*{held})"]
+    for node in FIXTURE_STORED:
+        name = node.replace(".", "_")
+        lines += [f"bfixture_{name} {node} fixture_{name} i=(v({node})-v(fixture_{name}))*{1 / FIXTURE_HOLD_OHM:g}*{held}",
+                  f"cfixture_{name} fixture_{name} 0 {FIXTURE_STORE_F:g}"]
+    for node in FIXTURE_FOLLOWING:
+        name = node.replace(".", "_")
+        lines += [f"bfixture_{name} {node} vcp i=(v({node})-v(vcp))*{1 / FIXTURE_HOLD_OHM:g}*{held}"]
+    # two poles of 100 ohm and FIXTURE_POLE_S, with a follower between them
+    farad = FIXTURE_POLE_S / 100
+    for positive, negative, target, siemens in FIXTURE_PAIRS:
+        name = positive.replace(".", "_").removesuffix("_p")
+        lines += [f"bfixture_{name}_mode fixture_{name}_mode 0 v=(v({positive})+v({negative}))/2",
+                  f"rfixture_{name}_first fixture_{name}_mode fixture_{name}_first 100",
+                  f"cfixture_{name}_first fixture_{name}_first 0 {farad:g}",
+                  f"bfixture_{name}_follow fixture_{name}_follow 0 v=v(fixture_{name}_first)",
+                  f"rfixture_{name}_second fixture_{name}_follow fixture_{name}_second 100",
+                  f"cfixture_{name}_second fixture_{name}_second 0 {farad:g}"]
+        for node in (positive, negative):
+            lines += [f"bfixture_{node.replace('.', '_')} {node} 0 i=(v(fixture_{name}_second)-v({target}))"
+                      f"*{siemens:g}*{held}"]
+    return "\n".join(lines) + "\n"
+
+
+def chain_circuit(count):
+    """The oscillator deck with vcp stepped through levels level0 to level{count-1}."""
+    held = "vcontrol vcp 0 dc {control}"
+    if CIRCUIT.count(held) != 1:
+        fail("the oscillator deck no longer drives vcp from one source as expected")
+    return CIRCUIT.replace(held, "vcontrol vcp 0 pwl({pwl})").replace(CIRCUIT_SETTINGS, CIRCUIT_SETTINGS + " " + " ".join(
+        f"level{index}=0.9" for index in range(count)))
+
+
+def chain_deck(header, netlist, vdd, runs, lowest_hz=LOWEST_HZ, cycles=CHAIN_CYCLES):
+    """Points read in chains, one transient a band: runs holds (band, [vctrl, ...]) with at least one level each.
+
+    vcp steps to each level in turn; the fixture holds the slow nodes after each step and releases them before the
+    point's window of `cycles` periods.
+    """
+    if not runs or any(not levels for _, levels in runs):
+        fail("chain_deck: every run needs at least one control level")
+    count = max(len(levels) for _, levels in runs)
+    times = chain_times(count, lowest_hz, cycles)
+    steps = [f"0 {{level0}}"]
+    for index in range(1, count):
+        steps += [f"{times[index][0]:.4e} {{level{index - 1}}}", f"{times[index][0] + FIXTURE_EDGE_S:.4e} {{level{index}}}"]
+    circuit = chain_circuit(count).replace("{pwl}", " ".join(steps))
+    lines = [deck_header("oscillator frequency points in chains", header, netlist), circuit, KICK,
+             fixture_lines(netlist, times), ".control", "set num_threads=1"]
+    for band, levels in runs:
+        padded = [*levels, *[levels[-1]] * (count - len(levels))]
+        lines += band_lines(band, vdd) + [f"alterparam level{index} = {level:.4f}" for index, level in enumerate(padded)]
+        lines += ["reset", f"tran {STEP_S:g} {times[len(levels) - 1][3]:.4e} 0 {STEP_S:g}", "let vdiff = v(d_p)-v(d_n)",
+                  "let bias_offset = v(vb_osc)-v(xbias.replica)"]
+        lines += [f"let feed_offset{index} = (v(xvco.var{index}_p)+v(xvco.var{index}_n))/2-v(xvco.tap{index})"
+                  for index in range(SLICES)]
+        for index, (level, (_, _, read, end)) in enumerate(zip(levels, times)):
+            window = f"from=$&ta{index} to=$&tb{index}"
+            lines += [f"meas tran ta{index} when vdiff=0 rise=1 td={read:.4e}",
+                      f"meas tran tb{index} when vdiff=0 rise={cycles + 1} td={read:.4e}",
+                      f"meas tran swing{index} pp vdiff {window}",
+                      f"meas tran irail{index} avg i(vrail) {window}",
+                      f"meas tran bias{index} avg bias_offset {window}",
+                      *(f"meas tran feed{index}_{slice_} avg feed_offset{slice_} {window}" for slice_ in range(SLICES)),
+                      f"let freq{index} = {cycles}/(tb{index}-ta{index})",
+                      f'echo "chain {band} {level:.4f} $&freq{index} $&swing{index} $&irail{index} $&bias{index} '
+                      + " ".join(f"$&feed{index}_{slice_}" for slice_ in range(SLICES))
+                      + f' $&ta{index} $&tb{index} {read:.4e} {end:.4e}"']
+        lines += ["destroy all"]
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_chain(log, expected):
+    """Each (band, vctrl) point of a chain deck's log: (frequency, rail current drawn, vb_osc less the replica,
+    largest feed common mode off its tap), all in SI units."""
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] != ["chain"]:
+            continue
+        if len(fields) != 14:
+            fail(f"garbled line: {line.strip()!r}")
+        key = (int(fields[1]), round(number(fields[2], f"vctrl in {line.strip()!r}"), 4))
+        if key in found:
+            fail(f"band {key[0]} at vctrl {key[1]:.3f} V appears twice")
+        found[key] = [number(field, f"figure in {line.strip()!r}") for field in fields[3:]]
+    table = {}
+    for band, vctrl in expected:
+        key = (band, round(vctrl, 4))
+        if key not in found:
+            fail(f"no frequency for band {band} at vctrl {vctrl:.3f} V")
+        freq, swing, irail, bias, *feeds, ta, tb, read, end = found[key]
+        if swing < MIN_SWING_V:
+            fail(f"band {band} at vctrl {vctrl:.3f} V: swing {swing:.3f} V, oscillator did not start")
+        if not read <= ta < tb <= end:
+            fail(f"band {band} at vctrl {vctrl:.3f} V: window {ta:.4g} to {tb:.4g} s is outside its point's "
+                 f"{read:.4g} to {end:.4g} s")
+        if not 2e9 < freq < 6e9:
+            fail(f"band {band} at vctrl {vctrl:.3f} V: {freq:.4g} Hz is outside 2 to 6 GHz")
+        table[key] = (freq, -irail, bias, max(feeds, key=abs))
+    return table
 
 
 def share_deck(header, netlist, vdd, band, vctrl, initial):

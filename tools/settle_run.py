@@ -12,25 +12,32 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pllbench.ngspice import deck_header  # noqa: E402
-from pllbench.oscillator import (CIRCUIT, CYCLES, FIXTURE_READ_S, FIXTURE_FEEDS, FIXTURE_TAPS, KICK, SETTLE_S,  # noqa: E402
-                                 STEP_S, band_lines, fixture_lines, settled_bias)
+from pllbench.oscillator import (CHAIN_CYCLES, CIRCUIT, CYCLES, FIXTURE_BUILD_S, FIXTURE_RELEASE_S, KICK,  # noqa: E402
+                                 LOWEST_HZ, SETTLE_S, SLICES, STEP_S, band_lines, chain_circuit, chain_times,
+                                 fixture_lines, settled_bias)
 from pllmeas import edges  # noqa: E402
 from pllmeas.oscillator import windowed_frequencies  # noqa: E402
 
-SLOW_NODES = ("vb_osc", "xbias.replica", *(f"xvco.{node}" for node in FIXTURE_TAPS + FIXTURE_FEEDS), "vctrl",
-              "xvco.vwell", "xquad.clk_p", "xquad.clk_n", "xquad.reference", "nb_cml", "nb_buf")
+SLOW_NODES = ("vb_osc", "xbias.replica", *(f"xvco.tap{index}" for index in range(SLICES)),
+              *(f"xvco.var{index}_{side}" for index in range(SLICES) for side in "pn"), "vctrl", "xvco.vwell",
+              "xquad.clk_p", "xquad.clk_n", "xquad.reference", "nb_cml", "nb_buf")
 WINDOW_CYCLES = 20
 # the settled frequency is the mean of the windows over this last span
 TAIL_S = 100e-9
 
 
 def deck(header, netlist, vdd, band, vctrl, stop_s, start, table, initial=None):
-    lines = [deck_header("oscillator tuning point, long run", header, netlist), CIRCUIT, KICK]
     if start == "fixture":
-        lines.append(fixture_lines(netlist))
+        times = chain_times(1, LOWEST_HZ)
+        lines = [deck_header("oscillator tuning point, long run", header, netlist),
+                 chain_circuit(1).replace("{pwl}", "0 {level0}"), KICK,
+                 fixture_lines(netlist, [(*times[0][:3], stop_s)]), ".control", "set num_threads=1",
+                 *band_lines(band, vdd), f"alterparam level0 = {vctrl:.4f}"]
     else:
-        lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in initial.items()))
-    lines += [".control", "set num_threads=1", *band_lines(band, vdd), f"alterparam control = {vctrl:.4f}", "reset",
+        lines = [deck_header("oscillator tuning point, long run", header, netlist), CIRCUIT, KICK,
+                 ".ic " + " ".join(f"v({node})={value}" for node, value in initial.items()), ".control",
+                 "set num_threads=1", *band_lines(band, vdd), f"alterparam control = {vctrl:.4f}"]
+    lines += ["reset",
               "save v(d_p) v(d_n) " + " ".join(f"v({node})" for node in SLOW_NODES),
               f"tran {STEP_S:g} {stop_s:g} 0 {STEP_S:g}", "let vdiff = v(d_p)-v(d_n)", "set wr_singlescale",
               f"wrdata {table} vdiff " + " ".join(f"v({node})" for node in SLOW_NODES), "rusage time", ".endc", ".end", ""]
@@ -92,7 +99,9 @@ def main():
     parser.add_argument("--stop-ns", type=float, default=1000.0)
     parser.add_argument("--start", choices=("fixture", "ic"), default="fixture",
                         help="the bench's settling fixture, or the .ic start that it replaced")
+    parser.add_argument("--tail-ns", type=float, default=TAIL_S * 1e9, help="span at the end that gives the settled frequency")
     parser.add_argument("--dir", type=Path, required=True)
+    parser.add_argument("--read-only", action="store_true", help="read the folder's earlier run again")
     arguments = parser.parse_args()
     header, netlist = (arguments.run / "header.spice").resolve(), (arguments.run / "cells.spice").resolve()
     for path in (header, netlist):
@@ -107,30 +116,40 @@ def main():
     # some extracted lvt bins fail BSIM4's parameter check at ff_cold outside signoff
     (folder / ".spiceinit").write_text("set ng_nomodcheck\n")
 
-    initial = settled_bias(str(folder), str(header), str(netlist), vdd)[0] if arguments.start == "ic" else None
     table = folder / "run.txt"
+    if not arguments.read_only:
+        simulate(folder, header, netlist, vdd, arguments, table)
+    cpu = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)", (folder / "run.log").read_text())
+    if not cpu:
+        sys.exit(f"settle_run: no analysis time in {folder / 'run.log'}")
+    report(arguments, table, float(cpu[-1]))
+
+
+def simulate(folder, header, netlist, vdd, arguments, table):
+    initial = settled_bias(str(folder), str(header), str(netlist), vdd)[0] if arguments.start == "ic" else None
     (folder / "run.sp").write_text(deck(header, netlist, vdd, arguments.band, arguments.vctrl, arguments.stop_ns * 1e-9,
                                         arguments.start, table, initial))
     with open(folder / "run.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "run.sp"], stdout=log, stderr=subprocess.STDOUT, cwd=folder).returncode
     if code:
         sys.exit(f"settle_run: ngspice failed (exit {code}); see {folder / 'run.log'}")
-    cpu = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)", (folder / "run.log").read_text())
-    if not cpu:
-        sys.exit(f"settle_run: no analysis time in {folder / 'run.log'}")
 
+
+def report(arguments, table, cpu):
     data = load_table(table, 1 + len(SLOW_NODES))
     time, vdiff = data[:, 0], data[:, 1]
     rising = edges.crossings(time, vdiff, 0.0, "rise")
-    read_s = FIXTURE_READ_S if arguments.start == "fixture" else SETTLE_S
-    bench = bench_reading(rising, read_s)
-    centres, frequencies, settled, spread = settling(rising)
+    if arguments.start == "fixture":
+        bench = bench_reading(rising, FIXTURE_BUILD_S + FIXTURE_RELEASE_S, CHAIN_CYCLES)
+    else:
+        bench = bench_reading(rising, SETTLE_S, CYCLES)
+    centres, frequencies, settled, spread = settling(rising, tail_s=arguments.tail_ns * 1e-9)
     means = window_means(time, data[:, 2:], centres, WINDOW_CYCLES / settled / 2)
     swings = window_means(time, np.abs(vdiff)[:, None], centres, WINDOW_CYCLES / settled / 2)[:, 0]
 
     print(f"band {arguments.band}, vctrl {arguments.vctrl:.4f} V, {arguments.start} start, {arguments.stop_ns:g} ns")
     print("time_ns f_ghz mean_abs_vdiff_v " + " ".join(SLOW_NODES))
-    marks = sorted({0, *np.searchsorted(centres, np.geomspace(5e-9, centres[-1], 24)), centres.size - 1})
+    marks = sorted({*range(min(8, centres.size)), *np.searchsorted(centres, np.geomspace(5e-9, centres[-1], 24)), centres.size - 1} - {centres.size})
     for index in marks:
         print(f"{centres[index] * 1e9:8.2f} {frequencies[index] / 1e9:.6f} {swings[index]:.4f} "
               + " ".join(f"{value:.5f}" for value in means[index]))
@@ -138,7 +157,7 @@ def main():
     print(f"settled_ghz = {settled / 1e9:.6f}")
     print(f"bench_minus_settled_mhz = {(bench - settled) / 1e6:.3f}")
     print(f"tail_spread_mhz = {spread / 1e6:.3f}")
-    print(f"cpu_s = {float(cpu[-1]):.1f}")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
