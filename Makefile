@@ -7,7 +7,7 @@ CORNER ?= tt
 BENCHES := transformer vco_tune vco_drift vco_pn quad tspc pfd pump bias off model loop reset logic flow
 SIM = . $(VENV)/bin/activate && $(SIGNOFF) sim $(CONFIG)
 
-.PHONY: all venv tables loop test unit signoff pending plots phase-noise-plot loop-behavioural gain-step vco-pn-bands vco-pn-linearity loop-fine-step devices gds layout layout-plot $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all venv tables loop test unit signoff pending plots phase-noise-plot loop-behavioural gain-step settle-run settle-runs vco-pn-bands vco-pn-linearity loop-fine-step devices gds layout layout-plot $(addprefix bench-,$(BENCHES)) clean
 
 all: loop
 
@@ -38,6 +38,23 @@ loop-behavioural: venv
 gain-step: venv layout
 	$(SIM) vco_tune --corner $(CORNER)
 	$(PY) tools/gain_step.py build/signoff/pll.sim.vco_tune/spec/vco_tune/$(CORNER) --band 7 --vctrl 0.90
+
+# a tuning point run long from the tuning bench's settled start, against the bench's own reading (BAND, VCTRL in volts
+# or low or high for the window's ends, STOP_NS; 1 us is about 15 CPU-minutes)
+BAND ?= 7
+VCTRL ?= 0.90
+STOP_NS ?= 1000
+settle-run: venv layout
+	$(SIM) vco_tune --corner $(CORNER)
+	$(PY) tools/settle_run.py build/signoff/pll.sim.vco_tune/spec/vco_tune/$(CORNER) --band $(BAND) --vctrl $(VCTRL) \
+		--stop-ns $(STOP_NS) --dir build/settle_run/$(CORNER)_band$(BAND)_$(VCTRL)
+
+# the rows' worst points: the bottom of band 15 at ff_cold (osc_low), the top of band 0 at ss_hot (osc_high), and
+# band 7 at 0.90 V at tt
+settle-runs:
+	$(MAKE) settle-run CORNER=ff_cold BAND=15 VCTRL=low
+	$(MAKE) settle-run CORNER=ss_hot BAND=0 VCTRL=high
+	$(MAKE) settle-run CORNER=tt BAND=7 VCTRL=0.90
 
 # phase noise estimate in every band at vdd/2, tt (16 estimates of about 2 CPU-minutes each, two bands a run)
 PN_BAND_PAIRS := 0-1 2-3 4-5 6-7 8-9 10-11 12-13 14-15

@@ -26,7 +26,7 @@ BIAS_NODES = ("vb_osc", "xvco.var0_p", "xvco.var0_n", "xvco.var1_p", "xvco.var1_
 # Settling fixture, after the loop bench's (benches/loop.py, settle_fixture), for points read in a chain within one
 # transient. Every slow node is held while the swing builds up or after each step of vcp, and released before the
 # read: the ladder taps and quad_gen's clock reference by 100 ohm to 10 nF stores that the operating point charges to
-# their DC, vctrl and the varactor wells by 100 ohm to vcp, and vb_osc by 100 ohm to a follower on the replica and by
+# their DC, vctrl and the varactor wells by 10 ohm to vcp, and vb_osc by 100 ohm to a follower on the replica and by
 # 3 kohm to the end, as in the loop bench, since ngspice's charge error at the pair's gates would pull it off its
 # replica over the filter's microsecond. The varactor feeds and quad_gen's coupled clock inputs carry the drains'
 # swing, so a resistor there would load the tank and change the swing, and with it the charge the varactors pull.
@@ -36,13 +36,19 @@ BIAS_NODES = ("vb_osc", "xvco.var0_p", "xvco.var0_n", "xvco.var1_p", "xvco.var1_
 # to zero along a raised cosine over FIXTURE_RELEASE_S, slow enough against a period that no part-cycle charge is
 # left behind.
 FIXTURE_BUILD_S = 2.5e-9
-FIXTURE_STEP_S = 1.5e-9
+# the feeds follow their servo with a time constant of about 0.33 ns, so after a step of vcp they hold for 1 ns,
+# and for 1.5 ns after the 0.9 V step between a band's ends, which moves a feed by about 75 mV
+FIXTURE_STEP_S = 1.0e-9
+FIXTURE_LARGE_STEP_S = 1.5e-9
+FIXTURE_LARGE_STEP_V = 0.2
 FIXTURE_RELEASE_S = 0.8e-9
 FIXTURE_ENGAGE_S = 0.2e-9
 FIXTURE_EDGE_S = 50e-12
 # the window needs cycles + 1 rising edges after the read starts
 FIXTURE_SPARE_S = 50e-12
 FIXTURE_HOLD_OHM = 100
+# vctrl and the wells carry about 3 pF, which would otherwise lag a step by a few millivolts
+FIXTURE_FOLLOW_OHM = 10
 FIXTURE_BIAS_OHM = 3e3
 FIXTURE_POLE_S = 0.1e-9
 FIXTURE_STORE_F = 10e-9
@@ -54,6 +60,10 @@ FIXTURE_PAIRS = tuple((f"xvco.var{index}_p", f"xvco.var{index}_n", f"xvco.tap{in
 FIXTURE_STORED = FIXTURE_TAPS + ("xquad.reference",)
 FIXTURE_FOLLOWING = ("vctrl", "xvco.vwell")
 CHAIN_CYCLES = 6
+
+# the start-up file that signoff gives ngspice, for decks run by hand: without ngbehavior=hsa the kit's models read
+# the oscillator about 3 MHz lower at tt (band 7, vdd/2)
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 BANDS_AND_LOADS = """vband0 band0 0 dc {bit0}
 vband1 band1 0 dc {bit1}
@@ -187,12 +197,12 @@ def frequency_deck(header, netlist, vdd, points, lowest_hz=LOWEST_HZ, initial=No
     return "\n".join(lines)
 
 
-def chain_times(count, lowest_hz, cycles=CHAIN_CYCLES):
-    """(start, release, read, end) of each of count points read in one transient."""
+def chain_times(count, lowest_hz, cycles=CHAIN_CYCLES, step_s=FIXTURE_STEP_S):
+    """(start, release, read, end) of each of count points read in one transient, held step_s after each step."""
     times = []
     start = 0.0
     for index in range(count):
-        release = start + (FIXTURE_BUILD_S if index == 0 else FIXTURE_STEP_S)
+        release = start + (FIXTURE_BUILD_S if index == 0 else step_s)
         read = release + FIXTURE_RELEASE_S
         end = read + (cycles + 1) / lowest_hz + FIXTURE_SPARE_S
         times.append((start, release, read, end))
@@ -241,7 +251,7 @@ def fixture_lines(netlist, times):
                   f"cfixture_{name} fixture_{name} 0 {FIXTURE_STORE_F:g}"]
     for node in FIXTURE_FOLLOWING:
         name = node.replace(".", "_")
-        lines += [f"bfixture_{name} {node} vcp i=(v({node})-v(vcp))*{1 / FIXTURE_HOLD_OHM:g}*{held}"]
+        lines += [f"bfixture_{name} {node} vcp i=(v({node})-v(vcp))*{1 / FIXTURE_FOLLOW_OHM:g}*{held}"]
     # two poles of 100 ohm and FIXTURE_POLE_S, with a follower between them
     farad = FIXTURE_POLE_S / 100
     for positive, negative, target, siemens in FIXTURE_PAIRS:
@@ -276,7 +286,8 @@ def chain_deck(header, netlist, vdd, runs, lowest_hz=LOWEST_HZ, cycles=CHAIN_CYC
     if not runs or any(not levels for _, levels in runs):
         fail("chain_deck: every run needs at least one control level")
     count = max(len(levels) for _, levels in runs)
-    times = chain_times(count, lowest_hz, cycles)
+    largest = max((abs(b - a) for _, levels in runs for a, b in zip(levels, levels[1:])), default=0.0)
+    times = chain_times(count, lowest_hz, cycles, FIXTURE_LARGE_STEP_S if largest > FIXTURE_LARGE_STEP_V else FIXTURE_STEP_S)
     steps = [f"0 {{level0}}"]
     for index in range(1, count):
         steps += [f"{times[index][0]:.4e} {{level{index - 1}}}", f"{times[index][0] + FIXTURE_EDGE_S:.4e} {{level{index}}}"]

@@ -52,8 +52,8 @@ def test_fixture_holds_every_slow_node(netlist):
     for side in "pn":
         assert found[f"xquad.clk_{side}"] == ("mode of xquad_clk", "xquad.reference", pytest.approx(0.7e-3))
     assert found["xquad.reference"] == ("fixture_xquad_reference", pytest.approx(0.01))
-    assert found["vctrl"] == ("vcp", pytest.approx(0.01))
-    assert found["xvco.vwell"] == ("vcp", pytest.approx(0.01))
+    assert found["vctrl"] == ("vcp", pytest.approx(0.1))
+    assert found["xvco.vwell"] == ("vcp", pytest.approx(0.1))
     # vb_osc from 100 ohm while held to 3 kohm after
     assert found["vb_osc"] == ("replica", pytest.approx(1 / 3e3), pytest.approx(1 / 100))
     assert len(found) == 15
@@ -84,7 +84,7 @@ def test_chain_times_known():
     first, second = oscillator.chain_times(2, 3.5e9, cycles=6)
     assert first == pytest.approx((0, 2.5e-9, 3.3e-9, 3.3e-9 + 2e-9 + 50e-12))
     assert second[0] == pytest.approx(first[3])
-    assert second[1] - second[0] == pytest.approx(1.5e-9)
+    assert second[1] - second[0] == pytest.approx(1.0e-9)
     assert second[3] - second[2] == pytest.approx(7 / 3.5e9 + 50e-12)
 
 
@@ -99,7 +99,7 @@ def test_fixture_with_a_node_missing_fails(tmp_path, cut):
 
 def test_chain_deck_steps_and_reads_each_point(netlist):
     text = oscillator.chain_deck("header.spice", netlist, 1.8, [(2, [0.45, 0.9, 1.35]), (9, [0.675])], 3.6e9, cycles=6)
-    times = oscillator.chain_times(3, 3.6e9, cycles=6)
+    times = oscillator.chain_times(3, 3.6e9, cycles=6, step_s=1.5e-9)
     steps = re.search(r"(?m)^vcontrol vcp 0 pwl\(([^)]*)\)$", text)[1].split()
     assert steps[:2] == ["0", "{level0}"] and steps[-1] == "{level2}"
     assert float(steps[2]) == pytest.approx(times[1][0], rel=1e-4)
@@ -112,6 +112,17 @@ def test_chain_deck_steps_and_reads_each_point(netlist):
     assert re.findall(r'echo "chain (\d+) (\S+) ', text) == [("2", "0.4500"), ("2", "0.9000"), ("2", "1.3500"),
                                                               ("9", "0.6750")]
     assert "meas tran tb1 when vdiff=0 rise=7 td=" in text and "let freq2 = 6/(tb2-ta2)" in text
+
+
+def test_large_steps_hold_longer(netlist):
+    def first_step_hold(levels):
+        text = oscillator.chain_deck("header.spice", netlist, 1.8, [(2, levels)], 3.6e9)
+        values = [float(value) for value in re.search(r"fixture_release 0 pwl\(([^)]*)\)", text)[1].split()][::2]
+        return values[5] - values[3]
+
+    assert first_step_hold([0.45, 0.5625, 0.675]) == pytest.approx(1.0e-9)
+    assert first_step_hold([0.45, 1.35]) == pytest.approx(1.5e-9)
+    assert first_step_hold([1.35, 0.45]) == pytest.approx(1.5e-9)
 
 
 def test_chain_deck_without_levels_fails(netlist):

@@ -67,3 +67,9 @@ def test_table_with_the_wrong_columns_fails(tmp_path):
     with pytest.raises(ValueError, match="does not hold"):
         settle_run.load_table(path, 3)
     assert settle_run.load_table(path, 2).shape == (2, 3)
+
+
+def test_hand_runs_start_ngspice_as_signoff_does():
+    # the kit's models read the oscillator about 3 MHz apart without the HSPICE compatibility mode
+    assert "set ngbehavior=hsa" in settle_run.SPICE_INIT.splitlines()
+    assert "set num_threads=1" in settle_run.SPICE_INIT.splitlines()

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pllbench.oscillator import CIRCUIT, KICK, band_lines, settled_bias  # noqa: E402
+from pllbench.oscillator import CIRCUIT, KICK, SPICE_INIT, band_lines, settled_bias  # noqa: E402
 from pllbench.ngspice import deck_header  # noqa: E402
 from pllmeas import edges  # noqa: E402
 from pllmeas.oscillator import step_response  # noqa: E402
@@ -60,6 +60,7 @@ def main():
     vdd = float(found[1])
     folder = arguments.dir.resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
 
     initial, _ = settled_bias(str(folder), str(header.resolve()), str(netlist.resolve()), vdd)
     runs = {}

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from pllbench.ngspice import deck_header  # noqa: E402
 from pllbench.oscillator import (CHAIN_CYCLES, CIRCUIT, CYCLES, FIXTURE_BUILD_S, FIXTURE_RELEASE_S, KICK,  # noqa: E402
-                                 LOWEST_HZ, SETTLE_S, SLICES, STEP_S, band_lines, chain_circuit, chain_times,
+                                 LOWEST_HZ, SETTLE_S, SLICES, SPICE_INIT, STEP_S, WINDOW_MARGIN_V, band_lines, chain_circuit, chain_times,
                                  fixture_lines, settled_bias)
 from pllmeas import edges  # noqa: E402
 from pllmeas.oscillator import windowed_frequencies  # noqa: E402
@@ -95,7 +95,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="a signoff sim run folder holding header.spice and cells.spice")
     parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--vctrl", type=float, required=True)
+    parser.add_argument("--vctrl", required=True, help="volts, or low or high for the ends of the bench's window")
     parser.add_argument("--stop-ns", type=float, default=1000.0)
     parser.add_argument("--start", choices=("fixture", "ic"), default="fixture",
                         help="the bench's settling fixture, or the .ic start that it replaced")
@@ -111,10 +111,14 @@ def main():
     if not found:
         sys.exit(f"settle_run: {header} has no '.param vdd=' line")
     vdd = float(found[1])
+    ends = {"low": WINDOW_MARGIN_V, "high": vdd - WINDOW_MARGIN_V}
+    try:
+        arguments.vctrl = ends[arguments.vctrl] if arguments.vctrl in ends else float(arguments.vctrl)
+    except ValueError:
+        sys.exit(f"settle_run: --vctrl {arguments.vctrl!r} is neither a voltage nor low or high")
     folder = arguments.dir.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    # some extracted lvt bins fail BSIM4's parameter check at ff_cold outside signoff
-    (folder / ".spiceinit").write_text("set ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text(SPICE_INIT)
 
     table = folder / "run.txt"
     if not arguments.read_only:
