@@ -516,6 +516,34 @@ Operating point error at ff_cold
    bench), which ngspice reports as an error, so the bench stopped. vctrl is no longer held, and the sweep's steps
    are at most 125 mV (vco_tune and vco_drift, ff_cold).
 
+Tuning points read before vctrl and the wells settled
+   Each point of the tuning bench started the feeds and vb_osc from .ic offsets found at band 7 and vdd/2 and read
+   12 cycles after 1.5 ns. The swing pulls vctrl about 8 mV and the varactor wells about 16 mV above vcp within a
+   nanosecond, and they return through R3 and the wells' 1 kohm over about 5 ns, inside the window. vb_osc started
+   from its operating point, 2.3 mV above the replica's value with the oscillator running (0.6745 against 0.6722 V
+   at tt), and the feeds' offsets fitted one point only. Against the same points read settled, the bench at commit
+   b1ab5a0 read 1.5 to 2.2 MHz high at the bottom of the bands and 2.2 to 3.3 MHz at the top (vco_tune at tt,
+   schematic with the extracted quad_gen). The bench now reads its points in chains, one transient a band, from a
+   fixture that holds every slow node at its settled value while the swing builds up and after each step of vcp,
+   and releases it before the read (pllbench/oscillator.py, chain_deck). A first fixture that held the feeds by
+   2 kohm for 1.5 ns left them 2 to 7 mV below their taps, since 2 kohm on their 2.5 to 4.2 pF takes about 8 ns,
+   and the point still fell by 1.3 MHz over 200 ns. The feeds and quad_gen's clock inputs are now held by their
+   common mode through a filtered servo, which loads the tank at neither the fundamental nor, much, the second
+   harmonic.
+
+Hand runs read 3 MHz below the bench
+   The same chain deck read band 7 at 0.5625 V at 3.9408 GHz when ngspice ran it by hand and at 3.9438 GHz inside
+   the tuning bench (tt). signoff starts ngspice with ngbehavior=hsa (HSPICE compatibility), which changes how the
+   kit's model expressions are read, and the decks of tools/gain_step.py and tools/settle_run.py ran without it.
+   The 4 us flat run of make gain-step (3.9912 GHz at band 7 and 0.90 V) was read that way too, so it cannot be set
+   against the bench's figure. Both tools now write signoff's start-up settings into their folders.
+
+Tuning bench over its CPU budget
+   The bench took 324 s of CPU at tt (signoff sim at commit b1ab5a0, 267 to 359 s a corner in the .ci/runs at
+   commits cb8cb89 and e238775) against its 300 s, with 53 points each from its own operating point, 5.2 ns long.
+   In chains a point after a band's first needs no operating point and no start-up, and a window of 6 cycles reads
+   within 0.08 MHz peak to peak (20 ns to 100 ns of a settled run at tt), so the bench took 258 s at tt.
+
 PFD and pump matching
 ---------------------
 

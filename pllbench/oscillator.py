@@ -42,7 +42,7 @@ FIXTURE_STEP_S = 1.0e-9
 FIXTURE_LARGE_STEP_S = 1.5e-9
 FIXTURE_LARGE_STEP_V = 0.2
 FIXTURE_RELEASE_S = 0.8e-9
-FIXTURE_ENGAGE_S = 0.2e-9
+FIXTURE_ENGAGE_S = 20e-12
 FIXTURE_EDGE_S = 50e-12
 # the window needs cycles + 1 rising edges after the read starts
 FIXTURE_SPARE_S = 50e-12
@@ -234,20 +234,24 @@ def subcircuit_body(netlist_text, cell):
 def fixture_lines(netlist, times):
     """The settling fixture's elements, held before each point of `times` and released before its read."""
     fixture_nodes(netlist)
-    release = ["0 0"]
-    for index, (start, hold_end, read, _) in enumerate(times):
-        if index:
-            release += [f"{start:.4e} 1", f"{start + FIXTURE_ENGAGE_S:.4e} 0"]
-        release += [f"{hold_end:.4e} 0", f"{read:.4e} 1"]
-    held = "0.5*(1+cos(pi*min(max(v(fixture_release),0),1)))"
+    # The holds are open in the operating point, at 0 V on their control so that source stepping keeps them open,
+    # and close as the transient starts. Closed there, they made source stepping fail at ff_cold (a varactor's cosh
+    # out of range), as vctrl held by .ic once did, and ngspice then fell back on a transient operating point that
+    # did not end.
+    control = []
+    for start, hold_end, read, _ in times:
+        control += [f"{start:.4e} 0", f"{start + FIXTURE_ENGAGE_S:.4e} 1", f"{hold_end:.4e} 1", f"{read:.4e} 0"]
+    held = "0.5*(1-cos(pi*min(max(v(fixture_hold),0),1)))"
     lines = ["* settling fixture, bench only: ideal conductances, stores, followers and filters",
-             f"vfixture_release fixture_release 0 pwl({' '.join(release)})",
+             f"vfixture_hold fixture_hold 0 pwl({' '.join(control)})",
+             f"vfixture_engage fixture_engage 0 pwl(0 0 {FIXTURE_ENGAGE_S:g} 1)",
              "bfixture_replica fixture_replica 0 v=v(xbias.replica)",
              f"bfixture_bias vb_osc fixture_replica i=(v(vb_osc)-v(fixture_replica))"
-             f"*({1 / FIXTURE_BIAS_OHM:g}+{1 / FIXTURE_HOLD_OHM - 1 / FIXTURE_BIAS_OHM:g}*{held})"]
+             f"*({1 / FIXTURE_BIAS_OHM:g}*v(fixture_engage)+{1 / FIXTURE_HOLD_OHM - 1 / FIXTURE_BIAS_OHM:g}*{held})"]
     for node in FIXTURE_STORED:
         name = node.replace(".", "_")
-        lines += [f"bfixture_{name} {node} fixture_{name} i=(v({node})-v(fixture_{name}))*{1 / FIXTURE_HOLD_OHM:g}*{held}",
+        # 1 nS keeps the store on its node's DC in the operating point
+        lines += [f"bfixture_{name} {node} fixture_{name} i=(v({node})-v(fixture_{name}))*({1 / FIXTURE_HOLD_OHM:g}*{held}+1e-9)",
                   f"cfixture_{name} fixture_{name} 0 {FIXTURE_STORE_F:g}"]
     for node in FIXTURE_FOLLOWING:
         name = node.replace(".", "_")

@@ -29,9 +29,9 @@ def conductances(text):
     """Held node, its target and its full conductance of every hold and injection in a fixture."""
     found = {}
     for node, expression in re.findall(r"(?m)^bfixture_\S+ (\S+) \S+ i=(.*)$", text):
-        injected = re.match(r"\(v\(fixture_(\S+?)_second\)-v\((\S+?)\)\)\*([0-9.e-]+)\*0\.5\*\(1\+cos", expression)
-        direct = re.match(r"\(v\((\S+?)\)-v\((\S+?)\)\)\*([0-9.e-]+)\*0\.5\*\(1\+cos", expression)
-        biased = re.match(r"\(v\(vb_osc\)-v\(fixture_replica\)\)\*\(([0-9.e-]+)\+([0-9.e-]+)\*0\.5", expression)
+        injected = re.match(r"\(v\(fixture_(\S+?)_second\)-v\((\S+?)\)\)\*([0-9.e-]+)\*0\.5\*\(1-cos", expression)
+        direct = re.match(r"\(v\((\S+?)\)-v\((\S+?)\)\)\*\(?([0-9.e-]+)\*0\.5\*\(1-cos", expression)
+        biased = re.match(r"\(v\(vb_osc\)-v\(fixture_replica\)\)\*\(([0-9.e-]+)\*v\(fixture_engage\)\+([0-9.e-]+)\*0\.5", expression)
         if biased:
             found[node] = ("replica", float(biased[1]), float(biased[1]) + float(biased[2]))
         elif injected:
@@ -67,17 +67,21 @@ def test_fixture_filters_each_mode_by_two_poles(netlist):
         assert re.search(rf"(?m)^cfixture_xquad_clk_{stage} fixture_xquad_clk_{stage} 0 1e-12$", text)
 
 
-def test_release_follows_each_point(netlist):
+def test_holds_close_after_the_operating_point_and_open_before_each_read(netlist):
     times = oscillator.chain_times(2, 4e9)
     text = oscillator.fixture_lines(netlist, times)
-    values = [float(value) for value in re.search(r"vfixture_release fixture_release 0 pwl\(([^)]*)\)", text)[1].split()]
+    values = [float(value) for value in re.search(r"vfixture_hold fixture_hold 0 pwl\(([^)]*)\)", text)[1].split()]
     pairs = list(zip(values[::2], values[1::2]))
     (_, release0, read0, end0), (start1, release1, read1, _) = times
-    expected = [(0, 0), (release0, 0), (read0, 1), (start1, 1), (start1 + 0.2e-9, 0), (release1, 0), (read1, 1)]
+    expected = [(0, 0), (20e-12, 1), (release0, 1), (read0, 0), (start1, 0), (start1 + 20e-12, 1), (release1, 1),
+                (read1, 0)]
     assert len(pairs) == len(expected)
     for pair, want in zip(pairs, expected):
         assert pair == pytest.approx(want, abs=1e-13)
     assert start1 == pytest.approx(end0)
+    # 0 V on the control opens every hold, so that source stepping keeps them open
+    assert "0.5*(1-cos(pi*min(max(v(fixture_hold),0),1)))" in text
+    assert "*v(fixture_engage)+" in text and "vfixture_engage fixture_engage 0 pwl(0 0 2e-11 1)" in text
 
 
 def test_chain_times_known():
@@ -117,8 +121,8 @@ def test_chain_deck_steps_and_reads_each_point(netlist):
 def test_large_steps_hold_longer(netlist):
     def first_step_hold(levels):
         text = oscillator.chain_deck("header.spice", netlist, 1.8, [(2, levels)], 3.6e9)
-        values = [float(value) for value in re.search(r"fixture_release 0 pwl\(([^)]*)\)", text)[1].split()][::2]
-        return values[5] - values[3]
+        values = [float(value) for value in re.search(r"fixture_hold 0 pwl\(([^)]*)\)", text)[1].split()][::2]
+        return values[6] - values[4]
 
     assert first_step_hold([0.45, 0.5625, 0.675]) == pytest.approx(1.0e-9)
     assert first_step_hold([0.45, 1.35]) == pytest.approx(1.5e-9)
