@@ -522,14 +522,18 @@ Tuning points read before vctrl and the wells settled
    nanosecond, and they return through R3 and the wells' 1 kohm over about 5 ns, inside the window. vb_osc started
    from its operating point, 2.3 mV above the replica's value with the oscillator running (0.6745 against 0.6722 V
    at tt), and the feeds' offsets fitted one point only. Against the same points read settled, the bench at commit
-   b1ab5a0 read 1.5 to 2.2 MHz high at the bottom of the bands and 2.2 to 3.3 MHz at the top (vco_tune at tt,
-   schematic with the extracted quad_gen). The bench now reads its points in chains, one transient a band, from a
-   fixture that holds every slow node at its settled value while the swing builds up and after each step of vcp,
-   and releases it before the read (pllbench/oscillator.py, chain_deck). A first fixture that held the feeds by
-   2 kohm for 1.5 ns left them 2 to 7 mV below their taps, since 2 kohm on their 2.5 to 4.2 pF takes about 8 ns,
-   and the point still fell by 1.3 MHz over 200 ns. The feeds and quad_gen's clock inputs are now held by their
-   common mode through a filtered servo, which loads the tank at neither the fundamental nor, much, the second
-   harmonic.
+   b1ab5a0 read 1.5 to 2.1 MHz high at the bottom of the bands and 2.2 to 3.1 MHz at the top (vco_tune at tt,
+   schematic with the extracted quad_gen, against commit 63223ff). The bench now reads its points in chains, one
+   transient a band, from a fixture that holds every slow node at its settled value while the swing builds up and
+   after each step of vcp, and releases it before the read (pllbench/oscillator.py, chain_deck). A first fixture
+   that held the feeds by 2 kohm for 1.5 ns left them 2 to 7 mV below their taps, since 2 kohm on their 2.5 to
+   4.2 pF takes about 8 ns, and the point still fell by 1.3 MHz over 200 ns. The feeds and quad_gen's clock inputs
+   are now held by their common mode through a filtered servo, which loads the tank at neither the fundamental nor,
+   much, the second harmonic. Against 1 us runs from the same start (make settle-runs, commit 63223ff), the bottom
+   of band 15 at ff_cold reads 0.02 MHz low and the top of band 0 at ss_hot 0.22 MHz high. The latter is read after
+   the 0.81 V step from the band's bottom, and the 1 us run itself falls by 0.17 MHz over its first 100 ns while
+   vb_osc, still 0.4 mV below the replica, comes up through its 3 kohm hold: at ss_hot the swing is still growing
+   when the holds open at 2.5 ns.
 
 Hand runs read 3 MHz below the bench
    The same chain deck read band 7 at 0.5625 V at 3.9408 GHz when ngspice ran it by hand and at 3.9438 GHz inside
@@ -542,7 +546,8 @@ Tuning bench over its CPU budget
    The bench took 324 s of CPU at tt (signoff sim at commit b1ab5a0, 267 to 359 s a corner in the .ci/runs at
    commits cb8cb89 and e238775) against its 300 s, with 53 points each from its own operating point, 5.2 ns long.
    In chains a point after a band's first needs no operating point and no start-up, and a window of 6 cycles reads
-   within 0.08 MHz peak to peak (20 ns to 100 ns of a settled run at tt), so the bench took 258 s at tt.
+   within 0.08 MHz peak to peak (20 to 100 ns of a settled run at tt), so the bench took 242, 246 and 264 s at tt,
+   ss_hot and ff_cold (signoff sim at commit 63223ff on a shared 8-core machine).
 
 PFD and pump matching
 ---------------------
