@@ -529,11 +529,12 @@ Tuning points read before vctrl and the wells settled
    that held the feeds by 2 kohm for 1.5 ns left them 2 to 7 mV below their taps, since 2 kohm on their 2.5 to
    4.2 pF takes about 8 ns, and the point still fell by 1.3 MHz over 200 ns. The feeds and quad_gen's clock inputs
    are now held by their common mode through a filtered servo, which loads the tank at neither the fundamental nor,
-   much, the second harmonic. Against 1 us runs from the same start (make settle-runs, commit 63223ff), the bottom
-   of band 15 at ff_cold reads 0.02 MHz low and the top of band 0 at ss_hot 0.22 MHz high. The latter is read after
-   the 0.81 V step from the band's bottom, and the 1 us run itself falls by 0.17 MHz over its first 100 ns while
-   vb_osc, still 0.4 mV below the replica, comes up through its 3 kohm hold: at ss_hot the swing is still growing
-   when the holds open at 2.5 ns.
+   much, the second harmonic. Against runs from the same start (tools/settle_run.py, commit 63223ff), the bottom of
+   band 15 at ff_cold reads 0.02 MHz low and the top of band 0 at ss_hot 0.22 MHz high after 1 us, and band 7 at
+   0.90 V at tt, the fourth point of its chain, 0.10 MHz low after 500 ns. The top of band 0 at ss_hot is read
+   after the 0.81 V step from the band's bottom, and its long run falls by 0.17 MHz over the first 100 ns while
+   vb_osc, still 0.4 mV below the replica, comes up through its 3 kohm hold, because at ss_hot the swing is still
+   growing when the holds open at 2.5 ns.
 
 Hand runs read 3 MHz below the bench
    The same chain deck read band 7 at 0.5625 V at 3.9408 GHz when ngspice ran it by hand and at 3.9438 GHz inside
@@ -546,7 +547,7 @@ Tuning bench over its CPU budget
    The bench took 324 s of CPU at tt (signoff sim at commit b1ab5a0, 267 to 359 s a corner in the .ci/runs at
    commits cb8cb89 and e238775) against its 300 s, with 53 points each from its own operating point, 5.2 ns long.
    In chains a point after a band's first needs no operating point and no start-up, and a window of 6 cycles reads
-   within 0.08 MHz peak to peak (20 to 100 ns of a settled run at tt), so the bench took 242, 246 and 264 s at tt,
+   within 0.085 MHz peak to peak (20 to 500 ns of a settled run at tt), so the bench took 242, 246 and 264 s at tt,
    ss_hot and ff_cold (signoff sim at commit 63223ff on a shared 8-core machine).
 
 PFD and pump matching

@@ -59,8 +59,8 @@ FIXTURE_PAIRS = tuple((f"xvco.var{index}_p", f"xvco.var{index}_n", f"xvco.tap{in
     ("xquad.clk_p", "xquad.clk_n", "xquad.reference", 0.7e-3),)
 FIXTURE_STORED = FIXTURE_TAPS + ("xquad.reference",)
 FIXTURE_FOLLOWING = ("vctrl", "xvco.vwell")
-# The divider loads alternate cycles differently, so an even count reads best: six cycles spread by 0.08 MHz peak to
-# peak over a settled run at tt, four by 0.12 MHz.
+# over 20 to 500 ns of a settled run at tt, windows of six cycles spread by 0.085 MHz peak to peak and of twelve by
+# 0.055 MHz, well inside what a row needs
 CHAIN_CYCLES = 6
 
 # the start-up file that signoff gives ngspice, for decks run by hand: without ngbehavior=hsa the kit's models read
