@@ -50,11 +50,11 @@ settle-run: venv layout
 		--stop-ns $(STOP_NS) --dir build/settle_run/$(CORNER)_band$(BAND)_$(VCTRL)
 
 # the rows' worst points: the bottom of band 15 at ff_cold (osc_low), the top of band 0 at ss_hot (osc_high), and
-# band 7 at 0.90 V at tt
+# band 7 at 0.90 V at tt (500 ns)
 settle-runs:
 	$(MAKE) settle-run CORNER=ff_cold BAND=15 VCTRL=low
 	$(MAKE) settle-run CORNER=ss_hot BAND=0 VCTRL=high
-	$(MAKE) settle-run CORNER=tt BAND=7 VCTRL=0.90
+	$(MAKE) settle-run CORNER=tt BAND=7 VCTRL=0.90 STOP_NS=500
 
 # phase noise estimate in every band at vdd/2, tt (16 estimates of about 2 CPU-minutes each, two bands a run)
 PN_BAND_PAIRS := 0-1 2-3 4-5 6-7 8-9 10-11 12-13 14-15
