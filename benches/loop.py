@@ -78,6 +78,9 @@ RESETTLE_S = 25e-9
 # which with the oscillator running did not end within the bench's time-out at ff_cold. Its end is not a DC
 # solution (the bias takes microseconds), so the bench treats it as a failed operating point, and holds it to 2 ns.
 OPERATING_POINT_TRANSIENT = "optran 1 1 1 10p 2n 0"
+# KLU in place of the default Sparse 1.3: the same Newton iterations and time points and edges within 0.03 fs over
+# the deck's first 15 ns at tt, with a fifth less CPU, most of it in the matrix load
+SOLVER = "klu"
 CONTROLS = ("band0", "band1", "band2", "band3", "force", "cp_en", "bias_en")
 CONTROLLER_INPUTS = ("fb_half", "clk_ctrl", "pd_wide")
 PHASES = ("ph0", "ph90", "ph180", "ph270")
@@ -222,7 +225,7 @@ def deck(setup):
               ".model preset_switch sw vt={vdd/2} vh=0 ron=10 roff=1e15",
               *(f"sstart_{index} {node} start_node hold_start 0 preset_switch" for index, node in enumerate(HELD_NODES)),
               *(f"shold_{index} {node} preset_node hold 0 preset_switch" for index, node in enumerate(HELD_NODES)),
-              *settle_fixture(setup), "", ".options method=trap", ".end", ""]
+              *settle_fixture(setup), "", f".options method=trap {SOLVER}", ".end", ""]
     return "\n".join(lines)
 
 
@@ -326,7 +329,7 @@ class Session:
     def table(self, name, stop):
         path = self.setup.folder / f"{name}.txt"
         path.unlink(missing_ok=True)
-        self.send("set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(VECTORS))
+        self.send("rusage all", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(VECTORS))
         table = wave.read_table(path, VECTORS)
         end = table["v(fb)"][0][-1]
         if end < stop * 0.999:
