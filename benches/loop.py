@@ -520,8 +520,10 @@ def transistor_errors(setup, first, table):
 def pump_deck(header, netlist, vdd):
     """The model bench's pump and PFD run, one cycle longer, with the charge that one cycle at zero phase error leaves."""
     text = pump_and_pfd_deck(header, netlist, vdd)
-    if text.count(PUMP_TRAN) != 1 or text.count("rusage time") != 1:
+    if text.count(PUMP_TRAN) != 1 or text.count("rusage time") != 1 or text.count("\n.control\n") != 1:
         raise LoopError("the model bench's pump and PFD deck has changed; its transient or its end is not where expected")
+    # same currents, widths and charge to every printed digit at tt with KLU, in three quarters of the CPU
+    text = text.replace("\n.control\n", f"\n.options {SOLVER}\n.control\n")
     # the load pump sits at vdd/2 and its source's current is the up current, so its integral over one
     # reference period of edges at once is the charge left at zero phase error
     text = text.replace(PUMP_TRAN, "tran 1p 17n 0 5p")
