@@ -78,8 +78,10 @@ RESETTLE_S = 25e-9
 # which with the oscillator running did not end within the bench's time-out at ff_cold. Its end is not a DC
 # solution (the bias takes microseconds), so the bench treats it as a failed operating point, and holds it to 2 ns.
 OPERATING_POINT_TRANSIENT = "optran 1 1 1 10p 2n 0"
-# KLU in place of the default Sparse 1.3: the same Newton iterations and time points and edges within 0.03 fs over
-# the deck's first 15 ns at tt, with a fifth less CPU, most of it in the matrix load
+# KLU in place of the default Sparse 1.3 cuts the loop's CPU by about a quarter. Up to the main run it takes the same
+# time points and iterations as Sparse and reads the same drift. KLU keeps the pivots of the operating point, where
+# the filter holds are closed, so the main run needs about 13% more iterations and its tail moves by up to 0.13 ps,
+# a tenth of what halving reltol moves it (doc/failures.rst, loop over its CPU budget after the settled start).
 SOLVER = "klu"
 CONTROLS = ("band0", "band1", "band2", "band3", "force", "cp_en", "bias_en")
 CONTROLLER_INPUTS = ("fb_half", "clk_ctrl", "pd_wide")
@@ -520,10 +522,8 @@ def transistor_errors(setup, first, table):
 def pump_deck(header, netlist, vdd):
     """The model bench's pump and PFD run, one cycle longer, with the charge that one cycle at zero phase error leaves."""
     text = pump_and_pfd_deck(header, netlist, vdd)
-    if text.count(PUMP_TRAN) != 1 or text.count("rusage time") != 1 or text.count("\n.control\n") != 1:
+    if text.count(PUMP_TRAN) != 1 or text.count("rusage time") != 1:
         raise LoopError("the model bench's pump and PFD deck has changed; its transient or its end is not where expected")
-    # same currents, widths and charge to every printed digit at tt with KLU, in three quarters of the CPU
-    text = text.replace("\n.control\n", f"\n.options {SOLVER}\n.control\n")
     # the load pump sits at vdd/2 and its source's current is the up current, so its integral over one
     # reference period of edges at once is the charge left at zero phase error
     text = text.replace(PUMP_TRAN, "tran 1p 17n 0 5p")
