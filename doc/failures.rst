@@ -480,6 +480,39 @@ Holds released at an instant, and an error current measured once
    the frequency falls by 40 kHz to about 145 ns and rises by 60 kHz after it, which no held node follows. Not yet
    mended (``signoff/pending``, pll:spec:drift).
 
+Loop over its CPU budget after the settled start
+   A tt run at commit b1ab5a0 took 1509 s of CPU (signoff sim on the shared 8-core machine, schematic with the
+   extracted quad_gen), against 600 s a corner. A hand copy of the bench that printed ngspice's statistics after each
+   segment gave 3 s for the operating point, 182 s for the settle (0 to 80 ns), 419 s for the first pre-roll (80 to
+   248 ns) and 777 s for the main run (248 to 570 ns), with 75 s in the tuning and refit runs (the pump and PFD run 49
+   to 56 s of it). ngspice stayed on its 5 ps ceiling, with 79 of 113955 steps shorter and 3 rejected, so the
+   breakpoints of the sources, the edges of the PFD and TSPC and the fixture's release cost under 0.1% of the steps.
+   The cost is in each step, 3.6 Newton iterations of about 3.4 ms, 72% of it in the matrix load (the device
+   evaluations), and the PFD holds 388 of the deck's 694 transistors.
+
+   Halving reltol (5e-4) moved lock_error_ps from 15.75 to 17.04 ps, static_offset_ps from -5.49 to -5.63 ps,
+   model_error_pct from 7.11 to 7.16%, drift_khz_per_ns from -0.052 to -0.063 and the first pre-roll's offset by 59
+   kHz, which is taken as the figures' own reading accuracy at the bench's tolerances. The drift's line through five
+   windows reads fb's edges to 9 fs rms, so that reading alone is good to 0.012 kHz/ns.
+
+   Five attempts were measured at tt. KLU in place of Sparse 1.3 is kept. It takes the same time points and iterations
+   up to the main run and reads the same drift (-0.0522 kHz/ns) and pre-roll offset. It needs about 13% more
+   iterations in the main run, likely since it keeps the pivots of the operating point, where the filter holds are
+   closed, and there the tail moved by up to 0.13 ps (lock_error_ps 15.64 to 15.75, static_offset_ps -5.40 to -5.49,
+   model_error_pct 7.06 to 7.11), a tenth of what halving reltol moves it. The run took 1108 s. With it the corners
+   (commit 7f06fe0, whose refit pump run took KLU as well) read as the ``.ci/run`` at commit e238775 did to its last
+   printed digit (ss_hot 26.0 ps, -12.9 ps, 15.7%, -0.131 kHz/ns, 1008 s; ff_cold 20.5 ps, -6.3 ps, 8.0%, +0.253
+   kHz/ns, 1237 s). Device bypass was not kept, since the first pre-roll read -0.409 kHz/ns and an offset of -0.381
+   MHz, which took a second pre-roll, although the deck reached 248 ns in a fifth less CPU than with KLU alone. A
+   shorter drift window was not kept either. On the edges of the same run 12 and 16 periods read -0.057 and -0.094
+   kHz/ns against -0.053 over 20 (reading accuracies 0.035, 0.019 and 0.012 kHz/ns), and at ff_cold the frequency
+   turns at about 145 ns. Fewer main-run cycles, read again from the same run's tables, moved static_offset_ps to
+   -4.76 and -5.22 ps and model_error_pct to 6.88 and 7.04% at 35 and 38 cycles, since the transistor tail still parts
+   from the model's after cycle 30. KLU in the refit's pump and PFD run gave the same currents, widths and charge but
+   no gain that outlasted the machine's load, so that run keeps the model bench's solver. Not yet mended: a corner
+   still takes 1008 to 1237 s here, 386 to 447 s of it up to the end of the first pre-roll (``signoff/pending``,
+   loop_cpu).
+
 Oscillator after the first loop
 -------------------------------
 
