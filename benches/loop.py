@@ -78,11 +78,11 @@ RESETTLE_S = 25e-9
 # which with the oscillator running did not end within the bench's time-out at ff_cold. Its end is not a DC
 # solution (the bias takes microseconds), so the bench treats it as a failed operating point, and holds it to 2 ns.
 OPERATING_POINT_TRANSIENT = "optran 1 1 1 10p 2n 0"
-# KLU in place of the default Sparse 1.3 cuts the loop's CPU by about a quarter. Up to the main run it takes the same
-# time points and iterations as Sparse and reads the same drift. The main run needs about 13% more iterations,
-# likely since KLU keeps the pivots of the operating point, where the filter holds are closed, and its tail moves by
-# up to 0.13 ps, a tenth of what halving reltol moves it (doc/failures.rst).
-SOLVER = "klu"
+# KLU in place of the default Sparse 1.3 cuts the loop's CPU by about a quarter. KLU keeps the pivot order of the
+# operating point for the whole run, and with its default threshold (pivrel 1e-3) the main run took 13% more
+# iterations and its tail moved by up to 0.13 ps. Full partial pivoting at that one factorization gives Sparse's
+# iterations and every figure to its last printed digit at tt.
+SOLVER = "klu pivrel=1"
 CONTROLS = ("band0", "band1", "band2", "band3", "force", "cp_en", "bias_en")
 CONTROLLER_INPUTS = ("fb_half", "clk_ctrl", "pd_wide")
 PHASES = ("ph0", "ph90", "ph180", "ph270")
