@@ -495,23 +495,25 @@ Loop over its CPU budget after the settled start
    kHz, which is taken as the figures' own reading accuracy at the bench's tolerances. The drift's line through five
    windows reads fb's edges to 9 fs rms, so that reading alone is good to 0.012 kHz/ns.
 
-   Five attempts were measured at tt. KLU in place of Sparse 1.3 is kept. It takes the same time points and iterations
-   up to the main run and reads the same drift (-0.0522 kHz/ns) and pre-roll offset. It needs about 13% more
-   iterations in the main run, likely since it keeps the pivots of the operating point, where the filter holds are
-   closed, and there the tail moved by up to 0.13 ps (lock_error_ps 15.64 to 15.75, static_offset_ps -5.40 to -5.49,
-   model_error_pct 7.06 to 7.11), a tenth of what halving reltol moves it. The run took 1108 s. With it the corners
-   (commit 7f06fe0, whose refit pump run took KLU as well) read as the ``.ci/run`` at commit e238775 did to its last
-   printed digit (ss_hot 26.0 ps, -12.9 ps, 15.7%, -0.131 kHz/ns, 1008 s; ff_cold 20.5 ps, -6.3 ps, 8.0%, +0.253
-   kHz/ns, 1237 s). Device bypass was not kept, since the first pre-roll read -0.409 kHz/ns and an offset of -0.381
-   MHz, which took a second pre-roll, although the deck reached 248 ns in a fifth less CPU than with KLU alone. A
-   shorter drift window was not kept either. On the edges of the same run 12 and 16 periods read -0.057 and -0.094
-   kHz/ns against -0.053 over 20 (reading accuracies 0.035, 0.019 and 0.012 kHz/ns), and at ff_cold the frequency
-   turns at about 145 ns. Fewer main-run cycles, read again from the same run's tables, moved static_offset_ps to
-   -4.76 and -5.22 ps and model_error_pct to 6.88 and 7.04% at 35 and 38 cycles, since the transistor tail still parts
-   from the model's after cycle 30. KLU in the refit's pump and PFD run gave the same currents, widths and charge but
-   no gain that outlasted the machine's load, so that run keeps the model bench's solver. Not yet mended: a corner
-   still takes 1008 to 1237 s here, 386 to 447 s of it up to the end of the first pre-roll (``signoff/pending``,
-   loop_cpu).
+   Six attempts were measured at tt. KLU in place of Sparse 1.3 at its default pivot threshold took the same time
+   points and iterations up to the main run and read the same drift (-0.0522 kHz/ns) and pre-roll offset. KLU keeps
+   the pivot order of its first factorization, at the operating point, and the main run needed 13% more iterations,
+   while its tail moved by up to 0.13 ps (lock_error_ps 15.64 to 15.75, static_offset_ps -5.40 to -5.49,
+   model_error_pct 7.06 to 7.11), a tenth of what halving reltol moves it. The run took 1108 s. With the same
+   threshold the corners read as the ``.ci/run`` at commit e238775 did to its last printed digit (ss_hot 26.0 ps,
+   -12.9 ps, 15.7%, -0.131 kHz/ns, 1008 s; ff_cold 20.5 ps, -6.3 ps, 8.0%, +0.253 kHz/ns, 1237 s). With full partial
+   pivoting at that one factorization (pivrel 1) KLU took Sparse's iterations to within 2 in 410832 and gave every
+   figure at tt to its last printed digit (lock_error_ps 15.6437, static_offset_ps -5.3978, model_error_pct 7.055,
+   drift_khz_per_ns -0.0522, power_mw 18.0645, vctrl_ripple_mv 5.9983) in 1126 s, and it is kept. Device bypass was
+   not kept, since the first pre-roll read -0.409 kHz/ns and an offset of -0.381 MHz, which took a second pre-roll,
+   although the deck reached 248 ns in a fifth less CPU than with KLU alone. A shorter drift window was not kept
+   either. On the edges of the same run 12 and 16 periods read -0.057 and -0.094 kHz/ns against -0.053 over 20
+   (reading accuracies 0.035, 0.019 and 0.012 kHz/ns), and at ff_cold the frequency turns at about 145 ns. Fewer
+   main-run cycles, read again from the same run's tables, moved static_offset_ps to -4.76 and -5.22 ps and
+   model_error_pct to 6.88 and 7.04% at 35 and 38 cycles, since the transistor tail still parts from the model's after
+   cycle 30. KLU in the refit's pump and PFD run gave the same currents, widths and charge but no gain that outlasted
+   the machine's load, so that run keeps the model bench's solver. Not yet mended: a corner still takes 1008 to 1237 s
+   here, 386 to 447 s of it up to the end of the first pre-roll (``signoff/pending``, loop_cpu).
 
 Oscillator after the first loop
 -------------------------------
