@@ -505,16 +505,18 @@ Loop over its CPU budget after the settled start
    pivoting at that one factorization (pivrel 1) KLU took Sparse's iterations to within 2 in 410832 and gave every
    figure at tt to its last printed digit (lock_error_ps 15.6437, static_offset_ps -5.3978, model_error_pct 7.055,
    drift_khz_per_ns -0.0522, power_mw 18.0645, vctrl_ripple_mv 5.9983) in 1126 s, and it is kept. At ss_hot and
-   ff_cold it read as with the default threshold to the last printed digit, in 959 and 1160 s. Device bypass was not
-   kept, since the first pre-roll read -0.409 kHz/ns and an offset of -0.381 MHz, which took a second pre-roll,
-   although the deck reached 248 ns in a fifth less CPU than with KLU alone. A shorter drift window was not kept
-   either. On the edges of the same run 12 and 16 periods read -0.057 and -0.094 kHz/ns against -0.053 over 20
-   (reading accuracies 0.035, 0.019 and 0.012 kHz/ns), and at ff_cold the frequency turns at about 145 ns. Fewer
-   main-run cycles, read again from the same run's tables, moved static_offset_ps to -4.76 and -5.22 ps and
-   model_error_pct to 6.88 and 7.04% at 35 and 38 cycles, since the transistor tail still parts from the model's after
-   cycle 30. KLU in the refit's pump and PFD run gave the same currents, widths and charge but no gain that outlasted
-   the machine's load, so that run keeps the model bench's solver. Not yet mended: a corner still takes 959 to 1160 s
-   here, 389 to 457 s of it up to the end of the first pre-roll (``signoff/pending``, loop_cpu).
+   ff_cold it read as with the default threshold to the last printed digit, in 959 and 1160 s, and a Sparse run at
+   ss_hot gave the same figures to the last digit in 1308 s. A signoff sim run at tt at commit 1211718 repeated the tt
+   figures in 1155 s. Device bypass was not kept, since the first pre-roll read -0.409 kHz/ns and an offset of -0.381
+   MHz, which took a second pre-roll, although the deck reached 248 ns in a fifth less CPU than with KLU alone. A
+   shorter drift window was not kept either. On the edges of the same run 12 and 16 periods read -0.057 and -0.094
+   kHz/ns against -0.053 over 20 (reading accuracies 0.035, 0.019 and 0.012 kHz/ns), and at ff_cold the frequency
+   turns at about 145 ns. Fewer main-run cycles, read again from the same run's tables, moved static_offset_ps to
+   -4.76 and -5.22 ps and model_error_pct to 6.88 and 7.04% at 35 and 38 cycles, since the transistor tail still parts
+   from the model's after cycle 30. KLU in the refit's pump and PFD run gave the same currents, widths and charge but
+   no gain that outlasted the machine's load, so that run keeps the model bench's solver. Not yet mended: a corner
+   still takes 959 to 1160 s here, 389 to 457 s of it up to the end of the first pre-roll (``signoff/pending``,
+   loop_cpu).
 
 Oscillator after the first loop
 -------------------------------
