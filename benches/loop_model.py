@@ -21,7 +21,7 @@ from pllbench.loop_blocks import (FILTER_GUESS, divider_deck, filter_deck, frequ
                                   wide_deck)
 from pllbench.loop_noise import (anchor_values, noise_deck, read_pump_noise, read_switching_noise,  # noqa: E402
                                   read_temperature, thermal_density)
-from pllbench.ngspice import run_deck  # noqa: E402
+from pllbench.ngspice import run_deck, with_fast_solver  # noqa: E402
 from pllbench.oscillator import (SLICES, WINDOW_MARGIN_V, frequency_deck, read_points, read_shares, read_swing,  # noqa: E402
                                  settled_bias, share_deck)
 from pllbench.phase_noise import oscillator_noise  # noqa: E402
@@ -230,9 +230,8 @@ def main():
     def measure(name, points):
         halves = [points[:len(points) // 2], points[len(points) // 2:]]
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            found = list(pool.map(lambda item: run_deck(folder, f"{name}{item[0]}",
-                                                        frequency_deck(header, netlist, vdd, item[1], initial=initial)),
-                                  enumerate(halves)))
+            decks = [with_fast_solver(frequency_deck(header, netlist, vdd, half, initial=initial)) for half in halves]
+            found = list(pool.map(lambda item: run_deck(folder, f"{name}{item[0]}", item[1]), enumerate(decks)))
         for log, half in zip(found, halves):
             table.update(read_points(log, half))
         logs.extend(found)
@@ -265,7 +264,7 @@ def main():
     decks = {
         "dividers": divider_deck(header, netlist, swing),
         "pump_pfd": pump_and_pfd_deck(header, netlist, vdd),
-        "shares": share_deck(header, netlist, vdd, centre_band, centre_vctrl, initial),
+        "shares": with_fast_solver(share_deck(header, netlist, vdd, centre_band, centre_vctrl, initial)),
         "pd_wide": wide_deck(header, netlist, vdd),
         "filter": filter_deck(header, netlist, vdd, filter_points),
     }

@@ -7,6 +7,20 @@ from .failure import fail
 TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+)")
 
 
+# KLU keeps the pivots of its first factorization; pivrel 1 makes them full partial pivots, which gave the
+# loop deck Sparse's iterations and figures for about a quarter less CPU. KLU breaks .noise, so noise decks keep Sparse.
+FAST_SOLVER = ".options klu pivrel=1"
+
+
+def with_fast_solver(text):
+    """A transient deck with the KLU option line after its title."""
+    title, newline, rest = text.partition("\n")
+    analyses = [line.strip().lower() for line in rest.splitlines()]
+    if not newline or not title.strip() or any(line.startswith((".noise", "noise ")) for line in analyses):
+        fail("with_fast_solver needs a titled deck with no .noise analysis")
+    return f"{title}\n{FAST_SOLVER}\n{rest}"
+
+
 def run_deck(folder, name, text):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
