@@ -339,15 +339,26 @@ Jitter budget
 -------------
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, not measurements of a
-transient. The oscillator's impulse sensitivity function comes from 24 charge kicks of 20 fC at d_p, each read
-against an unkicked twin run at 200 steps a cycle, and the pair's drain noise from .noise at 32 bias points of one
-settled cycle, with the tank's differential noise read with the drains held (Hajimiri and Lee, "A General Theory of
-Phase Noise in Electrical Oscillators", IEEE JSSC, 1998, sections on the ISF and on 1/f3 upconversion). Halving the
-kick charge moves the ISF by at most 3.8% of its largest value (make vco-pn-linearity). The pump's current noise comes
-from .noise with up and dn both on at each lock point's vctrl, weighted by the reset pulse over the reference period,
-the filter resistors' from 4kTR through their transfer to the wells, and the dividers' and buffers' from .noise at
-their switching points divided by the edge's slew. The model bench takes each through the loop's transfer functions
-and integrates one phase from 10 kHz to 62.5 MHz at every lock point.
+transient. The oscillator's impulse sensitivity function comes from 32 charge kicks of 20 fC at d_p, 24 of them in
+the half cycle where the pair conducts, each read three cycles later against an unkicked twin run at 200 steps a
+cycle. The pair's drain noise comes from .noise at 128 bias points of one settled cycle, each point a copy of the
+pair's device in one deck, and the tank's differential noise is read with the drains held (Hajimiri and Lee, "A
+General Theory of Phase Noise in Electrical Oscillators", IEEE JSSC, 1998, sections on the ISF and on 1/f3
+upconversion). The tank's common mode enters through the even part of the ISF, which a kick of both drains at once
+confirms within 5.9% of its largest value. The slow nodes (vb_osc through its 240 kohm filter, and each varactor
+slice's feeds with their ladder tap) add K^2 S_v / f^2, with each node's frequency per volt read from a run that
+starts it 20 mV higher. Read from half of the bias points or from half of the kicks, the pair's 1/f3 corner moves by
+under 1% and 10 to 16%. Halving the kick charge moves the ISF by at most 3.8% of its largest value (make
+vco-pn-linearity).
+
+The pump's current noise comes from .noise with up and dn both on at each lock point's vctrl, weighted by the reset
+pulse over the reference period, and the filter resistors' from 4kTR through their transfer to the wells. The
+dividers and buffers add the .noise of every stage from ph0's CML divider to fb, each held at the bias of its own
+crossing in the divider deck's transient and divided by that edge's slew: ph0's divider, the buffer's input pair,
+first, drive and output inverters, the tap, every TSPC stage and fb's driver. Stages on fb's path are sampled at
+the reference rate and ph0's at 2 GHz. Each stage is taken as stationary at its crossing's bias, which errs high,
+and the other phases' buffers, the supplies and the PFD's gates are not counted. The model bench takes each source
+through the loop's transfer functions and integrates one phase from 10 kHz to 62.5 MHz at every lock point.
 
 By source, at the worst lock point of each corner (model bench, signoff sim at commit ed00c51, schematic with the
 extracted quad_gen, estimates):

@@ -850,6 +850,14 @@ pd_wide threshold moved with the time step
    5 ps steps (530 to 540 ps). Its runs take 10 ps steps. alterparam with reset re-read the deck and the kit's
    models, about 2 s a run, so fb's source is moved by alter instead.
 
+pd_wide threshold moved with the solver
+   KLU with full partial pivoting in every transient deck of the model bench cut its CPU by a quarter (564 to 422 s
+   at tt, 540 to 411 s at ss_hot, 674 to 542 s at ff_cold, signoff sim on a loaded machine, schematic with the
+   extracted quad_gen) and left every figure within four digits, except pd_wide at ss_hot, whose bisection read
+   both thresholds one 20 ps step later (544.7 and 565.3 ps against 524.7 and 545.3 ps), so the dead pump's hidden
+   offset moved from 0.258 to 0.268 MHz. The threshold sits on a step's edge there. The oscillator table and the
+   shares deck keep KLU, and pd_wide keeps Sparse.
+
 Slice shares read to six digits
    echo prints six significant digits, so a 4 GHz frequency read to 10 kHz against 350 kHz for one slice's 20 mV.
    The share deck prints each span in whole picoseconds and the rest. meas itself keeps seven digits, 1 fs in each
