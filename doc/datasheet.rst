@@ -135,12 +135,14 @@ plan's.
        recovered k_DM 0.830 and k_CM 0.480
      - none
    * - vco (vco_tune, vctrl through the filter)
-     - bands 3.704 to 4.306 GHz (3.572 to 4.194 at ss_hot, 3.833 to 4.420 at ff_cold), steps 28.5 to 35.4 MHz
-       (39.5 at ss_hot); K_VCO 118 to 146 MHz/V over the window and the used bands (1.23 times; 101 to 137 at
-       ss_hot, 114 to 156 at ff_cold), 134 MHz/V at vdd/2 in band 7; start-up gain 4.76 (3.46 at ss_hot); 2.38 pF
-       on vctrl through the wells' feed; 4.0 GHz in band 7 at vctrl 0.90 V; vctrl's swing at twice the oscillator's
-       frequency 6.1 mV in the loop (2.9 at ss_hot, 10.2 at ff_cold, sign-off run at commit cb8cb89)
-     - 5.05 mW on vosc, budget 2.0
+     - bands 3.695 to 4.291 GHz (3.565 to 4.181 at ss_hot, 3.823 to 4.403 at ff_cold), steps 28.2 to 34.9 MHz
+       (39.1 at ss_hot); K_VCO 118 to 143 MHz/V over the window and the used bands (1.21 times; 105 to 133 at
+       ss_hot, 116 to 157 at ff_cold), 131 MHz/V at vdd/2 in band 7; start-up gain 4.76 (3.47 at ss_hot); 2.38 pF
+       on vctrl through the wells' feed; 4.0 GHz in band 7 at vctrl 0.99 V (the tuning deck); vctrl's swing at
+       twice the oscillator's frequency 6.0 mV in the loop (2.9 at ss_hot, 10.2 at ff_cold); each point read from
+       the settling fixture, within 0.22 MHz of 0.5 to 1 us runs at the rows' worst points (``.ci/run`` at commit
+       138da0b and ``make settle-runs``)
+     - 5.06 mW on vosc, budget 2.0
    * - quad_gen (quad)
      - extracted layout: spacing error 0.38 degree without mismatch (0.40 at ss_hot, 0.30 at ff_cold), 3.32
        degrees worst of 20 samples at ss_hot (3.40 on Magic's own finger-by-finger netlist); duty within 1.19% of
@@ -275,7 +277,7 @@ at 4.0 GHz.
 Bandwidth and peaking are judged on 13 points across the pump window in every band the reference range uses, with
 the pump's current and K_VCO at each point and the filter fitted at the nearest lock point. The linear loop includes
 the doublet, the PFD's sampling as half a reference period of delay and the dividers' measured delay. Figures are
-from the sign-off run at commit cb8cb89 (model). Lock from reset starts where standby leaves the IP, with C1, vcp,
+from the ``.ci/run`` at commit 138da0b (model). Lock from reset starts where standby leaves the IP, with C1, vcp,
 vctrl and the wells at 0 V and the varactor gates on their taps, and the model forces the filter through the force
 divider and R1's bypass as built. The dividers' delay now includes the PFD's receivers, since the model's PFD decks
 drive fb through a copy of the divider's output stage.
@@ -305,7 +307,7 @@ drive fb through a copy of the divider's output stage.
      - 1.28 dB
      - 112.3 to 128.0 MHz/V
      - 0.955, 1764 ns
-     - 545 ps, 545 ps
+     - 525 ps, 545 ps
      - 995 ps
    * - ff_cold
      - 22.3 us (121.875 MHz)
@@ -328,6 +330,43 @@ The fitted filter at the 4.0 GHz lock point is R1 10.53 kohm, C1 65.1 pF, C2 0.4
 
 With the pump's reference resistor at half its length, which doubles Icp, the sign-off's fault run fault_circuit_model
 shows the peaking row failing.
+
+The transistor loop's static offset is compared with the pump bench's static error at the loop's own lock point
+(``pump.phase_error_lock_ps``), with the pump driving the loop filter there, so that vcp's ripple of about 30 mV a
+reference cycle and the dump buffer's lag are in both. The straight line through the pump's three held points, used
+before, read 9 ps high at ss_hot, where the error bends towards the window's top. Figures from the ``.ci/run`` at
+commit 138da0b (loop on the schematic with the extracted quad_gen, pump on the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock vctrl
+     - Loop static offset
+     - Pump at the lock point, into the filter
+     - Difference (at most 10 ps)
+     - Model's static offset
+   * - tt
+     - 1.0338 V
+     - -4.6 ps
+     - -7.8 ps
+     - 3.3 ps
+     - -4.4 ps
+   * - ss_hot
+     - 1.1001 V
+     - -11.8 ps
+     - -16.6 ps
+     - 4.8 ps
+     - -6.1 ps
+   * - ff_cold
+     - 1.0483 V
+     - -6.4 ps
+     - -9.3 ps
+     - 2.9 ps
+     - -4.0 ps
+
+The model's reset charge comes from a pump held at the lock point, so it does not see the ripple's share, which is
+most of what separates its static offset from the loop's at ss_hot.
 
 A dead pump cannot hold lock_stable once the oscillator is more than about 0.26 MHz from the target at ss_hot
 (0.26 MHz at tt, 0.19 MHz at ff_cold). That is twice the measured pd_wide threshold slipped over 1088 clk_ctrl cycles
@@ -360,8 +399,8 @@ the reference rate and ph0's at 2 GHz. Each stage is taken as stationary at its 
 and the other phases' buffers, the supplies and the PFD's gates are not counted. The model bench takes each source
 through the loop's transfer functions and integrates one phase from 10 kHz to 62.5 MHz at every lock point.
 
-By source, at the worst lock point of each corner (model bench, signoff sim at commit ed00c51, schematic with the
-extracted quad_gen, estimates):
+By source, at the worst lock point of each corner (model bench in the ``.ci/run`` at commit 138da0b, schematic with
+the extracted quad_gen, estimates):
 
 .. list-table::
    :header-rows: 1
@@ -373,69 +412,81 @@ extracted quad_gen, estimates):
      - ff_cold
    * - oscillator
      - 0.5
-     - 0.018
-     - 0.026
-     - 0.015
+     - 0.050
+     - 0.085
+     - 0.036
    * - charge pump
      - 0.1
-     - 0.588
-     - 0.693
+     - 0.589
+     - 0.694
      - 0.510
    * - R1, R3 and R4
      - 0.1
      - 0.066
      - 0.082
      - 0.053
-   * - dividers and buffers (ph0's CML divider, the buffer's input pair and first inverter only)
+   * - dividers and buffers (every stage from ph0's CML divider to fb)
      - 0.1
-     - 0.111
-     - 0.125
-     - 0.096
+     - 0.201
+     - 0.280
+     - 0.165
    * - total (random_jitter, at most 1.5)
      -
-     - 0.603
-     - 0.710
-     - 0.522
+     - 0.628
+     - 0.757
+     - 0.540
 
 The pump takes five to seven times its budget, since its current sources are at l = 1 um and the reset pulse (375,
-490 and 304 ps) sets its duty. The divider part leaves out the drive and output inverters, the tap and the TSPC
-(``signoff/pending``, divider_noise_points). ``doc/phase_noise.png`` shows one phase's phase noise by source at tt with
-the integration band (make phase-noise-plot).
+490 and 304 ps) sets its duty. The dividers take twice theirs, most of it on fb's path (q1, fb's driver and q3 at
+127, 124 and 104 fs, and the buffer's input pair at 114 fs, at the 4.1 GHz lock point at ss_hot). The loop's
+high-pass keeps the oscillator well inside its budget although vb_osc's noise dominates its phase noise.
+``doc/phase_noise.png`` shows one phase's phase noise by source at tt with the integration band (make
+phase-noise-plot, drawn before the slow nodes and the later divider stages were added).
 
-Oscillator phase noise in the band each corner locks in at 4.0 GHz (vco_pn, signoff sim at commit 8d62a42, estimates):
+Oscillator phase noise in the band each corner locks in at 4.0 GHz (vco_pn in the ``.ci/run`` at commit 138da0b,
+schematic with the extracted quad_gen, estimates):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Band
-     - L at 1 MHz (dBc/Hz)
+     - L at 10 kHz and 1 MHz (dBc/Hz)
      - FoM (dB, at most -170)
-     - 1/f3 corner (kHz, at most 1000)
+     - 1/f3 corner (kHz, at most 1000), the pair's alone
+     - vb_osc's share at 1 MHz
      - Power (mW)
    * - tt
      - 7
-     - -130.7
-     - -195.6
-     - 8.8
+     - -56.1, -122.1
+     - -187.0
+     - 85.9, 6.4
+     - 78%
      - 5.12
    * - ss_hot
      - 4
-     - -128.1
-     - -193.7
-     - 6.3
+     - -52.1, -119.0
+     - -184.6
+     - 62.8, 6.2
+     - 83%
      - 4.43
    * - ff_cold
      - 11
-     - -132.2
-     - -196.8
-     - 51.4
+     - -59.1, -124.0
+     - -188.5
+     - 113.9, 36.0
+     - 74%
      - 5.58
 
-Over every band at vdd/2 at tt (make vco-pn-bands at commit 16127b3) the FoM runs from -196.6 to -193.0 dB and the
-corner from 0.5 to 41.8 kHz, both worst in band 15. The corner is resolved only to about a factor of 3 by 32 bias
-points, and the estimate leaves out vb_osc's and the varactor feeds' low-frequency noise and the tank's common-mode
-noise (``signoff/pending``, oscillator_noise_sources).
+vb_osc carries the flicker of the constant-gm core's devices and its replica, and 63 nV/rtHz from its filter
+resistor, through a 240 kohm and 4 pF filter whose 160 kHz pole passes all of it below the offsets that count
+(186 nV/rtHz at 10 kHz at tt), at -90 to -171 MHz/V. Without the slow nodes the same estimate gave -130.7 dBc/Hz at
+1 MHz and -195.6 dB at tt, so a quieter gate bias (a lower pole, larger core devices) would gain about 8 dB. The
+varactor slices add 1 to 8% at 1 MHz and the tank's common mode -136.3 dBc/Hz at 1 MHz at tt. The corner reads the
+same from every other bias point (under 1%), and the pair's own corner moves by 10 to 16% when read from half of the
+kicks. Over every band at vdd/2 at tt, with the estimate before the slow nodes (make vco-pn-bands at commit 16127b3),
+the FoM ran from -196.6 to -193.0 dB and the pair's corner from 0.5 to 41.8 kHz, both worst in band 15; that sweep
+has not been run again.
 
 Crossings
 ---------

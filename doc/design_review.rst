@@ -165,9 +165,10 @@ column come from the sign-off run named in the datasheet's CPU table (schematic 
      - serious
      - The model, started from the loop's own state, runs the same 100 ps step, and its tail less its own static
        offset is removed from the transistor run's last 10 cycles, which lie after the bias has settled.
-     - ``loop.static_offset_ps`` against the pump bench's static error at the locked vctrl (sign-off run at commit
-       bab51c7): +5.8 against +2.1 to +3.6 ps at tt, -6.1 against about +2.6 ps at ss_hot and -4.2 against about
-       -8.1 ps at ff_cold, within 10 ps at every corner.
+     - ``loop.static_offset_ps`` against ``pump.phase_error_lock_ps``, the pump driving the loop filter from the
+       loop's lock point (``.ci/run`` at commit 138da0b): -4.6 against -7.8 ps at tt, -11.8 against -16.6 ps at
+       ss_hot and -6.4 against -9.3 ps at ff_cold, within 10 ps at every corner. The model's reset charge is taken
+       against its own equal pulses from a pump held at the lock point.
    * - L3
      - The fine range missed the search residual plus drift by 1.2 MHz at ss_hot.
      - serious
@@ -193,8 +194,11 @@ column come from the sign-off run named in the datasheet's CPU table (schematic 
      - Tuning points were read before vb_osc settled, 3 to 4 MHz high.
      - minor
      - Each point starts with the bias and varactor gate nodes where the oscillation leaves them.
-     - ``vco_tune.bias_settle_mv`` (vb_osc within 0.6 mV at every point). vctrl still reads 10 to 21 mV high and
-       no 2 us run has checked the new oscillator, so vco_tune_settling stays in ``signoff/pending``.
+     - Each band's points run in one transient from a fixture that holds vb_osc, the feeds, the taps and vctrl at
+       their settled values and releases them before each read (``vco_tune.bias_offset_mv`` and
+       ``feed_offset_mv``). Against long runs (``make settle-runs``, tools/settle_run.py) the bench reads
+       -0.02 MHz at ff_cold in band 15 at 0.45 V (1 us), +0.22 MHz at ss_hot in band 0 at 1.26 V (1 us) and -0.10 MHz
+       at tt in band 7 at 0.90 V (500 ns).
    * - L7
      - Spur and quadrature spacing were computed in the decks' control language without known-answer tests.
      - serious
@@ -393,7 +397,8 @@ short runs of the tuning deck for the devices' largest voltages gave P1 to P8.
        stage, and the model's pump-and-PFD and pd_wide decks drive the PFD the same way.
      - ``pump.static_error_slow_edge_ps`` and ``pump.static_error_fast_edge_ps`` at every corner, whose worse is
        the figure of static_phase_error and static_phase_error_mismatch; the loop's static offset against the pump
-       bench's error at the locked vctrl; model_agreement at every corner.
+       bench's lock-point read (L2); model_agreement at every corner (6.3, 5.8 and 7.7% in the ``.ci/run`` at
+       commit 138da0b).
    * - P4
      - The 50-sample pump run at ss_hot read a sigma of 11.6 to 13.4 ps at each point of the window and 3 of 49
        samples over 40 ps (45.5 ps worst). The reset pulse is 375, 489 and 304 ps at tt, ss_hot and ff_cold, and
@@ -418,12 +423,12 @@ short runs of the tuning deck for the devices' largest voltages gave P1 to P8.
    * - P6
      - random_jitter had no figure in CI, since the noise estimate and the phase-noise bench were never merged.
      - serious
-     - The model bench estimates random jitter from the oscillator's ISF and .noise, the pump's .noise at its duty,
-       the filter resistors and the first switching points of ph0's chain, and the vco_pn bench prints the
-       oscillator's phase noise in each corner's lock band. The dividers' later stages and the oscillator's bias and
-       feed noise are not in the estimate (``signoff/pending``, divider_noise_points, oscillator_noise_sources).
-     - random_jitter 0.603, 0.710 and 0.522 ps (model bench, signoff sim at commit ed00c51); vco_fom -195.6, -193.7
-       and -196.8 dB and flicker_corner 8.8, 6.3 and 51.4 kHz (vco_pn, commit 8d62a42), all estimates.
+     - The model bench estimates random jitter from the oscillator's ISF and .noise with its slow nodes (vb_osc and
+       the varactor feeds) and the tank's common mode, the pump's .noise at its duty, the filter resistors and every
+       stage from ph0's CML divider to fb, and the vco_pn bench prints the oscillator's phase noise in each corner's
+       lock band.
+     - random_jitter 0.628, 0.757 and 0.540 ps (model bench); vco_fom -187.0, -184.6 and -188.5 dB and
+       flicker_corner 85.9, 62.8 and 113.9 kHz (vco_pn), all estimates from the ``.ci/run`` at commit 138da0b.
    * - P7
      - The datasheet gave the loop's and the model's time-outs as 3300 and 1500 s where ``signoff/pll.toml`` had
        95 and 30 minutes, and the lock time as 26.2 us where the run read 26.0 us. ``make loop`` overwrote the

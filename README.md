@@ -18,7 +18,7 @@ oscillator rail on the SKY130 kit (sky130A), over -40 to 125 C.
 
 ## Results
 
-Figures come from `.ci/run` on a fresh clone on 8 cores at commit e238775 (`signoff run signoff/quad_gen.toml` and
+Figures come from `.ci/run` on a fresh clone on 8 cores at commit 138da0b (`signoff run signoff/quad_gen.toml` and
 the whole `signoff run signoff/pll.toml`, with their faults), except where a row names another run. quad_gen is drawn
 (`doc/quad_gen_layout.png`) and every bench that holds it simulates its extraction (Magic's, with each transistor's
 fingers joined again); the other blocks are schematics with estimated wire loads. "Schematic + extracted quad_gen"
@@ -26,13 +26,13 @@ marks a figure from such a bench. Where a row is judged at several corners or sa
 
 | Row of the specification | Limit | Figure | Bench, corner | Source | Status |
 |---|---|---|---|---|---|
-| oscillator low end (osc_low) | at most 3.9 GHz | 3.825 GHz | vco_tune, ff_cold | schematic + extracted quad_gen | met |
-| oscillator high end (osc_high) | at least 4.1 GHz | 4.183 GHz | vco_tune, ss_hot | schematic + extracted quad_gen | met |
-| band overlap (band_overlap) | at least 20% of a step | 127.1% | vco_tune, ss_hot | schematic + extracted quad_gen | met |
+| oscillator low end (osc_low) | at most 3.9 GHz | 3.823 GHz | vco_tune, ff_cold | schematic + extracted quad_gen | met |
+| oscillator high end (osc_high) | at least 4.1 GHz | 4.181 GHz | vco_tune, ss_hot | schematic + extracted quad_gen | met |
+| band overlap (band_overlap) | at least 20% of a step | 127.6% | vco_tune, ss_hot | schematic + extracted quad_gen | met |
 | lock from reset (lock_time) | at most 30 us | 27.0 us | model, ss_hot (128.125 MHz), from the off state | model fitted at its corner, with pll_ctrl | met |
 | bandwidth (bandwidth) | 2 to 5 MHz | 2.46 to 4.05 MHz | model, ss_hot and ff_cold, over the pump window with the loop's sampling | model | met |
 | peaking (peaking) | at most 2 dB | 1.45 dB | model, ff_cold, over the pump window with the loop's sampling | model | met |
-| random jitter (random_jitter) | at most 1.5 ps | 0.710 ps at ss_hot (0.603 at tt, 0.522 at ff_cold), the pump 0.69 ps of it | model | model, estimated from simulated sensitivities and device noise (schematic + extracted quad_gen) | met |
+| random jitter (random_jitter) | at most 1.5 ps | 0.757 ps at ss_hot (0.628 at tt, 0.540 at ff_cold), the pump 0.69 ps and the dividers 0.28 ps of it | model | model, estimated from simulated sensitivities and device noise (schematic + extracted quad_gen) | met |
 | reference spur (ref_spur) | at most -40 dBc | -72.6 dBc | pump, ff_cold | schematic, K_VCO measured in the run | met |
 | static phase error, worse of the two stated ref edges (static_phase_error) | at most 40 ps | 22.3 ps | pump, ss_hot | schematic | met |
 | static phase error, 10 mismatch samples a corner (static_phase_error_mismatch) | at most 40 ps | 35.0 ps; the 50-sample run at ss_hot at commit 52890f7 had 3 of 49 samples over 40 ps (45.5 ps worst) | pump, ss_hot sample 8 | schematic | met on the 10 samples, pending as static_error_spread |
@@ -41,11 +41,11 @@ marks a figure from such a bench. Where a row is judged at several corners or sa
 | lock on transistors at typical (lock_tt) | at most 60 ps | 15.6 ps | loop, tt | schematic + extracted quad_gen | met |
 | lock on transistors (lock) | at most 60 ps | 26.0 ps at ss_hot (20.5 at ff_cold, 15.6 at tt) | loop | schematic + extracted quad_gen | met |
 | total power with all phases loaded (power) | at most 30 mW | 18.1 mW | loop, tt | schematic + extracted quad_gen | met |
-| model agreement (model_agreement) | at most 20% | 15.7% at ss_hot (7.1% at tt, 8.0% at ff_cold) | loop | schematic + extracted quad_gen against the model | met |
+| model agreement (model_agreement) | at most 20% | 7.7% at ff_cold (6.3% at tt, 5.8% at ss_hot) | loop | schematic + extracted quad_gen against the model | met |
 | logic bench (logic_bench, logic_cases) | 0 failures, at least 5 cases | 0 failures in 21 cases | logic | RTL in Icarus with cocotb | met |
 | reset test (logic_reset) | 0 unknown outputs | 0 | reset | RTL in Icarus | met |
 | flow violations and slack (flow_violations, slack_slow, slack_fast) | 0, at least 0 ns, at least 0 ns | 0 violations, 0.332 ns, 0.124 ns | flow, the flow's slow and fast corners | pll_ctrl through the stock OpenROAD flow | met |
-| oscillator figure of merit, 1/f3 corner (vco_fom, flicker_corner, stretch) | at most -170 dB, at most 1 MHz | -193.7 dB at ss_hot (-195.6 at tt, -196.8 at ff_cold); 51.4 kHz at ff_cold (8.8 at tt, 6.3 at ss_hot) | vco_pn, the lock band at 4.0 GHz | estimate from the ISF and .noise, schematic + extracted quad_gen | met, stretch |
+| oscillator figure of merit, 1/f3 corner (vco_fom, flicker_corner, stretch) | at most -170 dB, at most 1 MHz | -184.6 dB at ss_hot (-187.0 at tt, -188.5 at ff_cold); 113.9 kHz at ff_cold (85.9 at tt, 62.8 at ss_hot) | vco_pn, the lock band at 4.0 GHz | estimate from the ISF, .noise and the slow nodes' frequency per volt, schematic + extracted quad_gen | met, stretch |
 
 Four rows of the project's own are judged with them: the drift margin (drift_margin, at least 3 MHz, 9.0 MHz at
 ss_hot from vco_drift), the bias start-up (bias_startup, met at every corner), vctrl's swing at twice the
@@ -59,15 +59,16 @@ of the divider's output stage, and the loop drives ref with the fast edge. The l
 nodes until its swing has built up, so its first pre-roll is on target at every corner and the main run starts from
 a settled oscillator.
 
-Closed loop on transistors, by corner (schematic with the extracted quad_gen, the `.ci/run` at commit e238775, whose loop
-fixture holds vb_osc at its replica through 3 kohm; the mismatch column from the `.ci/run` at commit cb8cb89, before
-the pump's force pfet changed, which now reads 35.0 ps at ss_hot).
+Closed loop on transistors, by corner (schematic with the extracted quad_gen, the `.ci/run` at commit 138da0b; the
+mismatch column from the `.ci/run` at commit cb8cb89, before the pump's force pfet changed, which now reads 35.0 ps at
+ss_hot). The pump column is the pump bench's static error at the loop's lock point with the pump driving the filter,
+which the loop's static offset must meet within 10 ps.
 
-| Corner | lock_error_ps (60) | static_offset_ps | model_error_pct (20) | vctrl_ripple_mv (20) | drift_khz_per_ns | pre-rolls | mismatch, worst of 10 (40 ps) |
+| Corner | lock_error_ps (60) | static_offset_ps (pump) | model_error_pct (20) | vctrl_ripple_mv (20) | drift_khz_per_ns | pre-rolls | mismatch, worst of 10 (40 ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 15.6 | -5.4 | 7.1 | 6.0 | -0.052 | 1 | 24.7 ps, all 10 ran |
-| ss_hot | 26.0 | -12.9 | 15.7 | 2.9 | -0.131 | 1 | 35.7 ps, all 10 ran |
-| ff_cold | 20.5 | -6.3 | 8.0 | 10.2 | +0.253 | 1 | 21.6 ps, all 10 ran |
+| tt | 15.6 | -4.6 (-7.8) | 6.3 | 6.0 | -0.052 | 1 | 24.7 ps, all 10 ran |
+| ss_hot | 26.0 | -11.8 (-16.6) | 5.8 | 2.9 | -0.131 | 1 | 35.7 ps, all 10 ran |
+| ff_cold | 20.5 | -6.4 (-9.3) | 7.7 | 10.2 | +0.253 | 1 | 21.6 ps, all 10 ran |
 
 The loop at tt with a 2.5 ps step (`make loop-fine-step`, commit 863a837's cells, 2774 CPU-s) read a lock error of
 18.3 ps against the 5 ps run's 15.6 ps, a static offset of -3.9 ps against -5.4 ps, and took 3 pre-rolls.
