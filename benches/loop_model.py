@@ -19,8 +19,8 @@ from pllbench.failure import fail  # noqa: E402
 from pllbench.loop_blocks import (FILTER_GUESS, divider_deck, filter_deck, frequency_points, pump_and_pfd_deck,  # noqa: E402
                                   read_divider_delay, read_filter, read_pump, read_reset_delay, read_varactors, read_wide,
                                   wide_deck)
-from pllbench.loop_noise import (anchor_values, noise_deck, read_pump_noise, read_switching_noise,  # noqa: E402
-                                  read_temperature, thermal_density)
+from pllbench.loop_noise import (STAGES, noise_deck, read_pump_noise, read_switching_noise, read_temperature,  # noqa: E402
+                                  thermal_density)
 from pllbench.ngspice import run_deck, with_fast_solver  # noqa: E402
 from pllbench.oscillator import (SLICES, WINDOW_MARGIN_V, frequency_deck, read_points, read_shares, read_swing,  # noqa: E402
                                  settled_bias, share_deck)
@@ -260,19 +260,16 @@ def main():
     # slices' shares of K_VCO at 4.0 GHz, the pump and PFD, pd_wide's thresholds and the dividers' delay
     filter_points = locks + [(centre_band, WINDOW_MARGIN_V), (centre_band, vdd - WINDOW_MARGIN_V)]
     swing = read_swing("\n".join(logs), centre_band, middle)
-    # the noise deck holds its stages where the divider deck's edges cross, so it follows that deck
     decks = {
-        "dividers": divider_deck(header, netlist, swing),
         "pump_pfd": pump_and_pfd_deck(header, netlist, vdd),
         "shares": with_fast_solver(share_deck(header, netlist, vdd, centre_band, centre_vctrl, initial)),
         "pd_wide": wide_deck(header, netlist, vdd),
+        "dividers": divider_deck(header, netlist, swing),
         "filter": filter_deck(header, netlist, vdd, filter_points),
+        "noise": noise_deck(header, netlist, vdd, swing, [vctrl for _, vctrl in locks]),
     }
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = {name: pool.submit(run_deck, folder, name, text) for name, text in decks.items()}
-        runs["dividers"].result()
-        text = noise_deck(header, netlist, vdd, swing, [vctrl for _, vctrl in locks], anchor_values(folder, vdd))
-        runs["noise"] = pool.submit(run_deck, folder, "noise", text)
         block_logs = {name: run.result() for name, run in runs.items()}
     pump = read_pump(block_logs["pump_pfd"], vdd)
     reset_delay = read_reset_delay(block_logs["pump_pfd"])
@@ -351,8 +348,7 @@ def main():
              for i in range(grid.size)]
     (Path(folder) / "phase_noise.csv").write_text("\n".join(rows) + "\n")
     print("random jitter is an estimate from simulated sensitivities and device noise (the oscillator's impulse "
-          "sensitivity and .noise at its bias points, the pump's .noise, the .noise of ph0's chain and fb's at their "
-          "crossings, the filter's 4kTR), "
+          "sensitivity and .noise at its bias points, the pump's and ph0 chain's .noise, the filter's 4kTR), "
           "through the model's linear loop; it is not measured in a transient")
     print(f"oscillator estimate at band {centre_band}, {centre_vctrl:.3f} V: {oscillator.frequency_hz / 1e9:.4f} GHz, "
           f"{float(oscillator.dbc_per_hz(1e6)):.1f} dBc/Hz at 1 MHz, corner {oscillator.corner_hz / 1e3:.0f} kHz, "

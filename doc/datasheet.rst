@@ -392,15 +392,16 @@ vco-pn-linearity).
 
 The pump's current noise comes from .noise with up and dn both on at each lock point's vctrl, weighted by the reset
 pulse over the reference period, and the filter resistors' from 4kTR through their transfer to the wells. The
-dividers and buffers add the .noise of every stage from ph0's CML divider to fb, each held at the bias of its own
-crossing in the divider deck's transient and divided by that edge's slew: ph0's divider, the buffer's input pair,
-first, drive and output inverters, the tap, every TSPC stage and fb's driver. Stages on fb's path are sampled at
-the reference rate and ph0's at 2 GHz. Each stage is taken as stationary at its crossing's bias, which errs high,
-and the other phases' buffers, the supplies and the PFD's gates are not counted. The model bench takes each source
+dividers and buffers add the .noise of ph0's CML divider, the buffer's input pair and its first inverter at their
+switching points, divided by the edge's slew. The drive and output inverters, the tap, the TSPC's stages and fb's
+driver are not counted (``signoff/pending``, divider_noise_points), nor are the other phases' buffers, the supplies
+and the PFD's gates. The model bench takes each source
 through the loop's transfer functions and integrates one phase from 10 kHz to 62.5 MHz at every lock point.
 
-By source, at the worst lock point of each corner (model bench in the ``.ci/run`` at commit 138da0b, schematic with
-the extracted quad_gen, estimates):
+By source, at the worst lock point of each corner (model bench in the ``.ci/run`` at commit 138da0b, with the
+dividers' part from the ``.ci/run`` at commit e238775, whose three switching points the bench holds again; the total at
+ss_hot from a signoff sim run after that, at tt and ff_cold the root sum of the parts; schematic with the extracted
+quad_gen, estimates):
 
 .. list-table::
    :header-rows: 1
@@ -425,20 +426,21 @@ the extracted quad_gen, estimates):
      - 0.066
      - 0.082
      - 0.053
-   * - dividers and buffers (every stage from ph0's CML divider to fb)
+   * - dividers and buffers (ph0's CML divider, the buffer's input pair and first inverter only)
      - 0.1
-     - 0.201
-     - 0.280
-     - 0.165
+     - 0.111
+     - 0.125
+     - 0.096
    * - total (random_jitter, at most 1.5)
      -
-     - 0.628
-     - 0.757
-     - 0.540
+     - 0.605
+     - 0.714
+     - 0.523
 
 The pump takes five to seven times its budget, since its current sources are at l = 1 um and the reset pulse (375,
-490 and 304 ps) sets its duty. The dividers take twice theirs, most of it on fb's path (q1, fb's driver and q3 at
-127, 124 and 104 fs, and the buffer's input pair at 114 fs, at the 4.1 GHz lock point at ss_hot). The loop's
+490 and 304 ps) sets its duty. A deck that held all 16 stages from ph0's divider to fb read 0.201, 0.280 and
+0.165 ps for the dividers (signoff sim at commit 8e635fd), most of it on fb's path, but it was withdrawn after it hung
+under a fault (``doc/failures.rst``), so the later stages are not in the figure. The loop's
 high-pass keeps the oscillator well inside its budget although vb_osc's noise dominates its phase noise.
 ``doc/phase_noise.png`` shows one phase's phase noise by source at tt with the integration band (make
 phase-noise-plot, drawn before the slow nodes and the later divider stages were added).

@@ -424,11 +424,13 @@ short runs of the tuning deck for the devices' largest voltages gave P1 to P8.
      - random_jitter had no figure in CI, since the noise estimate and the phase-noise bench were never merged.
      - serious
      - The model bench estimates random jitter from the oscillator's ISF and .noise with its slow nodes (vb_osc and
-       the varactor feeds) and the tank's common mode, the pump's .noise at its duty, the filter resistors and every
-       stage from ph0's CML divider to fb, and the vco_pn bench prints the oscillator's phase noise in each corner's
-       lock band.
-     - random_jitter 0.628, 0.757 and 0.540 ps (model bench); vco_fom -187.0, -184.6 and -188.5 dB and
-       flicker_corner 85.9, 62.8 and 113.9 kHz (vco_pn), all estimates from the ``.ci/run`` at commit 138da0b.
+       the varactor feeds) and the tank's common mode, the pump's .noise at its duty, the filter resistors and the
+       first switching points of ph0's chain, and the vco_pn bench prints the oscillator's phase noise in each
+       corner's lock band. The dividers' later stages are not in the estimate (``signoff/pending``,
+       divider_noise_points).
+     - random_jitter 0.605, 0.714 and 0.523 ps (model bench, see the datasheet's jitter budget for the runs);
+       vco_fom -187.0, -184.6 and -188.5 dB and flicker_corner 85.9, 62.8 and 113.9 kHz (vco_pn in the ``.ci/run``
+       at commit 138da0b), all estimates.
    * - P7
      - The datasheet gave the loop's and the model's time-outs as 3300 and 1500 s where ``signoff/pll.toml`` had
        95 and 30 minutes, and the lock time as 26.2 us where the run read 26.0 us. ``make loop`` overwrote the

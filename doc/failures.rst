@@ -1018,6 +1018,14 @@ Held stages stalled the noise deck at ss_hot
    between fb's edges, which moved q4's noise by 0.6% and left no transient op (hand runs at ss_hot, schematic with
    the extracted quad_gen, 22 s of CPU).
 
+Every stage held in one deck hung under the fault
+   The noise deck with all 16 stages held at their crossings ran in 15 to 22 s at every corner, but in the
+   ``.ci/run`` at commit 138da0b the fault fault_circuit_model (the pump's reference resistor at half its length) at
+   ss_hot spent 26 minutes on the first pump point's operating point in that deck and did not reach the second before
+   the bench's 40-minute time-out, so the fault's run gave no value. The deck with the 28 held nodes was withdrawn and
+   the model bench went back to the three points of ph0's chain, which that fault ran before. The later stages wait
+   for a deck of their own, apart from the pump's points.
+
 Jitter integration refused the 3.9 GHz lock point
    The feedback divider's edges come at the reference, 121.875 MHz at 3.9 GHz, so the band's top of 62.5 MHz lay
    above half the edge rate and the folding of the edge noise stopped the model bench at tt and ss_hot. The sum of

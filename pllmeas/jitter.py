@@ -14,12 +14,6 @@ def _positive(name, value):
     return float(value)
 
 
-def _finite(name, value):
-    if not (isinstance(value, (int, float, np.floating, np.integer)) and math.isfinite(value)):
-        raise ValueError(f"{name} must be finite, not {value!r}")
-    return float(value)
-
-
 def _array(name, values, complex_ok=False):
     if values is None:
         raise ValueError(f"{name} is missing")
@@ -37,13 +31,6 @@ def _density(name, values, size=None):
         raise ValueError(f"{name} holds a negative density")
     if size is not None and array.size != size:
         raise ValueError(f"{name} has {array.size} values for {size} frequencies")
-    return array
-
-
-def _times(name, values):
-    array = _array(name, values)
-    if np.any(np.diff(array) <= 0):
-        raise ValueError(f"{name} must rise")
     return array
 
 
@@ -210,40 +197,6 @@ def switching_point(offset_hz, frequency_hz, density, slew_v_per_s, path, loop, 
         total = (error * base + aliases(offset_hz, frequency_hz, density, output_rate_hz)
                  + follow * aliases(offset_hz, frequency_hz, density, feedback_rate_hz))
     return total / slew**2
-
-
-def last_edge(t, v, level, direction, start_s):
-    """(time, slope in V/s) of the last crossing of level in direction ("rise" or "fall") after start_s.
-
-    The slope is the chord of the two samples around the crossing, positive for either direction.
-    """
-    if direction not in ("rise", "fall"):
-        raise ValueError(f"direction must be 'rise' or 'fall', not {direction!r}")
-    t = _times("times", t)
-    v = _array("voltages", v)
-    if v.size != t.size or t.size < 2:
-        raise ValueError("times and voltages differ in length or hold under 2 samples")
-    level = _finite("level", level)
-    sign = 1 if direction == "rise" else -1
-    before, after = sign * (v[:-1] - level), sign * (v[1:] - level)
-    found = np.flatnonzero((before < 0) & (after >= 0) & (t[1:] > start_s))
-    if found.size == 0:
-        raise ValueError(f"no {direction} crossing of {level:.6g} V after {start_s:.6g} s")
-    index = int(found[-1])
-    slope = (v[index + 1] - v[index]) / (t[index + 1] - t[index])
-    instant = t[index] + (level - v[index]) / slope
-    return float(instant), float(abs(slope))
-
-
-def sample_at(t, v, instant):
-    """v at instant, interpolated linearly; an instant outside the run fails."""
-    t = _times("times", t)
-    v = _array("voltages", v)
-    if v.size != t.size:
-        raise ValueError("times and voltages differ in length")
-    if not t[0] <= _finite("instant", instant) <= t[-1]:
-        raise ValueError(f"instant {instant:g} s lies outside the run, {t[0]:g} to {t[-1]:g} s")
-    return float(np.interp(instant, t, v))
 
 
 def worst(values):

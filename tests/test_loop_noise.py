@@ -69,19 +69,15 @@ def test_slew_without_an_edge_fails():
 
 # readers
 
-def test_levels_need_every_stage_with_an_operating_point_and_fail_on_a_garbled_line():
-    printed = [stage.name for stage in loop_noise.STAGES if stage.method != "held"]
-    good = "\n".join(f"level {name} 0.9" for name in printed)
-    assert set(loop_noise.read_levels(good, 1.8)) == set(printed)
+def test_levels_need_every_stage_and_fail_on_a_garbled_line():
+    good = "\n".join(f"level {stage.name} 0.9" for stage in loop_noise.STAGES)
+    assert set(loop_noise.read_levels(good, 1.8)) == {stage.name for stage in loop_noise.STAGES}
     with pytest.raises(SystemExit):
         loop_noise.read_levels(good.rsplit("\n", 1)[0], 1.8)
     with pytest.raises(SystemExit):
         loop_noise.read_levels(good + "\nlevel divider", 1.8)
     with pytest.raises(SystemExit):
         loop_noise.read_levels(good.replace("0.9", "nan", 1), 1.8)
-    # a held stage sits at its hold and prints no level
-    with pytest.raises(SystemExit):
-        loop_noise.read_levels(good + "\nlevel tspc_q1 0.9", 1.8)
 
 
 def test_temperature_must_be_the_corner():
@@ -109,149 +105,8 @@ def test_pump_noise_interpolates_in_log_log_and_refuses_offsets_outside():
         noise.at([1e9])
 
 
-def anchors(volts=0.9):
-    return {stage.name: {node: volts for node in loop_noise.ANCHORS} for stage in loop_noise.STAGES
-            if stage.method != "free"}
-
-
 def test_deck_holds_no_klu_and_runs_single_threaded():
-    text = loop_noise.noise_deck("h.spice", "n.spice", 1.8, 1.6, [0.85, 0.9], anchors())
+    text = loop_noise.noise_deck("h.spice", "n.spice", 1.8, 1.6, [0.85, 0.9])
     assert ".options sparse" in text and "set num_threads=1" in text and "klu" not in text.lower()
     assert text.count("wrdata pump_noise") == 2
-    assert all(f"wrdata noise_{stage.name}.txt {stage.spectrum}" in text for stage in loop_noise.STAGES)
-
-
-def test_deck_fails_without_every_anchor():
-    partial = anchors()
-    del partial["tspc_q1"]["xdiv.y1"]
-    with pytest.raises(ValueError):
-        loop_noise.noise_deck("h.spice", "n.spice", 1.8, 1.6, [0.9], partial)
-    with pytest.raises(ValueError):
-        loop_noise.noise_deck("h.spice", "n.spice", 1.8, 1.6, [0.9], {})
-
-
-def test_a_held_stage_reads_its_input_referred_noise_through_its_own_hold():
-    stage = next(stage for stage in loop_noise.STAGES if stage.name == "tspc_q1")
-    assert stage.method == "held" and stage.spectrum == "inoise_spectrum"
-    assert stage.input_source == "vforce_xdiv_q1" and stage.noise_output == "v(force_xdiv_q1,xdiv.q1)"
-    text = loop_noise.noise_deck("h.spice", "n.spice", 1.8, 1.6, [0.9], anchors())
-    assert "rforce_xdiv_q1 force_xdiv_q1 xdiv.q1 1e+12 noisy=0" in text
-    assert "noise v(force_xdiv_q1,xdiv.q1) vforce_xdiv_q1" in text
-    free = next(stage for stage in loop_noise.STAGES if stage.name == "buffer_first")
-    assert free.spectrum == "onoise_spectrum"
-
-
-# stages and their edges
-
-INVERTING = ("buffer_drive", "buffer_output", "tap", "tspc_q1", "tspc_ck2", "tspc_q2", "tspc_ck3", "tspc_q3",
-             "tspc_ck4", "tspc_y4", "tspc_q4", "fb_inverter", "fb_driver")
-
-
-def test_each_edge_to_fb_inverts_the_one_before_and_fb_rises():
-    by_name = {stage.name: stage for stage in loop_noise.STAGES}
-    chain = ["buffer_drive", "tap", "tspc_q1", "tspc_ck2", "tspc_q2", "tspc_ck3", "tspc_q3", "tspc_ck4", "tspc_y4",
-             "tspc_q4", "fb_inverter", "fb_driver"]
-    for before, after in zip(chain, chain[1:]):
-        assert {by_name[before].edge, by_name[after].edge} == {"rise", "fall"}, (before, after)
-    assert by_name["fb_driver"].edge == "rise" and by_name["fb_driver"].output == "fb"
-    assert by_name["buffer_output"].edge == by_name["tap"].edge == "rise"
-
-
-def test_stages_sit_on_their_paths():
-    paths = {stage.name: stage.path for stage in loop_noise.STAGES}
-    assert paths["buffer_output"] == "output"
-    assert all(paths[name] == "shared" for name in ("divider", "buffer_pair", "buffer_first", "buffer_drive"))
-    assert all(paths[name] == "feedback" for name in INVERTING[2:])
-    for stage in loop_noise.STAGES:
-        assert stage.method in loop_noise.METHODS and stage.edge in loop_noise.EDGES
-        if stage.method != "free":
-            assert stage.edge != "either" and stage.output in loop_noise.ANCHORS
-
-
-# anchors from the divider deck's transient
-
-def write_slews(folder, vdd=1.8, period=500e-12, lag=0.0):
-    """slews.txt with every vector a triangle wave; fb's and ph0's edges at their own lag."""
-    t = np.arange(0, 4e-9, 1e-12)
-    phase = np.mod(t / period, 1.0)
-    wave = vdd * np.where(phase < 0.5, 2 * phase, 2 - 2 * phase)
-    columns = {name: wave for name in loop_noise.SLEW_VECTORS}
-    columns["divided"] = wave - vdd / 2
-    late = np.mod((t - lag) / period, 1.0)
-    columns["v(fb)"] = vdd * np.where(late < 0.5, 2 * late, 2 - 2 * late)
-    names = list(loop_noise.SLEW_VECTORS)
-    rows = [" ".join(["time", *names])]
-    rows += [" ".join(f"{value:.12e}" for value in (t[i], *(columns[name][i] for name in names))) for i in range(t.size)]
-    (folder / "slews.txt").write_text("\n".join(rows) + "\n")
-    return t, period
-
-
-def test_anchors_sit_at_each_stage_s_own_crossing(tmp_path):
-    vdd = 1.8
-    # every wave a 500 ps triangle, fb 50 ps late
-    write_slews(tmp_path, vdd, lag=50e-12)
-    found = loop_noise.anchor_values(tmp_path, vdd)
-    assert set(found) == {stage.name for stage in loop_noise.STAGES if stage.method != "free"}
-    # the tap rises through vdd/2 a quarter period in, where fb is 0.15 of a period in and at 0.3 vdd
-    assert found["tap"]["fbclk"] == pytest.approx(vdd / 2, abs=1e-3)
-    assert found["tap"]["fb"] == pytest.approx(0.3 * vdd, abs=2e-3)
-    # q1 falls through vdd/2 three quarters in, where fb is still falling at 0.7 vdd
-    assert found["tspc_q1"]["fb"] == pytest.approx(0.7 * vdd, abs=2e-3)
-    # fb's own rise comes 50 ps after the others', which then stand at 0.7 vdd
-    assert found["fb_driver"]["fb"] == pytest.approx(vdd / 2, abs=1e-3)
-    assert found["fb_driver"]["xdiv.q4"] == pytest.approx(0.7 * vdd, abs=2e-3)
-
-
-def test_slews_take_the_stage_s_own_direction(tmp_path):
-    vdd = 1.8
-    t = np.arange(0, 4e-9, 1e-12)
-    # a sawtooth rising over 400 ps and falling over 100 ps
-    phase = np.mod(t / 500e-12, 1.0)
-    wave = vdd * np.where(phase < 0.8, phase / 0.8, (1 - phase) / 0.2)
-    names = list(loop_noise.SLEW_VECTORS)
-    columns = [wave - vdd / 2 if name == "divided" else wave for name in names]
-    rows = [" ".join(["time", *names])]
-    rows += [" ".join(f"{value:.12e}" for value in (t[i], *(column[i] for column in columns))) for i in range(t.size)]
-    (tmp_path / "slews.txt").write_text("\n".join(rows) + "\n")
-    slews = loop_noise.read_slews(tmp_path, vdd)
-    assert slews["tap"] == pytest.approx(vdd / 400e-12, rel=0.01)
-    assert slews["tspc_q1"] == pytest.approx(vdd / 100e-12, rel=0.01)
-    assert slews["buffer_first"] == pytest.approx(vdd / 400e-12, rel=0.01)
-
-
-def test_a_missing_anchor_vector_fails(tmp_path):
-    write_slews(tmp_path)
-    text = (tmp_path / "slews.txt").read_text().replace("v(xdiv.y4)", "v(xdiv.z4)", 1)
-    (tmp_path / "slews.txt").write_text(text)
-    with pytest.raises(SystemExit):
-        loop_noise.anchor_values(tmp_path, 1.8)
-
-
-def test_a_held_stage_without_its_input_referred_spectrum_fails(tmp_path):
-    write_slews(tmp_path)
-    frequency = np.logspace(3, 11, 41)
-    for stage in loop_noise.STAGES:
-        vector = "onoise_spectrum"
-        rows = [f"frequency {vector}"] + [f"{f:.6e} 1e-8" for f in frequency]
-        (tmp_path / f"noise_{stage.name}.txt").write_text("\n".join(rows) + "\n")
-    log = "\n".join(f"level {stage.name} 0.9" for stage in loop_noise.STAGES if stage.method != "held")
-    with pytest.raises(SystemExit):
-        loop_noise.read_switching_noise(tmp_path, log, 1.8)
-    for stage in loop_noise.STAGES:
-        rows = [f"frequency {stage.spectrum}"] + [f"{f:.6e} 1e-8" for f in frequency]
-        (tmp_path / f"noise_{stage.name}.txt").write_text("\n".join(rows) + "\n")
-    found = loop_noise.read_switching_noise(tmp_path, log, 1.8)
-    assert [point.stage.name for point in found] == [stage.name for stage in loop_noise.STAGES]
-    assert found[0].density[0] == pytest.approx(1e-16)
-
-
-def test_stages_before_fbb_hold_the_flip_flop_s_clock_low():
-    text = loop_noise.noise_deck("h.spice", "n.spice", 1.8, 1.6, [0.9], anchors(0.9))
-    blocks = text.split("noise v(")
-    order = [stage for stage in loop_noise.STAGES]
-    found = {}
-    for stage in order:
-        head = next(index for index, block in enumerate(blocks) if block.startswith(stage.noise_output[2:]))
-        found[stage.name] = "alter vforce_xdiv_fbb dc = 0.000000" in blocks[head - 1]
-    assert found["tspc_q4"] and found["tspc_q1"] and found["tap"]
-    assert not found["fb_inverter"] and not found["fb_driver"]
+    assert all(f"wrdata noise_{stage.name}.txt" in text for stage in loop_noise.STAGES)

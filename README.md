@@ -32,7 +32,7 @@ marks a figure from such a bench. Where a row is judged at several corners or sa
 | lock from reset (lock_time) | at most 30 us | 27.0 us | model, ss_hot (128.125 MHz), from the off state | model fitted at its corner, with pll_ctrl | met |
 | bandwidth (bandwidth) | 2 to 5 MHz | 2.46 to 4.05 MHz | model, ss_hot and ff_cold, over the pump window with the loop's sampling | model | met |
 | peaking (peaking) | at most 2 dB | 1.45 dB | model, ff_cold, over the pump window with the loop's sampling | model | met |
-| random jitter (random_jitter) | at most 1.5 ps | 0.757 ps at ss_hot (0.628 at tt, 0.540 at ff_cold), the pump 0.69 ps and the dividers 0.28 ps of it | model | model, estimated from simulated sensitivities and device noise (schematic + extracted quad_gen) | met |
+| random jitter (random_jitter) | at most 1.5 ps | 0.714 ps at ss_hot (0.605 at tt, 0.523 at ff_cold), the pump 0.69 ps of it | model | model, estimated from simulated sensitivities and device noise (schematic + extracted quad_gen) | met |
 | reference spur (ref_spur) | at most -40 dBc | -72.6 dBc | pump, ff_cold | schematic, K_VCO measured in the run | met |
 | static phase error, worse of the two stated ref edges (static_phase_error) | at most 40 ps | 22.3 ps | pump, ss_hot | schematic | met |
 | static phase error, 10 mismatch samples a corner (static_phase_error_mismatch) | at most 40 ps | 35.0 ps; the 50-sample run at ss_hot at commit 52890f7 had 3 of 49 samples over 40 ps (45.5 ps worst) | pump, ss_hot sample 8 | schematic | met on the 10 samples, pending as static_error_spread |
@@ -77,10 +77,14 @@ The ten samples of the mismatch row move with the order in which the deck's devi
 little about the spread: the same row read 56.6 ps at ss_hot at commit ec5c979, with one more flip-flop in the pump
 bench's fb fixture. The spread itself is the 50-sample run's, recorded in the datasheet.
 
-That `.ci/run` took 181.4 CPU-minutes of bench runs in both configurations with every fault, under the 200 that CI
-allows on a 2-core machine, and every bench stayed within 0.24 of its time-out. The loop took 1139 s at its slowest
-corner, over the 10 CPU-minutes a corner that it aims at (`signoff/pending`, loop_cpu), and the model 551 s with its
-noise estimate (model_cpu).
+That `.ci/run` took 199.8 CPU-minutes of bench runs in both configurations with every fault, and every bench stayed
+within 0.26 of its time-out, but it ended in SIGNOFF FAIL: under the fault fault_circuit_model the model bench at
+ss_hot hung in its noise deck, which then held every divider stage, and gave no value before its 40-minute time-out.
+That deck was withdrawn afterwards, so the model bench's dividers' part is again ph0's chain only and the random
+jitter figures above are the run's less the later stages (the ss_hot figure from a signoff sim run after the
+withdrawal, tt and ff_cold from that run's parts). The faulted model at ss_hot was run alone after the withdrawal;
+the whole `.ci/run` has not been repeated. The loop took 1307 s at its slowest corner, over the 10 CPU-minutes a
+corner that it aims at (`signoff/pending`, loop_cpu), and the model 628 s with its noise estimate (model_cpu).
 
 The loop model's table in `doc/datasheet.rst` gives every corner. The lock transient at tt is in
 `doc/lock_transient.png` and the tuning curves at tt in `doc/tuning_curves.png`, both drawn by `tools/plots.py`.
