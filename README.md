@@ -82,8 +82,9 @@ within 0.26 of its time-out, but it ended in SIGNOFF FAIL: under the fault fault
 ss_hot hung in its noise deck, which then held every divider stage, and gave no value before its 40-minute time-out.
 That deck was withdrawn afterwards, so the model bench's dividers' part is again ph0's chain only and the random
 jitter figures above are the run's less the later stages (the ss_hot figure from a signoff sim run after the
-withdrawal, tt and ff_cold from that run's parts). The faulted model at ss_hot was run alone after the withdrawal;
-the whole `.ci/run` has not been repeated. The loop took 1307 s at its slowest corner, over the 10 CPU-minutes a
+withdrawal, tt and ff_cold from that run's parts). After the withdrawal the faulted model at ss_hot, run alone on a
+patched copy with `signoff sim`, finished in 399 CPU-s and missed peaking (3.38 dB), as the fault must; the whole
+`.ci/run` has not been repeated. The loop took 1307 s at its slowest corner, over the 10 CPU-minutes a
 corner that it aims at (`signoff/pending`, loop_cpu), and the model 628 s with its noise estimate (model_cpu).
 
 The loop model's table in `doc/datasheet.rst` gives every corner. The lock transient at tt is in
