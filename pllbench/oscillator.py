@@ -393,25 +393,30 @@ def share_deck(header, netlist, vdd, band, vctrl, initial):
     return "\n".join(lines)
 
 
-def read_shares(log, lift_v=SHARE_LIFT_V):
-    """Each slice's K_VCO in Hz/V from the share deck's lines 'share LABEL WHOLE_PS REST_PS SWING'."""
-    labels = ["base", *map(str, range(SLICES))]
+def read_spans(log, keyword, labels, cycles):
+    """Each labelled run's frequency in Hz from the lines 'KEYWORD LABEL WHOLE_PS REST_PS SWING', a span of cycles."""
     found = {}
     for line in log.splitlines():
         fields = line.split()
-        if fields[:1] != ["share"]:
+        if fields[:1] != [keyword]:
             continue
         if len(fields) != 5 or fields[1] not in labels or fields[1] in found:
-            fail(f"garbled or repeated share line: {line.strip()!r}")
+            fail(f"garbled or repeated {keyword} line: {line.strip()!r}")
         whole, rest, swing = (number(field, f"figure in {line.strip()!r}") for field in fields[2:])
         if not (whole > 0 and 0 <= rest < 1):
             fail(f"garbled span in {line.strip()!r}")
         if swing < MIN_SWING_V:
-            fail(f"share run {fields[1]}: swing {swing:.3f} V, oscillator did not start")
-        found[fields[1]] = CYCLES / ((whole + rest) * 1e-12)
+            fail(f"{keyword} run {fields[1]}: swing {swing:.3f} V, oscillator did not start")
+        found[fields[1]] = cycles / ((whole + rest) * 1e-12)
     missing = [label for label in labels if label not in found]
     if missing:
-        fail(f"no share run {missing[0]} in the log")
+        fail(f"no {keyword} run {missing[0]} in the log")
+    return found
+
+
+def read_shares(log, lift_v=SHARE_LIFT_V):
+    """Each slice's K_VCO in Hz/V from the share deck's lines 'share LABEL WHOLE_PS REST_PS SWING'."""
+    found = read_spans(log, "share", ["base", *map(str, range(SLICES))], CYCLES)
     shares = {index: (found["base"] - found[str(index)]) / lift_v for index in range(SLICES)}
     for index, share in shares.items():
         if share < SHARE_FLOOR_HZ_PER_V:

@@ -29,7 +29,7 @@ from pllmeas import phase_noise as pn
 from .failure import fail
 from .ngspice import deck_header, run_deck
 from .oscillator import (CIRCUIT, CIRCUIT_SETTINGS, KICK, LOWEST_HZ, MIN_SWING_V, SETTLE_S, SLICES, STEP_S,
-                         settled_bias)
+                         read_spans, settled_bias)
 from .settings import number
 
 # Kicks gather where the pair conducts, theta from pi to 2 pi, which pair_n sees through Gamma(theta + pi) too: the
@@ -354,8 +354,6 @@ def sensitivity_deck(header, netlist, vdd, band, vctrl, initial):
 def read_sensitivities(log, lift_v=LIFT_V):
     """The base run's period and first rising crossing, and each slow node's frequency per volt (Hz/V, signed), from
     'lift LABEL WHOLE_PS REST_PS SWING' lines and a 'start WHOLE_PS REST_PS' line."""
-    labels = ["base", *SLOW_NODES]
-    found = {}
     starts = []
     for line in log.splitlines():
         fields = line.split()
@@ -366,19 +364,7 @@ def read_sensitivities(log, lift_v=LIFT_V):
             if not (whole > 0 and 0 <= rest < 1):
                 fail(f"garbled start in {line.strip()!r}")
             starts.append((whole + rest) * 1e-12)
-        if fields[:1] != ["lift"]:
-            continue
-        if len(fields) != 5 or fields[1] not in labels or fields[1] in found:
-            fail(f"garbled or repeated lift line: {line.strip()!r}")
-        whole, rest, swing = (number(field, f"figure in {line.strip()!r}") for field in fields[2:])
-        if not (whole > 0 and 0 <= rest < 1):
-            fail(f"garbled span in {line.strip()!r}")
-        if swing < MIN_SWING_V:
-            fail(f"lift run {fields[1]}: swing {swing:.3f} V, oscillator did not start")
-        found[fields[1]] = LIFT_CYCLES / ((whole + rest) * 1e-12)
-    missing = [label for label in labels if label not in found]
-    if missing:
-        fail(f"no lift run {missing[0]} in the log")
+    found = read_spans(log, "lift", ["base", *SLOW_NODES], LIFT_CYCLES)
     if len(starts) != 1:
         fail(f"expected one start line in the log, found {len(starts)}")
     return 1 / found["base"], starts[0], {label: (found[label] - found["base"]) / lift_v for label in SLOW_NODES}
