@@ -39,6 +39,14 @@ Bias settling read past the end of its window
    and the bias bench read the time one sample past the end of its 40 us window, which ngspice reports as an error
    at ff_cold. A node still outside its 1% band at the end now reports the whole 20 us window.
 
+Oscillator back late after a short off
+   With bias_en low for 100 ns, neither the tank's swing nor vb_osc was back 0.5 us after bias_en rose at tt,
+   ss_hot or ff_cold (restart bench, vb_osc at 0.16 to 0.23 V). The bypass timer discharged through its own 400 um
+   resistor, so after a short off it was still high when en rose, the bypass did not fire, and vb_osc came back
+   through its 240 kohm and 4 pF filter. A pll_ctrl restart through CTRL then opened its first count window with
+   the oscillator still off. An nfet on en_b now empties the timer when en falls, and the swing and vb_osc are back
+   within 0.14 to 0.31 us at the corners and crossings, after one clk_ctrl cycle or 100 ns off.
+
 TSPC divider
 ------------
 
