@@ -12,7 +12,7 @@ venable enable_b 0 pwl(0 0 {off_start} 0 {off_start+edge} {vdd} {off_start+off_t
 xenable enable_b 0 0 vdd_drive vdd_drive bias_en sky130_fd_sc_hd__inv_1
 
 * oscillator in band 8, the search's first code, with vctrl through the loop filter from a held vcp
-* quad_gen and the lane loads are left out to halve the run, since with them the restart reads under 20 ns later.
+* quad_gen and the lane loads are left out to halve the run, since with them the restart reads within 6 ns.
 xbias vdd 0 bias_en vb_osc nb_cml nb_buf nb_cp bias
 xtransformer d_p d_n vosc g_n g_p vb_osc transformer
 xvco vdd 0 d_p d_n g_p g_n vctrl low low low high vco

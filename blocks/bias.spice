@@ -55,7 +55,7 @@ xfilterc vb_osc vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * filter bypass
 * The filter alone takes 5 to 9 us to settle within 1%, so it is shorted for about 0.5 us after en rises.
-* The timer is emptied at once when en falls, so the bypass fires after an off time of a single clk_ctrl cycle.
+* The timer is emptied within a few ns when en falls, so the bypass fires after an off time of one clk_ctrl cycle.
 xtimerr en timer vss sky130_fd_pr__res_high_po w=0.35 l=400
 xtimerc timer vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xtimerreset timer en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -171,9 +171,13 @@ plan's.
        in band 7 (129.6 at ss_hot in band 3, 146.6 at ff_cold in band 11); spur -75.8 dBc (-72.8, -72.6); sign-off
        run at commit cb8cb89
      - about 1.4 mW (estimated from the static currents), budget 2.0 with the pfd
-   * - bias (bias)
+   * - bias (bias, restart)
      - unit current 49.9 uA (49.7 at ss_hot, 52.2 at ff_cold); vb_osc 675 mV; starts from a 10 us supply ramp and
-       from enable at every corner
+       from enable at every corner; after bias_en is low for 100 ns, the tank's swing is within 10% of its final
+       value 0.124 us after bias_en rises and vb_osc within 1% after 0.182 us (0.149 and 0.241 us at ss_hot, 0.099
+       and 0.170 us at ff_cold), because the filter's bypass fires after any off time (bias, oscillator and filter,
+       ``signoff sim`` at commit 4e4bcb3); with quad_gen and the lane loads on the tank the same runs read within
+       6 ns of these at tt, ss_hot, ff_cold and ss_cold
      - 0.41 mW, budget 0.3
 
 Pump mismatch run
@@ -536,14 +540,19 @@ and ff_hot_low. Misses stand in ``signoff/pending`` (crossing_*).
      - met
      - met
      - met
+   * - restart after one clk_ctrl cycle and 100 ns off
+     - 0.287 and 0.310 us
+     - 0.138 and 0.148 us
+     - 0.173 and 0.190 us
+     - 0.277 and 0.188 us
    * - off: standby current
      - operating point fails
      - 42.96 uA
      - operating point fails
      - 30.24 uA
 
-The vco_tune runs are at commit 401d4e1, the pump, quad samples and off runs at commit 8b51a95 and the pfd run at
-ss_cold at commit 2c26dd0.
+The vco_tune runs are at commit 401d4e1, the pump, quad samples and off runs at commit 8b51a95, the pfd run at
+ss_cold at commit 2c26dd0 and the restart runs at commit 4e4bcb3.
 
 Area
 ----
