@@ -45,8 +45,9 @@ Oscillator back late after a short off
    resistor, so after a short off it was still high when en rose, the bypass did not fire, and vb_osc came back
    through its 240 kohm and 4 pF filter. In a 4.5 us run at ss_hot the swing came back 3.59 us after the rise and
    vb_osc settled after 4.35 us, so a pll_ctrl restart through CTRL opened its first count window (3.1 to 3.3 us
-   after the write) with the oscillator still off. An nfet on en_b now empties the timer when en falls, and the swing and vb_osc are back
-   within 0.14 to 0.31 us at the corners and crossings, after one clk_ctrl cycle or 100 ns off.
+   after the write) with the oscillator still off. An nfet on en_b now empties the timer when en falls, and the
+   swing and vb_osc are back within 0.14 to 0.31 us at the corners and crossings, after one clk_ctrl cycle or 100 ns
+   off.
 
 TSPC divider
 ------------
