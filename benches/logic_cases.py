@@ -2,14 +2,17 @@
 import dataclasses
 import json
 import os
+import tomllib
 import traceback
 from pathlib import Path
 
 import cocotb
 
 import model
+from lock_time_cases import parameters_from
 from model.cosim import read_plant
 from pllbench.harness import Harness, TARGET_COUNT, known
+from pllbench.oscillator import WINDOW_MARGIN_V
 
 ROOT = Path(__file__).resolve().parent.parent
 PLANTS = ROOT / "tests" / "cases" / "plants"
@@ -25,8 +28,16 @@ REFERENCE_ENDS_HZ = (121.875e6, 128.125e6)
 # the 3.5 clk_ctrl cycles by which that move can come before the last edge
 DETECTION_PERIODS = 42
 EARLIEST_PERIODS = 28
-# pll_ctrl's count window in clk_ctrl cycles
+# pll_ctrl's count window, and the longest wait for its result, in clk_ctrl cycles
 COUNT_WINDOW = 256
+COUNT_TIMEOUT = 32
+SS_HOT_FIT = ROOT / "tests" / "cases" / "fits" / "ss_hot_lock_setup.json"
+LOCK_TIME_S = next(row["max"] for row in tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())["spec"]
+                   if row["name"] == "lock_time") * US
+# the oscillator's return after bias_en rises at ss_hot, with the bias block of commit a6684f8
+OSCILLATOR_RETURN_LATE_S = 3.58e-6
+# the same with the bias block's restart mended; until that is measured the figure above stands in
+OSCILLATOR_RETURN_S = 3.58e-6
 
 
 class Case:
@@ -479,13 +490,89 @@ async def case_watchdog_quiet_in_lock(dut, case):
     case.check(harness.quiet_max <= 5, f"band 0: {harness.quiet_max} fb_half cycles without a move")
 
 
+async def restart(harness, off_s):
+    """Writes CTRL enable 0 and then 1, off_s apart (0 for successive writes); returns the time the second landed."""
+    harness.write("CTRL", 0b000)
+    if off_s:
+        await harness.settle_operations(harness.loop.time + 1 * US)
+        await harness.run(harness.loop.time + off_s)
+    harness.write("CTRL", 0b001)
+    await harness.settle_operations(harness.loop.time + 1 * US)
+    stopped = max(s.time for s in harness.samples if s.bias_en == 0)
+    return harness.first("bias_en", 1, after_s=stopped)
+
+
+async def first_count(harness, after_s):
+    """The first count after after_s and the most that a full window of the oscillator could give over its span."""
+    frequencies = []
+
+    def counted(h, s):
+        frequencies.append((s.time, h.loop.frequency()))
+        return any(time > after_s for time, _ in h.counts)
+
+    await harness.run(after_s + LOCK_TIME_S, stop=counted)
+    done = [(time, count) for time, count in harness.counts if time > after_s]
+    if not done:
+        return None, None
+    time, count = done[0]
+    span = 2 * (COUNT_WINDOW + COUNT_TIMEOUT) * harness.loop.reference_period
+    fastest = max(frequency for moment, frequency in frequencies if moment > time - span)
+    # both edges of fb_half, at fastest / DIVIDE / 2, over the window's 2 COUNT_WINDOW reference periods
+    return count, 2 * COUNT_WINDOW * fastest * harness.loop.reference_period / DIVIDE
+
+
+async def restart_case(dut, case, return_s, runs):
+    """Locks from reset at each reference, then restarts off_s apart for each off_s listed, relocking each time."""
+    parameters = parameters_from(json.loads(SS_HOT_FIT.read_text()))
+    for reference_hz, offs in runs:
+        label = f"{reference_hz / 1e6:.3f} MHz"
+        loop = model.EdgeLoop(parameters, 8, vctrl=0.0, reference_hz=reference_hz, first_reference_s=4e-9)
+        harness = Harness(dut, loop, return_s=return_s)
+        sample = await harness.run(LOCK_TIME_S, stop=lambda h, s: s.lock == 1)
+        case.check(sample.lock == 1, f"{label}: no lock from reset")
+        if sample.lock != 1:
+            continue
+        fresh = sample.band
+
+        for off_s in offs:
+            name = f"{label}, {off_s / US:.0f} us off"
+            # into a tracking window, which the stop cuts short
+            await harness.run(harness.loop.time + 1 * US)
+            written = await restart(harness, off_s)
+            count, full = await first_count(harness, written)
+            sample = await harness.run(written + LOCK_TIME_S, stop=lambda h, s: s.lock == 1 and s.time > written)
+            vctrl = harness.loop.vctrl
+            dut._log.info(f"restart {name}: oscillator back {return_s / US:.2f} us after bias_en, first count {count} "
+                          f"against a full window of {full or 0:.1f}, band {sample.band} (fresh lock {fresh}), lock "
+                          f"{(sample.time - written) / US:.1f} us after the write at vctrl {vctrl:.3f} V")
+            case.check(count is not None and count <= full + 1, f"{name}: first count {count}, a full window {full or 0:.1f}")
+            case.check(sample.lock == 1, f"{name}: no lock within {LOCK_TIME_S / US:.0f} us of the write")
+            case.check(sample.band == fresh, f"{name}: relocked on band {sample.band}, the fresh lock on {fresh}")
+            case.check(not harness.ever("cal_fail", after_s=written), f"{name}: cal_fail set")
+            # the fit runs on past the rails, so a band that cannot reach the target still locks in the model
+            case.check(WINDOW_MARGIN_V <= vctrl <= parameters.vdd - WINDOW_MARGIN_V,
+                       f"{name}: vctrl {vctrl:.3f} V outside the pump window at lock")
+            if sample.lock != 1:
+                break
+
+
+async def case_restart_late_oscillator(dut, case):
+    # The first window opens 3.12 to 3.28 us after the write, before the oscillator is back, and reads low. Code 8
+    # runs below every lock band of the fit, so the search still finds the fresh lock's band.
+    await restart_case(dut, case, OSCILLATOR_RETURN_LATE_S, [(125e6, (0.0, 1 * US)), (128.125e6, (0.0, 1 * US))])
+
+
+async def case_restart(dut, case):
+    await restart_case(dut, case, OSCILLATOR_RETURN_S, [(125e6, (0.0,)), (128.125e6, (1 * US,))])
+
+
 CASES = [
     case_lock_slow, case_lock_typical, case_lock_fast, case_cal_fail_out_of_range,
     case_dead_pump_1mhz_fast, case_dead_pump_1mhz_slow, case_dead_pump_8mhz_fast, case_dead_pump_8mhz_slow,
     case_enable_at_sampling_edge_a, case_enable_at_sampling_edge_b, case_end_code_0, case_end_code_15,
     case_neighbour_half_count, case_cal_fail_interior_gap, case_cal_fail_beyond_band_0, case_inside_band_0,
     case_relock_auto, case_override_and_registers, case_reference_stops, case_reference_restarts,
-    case_watchdog_quiet_in_lock,
+    case_watchdog_quiet_in_lock, case_restart_late_oscillator, case_restart,
 ]
 
 

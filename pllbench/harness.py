@@ -41,10 +41,11 @@ class Harness:
     operations run one a clk_ctrl cycle: the inputs are set just after a rising edge, a read is taken
     at the falling edge, and a write lands on the next rising edge. While the loop's reference is
     stopped clk_ctrl stands still, the loop moves a reference period at a time, and the outputs are
-    sampled just after each fb_half rising edge instead.
+    sampled just after each fb_half rising edge instead. fb_half holds its level while bias_en is low
+    and for return_s after bias_en rises, as the oscillator takes that long to start again.
     """
 
-    def __init__(self, dut, loop, pump_dead=False, reset_cycles=4):
+    def __init__(self, dut, loop, pump_dead=False, reset_cycles=4, return_s=0.0):
         self.dut = dut
         self.loop = loop
         self.pump_dead = pump_dead
@@ -61,6 +62,8 @@ class Harness:
         self.active = None
         self.reads = {}
         self.bias_on = True
+        self.return_s = return_s
+        self.oscillator_back_s = 0.0
         self.pins_coincident = 0
         self.quiet_max = None
         self.changes = []
@@ -154,6 +157,8 @@ class Harness:
         self.loop.set_band(sample.band)
         self.loop.set_force(sample.force)
         self.loop.set_cp_enable(sample.cp_en and not self.pump_dead)
+        if sample.bias_en and not self.bias_on:
+            self.oscillator_back_s = sample.time + self.return_s
         self.bias_on = bool(sample.bias_en)
         return sample
 
@@ -173,7 +178,7 @@ class Harness:
                 await self._at(time)
                 moment = round(time * 1e12)
                 if pin == "fb_half":
-                    if not self.bias_on:
+                    if not self.bias_on or time < self.oscillator_back_s:
                         continue
                     self.fb_half_edges += 1
                     self.pins_coincident += moment == self._rise_ps
