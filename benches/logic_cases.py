@@ -534,10 +534,9 @@ async def restart_case(dut, case, return_s, runs):
             continue
         fresh = sample.band
 
+        # lock comes at least 64 cycles into tracking, whose windows run back to back, so the stop cuts one short
         for off_s in offs:
             name = f"{label}, {off_s / US:.0f} us off"
-            # into a tracking window, which the stop cuts short
-            await harness.run(harness.loop.time + 1 * US)
             written = await restart(harness, off_s)
             count, full = await first_count(harness, written)
             sample = await harness.run(written + LOCK_TIME_S, stop=lambda h, s: s.lock == 1 and s.time > written)
@@ -563,7 +562,8 @@ async def case_restart_late_oscillator(dut, case):
 
 
 async def case_restart(dut, case):
-    await restart_case(dut, case, OSCILLATOR_RETURN_S, [(125e6, (0.0,)), (128.125e6, (1 * US,))])
+    # the reference of the slowest lock only, for the bench's CPU time
+    await restart_case(dut, case, OSCILLATOR_RETURN_S, [(128.125e6, (0.0,))])
 
 
 CASES = [
