@@ -1,6 +1,9 @@
 module pll_ctrl_counter #(
     parameter int WINDOW = 256,
-    parameter int TIMEOUT = 32
+    parameter int TIMEOUT = 32,
+    // clk_ctrl cycles from an abort's end to the next window: the fb_half side leaves its clear on the second
+    // or third fb_half rising edge, which 8 cycles cover down to fb_half at 0.4 of clk_ctrl's frequency
+    parameter int CLEAR_CYCLES = 8
 ) (
     input  logic       clk_ctrl,
     input  logic       rst_n,
@@ -15,6 +18,8 @@ module pll_ctrl_counter #(
     // clk_ctrl side: window and handshake
     logic       run;
     logic       waiting;
+    logic       clearing;
+    logic       clear_n;
     logic [8:0] cycles;
     logic       toggle_seen;
     logic       toggle_sync;
@@ -22,7 +27,7 @@ module pll_ctrl_counter #(
     logic [8:0] rise_count;
     logic [8:0] fall_count;
 
-    assign busy = run || waiting;
+    assign busy = run || waiting || clearing;
 
     pll_ctrl_sync toggle_synchroniser (.clk(clk_ctrl), .rst_n(rst_n), .d(fb_toggle), .q(toggle_sync));
 
@@ -30,19 +35,34 @@ module pll_ctrl_counter #(
         if (!rst_n) begin
             run <= 1'b0;
             waiting <= 1'b0;
+            clearing <= 1'b0;
+            clear_n <= 1'b0;
             cycles <= '0;
             toggle_seen <= 1'b0;
             done <= 1'b0;
             count <= '0;
         end else begin
             done <= 1'b0;
+            clear_n <= !abort;
+            // followed outside a window's wait, since the clear can flip fb_toggle and an aborted window's
+            // toggle can still be crossing
+            if (!waiting)
+                toggle_seen <= toggle_sync;
+
             if (abort) begin
                 run <= 1'b0;
                 waiting <= 1'b0;
+                clearing <= 1'b1;
+                cycles <= '0;
+            end else if (clearing) begin
+                if (cycles == 9'(CLEAR_CYCLES - 1)) begin
+                    clearing <= 1'b0;
+                    cycles <= '0;
+                end else
+                    cycles <= cycles + 9'd1;
             end else if (start && !run && !waiting) begin
                 run <= 1'b1;
                 cycles <= '0;
-                toggle_seen <= toggle_sync;
             end else if (run) begin
                 if (cycles == 9'(WINDOW - 1)) begin
                     run <= 1'b0;
@@ -66,10 +86,11 @@ module pll_ctrl_counter #(
             end
         end
 
-    // fb_half side: reset asserted at once, released on fb_half
+    // fb_half side: cleared at once by reset or an abort, released on fb_half. fb_half stops with bias_en, so
+    // without the clear a stopped window would keep its enable and partial count into the next one
     logic fb_rst_n;
 
-    pll_ctrl_sync reset_release (.clk(fb_half), .rst_n(rst_n), .d(1'b1), .q(fb_rst_n));
+    pll_ctrl_sync reset_release (.clk(fb_half), .rst_n(clear_n), .d(1'b1), .q(fb_rst_n));
 
     // each edge counts with an enable synchronised on that same edge
     logic rise_first, rise_enable, rise_last;
