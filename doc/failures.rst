@@ -787,6 +787,19 @@ Watchdog case slipped its own count window
    and lol rose. The case now holds each phase for longer than a count window, so no window sees more than one
    move, and takes the rise of lock_stable inside the longer run as the one expected change.
 
+Restart counted on from a stopped window
+   Writing CTRL enable 0 during a count window stops fb_half with bias_en, and the counter's fb_half side, which only
+   rst_n cleared, kept the window's enable and partial count. With the oscillator back 3.58 us after bias_en rose, and
+   the first window opened 3.12 to 3.28 us after the write, that window counted on from the stopped one. On the model
+   fitted at ss_hot the logic case restart_late_oscillator read 573 at 125 MHz and 611 at 128.125 MHz after writes
+   back to back, against full windows of 490.4 and 478.4, so the search read code 8 as fast and ended on band 9 with
+   cal_fail, where a fresh lock takes bands 3 and 1 (logic bench at commit f93c377). The model's bands run on past the
+   rails, so band 9 still locked there, at vctrl 2.73 and 3.65 V, and the case checks vctrl against the pump window as
+   well. An abort now clears the fb_half side at once through a clk_ctrl flip-flop and the side's release
+   synchroniser, and the next window opens no sooner than 8 cycles after it. The case then reads 440 and 419 and
+   relocks on bands 3 and 1 within 21.8 and 25.6 us of the write (``signoff sim signoff/pll.toml logic`` at commit
+   2f5f3d2, every case passed).
+
 Oscillator after the controller
 -------------------------------
 

@@ -18,8 +18,14 @@ more than 4 counts (31 MHz) from 512. Force is then released and the pump enable
 
 The counter runs in the fb_half domain. Rising and falling edges are counted separately, each gated by the window
 enable synchronised on its own edge, and added. The result is read after a toggle from the fb_half domain crosses
-back, and a window with no toggle within 32 cycles reads 0, as from a dead oscillator. The fb_half domain leaves
-reset on fb_half's own edges.
+back, and a window with no toggle within 32 cycles reads 0, as from a dead oscillator. The toggle is taken only while
+a result is awaited. The fb_half domain is cleared at once by reset and by every abort of a window (CTRL enable
+written 0, a loss of lock in tracking, or the watchdog's flag), and leaves the clear on fb_half's own edges.
+fb_half stops with bias_en, so without the clear a window cut short would keep its enable and partial count and pass
+them to the next window. After an abort the next window opens no sooner than 8 cycles later, by when the fb_half
+domain has left the clear if fb_half runs at 0.4 of clk_ctrl's frequency or more. An oscillator that returns after
+a window has opened is counted from its return, less the two rising edges that the release takes, so that window
+reads low.
 
 While the loop runs, pd_wide is synchronised and sampled on every clk_ctrl rising edge. lock is asserted after 64
 cycles in a row with no wide pulse, and lock_stable after 1024 more. Once locked, 4 wide pulses within 16 cycles or a
