@@ -34,10 +34,12 @@ COUNT_TIMEOUT = 32
 SS_HOT_FIT = ROOT / "tests" / "cases" / "fits" / "ss_hot_lock_setup.json"
 LOCK_TIME_S = next(row["max"] for row in tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())["spec"]
                    if row["name"] == "lock_time") * US
-# the oscillator's return after bias_en rises at ss_hot, with the bias block of commit a6684f8
-OSCILLATOR_RETURN_LATE_S = 3.58e-6
-# the same with the bias block's restart mended; until that is measured the figure above stands in
-OSCILLATOR_RETURN_S = 3.58e-6
+# the tank's swing back after bias_en rises at ss_hot, after 100 ns off: a 4.5 us run of the restart bench's deck on
+# the bias block of commit a6684f8, whose bypass timer was still high
+OSCILLATOR_RETURN_LATE_S = 3.59e-6
+# the restart row at ss_hot with the timer emptied when bias_en falls (commit 4e4bcb3), the later of the swing and
+# vb_osc settling
+OSCILLATOR_RETURN_S = 0.241e-6
 
 
 class Case:

@@ -449,3 +449,22 @@ short runs of the tuning deck for the devices' largest voltages gave P1 to P8.
        where the swing is largest, or an amplitude loop), with the start-up gain kept at ss_hot. The item stands in
        ``signoff/pending`` as device_range.
      - The device-voltage bench of P2 at every corner, in the lock band and the end bands (not built).
+
+Restart through CTRL
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - After a CTRL restart at ss_hot the tank returned 3.59 us after bias_en, past the first window, and the
+       counter resumed a frozen count.
+     - serious
+     - Timer emptied when bias_en falls, counter cleared on abort.
+     - restart row, logic restart cases.

@@ -9,10 +9,11 @@ Operation
 ---------
 
 Reset enables the bias and forces vcp to vdd/2, with the pump off and R1 bypassed, so the force divider charges C1
-from 0 V with a time constant of 0.16 to 0.29 us. After 192 clk_ctrl cycles (3.1 us, which also covers the
-oscillator's bias and varactor nodes returning after start-up) the band search starts from code 8. Each of its four
-decisions sets a trial bit, waits 8 cycles and counts both edges of fb_half over 256 cycles, so 512 counts are on
-target. A count above 512 keeps the bit. The search keeps whichever of the final code c and c + 1 counted nearer
+from 0 V with a time constant of 0.16 to 0.29 us. After 192 clk_ctrl cycles (3.1 us) the band search starts from
+code 8. The oscillator's swing and vb_osc are back within 0.31 us of bias_en rising after any off time, one cycle
+included, and the rest of the wait covers the varactor nodes, which the swing pulls at start-up and which return
+over about 1 us. Each of the search's four decisions sets a trial bit, waits 8 cycles and counts both edges of
+fb_half over 256 cycles, so 512 counts are on target. A count above 512 keeps the bit. The search keeps whichever of the final code c and c + 1 counted nearer
 to 512, and a search that ends on code 0 or 15 counts that code once more. cal_fail is set when the kept count is
 more than 4 counts (31 MHz) from 512. Force is then released and the pump enabled.
 

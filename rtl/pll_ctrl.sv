@@ -1,8 +1,9 @@
 module pll_ctrl #(
     // 3.1 us at 62.5 MHz. The pump's force divider charges C1 from 0 V past R1's bypass with a time
-    // constant of 0.16 to 0.29 us, so C1 has settled within 1 mV by 2 us at every corner, and the rest
-    // covers the oscillator's bias and varactor nodes, which the swing pulls at start-up and which
-    // return over about 1 us, so the first window reads within about 0.1 count of the settled oscillator
+    // constant of 0.16 to 0.29 us, so C1 has settled within 1 mV by 2 us at every corner. The swing and
+    // vb_osc are back within 0.31 us of bias_en after any off time, and the rest covers the varactor
+    // nodes, which the swing pulls at start-up and which return over about 1 us, so the first window
+    // reads within about 0.1 count of the settled oscillator
     parameter int START_CYCLES = 192,
     parameter int SETTLE_CYCLES = 8,
     parameter int WINDOW = 256,
