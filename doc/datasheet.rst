@@ -7,7 +7,8 @@ rail vosc = 0.6 V, each within 5%, over -40 to 125 C, on the SKY130 kit (sky130A
 
 Every figure below names the run that made it and says whether it comes from the schematic, the model or an
 extracted layout. quad_gen is drawn, and every bench that holds it simulates its extraction. The other blocks are
-schematics with estimated wire loads. Older sign-off runs named below are `.ci/run` on a fresh clone on 8 cores at
+schematics with estimated wire loads; the kit's standard cells inside them are simulated from the kit's netlists,
+without junction or wiring capacitance. Older sign-off runs named below are `.ci/run` on a fresh clone on 8 cores at
 the commit given; the current figures of every row are in the results table of ``README.md``.
 
 The controller pll_ctrl, its ports, registers and sequences are described in ``doc/pll_ctrl.rst``. Its force_en
@@ -51,8 +52,8 @@ filter is
 R1 = 10.5 kohm and C1 = 65 pF in series with C2 = 0.4 pF from vcp, then R3 = 1 kohm to vctrl with C3 = 0.5 pF. The
 wells' feed resistor and the 2.4 pF on the wells' node (their MIM, the varactors and the nwell junction) add a
 fourth pole near 65 MHz. The PFD also divides the reference by 2 for the controller (clk_ctrl) and samples up with a
-delayed reference and dn with an equally delayed feedback clock, so that a phase error beyond 535 to 545 ps at tt (545 ps
-at ss_hot, 385 ps at ff_cold) reads as pd_wide in either direction.
+delayed reference and dn with an equally delayed feedback clock, so that a phase error beyond the sampling delay
+(block figures) reads as pd_wide in either direction.
 
 If the reference stops, a watchdog clocked by fb_half clears lock and lock_stable and sets lol within 42 reference
 periods of the last reference edge (345 ns at 121.875 MHz, 328 ns at 128.125 MHz). When the reference returns, lol
@@ -108,7 +109,7 @@ Ports
      - reference / 2, clock of the controller
    * - pd_wide
      - output
-     - phase error beyond 385 to 545 ps, by corner, at the last sample
+     - phase error beyond the sampling delay (block figures), at the last sample
 
 Results
 -------
@@ -158,7 +159,9 @@ plan's.
    * - pfd (pfd)
      - reset pulse 375 ps (489 at ss_hot, 304 at ff_cold); no dead zone; gain error 1.31% (1.51% at ff_cold);
        pd_wide reads 1 with fb 2 ns late or early and 0 at 0 and 100 ps; the model bench bisects its threshold at
-       535 ps late and 545 ps early (545 at ss_hot, 385 at ff_cold, sign-off run at commit cb8cb89); the reset
+       535 ps late and 545 ps early (545 at ss_hot, 385 at ff_cold, sign-off run at commit cb8cb89). These
+       thresholds are from the kit's standard-cell netlists, which carry no junction or wiring capacitance; the delay
+       cells' layout parasitics make the threshold on silicon wider. The reset
        pulse and pd_wide figures before it are from the old input inverters, and the bench's own ref and fb edges
        (kit inverters, about 60 ps) now lie below the stated range, so its skew reads -9.6 ps at tt (a run outside
        CI on the receivers)
@@ -321,6 +324,9 @@ drive fb through a copy of the divider's output stage.
      - 0.920, 1075 ns
      - 385 ps, 385 ps
      - 592 ps
+
+The pd_wide thresholds in the table are from the kit's standard-cell netlists, which carry no junction or wiring
+capacitance; the delay cells' layout parasitics make the threshold on silicon wider.
 
 The immediate fraction and time constant are the smallest fraction over the three lock points and the time constant
 that goes with it. A transient at tt checks them once (``make gain-step``, tools/gain_step.py, schematic): two 4 us

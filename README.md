@@ -21,7 +21,8 @@ oscillator rail on the SKY130 kit (sky130A), over -40 to 125 C.
 Figures come from `.ci/run` on a fresh clone on 8 cores at commit 138da0b (`signoff run signoff/quad_gen.toml` and
 the whole `signoff run signoff/pll.toml`, with their faults), except where a row names another run. quad_gen is drawn
 (`doc/quad_gen_layout.png`) and every bench that holds it simulates its extraction (Magic's, with each transistor's
-fingers joined again); the other blocks are schematics with estimated wire loads. "Schematic + extracted quad_gen"
+fingers joined again); the other blocks are schematics with estimated wire loads; the kit's standard cells inside
+them are simulated from the kit's netlists, without junction or wiring capacitance. "Schematic + extracted quad_gen"
 marks a figure from such a bench. Where a row is judged at several corners or samples, the worst is given.
 
 | Row of the specification | Limit | Figure | Bench, corner | Source | Status |
