@@ -27,7 +27,9 @@ xoffstart start en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 xoffcml nb_cml en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffbuf nb_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffcp nb_cp en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffreplica replica en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* timer reset: empties the 2 pF within a few ns, so the bypass fires after an off time of one clk_ctrl cycle
+* (the replica needs no switch, since it empties through the filter into vb_osc's)
+xofftimer timer en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffvb vb_osc en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit outputs
@@ -55,10 +57,8 @@ xfilterc vb_osc vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * filter bypass
 * The filter alone takes 5 to 9 us to settle within 1%, so it is shorted for about 0.5 us after en rises.
-* The timer is emptied within a few ns when en falls, so the bypass fires after an off time of one clk_ctrl cycle.
 xtimerr en timer vss sky130_fd_pr__res_high_po w=0.35 l=400
 xtimerc timer vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xtimerreset timer en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfastnor timer en_b vss vss vdd vdd fast sky130_fd_sc_hd__nor2_1
 xbypass replica fast vb_osc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
