@@ -37,9 +37,9 @@ LOCK_TIME_S = next(row["max"] for row in tomllib.loads((ROOT / "signoff" / "pll.
 # the tank's swing back after bias_en rises at ss_hot, after 100 ns off: a 4.5 us run of the restart bench's deck on
 # the bias block of commit a6684f8, whose bypass timer was still high
 OSCILLATOR_RETURN_LATE_S = 3.59e-6
-# the restart row at ss_hot with the timer emptied when bias_en falls (commit 4e4bcb3), the later of the swing and
+# the restart row at ss_hot with the timer emptied when bias_en falls (commit 1b1f574), the later of the swing and
 # vb_osc settling
-OSCILLATOR_RETURN_S = 0.241e-6
+OSCILLATOR_RETURN_S = 0.238e-6
 
 
 class Case:

@@ -177,10 +177,11 @@ plan's.
    * - bias (bias, restart)
      - unit current 49.9 uA (49.7 at ss_hot, 52.2 at ff_cold); vb_osc 675 mV; starts from a 10 us supply ramp and
        from enable at every corner; after bias_en is low for 100 ns, the tank's swing is within 10% of its final
-       value 0.124 us after bias_en rises and vb_osc within 1% after 0.182 us (0.149 and 0.241 us at ss_hot, 0.099
+       value 0.124 us after bias_en rises and vb_osc within 1% after 0.182 us (0.149 and 0.238 us at ss_hot, 0.099
        and 0.170 us at ff_cold), because the filter's bypass fires after any off time (bias, oscillator and filter,
-       ``signoff sim`` at commit 4e4bcb3); with quad_gen and the lane loads on the tank the same runs read within
-       6 ns of these at tt, ss_hot, ff_cold and ss_cold
+       ``signoff sim`` at commit 1b1f574); with quad_gen and the lane loads on the tank, hand runs at commit
+       4e4bcb3, whose timer reset was an added device of twice the width, read within 6 ns of that commit's bench
+       at tt, ss_hot, ff_cold and ss_cold
      - 0.41 mW, budget 0.3
 
 Pump mismatch run
@@ -548,9 +549,9 @@ and ff_hot_low. Misses stand in ``signoff/pending`` (crossing_*).
      - met
    * - restart after one clk_ctrl cycle and 100 ns off
      - 0.287 and 0.310 us
-     - 0.138 and 0.148 us
+     - 0.139 and 0.148 us
      - 0.173 and 0.190 us
-     - 0.277 and 0.188 us
+     - 0.302 and 0.188 us
    * - off: standby current
      - operating point fails
      - 42.96 uA
@@ -558,7 +559,7 @@ and ff_hot_low. Misses stand in ``signoff/pending`` (crossing_*).
      - 30.24 uA
 
 The vco_tune runs are at commit 401d4e1, the pump, quad samples and off runs at commit 8b51a95, the pfd run at
-ss_cold at commit 2c26dd0 and the restart runs at commit 4e4bcb3.
+ss_cold at commit 2c26dd0 and the restart runs at commit 1b1f574.
 
 Area
 ----

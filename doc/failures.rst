@@ -45,9 +45,13 @@ Oscillator back late after a short off
    resistor, so after a short off it was still high when en rose, the bypass did not fire, and vb_osc came back
    through its 240 kohm and 4 pF filter. In a 4.5 us run at ss_hot the swing came back 3.59 us after the rise and
    vb_osc settled after 4.35 us, so a pll_ctrl restart through CTRL opened its first count window (3.1 to 3.3 us
-   after the write) with the oscillator still off. An nfet on en_b now empties the timer when en falls, and the
-   swing and vb_osc are back within 0.14 to 0.31 us at the corners and crossings, after one clk_ctrl cycle or 100 ns
-   off.
+   after the write) with the oscillator still off. The replica's off switch now empties the timer when en falls,
+   since the replica empties through the filter into vb_osc's switch, and the swing and vb_osc are back within 0.14
+   to 0.31 us at the corners and crossings, after one clk_ctrl cycle or 100 ns off (commit 1b1f574). The first fix
+   added an nfet for the timer instead. That one device moved the mismatch draws of every block after the bias in
+   the decks, and the pump's ten samples at ss_hot read 48.7 ps at sample 5 against the row's 40 ps (``.ci/run`` at
+   commit befbf8f); with the device count kept they read as before, 35.0 ps at sample 8. The spread itself is
+   design review P4.
 
 TSPC divider
 ------------
