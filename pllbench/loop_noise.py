@@ -126,8 +126,9 @@ def noise_deck(header, netlist, vdd, swing_v, controls):
     half = f"{vdd / 2:.4f}"
     lines = [deck_header("pump and divider noise", header, netlist), circuit,
              "* bench fixtures: each stage's input held by an ideal source", *forces,
-             # KLU gives wrong .noise results, so this deck keeps Sparse
-             ".options sparse", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+             # KLU gives wrong .noise results, so this deck keeps Sparse. A 1 Tohm shunt on every node, under 0.2 fA/rtHz
+             # of noise, lets the pump's operating point converge where gmin and source stepping stalled at ss_hot.
+             ".options sparse rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
     for index, vctrl in enumerate(controls):
         lines += [f"alter vhold dc = {vctrl:.4f}", f"noise v(pump_sense) vhold {PUMP_SWEEP}", "setplot noise1",
