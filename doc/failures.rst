@@ -1053,6 +1053,15 @@ Every stage held in one deck hung under the fault
    the model bench went back to the three points of ph0's chain, which that fault ran before. The later stages wait
    for a deck of their own, apart from the pump's points.
 
+Pump point stalled under the fault after a bias change
+   The noise deck with ph0's three points stalled under fault_circuit_model at ss_hot in the first pump point's
+   operating point, once the bias block gained a device and again once its replica's switch moved to the bypass
+   timer (``.ci/run`` at commit befbf8f, and the faulted bench alone at commit 1b1f574). Dynamic gmin stepping, true
+   gmin stepping and source stepping failed and the transient op did not finish, while a plain op of the same
+   circuit solved in 3 s. The deck now puts a 1 Tohm shunt on every node (0.15 fA/rtHz at 125 C), with which the
+   point solves by dynamic gmin stepping. The faulted bench then finished in 6.5 minutes and missed peaking at 3.38
+   dB, and the nominal random jitter read 0.604 and 0.714 ps at tt and ss_hot, as before (commit 1e78c90).
+
 Jitter integration refused the 3.9 GHz lock point
    The feedback divider's edges come at the reference, 121.875 MHz at 3.9 GHz, so the band's top of 62.5 MHz lay
    above half the edge rate and the folding of the edge noise stopped the model bench at tt and ss_hot. The sum of
