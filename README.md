@@ -18,7 +18,7 @@ oscillator rail on the SKY130 kit (sky130A), over -40 to 125 C.
 
 ## Results
 
-Figures come from `.ci/run` on a fresh clone on 8 cores at commit 138da0b (`signoff run signoff/quad_gen.toml` and
+Figures come from `.ci/run` on a fresh clone on 8 cores at commit 10e2b97 (`signoff run signoff/quad_gen.toml` and
 the whole `signoff run signoff/pll.toml`, with their faults), except where a row names another run. quad_gen is drawn
 (`doc/quad_gen_layout.png`) and every bench that holds it simulates its extraction (Magic's, with each transistor's
 fingers joined again); the other blocks are schematics with estimated wire loads; the kit's standard cells inside
@@ -33,7 +33,7 @@ marks a figure from such a bench. Where a row is judged at several corners or sa
 | lock from reset (lock_time) | at most 30 us | 27.0 us | model, ss_hot (128.125 MHz), from the off state | model fitted at its corner, with pll_ctrl | met |
 | bandwidth (bandwidth) | 2 to 5 MHz | 2.46 to 4.05 MHz | model, ss_hot and ff_cold, over the pump window with the loop's sampling | model | met |
 | peaking (peaking) | at most 2 dB | 1.45 dB | model, ff_cold, over the pump window with the loop's sampling | model | met |
-| random jitter (random_jitter) | at most 1.5 ps | 0.714 ps at ss_hot (0.605 at tt, 0.523 at ff_cold), the pump 0.69 ps of it | model | model, estimated from simulated sensitivities and device noise (schematic + extracted quad_gen) | met |
+| random jitter (random_jitter) | at most 1.5 ps | 0.714 ps at ss_hot (0.604 at tt, 0.523 at ff_cold), the pump 0.69 ps of it | model | model, estimated from simulated sensitivities and device noise (schematic + extracted quad_gen) | met |
 | reference spur (ref_spur) | at most -40 dBc | -72.6 dBc | pump, ff_cold | schematic, K_VCO measured in the run | met |
 | static phase error, worse of the two stated ref edges (static_phase_error) | at most 40 ps | 22.3 ps | pump, ss_hot | schematic | met |
 | static phase error, 10 mismatch samples a corner (static_phase_error_mismatch) | at most 40 ps | 35.0 ps; the 50-sample run at ss_hot at commit 52890f7 had 3 of 49 samples over 40 ps (45.5 ps worst) | pump, ss_hot sample 8 | schematic | met on the 10 samples, pending as static_error_spread |
@@ -43,16 +43,18 @@ marks a figure from such a bench. Where a row is judged at several corners or sa
 | lock on transistors (lock) | at most 60 ps | 26.0 ps at ss_hot (20.5 at ff_cold, 15.6 at tt) | loop | schematic + extracted quad_gen | met |
 | total power with all phases loaded (power) | at most 30 mW | 18.1 mW | loop, tt | schematic + extracted quad_gen | met |
 | model agreement (model_agreement) | at most 20% | 7.7% at ff_cold (6.3% at tt, 5.8% at ss_hot) | loop | schematic + extracted quad_gen against the model | met |
-| logic bench (logic_bench, logic_cases) | 0 failures, at least 5 cases | 0 failures in 21 cases | logic | RTL in Icarus with cocotb | met |
+| logic bench (logic_bench, logic_cases) | 0 failures, at least 5 cases | 0 failures in 23 cases | logic | RTL in Icarus with cocotb | met |
 | reset test (logic_reset) | 0 unknown outputs | 0 | reset | RTL in Icarus | met |
-| flow violations and slack (flow_violations, slack_slow, slack_fast) | 0, at least 0 ns, at least 0 ns | 0 violations, 0.332 ns, 0.124 ns | flow, the flow's slow and fast corners | pll_ctrl through the stock OpenROAD flow | met |
+| flow violations and slack (flow_violations, slack_slow, slack_fast) | 0, at least 0 ns, at least 0 ns | 0 violations, 0.337 ns, 0.105 ns | flow, the flow's slow and fast corners | pll_ctrl through the stock OpenROAD flow | met |
 | oscillator figure of merit, 1/f3 corner (vco_fom, flicker_corner, stretch) | at most -170 dB, at most 1 MHz | -184.6 dB at ss_hot (-187.0 at tt, -188.5 at ff_cold); 113.9 kHz at ff_cold (85.9 at tt, 62.8 at ss_hot) | vco_pn, the lock band at 4.0 GHz | estimate from the ISF, .noise and the slow nodes' frequency per volt, schematic + extracted quad_gen | met, stretch |
 
-Four rows of the project's own are judged with them: the drift margin (drift_margin, at least 3 MHz, 9.0 MHz at
-ss_hot from vco_drift), the bias start-up (bias_startup, met at every corner), vctrl's swing at twice the
-oscillator's frequency in the loop (vctrl_ripple, at most 20 mV, 10.2 mV at ff_cold), and the oscillator's drift
-over the loop's first pre-roll (drift, -0.2 to +0.2 kHz/ns), which reads -0.052 kHz/ns at tt and -0.131 at ss_hot
-and misses at ff_cold (+0.253), so it stands in `signoff/pending`.
+Five rows of the project's own are judged with them: the drift margin (drift_margin, at least 3 MHz, 9.0 MHz at
+ss_hot from vco_drift), the bias start-up (bias_startup, met at every corner), the oscillator's return after
+bias_en is low for 100 ns (restart, at most 0.4 us from bias_en rising to the swing and vb_osc settled, 0.238 us at
+ss_hot from the restart bench), vctrl's swing at twice the oscillator's frequency in the loop (vctrl_ripple, at most
+20 mV, 10.2 mV at ff_cold), and the oscillator's drift over the loop's first pre-roll (drift, -0.2 to +0.2 kHz/ns),
+which reads -0.052 kHz/ns at tt and -0.131 at ss_hot and misses at ff_cold (+0.253), so it stands in
+`signoff/pending`.
 
 The ref port is stated as a 0 to vdd clock with a 20 to 80% rise of 100 to 400 ps from 50 ohm. ref and fb pass
 through the same receiver in the PFD, the pump bench reads the static error with both stated edges and fb from a copy
@@ -60,15 +62,14 @@ of the divider's output stage, and the loop drives ref with the fast edge. The l
 nodes until its swing has built up, so its first pre-roll is on target at every corner and the main run starts from
 a settled oscillator.
 
-Closed loop on transistors, by corner (schematic with the extracted quad_gen, the `.ci/run` at commit 138da0b; the
-mismatch column from the `.ci/run` at commit cb8cb89, before the pump's force pfet changed, which now reads 35.0 ps at
-ss_hot). The pump column is the pump bench's static error at the loop's lock point with the pump driving the filter,
+Closed loop on transistors, by corner (schematic with the extracted quad_gen, the `.ci/run` at commit 10e2b97; the
+mismatch column is the pump bench's, schematic). The pump column is the pump bench's static error at the loop's lock point with the pump driving the filter,
 which the loop's static offset must meet within 10 ps.
 
 | Corner | lock_error_ps (60) | static_offset_ps (pump) | model_error_pct (20) | vctrl_ripple_mv (20) | drift_khz_per_ns | pre-rolls | mismatch, worst of 10 (40 ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 15.6 | -4.6 (-7.8) | 6.3 | 6.0 | -0.052 | 1 | 24.7 ps, all 10 ran |
-| ss_hot | 26.0 | -11.8 (-16.6) | 5.8 | 2.9 | -0.131 | 1 | 35.7 ps, all 10 ran |
+| tt | 15.6 | -4.6 (-7.8) | 6.3 | 6.0 | -0.052 | 1 | 24.6 ps, all 10 ran |
+| ss_hot | 26.0 | -11.8 (-16.6) | 5.8 | 2.9 | -0.131 | 1 | 35.0 ps, all 10 ran |
 | ff_cold | 20.5 | -6.4 (-9.3) | 7.7 | 10.2 | +0.253 | 1 | 21.6 ps, all 10 ran |
 
 The loop at tt with a 2.5 ps step (`make loop-fine-step`, commit 863a837's cells, 2774 CPU-s) read a lock error of
@@ -76,17 +77,16 @@ The loop at tt with a 2.5 ps step (`make loop-fine-step`, commit 863a837's cells
 
 The ten samples of the mismatch row move with the order in which the deck's devices take their draws, so they say
 little about the spread: the same row read 56.6 ps at ss_hot at commit ec5c979, with one more flip-flop in the pump
-bench's fb fixture. The spread itself is the 50-sample run's, recorded in the datasheet.
+bench's fb fixture, and 48.7 ps at commit befbf8f, with one more device in the bias block. The spread itself is the
+50-sample run's, recorded in the datasheet.
 
-That `.ci/run` took 199.8 CPU-minutes of bench runs in both configurations with every fault, and every bench stayed
-within 0.26 of its time-out, but it ended in SIGNOFF FAIL: under the fault fault_circuit_model the model bench at
-ss_hot hung in its noise deck, which then held every divider stage, and gave no value before its 40-minute time-out.
-That deck was withdrawn afterwards, so the model bench's dividers' part is again ph0's chain only and the random
-jitter figures above are the run's less the later stages (the ss_hot figure from a signoff sim run after the
-withdrawal, tt and ff_cold from that run's parts). After the withdrawal the faulted model at ss_hot, run alone on a
-patched copy with `signoff sim`, finished in 399 CPU-s and missed peaking (3.38 dB), as the fault must; the whole
-`.ci/run` has not been repeated. The loop took 1307 s at its slowest corner, over the 10 CPU-minutes a
-corner that it aims at (`signoff/pending`, loop_cpu), and the model 628 s with its noise estimate (model_cpu).
+That `.ci/run` ended in SIGNOFF PASS for quad_gen and SIGNOFF OPEN for the PLL, whose one missed row, drift, stands
+in `signoff/pending`, and every fault was caught (three in `signoff/pll.toml`, one in `signoff/quad_gen.toml`). It
+took 41.5 minutes and 200.0 CPU-minutes of bench runs in both configurations with every fault, at the budget of 200
+rather than under it (`signoff/pending`, signoff_cpu), and every bench stayed within 0.25 of its time-out. The model
+bench's dividers' part is ph0's chain only (`signoff/pending`, divider_noise_points). The loop took 1196 s at its
+slowest corner, over the 10 CPU-minutes a corner that it aims at (loop_cpu), and the model 606 s with its noise
+estimate (model_cpu).
 
 The loop model's table in `doc/datasheet.rst` gives every corner. The lock transient at tt is in
 `doc/lock_transient.png` and the tuning curves at tt in `doc/tuning_curves.png`, both drawn by `tools/plots.py`.
