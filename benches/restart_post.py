@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pllbench import cpu_time  # noqa: E402
+from pllbench.settings import number, setting  # noqa: E402
 from pllmeas import restart, wave  # noqa: E402
 
 WAVEFORM = "restart.dat"
@@ -14,12 +15,8 @@ NAMES = ["swing", "v(vb_osc)", "v(bias_en)"]
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ValueError("SIGNOFF_DIR is not set")
-    vdd = float(os.environ.get("SIGNOFF_VDD") or "nan")
-    if not vdd > 0:
-        raise ValueError("SIGNOFF_VDD is not set")
+    folder = setting("SIGNOFF_DIR")
+    vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
     table = wave.read_table(os.path.join(folder, WAVEFORM), NAMES)
     t = table["swing"][0]
     result = restart.restart(t, *(table[name][1] for name in NAMES), vdd)

@@ -6,12 +6,9 @@ WINDOW_S = 1e-9
 FINAL_S = 20e-9
 SWING_BAND = 0.10
 BIAS_BAND = 0.01
-PERIOD_BAND = 0.02
 # a node counts as settled only if it has been seen to stay settled this long before the run ends
 HOLD_S = 100e-9
 MIN_SWING_V = 0.2
-FINAL_PERIODS = 4
-MIN_PERIODS = 8
 
 
 def _arrays(t, *values):
@@ -85,26 +82,12 @@ def enable_time(t, enable, vdd):
     return float(rises[-1])
 
 
-def regular_since(edges, band=PERIOD_BAND):
-    """First edge from which every period is within band of the mean of the last periods, or None."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < FINAL_PERIODS + 1:
-        return None
-    periods = np.diff(edges)
-    final = np.mean(periods[-FINAL_PERIODS:])
-    outside = np.flatnonzero(np.abs(periods - final) > band * final)
-    first = 0 if outside.size == 0 else outside[-1] + 1
-    if periods.size - first < MIN_PERIODS:
-        return None
-    return float(edges[first])
+def restart(t, swing, vb_osc, enable, vdd):
+    """Times from bias_en's rise to the tank's swing and vb_osc each settling, and the later of the two.
 
-
-def restart(t, swing, vb_osc, enable, vdd, fb_half=None):
-    """Times from bias_en's rise to the tank's swing, vb_osc and, where given, fb_half each settling, and the latest.
-
-    Returns a dict of seconds after the rise (swing_s, vb_osc_s, fb_half_s and restart_s, the latest), and the span of
-    the run after the rise (span_s). A quantity that has not stayed settled for HOLD_S before the run ends reads None,
-    as does a swing under MIN_SWING_V at the end, and restart_s is then None too. fb_half_s is None without fb_half.
+    Returns a dict of seconds after the rise (swing_s, vb_osc_s and restart_s, the later), and the span of the run
+    after the rise (span_s). A quantity that has not stayed settled for HOLD_S before the run ends reads None, as does
+    a swing under MIN_SWING_V at the end, and restart_s is then None too.
     """
     t, (swing, vb_osc, enable) = _arrays(t, swing, vb_osc, enable)
     start = enable_time(t, enable, vdd)
@@ -127,15 +110,9 @@ def restart(t, swing, vb_osc, enable, vdd, fb_half=None):
         raise ValueError(f"vb_osc ends at {final_bias:.3g} V")
     bias_at = settle_time(ends[after], means[after], final_bias, BIAS_BAND)
 
-    parts = [("swing_s", swing_at), ("vb_osc_s", bias_at)]
-    if fb_half is not None:
-        _, (fb_half,) = _arrays(t, fb_half)
-        edges = crossings(t, fb_half, vdd / 2, "rise")
-        parts.append(("fb_half_s", regular_since(edges[edges > start])))
-
-    result = {"span_s": span, "fb_half_s": None}
-    for name, moment in parts:
+    result = {"span_s": span}
+    for name, moment in (("swing_s", swing_at), ("vb_osc_s", bias_at)):
         result[name] = None if moment is None or moment > last_settled else moment - start
-    settled = [result[name] for name, _ in parts]
+    settled = [result["swing_s"], result["vb_osc_s"]]
     result["restart_s"] = None if None in settled else max(settled)
     return result

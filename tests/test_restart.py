@@ -11,12 +11,11 @@ STOP_S = 800e-9
 FALL_S = 5e-9
 RISE_S = 105e-9
 TANK_HZ = 4e9
-FB_HALF_HZ = 62.5e6
 SWING_V = 1.2
 BIAS_V = 0.67
 
 
-def waves(swing_on_s=150e-9, swing_tau_s=20e-9, bias_tau_s=30e-9, fb_on_s=None, stop_s=STOP_S, invert_enable=False):
+def waves(swing_on_s=150e-9, swing_tau_s=20e-9, bias_tau_s=30e-9, stop_s=STOP_S, invert_enable=False):
     """A restart with known answers: times are from bias_en's rise."""
     t = np.arange(0.0, stop_s, STEP_S)
     enable = np.where((t > FALL_S) & (t < RISE_S), 0.0, VDD)
@@ -29,15 +28,11 @@ def waves(swing_on_s=150e-9, swing_tau_s=20e-9, bias_tau_s=30e-9, fb_on_s=None, 
     after = np.clip(t - RISE_S, 0, None)
     bias = np.where(t < RISE_S, 0.0, BIAS_V * (1 - np.exp(-after / bias_tau_s)))
     bias = bias + 0.03 * np.sin(2 * math.pi * 2 * TANK_HZ * t) * (amplitude / SWING_V)
-    fb_on = swing_on_s + swing_tau_s * math.log(10) if fb_on_s is None else fb_on_s
-    running = t > RISE_S + fb_on
-    fb_half = np.where(running & (np.sin(2 * math.pi * FB_HALF_HZ * (t - RISE_S - fb_on)) >= 0), VDD, 0.0)
-    return t, swing, bias, enable, fb_half
+    return t, swing, bias, enable
 
 
-def run(*args, with_fb_half=True, **keywords):
-    t, swing, bias, enable, fb_half = waves(*args, **keywords)
-    return restart.restart(t, swing, bias, enable, VDD, fb_half if with_fb_half else None)
+def run(*args, **keywords):
+    return restart.restart(*waves(*args, **keywords), VDD)
 
 
 def expected_swing(swing_on_s=150e-9, swing_tau_s=20e-9):
@@ -57,18 +52,11 @@ def test_slower_growth_doubles_its_part():
     assert slow["swing_s"] / fast["swing_s"] == pytest.approx(2.0, rel=0.05)
 
 
-def test_fb_half_from_its_first_regular_edge():
-    result = run(fb_on_s=300e-9)
-    assert result["fb_half_s"] == pytest.approx(300e-9, abs=0.1e-9)
-
-
 def test_latest_part_is_kept_in_either_order():
-    swing_last = run(swing_on_s=250e-9, bias_tau_s=30e-9, fb_on_s=100e-9)
+    swing_last = run(swing_on_s=250e-9, bias_tau_s=30e-9)
     assert swing_last["restart_s"] == pytest.approx(expected_swing(250e-9), abs=1.5e-9)
-    bias_last = run(swing_on_s=20e-9, bias_tau_s=80e-9, fb_on_s=100e-9)
+    bias_last = run(swing_on_s=20e-9, bias_tau_s=80e-9)
     assert bias_last["restart_s"] == pytest.approx(80e-9 * math.log(1 / restart.BIAS_BAND), abs=1.5e-9)
-    fb_last = run(swing_on_s=20e-9, bias_tau_s=30e-9, fb_on_s=400e-9)
-    assert fb_last["restart_s"] == pytest.approx(400e-9, abs=0.1e-9)
 
 
 def test_times_count_from_the_rise_not_the_fall():
@@ -79,46 +67,40 @@ def test_times_count_from_the_rise_not_the_fall():
 
 
 def test_unsettled_growth_reads_none():
-    result = run(swing_on_s=560e-9, swing_tau_s=20e-9, fb_on_s=100e-9)
+    result = run(swing_on_s=560e-9, swing_tau_s=20e-9)
     assert result["swing_s"] is None
     assert result["restart_s"] is None
 
 
 def test_swing_settled_too_near_the_end_reads_none():
     # within 10% at 620 ns after the rise, 75 ns before the run ends
-    result = run(swing_on_s=574e-9, swing_tau_s=20e-9, fb_on_s=100e-9)
+    result = run(swing_on_s=574e-9, swing_tau_s=20e-9)
     assert result["swing_s"] is None
 
 
 def test_dead_tank_is_not_back():
-    t, swing, bias, enable, fb_half = waves()
-    result = restart.restart(t, swing * 0.01, bias, enable, VDD, fb_half)
+    t, swing, bias, enable = waves()
+    result = restart.restart(t, swing * 0.01, bias, enable, VDD)
     assert result["swing_s"] is None and result["restart_s"] is None
     assert result["vb_osc_s"] == pytest.approx(30e-9 * math.log(1 / restart.BIAS_BAND), abs=1.5e-9)
 
 
-def test_without_fb_half_the_later_of_swing_and_bias():
-    result = run(swing_on_s=20e-9, bias_tau_s=80e-9, fb_on_s=400e-9, with_fb_half=False)
-    assert result["fb_half_s"] is None
-    assert result["restart_s"] == pytest.approx(80e-9 * math.log(1 / restart.BIAS_BAND), abs=1.5e-9)
-
-
 def test_missing_rise_fails():
-    t, swing, bias, enable, fb_half = waves()
+    t, swing, bias, enable = waves()
     with pytest.raises(ValueError, match="never rises"):
-        restart.restart(t, swing, bias, np.zeros_like(enable), VDD, fb_half)
+        restart.restart(t, swing, bias, np.zeros_like(enable), VDD)
 
 
 def test_garbled_inputs_fail():
-    t, swing, bias, enable, fb_half = waves()
+    t, swing, bias, enable = waves()
     broken = bias.copy()
     broken[1000] = np.nan
     with pytest.raises(ValueError, match="not finite"):
-        restart.restart(t, swing, broken, enable, VDD, fb_half)
+        restart.restart(t, swing, broken, enable, VDD)
     with pytest.raises(ValueError, match="one value for each"):
-        restart.restart(t, swing[:-1], bias, enable, VDD, fb_half)
+        restart.restart(t, swing[:-1], bias, enable, VDD)
     with pytest.raises(ValueError, match="increasing"):
-        restart.restart(t[::-1], swing, bias, enable, VDD, fb_half)
+        restart.restart(t[::-1], swing, bias, enable, VDD)
     with pytest.raises(ValueError, match="too soon"):
         run(stop_s=RISE_S + 50e-9)
 
