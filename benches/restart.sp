@@ -1,4 +1,6 @@
 restart bench: the oscillator's return after bias_en low for 100 ns
+* Bench fixtures for the whole run: vcp is held at vdd/2 by a source through the loop filter, as the pump's force
+* divider holds it during the IP's start, and a current source nudges the drains as the start condition.
 
 * supplies
 vsupply vdd 0 {vdd}
