@@ -18,7 +18,7 @@ oscillator rail on the SKY130 kit (sky130A), over -40 to 125 C.
 
 ## Results
 
-Figures come from `.ci/run` on a fresh clone on 8 cores at commit 10e2b97 (`signoff run signoff/quad_gen.toml` and
+Figures come from `.ci/run` on a fresh clone on 8 cores at commit 54d9d89 (`signoff run signoff/quad_gen.toml` and
 the whole `signoff run signoff/pll.toml`, with their faults), except where a row names another run. quad_gen is drawn
 (`doc/quad_gen_layout.png`) and every bench that holds it simulates its extraction (Magic's, with each transistor's
 fingers joined again); the other blocks are schematics with estimated wire loads; the kit's standard cells inside
@@ -62,7 +62,7 @@ of the divider's output stage, and the loop drives ref with the fast edge. The l
 nodes until its swing has built up, so its first pre-roll is on target at every corner and the main run starts from
 a settled oscillator.
 
-Closed loop on transistors, by corner (schematic with the extracted quad_gen, the `.ci/run` at commit 10e2b97; the
+Closed loop on transistors, by corner (schematic with the extracted quad_gen, the `.ci/run` at commit 54d9d89; the
 mismatch column is the pump bench's, schematic). The pump column is the pump bench's static error at the loop's lock point with the pump driving the filter,
 which the loop's static offset must meet within 10 ps.
 
@@ -82,11 +82,11 @@ bench's fb fixture, and 48.7 ps at commit befbf8f, with one more device in the b
 
 That `.ci/run` ended in SIGNOFF PASS for quad_gen and SIGNOFF OPEN for the PLL, whose one missed row, drift, stands
 in `signoff/pending`, and every fault was caught (three in `signoff/pll.toml`, one in `signoff/quad_gen.toml`). It
-took 41.5 minutes and 200.0 CPU-minutes of bench runs in both configurations with every fault, at the budget of 200
-rather than under it (`signoff/pending`, signoff_cpu), and every bench stayed within 0.25 of its time-out. The model
-bench's dividers' part is ph0's chain only (`signoff/pending`, divider_noise_points). The loop took 1196 s at its
-slowest corner, over the 10 CPU-minutes a corner that it aims at (loop_cpu), and the model 606 s with its noise
-estimate (model_cpu).
+took 39.4 minutes and 182.9 CPU-minutes of bench runs in both configurations with every fault, and every bench stayed
+within 0.21 of its time-out. The same machine's `.ci/run`s at commits 10e2b97 and befbf8f read 200.0 and 260.3
+CPU-minutes with the same loop figures, so the sum moves by a third from run to run. The model bench's dividers' part
+is ph0's chain only (`signoff/pending`, divider_noise_points). The loop took 1192 s at its slowest corner, over the
+10 CPU-minutes a corner that it aims at (loop_cpu), and the model 515 s with its noise estimate (model_cpu).
 
 The loop model's table in `doc/datasheet.rst` gives every corner. The lock transient at tt is in
 `doc/lock_transient.png` and the tuning curves at tt in `doc/tuning_curves.png`, both drawn by `tools/plots.py`.
